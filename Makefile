@@ -1,0 +1,36 @@
+# PUKAR: two commands do all on a fresh machine.
+#   make loop   the main job: the transistor loop at tt, with docs/plots/lock_tt.png
+#   make test   the tests: the model's pytest suite, then the whole sign-off
+# signoff (on PATH) is the project's sign-off; only SIGNOFF PASS is signed off.
+
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+LOOP   := build/signoff/pukar.sim.loop/spec/loop/tt
+
+.PHONY: all venv loop test pytest signoff model clean
+
+all: test
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+# The transistor loop at the typical corner, run as sign-off runs it.
+loop: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/pukar.toml loop --corner tt
+	cp $(LOOP)/lock.png docs/plots/lock_tt.png
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/pukar.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""PUKAR's command benches, as signoff runs them (signoff/pukar.toml).
+
+    run.py loop [--corner NAME] [--kit NAME]
+
+loop: at the corner that signoff sets ($SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_DIR), measures the ring at the window centre to pick the band for 400 MHz and the
+VCTRL that gives it, then runs the corner's whole transistor deck (ip/pukar_core.spice) from that
+band with VCTRL preset: realignment off until lock, then realignment on. It prints, as
+`name = number`: locked, power_mw, the PFD error and the ring's pre-realignment error at a1
+(review D1), the band and the preset. Exits non-zero when a simulation fails.
+
+The `fit` bench (model fit over temperature, bandwidth, margin, jitter, ramp) is not built yet.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+LIMITS = ROOT / "signoff" / "pukar.limits.toml"
+FREF = 50e6
+N_DEFAULT = 8
+VC_SHARES = {"lo": 0.35, "mid": 0.50, "hi": 0.65}  # window references, as shares of VDD (bias cell)
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or could not be read: the bench exits non-zero."""
+
+
+def known():
+    """The kit and the corners that the locked limits name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return table["kit"], {corner["name"]: corner for corner in table["corner"]}
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("command", choices=["loop"])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--kit", default=None)
+    args = parser.parse_args(argv)
+    kit, corners = known()
+    if args.kit is not None and args.kit != kit:
+        parser.error(f"unknown kit {args.kit!r}: PUKAR is built on {kit} only")
+    if args.corner not in corners:
+        parser.error(f"unknown corner {args.corner!r}: the corners are {', '.join(corners)}")
+    args.kit = kit
+    return args
+
+
+class Corner:
+    """What signoff hands a command bench: header, cells, folder and the corner's supply."""
+
+    def __init__(self, name):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff "
+                             "(signoff sim signoff/pukar.toml loop --corner NAME)")
+        self.name = name
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.dir = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or known()[1][name]["vdd"])
+
+    def deck(self, name, body, minutes=30):
+        """Run one ngspice deck in the bench's folder; return its output. Any ngspice error raises."""
+        path = self.dir / f"{name}.sp"
+        path.write_text(f"* PUKAR {name} at {self.name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n{body}\n.end\n")
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir, capture_output=True, text=True,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran over {minutes} minutes") from None
+        log = done.stdout + done.stderr
+        (self.dir / f"{name}.log").write_text(log)
+        bad = [line for line in log.split("\n") if re.search(
+            r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|failed", line)]
+        if done.returncode or bad:
+            raise BenchError(f"{name}: ngspice failed ({(bad or ['exit code %d' % done.returncode])[0].strip()}); see {path.with_suffix('.log')}")
+        return log
+
+
+def bits(band):
+    return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+# ---------------------------------------------------------------- ring measurement
+
+RING_FIXTURE = """
+vdd vdd 0 {vdd}
+vref ref 0 0
+vwin win 0 0
+vc vctrl 0 {vc}
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+iib vdd ib 10u
+xdut ref vctrl win b4 b3 b2 b1 b0 ib a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
+* each tap pin drives about what it drives in the core
+ca1 a1 0 10f
+ca1b a1b 0 10f
+ca2 a2 0 10f
+ca2b a2b 0 10f
+ca3b a3b 0 15f
+ca4 a4 0 10f
+"""
+
+
+def ring_frequencies(corner, points, name="ring_pick"):
+    """Frequencies (Hz) of the A1 pin at each (band, vctrl) point, from one ngspice run."""
+    lines = [RING_FIXTURE.format(vdd=corner.vdd, vc=points[0][1]), ".control", "set num_threads=1"]
+    for k, (band, vc) in enumerate(points):
+        lines += [f"alter vb{4 - i} dc = {bit * corner.vdd}" for i, bit in enumerate(bits(band))]
+        lines += [f"alter vc dc = {vc}", "tran 5p 30n 0 20p uic",
+                  f"meas tran pick_{k} TRIG v(a1) VAL={corner.vdd / 2} RISE=4 TARG v(a1) VAL={corner.vdd / 2} RISE=12",
+                  "destroy all"]
+    lines += [".endc"]
+    text = corner.deck(name, "\n".join(lines), minutes=20)
+    found = {int(m[1]): float(m[2]) for m in re.finditer(r"(?m)^pick_(\d+)\s*=\s*(\S+)", text)}
+    if len(found) != len(points):
+        raise BenchError(f"{name}: {len(points) - len(found)} of {len(points)} frequency measures failed")
+    return [8 / found[k] for k in range(len(points))]
+
+
+# ---------------------------------------------------------------- the transistor loop
+
+LOOP_DECK = """
+.include "{root}/ip/pukar_core.spice"
+vdd vdd 0 {vdd}
+vref ref 0 pulse(0 {vdd} {tref} 100p 100p 9.9n 20n)
+vnsel1 nsel1 0 {nsel1}
+vnsel0 nsel0 0 {nsel0}
+vb4 b4 0 {b4}
+vb3 b3 0 {b3}
+vb2 b2 0 {b2}
+vb1 b1 0 {b1}
+vb0 b0 0 {b0}
+vpre preset 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel_end} 0)
+vset vcset 0 {vpreset}
+vcpen cpen 0 pwl(0 0 {t_rel} 0 {t_rel_end} {vdd})
+vrlg rlg_en 0 pwl(0 0 {t_on} 0 {t_on_end} {vdd})
+vpd pd 0 0
+vgate gate 0 0
+voen oen 0 {vdd}
+* the ADC's sampling input
+cadc clk_adc 0 0.5p
+xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset vcset cpen pd gate oen clk_adc lk slip_up slip_dn vc_hi vc_lo
++ c7 c6 c5 c4 c3 c2 c1 c0 vdd 0 pukar_core
+.ic v(xcore.vctrl)={vpreset}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 5p {t_stop} 0 {max_step} uic
+wrdata loop.txt v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(xcore.win) v(xcore.a1) v(xcore.refi) v(xcore.a3b) v(xcore.refd) i(vdd) v(clk_adc) v(lk)
+.endc
+"""
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (linear interpolation)."""
+    above = v > level
+    idx = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def read_wrdata(path):
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] != len(names):
+        raise BenchError(f"{path.name}: {data.shape} values, not a whole run")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def judge_loop(wave, vdd, n, t_on, t_stop, periods=50):
+    """The lock figures, from the loop's waveforms: see the module's docstring."""
+    t = wave["time"]
+    half = vdd / 2
+    up = crossings(t, wave["v(xcore.up)"], half)
+    dn = crossings(t, wave["v(xcore.dn)"], half)
+    refd = crossings(t, wave["v(xcore.refd)"], half)
+    win = crossings(t, wave["v(xcore.win)"], half)
+    a1 = crossings(t, wave["v(xcore.a1)"], half)
+    refi = crossings(t, wave["v(xcore.refi)"], half)
+    tref = 1 / FREF
+    start = t_stop - periods * tref
+    # PFD error: DN rising (feedback) minus UP rising (reference) in each reference period
+    errors, times = [], []
+    for tu in up:
+        near = dn[np.abs(dn - tu) < tref / 2]
+        if near.size:
+            errors.append(near[np.argmin(np.abs(near - tu))] - tu)
+            times.append(tu)
+    errors, times = np.array(errors), np.array(times)
+    last = errors[times >= start]
+    windows = [np.count_nonzero((win >= r) & (win < r + tref)) for r in refd if start <= r < t_stop - tref]
+    edges = a1[a1 >= start]
+    f_mean = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 2 else 0.0
+    f_target = n * FREF
+    locked = (last.size >= periods - 2 and np.all(np.abs(last) <= 100e-12) and len(windows) >= periods - 2
+              and all(w >= 1 for w in windows) and abs(f_mean / f_target - 1) <= 1e-3)
+    power = -np.mean(wave["i(vdd)"][t >= start]) * vdd
+    # the ring's own a1 edge, extrapolated from the four periods before each window, against the injected edge
+    pre, shift = [], []
+    period = 1 / f_target
+    for r in refi[refi >= start]:
+        before = a1[(a1 < r - period / 2) & (a1 > r - 6 * period)]
+        after = a1[np.abs(a1 - r) < period / 2]
+        if before.size >= 4 and after.size:
+            slope = np.polyfit(np.arange(before.size), before, 1)
+            own = np.polyval(slope, before.size)
+            pre.append(own - r)
+            shift.append(own - after[0])
+    return {
+        "locked": int(bool(locked)),
+        "f_mean_mhz": f_mean / 1e6,
+        "pfd_err_mean_ps": float(np.mean(last)) * 1e12 if last.size else float("nan"),
+        "pfd_err_max_ps": float(np.max(np.abs(last))) * 1e12 if last.size else float("nan"),
+        "win_per_period_min": min(windows) if windows else 0,
+        "a1_pre_err_ps": float(np.mean(pre)) * 1e12 if pre else float("nan"),
+        "a1_shift_ps": float(np.mean(shift)) * 1e12 if shift else float("nan"),
+        "power_mw": power * 1e3,
+    }, (times, errors)
+
+
+def plot_lock(wave, pfd, t_on, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = wave["time"] * 1e6
+    fig, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    axes[0].plot(t, wave["v(xcore.vctrl)"], lw=0.8)
+    axes[0].set_ylabel("VCTRL (V)")
+    axes[1].plot(pfd[0] * 1e6, pfd[1] * 1e12, ".", ms=2)
+    axes[1].set_ylabel("PFD error (ps)")
+    axes[1].set_ylim(-500, 500)
+    axes[2].plot(t, wave["v(xcore.win)"], lw=0.4)
+    axes[2].set_ylabel("WIN (V)")
+    axes[2].set_xlabel("time (us)")
+    for axis in axes:
+        axis.axvline(t_on * 1e6, color="grey", ls="--", lw=0.6)
+        axis.grid(alpha=0.3)
+    axes[0].set_title(title)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def loop(corner, n=N_DEFAULT):
+    from model.rpll import pick_band
+
+    vdd = corner.vdd
+    vc = {key: share * vdd for key, share in VC_SHARES.items()}
+    f_target = n * FREF
+    # 1. the band for f_target at the window centre, then its tuning curve over the window
+    freqs = ring_frequencies(corner, [(band, vc["mid"]) for band in range(32)], "ring_mid")
+    near = int(np.argmin(np.abs(np.array(freqs) - f_target)))
+    candidates = sorted({max(0, near - 1), near, min(31, near + 1)})
+    points = [(band, v) for band in candidates for v in (vc["lo"], vc["hi"])]
+    edges = ring_frequencies(corner, points, "ring_edges")
+    table = {band: {vc["mid"]: freqs[band]} for band in candidates}
+    for (band, v), f in zip(points, edges):
+        table[band][v] = f
+    band, vpreset = pick_band(table, f_target, (vc["lo"], vc["hi"]))
+    print(f"band = {band}")
+    print(f"vpreset = {vpreset:.4f}")
+    print(f"f_band_mid_mhz = {table[band][vc['mid']] / 1e6:.3f}")
+    # 2. the whole loop: preset, realignment off until lock, then on
+    t_rel, t_on, t_stop = 0.2e-6, 3.2e-6, 5.2e-6
+    nsel = n - 7
+    b = bits(band)
+    body = LOOP_DECK.format(root=ROOT, vdd=vdd, tref="1n", nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
+                            b4=b[0] * vdd, b3=b[1] * vdd, b2=b[2] * vdd, b1=b[3] * vdd, b0=b[4] * vdd,
+                            t_rel=t_rel, t_rel_end=t_rel + 1e-9, t_on=t_on, t_on_end=t_on + 1e-9,
+                            vpreset=f"{vpreset:.4f}", t_stop=t_stop, max_step="10p")
+    corner.deck("loop", body, minutes=55)
+    wave = read_wrdata(corner.dir / "loop.txt")
+    figures, pfd = judge_loop(wave, vdd, n, t_on, t_stop)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    plot_lock(wave, pfd, t_on, corner.dir / "lock.png", f"PUKAR transistor loop, {corner.name}, N = {n}, band {band}")
+
+
+def main(argv=None):
+    args = arguments(sys.argv[1:] if argv is None else argv)
+    try:
+        corner = Corner(args.corner)
+        {"loop": loop}[args.command](corner)
+    except BenchError as error:
+        print(f"run.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

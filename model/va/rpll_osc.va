@@ -1,0 +1,86 @@
+// rpll_osc: behavioural realigned ring oscillator of PUKAR (the model's VCO).
+//
+// Four-stage pseudo-differential ring, seen as one phase phi with a1 rising at phi = 0
+// and one stage delay = pi/4 (blocks: "Ring timing"). The phase is kept as a bounded
+// quadrature pair (xs, ys) = (cos phi, sin phi): OpenVAF has no idtmod, cross, timer,
+// transition or absdelay, and an ever-growing phase state loses resolution.
+//
+//   f     = (I0 + g*(V(vctrl) - VC_MID)) * (1 + tc*(T - 27 C)) / (C0 + band*Cu)
+//   phi'  = 2*pi*f - kp*gate*wrap(phi - th)
+//   th'   = 2*pi*f*gate - (1 - WIN)*(1 - REFI)*th/tau_th   (target phase: 0 at the injected edge)
+//   gate  = WIN * REFI                            (from the injected edge until WIN closes)
+//
+// With kp = -ln(1 - beta)/tw and a gate of area tw, one realignment leaves (1 - beta) of the
+// phase error that the ring had at the injected edge: beta is the realigning factor, linear
+// over the whole +-pi of error. tw must be the gate's width in the deck (REFI rise to WIN fall).
+// th is cleared only while WIN and REFI are both low, so it is 0 when REFI's edge comes, its zero
+// falls in the middle of REFI's edge, and it is not pulled back while WIN's edge falls (a reset
+// on WIN alone biased the pull by 1.3 ps; see the note model-realign-target).
+//
+// The frequency law is the architecture's ("Behavioural loop in ngspice"): I0, g in A and A/V,
+// C0, Cu as the charge per ring period at one unit of code (the ring's swing and its eight
+// stage transitions are folded into them), so that f = I/Q. Defaults: 640 MHz at band 0 and
+// VC_MID, Kvco/f = g/I0 = 0.25 /V (100 MHz/V at 400 MHz), f(0)/f(31) = 2.4; placeholders from
+// the architecture's budgets, to be fitted from the ring benches.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module rpll_osc(vctrl, band, win, refi, a1, a1b, a2, a2b, a3b, a4, xs, ys);
+    input vctrl, band, win, refi;
+    output a1, a1b, a2, a2b, a3b, a4;
+    inout xs, ys;
+    electrical vctrl, band, win, refi, a1, a1b, a2, a2b, a3b, a4, xs, ys;
+    electrical th;
+
+    parameter real i0 = 100e-6 from (0:inf);        // A: ring current at VC_MID
+    parameter real g = 25e-6 from [0:inf);          // A/V: vti transconductance
+    parameter real c0 = 156.25e-15 from (0:inf);    // C: charge per period, band 0
+    parameter real cu = 7.0565e-15 from [0:inf);    // C: per band code (f(0)/f(31) = 2.4)
+    parameter real vcmid = 0.6;                     // V: VC_MID = VDD/2
+    parameter real tc = 0.0;                        // 1/K: frequency drift (fitted later)
+    parameter real beta = 0.6 from [0:1);           // realigning factor
+    parameter real tw = 150e-12 from (0:inf);       // s: gate width (REFI rise to WIN fall)
+    parameter real vth = 0.5;                       // V: logic threshold of WIN and REFI
+    parameter real vlog = 1.0;                      // V: logic high of WIN and REFI
+    parameter real vmid = 0.5;                      // V: tap output centre
+    parameter real vamp = 0.5;                      // V: tap output amplitude
+    parameter real kamp = 2e8 from [0:inf);         // 1/s: amplitude restoring rate
+    parameter real tau_th = 20e-12 from (0:inf);    // s: target phase reset between gates
+    parameter real tsc = 1e-12 from (0:inf);        // s: state equation scale (currents ~ mA)
+
+    real f, w, x, y, r2, gw, gr, gate, t, d, kp, wi;
+
+    analog begin
+        f = (i0 + g*(V(vctrl) - vcmid)) * (1.0 + tc*($temperature - 300.15))
+            / (c0 + V(band)*cu);
+        if (f < 1e6) f = 1e6;
+        w = 2.0*`M_PI*f;
+
+        // gate: WIN and REFI as smooth 0..1 levels (clamped)
+        gw = V(win)/vlog;  gw = (gw < 0.0) ? 0.0 : ((gw > 1.0) ? 1.0 : gw);
+        gr = V(refi)/vlog; gr = (gr < 0.0) ? 0.0 : ((gr > 1.0) ? 1.0 : gr);
+        gate = gw*gr;
+
+        x = V(xs);
+        y = V(ys);
+        t = V(th);
+        r2 = x*x + y*y;
+        // wrapped phase of the ring relative to the target phase th
+        d = atan2(y*cos(t) - x*sin(t), x*cos(t) + y*sin(t));
+        kp = -ln(1.0 - beta)/tw;
+        wi = w - kp*gate*d;
+
+        // state equations, scaled by tsc: x' = -wi*y + k(1-r2)x, y' = wi*x + k(1-r2)y
+        I(xs) <+ tsc*ddt(V(xs)) - tsc*(-wi*y + kamp*(1.0 - r2)*x);
+        I(ys) <+ tsc*ddt(V(ys)) - tsc*( wi*x + kamp*(1.0 - r2)*y);
+        I(th) <+ tsc*ddt(V(th)) - tsc*(w*gate - (1.0 - gw)*(1.0 - gr)*t/tau_th);
+
+        // taps: sin(phi + alpha), alpha = the tap's lead on a1 in stage delays * pi/4
+        V(a1)  <+ vmid + vamp*y;                             // rises at phi = 0
+        V(a1b) <+ vmid - vamp*y;                             // +4 stages
+        V(a2)  <+ vmid + vamp*(x - y)*`M_SQRT1_2;           // rises at -3 tau
+        V(a2b) <+ vmid + vamp*(y - x)*`M_SQRT1_2;           // +1 tau
+        V(a3b) <+ vmid + vamp*x;                             // rises at -2 tau
+        V(a4)  <+ vmid + vamp*(x + y)*`M_SQRT1_2;           // rises at -1 tau
+    end
+endmodule
