@@ -3,9 +3,11 @@
 * each edge), unequal edges (40 ps rise, 60 ps fall; A2B the complement). CLK_ADC loads 0.5 pF
 * and returns to the corrector's SENSE input. The integrator and the error amplifier start from
 * their settled values at tt (.ic below), so the loop settles within about 300 ns.
-* Figures: duty_pct (CLK_ADC high time at VDD/2 over the 20 periods 355-405 ns), tr_ps and tf_ps
-* (10-90 % at CLK_ADC), power_mw (VDD supply of dcc + outbuf + the 10 uA on IB, 355-405 ns),
-* off_max_v (CLK_ADC peak 3-5 ns after EN falls at 405 ns: EN low holds it low), vc_v (control).
+* Figures: duty_pct (CLK_ADC high time at VDD/2 over the 20 periods 355-405 ns); tr_ps, tf_ps
+* (10-90 % at CLK_ADC, from a short second run); power_mw (VDD supply of dcc + outbuf + the 10 uA
+* on IB, 355-405 ns); off_max_v (CLK_ADC peak 3-5 ns after EN falls at 405 ns: EN low holds it
+* low); vc_v (the corrector's control voltage).
+* Mismatch: the kit's _mismatch sections (signoff puts in the corner's own); run with samples.
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
@@ -21,7 +23,7 @@ iib vdd ib 10u
 xdut a2 a2b en ib clk_adc dco vdd 0 dcc
 xob dco clk_adc vdd 0 outbuf
 cload clk_adc 0 0.5p
-.ic v(xdut.f)={vdd/2} v(xdut.vc)=0.56 v(xdut.o1)={vdd/2} v(xdut.d1)={vdd/2}
+.ic v(xdut.f)={vdd/2} v(xdut.vc)=0.64 v(xdut.o1)={vdd/2} v(xdut.d1)={vdd/2}
 
 .control
 set num_threads=1
@@ -40,17 +42,20 @@ let one = hi0 + hi1 - 2 * both
 let frac = both + one * (s0 + s1 + abs(s1 - s0)) / (2 * abs(s1 - s0) + 1e-30)
 let duty_pct = 100 * mean(frac * dt * w) / mean(dt * w)
 print duty_pct
-let v10 = 0.1 * vddv
-let v90 = 0.9 * vddv
-meas tran tr_s trig v(clk_adc) val=$&v10 rise=10 targ v(clk_adc) val=$&v90 rise=10
-meas tran tf_s trig v(clk_adc) val=$&v90 fall=10 targ v(clk_adc) val=$&v10 fall=10
-let tr_ps = tr_s * 1e12
-let tf_ps = tf_s * 1e12
-print tr_ps tf_ps
 meas tran idd_avg avg i(vdd) from=355e-9 to=405e-9
 let power_mw = -idd_avg * vddv * 1e3
 print power_mw
 meas tran off_max_v max v(clk_adc) from=408e-9 to=410e-9
 meas tran vc_v avg v(xdut.vc) from=355e-9 to=405e-9
+* edges: a second, short run with a 5 ps step (the 50 ps step of the long run reads
+* 10-90 % edges about 10 ps slow); edges after 2.5 ns, vc still at its .ic value
+tran 5p 5.5n
+let v10 = 0.1 * vddv
+let v90 = 0.9 * vddv
+meas tran tr_s trig v(clk_adc) val=$&v10 td=2.5e-9 rise=1 targ v(clk_adc) val=$&v90 td=2.5e-9 rise=1
+meas tran tf_s trig v(clk_adc) val=$&v90 td=2.5e-9 fall=1 targ v(clk_adc) val=$&v10 td=2.5e-9 fall=1
+let tr_ps = tr_s * 1e12
+let tf_ps = tf_s * 1e12
+print tr_ps tf_ps
 .endc
 .end

@@ -7,10 +7,11 @@
 *   VCLO/VCMID/VCHI = 0.35/0.50/0.65 VDD from a 7:3:3:7 rppd string (about 4 uA); gates only.
 .subckt bias PD IB1 IB2 IB3 IB4 VCLO VCMID VCHI VDD VSS
 * --- core: I = 2/(un Cox (W/L)1 R^2) (1 - 1/sqrt(K))^2, K = 4 ---
-* M1 diode and M2 (4x) set the current with RS; L = 2u keeps the NMOS drain-voltage error low.
+* M1 diode and M2 (4x) set the current with RS; L = 2u for low drain-voltage sensitivity.
 XM1 vbn vbn VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 XM2 vbp vbn nrs VSS sg13_lv_nmos w=2u l=2u ng=1 m=4
-* RS sets 10 uA at tt (rppd tracks the gm the consumers need).
+* RS = 12.2 kohm: 10.1 uA at tt, 1.2 V, 27 C. As a constant-gm reference the current follows
+* 1/(mobility RS^2): 6.3 uA (ss, 1.14 V, -40 C) to 17.9 uA (ff, 1.26 V, 125 C).
 XRS nrs VSS VSS rppd w=1u l=47u
 * PMOS mirror: M4 diode on the K side, M3 feeds M1; L = 1u for output resistance.
 XM3 vbn vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1

@@ -23,7 +23,9 @@
 * The flops are dynamic (no reset): every state is left within one cycle (q toggles on its own and
 * m is recomputed each edge), so the divider needs no reset; its nodes hold for at most half a period
 * of its slowest clock (cell 3: CLK/8, under 15 ns at 300 MHz).
-* Devices: 102 transistors plus the kit's buf_2 and dfrbpq_1 (36 more).
+* Devices: 102 transistors plus the kit's buf_2 and dfrbpq_1 (36 more): 138.
+* Loads: CLK 12.8 fF (charge on a rising edge at tt, with the divider running); NSEL1, NSEL0 gates
+* only (static). EOC drives up to 10 fF, DIVRT the pfd's input.
 
 * C2MOS 2/3 cell. Ports: CI clock in, CB its inverse, MI mod in, MX second mod in (OR-ed with MI;
 * the extended-range control), P program bit, MO mod out, Q cell output.

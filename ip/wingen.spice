@@ -23,8 +23,9 @@
 * Hold: EOC changes on falling A3B edges, three stage delays after the A4 edge that samples it.
 * M is held dynamically while A4 is high (at most half a ring period); QN is held while M is high
 * and A4 is low (at most half a ring period). No other node is dynamic.
-* Devices: 19 transistors. Loads: A4 5u nmos + 0.8u inverter (about 8 fF); EOC, RLG_EN 0.4u nmos
-* + 0.4u pmos each (about 1.5 fF); REFI 2u nmos + 2u pmos (about 5 fF).
+* Devices: 19 transistors. Loads (charge on a rising edge at tt): A4 7.0 fF, EOC 1.6 fF, RLG_EN about
+* the same as EOC, REFI 6.2 fF. WIN drives rlg_core's switch nmos gates and its WIN inverter
+* (about 20 fF).
 .subckt wingen A4 EOC REFI RLG_EN WIN VDD VSS
 * G = NAND(EOC, RLG_EN): not timing-critical (five stage delays of set-up)
 XPG1 G EOC VDD VDD sg13_lv_pmos w=0.4u l=0.13u

@@ -32,6 +32,11 @@ N_DEFAULT = 8
 VC_SHARES = {"lo": 0.35, "mid": 0.50, "hi": 0.65}  # window references, as shares of VDD (bias cell)
 
 
+# ngspice's lines that void a run (as signoff reads them); a failed measure is checked where it is used
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|no such vector")
+
+
 class BenchError(RuntimeError):
     """A simulation failed or could not be read: the bench exits non-zero."""
 
@@ -82,8 +87,7 @@ class Corner:
             raise BenchError(f"{name}: ngspice ran over {minutes} minutes") from None
         log = done.stdout + done.stderr
         (self.dir / f"{name}.log").write_text(log)
-        bad = [line for line in log.split("\n") if re.search(
-            r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|failed", line)]
+        bad = [line for line in log.split("\n") if ERROR.search(line)]
         if done.returncode or bad:
             raise BenchError(f"{name}: ngspice failed ({(bad or ['exit code %d' % done.returncode])[0].strip()}); see {path.with_suffix('.log')}")
         return log
@@ -95,50 +99,87 @@ def bits(band):
 
 # ---------------------------------------------------------------- ring measurement
 
+# rlg_core alone, its pins loaded as in the core. Each run starts at an a1 rising edge
+# (ring nodes and the shared node vr set by .ic), so a few periods give the frequency.
 RING_FIXTURE = """
+.param vc=0.6 b4=0 b3=0 b2=0 b1=0 b0=0 vr0=0.9
 vdd vdd 0 {vdd}
 vref ref 0 0
 vwin win 0 0
-vc vctrl 0 {vc}
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+vvc vctrl 0 {{vc}}
+vb4 b4 0 {{b4*{vdd}}}
+vb3 b3 0 {{b3*{vdd}}}
+vb2 b2 0 {{b2*{vdd}}}
+vb1 b1 0 {{b1*{vdd}}}
+vb0 b0 0 {{b0*{vdd}}}
 iib vdd ib 10u
 xdut ref vctrl win b4 b3 b2 b1 b0 ib a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
-* each tap pin drives about what it drives in the core
 ca1 a1 0 10f
 ca1b a1b 0 10f
 ca2 a2 0 10f
 ca2b a2b 0 10f
 ca3b a3b 0 15f
 ca4 a4 0 10f
+.ic v(xdut.na1)=0 v(xdut.na1b)={{vr0}} v(xdut.na2)={{vr0}} v(xdut.na2b)=0 v(xdut.na3)=0 v(xdut.na3b)={{vr0}}
++ v(xdut.na4)={{vr0/2}} v(xdut.na4b)={{vr0/2}} v(xdut.vr)={{vr0}}
 """
 
 
-def ring_frequencies(corner, points, name="ring_pick"):
-    """Frequencies (Hz) of the A1 pin at each (band, vctrl) point, from one ngspice run."""
-    lines = [RING_FIXTURE.format(vdd=corner.vdd, vc=points[0][1]), ".control", "set num_threads=1"]
+def ring_frequencies(corner, points, name, f_floor):
+    """Frequencies (Hz) of the ring at each (band, vctrl) point, from one ngspice run.
+
+    Each point is a short transient from an a1 rising edge; the frequency is timed between the
+    second and fourth rising zero crossings of a1 - a1b, with a 40 ps maximum step (about 60
+    steps a cycle), as the ring bench does.
+    """
+    lines = [RING_FIXTURE.format(vdd=corner.vdd), ".control", "set num_threads=1", f"let vrg = {0.74 * corner.vdd}"]
     for k, (band, vc) in enumerate(points):
-        lines += [f"alter vb{4 - i} dc = {bit * corner.vdd}" for i, bit in enumerate(bits(band))]
-        lines += [f"alter vc dc = {vc}", "tran 5p 30n 0 20p uic",
-                  f"meas tran pick_{k} TRIG v(a1) VAL={corner.vdd / 2} RISE=4 TARG v(a1) VAL={corner.vdd / 2} RISE=12",
-                  "destroy all"]
+        lines += [f"alterparam b{4 - i} = {bit}" for i, bit in enumerate(bits(band))]
+        lines += [f"alterparam vc = {vc}", "alterparam vr0 = $&vrg", "reset", f"tran 40p {0.5e-9 + 3.5 / f_floor:.4e} 0 40p", "let d = v(xdut.na1) - v(xdut.na1b)",
+                  f"meas tran ta_{k} when d=0 rise=2", f"meas tran tb_{k} when d=0 rise=4",
+                  f"meas tran va_{k} avg v(xdut.vr) from=ta_{k} to=tb_{k}",
+                  f"let fg = 2/(tb_{k} - ta_{k})", f"let vrg = va_{k}", f"print fg", "destroy all"]
     lines += [".endc"]
     text = corner.deck(name, "\n".join(lines), minutes=20)
-    found = {int(m[1]): float(m[2]) for m in re.finditer(r"(?m)^pick_(\d+)\s*=\s*(\S+)", text)}
-    if len(found) != len(points):
-        raise BenchError(f"{name}: {len(points) - len(found)} of {len(points)} frequency measures failed")
-    return [8 / found[k] for k in range(len(points))]
+    found = [float(m[1]) for m in re.finditer(r"(?m)^fg\s*=\s*(\S+)", text)]
+    failed = re.findall(r"(?m)^\s*(?:error: measure\s+|.*meas.*\s)(t[ab]_\d+).*failed", text)
+    if failed or len(found) != len(points):
+        raise BenchError(f"{name}: the ring did not give two timed periods at every point "
+                         f"({len(found)} of {len(points)}; failed: {', '.join(failed) or 'none'})")
+    return found
+
+
+def pick(corner, f_target, vc):
+    """The band for f_target and the VCTRL preset: both bank ends at the window centre, the band
+    that 1/f, linear in the code, points to, then it and its neighbours over the window."""
+    from model.rpll import NoBandError, pick_band
+
+    ends = ring_frequencies(corner, [(0, vc["mid"]), (31, vc["mid"])], "ring_ends", 0.4 * f_target)
+    inverse = np.interp(1 / f_target, [1 / ends[0], 1 / ends[1]], [0, 31])
+    guess = int(round(float(inverse)))
+    for spread in (1, 3):
+        candidates = list(range(max(0, guess - spread), min(31, guess + spread) + 1))
+        points = [(band, v) for band in candidates for v in (vc["lo"], vc["mid"], vc["hi"])]
+        table = {band: {} for band in candidates}
+        for (band, v), f in zip(points, ring_frequencies(corner, points, f"ring_bands{spread}", 0.8 * f_target)):
+            table[band][v] = f
+        try:
+            band, vpreset = pick_band(table, f_target, (vc["lo"], vc["hi"]))
+            return band, vpreset, table
+        except NoBandError as error:
+            last = error
+    raise BenchError(f"band pick: {last}")
 
 
 # ---------------------------------------------------------------- the transistor loop
 
+# The whole core at the corner. The operating point is taken with the ring's nodes held by .ic
+# at an a1 rising edge, so the ring starts running at t = 0; PRESET holds VCTRL (and C1) at the
+# preset while the pump is off; then the pump runs with realignment off; then RLG_EN is raised.
 LOOP_DECK = """
 .include "{root}/ip/pukar_core.spice"
 vdd vdd 0 {vdd}
-vref ref 0 pulse(0 {vdd} {tref} 100p 100p 9.9n 20n)
+vref ref 0 {ref}
 vnsel1 nsel1 0 {nsel1}
 vnsel0 nsel0 0 {nsel0}
 vb4 b4 0 {b4}
@@ -157,16 +198,27 @@ voen oen 0 {vdd}
 cadc clk_adc 0 0.5p
 xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset vcset cpen pd gate oen clk_adc lk slip_up slip_dn vc_hi vc_lo
 + c7 c6 c5 c4 c3 c2 c1 c0 vdd 0 pukar_core
-.ic v(xcore.vctrl)={vpreset}
+.ic v(xcore.xrlg.na1)=0 v(xcore.xrlg.na1b)={vr0} v(xcore.xrlg.na2)={vr0} v(xcore.xrlg.na2b)=0
++ v(xcore.xrlg.na3)=0 v(xcore.xrlg.na3b)={vr0} v(xcore.xrlg.na4)={vr0h} v(xcore.xrlg.na4b)={vr0h}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 5p {t_stop} 0 {max_step} uic
-wrdata loop.txt v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(xcore.win) v(xcore.a1) v(xcore.refi) v(xcore.a3b) v(xcore.refd) i(vdd) v(clk_adc) v(lk)
+tran 10p {t_stop} 0 50p
+wrdata {name}.txt v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(xcore.win) v(xcore.a1) v(xcore.refi) v(xcore.divrt) v(xcore.refd) i(vdd) v(clk_adc) v(lk) v(xcore.xrlg.vr)
 .endc
 """
+
+
+def loop_deck(corner, name, band, vpreset, vr0, ref, t_rel, t_on, t_stop, n):
+    vdd, nsel, b = corner.vdd, n - 7, bits(band)
+    body = LOOP_DECK.format(root=ROOT, vdd=vdd, ref=ref, nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
+                            b4=b[0] * vdd, b3=b[1] * vdd, b2=b[2] * vdd, b1=b[3] * vdd, b0=b[4] * vdd,
+                            t_rel=t_rel, t_rel_end=t_rel + 1e-9, t_on=t_on, t_on_end=t_on + 1e-9,
+                            vpreset=f"{vpreset:.5f}", vr0=f"{vr0:.4f}", vr0h=f"{vr0 / 2:.4f}", t_stop=t_stop, name=name)
+    corner.deck(name, body, minutes=55)
+    return read_wrdata(corner.dir / f"{name}.txt")
 
 
 def crossings(t, v, level, rising=True):
@@ -206,6 +258,7 @@ def judge_loop(wave, vdd, n, t_on, t_stop, periods=50):
             times.append(tu)
     errors, times = np.array(errors), np.array(times)
     last = errors[times >= start]
+    before = errors[(times >= t_on - 10 * tref) & (times < t_on)]
     windows = [np.count_nonzero((win >= r) & (win < r + tref)) for r in refd if start <= r < t_stop - tref]
     edges = a1[a1 >= start]
     f_mean = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 2 else 0.0
@@ -226,6 +279,7 @@ def judge_loop(wave, vdd, n, t_on, t_stop, periods=50):
             shift.append(own - after[0])
     return {
         "locked": int(bool(locked)),
+        "locked_off": int(bool(before.size >= 8 and np.all(np.abs(before) <= 100e-12))),
         "f_mean_mhz": f_mean / 1e6,
         "pfd_err_mean_ps": float(np.mean(last)) * 1e12 if last.size else float("nan"),
         "pfd_err_max_ps": float(np.max(np.abs(last))) * 1e12 if last.size else float("nan"),
@@ -259,34 +313,55 @@ def plot_lock(wave, pfd, t_on, path, title):
 
 
 def loop(corner, n=N_DEFAULT):
-    from model.rpll import pick_band
-
     vdd = corner.vdd
     vc = {key: share * vdd for key, share in VC_SHARES.items()}
-    f_target = n * FREF
-    # 1. the band for f_target at the window centre, then its tuning curve over the window
-    freqs = ring_frequencies(corner, [(band, vc["mid"]) for band in range(32)], "ring_mid")
-    near = int(np.argmin(np.abs(np.array(freqs) - f_target)))
-    candidates = sorted({max(0, near - 1), near, min(31, near + 1)})
-    points = [(band, v) for band in candidates for v in (vc["lo"], vc["hi"])]
-    edges = ring_frequencies(corner, points, "ring_edges")
-    table = {band: {vc["mid"]: freqs[band]} for band in candidates}
-    for (band, v), f in zip(points, edges):
-        table[band][v] = f
-    band, vpreset = pick_band(table, f_target, (vc["lo"], vc["hi"]))
+    f_target, tref = n * FREF, 1 / FREF
+    # 1. the band for f_target and the VCTRL that gives it, from the ring alone
+    band, vpreset, table = pick(corner, f_target, vc)
     print(f"band = {band}")
     print(f"vpreset = {vpreset:.4f}")
     print(f"f_band_mid_mhz = {table[band][vc['mid']] / 1e6:.3f}")
-    # 2. the whole loop: preset, realignment off until lock, then on
-    t_rel, t_on, t_stop = 0.2e-6, 3.2e-6, 5.2e-6
-    nsel = n - 7
-    b = bits(band)
-    body = LOOP_DECK.format(root=ROOT, vdd=vdd, tref="1n", nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
-                            b4=b[0] * vdd, b3=b[1] * vdd, b2=b[2] * vdd, b1=b[3] * vdd, b0=b[4] * vdd,
-                            t_rel=t_rel, t_rel_end=t_rel + 1e-9, t_on=t_on, t_on_end=t_on + 1e-9,
-                            vpreset=f"{vpreset:.4f}", t_stop=t_stop, max_step="10p")
-    corner.deck("loop", body, minutes=55)
-    wave = read_wrdata(corner.dir / "loop.txt")
+    vr0 = 0.74 * vdd
+    # 2. probes of the whole core with PRESET holding VCTRL and the reference still (the design
+    #    review's D12: start from the settled point). The first gives the ring's frequency in the
+    #    core (bias cell, loads), which moves the preset by the band's measured gain; the second,
+    #    at the corrected preset, where the divider's edges fall and the delays from REF to UP and
+    #    from DIVRT to DN, so that the reference starts phase-aligned.
+    first = loop_deck(corner, "loop_freq", band, vpreset, vr0, "0", t_rel=1, t_on=1, t_stop=30e-9, n=n)
+    a1 = crossings(first["time"], first["v(xcore.a1)"], vdd / 2)
+    if a1.size < 8:
+        raise BenchError(f"probe: {a1.size} a1 edges in 30 ns; the ring does not run in the core")
+    f_core = (a1.size - 5) / (a1[-1] - a1[4])
+    curve = table[band]
+    kvco = (curve[vc["hi"]] - curve[vc["lo"]]) / (vc["hi"] - vc["lo"])
+    vpreset += (f_target - f_core) / kvco
+    print(f"f_core_mhz = {f_core / 1e6:.3f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"vpreset_core = {vpreset:.4f}")
+    probe = loop_deck(corner, "loop_probe", band, vpreset, vr0, f"pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0)",
+                      t_rel=1, t_on=1, t_stop=60e-9, n=n)
+    t, half = probe["time"], vdd / 2
+    up = crossings(t, probe["v(xcore.up)"], half)
+    divrt = crossings(t, probe["v(xcore.divrt)"], half)
+    dn = crossings(t, probe["v(xcore.dn)"], half)
+    if up.size < 1 or divrt.size < 2:
+        raise BenchError(f"probe: {up.size} UP and {divrt.size} DIVRT edges in 60 ns; the core does not run")
+    d_up = up[0] - 2.05e-9
+    after = [d - v for v in divrt[1:] for d in dn if 0 < d - v < 2e-9]
+    if not after:
+        raise BenchError("probe: DN did not follow DIVRT")
+    d_dn = after[0]
+    t_ref0 = divrt[0] + d_dn - d_up
+    while t_ref0 < 1e-9:
+        t_ref0 += n / f_target
+    print(f"d_up_ps = {d_up * 1e12:.1f}")
+    print(f"d_dn_ps = {d_dn * 1e12:.1f}")
+    # 3. the loop: pump on after one reference period, realignment on after 0.3 us, then 1.1 us
+    t_rel = t_ref0 + 1.5 * tref
+    t_on = t_rel + 0.3e-6
+    t_stop = t_on + 1.1e-6
+    ref = f"pulse(0 {vdd} {t_ref0 - 50e-12:.4e} 100p 100p {tref / 2 - 100e-12:.4e} {tref:.4e})"
+    wave = loop_deck(corner, "loop", band, vpreset, vr0, ref, t_rel, t_on, t_stop, n)
     figures, pfd = judge_loop(wave, vdd, n, t_on, t_stop)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,0 +1,75 @@
+* cp: charge pump, Icp = 0.45*VDD/R1 by design (31.8 uA at tt, 26.6 ss_hot, 38.2 ff_cold), up/down matched by an amplifier
+*
+* Icp*R1 (design review D8): the down sources mirror MPV (through MPV2 and MNR), whose current
+* is VR/RS with VR = 0.45 VDD from an rppd divider and RS = 3 x R1 (same rppd width as the
+* filter's R1), so Icp*R1 = 0.45 VDD whatever the rppd sheet resistance and temperature.
+* Up/down matching: the pump's sources always conduct and the switches steer their current
+* either to VCTRL or to VB, which buffer A2 holds at VCTRL. A dummy branch (the same sources,
+* switches held on) meets at Y; amplifier A1 holds Y at VCTRL by trimming the up sources
+* (PT), so that up and down currents agree at the output's voltage.
+* A1 and A2 have NMOS and PMOS input pairs in parallel: VCTRL spans 0.3-0.7 VDD, beyond either
+* pair alone at 1.14 V.
+* EN low: PT to VDD and NG to VSS, no current either way.
+* IB: 10 uA from the bias cell into MNB (IB at 0.42 V, tt). Draws 0.14 mA from VDD at tt.
+.subckt cp UP UPB DN DNB EN VCTRL IB VDD VSS
+* --- bias from IB
+XMNB  IB  IB  VSS VSS sg13_lv_nmos w=2u l=1u $ IB diode, 10 uA
+XMNB2 PB  IB  VSS VSS sg13_lv_nmos w=2u l=1u $ 10 uA into the PMOS bias diode
+XMPB  PB  PB  VDD VDD sg13_lv_pmos w=4u l=1u $ PMOS tail bias
+* --- Icp reference: S held at VR = 0.45 VDD, current VR/RS = 0.15 VDD/R1 (10 uA)
+XRT   VDD VR  VSS rppd w=0.5u l=254u $ 132 kOhm: divider top (0.55 VDD), 5 uA
+XRB   VR  VSS VSS rppd w=0.5u l=208u $ 108 kOhm: divider bottom (0.45 VDD)
+XRS   S   VSS VSS rppd w=1u l=207u $ 54 kOhm = 3 x R1 (lpf: w=1u l=69u)
+XMPV  S   PG  VDD VDD sg13_lv_pmos w=8u l=1u $ reference, 10 uA
+XMPV2 NG  PG  VDD VDD sg13_lv_pmos w=8u l=1u $ copy of MPV: 10 uA into the NMOS diode
+XMNR  NG  NG  VSS VSS sg13_lv_nmos w=5u l=5u $ one unit of MNS: the down sources are 3 of these
+* A0: PMOS-input OTA (input common mode 0.45 VDD), output PG
+XMT0  T0  PB  VDD VDD sg13_lv_pmos w=4u l=1u $ 10 uA tail
+XM01  A01 S   T0  VDD sg13_lv_pmos w=4u l=0.5u $ + input (S up: PG up, less current)
+XM02  PG  VR  T0  VDD sg13_lv_pmos w=4u l=0.5u $ - input
+XM03  A01 A01 VSS VSS sg13_lv_nmos w=2u l=1u $ mirror load
+XM04  PG  A01 VSS VSS sg13_lv_nmos w=2u l=1u
+XCPG  PG  VDD cap_cmim w=30u l=30u $ 1.4 pF: dominant pole of the reference loop, holds PG through switching
+* --- pump: sources always on; switches steer to VCTRL (UP, DN high) or to VB
+XMPS  P   PT  VDD VDD sg13_lv_pmos w=8u l=1u m=3 $ up source, 30 uA, |Vdsat| about 0.15 V; gate trimmed by A1
+XMNS  N   NG  VSS VSS sg13_lv_nmos w=5u l=5u m=3 $ down source, 3 x MNR = 30 uA; 75 um2 against mismatch, W/L = 1 keeps it saturated at VCTRL = 0.3 VDD
+XMPU  VCTRL UPB P VDD sg13_lv_pmos w=4u l=0.13u $ up to the output; wide for a small drop at VCTRL = 0.7 VDD
+XMPUB VB    UP  P VDD sg13_lv_pmos w=4u l=0.13u $ up to the off path
+XMNU  VCTRL DN  N VSS sg13_lv_nmos w=2u l=0.13u $ down from the output
+XMNUB VB    DNB N VSS sg13_lv_nmos w=2u l=0.13u $ down from the off path
+* --- dummy branch: equal sources, switches held on, node Y
+XMPD  PD  PT  VDD VDD sg13_lv_pmos w=8u l=1u m=3 $ replica of MPS; its gm (>> A1's) keeps the Miller loop stable
+XMND  ND  NG  VSS VSS sg13_lv_nmos w=5u l=5u m=3 $ replica of MNS
+XMPDS Y   VSS PD  VDD sg13_lv_pmos w=4u l=0.13u $ replica of the on switch
+XMNDS Y   VDD ND  VSS sg13_lv_nmos w=2u l=0.13u $ replica of the on switch
+* A1: holds Y at VCTRL through PT, the up sources' gate (0.6-0.8 V, inside the output range of
+* whichever input pair is on); 2.5 uA tails keep its gm well under MPD's
+XMT1  T1  IB  VSS VSS sg13_lv_nmos w=0.5u l=1u $ 2.5 uA
+XM11  A11 Y     T1 VSS sg13_lv_nmos w=4u l=0.5u $ + input (Y up: PT up, less up current)
+XM12  PT  VCTRL T1 VSS sg13_lv_nmos w=4u l=0.5u
+XM13  A11 A11 VDD VDD sg13_lv_pmos w=4u l=1u
+XM14  PT  A11 VDD VDD sg13_lv_pmos w=4u l=1u
+XMT2  T2  PB  VDD VDD sg13_lv_pmos w=1u l=1u $ 2.5 uA
+XM15  A12 Y     T2 VDD sg13_lv_pmos w=4u l=0.5u $ + input
+XM16  PT  VCTRL T2 VDD sg13_lv_pmos w=4u l=0.5u
+XM17  A12 A12 VSS VSS sg13_lv_nmos w=2u l=1u
+XM18  PT  A12 VSS VSS sg13_lv_nmos w=2u l=1u
+XCC   PT  Y   cap_cmim w=20u l=20u $ 0.6 pF Miller compensation across MPD
+* A2: unity-gain buffer, VB = VCTRL; CVB carries the off-path charge while UP and DN differ
+XMT3  T3  IB  VSS VSS sg13_lv_nmos w=2u l=1u $ 10 uA
+XM21  A21 VCTRL T3 VSS sg13_lv_nmos w=4u l=0.5u
+XM22  VB  VB    T3 VSS sg13_lv_nmos w=4u l=0.5u
+XM23  A21 A21 VDD VDD sg13_lv_pmos w=4u l=1u
+XM24  VB  A21 VDD VDD sg13_lv_pmos w=4u l=1u
+XMT4  T4  PB  VDD VDD sg13_lv_pmos w=4u l=1u $ 10 uA
+XM25  A22 VCTRL T4 VDD sg13_lv_pmos w=4u l=0.5u
+XM26  VB  VB    T4 VDD sg13_lv_pmos w=4u l=0.5u
+XM27  A22 A22 VSS VSS sg13_lv_nmos w=2u l=1u
+XM28  VB  A22 VSS VSS sg13_lv_nmos w=2u l=1u
+XCVB  VB  VSS cap_cmim w=36u l=36u $ 2 pF: 30 uA for 1 ns moves VB 15 mV
+* --- enable
+XMEI  ENB EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ ENB = not EN
+XMEN  ENB EN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMPE  PT  EN  VDD VDD sg13_lv_pmos w=1u l=0.13u $ EN low: up sources off (overrides A1's 2.5 uA)
+XMNE  NG  ENB VSS VSS sg13_lv_nmos w=4u l=0.13u $ EN low: down sources off (sinks MPV2's 10 uA at a few mV)
+.ends

@@ -33,9 +33,9 @@ injected edge and the ring's a1 edge coincide.
 | cp | UP UPB DN DNB EN VCTRL IB VDD VSS | 30 uA pump, op-amp up/down matching; EN low turns the pump off |
 | lpf | VCTRL PRESET VCSET VDD VSS | R1 in series with C1, and C2, from VCTRL to VSS; PRESET high ties VCTRL to VCSET |
 | divider | CLK NSEL1 NSEL0 EOC DIVRT VDD VSS | three extended-range 2/3 cells; N = 7 + NSEL (0, 1, 2); EOC high for one ring period; DIVRT retimed by CLK |
-| wingen | A4 EOC REFI RLG_EN WIN VDD VSS | flip-flop clocked by A4 samples EOC, reset by REFI; WIN = that and RLG_EN |
+| wingen | A4 EOC REFI RLG_EN WIN VDD VSS | flip-flop clocked by A4 samples EOC and RLG_EN together, reset by REFI; WIN is its output, so a window in progress finishes when RLG_EN falls |
 | lksense | UP DN REFD LK SLIP_UP SLIP_DN VDD VSS | LK high while the PFD error stays within +-150 ps; slip flags |
-| fcnt | CLK GATE C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS | ripple count of CLK/2 while GATE is high; cleared while GATE is low |
+| fcnt | CLK GATE C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS | ripple count of CLK/2 while GATE is high; cleared by an internal pulse on GATE's rising edge; while GATE is low the count holds (static, at least 1 us), read one reference period after GATE falls |
 | vcwin | VCTRL VCLO VCHI IB VC_HI VC_LO VDD VSS | VC_HI = VCTRL above VCHI, VC_LO = VCTRL below VCLO, each with at least 10 mV hysteresis |
 | dcc | A2 A2B EN IB SENSE DCO VDD VSS | threshold-moved buffer, RC integrator of SENSE (the pin CLK_ADC), error amplifier |
 | outbuf | DCO CLK_ADC VDD VSS | output buffer into the ADC's 0.5 pF |
