@@ -8,7 +8,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 LOOP   := build/signoff/pukar.sim.loop/spec/loop/tt
 
-.PHONY: all venv loop test pytest signoff model clean
+.PHONY: all venv loop test pytest signoff plots clean
 
 all: test
 
@@ -23,6 +23,10 @@ venv: $(VENV)/.done
 loop: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/pukar.toml loop --corner tt
 	cp $(LOOP)/lock.png docs/plots/lock_tt.png
+
+# The tuning-curve plot, from the newest ring-bench run at tt, 27 C under build/signoff.
+plots: venv
+	$(PY) model/plot_tuning.py
 
 pytest: venv
 	$(PY) -m pytest -q tests

@@ -3,9 +3,12 @@
 * Emulation (ideal sources; no ring, no rlg_core):
 * - Ring period T = 8 tau, tau = T/8 (357.1, 312.5, 277.8 ps). The ring's node a1 rises at
 *   t0 + k T with t0 = T; the tap pins are square waves (50 % duty, 40 ps linear edges) whose
-*   50 % crossings lag their nodes by a tap-buffer delay of 60 ps:
-*   A3B pin rises at a1 - 2 tau + 60 ps (the divider's CLK), A4 pin at a1 - tau + 60 ps.
-* - REFI, the injected edge's logic copy, rises 50 ps after the a1 edge that the loop realigns,
+*   50 % crossings lag their nodes by rlg_core's tap-buffer delay, taplag:
+*   A3B pin rises at a1 - 2 tau + taplag (the divider's CLK), A4 pin at a1 - tau + taplag.
+*   taplag = 230 ps and refilag = 180 ps are rlg_core's own at tt, 400 MHz (ring bench, tt 27 C:
+*   A3B lags a3b by about 230 ps, refi_lag_ps 179); at ss_hot the real lags are longer, so that
+*   corner's figures here are not its worst case.
+* - REFI, the injected edge's logic copy, rises refilag after the a1 edge that the loop realigns,
 *   with the same 40 ps edge, and stays high for half a ring period. The realigned a1 edge is the one
 *   two stage delays after the divider's aligned A3B edge, as at lock: REFI is an ideal a1 + 50 ps
 *   square wave passed only while DIVRT is high (DIVRT rises just after the aligned A3B edge and
@@ -15,7 +18,7 @@
 *   leadN_ps  from WIN rising (50 %) to the realigned a1 node edge; the window must lead it
 *   widthN_ps WIN high time (50 % to 50 %)
 *   closeN_ps from the injected edge (the realigned a1 node edge) to WIN falling (50 %);
-*             it includes REFI's 50 ps lag
+*             it includes REFI's lag
 *   reopen    WIN openings (rising through 25 % of VDD) in 22-62 ns beyond one a REFI edge, all N
 *   t_eocN_ps falling CLK pin (50 %) to EOC rising; t_divrtN_ps aligned CLK pin edge to DIVRT rising
 *   periodN   DIVRT period in ring periods (must equal N)
@@ -28,15 +31,17 @@
 .param nsel0 = 1
 .param tper = {8*tau}
 .param tedge = 40p
+.param taplag = 230p
+.param refilag = 180p
 
 * supply ramps up over 1 ns (a power-up start: the operating point at 0 V is trivial, and the divider,
 * which has no reset, must leave whatever state it wakes in)
 VDD vdd 0 PWL(0 0 1n {vdd})
 * tap pins: 50 % crossing = delay + tedge/2
-VA3B a3b 0 PULSE(0 {vdd} {6*tau + 60p - tedge/2} {tedge} {tedge} {4*tau - tedge} {tper})
-VA4  a4  0 PULSE(0 {vdd} {7*tau + 60p - tedge/2} {tedge} {tedge} {4*tau - tedge} {tper})
-* a1 + 50 ps (the injected edge's logic copy, every ring period; gated below)
-VA1P a1p 0 PULSE(0 {vdd} {8*tau + 50p - tedge/2} {tedge} {tedge} {4*tau - tedge} {tper})
+VA3B a3b 0 PULSE(0 {vdd} {6*tau + taplag - tedge/2} {tedge} {tedge} {4*tau - tedge} {tper})
+VA4  a4  0 PULSE(0 {vdd} {7*tau + taplag - tedge/2} {tedge} {tedge} {4*tau - tedge} {tper})
+* a1 + refilag (the injected edge's logic copy, every ring period; gated below)
+VA1P a1p 0 PULSE(0 {vdd} {8*tau + refilag - tedge/2} {tedge} {tedge} {4*tau - tedge} {tper})
 BREFI refi 0 V = v(a1p) * (v(divrt) > v(vdd)/2 ? 1 : 0)
 VN1 nsel1 0 {vdd*nsel1}
 VN0 nsel0 0 {vdd*nsel0}
@@ -81,7 +86,8 @@ foreach nn 7 8 9
   let vq = vecmax(v(vdd))/4
   * the first REFI edge after 30 ns and its window
   meas tran t_refi_$nn when v(refi)=vh rise=1 from=22n
-  let t_a1 = t_refi_{$nn} - 50p
+  * 180p and 230p below are refilag and taplag (the .param values above)
+  let t_a1 = t_refi_{$nn} - 180p
   let t_from = t_a1 - 4*tu
   meas tran t_wr_$nn when v(win)=vh rise=1 from=$&t_from
   let tw_r = t_wr_{$nn}
@@ -90,8 +96,8 @@ foreach nn 7 8 9
   let lead{$nn}_ps = (t_a1 - tw_r)*1e12
   let width{$nn}_ps = (tw_f - tw_r)*1e12
   let close{$nn}_ps = (tw_f - t_a1)*1e12
-  * divider delays at that cycle: aligned A3B edge = t_a1 - 2 tau + 60 ps
-  let t_clk = t_a1 - 2*tu + 60p
+  * divider delays at that cycle: aligned A3B edge = t_a1 - 2 tau + taplag
+  let t_clk = t_a1 - 2*tu + 230p
   let t_from2 = t_clk - 6*tu
   meas tran t_er_$nn when v(eoc)=vh rise=1 from=$&t_from2
   meas tran t_dr_$nn when v(divrt)=vh rise=1 from=$&t_from2

@@ -6,7 +6,7 @@
 The ring bench (bench/ring.sp) writes tuning.txt in its run folder: for each band code the
 frequency at VCTRL = 0.35, 0.50 and 0.65 VDD (fl_mhz, fc_mhz, fh_mhz), the ring's supply power and
 its shared-node voltage at the window centre. Without RUN_FOLDER the newest tt, 27 C run under
-build/signoff is taken. The plot is generated: its source is that run.
+build/signoff is taken. Bands centred outside 280-560 MHz are swept at the centre only. The plot is generated: its source is that run.
 """
 
 import argparse
@@ -20,18 +20,18 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def read_tuning(path):
-    """{column: array} from ngspice's printed table (Index, then one column a vector)."""
-    rows, names = {}, None
+    """{column: array of 32} from ngspice's printed table (pages of Index and some columns)."""
+    columns, names = {}, None
     for line in Path(path).read_text().split("\n"):
         words = line.split()
         if words and words[0] == "Index":
             names = words[1:]
         elif names and words and re.fullmatch(r"\d+", words[0]) and len(words) == len(names) + 1:
-            rows[int(words[0])] = [float(word) for word in words[1:]]
-    if len(rows) != 32:
-        raise SystemExit(f"{path}: {len(rows)} band rows, not 32: not a whole ring-bench run")
-    data = np.array([rows[k] for k in range(32)])
-    return {name: data[:, k] for k, name in enumerate(names)}
+            for name, word in zip(names, words[1:]):
+                columns.setdefault(name, {})[int(words[0])] = float(word)
+    if not columns or any(sorted(column) != list(range(32)) for column in columns.values()):
+        raise SystemExit(f"{path}: not 32 band rows in every column: not a whole ring-bench run")
+    return {name: np.array([column[k] for k in range(32)]) for name, column in columns.items()}
 
 
 def newest_run():
@@ -53,8 +53,10 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     band = np.arange(32)
+    # the bench sweeps the window ends only for bands centred in 280-560 MHz; 0 marks the others
+    table = {name: np.where(values > 0, values, np.nan) for name, values in table.items()}
     fig, axis = plt.subplots(figsize=(7, 4))
-    axis.fill_between(band, table["fl_mhz"], table["fh_mhz"], alpha=0.3, label="VCTRL 0.35-0.65 VDD")
+    axis.fill_between(band, table["fl_mhz"], table["fh_mhz"], alpha=0.3, label="VCTRL 0.35-0.65 VDD (swept bands)")
     axis.plot(band, table["fc_mhz"], ".-", lw=0.8, label="VCTRL 0.50 VDD")
     for f in (340, 400, 460):
         axis.axhline(f, color="grey", lw=0.6, ls="--")

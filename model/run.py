@@ -205,6 +205,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* 10 GOhm from every node to ground: the lean flip-flops' dynamic nodes float at DC, and without it the
+* operating point of the whole core fails gmin and source stepping (docs/notes/loop-operating-point.md);
+* 0.1 nA a volt is far below every device's leakage and moves VCTRL by under 0.1 ps a period
+option rshunt=1e10
 tran 10p {t_stop} 0 50p
 wrdata {name}.txt v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(xcore.win) v(xcore.a1) v(xcore.refi) v(xcore.divrt) v(xcore.refd) i(vdd) v(clk_adc) v(lk) v(xcore.xrlg.vr)
 .endc
@@ -217,7 +221,7 @@ def loop_deck(corner, name, band, vpreset, vr0, ref, t_rel, t_on, t_stop, n):
                             b4=b[0] * vdd, b3=b[1] * vdd, b2=b[2] * vdd, b1=b[3] * vdd, b0=b[4] * vdd,
                             t_rel=t_rel, t_rel_end=t_rel + 1e-9, t_on=t_on, t_on_end=t_on + 1e-9,
                             vpreset=f"{vpreset:.5f}", vr0=f"{vr0:.4f}", vr0h=f"{vr0 / 2:.4f}", t_stop=t_stop, name=name)
-    corner.deck(name, body, minutes=55)
+    corner.deck(name, body, minutes=90)
     return read_wrdata(corner.dir / f"{name}.txt")
 
 

@@ -10,20 +10,20 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
 | D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench at tt prints `pfd_err_mean_ps` and `a1_pre_err_ps` | built; the forced-pump-offset spur check is pending with the spur row |
-| D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide; wingen samples it with A4 and is reset by the injected edge REFI | `wingen` bench at N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`) | built |
-| D3 spur budget hid periodic jitter, beta unbounded | the ring bench prints beta; the periodic term and ofscal are not built | ring bench (`beta`) | pending: fit bench (periodic term), ofscal cell, loop trim and spur |
+| D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide, from the falling CLK edge; wingen samples it (and RLG_EN) with A4 and is reset by the injected edge REFI | `wingen` bench at N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`), with rlg_core's own tap lags | built; no window reopens, but with rlg_core's slow tap buffers the lead and the close miss their rows (`docs/notes/wingen-tap-lag.md`): open, in `signoff/pending` |
+| D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by a project row on the ring bench's `beta`; the periodic term and ofscal are not built | ring bench (row `realign_beta`, 15 points) | partly built; pending: fit bench (periodic term), ofscal cell, loop trim and spur |
 | D4 every drift band step raised loss of lock | LK-based loss of lock blanked during a commanded relock | none yet | pending: controller (`rtl/`) and its logic bench |
 | D5 ramp lag and ring drift unbudgeted | vti's VCTRL branch has a temperature weight (`ip/rlg_core.spice`) | ring rows at -40, 27, 125 C | drift figure and ramp lag pending: fit bench |
 | D6 corners paired slow-hot and fast-cold only | ring rows at -40, 27, 125 C at all five corners (locked `at`) | `ring` bench, 15 points | built; misses listed in `signoff/pending` |
-| D7 injector fed from the ring's shared node | replica and injector run on `vrr`, a buffered copy of the ring's shared-node voltage with its own decoupling | ring bench prints `disturb_off_ps`, `disturb_on_ps`, `beta` | built at tt; ss_hot and ff_cold figures come from the same bench in the CI run |
-| D8 pump current scaled with N, loop-gain spread | Icp is one value for every N; R1, C1, C2 near 18 kOhm, 31 pF, 1.6 pF (`ip/lpf.spice`) | `loop` bench locks at tt | bandwidth and margin rows pending: fit bench |
-| D9 band search could not resolve one band | fcnt counts a ring tap / 2 while GATE is high | none yet | pending: controller and logic bench |
-| D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring node | `ring` bench (`fmin_mhz`, `fmax_mhz`) | built |
-| D11 no simulation-time budget | one thread a run, `minutes` on every bench, loop starts from the picked band with VCTRL preset | CI wall time per bench in the README | built |
+| D7 injector fed from the ring's shared node | replica and injector run on `vrr`, a buffered copy of the ring's shared-node voltage (an OTA driving a PMOS pass device) with 90 pF of its own decoupling | ring bench prints `disturb_off_ps`, `disturb_on_ps` and `beta` at every corner and temperature | built |
+| D8 pump current scaled with N, loop-gain spread | Icp is one value for every N, set by 0.45 VDD across an rppd of 3 x R1 at R1's width, so Icp R1 tracks (0.515-0.614 V over corners, pump DC sweep); R1, C1, C2 = 17.8 kOhm, 31 pF, 1.6 pF (`ip/lpf.spice`) | pfdcp bench prints `icp_r1_v`; `loop` bench at tt | bandwidth and margin rows pending: fit bench |
+| D9 band search could not resolve one band | fcnt counts a ring tap (A1) / 2 while GATE is high, holds while it is low, clears on its rising edge | scratch checks only (160 counts in 640 ns of 500 MHz at tt, ss_hot, ff_cold) | pending: controller and logic bench |
+| D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 (2.41 at tt) with a 20 fF wiring allowance on every ring and replica node | `ring` bench (`fmin_mhz`, `fmax_mhz`, 15 points) | built |
+| D11 no simulation-time budget | one thread a run, `minutes` on every bench, the loop starts phase-aligned from the picked band with VCTRL preset | CPU time per bench in the README | the loop bench is several times over the plan's 16 CPU-minutes (`docs/notes/loop-simulation-time.md`): open |
 | D12 phase step too large, spur window too early | the loop's step and spur parts are not built | none yet | pending: loop step and spur parts, with the model comparison |
 
 ## Second review
 
 | case | what was run | state |
 |---|---|---|
-| 1 Replica fed the ring's current but switching at 50 MHz does not have the ring's delay | the replica and injector run from `vrr`, a copy of the ring's shared-node voltage, not of its current; the ring bench prints the injected edge against the ring's own a1 edge | see the issue's closing note for the figures |
+| 1 Replica fed the ring's current but switching at 50 MHz does not have the ring's delay | held for the plan. The replica (two shaping stages and two ring stages, band-loaded like ring nodes) and the injector run from `vrr`, a buffered copy of the ring's shared-node voltage, not of its current. The ring bench prints `offset_ps`, the error at which one window leaves a1's phase unchanged against the lock point: -1.4 ps at tt 27 C, +1.2 and +1.4 ps at tt -40 and 125 C, +11.6 ps at ss -40 C (standalone ring-bench runs at band 15, before the CI run) | row `replica_offset` (within the +-40 ps trim) at every corner and temperature; N = 7 and 9 are not run (the bench takes the band nearest 400 MHz) |
