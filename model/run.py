@@ -351,7 +351,8 @@ def loop(corner, n=N_DEFAULT):
     if up.size < 1 or divrt.size < 2:
         raise BenchError(f"probe: {up.size} UP and {divrt.size} DIVRT edges in 60 ns; the core does not run")
     d_up = up[0] - 2.05e-9
-    after = [d - v for v in divrt[1:] for d in dn if 0 < d - v < 2e-9]
+    # DN rises after a DIVRT edge only where the PFD was reset before it (the REF edge at 2 ns resets it)
+    after = [d - v for v in divrt for d in dn if 0 < d - v < 2e-9]
     if not after:
         raise BenchError("probe: DN did not follow DIVRT")
     d_dn = after[0]
