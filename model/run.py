@@ -215,13 +215,13 @@ wrdata {name}.txt v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(xcore.win) v(xcore.a1
 """
 
 
-def loop_deck(corner, name, band, vpreset, vr0, ref, t_rel, t_on, t_stop, n):
+def loop_deck(corner, name, band, vpreset, vr0, ref, t_rel, t_on, t_stop, n, minutes=90):
     vdd, nsel, b = corner.vdd, n - 7, bits(band)
     body = LOOP_DECK.format(root=ROOT, vdd=vdd, ref=ref, nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
                             b4=b[0] * vdd, b3=b[1] * vdd, b2=b[2] * vdd, b1=b[3] * vdd, b0=b[4] * vdd,
                             t_rel=t_rel, t_rel_end=t_rel + 1e-9, t_on=t_on, t_on_end=t_on + 1e-9,
                             vpreset=f"{vpreset:.5f}", vr0=f"{vr0:.4f}", vr0h=f"{vr0 / 2:.4f}", t_stop=t_stop, name=name)
-    corner.deck(name, body, minutes=90)
+    corner.deck(name, body, minutes=minutes)
     return read_wrdata(corner.dir / f"{name}.txt")
 
 
@@ -331,7 +331,7 @@ def loop(corner, n=N_DEFAULT):
     #    core (bias cell, loads), which moves the preset by the band's measured gain; the second,
     #    at the corrected preset, where the divider's edges fall and the delays from REF to UP and
     #    from DIVRT to DN, so that the reference starts phase-aligned.
-    first = loop_deck(corner, "loop_freq", band, vpreset, vr0, "0", t_rel=1, t_on=1, t_stop=30e-9, n=n)
+    first = loop_deck(corner, "loop_freq", band, vpreset, vr0, "0", t_rel=1, t_on=1, t_stop=30e-9, n=n, minutes=15)
     a1 = crossings(first["time"], first["v(xcore.a1)"], vdd / 2)
     if a1.size < 8:
         raise BenchError(f"probe: {a1.size} a1 edges in 30 ns; the ring does not run in the core")
@@ -343,7 +343,7 @@ def loop(corner, n=N_DEFAULT):
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vpreset_core = {vpreset:.4f}")
     probe = loop_deck(corner, "loop_probe", band, vpreset, vr0, f"pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0)",
-                      t_rel=1, t_on=1, t_stop=60e-9, n=n)
+                      t_rel=1, t_on=1, t_stop=60e-9, n=n, minutes=15)
     t, half = probe["time"], vdd / 2
     up = crossings(t, probe["v(xcore.up)"], half)
     divrt = crossings(t, probe["v(xcore.divrt)"], half)

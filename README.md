@@ -31,7 +31,48 @@ Cells and ports: `docs/blocks.md`. One block a file under `ip/`; `ip/pukar_core.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is printed by a bench of `signoff/pukar.toml`; "CI run" is the whole sign-off
+(`signoff run signoff/pukar.toml`, the last step of `make test`) on a clean clone, 2026-12-20, whose
+report is `build/signoff/pukar/report.json`. All blocks are first-cut schematics (no layout yet).
+Rows not yet built or not yet met stand in `signoff/pending`, with their reasons.
+
+| row (limit) | figure | where | state |
+|---|---|---|---|
+| lock_tt: whole loop locks at tt (project row) | locked = 1: over the last 50 reference periods with realignment on, PFD error -8.3 ps mean, 20.8 ps peak; 399.999 MHz; a window in every period | loop bench, tt, N = 8, band 15 | met |
+| lock: locks at every corner | locked at tt, sf, fs; not at ff_cold (PFD error -88 ps mean, 118 ps peak); ss_hot: the core's operating point does not converge | loop bench, 5 corners | pending |
+| power <= 12 mW (tt) | 2.41 mW | loop bench, tt, locked loop, 0.5 pF on CLK_ADC | met |
+| ring_fmin <= 340 MHz | 323.8 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C | met |
+| ring_fmax >= 460 MHz | 582.4 MHz worst (ss_hot, 125 C) | ring bench, 15 points | met |
+| band_step <= 5 % | 4.10 % worst (ss_hot, 27 C) | ring bench, 15 points | met |
+| band_overlap >= 3 % | 2.28 % worst (ss_hot, 125 C); 2.28-9.72 % | ring bench, 15 points | pending |
+| replica_offset within +-40 ps (second review, case 1) | -25.7 to +26.9 ps | ring bench, 15 points | met |
+| realign_beta 0.6-0.9 (D3, D7) | 0.582-0.663 (0.582 at fs, -40 C) | ring bench, 15 points | pending |
+| static_phase_error <= 50 ps | 31.8 ps worst (ss_hot) | pfdcp bench, 25 mismatch samples x 5 corners | met |
+| duty 48.5-51.5 % | 49.68-50.31 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input | met |
+| wingen_lead >= 150 ps (D2) | 2.7 ps (tt), -13.0 ps (ss_hot), 12.7 ps (ff_cold) | wingen bench, N = 7, 8, 9, with rlg_core's tap lags | pending |
+| wingen_close <= 300 ps (D2) | 324 ps (tt), 378 ps (ss_hot), 286 ps (ff_cold) | wingen bench | pending |
+| wingen_reopen = 0 (D2) | 0 | wingen bench, tt, ss_hot, ff_cold | met |
+| bw_off, pm_off, jitter, ramp rows | not built (fit bench) | | pending |
+| spur, step_agreement | not built (loop bench parts) | | pending |
+| logic_bench, flow rows | not built (controller) | | pending |
+
+The loop bench picks the band from the ring alone (ideal 10 uA bias), moves the VCTRL preset by a
+30 ns probe of the whole core (at tt: 403.6 MHz at 0.626 V, so 0.589 V with the band's 96.6 MHz/V),
+starts the reference phase-aligned from a second probe, runs 0.3 us with realignment off (the PFD
+error stood near +150 ps when RLG_EN rose, so `locked_off` is 0) and 1.1 us with it on. With
+realignment on, the ring's own a1 edge came 18.9 ps before the injected edge's logic copy and each
+window moved a1 by 6.5 ps (tt, `a1_pre_err_ps`, `a1_shift_ps`; review D1).
+
+Other figures: Kvco 96.6 MHz/V at band 15 (loop bench's ring pick, tt); rlg_core 1.24 mW and
+beta 0.63 at tt 27 C (ring bench); Icp 31.0-32.6 uA and Icp R1 0.55-0.58 V at tt (pfdcp bench);
+CLK_ADC edges 78-84 ps at tt, 109-120 ps at ss_hot (dcc bench). The linear model (`model/rpll.py`,
+architecture defaults, not yet fitted): crossover 1.04 MHz, margin 60.7 deg, -3 dB bandwidth
+1.65 MHz with realignment off.
+
+Plots: `docs/plots/lock_tt.png` (the loop at tt: VCTRL, PFD error, WIN; made by `make loop`),
+`docs/plots/tuning_tt.png` (tuning curves at tt, 27 C, from the ring bench; made by `make plots`),
+`docs/plots/model_lock.png` (the behavioural loop; made by `python3 model/behav.py`).
+
 
 ## Commands
 
@@ -63,4 +104,17 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 ## CI time per bench
 
-CI_TIMES
+Measured in the CI run above (8 cores, `signoff run` with 8 workers, one ngspice thread a run):
+51 minutes wall and 341 CPU-minutes for the whole of `.ci/run`. Wall minutes a run, from each run
+folder's file times, with eight runs side by side:
+
+| bench | runs | minutes a run (mean / most) | minutes in all |
+|---|---|---|---|
+| loop (ring pick, two probes, 1.4 us of the whole core) | 5 | 42.6 / 50.1 (ss_hot stopped by hand after its probe hung; it now stops at 15 minutes) | 212.7 |
+| ring (32 bands at the window centre, ends of the bands near range, realignment runs) | 15 | 7.0 / 8.3 | 105.0 |
+| pfdcp (mismatch) | 125 | 0.27 / 0.38 | 33.2 |
+| dcc (mismatch) | 125 | 0.27 / 0.34 | 33.8 |
+| wingen | 3 | 0.89 / 0.94 | 2.7 |
+
+The loop bench is far over the plan's 16 CPU-minutes a run (review D11,
+`docs/notes/loop-simulation-time.md`): on a 2-core machine this CI would not fit in 120 minutes.

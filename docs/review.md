@@ -9,7 +9,7 @@ quoted come from the CI run recorded in the README's results table unless a row 
 
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
-| D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench at tt prints `pfd_err_mean_ps` and `a1_pre_err_ps` | built; the forced-pump-offset spur check is pending with the spur row |
+| D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench prints `pfd_err_mean_ps` and `a1_pre_err_ps`: at tt -8.3 ps and 18.9 ps with realignment on | built; the forced-pump-offset spur check is pending with the spur row |
 | D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide, from the falling CLK edge; wingen samples it (and RLG_EN) with A4 and is reset by the injected edge REFI | `wingen` bench at N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`), with rlg_core's own tap lags | built; no window reopens, but with rlg_core's slow tap buffers the lead and the close miss their rows (`docs/notes/wingen-tap-lag.md`): open, in `signoff/pending` |
 | D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by a project row on the ring bench's `beta`; the periodic term and ofscal are not built | ring bench (row `realign_beta`, 15 points) | partly built; pending: fit bench (periodic term), ofscal cell, loop trim and spur |
 | D4 every drift band step raised loss of lock | LK-based loss of lock blanked during a commanded relock | none yet | pending: controller (`rtl/`) and its logic bench |
