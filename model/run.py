@@ -262,7 +262,7 @@ def judge_loop(wave, vdd, n, t_on, t_stop, periods=50):
             times.append(tu)
     errors, times = np.array(errors), np.array(times)
     last = errors[times >= start]
-    before = errors[(times >= t_on - 10 * tref) & (times < t_on)]
+    off = errors[(times >= t_on - 10 * tref) & (times < t_on)]
     windows = [np.count_nonzero((win >= r) & (win < r + tref)) for r in refd if start <= r < t_stop - tref]
     edges = a1[a1 >= start]
     f_mean = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 2 else 0.0
@@ -283,7 +283,7 @@ def judge_loop(wave, vdd, n, t_on, t_stop, periods=50):
             shift.append(own - after[0])
     return {
         "locked": int(bool(locked)),
-        "locked_off": int(bool(before.size >= 8 and np.all(np.abs(before) <= 100e-12))),
+        "locked_off": int(bool(off.size >= 8 and np.all(np.abs(off) <= 100e-12))),
         "f_mean_mhz": f_mean / 1e6,
         "pfd_err_mean_ps": float(np.mean(last)) * 1e12 if last.size else float("nan"),
         "pfd_err_max_ps": float(np.max(np.abs(last))) * 1e12 if last.size else float("nan"),
