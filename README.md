@@ -69,8 +69,9 @@ CLK_ADC edges 78-84 ps at tt, 109-120 ps at ss_hot (dcc bench). The linear model
 architecture defaults, not yet fitted): crossover 1.04 MHz, margin 60.7 deg, -3 dB bandwidth
 1.65 MHz with realignment off.
 
-Plots: `docs/plots/lock_tt.png` (the loop at tt: VCTRL, PFD error, WIN; made by `make loop`),
-`docs/plots/tuning_tt.png` (tuning curves at tt, 27 C, from the ring bench; made by `make plots`),
+Plots: `docs/plots/lock_tt.png` (the loop at tt: VCTRL, PFD error, WIN; the CI run's tt loop, as
+`make loop` makes it), `docs/plots/tuning_tt.png` (tuning curves from the CI run's ring bench at tt,
+27 C; `make plots` draws it from the newest such run),
 `docs/plots/model_lock.png` (the behavioural loop; made by `python3 model/behav.py`).
 
 
@@ -104,17 +105,17 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 ## CI time per bench
 
-Measured in the CI run above (8 cores, `signoff run` with 8 workers, one ngspice thread a run):
-51 minutes wall and 341 CPU-minutes for the whole of `.ci/run`. Wall minutes a run, from each run
-folder's file times, with eight runs side by side:
+Measured in the CI run of the final code (8 cores, `signoff run` with 8 workers, one ngspice thread
+a run): 46 minutes wall and 339 CPU-minutes for the whole of `.ci/run`. Wall minutes a run, from
+each run folder's file times, with eight runs side by side:
 
 | bench | runs | minutes a run (mean / most) | minutes in all |
 |---|---|---|---|
-| loop (ring pick, two probes, 1.4 us of the whole core) | 5 | 42.6 / 50.1 (ss_hot stopped by hand after its probe hung; it now stops at 15 minutes) | 212.7 |
-| ring (32 bands at the window centre, ends of the bands near range, realignment runs) | 15 | 7.0 / 8.3 | 105.0 |
-| pfdcp (mismatch) | 125 | 0.27 / 0.38 | 33.2 |
-| dcc (mismatch) | 125 | 0.27 / 0.34 | 33.8 |
-| wingen | 3 | 0.89 / 0.94 | 2.7 |
+| loop (ring pick, two probes, 1.4 us of the whole core) | 5 | 36.5 / 45.5 (ss_hot ends when its first probe runs over 15 minutes) | 182.6 |
+| ring (32 bands at the window centre, ends of the bands near range, realignment runs) | 15 | 6.0 / 6.6 | 90.2 |
+| pfdcp (mismatch) | 125 | 0.22 / 0.28 | 27.5 |
+| dcc (mismatch) | 125 | 0.34 / 0.40 | 42.2 |
+| wingen | 3 | 0.76 / 0.80 | 2.3 |
 
 The loop bench is far over the plan's 16 CPU-minutes a run (review D11,
 `docs/notes/loop-simulation-time.md`): on a 2-core machine this CI would not fit in 120 minutes.
