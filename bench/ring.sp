@@ -29,7 +29,7 @@ vwin win 0 pwl(0 0 {twon} 0 {twon+50p} {wlev*vdd} {twoff} {wlev*vdd} {twoff+50p}
 * IB from its own supply, so that i(vdd) is rlg_core's VDD current alone
 vib vib 0 {vdd}
 iib vib ib 10u
-xdut ref vctrl win b4 b3 b2 b1 b0 ib a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
+xdut ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
 ca1 a1 0 10f
 ca1b a1b 0 10f
 ca2 a2 0 10f

@@ -1,27 +1,29 @@
 * PUKAR core: the leaf cells wired as the PUKAR architecture's "Loop" section draws them.
 * Not a signoff cell (a listed parent would hide its children's layout): benches .include it.
-* Controls that the controller will drive (RLG_EN, PRESET, VCSET, CPEN, band, NSEL, GATE) are ports here.
+* Controls that the controller drives (RLG_EN, PRESET, CPEN, PD, RST, band, NSEL, GATE, OEN) are ports here.
 *
 * Ports: REF        50 MHz reference input
 *        NSEL1 NSEL0  N = 7 + NSEL
 *        B4..B0     band code (0 = highest frequency)
 *        RLG_EN     realignment enable (gates WIN)
-*        PRESET VCSET  ties VCTRL to VCSET (band search and band steps)
+*        PRESET     ties VCTRL to VCSET, vcbuf's copy of VC_MID (band search and band steps; F3)
 *        CPEN       charge pump enable
-*        PD GATE    bias power-down; frequency-count gate
+*        PD         power-down: bias cell off, the whole vti off (F1)
+*        RST        ring reset: a1 held low, a1b high until the sequencer releases it (F1)
+*        GATE       frequency-count gate
 *        OEN        output clock enable (corrector and buffer)
 *        CLK_ADC    the ADC's sampling clock (0.5 pF outside)
 *        LK SLIP_UP SLIP_DN VC_HI VC_LO C7..C0  status to the controller
-.subckt pukar_core REF NSEL1 NSEL0 B4 B3 B2 B1 B0 RLG_EN PRESET VCSET CPEN PD GATE OEN
+.subckt pukar_core REF NSEL1 NSEL0 B4 B3 B2 B1 B0 RLG_EN PRESET CPEN PD RST GATE OEN
 + CLK_ADC LK SLIP_UP SLIP_DN VC_HI VC_LO C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS
 * bias: IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators; window references
 xbias PD ib1 ib2 ib3 ib4 vclo vcmid vchi VDD VSS bias
 * the realigned ring with its band bank, vti, replica, injector, switches and reference buffer
-xrlg REF vctrl win B4 B3 B2 B1 B0 ib1 a1 a1b a2 a2b a3b a4 refd refi VDD VSS rlg_core
+xrlg REF vctrl win B4 B3 B2 B1 B0 ib1 RST PD a1 a1b a2 a2b a3b a4 refd refi VDD VSS rlg_core
 * PFD: reference (refd, through its matched ref flop) against the retimed divider output
 xpfd refd divrt up upb dn dnb VDD VSS pfd
 xcp up upb dn dnb CPEN vctrl ib2 VDD VSS cp
-xlpf vctrl PRESET VCSET VDD VSS lpf
+xlpf vctrl PRESET vcset VDD VSS lpf
 * divider clocked by the ring's own edge two stages ahead of the realigned node (review D1)
 xdiv a3b NSEL1 NSEL0 eoc divrt VDD VSS divider
 * window: a4 samples the end-of-count, the injected edge closes it (review D2)

@@ -99,7 +99,8 @@ XMP2 OUT m VDD VDD sg13_lv_pmos w=2u l=0.13u
 .ends rlg_tap
 
 * ---------------------------------------------------------------------------
-.subckt rlg_core REF VCTRL WIN B4 B3 B2 B1 B0 IB A1 A1B A2 A2B A3B A4 REFD REFI VDD VSS
+* RST high holds the ring (a1 low, a1b high); PD high turns the whole vti off (review F1).
+.subckt rlg_core REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI VDD VSS
 
 * --- vti: VCTRL and IB to the ring current --------------------------------
 * IB (10 uA) sinks in a diode NMOS; long L for matching and low flicker

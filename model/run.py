@@ -113,7 +113,7 @@ vb2 b2 0 {{b2*{vdd}}}
 vb1 b1 0 {{b1*{vdd}}}
 vb0 b0 0 {{b0*{vdd}}}
 iib vdd ib 10u
-xdut ref vctrl win b4 b3 b2 b1 b0 ib a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
+xdut ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
 ca1 a1 0 10f
 ca1b a1b 0 10f
 ca2 a2 0 10f
