@@ -8,7 +8,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 LOOP   := build/signoff/pukar.sim.loop/spec/loop/tt
 
-.PHONY: all venv loop test pytest signoff plots clean
+.PHONY: all venv loop test pytest signoff plots clean lint synth logic
 
 all: test
 
@@ -38,3 +38,21 @@ test: pytest signoff
 
 clean:
 	rm -rf build $(VENV)
+
+# ---- the controller (rtl/, tb/) ----
+RTL := rtl/ctrl_sync.sv rtl/ctrl_fcount.sv rtl/ctrl_lockdet.sv rtl/ctrl_bsearch.sv \
+       rtl/ctrl_ofscal.sv rtl/ctrl_regs.sv rtl/ctrl_seq.sv rtl/pukar_ctrl.sv
+
+# Verilator lint, every warning on
+lint:
+	verilator --lint-only -Wall --top-module pukar_ctrl $(RTL)
+
+# Yosys synthesis of the controller (generic cells), netlist and statistics under build/logic
+synth:
+	mkdir -p build/logic
+	yosys -q -p "read_slang $(RTL) --top pukar_ctrl; synth -top pukar_ctrl -flatten; \
+	  write_verilog -noattr build/logic/pukar_ctrl_syn.v; tee -o build/logic/stat.txt stat"
+
+# lint, synthesis with its latch count, and the self-checking bench, as signoff runs bench logic
+logic:
+	bash tb/run_logic.sh

@@ -1,0 +1,176 @@
+`timescale 1ns / 1ps
+// PUKAR logic bench: behavioural plant of the core, one step a reference period (20 ns).
+// Not product logic. It stands for ip/pukar_core.spice as the controller sees it:
+//   ring  f = FB proc (1 + KV (V - VMID)) (1 + TC (T - 27)) / (1 + CU band), running while PD
+//         and RST are low (a dead ring never runs); band 0 the fastest, f(0)/f(31) = 2.4, steps
+//         4.5 % (band 0) to 1.9 % (band 31), Kvco about 96 MHz/V at 400 MHz (the ring bench's)
+//   fcnt  counts f/2 while GATE is high (floor), holds while low, clears when GATE rises;
+//         cnt_err adds a count error: 0, +1, -1 or (2) a seeded random +-1 each window
+//   lpf   V: PRESET pulls it to VMID (tau 50 ns, vcbuf); the pump (CPEN) adds Icp e / C1 a period
+//         and Icp R1 e / T on top (R1 18 kOhm, C1 31 pF, Icp 30 uA)
+//   pfd   e, feedback lateness: e += N / f - T a period; past +-T it wraps, a slip flag for one
+//         period (SLIP_UP ring slow, SLIP_DN ring fast); realignment (RLG_EN) leaves (1 - BETA) e
+//   lksense LK = |e| < 150 ps; vcwin VC_HI above 0.65 VDD, VC_LO below 0.35 VDD, 10 mV hysteresis
+//   ofscal  EARLY = ring edge first: off_ps - (TRIM - 16) 2.5 ps + seeded noise > 0
+// Forcing knobs for the bench: lk_force (0 none, 1 LK low, 2 LK high), slip_req (one slip),
+// vc_force (VC_HI or VC_LO held high),
+// pump_dead (the pump never moves V), dead_tries (start-up attempts that find the ring dead).
+module pukar_plant (
+    input  logic       clk,
+    input  logic       por_n,   // power-on: plant state cleared
+    input  logic       PD,
+    input  logic       RST,
+    input  logic [4:0] BAND,
+    input  logic       PRESET,
+    input  logic       CPEN,
+    input  logic       RLG_EN,
+    input  logic       GATE,
+    input  logic [1:0] NSEL,
+    input  logic [4:0] TRIM,
+    output logic       LK,
+    output logic       SLIP_UP,
+    output logic       SLIP_DN,
+    output logic       VC_HI,
+    output logic       VC_LO,
+    output logic [7:0] CNT,
+    output logic       EARLY
+);
+  localparam real TREF = 20e-9;
+  localparam real FB = 671e6;  // band 0 at VMID, 27 C, proc = 1
+  localparam real CU = 0.04516;  // f(0) / f(31) = 1 + 31 CU = 2.4
+  localparam real KV = 0.24;  // 1/V
+  localparam real TC = -0.0005;  // 1/K: -8.25 % from -40 to 125 C
+  localparam real VDD = 1.2, VMID = 0.6, VHI = 0.78, VLO = 0.42, HYS = 0.01;
+  localparam real ICP = 30e-6, R1 = 18e3, C1 = 31e-12;
+  localparam real BETA = 0.6;
+  localparam real A_PRE = 0.33;  // 1 - exp(-20 ns / 50 ns)
+
+  // knobs
+  real proc = 1.0;
+  real temp = 27.0;
+  real off_ps = 0.0;
+  real cal_noise_ps = 1.0;
+  int cnt_err = 0;
+  int lk_force = 0;
+  int slip_req = 0;  // 1: one SLIP_UP, 2: one SLIP_DN
+  bit pump_dead = 0;
+  int dead_tries = 0;
+  int vc_force = 0;  // 1: VC_HI high, 2: VC_LO high
+  int seed = 1;
+
+  // state (blocking: read by the bench a moment after each edge)
+  real v, vint, e, acc, f;
+  bit gate_q, running, pd_q;
+  int attempts;  // power-ups (PD falling) seen
+  int err_w;  // this window's count error
+  int lk_run;  // consecutive LK-high periods
+  int windows;  // count windows completed
+  int last_window;  // length of the last count window, periods
+  int win_len;
+  int slips;  // slips produced
+
+  function automatic real fring(input int b, input real vc);
+    return FB * proc * (1.0 + KV * (vc - VMID)) * (1.0 + TC * (temp - 27.0)) / (1.0 + CU * b);
+  endfunction
+
+  // ideal count of band b at VMID over a 32-period window, before the floor
+  function automatic real count_of(input int b);
+    return fring(b, VMID) / 2.0 * 32.0 * TREF;
+  endfunction
+
+  int n, c;
+  real de;
+  bit lk_now, slip_u, slip_d;
+  always @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      v = 0.0;
+      vint = 0.0;
+      e = 0.0;
+      acc = 0.0;
+      f = 0.0;
+      gate_q = 1'b0;
+      running = 1'b0;
+      pd_q = 1'b1;
+      attempts = 0;
+      err_w = 0;
+      lk_run = 0;
+      windows = 0;
+      last_window = 0;
+      win_len = 0;
+      slips = 0;
+      LK <= 1'b0;
+      SLIP_UP <= 1'b0;
+      SLIP_DN <= 1'b0;
+      VC_HI <= 1'b0;
+      VC_LO <= 1'b0;
+      CNT <= 8'd0;
+      EARLY <= 1'b0;
+    end else begin
+      // the period just ended, with the controls the controller held through it
+      n = 7 + NSEL;
+      if (pd_q && !PD) attempts = attempts + 1;
+      pd_q = PD;
+      running = !PD && !RST && (attempts > dead_tries);
+      // loop filter
+      if (PD) vint = 0.0;
+      else if (PRESET) vint = vint + (VMID - vint) * A_PRE;
+      v = vint;
+      if (!PD && !PRESET && CPEN && !pump_dead && running) begin
+        vint = vint + ICP * e / C1;
+        v = vint + ICP * R1 * e / TREF;
+      end
+      if (v > VDD) v = VDD;
+      if (v < 0.0) v = 0.0;
+      // ring and phase error
+      f = running ? fring(BAND, v) : 0.0;
+      slip_u = 1'b0;
+      slip_d = 1'b0;
+      if (running) begin
+        e = e + n / f - TREF;
+        if (e > TREF) begin
+          e = e - TREF;
+          slip_u = 1'b1;
+        end else if (e < -TREF) begin
+          e = e + TREF;
+          slip_d = 1'b1;
+        end else if (RLG_EN) e = (1.0 - BETA) * e;
+      end else e = 0.0;
+      if (slip_req == 1) slip_u = 1'b1;
+      if (slip_req == 2) slip_d = 1'b1;
+      slip_req = 0;
+      if (slip_u || slip_d) slips = slips + 1;
+      SLIP_UP <= slip_u;
+      SLIP_DN <= slip_d;
+      // lock sense
+      lk_now = (lk_force == 1) ? 1'b0 : (lk_force == 2) ? 1'b1 :
+               (running && (e < 150e-12) && (e > -150e-12));
+      LK <= lk_now;
+      lk_run = lk_now ? lk_run + 1 : 0;
+      // window comparators
+      VC_HI <= (vc_force == 1) || (VC_HI ? (v > VHI - HYS) : (v > VHI));
+      VC_LO <= (vc_force == 2) || (VC_LO ? (v < VLO + HYS) : (v < VLO));
+      // frequency count: complete for the periods counted so far, in motion while GATE is high
+      if (GATE) begin
+        if (!gate_q) begin
+          acc = 0.0;
+          win_len = 0;
+          err_w = (cnt_err == 2) ? ((($random(seed) & 1) == 0) ? 1 : -1) : cnt_err;
+        end
+        acc = acc + f / 2.0 * TREF;
+        win_len = win_len + 1;
+        c = $rtoi(acc + 1e-6) + err_w;
+        if (c < 0) c = 0;
+        if (c > 255) c = 255;
+        CNT <= 8'(c);
+      end
+      if (gate_q && !GATE) begin
+        windows = windows + 1;
+        last_window = win_len;
+      end
+      gate_q = GATE;
+      // offset sense
+      EARLY <= (off_ps - (real'(TRIM) - 16.0) * 2.5 +
+                cal_noise_ps * real'($dist_normal(seed, 0, 1000)) / 1000.0) > 0.0;
+    end
+  end
+endmodule
