@@ -2,16 +2,16 @@
 // PUKAR controller: band search (the PUKAR architecture, Controller; the design review, D9).
 //
 // The ring runs at VC_MID (PRESET high, pump off). The count of A1/2 over 32 reference periods is
-// 16 N at the target (f0 = N x 50 MHz; 0.4 % a count). Band code 0 is the highest frequency, so
-// the count falls as the code rises. A 5-step successive approximation keeps a code bit while the
-// trial still counts at or above the target; it ends at the highest code c that counts >= target,
-// and c + 1 (the last trial that counted below it) brackets the target from the other side. Both
-// were measured, so the final band is the nearer of the two. fcnt counts whole periods of A1/2
-// in the window (and can lose the first: design note "fcnt: a count read while counting may be
-// wrong in any bit" and its successor), so a count reads about half a count low: c's distance
-// above the target reads half a count short, c + 1's below it half a count long. The pick adds
-// one count to c's side before comparing (a tie keeps c), which leaves the choice wrong only
-// where the two distances differ by less than a count, plus any error of the count itself.
+// 16 N at the target (f0 = N x 50 MHz; 0.78 % a count at N = 8). Band code 0 is the highest
+// frequency, so the count falls as the code rises. A 5-step successive approximation keeps a code
+// bit while the trial still counts at or above the target; it ends at the highest code c that
+// counts >= target, and c + 1 (the last trial that counted below it) brackets the target from the
+// other side. Both were measured, so the final band is the nearer of the two. fcnt counts whole
+// periods of A1/2 in the window (and can lose the first: design note "fcnt: a count read while
+// counting may be wrong in any bit" and its successor), so a count reads about half a count low:
+// c's distance above the target reads half a count short, c + 1's below it half a count long. The
+// pick adds one count to c's side before comparing (a tie keeps c), which leaves the choice wrong
+// only where the two distances differ by less than a count, plus any error of the count itself.
 //
 // Bank ends: if every trial kept its bit, c = 31 and nothing slower brackets the target; if none
 // did, band 0 was never measured, so it is counted in a sixth measurement. At either end the
