@@ -67,7 +67,8 @@ Every output but GATE comes from a flop (no decode glitch on an analog pin); GAT
    voting early, within one step (2.5 ps) of the crossing. Chosen over a bang-bang walk: five
    trials instead of up to sixteen, and the majority vote averages the flop's jitter-driven tosses
    near zero error. 5 x 48 = 240 periods (4.8 us).
-5. **Lock.** RLG_EN on (CTRL.RLGEN), OEN on (CTRL.OE), STATUS.LOCKED.
+5. **Lock.** RLG_EN on (CTRL.RLGEN), OEN on (CTRL.OE), STATUS.LOCKED. OEN, once on, stays on
+   through losses of lock and relocks (the corrector holds its state) until EN falls.
 6. **Loss of lock.** A slip (either flag), or LK low for the loss count (LOCKCFG.LOSN, 16): STATUS.LOL
    (sticky), RLG_EN off, back to acquisition in the same band.
 7. **Drift tracking** (CTRL.TRKEN; review D4). VC_HI or VC_LO for 8 periods: RLG_EN off for one
@@ -174,4 +175,7 @@ the step, BLANK = 4: 64), a slip inside the blanking; drift at both bank ends an
 bad register writes at every read-only and unused address; manual band; N changed while locked;
 six calibration offsets; an acquisition that never locks; the enables.
 Run (`signoff sim signoff/pukar.toml logic --corner tt`, 2026-12-20): failures 0, checks 284,
-lint_warnings 0, latches 0, 1490 generic cells; 4.5 s wall.
+lint_warnings 0, latches 0, 1490 generic cells; 3.3 s wall. The same bench built with Verilator 5
+(`verilator --binary --timing --top-module tb_pukar_ctrl tb/pukar_plant.sv tb/tb_pukar_ctrl.sv
+rtl/*.sv`, not part of the script) printed the same: failures 0, checks 284, two band steps in the
+ramp with LK low for 76 periods.
