@@ -20,7 +20,8 @@
 //   STEP_OFF  RLG_EN low for one period (a window in progress finishes); LK blanking starts.
 //   STEP_PRE  band +-1 (VC_HI: one band faster, code - 1), PRESET high and pump off for
 //          PRESET_LEN periods: VCTRL pre-stepped to VC_MID.
-//   STEP_WAIT pump on; LK high for the lock count -> LOCK (RLG_EN on again).
+//   STEP_WAIT pump on; LK high for the lock count -> LOCK (RLG_EN on again); no relock within
+//          ACQ_MAX periods (LK chattering, never low for the loss count) is loss of lock.
 //   Through STEP_*, a slip is loss of lock at once; LK low is loss of lock only once the blanking
 //   (LOCKCFG.BLANK x 16 periods, at most 240 periods = 4.8 us) has run out (the design review, D4).
 // At a bank end a drift step is not taken: STATUS.DRIFTEND, and the loop stays locked.
@@ -357,10 +358,13 @@ module ctrl_seq #(
             ld_clr  <= 1'b1;
           end else begin
             ld_clr <= 1'b1;  // LK means nothing while VCTRL is preset
-            if (tmr == 12'd0) st <= S_STEP_WAIT;
+            if (tmr == 12'd0) begin
+              st  <= S_STEP_WAIT;
+              tmr <= 12'(ACQ_MAX - 1);
+            end
           end
           S_STEP_WAIT:
-          if (lol_now) begin
+          if (lol_now || tmr == 12'd0) begin  // lost, or no relock within ACQ_MAX periods
             lol_set <= 1'b1;
             st      <= S_ACQ;
             tmr     <= 12'(ACQ_MAX - 1);

@@ -571,6 +571,25 @@ module tb_pukar_ctrl;
                       t_locked_fall - t_rlg_fall, k ? 64 : 240));
       plant.lk_force = 0;
     end
+    power_on("LK chattering after a step");
+    release_reset();
+    apb_write(4'd5, 8'h10);
+    wait_rlg(3000);
+    cycles(20);
+    plant.vc_force = 1;
+    for (i = 0; i < 40 && band_steps == 0; i++) cycles(1);
+    plant.vc_force = 0;
+    t0 = cyc;
+    for (i = 0; i < 1200 && locked_falls == 0; i++) begin
+      plant.lk_force = ((i / 10) % 2) ? 2 : 1;  // 10 periods low, 10 high: never 16 low, never 32 high
+      cycles(1);
+    end
+    plant.lk_force = 0;
+    check(locked_falls == 1 && t_locked_fall - t0 >= 1000 && t_locked_fall - t0 <= 1030 && !RLG_EN,
+          $sformatf("no relock after a step: loss of lock %0d periods later (1000 + preset)", t_locked_fall - t0));
+    wait_rlg(3000);
+    check(RLG_EN, "relocks once LK settles");
+
     power_on("slip during blanking");
     release_reset();
     apb_write(4'd5, 8'h10);

@@ -74,9 +74,9 @@ Every output but GATE comes from a flop (no decode glitch on an analog pin); GAT
 7. **Drift tracking** (CTRL.TRKEN; review D4). VC_HI or VC_LO for 8 periods: RLG_EN off for one
    period, then band -1 (VC_HI: one band faster) or +1 with PRESET high and the pump off for 12
    periods (VCTRL pre-stepped to VC_MID through vcbuf), then the pump on; LK high for the lock count
-   puts RLG_EN on again. From the step's start LK-based loss of lock is blanked for LOCKCFG.BLANK x 16
-   periods (4.8 us at reset, at most 240 periods, so never over 5 us); a slip is loss of lock at any
-   time. At band 0 (VC_HI) or 31 (VC_LO) no step is taken: STATUS.DRIFTEND, the loop stays locked.
+   puts RLG_EN on again (no such streak within 1000 periods: loss of lock). From the step's start
+   LK-based loss of lock is blanked for LOCKCFG.BLANK x 16 periods (4.8 us at reset, at most 240
+   periods, so never over 5 us); a slip is loss of lock at any time. At band 0 (VC_HI) or 31 (VC_LO) no step is taken: STATUS.DRIFTEND, the loop stays locked.
 8. **Commanded relock.** Writing a new NSEL or MAN, or BAND while MAN is set: RLG_EN off at once,
    PRESET for 12 periods, then a new search (or the manual band); no loss-of-lock flag.
 9. **EN low**: PD and RST high, everything off; EN high again starts from step 1 and clears the
@@ -171,11 +171,12 @@ end, on the end band and out of reach; a ring that never starts and one that sta
 attempt; loss of lock by LK (15 periods low: none; 16: lock lost) and by slips; the lock thresholds;
 a -40 -> 125 C ramp over 200 us and back (band steps, no loss of lock, no slip; LK low 76 periods in
 a step, so blanking is needed: D4); blanking that ends (LK never back: loss of lock 240 periods after
-the step, BLANK = 4: 64), a slip inside the blanking; drift at both bank ends and with tracking off;
+the step, BLANK = 4: 64), LK chattering after a step (loss of lock after 1000 periods), a slip
+inside the blanking; drift at both bank ends and with tracking off;
 bad register writes at every read-only and unused address; manual band; N changed while locked;
 six calibration offsets; an acquisition that never locks; the enables.
-Run (`signoff sim signoff/pukar.toml logic --corner tt`, 2026-12-20): failures 0, checks 284,
-lint_warnings 0, latches 0, 1490 generic cells; 3.3 s wall. The same bench built with Verilator 5
+Run (`signoff sim signoff/pukar.toml logic --corner tt`, 2026-12-20): failures 0, checks 286,
+lint_warnings 0, latches 0, 1513 generic cells; 3.3 s wall. The same bench built with Verilator 5
 (`verilator --binary --timing --top-module tb_pukar_ctrl tb/pukar_plant.sv tb/tb_pukar_ctrl.sv
-rtl/*.sv`, not part of the script) printed the same: failures 0, checks 284, two band steps in the
+rtl/*.sv`, not part of the script) printed the same: failures 0, checks 286, two band steps in the
 ramp with LK low for 76 periods.
