@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 // PUKAR controller: one frequency count through fcnt.
 // fcnt counts A1/2 while GATE is high, holds while GATE is low and clears on GATE's rising edge
-// (PUKAR blocks, Cells: fcnt). A measurement waits SETTLE periods (the band just changed), holds GATE high
-// for exactly len reference periods, and reads C7..C0 one reference period after GATE falls,
-// when the ripple counter has long stopped.
+// (PUKAR blocks, Cells: fcnt). A measurement waits SETTLE periods (the band just changed), holds
+// GATE high for exactly len reference periods, and reads C7..C0 one reference period after GATE
+// falls, when the ripple counter has long stopped.
 module ctrl_fcount #(
     parameter int SETTLE = 3  // periods from start to GATE rising: the band pin settles SETTLE - 1
 ) (
