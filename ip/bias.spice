@@ -1,11 +1,12 @@
 * bias: constant-gm (beta-multiplier) current reference with start-up and power-down,
-* four 10 uA PMOS mirror outputs and the VCLO/VCMID/VCHI reference divider.
-* Ports: PD IB1 IB2 IB3 IB4 VCLO VCMID VCHI VDD VSS
-*   PD high: core, start-up and divider off; IB1..IB4 float off (VBP at VDD), VC* at VSS.
-*   IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators: each sources 10 uA into the
-*   consumer's diode-connected NMOS.
+* five 10 uA PMOS mirror outputs and the VCLO/VCMID/VCHI reference divider.
+* Ports: PD IB1 IB2 IB3 IB4 IB5 VCLO VCMID VCHI VDD VSS
+*   PD high: core, start-up and divider off; IB1..IB5 float off (VBP at VDD), VC* at VSS.
+*   IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators, IB5 the VCSET buffer (vcbuf):
+*   each sources 10 uA into the consumer's diode-connected NMOS (vcbuf opens its path while
+*   PRESET is low, and IB5 then rests at VDD with no current).
 *   VCLO/VCMID/VCHI = 0.35/0.50/0.65 VDD from a 7:3:3:7 rppd string (about 4 uA); gates only.
-.subckt bias PD IB1 IB2 IB3 IB4 VCLO VCMID VCHI VDD VSS
+.subckt bias PD IB1 IB2 IB3 IB4 IB5 VCLO VCMID VCHI VDD VSS
 * --- core: I = 2/(un Cox (W/L)1 R^2) (1 - 1/sqrt(K))^2, K = 4 ---
 * M1 diode and M2 (4x) set the current with RS; L = 2u for low drain-voltage sensitivity.
 XM1 vbn vbn VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
@@ -21,6 +22,7 @@ XM5 IB1 vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
 XM6 IB2 vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
 XM7 IB3 vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
 XM8 IB4 vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
+XM9 IB5 vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
 * --- start-up: while vbn is low, MS2 is off, MS3 lifts su and MS1 pulls vbp down ---
 * MS3: weak, long PMOS load (well under 1 uA); MS2 (M1's size) pulls su to VSS once the core runs.
 XMS3 su PD VDD VDD sg13_lv_pmos w=0.3u l=8u ng=1 m=1

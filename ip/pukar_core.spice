@@ -16,14 +16,17 @@
 *        LK SLIP_UP SLIP_DN VC_HI VC_LO C7..C0  status to the controller
 .subckt pukar_core REF NSEL1 NSEL0 B4 B3 B2 B1 B0 RLG_EN PRESET CPEN PD RST GATE OEN
 + CLK_ADC LK SLIP_UP SLIP_DN VC_HI VC_LO C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS
-* bias: IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators; window references
-xbias PD ib1 ib2 ib3 ib4 vclo vcmid vchi VDD VSS bias
+* bias: IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators, IB5 vcbuf; window references
+xbias PD ib1 ib2 ib3 ib4 ib5 vclo vcmid vchi VDD VSS bias
 * the realigned ring with its band bank, vti, replica, injector, switches and reference buffer
 xrlg REF vctrl win B4 B3 B2 B1 B0 ib1 RST PD a1 a1b a2 a2b a3b a4 refd refi VDD VSS rlg_core
 * PFD: reference (refd, through its matched ref flop) against the retimed divider output
 xpfd refd divrt up upb dn dnb VDD VSS pfd
 xcp up upb dn dnb CPEN vctrl ib2 VDD VSS cp
 xlpf vctrl PRESET vcset VDD VSS lpf
+* VCSET buffer: a copy of VC_MID for the preset, on only while PRESET is high (review F3); vcwin
+* keeps its own references (the string's VCLO and VCHI taps)
+xvcb vcmid PRESET ib5 vcset VDD VSS vcbuf
 * divider clocked by the ring's own edge two stages ahead of the realigned node (review D1)
 xdiv a3b NSEL1 NSEL0 eoc divrt VDD VSS divider
 * window: a4 samples the end-of-count, the injected edge closes it (review D2)

@@ -1,0 +1,47 @@
+* vcbuf: unity-gain buffer of VC_MID that drives VCSET, and through the lpf's PRESET gates the loop
+* filter (C1 31 pF + C2 1.6 pF), for the band search and the drift pre-step (the design review, F3).
+* Ports: VCMID PRESET IB VCSET VDD VSS
+*   VCMID   the bias cell's 0.50 VDD tap (a 300 kOhm string, about 75 kOhm at the tap): gates only
+*   PRESET  high: on, VCSET follows VCMID; low: off, no current from VDD or IB, VCSET high-impedance
+*   IB      10 uA from the bias cell (IB5), sunk in the diode XMB while PRESET is high
+*
+* A symmetrical (current-mirror) OTA in unity gain: an NMOS pair loaded by PMOS diodes, whose
+* currents are mirrored 16:1 onto the output (XM5 sources, XM8 sinks through the 1:1 turn-around
+* XM6/XM7). Output current up to 16 x the 20 uA tail = 320 uA either way, from a quiescent 160 uA.
+* Why: the load is 33 pF behind the lpf's gates (250-760 Ohm each); through them C1 alone has
+* tau = 24 ns at ss_hot, so the buffer's own output resistance (1/(16 gm1), about 150-200 Ohm) must
+* stay below the gates' and its current must charge 33 pF by 0.2 V in a few tens of ns.
+* Stability: the only high-impedance node is the output; above 1/(2 pi R C1) (about 10 MHz) the load is
+* the gates' resistance, and 16 gm1 x R < 1 there, so the loop crosses over at about 20 MHz, before the
+* mirror poles. vcbuf is stable only with that load: alone (VCSET open) its margin is 25-30 deg. The
+* lpf's gates are on whenever vcbuf is (both follow PRESET).
+* Systematic offset: the sink path's mirrors see VDS = VCSET (XM8) and VDD - VGS7 (XM6) against their
+* diodes' VGS7 and VSG3; to first order the offset is (lambda_n + lambda_p)(VGS7 - VDD/2)/(gm1/I1), so
+* XM7 is sized to sit near VDD/2 (1.5u/2u at 10 uA) and the output devices are long.
+* Off: XMS1 opens the IB path (the bias cell's output then rests at VDD with no current), and XMS2..XMS5
+* park every mirror gate at its rail, so neither output device conducts.
+.subckt vcbuf VCMID PRESET IB VCSET VDD VSS
+* --- enable: prb = not PRESET ---
+XMI1 prb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMI2 prb PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* --- bias: IB through the switch XMS1 into the diode XMB; tail 2 x IB = 20 uA ---
+XMS1 IB PRESET nb VSS sg13_lv_nmos w=2u l=0.13u $ series switch: 10 uA drops a few mV
+XMB  nb nb VSS VSS sg13_lv_nmos w=2u l=1u $ as every consumer's diode (l = 1u for matching)
+XMT  tail nb VSS VSS sg13_lv_nmos w=2u l=1u m=2 $ 20 uA tail: the output current is 16 x this
+* --- input pair: wide, 10 uA each, near weak inversion (gm/I about 20/V) for gm and offset ---
+XM1 x VCSET tail VSS sg13_lv_nmos w=16u l=0.5u $ feedback side
+XM2 y VCMID tail VSS sg13_lv_nmos w=16u l=0.5u $ VC_MID side
+* --- PMOS diode loads and their 16:1 and 1:1 copies (l = 0.5u: their gates set the mirror poles) ---
+XM3 x x VDD VDD sg13_lv_pmos w=4u l=0.5u
+XM4 y y VDD VDD sg13_lv_pmos w=4u l=0.5u
+XM5 VCSET y VDD VDD sg13_lv_pmos w=4u l=0.5u m=16 $ sources 16 x I(XM2)
+XM6 z x VDD VDD sg13_lv_pmos w=4u l=0.5u $ turn-around, 1 x I(XM1)
+* --- NMOS turn-around diode and the 16:1 sink; 1.5u/2u puts VGS7 near VDD/2 (offset), l = 2u for gds ---
+XM7 z z VSS VSS sg13_lv_nmos w=1.5u l=2u
+XM8 VCSET z VSS VSS sg13_lv_nmos w=1.5u l=2u m=16 $ sinks 16 x I(XM1)
+* --- off: every mirror gate parked at its rail (minimum switches: their charge kicks VC_MID) ---
+XMS2 nb prb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMS3 x PRESET VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMS4 y PRESET VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMS5 z prb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends vcbuf
