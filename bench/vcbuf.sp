@@ -26,6 +26,10 @@
 *   vcset0_{lo,hi}  VCSET at 18 ns, where the off buffer has left it (V)
 *   vcmid_kick_mv   largest excursion of VC_MID (either copy) during the preset: the input pair's
 *                   gate charge taken from the 75 kOhm tap when the buffer turns on
+*   vcref_kick_mv   largest excursion of VCHI or VCLO (the window comparators' taps of the same
+*                   string, either copy) during the preset
+*   vcmid_back_ns   from T0 to the last time that VC_MID (either copy) is more than 1 mV from its
+*                   value before the preset
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -129,7 +133,19 @@ let vcmid_kick_mv = kick_lo * 1e3
 if kick_hi > kick_lo
   let vcmid_kick_mv = kick_hi * 1e3
 end
+meas tran vh_lo find v(vchil) at=18n
+meas tran vh_hi find v(vchih) at=18n
+meas tran vl_lo find v(vclol) at=18n
+meas tran vl_hi find v(vcloh) at=18n
+let refk = vector(4)
+let refk[0] = vecmax(pre * abs(v(vchil) - vh_lo))
+let refk[1] = vecmax(pre * abs(v(vchih) - vh_hi))
+let refk[2] = vecmax(pre * abs(v(vclol) - vl_lo))
+let refk[3] = vecmax(pre * abs(v(vcloh) - vl_hi))
+let vcref_kick_mv = vecmax(refk) * 1e3
+let back = (abs(v(vcmidl) - vm_lo) gt 1m) + (abs(v(vcmidh) - vm_hi) gt 1m)
+let vcmid_back_ns = (vecmax((back gt 0) * pre * time) - 20n) * 1e9
 print settle_vctrl_lo_ns settle_vc1_lo_ns settle_vctrl_hi_ns settle_vc1_hi_ns settle_ns
-print offset_lo_mv offset_hi_mv offset_mv ion_ua ioff_na vm_lo vm_hi vcset0_lo vcset0_hi vcmid_kick_mv
+print offset_lo_mv offset_hi_mv offset_mv ion_ua ioff_na vm_lo vm_hi vcset0_lo vcset0_hi vcmid_kick_mv vcref_kick_mv vcmid_back_ns
 .endc
 .end

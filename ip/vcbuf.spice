@@ -8,18 +8,24 @@
 * A symmetrical (current-mirror) OTA in unity gain: an NMOS pair loaded by PMOS diodes, whose
 * currents are mirrored 16:1 onto the output (XM5 sources, XM8 sinks through the 1:1 turn-around
 * XM6/XM7). Output current up to 16 x the 20 uA tail = 320 uA either way, from a quiescent 160 uA.
-* Why: the load is 33 pF behind the lpf's gates (250-760 Ohm each); through them C1 alone has
-* tau = 24 ns at ss_hot, so the buffer's own output resistance (1/(16 gm1), about 150-200 Ohm) must
-* stay below the gates' and its current must charge 33 pF by 0.2 V in a few tens of ns.
+* Why: the load is 33 pF behind the lpf's gates (170-760 Ohm each); through them C1 alone has
+* tau = 24 ns at ss_hot, so the buffer's own output resistance (1/(16 gm1), a few hundred Ohm) must
+* stay near the gates' and its current must charge 33 pF by 0.2 V in a few tens of ns.
 * Stability: the only high-impedance node is the output; above 1/(2 pi R C1) (about 10 MHz) the load is
-* the gates' resistance, and 16 gm1 x R < 1 there, so the loop crosses over at about 20 MHz, before the
-* mirror poles. vcbuf is stable only with that load: alone (VCSET open) its margin is 25-30 deg. The
-* lpf's gates are on whenever vcbuf is (both follow PRESET).
+* the gates' resistance, which holds the loop gain near one, so the loop crosses over at 26-32 MHz with
+* 97-105 deg, before the mirror poles. vcbuf is stable only with that load: alone (VCSET open) it has
+* 30-37 deg at 240-330 MHz. The lpf's gates are on whenever vcbuf is (both follow PRESET).
+* (Scratch AC runs, five corners; docs/notes/vcbuf-needs-its-load.md.)
 * Systematic offset: the sink path's mirrors see VDS = VCSET (XM8) and VDD - VGS7 (XM6) against their
 * diodes' VGS7 and VSG3; to first order the offset is (lambda_n + lambda_p)(VGS7 - VDD/2)/(gm1/I1), so
-* XM7 is sized to sit near VDD/2 (1.5u/2u at 10 uA) and the output devices are long.
+* XM7 is sized to sit near VDD/2 (1.5u/2u at 10 uA) and XM8 is long (docs/notes/vcbuf-systematic-offset.md).
 * Off: XMS1 opens the IB path (the bias cell's output then rests at VDD with no current), and XMS2..XMS5
 * park every mirror gate at its rail, so neither output device conducts.
+* Figures (vcbuf bench, `signoff sim signoff/pukar.toml vcbuf`, five corners, no mismatch): VCTRL and
+* the C1 node within 5 mV of VC_MID 52-136 ns after PRESET rises (136 ns at ss_hot); offset -2.2 to
+* +0.65 mV; 194-234 uA on (VDD and IB); 6-62 nA off. Mismatch (scratch, tt, 40 samples): sigma 2.6 mV
+* (docs/notes/vcbuf-mismatch-offset.md). Turning on kicks VC_MID by 81-89 mV for about 45 ns
+* (docs/notes/vcbuf-turn-on-kick.md). 17 devices.
 .subckt vcbuf VCMID PRESET IB VCSET VDD VSS
 * --- enable: prb = not PRESET ---
 XMI1 prb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -28,7 +34,7 @@ XMI2 prb PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMS1 IB PRESET nb VSS sg13_lv_nmos w=2u l=0.13u $ series switch: 10 uA drops a few mV
 XMB  nb nb VSS VSS sg13_lv_nmos w=2u l=1u $ as every consumer's diode (l = 1u for matching)
 XMT  tail nb VSS VSS sg13_lv_nmos w=2u l=1u m=2 $ 20 uA tail: the output current is 16 x this
-* --- input pair: wide, 10 uA each, near weak inversion (gm/I about 20/V) for gm and offset ---
+* --- input pair: wide, 10 uA each, near weak inversion (gm/I 18-30/V over corners, op) ---
 XM1 x VCSET tail VSS sg13_lv_nmos w=16u l=0.5u $ feedback side
 XM2 y VCMID tail VSS sg13_lv_nmos w=16u l=0.5u $ VC_MID side
 * --- PMOS diode loads and their 16:1 and 1:1 copies (l = 0.5u: their gates set the mirror poles) ---
