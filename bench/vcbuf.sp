@@ -24,12 +24,14 @@
 *                   both copies, averaged over 5-18 ns (before the preset) and 420-470 ns (100 ns
 *                   after it, with VCSET left at VC_MID)
 *   vcset0_{lo,hi}  VCSET at 18 ns, where the off buffer has left it (V)
-*   vcmid_kick_mv   largest excursion of VC_MID (either copy) during the preset: the input pair's
-*                   gate charge taken from the 75 kOhm tap when the buffer turns on
-*   vcref_kick_mv   largest excursion of VCHI or VCLO (the window comparators' taps of the same
-*                   string, either copy) during the preset
+*   vcmid_kick_mv   largest excursion of VC_MID (either copy) after PRESET rises, its fall included:
+*                   the input pair's gate charge taken from (and given back to) the 75 kOhm tap
+*                   when the buffer turns on (off)
+*   vcref_kick_mv   the same for VCHI and VCLO (the window comparators' taps of the same string)
 *   vcmid_back_ns   from T0 to the last time that VC_MID (either copy) is more than 1 mV from its
 *                   value before the preset
+*   vcref_back_off_ns  from T1 (PRESET falling) to the last time that VC_MID, VCHI or VCLO (either
+*                   copy) is more than 1 mV from its value before the preset
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -127,8 +129,9 @@ let ioffs[7] = abs(i2_ss_hi)
 let ioff_na = vecmax(ioffs) * 1e9
 * VC_MID's excursion while the buffer turns on and works
 let pre = (time gt 20n) * win
-let kick_lo = vecmax(pre * abs(v(vcmidl) - vm_lo))
-let kick_hi = vecmax(pre * abs(v(vcmidh) - vm_hi))
+let post = time gt 20n
+let kick_lo = vecmax(post * abs(v(vcmidl) - vm_lo))
+let kick_hi = vecmax(post * abs(v(vcmidh) - vm_hi))
 let vcmid_kick_mv = kick_lo * 1e3
 if kick_hi > kick_lo
   let vcmid_kick_mv = kick_hi * 1e3
@@ -138,14 +141,19 @@ meas tran vh_hi find v(vchih) at=18n
 meas tran vl_lo find v(vclol) at=18n
 meas tran vl_hi find v(vcloh) at=18n
 let refk = vector(4)
-let refk[0] = vecmax(pre * abs(v(vchil) - vh_lo))
-let refk[1] = vecmax(pre * abs(v(vchih) - vh_hi))
-let refk[2] = vecmax(pre * abs(v(vclol) - vl_lo))
-let refk[3] = vecmax(pre * abs(v(vcloh) - vl_hi))
+let refk[0] = vecmax(post * abs(v(vchil) - vh_lo))
+let refk[1] = vecmax(post * abs(v(vchih) - vh_hi))
+let refk[2] = vecmax(post * abs(v(vclol) - vl_lo))
+let refk[3] = vecmax(post * abs(v(vcloh) - vl_hi))
 let vcref_kick_mv = vecmax(refk) * 1e3
 let back = (abs(v(vcmidl) - vm_lo) gt 1m) + (abs(v(vcmidh) - vm_hi) gt 1m)
 let vcmid_back_ns = (vecmax((back gt 0) * pre * time) - 20n) * 1e9
+let aft = time gt 320n
+let bk2 = (abs(v(vcmidl) - vm_lo) gt 1m) + (abs(v(vcmidh) - vm_hi) gt 1m)
+let bk2 = bk2 + (abs(v(vchil) - vh_lo) gt 1m) + (abs(v(vchih) - vh_hi) gt 1m)
+let bk2 = bk2 + (abs(v(vclol) - vl_lo) gt 1m) + (abs(v(vcloh) - vl_hi) gt 1m)
+let vcref_back_off_ns = (vecmax((bk2 gt 0) * aft * time) - 320n) * 1e9
 print settle_vctrl_lo_ns settle_vc1_lo_ns settle_vctrl_hi_ns settle_vc1_hi_ns settle_ns
-print offset_lo_mv offset_hi_mv offset_mv ion_ua ioff_na vm_lo vm_hi vcset0_lo vcset0_hi vcmid_kick_mv vcref_kick_mv vcmid_back_ns
+print offset_lo_mv offset_hi_mv offset_mv ion_ua ioff_na vm_lo vm_hi vcset0_lo vcset0_hi vcmid_kick_mv vcref_kick_mv vcmid_back_ns vcref_back_off_ns
 .endc
 .end

@@ -12,20 +12,21 @@
 * tau = 24 ns at ss_hot, so the buffer's own output resistance (1/(16 gm1), a few hundred Ohm) must
 * stay near the gates' and its current must charge 33 pF by 0.2 V in a few tens of ns.
 * Stability: the only high-impedance node is the output; above 1/(2 pi R C1) (about 10 MHz) the load is
-* the gates' resistance, which holds the loop gain near one, so the loop crosses over at 26-32 MHz with
-* 97-105 deg, before the mirror poles. vcbuf is stable only with that load: alone (VCSET open) it has
-* 30-37 deg at 240-330 MHz. The lpf's gates are on whenever vcbuf is (both follow PRESET).
+* the gates' resistance, which holds the loop gain near one: the loop crosses over at 13-15 MHz with
+* 61-83 deg of margin. vcbuf is stable only with that load: alone (VCSET open) it has
+* 19-26 deg at 97-137 MHz. The lpf's gates are on whenever vcbuf is (both follow PRESET).
 * (Scratch AC runs, five corners; docs/notes/vcbuf-needs-its-load.md.)
 * Systematic offset: the sink path's mirrors see VDS = VCSET (XM8) and VDD - VGS7 (XM6) against their
 * diodes' VGS7 and VSG3; to first order the offset is (lambda_n + lambda_p)(VGS7 - VDD/2)/(gm1/I1), so
-* XM7 is sized to sit near VDD/2 (1.5u/2u at 10 uA) and XM8 is long (docs/notes/vcbuf-systematic-offset.md).
+* XM7 is sized to sit near VDD/2 and XM8 is long (docs/notes/vcbuf-systematic-offset.md).
+* Mismatch: the pair (32u x 1u) and the PMOS mirrors (8u x 1u) are sized by area for the offset that
+* the kit's mismatch gives (docs/notes/vcbuf-mismatch-offset.md); the price is a larger gate charge
+* drawn from VC_MID at turn-on (docs/notes/vcbuf-turn-on-kick.md).
 * Off: XMS1 opens the IB path (the bias cell's output then rests at VDD with no current), and XMS2..XMS5
 * park every mirror gate at its rail, so neither output device conducts.
 * Figures (vcbuf bench, `signoff sim signoff/pukar.toml vcbuf`, five corners, no mismatch): VCTRL and
-* the C1 node within 5 mV of VC_MID 52-136 ns after PRESET rises (136 ns at ss_hot); offset -2.2 to
-* +0.65 mV; 194-234 uA on (VDD and IB); 6-62 nA off. Mismatch (scratch, tt, 40 samples): sigma 2.6 mV
-* (docs/notes/vcbuf-mismatch-offset.md). Turning on kicks VC_MID by 81-89 mV for about 45 ns
-* (docs/notes/vcbuf-turn-on-kick.md). 17 devices.
+* the C1 node within 5 mV of VC_MID 101-113 ns after PRESET rises (113 ns at ss_hot); offset -1.4 to
+* +0.74 mV; 195-238 uA on (VDD and IB); 7-75 nA off. 17 devices.
 .subckt vcbuf VCMID PRESET IB VCSET VDD VSS
 * --- enable: prb = not PRESET ---
 XMI1 prb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -34,17 +35,17 @@ XMI2 prb PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMS1 IB PRESET nb VSS sg13_lv_nmos w=2u l=0.13u $ series switch: 10 uA drops a few mV
 XMB  nb nb VSS VSS sg13_lv_nmos w=2u l=1u $ as every consumer's diode (l = 1u for matching)
 XMT  tail nb VSS VSS sg13_lv_nmos w=2u l=1u m=2 $ 20 uA tail: the output current is 16 x this
-* --- input pair: wide, 10 uA each, near weak inversion (gm/I 18-30/V over corners, op) ---
-XM1 x VCSET tail VSS sg13_lv_nmos w=16u l=0.5u $ feedback side
-XM2 y VCMID tail VSS sg13_lv_nmos w=16u l=0.5u $ VC_MID side
-* --- PMOS diode loads and their 16:1 and 1:1 copies (l = 0.5u: their gates set the mirror poles) ---
-XM3 x x VDD VDD sg13_lv_pmos w=4u l=0.5u
-XM4 y y VDD VDD sg13_lv_pmos w=4u l=0.5u
-XM5 VCSET y VDD VDD sg13_lv_pmos w=4u l=0.5u m=16 $ sources 16 x I(XM2)
-XM6 z x VDD VDD sg13_lv_pmos w=4u l=0.5u $ turn-around, 1 x I(XM1)
-* --- NMOS turn-around diode and the 16:1 sink; 1.5u/2u puts VGS7 near VDD/2 (offset), l = 2u for gds ---
-XM7 z z VSS VSS sg13_lv_nmos w=1.5u l=2u
-XM8 VCSET z VSS VSS sg13_lv_nmos w=1.5u l=2u m=16 $ sinks 16 x I(XM1)
+* --- input pair: 10 uA each in weak inversion (gm/I 18-32/V over corners, op); area for mismatch ---
+XM1 x VCSET tail VSS sg13_lv_nmos w=32u l=1u $ feedback side
+XM2 y VCMID tail VSS sg13_lv_nmos w=32u l=1u $ VC_MID side
+* --- PMOS diode loads and their 16:1 and 1:1 copies (area for mismatch; their gates set the mirror poles) ---
+XM3 x x VDD VDD sg13_lv_pmos w=8u l=1u
+XM4 y y VDD VDD sg13_lv_pmos w=8u l=1u
+XM5 VCSET y VDD VDD sg13_lv_pmos w=8u l=1u m=16 $ sources 16 x I(XM2)
+XM6 z x VDD VDD sg13_lv_pmos w=8u l=1u $ turn-around, 1 x I(XM1)
+* --- NMOS turn-around diode and the 16:1 sink: 2.4u/4u puts VGS7 near VDD/2 (offset), long for gds ---
+XM7 z z VSS VSS sg13_lv_nmos w=2.4u l=4u
+XM8 VCSET z VSS VSS sg13_lv_nmos w=2.4u l=4u m=16 $ sinks 16 x I(XM1)
 * --- off: every mirror gate parked at its rail (minimum switches: their charge kicks VC_MID) ---
 XMS2 nb prb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMS3 x PRESET VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -1,20 +1,23 @@
-# vcbuf: mismatch offset is larger than the preset's 5 mV accuracy at 3 sigma (open)
+# vcbuf: mismatch offset beyond the preset's 5 mV accuracy
 
-**Unmet (scratch op runs, tt, 1.2 V, 27 C, the kit's mos_tt_mismatch section, seeds 1-40).** VCSET
-minus VC_MID with the buffer on and the lpf's gates as load: mean -0.78 mV, sigma 2.56 mV, -4.7 to
-+3.8 mV over 40 samples. The nominal rows (vcbuf_settle within 5 mV of VC_MID, vcbuf_offset within
-+-3 mV) hold without mismatch; with it, 3 sigma is about 7.7 mV, so about one part in twenty would not
-come within 5 mV of VC_MID at all. No signoff row runs the buffer with mismatch yet.
+**Failed (scratch op runs, tt, 1.2 V, 27 C, the kit's mos_tt_mismatch section, seeds 1-40).** With the
+pair at 16u x 0.5u and the PMOS mirrors at 4u x 0.5u, VCSET minus VC_MID had sigma 2.56 mV (mean
+-0.78 mV, -4.7 to +3.8 mV over 40 samples): 3 sigma is about 7.7 mV, so about one preset in twenty
+would never come within 5 mV of VC_MID, although every nominal row held.
 
-**Cause.** The mirrors, not the input pair: the pair's sigma is about 1.9 mV (16u x 0.5u, the kit's
-3.9 mV um), and a longer pair (16u x 1u) only moved the total from 2.56 to 2.36 mV (40 samples). The
-PMOS diodes XM3/XM4 (4u x 0.5u, 1.6 mV each) and the NMOS turn-around XM7 (1.5u x 2u) are small and
-run at a lower gm/I than the pair, so their mismatch is multiplied on its way to the input.
+**Cause.** Not the pair alone. With mismatch on one group of devices at a time (30 samples each):
+pair 1.6 mV, PMOS diodes XM3/XM4 0.8 mV, XM5/XM6 0.7 mV, XM7/XM8 0.7 mV. The PMOS diodes
+(2 um2, 1.6 mV each at the kit's 2.2 mV um) and the turn-around run at a lower gm/I than the pair,
+so their mismatch is multiplied on its way to the input. A longer pair alone (16u x 1u) only moved the
+total to 2.36 mV.
 
-**What it costs.** 7.7 mV is 0.9 MHz at Kvco 120 MHz/V, 0.23 % of f0: about 0.6 of one fcnt count
-during the band search, and a start 0.23 % off the band's centre for the loop after a drift pre-step.
-
-**Fix, not made.** Larger PMOS loads and turn-around devices (area at a lower current density) lower
-the mirror poles, which the loaded loop tolerates, and a larger pair raises the kick that VC_MID takes
-when the buffer turns on (vcmid_kick_mv, 80-90 mV already). A row with samples on the vcbuf bench
-would then hold the figure.
+**Fix.** Area everywhere it counts: pair 32u x 1u, PMOS mirrors 8u x 1u, XM7/XM8 2.4u x 4u (the width
+chosen again for the systematic offset). Scratch: sigma 1.28 mV (40 samples, tt). The row
+`vcbuf_offset_mismatch` (25 samples; each run holds two independent copies and reports the larger
+offset) holds every sample within +-5 mV (`signoff sim signoff/pukar.toml vcbuf --corner C`):
+tt -3.71 to +1.34 mV, ss_hot -1.18 to +2.94 mV, ff_cold -4.37 to +0.20 mV; sf -3.53 to +1.54 mV and
+fs -3.88 to +1.14 mV (run once, not in the row). ff_cold leaves 0.6 mV. The same sample runs settled
+within 5 mV in 99-116 ns (tt), 101-130 ns (ss_hot), 101-145 ns (ff_cold).
+Price: the mirror poles move down (loaded margin 61-83 deg from 97-105 deg), the settling is no
+slower (101-113 ns from 52-136 ns), and the gate charge drawn from VC_MID at turn-on grows
+(docs/notes/vcbuf-turn-on-kick.md).

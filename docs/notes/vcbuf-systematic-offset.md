@@ -8,12 +8,11 @@ end, with no mismatch; the 5 mV band around VC_MID was never entered.
 drain at VDD - VGS7 instead of VDD - VSG3, and XM8 copies XM7 with its drain at VCSET = VDD/2
 instead of VGS7. With VGS7 = 0.45 V both copies run high; the source copy XM5 sees VDD/2 against VSG4
 and, the PMOS terms cancelling, the offset is about (lambda_n + lambda_p)(VGS7 - VDD/2)/(gm1/I1).
-The open-loop gain is only 35-38 dB (gm1/I1 about 17/V in that sizing, lambda about 0.1-0.2/V),
-so it does not hide it.
+The open-loop gain was only 35-38 dB (gm1/I1 about 17/V in that sizing, lambda about 0.1-0.2/V),
+so it did not hide it.
 
-**Fix.** XM7/XM8 1.5u/2u, which puts VGS7 near VDD/2 at 10 uA (and the longer channel halves
-lambda_n); tail 20 uA with 16:1 output mirrors, which keeps the output current and lowers the pair's
-current density (higher gm1/I1). The residue follows VGS7 over corners: -2.2 mV (ff_cold) to +0.65 mV
-(ss_hot) (vcbuf bench, five corners, `signoff sim ... vcbuf`). It cannot be nulled at every corner
-with one size: VGS7 rises at ss_hot (125 C) while VDD/2 falls there. A gain stage or cascoded
-outputs would remove it; not needed for the 5 mV accuracy.
+**Fix.** XM7/XM8 long and narrow enough to put VGS7 near VDD/2 at 10 uA (now 2.4u/4u, also for
+mismatch), and a 20 uA tail with 16:1 output mirrors, which keeps the output current and lowers the
+pair's current density (higher gm1/I1). The residue follows VGS7 over corners: -1.4 mV (ff_cold) to
++0.74 mV (ss_hot) (vcbuf bench, five corners, `signoff sim ... vcbuf`). It cannot be nulled at every
+corner with one size: VGS7 rises at ss_hot (125 C) while VDD/2 falls there.
