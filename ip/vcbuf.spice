@@ -12,9 +12,9 @@
 * tau = 24 ns at ss_hot, so the buffer's own output resistance (1/(16 gm1), a few hundred Ohm) must
 * stay near the gates' and its current must charge 33 pF by 0.2 V in a few tens of ns.
 * Stability: the only high-impedance node is the output; above 1/(2 pi R C1) (about 10 MHz) the load is
-* the gates' resistance, which holds the loop gain near one: the loop crosses over at 13-15 MHz with
-* 61-83 deg of margin. vcbuf is stable only with that load: alone (VCSET open) it has
-* 19-26 deg at 97-137 MHz. The lpf's gates are on whenever vcbuf is (both follow PRESET).
+* the gates' resistance, which holds the loop gain near one: the loop crosses over at 14-15 MHz with
+* 62-83 deg of margin. vcbuf is stable only with that load: alone (VCSET open) it has
+* 15-25 deg at 100-144 MHz. The lpf's gates are on whenever vcbuf is (both follow PRESET).
 * (Scratch AC runs, five corners; docs/notes/vcbuf-needs-its-load.md.)
 * Systematic offset: the sink path's mirrors see VDS = VCSET (XM8) and VDD - VGS7 (XM6) against their
 * diodes' VGS7 and VSG3; to first order the offset is (lambda_n + lambda_p)(VGS7 - VDD/2)/(gm1/I1), so
@@ -25,8 +25,9 @@
 * Off: XMS1 opens the IB path (the bias cell's output then rests at VDD with no current), and XMS2..XMS5
 * park every mirror gate at its rail, so neither output device conducts.
 * Figures (vcbuf bench, `signoff sim signoff/pukar.toml vcbuf`, five corners, no mismatch): VCTRL and
-* the C1 node within 5 mV of VC_MID 101-113 ns after PRESET rises (113 ns at ss_hot); offset -1.4 to
-* +0.74 mV; 195-238 uA on (VDD and IB); 7-75 nA off. 17 devices.
+* the C1 node within 5 mV of VC_MID 96-112 ns after PRESET rises (112 ns at ss_hot); offset -0.95 to
+* +1.6 mV; 194-236 uA on (VDD and IB); 10-65 nA off. With the kit's mismatch (25 samples a corner):
+* offset -4.0 to +3.7 mV, settling 91-134 ns. 17 devices.
 .subckt vcbuf VCMID PRESET IB VCSET VDD VSS
 * --- enable: prb = not PRESET ---
 XMI1 prb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -43,9 +44,9 @@ XM3 x x VDD VDD sg13_lv_pmos w=8u l=1u
 XM4 y y VDD VDD sg13_lv_pmos w=8u l=1u
 XM5 VCSET y VDD VDD sg13_lv_pmos w=8u l=1u m=16 $ sources 16 x I(XM2)
 XM6 z x VDD VDD sg13_lv_pmos w=8u l=1u $ turn-around, 1 x I(XM1)
-* --- NMOS turn-around diode and the 16:1 sink: 2.4u/4u puts VGS7 near VDD/2 (offset), long for gds ---
-XM7 z z VSS VSS sg13_lv_nmos w=2.4u l=4u
-XM8 VCSET z VSS VSS sg13_lv_nmos w=2.4u l=4u m=16 $ sinks 16 x I(XM1)
+* --- NMOS turn-around diode and the 16:1 sink: 1.8u/4u puts VGS7 near VDD/2 (offset), long for gds ---
+XM7 z z VSS VSS sg13_lv_nmos w=1.8u l=4u
+XM8 VCSET z VSS VSS sg13_lv_nmos w=1.8u l=4u m=16 $ sinks 16 x I(XM1)
 * --- off: every mirror gate parked at its rail (minimum switches: their charge kicks VC_MID) ---
 XMS2 nb prb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMS3 x PRESET VDD VDD sg13_lv_pmos w=0.5u l=0.13u

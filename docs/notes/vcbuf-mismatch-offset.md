@@ -11,13 +11,14 @@ pair 1.6 mV, PMOS diodes XM3/XM4 0.8 mV, XM5/XM6 0.7 mV, XM7/XM8 0.7 mV. The PMO
 so their mismatch is multiplied on its way to the input. A longer pair alone (16u x 1u) only moved the
 total to 2.36 mV.
 
-**Fix.** Area everywhere it counts: pair 32u x 1u, PMOS mirrors 8u x 1u, XM7/XM8 2.4u x 4u (the width
-chosen again for the systematic offset). Scratch: sigma 1.28 mV (40 samples, tt). The row
+**Fix.** Area everywhere it counts: pair 32u x 1u, PMOS mirrors 8u x 1u, XM7/XM8 1.8u x 4u (the width
+chosen again for the systematic offset, so that the spread sits between ff_cold and ss_hot).
+Scratch, with XM7/XM8 at 2.4u x 4u: sigma 1.28 mV (40 samples, tt). The row
 `vcbuf_offset_mismatch` (25 samples; each run holds two independent copies and reports the larger
 offset) holds every sample within +-5 mV (`signoff sim signoff/pukar.toml vcbuf --corner C`):
-tt -3.71 to +1.34 mV, ss_hot -1.18 to +2.94 mV, ff_cold -4.37 to +0.20 mV; sf -3.53 to +1.54 mV and
-fs -3.88 to +1.14 mV (run once, not in the row). ff_cold leaves 0.6 mV. The same sample runs settled
-within 5 mV in 99-116 ns (tt), 101-130 ns (ss_hot), 101-145 ns (ff_cold).
-Price: the mirror poles move down (loaded margin 61-83 deg from 97-105 deg), the settling is no
-slower (101-113 ns from 52-136 ns), and the gate charge drawn from VC_MID at turn-on grows
+tt -3.26 to +1.81 mV, ss_hot +1.00 to +3.74 mV, ff_cold -4.00 to +0.94 mV; sf -3.09 to +2.00 mV and
+fs -3.42 to +1.63 mV (run once, not in the row). The least margin is 1.0 mV (ff_cold). The same
+sample runs settled within 5 mV in 91-134 ns (134 ns at ss_hot).
+Price: the mirror poles move down (loaded margin 62-83 deg from 97-105 deg), the settling is no
+slower (96-112 ns from 52-136 ns), and the gate charge drawn from VC_MID at turn-on grows
 (docs/notes/vcbuf-turn-on-kick.md).

@@ -2,8 +2,8 @@
 
 **Seen (scratch AC loop gain, the loop broken at XM1's gate by a 1e9 H inductor and a 1 F capacitor,
 five corners, the cell as built).** With the lpf's PRESET gates on, the loop crosses over at
-13-15 MHz with 61-83 degrees of margin (61 at ff_cold), and its phase never reaches -180 degrees.
-With VCSET open the same buffer crosses over at 97-137 MHz with 19-26 degrees and 7-9 dB. An earlier
+14-15 MHz with 62-83 degrees of margin (62 at ff_cold), and its phase never reaches -180 degrees.
+With VCSET open the same buffer crosses over at 100-144 MHz with 15-25 degrees and 5.5-8.8 dB. An earlier
 sizing (8u x 1u PMOS mirrors, 2u x 2u NMOS, 16u x 0.5u pair) had 2-10 degrees open (tt, ss_hot,
 ff_cold).
 

@@ -11,8 +11,8 @@ and, the PMOS terms cancelling, the offset is about (lambda_n + lambda_p)(VGS7 -
 The open-loop gain was only 35-38 dB (gm1/I1 about 17/V in that sizing, lambda about 0.1-0.2/V),
 so it did not hide it.
 
-**Fix.** XM7/XM8 long and narrow enough to put VGS7 near VDD/2 at 10 uA (now 2.4u/4u, also for
+**Fix.** XM7/XM8 long and narrow enough to put VGS7 near VDD/2 at 10 uA (now 1.8u/4u, long also for
 mismatch), and a 20 uA tail with 16:1 output mirrors, which keeps the output current and lowers the
-pair's current density (higher gm1/I1). The residue follows VGS7 over corners: -1.4 mV (ff_cold) to
-+0.74 mV (ss_hot) (vcbuf bench, five corners, `signoff sim ... vcbuf`). It cannot be nulled at every
+pair's current density (higher gm1/I1). The residue follows VGS7 over corners: -0.95 mV (ff_cold) to
++1.6 mV (ss_hot) (vcbuf bench, five corners, `signoff sim ... vcbuf`). It cannot be nulled at every
 corner with one size: VGS7 rises at ss_hot (125 C) while VDD/2 falls there.
