@@ -113,7 +113,7 @@ XMIF pb IB VSS VSS sg13_lv_nmos w=6.7u l=2u ng=2
 * D5): with IB held at 10 uA, code 15 at VCTRL 0.6 V runs 410, 399, 384 MHz at
 * -40, 27, 125 C (-6.4 %). f moves 0.43 % per % of IB.
 XMV pb VCTRL sv VSS sg13_lv_nmos w=10u l=1u ng=2
-XRV sv VSS VSS rppd w=0.5u l=70u
+XRV sv svs VSS rppd w=0.5u l=70u
 * PMOS diode and the ring source: 1:20, ~0.8 mA into vr at VCTRL = 0.6 V;
 * wide for a low saturation voltage (vr reaches 0.94 V at ss, 1.14 V, 125 C)
 XMPD pb pb VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
@@ -219,4 +219,29 @@ XMG2P jib winb na1b VDD sg13_lv_pmos w=16u l=0.13u ng=4
 * --- REFI: logic copy of the injected edge (after ji, so never before it) -----
 XTJ  ji  REFI VDD VSS rlg_tap
 XTJB jib tjib VDD VSS rlg_tap
+
+* --- ring reset and power-down (review F1) -------------------------------------
+* RST high holds a1 low and, through stage 4, a1b high: NMOS pull-downs on na1 and
+* on na4 (stage 4's input for a1b: a1b = inv(a4) is pulled up by the ring's own PMOS,
+* so no pull-up has to fight a ring NMOS that vr's limited current cannot outdrive).
+* Rest state: a1/a1b, a2/a2b, a3/a3b complementary, a4 = a4b = 0; on release na1 and
+* na4 rise at once, the odd mode's next edges (first A1 edge 0.7-0.9 ns after RST falls
+* at tt, startup bench). 4 um: the held nodes sink all of the current-fed ring's
+* current (1.1-2 mA) against the ring's PMOS; na4 (stage 3's inverter and latch) stays
+* at or below 0.16 V, 19 % of vr (DC checks at tt 27 C, ss/ff/sf/fs 125 C, ss/sf -40 C
+* with the bias cell's current; worst ff, 1.26 V, 125 C, 17.9 uA); 2 um let na4 rise to 0.43 V at ss, 1.14 V, 125 C, and a1b
+* fell with it to 0.28 V. The drains slow the ring by 0.35 % (tt, band 16, VC_MID).
+* Without them the ring powers up latched in its even mode (a1 = a1b = 0.65 V at tt).
+XMRA na1 RST VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMRD na4 RST VSS VSS sg13_lv_nmos w=4u l=0.13u
+* PD high: IB held at VSS (XMIB, XMIF, vrr's tail and sink off), pb pulled to VDD
+* (XMPD and the ring source XMPO off), and the VCTRL branch XMV/XRV opened at its
+* foot by XMDV (a few hundred ohm on, against Rv's 36 kohm). Together the PD devices
+* move the ring by -0.04 % (tt, band 16, VC_MID); rlg_core draws 11 nA in PD at tt
+* with VCTRL at 0.65 VDD (startup bench).
+XMDI pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMDN pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMDB IB  PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMDU pb  pdb VDD VDD sg13_lv_pmos w=1u   l=0.13u
+XMDV svs pdb VSS VSS sg13_lv_nmos w=4u   l=0.13u
 .ends rlg_core
