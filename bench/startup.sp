@@ -3,25 +3,29 @@
 * VC_MID). VDD ramps from 0 V; PD and RST are the start-up sequencer's, on the same supply.
 * REF runs at 50 MHz from the start (the reference comes from outside); WIN is low (RLG_EN
 * is off until lock). No .ic: every node starts from the ramp.
-* Sequence (the sequencer's, in 20 ns reference periods): VDD 0 -> vdd over tramp; PD high
-* until tpd (PD, with the bias cell off); RST high until trst = tpd + 50 periods (the bias
-* settles); then RST falls and A1 (the full-swing tap) is judged over twin = 300 ns.
-* Bands: 16, the middle of the bank, where the band search starts (its first probe, with
-* VCTRL at VC_MID), so the ring is released in it; and 31, the slow end, the hardest to
-* start (least gm against the most node capacitance) and the band a search that fails low
-* or drift tracking leaves the ring in when a dead ring is reset and retried.
+* Sequence (the sequencer's, in 20 ns reference periods): VDD 0 -> vdd in 0.5 us (tramp);
+* PD high until tpd = tramp + 5 periods (bias cell off); RST high until trst = tpd + 15
+* periods (at tt 27 C, ss -40/125 C and ff -40 C the bias cell's current is within 1 % of
+* its final value 0.1 us after PD falls; ib_ua_bB shows it at the release); then RST falls
+* and A1 (the full-swing tap) is judged over twin = 100 ns.
+* Bands: 16, the middle of the bank, where the band search starts (its first probe, VCTRL
+* at VC_MID), so the ring is released in it; and 31, the slow end, the hardest to start:
+* the most node capacitance for the same gm, so the odd mode grows slowest.
 * Figures, for each band B (16, 31):
 *   edges_bB        A1 rising edges from RST falling to trst + twin
 *   first_ns_bB     RST falling (50 %) to the first A1 rising edge (50 %); twin if none
-*   f_mhz_bB        A1 frequency over the last 100 ns of the window
+*   f_mhz_bB        A1 frequency over the last 50 ns of the window (0 if under 3 edges)
+*   first_per_bB    first_ns_bB in periods of f_mhz_bB (100 if f_mhz_bB is 0)
+*   edges_pct_bB    edges_bB against f_mhz_bB x twin, the edges of a ring that ran at its
+*                   settled frequency from RST falling (0 if f_mhz_bB is 0)
 *   reset_edges_bB  A1 crossings of vdd/2 from t = 0 to RST falling (the reset must hold)
 *   a1_rst_v_bB, a1b_rst_v_bB, vr_rst_v_bB  ring nodes na1, na1b and the shared node vr,
 *                   1 ns before RST falls (a1 low, a1b near vr)
 *   split_pct_bB    100 (a1b - a1)/vr then: the reset's complementary state (0 in the even mode)
 *   ib_ua_bB        bias current into IB 1 ns before RST falls (settled bias)
 *   irst_ma_bB      rlg_core's VDD current while the reset holds (the ring's current sunk by it)
-* and edges_min, first_ns_max, reset_edges_max, split_pct_min: the worst over both bands (the
-* rows' figures);
+* and the worst over both bands (the rows' figures): edges_pct_min, first_per_max,
+* reset_edges_max, split_pct_min; edges_min and first_ns_max for reading; and
 *   ipd_ua          |rlg_core's VDD current| with PD and RST high at full supply and VCTRL at
 *                   0.65 VDD (operating point): all of vti off, the ring draws no current
 * The reset's load on the ring (two 4 um NMOS drains, on na1 and na4) slows the ring by
@@ -91,6 +95,8 @@ foreach band 16 31
   let ib_ua_b$band = 0
   let irst_ma_b$band = 0
   let split_pct_b$band = 0
+  let first_per_b$band = 0
+  let edges_pct_b$band = 0
 end
 * sequence times (from the .param line above; keep equal)
 let tpdv = 0.6e-6
@@ -102,6 +108,8 @@ let edges_min = 1e6
 let first_ns_max = 0
 let reset_edges_max = 0
 let split_pct_min = 100
+let first_per_max = 0
+let edges_pct_min = 1e6
 foreach band 16 31
   let bc = $band
   let bb0 = bc - 2*floor(bc/2)
@@ -127,7 +135,7 @@ foreach band 16 31
   let h1 = hi[1,n-1]
   let t1 = tt[1,n-1]
   let dh = h1 - h0
-  * after release: rising edges in the window, the first one, the last 100 ns
+  * after release: rising edges in the window, the first one, the last 50 ns
   let aft = t1 gt (trstv + 50e-12)
   let rs = (dh gt 0.5)*aft
   let edges_b$band = mean(rs)*length(rs)
@@ -144,6 +152,12 @@ foreach band 16 31
     meas tran fz_b$band when v(a1)=$&th rise=last from=$&tpart
     let f_mhz_b$band = 1e-6*(npart - 1)/(fz_b$band - fa_b$band)
   end
+  let first_per_b$band = 100
+  let edges_pct_b$band = 0
+  if f_mhz_b$band > 0
+    let first_per_b$band = 1e-3*first_ns_b$band*f_mhz_b$band
+    let edges_pct_b$band = 100*edges_b$band/(1e6*f_mhz_b$band*twinv)
+  end
   * while RST is high: every crossing of vdd/2, either way
   let bef = t1 lt (trstv + 50e-12)
   let reset_edges_b$band = mean(abs(dh)*bef)*length(dh)
@@ -157,13 +171,19 @@ foreach band 16 31
   let ib_ua_b$band = 1e6*ibr_b$band
   let irst_ma_b$band = 1e3*irr_b$band
   let split_pct_b$band = 100*(a1b_rst_v_b$band - a1_rst_v_b$band)/vr_rst_v_b$band
-  print edges_b$band first_ns_b$band f_mhz_b$band reset_edges_b$band
+  print edges_b$band first_ns_b$band f_mhz_b$band first_per_b$band edges_pct_b$band reset_edges_b$band
   print a1_rst_v_b$band a1b_rst_v_b$band vr_rst_v_b$band ib_ua_b$band irst_ma_b$band split_pct_b$band
   if edges_b$band < edges_min
     let edges_min = edges_b$band
   end
   if first_ns_b$band > first_ns_max
     let first_ns_max = first_ns_b$band
+  end
+  if first_per_b$band > first_per_max
+    let first_per_max = first_per_b$band
+  end
+  if edges_pct_b$band < edges_pct_min
+    let edges_pct_min = edges_pct_b$band
   end
   if split_pct_b$band < split_pct_min
     let split_pct_min = split_pct_b$band
@@ -173,6 +193,6 @@ foreach band 16 31
   end
   destroy all
 end
-print edges_min first_ns_max reset_edges_max split_pct_min ipd_ua
+print edges_pct_min first_per_max reset_edges_max split_pct_min ipd_ua edges_min first_ns_max
 .endc
 .end
