@@ -14,7 +14,7 @@
 * Figures, for each band B (16, 31):
 *   edges_bB        A1 rising edges from RST falling to trst + twin
 *   first_ns_bB     RST falling (50 %) to the first A1 rising edge (50 %); twin if none
-*   f_mhz_bB        A1 frequency over the last 50 ns of the window (0 if under 3 edges)
+*   f_mhz_bB        A1 frequency over the last 50 ns of the window (0 if under 4 edges)
 *   first_per_bB    first_ns_bB in periods of f_mhz_bB (100 if f_mhz_bB is 0)
 *   edges_pct_bB    edges_bB against f_mhz_bB x twin, the edges of a ring that ran at its
 *                   settled frequency from RST falling (0 if f_mhz_bB is 0)
@@ -147,10 +147,16 @@ foreach band 16 31
   let inp = rs*(t1 gt tpart)
   let npart = mean(inp)*length(inp)
   let f_mhz_b$band = 0
-  if npart > 2
+  if npart > 3
+    * periods between the first and the last rising crossing after tpart (interpolated by
+    * meas); the edges are counted from the sample after each crossing, which lies at or
+    * after the crossing and well before the next one
     meas tran fa_b$band when v(a1)=$&th rise=1 from=$&tpart
     meas tran fz_b$band when v(a1)=$&th rise=last from=$&tpart
-    let f_mhz_b$band = 1e-6*(npart - 1)/(fz_b$band - fa_b$band)
+    let fav = fa_b$band - 1e-12
+    let inf = rs*(t1 gt fav)
+    let nf = mean(inf)*length(inf)
+    let f_mhz_b$band = 1e-6*(nf - 1)/(fz_b$band - fa_b$band)
   end
   let first_per_b$band = 100
   let edges_pct_b$band = 0
