@@ -1,133 +1,318 @@
-* wingen bench: divider + wingen against emulated ring taps, N = 7, 8, 9 (350, 400, 450 MHz)
+* wingen bench: the realignment window with rlg_core's real taps, N = 7, 8, 9 (350, 400, 450 MHz)
 *
-* Emulation (ideal sources; no ring, no rlg_core):
-* - Ring period T = 8 tau, tau = T/8 (357.1, 312.5, 277.8 ps). The ring's node a1 rises at
-*   t0 + k T with t0 = T; the tap pins are square waves (50 % duty, 40 ps linear edges) whose
-*   50 % crossings lag their nodes by rlg_core's tap-buffer delay, taplag:
-*   A3B pin rises at a1 - 2 tau + taplag (the divider's CLK), A4 pin at a1 - tau + taplag.
-*   taplag = 230 ps and refilag = 180 ps are rlg_core's own at tt, 400 MHz (ring bench, tt 27 C:
-*   A3B lags a3b by about 230 ps, refi_lag_ps 179); at ss_hot the real lags are longer, so that
-*   corner's figures here are not its worst case.
-* - REFI, the injected edge's logic copy, rises refilag after the a1 edge that the loop realigns,
-*   with the same 40 ps edge, and stays high for half a ring period. The realigned a1 edge is the one
-*   two stage delays after the divider's aligned A3B edge, as at lock: REFI is an ideal a1 + 50 ps
-*   square wave passed only while DIVRT is high (DIVRT rises just after the aligned A3B edge and
-*   falls one ring period later; the gate switches while that wave is low, so it adds no edge of its own).
-* - Loads: WIN 20 fF (rlg_core's switch gates), EOC 5 fF of wiring, DIVRT 5 fF (pfd input).
-* Figures, for each N (the first window after 22 ns, once the divider has left its start-up state):
-*   leadN_ps  from WIN rising (50 %) to the realigned a1 node edge; the window must lead it
+* What is real and what stands in (review F6: the window is judged on rlg_core's own tap pins):
+* - Real: rlg_core whole (ring, band bank, vti, replica, injector, realignment switches and every
+*   tap buffer); the divider, clocked by rlg_core's A3B pin; wingen, clocked by A3B, fed by the
+*   divider's EOC and by rlg_core's REFI, driving rlg_core's WIN. The window opens and closes the
+*   real switches, so the a1 edge it is judged against is the realigned one.
+* - Ideal: VDD; IB, 10 uA (the bias cell's nominal: this bench sets the ring's frequency through
+*   VCTRL, as the loop does, so IB's spread moves only the VCTRL found); VCTRL, set by two or three
+*   short probes so that the ring runs within 0.3 % of N x 50 MHz (the band is picked as the band
+*   search would, the nearest to the target at VC_MID), standing in for the locked loop; RLG_EN (the
+*   controller), a step once the divider has left its start-up state.
+* - REF stands in for the locked reference: each reference edge is the ring's own A1 pin edge of the
+*   ring period before the aligned one (picked by the divider's internal end-of-count m1, high for
+*   the ring period that ends at the aligned A3B edge), delayed by an ideal line of T - dly - lag1
+*   (T ring period, dly REF to the injector's edge ji, lag1 A1 pin after the a1 node; all three
+*   from the last probe), so that ji lands on the a1 edge that the window serves, as in a loop whose
+*   offset is trimmed (the architecture's ofscal). Its pulses are four stage delays wide, not half
+*   a reference period: only REF's rising edge reaches the window (through REFI).
+* - Loads: pins A1, A1B, A2, A2B, A4, REFD 10 fF (kit-cell inputs and wiring); A3B the divider and
+*   wingen plus 5 fF of wiring; REFI wingen plus 5 fF; EOC 5 fF; DIVRT 5 fF (the pfd's input).
+* The divider and wingen are powered up by a supply ramp of their own (they have dynamic nodes and
+* no reset, and so wake in any state), while the ring runs from a complementary start (.ic, as in
+* the ring bench) on the ideal VDD.
+*
+* Figures, for each N, at the first window after RLG_EN has been high for a ring period:
+*   fN_mhz    the ring's frequency in the judged run (VCTRL from the probes), bandN, vctrlN_v
+*   leadN_ps  from WIN rising (50 % of VDD) to the realigned a1 node edge (a1 - a1b crossing): the
+*             window must lead it by 150 ps (design review, D2)
+*   closeN_ps from the injected edge (ji - jib crossing) to WIN falling (50 %): at most 300 ps
 *   widthN_ps WIN high time (50 % to 50 %)
-*   closeN_ps from the injected edge (the realigned a1 node edge) to WIN falling (50 %);
-*             it includes REFI's lag
-*   reopen    WIN openings (rising through 25 % of VDD) in 22-62 ns beyond one a REFI edge, all N
-*   t_eocN_ps falling CLK pin (50 %) to EOC rising; t_divrtN_ps aligned CLK pin edge to DIVRT rising
-*   periodN   DIVRT period in ring periods (must equal N)
-* lead_min_ps: the least lead; close_max_ps: the latest close.
+*   injN_ps   ji crossing minus the a1 crossing at that window (the stand-in lock: near 0)
+*   lagN_ps   A3B pin (50 %) after the a3b node (a3b - a3 crossing), rising, in the probe
+*   refilagN_ps REFI pin (50 %) after the injector's edge (ji - jib crossing), rising
+*   nwinN     WIN openings (rising through 25 % of VDD) in the one reference period that starts
+*             half a ring period before that injected edge; reopN: those openings less the one
+*             that serves the injected edge (an opening before it): a window at any other ring
+*             edge counts, whether or not the aligned one is missing
+*   periodN   DIVRT period in ring periods (must equal N); eocwN EOC high time in ring periods
+* lead_min_ps: the least lead; close_max_ps: the latest close; reopen: the sum of reopN. A missing
+* window leaves its measures failed and so fails the run, as does any probe or measure that fails.
+.include ../ip/rlg_core.spice
 .include ../ip/divider.spice
 .include ../ip/wingen.spice
 
-.param tau = 312.5p
-.param nsel1 = 0
-.param nsel0 = 1
-.param tper = {8*tau}
-.param tedge = 40p
-.param taplag = 230p
-.param refilag = 180p
+.param vc = 0.6
+.param b4 = 0 b3 = 1 b2 = 1 b1 = 1 b0 = 1
+.param vr0 = 0.9
+.param nsel1 = 0 nsel0 = 1
+* pm = 1: probe (REF one step at trp, RLG_EN low); pm = 0: judged run (REF from the line)
+.param pm = 1
+.param trp = 1.5n
+.param ten = 8n
+.param dtl = 1n
 
-* supply ramps up over 1 ns (a power-up start: the operating point at 0 V is trivial, and the divider,
-* which has no reset, must leave whatever state it wakes in)
-VDD vdd 0 PWL(0 0 1n {vdd})
-* tap pins: 50 % crossing = delay + tedge/2
-VA3B a3b 0 PULSE(0 {vdd} {6*tau + taplag - tedge/2} {tedge} {tedge} {4*tau - tedge} {tper})
-VA4  a4  0 PULSE(0 {vdd} {7*tau + taplag - tedge/2} {tedge} {tedge} {4*tau - tedge} {tper})
-* a1 + refilag (the injected edge's logic copy, every ring period; gated below)
-VA1P a1p 0 PULSE(0 {vdd} {8*tau + refilag - tedge/2} {tedge} {tedge} {4*tau - tedge} {tper})
-BREFI refi 0 V = v(a1p) * (v(divrt) > v(vdd)/2 ? 1 : 0)
+VDD vdd 0 {vdd}
+* the logic's own supply: ramps up after the start (divider and wingen wake in any state)
+VDDL vddl 0 PWL(0 0 0.2n 0 1.2n {vdd})
+VVC vctrl 0 {vc}
+VB4 b4 0 {b4*vdd}
+VB3 b3 0 {b3*vdd}
+VB2 b2 0 {b2*vdd}
+VB1 b1 0 {b1*vdd}
+VB0 b0 0 {b0*vdd}
+VIB vib 0 {vdd}
+IIB vib ib 10u
 VN1 nsel1 0 {vdd*nsel1}
 VN0 nsel0 0 {vdd*nsel0}
-VEN rlg_en 0 {vdd}
+VEN rlg_en 0 PWL(0 0 {ten} 0 {ten + 100p} {vdd*(1 - pm)})
+* REF: in a probe, one rising edge at trp (50 ps); in the judged run, the line's output
+VRS refstep 0 PWL(0 0 {trp} 0 {trp + 50p} {vdd})
+* the line's input: A1 pin while m1 is high (smooth logic AND), through 50 ohm into 50 ohm
+BLS lsrc 0 V = {vdd} * 0.25 * (1 + tanh((v(a1) - {vdd}/2)/0.04)) * (1 + tanh((v(xdiv.m1) - {vdd}/2)/0.04))
+RLS lsrc lin 50
+TDL lin 0 lout 0 Z0=50 TD={dtl}
+RLL lout 0 50
+BREF ref 0 V = {pm} > 0.5 ? v(refstep) : 2*v(lout)
 
-XDIV a3b nsel1 nsel0 eoc divrt vdd 0 divider
-XWIN a4 eoc refi rlg_en win vdd 0 wingen
-CWIN win 0 20f
+XDUT ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
+XDIV a3b nsel1 nsel0 eoc divrt vddl 0 divider
+XWIN a3b eoc refi rlg_en win vddl 0 wingen
+CA1 a1 0 10f
+CA1B a1b 0 10f
+CA2 a2 0 10f
+CA2B a2b 0 10f
+CA3B a3b 0 5f
+CA4 a4 0 10f
+CREFD refd 0 10f
+CREFI refi 0 5f
 CEOC eoc 0 5f
 CDIV divrt 0 5f
+
+* the ring starts running at an a1 rising edge (as in the ring bench)
+.ic v(xdut.na1)=0 v(xdut.na1b)={vr0} v(xdut.na2)={vr0} v(xdut.na2b)=0 v(xdut.na3)=0 v(xdut.na3b)={vr0} v(xdut.na4)={vr0/2} v(xdut.na4b)={vr0/2} v(xdut.vr)={vr0}
 
 .control
 set num_threads=1
 option method=trap
-set reop = 0
-set kk = 0
+save v(vdd) v(a1) v(a3b) v(refi) v(win) v(eoc) v(divrt) v(ref) v(xdiv.m1) v(xdut.na1) v(xdut.na1b) v(xdut.na3b) v(xdut.na3) v(xdut.ji) v(xdut.jib) v(xdut.vr)
+op
+setplot const
+let vddv = op1.v(vdd)
+destroy all
+let vh = vddv/2
+let vq = vddv/4
+* values kept in the const plot across runs
+let ft = 0
+let tt = 0
+let fa = 0
+let fb = 0
+let va = 0
+let vb = 0
+let vcv = 0
+let kv = 0
+let band = 0
+let boff = 0
+let tpr = 0
+let tstp = 0
+let dly = 0
+let lag1 = 0
+let lag3 = 0
+let rlag = 0
+let dl = 0
+let tfr = 0
+let vrg = 0.9
+let nprobe = 0
+let it = 0
+let kk = 0
+let lead_min_ps = 1e4
+let close_max_ps = -1e4
+let reopen = 0
+let ntag = 0
+* bands nearest 350, 400, 450 MHz at VC_MID, tt (the probes move them at other corners)
+let bands = vector(3)
+let bands[0] = 21
+let bands[1] = 15
+let bands[2] = 11
 foreach nn 7 8 9
+  let ft = $nn*50e6
+  let tt = 1/ft
+  let band = bands[kk]
   if $nn = 7
     alterparam nsel1 = 0
     alterparam nsel0 = 0
-    alterparam tau = 357.142857p
   end
   if $nn = 8
     alterparam nsel1 = 0
     alterparam nsel0 = 1
-    alterparam tau = 312.5p
   end
   if $nn = 9
     alterparam nsel1 = 1
     alterparam nsel0 = 0
-    alterparam tau = 277.777778p
   end
+  alterparam pm = 1
+  * ---- probes: a rising REF edge at 1.5 ns, RLG_EN low; the ring's period from a1 edges 2 -> 4 ----
+  let tstp = 1.6e-9 + 2.6*tt
+  let va = 0.5*vddv
+  let vcv = va
+  let it = 0
+  let nprobe = 0
+  * probe A at VC_MID; the band moves (as the band search would) while the target is more than
+  * 4 % away (codes step 2 to 4.5 %)
+  while it < 3
+    let bb4 = floor(band/16)
+    let bb3 = floor(band/8) - 2*floor(band/16)
+    let bb2 = floor(band/4) - 2*floor(band/8)
+    let bb1 = floor(band/2) - 2*floor(band/4)
+    let bb0 = band - 2*floor(band/2)
+    alterparam b4 = $&bb4
+    alterparam b3 = $&bb3
+    alterparam b2 = $&bb2
+    alterparam b1 = $&bb1
+    alterparam b0 = $&bb0
+    alterparam vc = $&vcv
+    alterparam vr0 = $&vrg
+    reset
+    tran 40p $&tstp 0 40p
+    let nprobe = nprobe + 1
+    let d = v(xdut.na1) - v(xdut.na1b)
+    meas tran pa_t2_{$nn}_$&it when d=0 rise=2
+    meas tran pa_t4_{$nn}_$&it when d=0 rise=3
+    meas tran pa_vr_{$nn}_$&it avg v(xdut.vr) from=1n to=$&tstp
+    let fa = 1/(pa_t4_{$nn}_$&it - pa_t2_{$nn}_$&it)
+    let vrg = pa_vr_{$nn}_$&it
+    destroy all
+    let boff = 0
+    if fa > 1.04*ft
+      let boff = floor(ln(fa/ft)/0.03 + 0.5)
+    end
+    if fa < 0.96*ft
+      let boff = -floor(ln(ft/fa)/0.03 + 0.5)
+    end
+    if boff eq 0
+      let it = 10
+    end
+    if it > 1
+      let it = 10
+    end
+    if it < 10
+      let band = band + boff
+      if band < 0
+        let band = 0
+      end
+      if band > 31
+        let band = 31
+      end
+      let it = it + 1
+    end
+  end
+  * probe B: VCTRL from the typical gain (about 0.25 f per volt), probe C: the secant of A and B
+  let vb = va + (ft - fa)/(0.25*fa)
+  let vcv = vb
+  let it = 0
+  while it < 2
+    alterparam vc = $&vcv
+    alterparam vr0 = $&vrg
+    reset
+    tran 40p $&tstp 0 40p
+    let nprobe = nprobe + 1
+    let d = v(xdut.na1) - v(xdut.na1b)
+    let dj = v(xdut.ji) - v(xdut.jib)
+    let d3 = v(xdut.na3b) - v(xdut.na3)
+    meas tran pb_t2_{$nn}_$&it when d=0 rise=2
+    meas tran pb_t4_{$nn}_$&it when d=0 rise=3
+    let tfr = pb_t2_{$nn}_$&it
+    meas tran pb_a1p_{$nn}_$&it when v(a1)=$&vh rise=1 from=$&tfr
+    meas tran pb_a3n_{$nn}_$&it when d3=0 rise=2
+    let tfr = pb_a3n_{$nn}_$&it
+    meas tran pb_a3p_{$nn}_$&it when v(a3b)=$&vh rise=1 from=$&tfr
+    meas tran pb_tj_{$nn}_$&it when dj=0 rise=1
+    meas tran pb_ri_{$nn}_$&it when v(refi)=$&vh rise=1
+    let fb = 1/(pb_t4_{$nn}_$&it - pb_t2_{$nn}_$&it)
+    let lag1 = pb_a1p_{$nn}_$&it - pb_t2_{$nn}_$&it
+    let lag3 = pb_a3p_{$nn}_$&it - pb_a3n_{$nn}_$&it
+    let dly = pb_tj_{$nn}_$&it - (1.5e-9 + 25e-12)
+    let rlag = pb_ri_{$nn}_$&it - pb_tj_{$nn}_$&it
+    destroy all
+    if abs(fb/ft - 1) < 0.003
+      let it = 10
+    else
+      if it eq 0
+        let kv = (fb - fa)/(vb - va)
+        let vcv = vb + (ft - fb)/kv
+      end
+      let it = it + 1
+    end
+  end
+  * ---- the judged run ----
+  let dl = 1/fb - dly - lag1
+  let tstp = 3e-9 + 1/fb + 2*$nn/fb + 1e-9
+  alterparam pm = 0
+  alterparam dtl = $&dl
+  alterparam ten = 3n
+  alterparam vr0 = $&vrg
   reset
-  tran 50p 62n
-  let taus = vector(3)
-  let taus[0] = 1/(350e6*8)
-  let taus[1] = 1/(400e6*8)
-  let taus[2] = 1/(450e6*8)
-  let k = $kk
-  let tu = taus[k]
-  let vh = vecmax(v(vdd))/2
-  let vq = vecmax(v(vdd))/4
-  * the first REFI edge after 30 ns and its window
-  meas tran t_refi_$nn when v(refi)=vh rise=1 from=22n
-  * 180p and 230p below are refilag and taplag (the .param values above)
-  let t_a1 = t_refi_{$nn} - 180p
-  let t_from = t_a1 - 4*tu
-  meas tran t_wr_$nn when v(win)=vh rise=1 from=$&t_from
+  tran 40p $&tstp 0 40p
+  let d = v(xdut.na1) - v(xdut.na1b)
+  let dj = v(xdut.ji) - v(xdut.jib)
+  let tper = 1/fb
+  let t_from = 3e-9 + tper
+  meas tran t_ji_$nn when dj=0 rise=1 from=$&t_from
+  let t_from = t_ji_{$nn} - tper/2
+  meas tran t_a1_$nn when d=0 rise=1 from=$&t_from
+  meas tran t_wr_$nn when v(win)=$&vh rise=1 from=$&t_from
   let tw_r = t_wr_{$nn}
-  meas tran t_wf_$nn when v(win)=vh fall=1 from=$&tw_r
-  let tw_f = t_wf_{$nn}
-  let lead{$nn}_ps = (t_a1 - tw_r)*1e12
-  let width{$nn}_ps = (tw_f - tw_r)*1e12
-  let close{$nn}_ps = (tw_f - t_a1)*1e12
-  * divider delays at that cycle: aligned A3B edge = t_a1 - 2 tau + taplag
-  let t_clk = t_a1 - 2*tu + 230p
-  let t_from2 = t_clk - 6*tu
-  meas tran t_er_$nn when v(eoc)=vh rise=1 from=$&t_from2
-  meas tran t_dr_$nn when v(divrt)=vh rise=1 from=$&t_from2
-  let td_r = t_dr_{$nn}
+  meas tran t_wf_$nn when v(win)=$&vh fall=1 from=$&tw_r
+  * frequency of the judged run: eight a1 edges before the window
+  let t_from = t_ji_{$nn} - 8.5*tper
+  meas tran t_f1_$nn when d=0 rise=1 from=$&t_from
+  meas tran t_f9_$nn when d=0 rise=9 from=$&t_from
+  let f{$nn}_mhz = 8e-6/(t_f9_{$nn} - t_f1_{$nn})
+  let lead{$nn}_ps = (t_a1_{$nn} - t_wr_{$nn})*1e12
+  let close{$nn}_ps = (t_wf_{$nn} - t_ji_{$nn})*1e12
+  let width{$nn}_ps = (t_wf_{$nn} - t_wr_{$nn})*1e12
+  let inj{$nn}_ps = (t_ji_{$nn} - t_a1_{$nn})*1e12
+  let lag{$nn}_ps = lag3*1e12
+  let refilag{$nn}_ps = rlag*1e12
+  let band$nn = band
+  let vctrl{$nn}_v = vcv
+  let probes$nn = nprobe
+  * divider: DIVRT period and EOC width around the judged window
+  let t_from = t_ji_{$nn} - 4*tper
+  meas tran t_dr_$nn when v(divrt)=$&vh rise=1 from=$&t_from
+  meas tran t_dr2_$nn when v(divrt)=$&vh rise=2 from=$&t_from
+  let period$nn = (t_dr2_{$nn} - t_dr_{$nn})*fb
+  meas tran t_er_$nn when v(eoc)=$&vh rise=1 from=$&t_from
   let te_r = t_er_{$nn}
-  let t_eoc{$nn}_ps = (te_r - (t_clk - 4*tu))*1e12
-  let t_divrt{$nn}_ps = (td_r - t_clk)*1e12
-  meas tran t_dr2_$nn when v(divrt)=vh rise=2 from=$&t_from2
-  let period$nn = (t_dr2_{$nn} - td_r)/(8*tu)
-  * EOC high time in ring periods
-  meas tran t_ef_$nn when v(eoc)=vh fall=1 from=$&te_r
-  let eocw$nn = (t_ef_{$nn} - te_r)/(8*tu)
-  * count window openings (25 % of VDD) and REFI edges after 30 ns
+  meas tran t_ef_$nn when v(eoc)=$&vh fall=1 from=$&te_r
+  let eocw$nn = (t_ef_{$nn} - te_r)*fb
+  * window openings in one reference period from half a ring period before the injected edge
+  let t_a = t_ji_{$nn} - tper/2
+  let t_b = t_a + $nn*tper
   let npt = length(time)
-  let wup = (v(win) gt vq) * (time gt 22n)
-  let rup = (v(refi) gt vh) * (time gt 22n)
+  let wup = (v(win) gt vq) * (time gt t_a) * (time lt t_b)
   let dw = wup[1,npt-1] - wup[0,npt-2]
-  let dr = rup[1,npt-1] - rup[0,npt-2]
   let nwin$nn = mean(dw gt 0.5)*(npt-1)
-  let nref$nn = mean(dr gt 0.5)*(npt-1)
-  let reopen_all = $reop + nwin{$nn} - nref{$nn}
-  set reop = "$&reopen_all"
-  print lead{$nn}_ps width{$nn}_ps close{$nn}_ps t_eoc{$nn}_ps t_divrt{$nn}_ps period{$nn} eocw{$nn} nwin{$nn} nref{$nn}
-  * carry the figures to the next plot as shell variables
+  * of those, the openings before the injected edge (the window that serves it, and any extra)
+  let tj = t_ji_{$nn}
+  let wup1 = (v(win) gt vq) * (time gt t_a) * (time lt tj)
+  let dw1 = wup1[1,npt-1] - wup1[0,npt-2]
+  let nserve = mean(dw1 gt 0.5)*(npt-1)
+  let reop$nn = nwin$nn
+  if nserve > 0
+    let reop$nn = nwin$nn - 1
+  end
+  print f{$nn}_mhz band$nn vctrl{$nn}_v probes$nn lead{$nn}_ps close{$nn}_ps width{$nn}_ps inj{$nn}_ps lag{$nn}_ps refilag{$nn}_ps nwin$nn reop$nn period$nn eocw$nn
+  * the figures of this N, carried past `destroy all` in shell variables
   let tmpv = lead{$nn}_ps
   set lead$nn = "$&tmpv"
   let tmpv = close{$nn}_ps
   set close$nn = "$&tmpv"
-  let k = k + 1
-  set kk = "$&k"
+  let tmpv = reop$nn
+  set reop$nn = "$&tmpv"
+  destroy all
+  let kk = kk + 1
 end
 let lead_min_ps = $lead7
 if $lead8 < lead_min_ps
@@ -143,7 +328,7 @@ end
 if $close9 > close_max_ps
   let close_max_ps = $close9
 end
-let reopen = $reop
+let reopen = $reop7 + $reop8 + $reop9
 print lead_min_ps close_max_ps reopen
 .endc
 .end

@@ -26,8 +26,9 @@ xcp up upb dn dnb CPEN vctrl ib2 VDD VSS cp
 xlpf vctrl PRESET vcset VDD VSS lpf
 * divider clocked by the ring's own edge two stages ahead of the realigned node (review D1)
 xdiv a3b NSEL1 NSEL0 eoc divrt VDD VSS divider
-* window: a4 samples the end-of-count, the injected edge closes it (review D2)
-xwin a4 eoc refi RLG_EN win VDD VSS wingen
+* window: a3b (two stages ahead of a1) samples the end-of-count, the injected edge closes it
+* (review D2, F6)
+xwin a3b eoc refi RLG_EN win VDD VSS wingen
 xlk up dn refd LK SLIP_UP SLIP_DN VDD VSS lksense
 xfc a1 GATE C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS fcnt
 xvcw vctrl vclo vchi ib4 VC_HI VC_LO VDD VSS vcwin
