@@ -9,7 +9,8 @@
 *   VCTRL, as the loop does, so IB's spread moves only the VCTRL found); VCTRL, set by two or three
 *   short probes so that the ring runs within 0.3 % of N x 50 MHz (the band is picked as the band
 *   search would, the nearest to the target at VC_MID), standing in for the locked loop; RLG_EN (the
-*   controller), a step once the divider has left its start-up state.
+*   controller), a step at 12 ns, once the divider has left its start-up state (at fs it gave an
+*   end-of-count three ring periods after its first one, then every N periods from 10 ns on).
 * - REF stands in for the locked reference: each reference edge is the ring's own A1 pin edge of the
 *   ring period before the aligned one (picked by the divider's internal end-of-count m1, high for
 *   the ring period that ends at the aligned A3B edge), delayed by an ideal line of T - dly - lag1
@@ -50,7 +51,7 @@
 * pm = 1: probe (REF one step at trp, RLG_EN low); pm = 0: judged run (REF from the line)
 .param pm = 1
 .param trp = 1.5n
-.param ten = 8n
+.param ten = 12n
 .param dtl = 1n
 
 VDD vdd 0 {vdd}
@@ -247,17 +248,17 @@ foreach nn 7 8 9
   end
   * ---- the judged run ----
   let dl = 1/fb - dly - lag1
-  let tstp = 3e-9 + 1/fb + 2*$nn/fb + 1e-9
+  let tstp = 12e-9 + 1/fb + 2*$nn/fb + 1e-9
   alterparam pm = 0
   alterparam dtl = $&dl
-  alterparam ten = 3n
+  alterparam ten = 12n
   alterparam vr0 = $&vrg
   reset
   tran 40p $&tstp 0 40p
   let d = v(xdut.na1) - v(xdut.na1b)
   let dj = v(xdut.ji) - v(xdut.jib)
   let tper = 1/fb
-  let t_from = 3e-9 + tper
+  let t_from = 12e-9 + tper
   meas tran t_ji_$nn when dj=0 rise=1 from=$&t_from
   let t_from = t_ji_{$nn} - tper/2
   meas tran t_a1_$nn when d=0 rise=1 from=$&t_from
@@ -293,12 +294,12 @@ foreach nn 7 8 9
   let npt = length(time)
   let wup = (v(win) gt vq) * (time gt t_a) * (time lt t_b)
   let dw = wup[1,npt-1] - wup[0,npt-2]
-  let nwin$nn = mean(dw gt 0.5)*(npt-1)
+  let nwin$nn = floor(mean(dw gt 0.5)*(npt-1) + 0.5)
   * of those, the openings before the injected edge (the window that serves it, and any extra)
   let tj = t_ji_{$nn}
   let wup1 = (v(win) gt vq) * (time gt t_a) * (time lt tj)
   let dw1 = wup1[1,npt-1] - wup1[0,npt-2]
-  let nserve = mean(dw1 gt 0.5)*(npt-1)
+  let nserve = floor(mean(dw1 gt 0.5)*(npt-1) + 0.5)
   let reop$nn = nwin$nn
   if nserve > 0
     let reop$nn = nwin$nn - 1
