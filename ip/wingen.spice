@@ -31,7 +31,7 @@
 * M is held dynamically while A3B is high (at most half a ring period); QN is held while M is high
 * and A3B is low (at most half a ring period). No other node is dynamic. A window whose REFI never
 * comes closes half a period after its A3B edge, when the master takes the low EOC.
-* Devices: 20 transistors. Loads (gate width): A3B 2.8 um, EOC 0.4 um, RLG_EN 0.4 um, REFI 6.5 um.
+* Devices: 20 transistors. Loads (gate width): A3B 2.8 um, EOC 0.4 um, RLG_EN 0.4 um, REFI 10.5 um.
 * WIN drives rlg_core's switch nmos gates and its WIN inverter (about 20 fF).
 .subckt wingen A3B EOC REFI RLG_EN WIN VDD VSS
 * G = NAND(EOC, RLG_EN): not timing-critical (half a ring period of set-up)
@@ -61,10 +61,11 @@ XNS1 QN A3B ns1 VSS sg13_lv_nmos w=2u l=0.13u
 XNS2 ns1 M VSS VSS sg13_lv_nmos w=4u l=0.13u
 * M low (reset, or a zero sampled) pulls QN high
 XPS1 QN M VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-* output stage into the switches' gates (about 30 fF with their Miller charge): an inverter of QN
-* whose pull-down REFI doubles. REFI's nmos (4 um) overpowers the inverter's pmos (3 um) and pulls
-* WIN below a quarter of VDD at once; the inverter stops fighting it when the reset reaches QN
-* (under 100 ps later). No pmos in series with the pull-up: a NOR's REFI pmos took 85 ps of
+* output stage into the switches' gates (16 um of nmos gate, the WIN inverter and these drains: about
+* 40 fF by estimate): an inverter of QN whose pull-down REFI doubles. REFI's nmos (8 um) overpowers
+* the inverter's pmos (3 um) and pulls WIN low; the inverter stops fighting it once the reset has
+* reached QN. REFI (50 %) to WIN (50 %) falling: about 60 ps at tt, 70 ps at ss_hot (wingen bench,
+* close less refilag). No pmos in series with the pull-up: a NOR's REFI pmos took 85 ps of
 * REFI-to-WIN at tt, mostly in the fight while REFI turned it off (wingen bench, first try).
 XPO WIN QN VDD VDD sg13_lv_pmos w=3u l=0.13u
 XNO1 WIN QN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
