@@ -30,7 +30,9 @@
 *             window must lead it by 150 ps (design review, D2)
 *   closeN_ps from the injected edge (ji - jib crossing) to WIN falling (50 %): at most 300 ps
 *   widthN_ps WIN high time (50 % to 50 %)
-*   injN_ps   ji crossing minus the a1 crossing at that window (the stand-in lock: near 0)
+*   injN_ps   the error the window corrects: ji crossing minus the ring's own a1 edge (extrapolated
+*             from the two a1 edges before it). The stand-in reference aims at 0; the replica's
+*             delay still moves with vrr after the probe (review F4), which this figure shows
 *   lagN_ps   A3B pin (50 %) after the a3b node (a3b - a3 crossing), rising, in the probe
 *   refilagN_ps REFI pin (50 %) after the injector's edge (ji - jib crossing), rising
 *   nwinN     WIN openings (rising through 25 % of VDD) in the one reference period that starts
@@ -273,7 +275,11 @@ foreach nn 7 8 9
   let lead{$nn}_ps = (t_a1_{$nn} - t_wr_{$nn})*1e12
   let close{$nn}_ps = (t_wf_{$nn} - t_ji_{$nn})*1e12
   let width{$nn}_ps = (t_wf_{$nn} - t_wr_{$nn})*1e12
-  let inj{$nn}_ps = (t_ji_{$nn} - t_a1_{$nn})*1e12
+  * the ring's own a1 edge, extrapolated from the two before it (no window between them)
+  let t_from = t_ji_{$nn} - 2.5*tper
+  meas tran t_am2_$nn when d=0 rise=1 from=$&t_from
+  meas tran t_am1_$nn when d=0 rise=2 from=$&t_from
+  let inj{$nn}_ps = (t_ji_{$nn} - (2*t_am1_{$nn} - t_am2_{$nn}))*1e12
   let lag{$nn}_ps = lag3*1e12
   let refilag{$nn}_ps = rlag*1e12
   let band$nn = band

@@ -13,9 +13,9 @@
 *
 * Outputs:
 *   EOC   m1 sampled on the falling CLK edge: high for exactly one ring period, from half a period
-*         before the aligned A3B edge to half a period after it, so that it is settled around the A4
-*         edge one stage delay after the aligned A3B edge and low at the A4 edges before and after
-*         (wingen samples it there; design review D2).
+*         before the aligned A3B edge to half a period after it, so that it is settled half a period
+*         either side of the aligned A3B rising edge and low at the A3B rising edges before and after
+*         (wingen samples it there with CLK itself; design review D2 and F6).
 *   DIVRT EOC retimed by the ring: CLK -> sg13g2_buf_2 -> sg13g2_dfrbpq_1, the same two cells as the
 *         pfd's reference flop, so that the PFD compares two matched clock-to-Q paths. DIVRT rises
 *         just after the aligned CLK edge, once each N periods, and is high for one period.
