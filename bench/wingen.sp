@@ -6,9 +6,10 @@
 *   divider's EOC and by rlg_core's REFI, driving rlg_core's WIN. The window opens and closes the
 *   real switches, so the a1 edge it is judged against is the realigned one.
 * - Ideal: VDD; IB, 10 uA (the bias cell's nominal: this bench sets the ring's frequency through
-*   VCTRL, as the loop does, so IB's spread moves only the VCTRL found); VCTRL, set by two or three
-*   short probes so that the ring runs within 0.3 % of N x 50 MHz (the band is picked as the band
-*   search would, the nearest to the target at VC_MID), standing in for the locked loop; RLG_EN (the
+*   VCTRL, as the loop does, so IB's spread moves only the VCTRL found); VCTRL, set by two to five
+*   short probes (the band first, as the band search would pick it, the nearest to the target at
+*   VC_MID, then VCTRL to within 0.3 % of N x 50 MHz in the probe; the judged run came within
+*   0.6 % and prints its frequency), standing in for the locked loop; RLG_EN (the
 *   controller), a step at 12 ns, once the divider has left its start-up state (at fs it gave an
 *   end-of-count three ring periods after its first one, then every N periods from 10 ns on).
 * - REF stands in for the locked reference: each reference edge is the ring's own A1 pin edge of the
@@ -16,8 +17,9 @@
 *   the ring period that ends at the aligned A3B edge), delayed by an ideal line of T - dly - lag1
 *   (T ring period, dly REF to the injector's edge ji, lag1 A1 pin after the a1 node; all three
 *   from the last probe), so that ji lands on the a1 edge that the window serves, as in a loop whose
-*   offset is trimmed (the architecture's ofscal). Its pulses are four stage delays wide, not half
-*   a reference period: only REF's rising edge reaches the window (through REFI).
+*   offset is trimmed (the architecture's ofscal). An ideal one-shot stretches each pulse to about
+*   half a reference period (11 ns at tt), as REF's own duty cycle would, so that REFI stays high
+*   as long as in the product.
 * - Loads: pins A1, A1B, A2, A2B, A4, REFD 10 fF (kit-cell inputs and wiring); A3B the divider and
 *   wingen plus 5 fF of wiring; REFI wingen plus 5 fF; EOC 5 fF; DIVRT 5 fF (the pfd's input).
 * The divider and wingen are powered up by a supply ramp of their own (they have dynamic nodes and
@@ -77,7 +79,12 @@ BLS lsrc 0 V = {vdd} * 0.25 * (1 + tanh((v(a1) - {vdd}/2)/0.04)) * (1 + tanh((v(
 RLS lsrc lin 50
 TDL lin 0 lout 0 Z0=50 TD={dtl}
 RLL lout 0 50
-BREF ref 0 V = {pm} > 0.5 ? v(refstep) : 2*v(lout)
+* an ideal one-shot holds the line's pulse high for about half a reference period, as REF's own
+* duty cycle would: hold charges while the line's output is high and falls 50 mV/ns after
+CHD hold 0 1p
+RHD hold 0 1g
+BHD 0 hold I = 10m*(1 - v(hold))*0.5*(1 + tanh((2*v(lout) - {vdd}/2)/0.04)) - 50u*0.5*(1 + tanh((v(hold) - 0.05)/0.01))
+BREF ref 0 V = {pm} > 0.5 ? v(refstep) : {vdd}*(1 - (1 - 2*v(lout)/{vdd})*0.5*(1 - tanh((v(hold) - 0.5)/0.01)))
 
 XDUT ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
 XDIV a3b nsel1 nsel0 eoc divrt vddl 0 divider
