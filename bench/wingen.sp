@@ -28,13 +28,16 @@
 *
 * Figures, for each N, at the first window after RLG_EN has been high for a ring period:
 *   fN_mhz    the ring's frequency in the judged run (VCTRL from the probes), bandN, vctrlN_v
-*   leadN_ps  from WIN rising (50 % of VDD) to the realigned a1 node edge (a1 - a1b crossing): the
-*             window must lead it by 150 ps (design review, D2)
+*   leadN_ps  from WIN rising (50 % of VDD) to the ring's own a1 edge (a1 - a1b crossing, taken
+*             as the edge before it plus one period): the window must lead it by 150 ps (design
+*             review, D2). The window opens from A3B, so this figure does not move with the stand-in
+*             reference's error; leadrN_ps (to the realigned a1 edge) and leadjN_ps (to the
+*             injected edge) do, by about beta times injN_ps and by injN_ps
 *   closeN_ps from the injected edge (ji - jib crossing) to WIN falling (50 %): at most 300 ps
 *   widthN_ps WIN high time (50 % to 50 %)
-*   injN_ps   the error the window corrects: ji crossing minus the ring's own a1 edge (extrapolated
-*             from the two a1 edges before it). The stand-in reference aims at 0; the replica's
-*             delay still moves with vrr after the probe (review F4), which this figure shows
+*   injN_ps   the error the window corrects: ji crossing minus the ring's own a1 edge. The
+*             stand-in reference aims at 0, but the replica's delay moves with vrr after the probe
+*             (vrr rings, review F4), so the injected edge lands tens of ps off; this shows it
 *   lagN_ps   A3B pin (50 %) after the a3b node (a3b - a3 crossing), rising, in the probe
 *   refilagN_ps REFI pin (50 %) after the injector's edge (ji - jib crossing), rising
 *   nwinN     WIN openings (rising through 25 % of VDD) in the one reference period that starts
@@ -279,14 +282,17 @@ foreach nn 7 8 9
   meas tran t_f1_$nn when d=0 rise=1 from=$&t_from
   meas tran t_f9_$nn when d=0 rise=9 from=$&t_from
   let f{$nn}_mhz = 8e-6/(t_f9_{$nn} - t_f1_{$nn})
-  let lead{$nn}_ps = (t_a1_{$nn} - t_wr_{$nn})*1e12
   let close{$nn}_ps = (t_wf_{$nn} - t_ji_{$nn})*1e12
   let width{$nn}_ps = (t_wf_{$nn} - t_wr_{$nn})*1e12
   * the ring's own a1 edge, extrapolated from the two before it (no window between them)
   let t_from = t_ji_{$nn} - 2.5*tper
   meas tran t_am2_$nn when d=0 rise=1 from=$&t_from
   meas tran t_am1_$nn when d=0 rise=2 from=$&t_from
-  let inj{$nn}_ps = (t_ji_{$nn} - (2*t_am1_{$nn} - t_am2_{$nn}))*1e12
+  let t_own = 2*t_am1_{$nn} - t_am2_{$nn}
+  let inj{$nn}_ps = (t_ji_{$nn} - t_own)*1e12
+  let lead{$nn}_ps = (t_own - t_wr_{$nn})*1e12
+  let leadr{$nn}_ps = (t_a1_{$nn} - t_wr_{$nn})*1e12
+  let leadj{$nn}_ps = (t_ji_{$nn} - t_wr_{$nn})*1e12
   let lag{$nn}_ps = lag3*1e12
   let refilag{$nn}_ps = rlag*1e12
   let band$nn = band
@@ -317,7 +323,7 @@ foreach nn 7 8 9
   if nserve > 0
     let reop$nn = nwin$nn - 1
   end
-  print f{$nn}_mhz band$nn vctrl{$nn}_v probes$nn lead{$nn}_ps close{$nn}_ps width{$nn}_ps inj{$nn}_ps lag{$nn}_ps refilag{$nn}_ps nwin$nn reop$nn period$nn eocw$nn
+  print f{$nn}_mhz band$nn vctrl{$nn}_v probes$nn lead{$nn}_ps leadr{$nn}_ps leadj{$nn}_ps close{$nn}_ps width{$nn}_ps inj{$nn}_ps lag{$nn}_ps refilag{$nn}_ps nwin$nn reop$nn period$nn eocw$nn
   * the figures of this N, carried past `destroy all` in shell variables
   let tmpv = lead{$nn}_ps
   set lead$nn = "$&tmpv"
