@@ -34,5 +34,11 @@ WIN low: 193 ps at ss).
   injected edge.
 - The stand-in reference is timed from a probe's REF-to-ji delay; the replica runs on vrr, which
   swings 0.86-0.90 V over the run at tt (the ringing OTA of review F4), so the injected edge lands
-  up to about 50 ps from the ring's own a1 edge. The bench prints that error (injN_ps) beside the
-  lead; the rows hold with it.
+  tens of ps from the ring's own a1 edge (up to 83 ps at ff_cold, N = 7). A lead taken to the
+  realigned a1 edge moved with that error (beta times it: 169 ps at ss_hot, N = 9, for an error of
+  -55 ps, against 198 ps to the ring's own edge). The row now takes the lead to the ring's own a1
+  edge (the edge before it plus one period), which the window, clocked from A3B, follows; the bench
+  prints the error (injN_ps) and the leads to the realigned and to the injected edge beside it.
+- REF's pulses were first four stage delays wide (the A1 pin's high time); an ideal one-shot now
+  holds each for about half a reference period, as REF's own duty cycle does, so that REFI stays
+  high as long as in the product.
