@@ -3,8 +3,8 @@
 * WIN = NOT(that flop's output), pulled low by REFI directly, to rlg_core's realignment switches (about 20 fF).
 *
 * Clock: A3B, the ring's own edge two stage delays ahead of a1 (the divider's clock too), not A4
-* (one stage ahead). rlg_core's tap buffers lag their 0..vr ring nodes by about 200 ps at tt and
-* more at ss (the nodes' edges take about 450 ps from rail to rail), and A4 leads a1 by only one
+* (one stage ahead). rlg_core's tap buffers lag their 0..vr ring nodes by 230-280 ps (A3B, wingen
+* bench, tt, ss_hot, ff_cold; the nodes' edges take about 450 ps from rail to rail), and A4 leads a1 by only one
 * stage delay (278 ps at 450 MHz): from A4 the window led a1 by 3 ps at tt and trailed it at ss
 * (design review, F6; docs/notes/wingen-tap-lag.md). From A3B it has two stage delays less the tap
 * lag and the flop's own delay. The earlier opening costs nothing: until a4b falls (one stage
