@@ -1,6 +1,7 @@
 * wingen: the realignment window. A D flip-flop clocked by the ring tap A3B samples the divider's
 * end-of-count EOC (gated by RLG_EN) and is reset by REFI, the injected reference edge.
-* WIN = NOT(that flop's output), pulled low by REFI directly, to rlg_core's realignment switches (about 20 fF).
+* WIN = NOT(that flop's output), pulled low by REFI directly, to rlg_core's realignment switches
+* (about 40 fF by estimate).
 *
 * Clock: A3B, the ring's own edge two stage delays ahead of a1 (the divider's clock too), not A4
 * (one stage ahead). rlg_core's tap buffers lag their 0..vr ring nodes by 230-280 ps (A3B, wingen
@@ -32,7 +33,7 @@
 * and A3B is low (at most half a ring period). No other node is dynamic. A window whose REFI never
 * comes closes half a period after its A3B edge, when the master takes the low EOC.
 * Devices: 20 transistors. Loads (gate width): A3B 2.8 um, EOC 0.4 um, RLG_EN 0.4 um, REFI 10.5 um.
-* WIN drives rlg_core's switch nmos gates and its WIN inverter (about 20 fF).
+* WIN drives rlg_core's switch nmos gates and its WIN inverter (about 40 fF by estimate).
 .subckt wingen A3B EOC REFI RLG_EN WIN VDD VSS
 * G = NAND(EOC, RLG_EN): not timing-critical (half a ring period of set-up)
 XPG1 G EOC VDD VDD sg13_lv_pmos w=0.4u l=0.13u
