@@ -9,9 +9,15 @@
 //   RETRY  PD and RST high for PD_HOLD periods, then PWR again; after TRIES attempts
 //   DEAD   PD and RST high, STATUS.DEAD; waits for EN to fall.
 //   PRE    (commanded relock only) PRESET high, pump off, PRESET_LEN periods for vcbuf.
-//   SRCH0  MAN: load the manual band, go to ACQ; else start the band search:
-//   SEARCH PRESET high, pump off, ctrl_bsearch; on failure
+//   SRCH0  MAN: load the manual band, go to ALIGN; else start the band search:
+//   SEARCH PRESET high, pump off, ctrl_bsearch; found: ALIGN; on failure
 //   BFAIL  PRESET high, pump off, STATUS.BANDFAIL; a commanded relock retries.
+//   ALIGN  one period in the final band, PRESET still high and the pump off, with ALIGN high:
+//          phalign stops the ring at its end of count and restarts it at the next reference
+//          edge, so acquisition starts near zero phase error. Then ACQ: ALIGN and PRESET fall
+//          and CPEN rises on one clk_ref edge. Only this entry into ACQ (from a search or the
+//          manual band) is aligned: a loss of lock re-acquires without it (the ring is near
+//          lock), and a drift band step never stops the ring (phase continuity).
 //   ACQ    PRESET low, pump on; LK high for the lock count (32) -> CAL or LOCK; no lock within
 //          ACQ_MAX periods: STATUS.ACQTO and a new band search.
 //   CAL    realignment off, pump on: ctrl_ofscal (once after each band search, if CALEN).
@@ -68,6 +74,7 @@ module ctrl_seq #(
     output logic       rst,
     output logic       preset,
     output logic       cpen,
+    output logic       align,
     output logic       rlg_en,
     output logic       gate,
     output logic       oen,
@@ -98,7 +105,8 @@ module ctrl_seq #(
     S_LOCK,
     S_STEP_OFF,
     S_STEP_PRE,
-    S_STEP_WAIT
+    S_STEP_WAIT,
+    S_ALIGN
   } st_t;
   st_t st;
 
@@ -240,7 +248,7 @@ module ctrl_seq #(
         st    <= S_OFF;
         oen_q <= 1'b0;
       end else if (relock && (st == S_PRE || st == S_SRCH0 || st == S_SEARCH || st == S_BFAIL ||
-                              st == S_ACQ || in_lock)) begin
+                              st == S_ALIGN || st == S_ACQ || in_lock)) begin
         st       <= S_PRE;  // commanded relock: RLG_EN off now, no loss-of-lock flag
         tmr      <= 12'(PRESET_LEN - 1);
         cal_done <= 1'b0;
@@ -280,9 +288,7 @@ module ctrl_seq #(
           S_SRCH0:
           if (man) begin
             band_q <= mband;
-            st     <= S_ACQ;
-            tmr    <= 12'(ACQ_MAX - 1);
-            ld_clr <= 1'b1;
+            st     <= S_ALIGN;
           end else begin
             bs_start <= 1'b1;
             st       <= S_SEARCH;
@@ -291,13 +297,14 @@ module ctrl_seq #(
           if (bs_done) begin
             band_q <= bs_band;
             if (bs_fail) st <= S_BFAIL;
-            else begin
-              st     <= S_ACQ;
-              tmr    <= 12'(ACQ_MAX - 1);
-              ld_clr <= 1'b1;
-            end
+            else st <= S_ALIGN;
           end
           S_BFAIL: st <= S_BFAIL;
+          S_ALIGN: begin  // one period, then the pump is released
+            st     <= S_ACQ;
+            tmr    <= 12'(ACQ_MAX - 1);
+            ld_clr <= 1'b1;
+          end
           S_ACQ:
           if (ld_good) begin
             if (calen && !cal_done) begin
@@ -380,9 +387,10 @@ module ctrl_seq #(
   assign pd       = (st == S_OFF) || (st == S_RETRY) || (st == S_DEAD);
   assign rst      = (st == S_OFF) || (st == S_PWR) || (st == S_RETRY) || (st == S_DEAD);
   assign preset   = (st == S_PWR) || (st == S_ALIVE) || (st == S_PRE) || (st == S_SRCH0) ||
-                    (st == S_SEARCH) || (st == S_BFAIL) || (st == S_STEP_PRE);
+                    (st == S_SEARCH) || (st == S_BFAIL) || (st == S_ALIGN) || (st == S_STEP_PRE);
   assign cpen     = (st == S_ACQ) || (st == S_CAL) || (st == S_LOCK) || (st == S_STEP_OFF) ||
                     (st == S_STEP_WAIT);
+  assign align    = (st == S_ALIGN);
   assign rlg_en   = (st == S_LOCK) && rlgen;
   assign oen      = oe && oen_q;
   assign band     = (st == S_SEARCH) ? bs_trial : band_q;

@@ -9,6 +9,8 @@
 // clk_ref: two flops each. C7..C0 are read while fcnt holds them (ctrl_fcount).
 // Outputs to the core are flops (no decode glitch reaches an analog pin), but GATE, which comes
 // straight from ctrl_fcount's flop so that the count is read one period after it falls.
+// ALIGN (to phalign) is ctrl_seq's state ALIGN decoded and flopped like PRESET and CPEN, so
+// that ALIGN and PRESET fall and CPEN rises on one clk_ref edge.
 // The sequence, the search and the register map: ctrl_seq, ctrl_bsearch, ctrl_regs,
 // docs/controller.md.
 module pukar_ctrl #(
@@ -41,6 +43,7 @@ module pukar_ctrl #(
     output logic [4:0] BAND,
     output logic       PRESET,
     output logic       CPEN,
+    output logic       ALIGN,
     output logic       RLG_EN,
     output logic       GATE,
     output logic       OEN,
@@ -57,7 +60,7 @@ module pukar_ctrl #(
   logic [4:0] mband, trim_wdata, trim, band;
   logic [3:0] blank;
   logic [7:0] steps;
-  logic pd, rst, preset, cpen, rlg_en, oen, locked;
+  logic pd, rst, preset, cpen, align, rlg_en, oen, locked;
   logic bandfail, dead, lol_set, driftend_set, acqto_set, restart;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -148,6 +151,7 @@ module pukar_ctrl #(
       .rst         (rst),
       .preset      (preset),
       .cpen        (cpen),
+      .align       (align),
       .rlg_en      (rlg_en),
       .gate        (GATE),
       .oen         (oen),
@@ -171,6 +175,7 @@ module pukar_ctrl #(
       BAND   <= 5'd16;
       PRESET <= 1'b0;
       CPEN   <= 1'b0;
+      ALIGN  <= 1'b0;
       RLG_EN <= 1'b0;
       OEN    <= 1'b0;
       NSEL   <= 2'd1;
@@ -182,6 +187,7 @@ module pukar_ctrl #(
       BAND   <= band;
       PRESET <= preset;
       CPEN   <= cpen;
+      ALIGN  <= align;
       RLG_EN <= rlg_en;
       OEN    <= oen;
       NSEL   <= nsel;

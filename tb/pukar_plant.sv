@@ -12,9 +12,13 @@
 //         period (SLIP_UP ring slow, SLIP_DN ring fast); realignment (RLG_EN) leaves (1 - BETA) e
 //   lksense LK = |e| < 150 ps; vcwin VC_HI above 0.65 VDD, VC_LO below 0.35 VDD, 10 mV hysteresis
 //   ofscal  EARLY = ring edge first: off_ps - (TRIM - 16) 2.5 ps + seeded noise > 0
+//   phalign a period of ALIGN stops the ring at its end of count and restarts it on the next
+//         reference edge: the period after it starts at e = 0, with no slip (align_on = 0: a cell
+//         that misses its end of count, and the ring runs on from whatever phase it has)
 // Forcing knobs for the bench: lk_force (0 none, 1 LK low, 2 LK high), slip_req (one slip),
 // vc_force (VC_HI or VC_LO held high),
-// pump_dead (the pump never moves V), dead_tries (start-up attempts that find the ring dead).
+// pump_dead (the pump never moves V), dead_tries (start-up attempts that find the ring dead),
+// align_on (phalign acts on ALIGN).
 module pukar_plant (
     input  logic       clk,
     input  logic       por_n,   // power-on: plant state cleared
@@ -23,6 +27,7 @@ module pukar_plant (
     input  logic [4:0] BAND,
     input  logic       PRESET,
     input  logic       CPEN,
+    input  logic       ALIGN,
     input  logic       RLG_EN,
     input  logic       GATE,
     input  logic [1:0] NSEL,
@@ -56,6 +61,7 @@ module pukar_plant (
   bit pump_dead = 0;
   int dead_tries = 0;
   int vc_force = 0;  // 1: VC_HI high, 2: VC_LO high
+  bit align_on = 1;
   int seed = 1;
 
   // state (blocking: read by the bench a moment after each edge)
@@ -68,6 +74,8 @@ module pukar_plant (
   int last_window;  // length of the last count window, periods
   int win_len;
   int slips;  // slips produced
+  int aligns;  // ALIGN periods with the ring running
+  real e_align;  // phase error the last ALIGN period ended with, before the restart
 
   function automatic real fring(input int b, input real vc);
     return FB * proc * (1.0 + KV * (vc - VMID)) * (1.0 + TC * (temp - 27.0)) / (1.0 + CU * b);
@@ -98,6 +106,8 @@ module pukar_plant (
       last_window = 0;
       win_len = 0;
       slips = 0;
+      aligns = 0;
+      e_align = 0.0;
       LK <= 1'b0;
       SLIP_UP <= 1'b0;
       SLIP_DN <= 1'b0;
@@ -135,6 +145,15 @@ module pukar_plant (
           slip_d = 1'b1;
         end else if (RLG_EN) e = (1.0 - BETA) * e;
       end else e = 0.0;
+      if (ALIGN && running) begin  // phalign
+        aligns = aligns + 1;
+        e_align = e;
+        if (align_on) begin
+          e = 0.0;
+          slip_u = 1'b0;
+          slip_d = 1'b0;
+        end
+      end
       if (slip_req == 1) slip_u = 1'b1;
       if (slip_req == 2) slip_d = 1'b1;
       slip_req = 0;

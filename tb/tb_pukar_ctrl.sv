@@ -16,7 +16,7 @@ module tb_pukar_ctrl;
   logic [7:0] PRDATA;
   logic LK, SLIP_UP, SLIP_DN, VC_HI, VC_LO, EARLY;
   logic [7:0] CNT;
-  logic PD, RST, PRESET, CPEN, RLG_EN, GATE, OEN, LOCKED;
+  logic PD, RST, PRESET, CPEN, ALIGN, RLG_EN, GATE, OEN, LOCKED;
   logic [4:0] BAND, TRIM;
   logic [1:0] NSEL;
 
@@ -43,6 +43,7 @@ module tb_pukar_ctrl;
       .BAND   (BAND),
       .PRESET (PRESET),
       .CPEN   (CPEN),
+      .ALIGN  (ALIGN),
       .RLG_EN (RLG_EN),
       .GATE   (GATE),
       .OEN    (OEN),
@@ -59,6 +60,7 @@ module tb_pukar_ctrl;
       .BAND   (BAND),
       .PRESET (PRESET),
       .CPEN   (CPEN),
+      .ALIGN  (ALIGN),
       .RLG_EN (RLG_EN),
       .GATE   (GATE),
       .NSEL   (NSEL),
@@ -99,6 +101,22 @@ module tb_pukar_ctrl;
   bit preset_at_rst = 0;
   bit rlg_q = 0, locked_q = 0, pd_q = 1, rst_q = 1;
   logic [4:0] band_q = 5'd16;
+  // ALIGN (phalign): one period, just before the pump is released into acquisition from a band
+  // search or the manual band, with PRESET high and the pump off; never in a drift step or a
+  // re-acquisition after a loss of lock. A release is PRESET falling with CPEN rising; it comes
+  // from a band step when LOCKED was high before it, else from a search or the manual band.
+  // (The bench never lets EN fall or a relock land during ALIGN.)
+  int al_pulses = 0;  // ALIGN rising edges
+  int al_bad = 0;  // ALIGN with PRESET low, pump on, LOCKED, RLG_EN, PD or RST; longer than one
+                   // period; rising after fewer than 13 periods of PRESET; not followed at once
+                   // by a release; right before a band step's release
+  int rel_acq = 0, rel_noalign = 0;  // releases from a search or the manual band; without ALIGN
+  int rel_step = 0;  // releases within a band step
+  int al_bad_all = 0, rel_noalign_all = 0;  // through every case
+  int preset_run = 0;  // periods of PRESET high before this one
+  logic [4:0] al_band = '0;  // band during the last ALIGN
+  bit al_q = 0, preset_q = 0, cpen_q = 0;
+  bit rel;
 
   always @(posedge clk) begin
     #2;
@@ -132,6 +150,28 @@ module tb_pukar_ctrl;
         t_rst_fall = cyc;
         preset_at_rst = PRESET;
       end
+      rel = preset_q && !PRESET && !cpen_q && CPEN;
+      if (ALIGN && (!PRESET || CPEN || LOCKED || RLG_EN || PD || RST || al_q)) al_bad++;
+      if (ALIGN && !al_q) begin
+        al_pulses++;
+        al_band = BAND;
+        if (preset_run < 13) al_bad++;
+      end
+      if (al_q && !ALIGN && !rel) al_bad++;
+      if (rel && locked_q) begin
+        rel_step++;
+        if (al_q) al_bad++;
+      end
+      if (rel && !locked_q) begin
+        rel_acq++;
+        if (!al_q || al_band != BAND) rel_noalign++;
+      end
+      if (ALIGN && (!PRESET || CPEN || LOCKED || RLG_EN || PD || RST || al_q)) al_bad_all++;
+      if (rel && !locked_q && !al_q) rel_noalign_all++;
+      preset_run = PRESET ? preset_run + 1 : 0;
+      al_q = ALIGN;
+      preset_q = PRESET;
+      cpen_q = CPEN;
       while (seen_windows < plant.windows) begin
         seen_windows++;
         if (plant.last_window == 8) n8++;
@@ -202,6 +242,7 @@ module tb_pukar_ctrl;
     plant.vc_force = 0;
     plant.pump_dead = 0;
     plant.dead_tries = 0;
+    plant.align_on = 1;
     lock_need = 32;
     cycles(3);
     cyc = 0;
@@ -231,6 +272,16 @@ module tb_pukar_ctrl;
     pd_q = 1;
     rst_q = 1;
     band_q = 5'd16;
+    al_pulses = 0;
+    al_bad = 0;
+    rel_acq = 0;
+    rel_noalign = 0;
+    rel_step = 0;
+    preset_run = 0;
+    al_band = '0;
+    al_q = 0;
+    preset_q = 0;
+    cpen_q = 0;
   endtask
 
   task automatic release_reset();
@@ -278,6 +329,13 @@ module tb_pukar_ctrl;
     return (b == nearest(ft)) || (dcount(b, ft) <= dcount(nearest(ft), ft) + tol);
   endfunction
 
+  // n ALIGN periods so far, each right before a release into acquisition, none out of place
+  task automatic check_align(input int n, input string what);
+    check(al_pulses == n && rel_acq == n && rel_noalign == 0 && al_bad == 0,
+          $sformatf("ALIGN %s: %0d periods, %0d releases from a search or manual band (%0d expected), %0d without ALIGN, %0d misplaced",
+                    what, al_pulses, rel_acq, n, rel_noalign, al_bad));
+  endtask
+
   function automatic real residual_ps();
     return plant.off_ps - (real'(TRIM) - 16.0) * 2.5;
   endfunction
@@ -302,6 +360,7 @@ module tb_pukar_ctrl;
     cycles(2);
     check(PD && RST && !CPEN && !RLG_EN && !GATE && !OEN && !PRESET && !LOCKED,
           "outputs in reset: PD, RST high, all else low");
+    check(!ALIGN, "ALIGN low in reset");
     release_reset();
     apb_read(4'd0, r);
     check(r == 8'h4F, $sformatf("CTRL reset 0x4F, read 0x%02h", r));
@@ -340,6 +399,9 @@ module tb_pukar_ctrl;
     cycles(500);
     check(locked_falls == 0 && plant.slips == t0 && LOCKED, "holds lock 10 us, no slip");
     check(inv_bad == 0, "no RLG_EN with PRESET or pump off, no PRESET with pump, no GATE in reset");
+    check_align(1, "after the search");
+    check(al_band == 5'(bexp) && plant.aligns == 1,
+          $sformatf("ALIGN in the final band (%0d), with the ring running (%0d)", al_band, plant.aligns));
 
     // ---- 3. band search over N and process spread (no count error) ----
     for (nn = 0; nn < 3; nn++) begin
@@ -354,6 +416,7 @@ module tb_pukar_ctrl;
         check(near_ok(BAND, ft, 1.0), $sformatf("band %0d, nearest %0d (%0.2f / %0.2f counts off)",
                                                 BAND, nearest(ft), dcount(BAND, ft), dcount(nearest(ft), ft)));
         check(n32 == 5 && nother == 0, $sformatf("five 32-period counts (%0d)", n32));
+        check_align(1, "before the pump");
       end
     end
 
@@ -393,6 +456,7 @@ module tb_pukar_ctrl;
       wait_cpen(2000);
       check(BAND == 5'd0 && CPEN && !dut.u_seq.bandfail, $sformatf("band 0, no failure (band %0d)", BAND));
       check(n32 == 6, $sformatf("band 0 counted in a sixth measurement (%0d counts)", n32));
+      check_align(1, "on band 0");
 
       power_on($sformatf("target on band 31, N=7, count error %0d", errs[e]));
       plant.proc = 350e6 / plant.fring(31, VMID);
@@ -413,6 +477,7 @@ module tb_pukar_ctrl;
             $sformatf("search fails at band 0: STATUS 0x%02h, band %0d, pump off, PRESET high", r, BAND));
       cycles(200);
       check(!CPEN && !RLG_EN && n32 == 6, "stays halted after the failure");
+      check_align(0, "after a failed search");
 
       power_on($sformatf("target below the bank, N=7, count error %0d", errs[e]));
       plant.proc = 350e6 / plant.fring(31, VMID) * 1.04;
@@ -424,6 +489,7 @@ module tb_pukar_ctrl;
       apb_read(4'd2, r);
       check(r[2] && BAND == 5'd31 && !CPEN && !RLG_EN,
             $sformatf("search fails at band 31: STATUS 0x%02h, band %0d", r, BAND));
+      check_align(0, "after a failed search");
     end
     // the reach rule (half a step plus 1.5 %): half a step beyond band 0 takes band 0, 1.25 fails
     power_on("target half a step above band 0");
@@ -449,6 +515,7 @@ module tb_pukar_ctrl;
     check(pd_rises == 3, $sformatf("two retries through PD, then down (%0d PD rises)", pd_rises));
     cycles(500);
     check(PD && n8 == 3, "stays down once flagged");
+    check_align(0, "with a dead ring");
 
     power_on("ring dead at the first attempt");
     plant.dead_tries = 1;
@@ -457,6 +524,7 @@ module tb_pukar_ctrl;
     apb_read(4'd2, r);
     check(RLG_EN && !r[3] && pd_rises == 1 && n8 == 2,
           $sformatf("one retry, then lock (STATUS 0x%02h, %0d retries)", r, pd_rises));
+    check_align(1, "after a retried start");
 
     // ---- 7. loss of lock by LK; the lock thresholds ----
     power_on("loss of lock by LK");
@@ -481,6 +549,7 @@ module tb_pukar_ctrl;
     wait_rlg(2000);
     apb_read(4'd2, r);
     check(RLG_EN && r[0] && r[1], $sformatf("relocked, LOL still flagged (0x%02h)", r));
+    check_align(1, "none on the re-acquisition after a loss of lock");
     apb_write(4'd0, 8'h6F);  // CLR
     apb_read(4'd2, r);
     check(r == 8'h41, $sformatf("CLR clears LOL (0x%02h)", r));
@@ -498,6 +567,7 @@ module tb_pukar_ctrl;
     check(RLG_EN && cyc - t0 >= 8 && cyc - t0 <= 14 && rlg_short == 0,
           $sformatf("LOCKCFG.LKN = 0: RLG_EN after LK for 8 (%0d)", cyc - t0));
     plant.lk_force = 0;
+    check_align(1, "none on the second loss of lock");
 
     // ---- 8. loss of lock by a slip, either way ----
     for (k = 1; k <= 2; k++) begin
@@ -513,6 +583,7 @@ module tb_pukar_ctrl;
             $sformatf("slip: loss of lock %0d periods later (%0d falls, RLG_EN %0b)", t_locked_fall - t0, locked_falls, RLG_EN));
       wait_rlg(2000);
       check(RLG_EN, "relocks after the slip");
+      check_align(1, "none on the re-acquisition after a slip");
     end
 
     // ---- 9. drift tracking through a -40 -> 125 C ramp in 200 us and back (review D4) ----
@@ -548,6 +619,9 @@ module tb_pukar_ctrl;
     check(plant.slips == t0, "ramp down: no slip");
     check(steps_dn >= 1 && steps_dn == band_steps - w0, $sformatf("ramp down: %0d band steps to a slower band", steps_dn));
     check(inv_bad == 0 && rlg_short == 0, "invariants and LK streaks through the ramps");
+    check_align(1, "none in a drift step");
+    check(rel_step == band_steps && rel_step >= 2,
+          $sformatf("every band step released its pump without ALIGN (%0d releases, %0d steps)", rel_step, band_steps));
 
     // ---- 10. blanking lasts at most 5 us; slips stay armed (review D4) ----
     for (k = 0; k < 2; k++) begin
@@ -570,6 +644,7 @@ module tb_pukar_ctrl;
             $sformatf("loss of lock %0d periods after the step began (blanking %0d, at most 250 = 5 us)",
                       t_locked_fall - t_rlg_fall, k ? 64 : 240));
       plant.lk_force = 0;
+      check_align(1, "none in the step nor after its loss of lock");
     end
     power_on("LK chattering after a step");
     release_reset();
@@ -589,6 +664,7 @@ module tb_pukar_ctrl;
           $sformatf("no relock after a step: loss of lock %0d periods later (1000 + preset)", t_locked_fall - t0));
     wait_rlg(3000);
     check(RLG_EN, "relocks once LK settles");
+    check_align(1, "none after a step that never relocks");
 
     power_on("slip during blanking");
     release_reset();
@@ -605,6 +681,7 @@ module tb_pukar_ctrl;
     cycles(10);
     check(locked_falls == 1 && t_locked_fall - t0 <= 5, $sformatf("slip in the blanking: loss of lock %0d periods later", t_locked_fall - t0));
     plant.lk_force = 0;
+    check_align(1, "none after a slip in a step");
 
     // ---- 11. drift at a bank end ----
     power_on("drift at band 0");
@@ -699,12 +776,16 @@ module tb_pukar_ctrl;
     apb_write(4'd0, 8'h5F);  // MAN = 1
     wait_rlg(3000);
     check(RLG_EN && BAND == 5'd13 && n32 == 0, $sformatf("MAN: band 13 without a search (band %0d, %0d counts)", BAND, n32));
+    check_align(1, "before the manual band's acquisition");
+    check(al_band == 5'd13, $sformatf("ALIGN in the manual band (%0d)", al_band));
     apb_write(4'd1, 8'd15);
     wait_rlg(3000);  // RLG_EN falls at once
     cycles(2);
     wait_rlg(3000);
     apb_read(4'd2, r);
     check(RLG_EN && BAND == 5'd15 && !r[1] && n32 == 0, $sformatf("BAND write with MAN: relock at 15, no LOL (0x%02h)", r));
+    check_align(2, "again after the commanded relock");
+    check(al_band == 5'd15, $sformatf("the second ALIGN in the new manual band (%0d)", al_band));
 
     // ---- 14. N changed while locked: a commanded relock with a new search ----
     power_on("N changed while locked");
@@ -718,6 +799,8 @@ module tb_pukar_ctrl;
     apb_read(4'd2, r);
     check(RLG_EN && NSEL == 2'd2 && BAND == 5'(nearest(450e6)) && !r[1] && n32 == 10,
           $sformatf("N = 9: band %0d (nearest %0d), no LOL (0x%02h)", BAND, nearest(450e6), r));
+    check_align(2, "again after the new search");
+    check(al_band == BAND, $sformatf("the second ALIGN in the new search's band (%0d)", al_band));
 
     // ---- 15. offset calibration ----
     for (k = 0; k < 6; k++) begin
@@ -732,16 +815,21 @@ module tb_pukar_ctrl;
                  $sformatf("code %0d leaves %0.1f ps (at most 5)", TRIM, residual_ps()));
       cycles(100);
       check(TRIM == r[4:0] && RLG_EN, "the trim holds once realignment is on");
+      check_align(1, "before the calibration's acquisition");
     end
 
     // ---- 16. acquisition that never locks ----
     power_on("acquisition timeout");
     plant.pump_dead = 1;
+    // the ring 0.4 % fast in its band (80 ps a period): started at zero phase error by ALIGN, a
+    // ring right on the target (band 15 at proc 1) would hold LK with no pump, and be locked
+    plant.proc = 1.004;
     release_reset();
     cycles(1500);
     apb_read(4'd2, r);
     check(r[5] && !r[0] && !RLG_EN, $sformatf("STATUS.ACQTO after 1000 periods (0x%02h)", r));
     check(n32 == 10, $sformatf("a second band search (%0d counts)", n32));
+    check_align(2, "again after the time-out's new search");
 
     // ---- 17. enables: EN, OE, RLGEN ----
     power_on("EN off and on");
@@ -756,6 +844,7 @@ module tb_pukar_ctrl;
     wait_rlg(3000);
     apb_read(4'd2, r);
     check(RLG_EN && r == 8'h41 && pd_rises == 1, $sformatf("EN = 1: restart from power-up, flags cleared (0x%02h)", r));
+    check_align(2, "once a start");
     power_on("OE and RLGEN off");
     release_reset();
     apb_write(4'd5, 8'h10);
@@ -766,6 +855,22 @@ module tb_pukar_ctrl;
     apb_write(4'd0, 8'h4F);
     cycles(3);
     check(RLG_EN && OEN, "RLGEN = 1, OE = 1 take effect when locked");
+    check_align(1, "with RLGEN and OE off");
+
+    // ---- 18. a phalign that misses its end of count: acquisition from the ring's own phase ----
+    power_on("ALIGN without effect");
+    plant.align_on = 0;
+    release_reset();
+    apb_write(4'd5, 8'h10);
+    wait_rlg(3000);
+    $display("info [%s] phase error at the release %0.0f ps", cname, plant.e_align * 1e12);
+    check(RLG_EN && locked_falls == 0 && rlg_short == 0, "locks from an unaligned start");
+    check_align(1, "raised even so");
+
+    // ---- ALIGN through every case ----
+    check(al_bad_all == 0 && rel_noalign_all == 0,
+          $sformatf("through every case: %0d ALIGN periods out of place, %0d releases from a search without ALIGN",
+                    al_bad_all, rel_noalign_all));
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);

@@ -27,10 +27,11 @@ review, D4 and D9. Bench: `tb/` (`make logic`, or signoff's command bench `logic
 | VC_HI, VC_LO | in | vcwin | two flops each (asynchronous comparators) |
 | CNT[7:0] | in | fcnt C7..C0 | read while fcnt holds its count |
 | EARLY | in | ofscal (not built) | two flops |
-| PD, RST | out | bias, rlg_core | power-down; ring reset (a1 low, a1b high) |
+| PD, RST | out | bias, rlg_core (RST through phalign's RSTC) | power-down; ring reset (a1 low, a1b high) |
 | BAND[4:0] | out | B4..B0 | band code, 0 the highest frequency |
 | PRESET | out | lpf, vcbuf | VCTRL tied to VCSET (VC_MID) |
 | CPEN | out | cp EN | pump on |
+| ALIGN | out | phalign ALIGN | high for one reference period just before the pump is released after a band search or the manual band (sequence, step 3); phalign then stops the ring at its end of count and restarts it at the next reference edge |
 | RLG_EN | out | wingen | realignment on |
 | GATE | out | fcnt | count gate |
 | OEN | out | dcc | output clock enable |
@@ -39,8 +40,10 @@ review, D4 and D9. Bench: `tb/` (`make logic`, or signoff's command bench `logic
 | LOCKED | out | | STATUS.LOCKED, for the ADC side |
 
 Every output but GATE comes from a flop (no decode glitch on an analog pin); GATE comes from
-`ctrl_fcount`'s own flop. Top parameters (defaults): `BIAS_WAIT` 50 periods, `PRESET_LEN` 12,
-`ACQ_MAX` 1000, `CAL_WAIT` 32, `CAL_VOTES` 16; a transistor-level bench may shorten them.
+`ctrl_fcount`'s own flop. ALIGN is `ctrl_seq`'s state ALIGN decoded and flopped like PRESET and
+CPEN, so ALIGN and PRESET fall and CPEN rises on one clk_ref edge. Top parameters (defaults):
+`BIAS_WAIT` 50 periods, `PRESET_LEN` 12, `ACQ_MAX` 1000, `CAL_WAIT` 32, `CAL_VOTES` 16; a
+transistor-level bench may shorten them.
 
 ## Sequence (`ctrl_seq`)
 
@@ -58,8 +61,14 @@ Every output but GATE comes from a flop (no decode glitch on an analog pin); GAT
    band's distance, step the count difference to its neighbour, T/32 about 2 x 1.5 % of T).
    Design note `docs/notes/controller-count-resolution.md` has the resolution: 0.78 % a count at
    400 MHz.
-3. **Acquisition.** PRESET low, pump on. LK high for the lock count (LOCKCFG.LKN, 32) gives lock;
-   no lock in 1000 periods (20 us): STATUS.ACQTO and a new search.
+3. **Aligned start and acquisition.** After a band search, or with the manual band (CTRL.MAN),
+   one period in the final band with ALIGN high, PRESET still high and the pump still off: phalign
+   stops the ring at its own end of count and restarts it at the next reference edge, so that
+   acquisition starts near zero phase error. At the next clk_ref edge ALIGN and PRESET fall and
+   the pump turns on (acquisition). This holds after every search, so also after a commanded
+   relock and after an acquisition time-out's new search; a search that fails (BANDFAIL) never
+   raises ALIGN. LK high for the lock count (LOCKCFG.LKN, 32) gives lock; no lock in 1000
+   periods (20 us): STATUS.ACQTO and a new search.
 4. **Offset calibration** (`ctrl_ofscal`; review D3), once after each search if TRIM.CALEN, with
    realignment off and the loop locked: a 5-step successive approximation on EARLY, each trial
    code held 32 periods for the loop to move, then 16 EARLY samples and a strict majority (EARLY
@@ -70,15 +79,18 @@ Every output but GATE comes from a flop (no decode glitch on an analog pin); GAT
 5. **Lock.** RLG_EN on (CTRL.RLGEN), OEN on (CTRL.OE), STATUS.LOCKED. OEN, once on, stays on
    through losses of lock and relocks (the corrector holds its state) until EN falls.
 6. **Loss of lock.** A slip (either flag), or LK low for the loss count (LOCKCFG.LOSN, 16): STATUS.LOL
-   (sticky), RLG_EN off, back to acquisition in the same band.
+   (sticky), RLG_EN off, back to acquisition in the same band, with no ALIGN (the ring is near
+   lock, the pump stays on).
 7. **Drift tracking** (CTRL.TRKEN; review D4). VC_HI or VC_LO for 8 periods: RLG_EN off for one
    period, then band -1 (VC_HI: one band faster) or +1 with PRESET high and the pump off for 12
-   periods (VCTRL pre-stepped to VC_MID through vcbuf), then the pump on; LK high for the lock count
+   periods (VCTRL pre-stepped to VC_MID through vcbuf), then the pump on with no ALIGN (the ring's
+   phase carries on through a step); LK high for the lock count
    puts RLG_EN on again (no such streak within 1000 periods: loss of lock). From the step's start
    LK-based loss of lock is blanked for LOCKCFG.BLANK x 16 periods (4.8 us at reset, at most 240
    periods, so never over 5 us); a slip is loss of lock at any time. At band 0 (VC_HI) or 31 (VC_LO) no step is taken: STATUS.DRIFTEND, the loop stays locked.
 8. **Commanded relock.** Writing a new NSEL or MAN, or BAND while MAN is set: RLG_EN off at once,
-   PRESET for 12 periods, then a new search (or the manual band); no loss-of-lock flag.
+   PRESET for 12 periods, then a new search (or the manual band) and the aligned start (step 3);
+   no loss-of-lock flag.
 9. **EN low**: PD and RST high, everything off; EN high again starts from step 1 and clears the
    sticky flags, STEPS and the calibration.
 
@@ -165,8 +177,8 @@ netlist counted (`latches`; `synth_cells` is printed too), then `tb/tb_pukar_ctr
 and temperature (bank ratio 2.4, Kvco about 96 MHz/V), fcnt's count with a settable error, a
 type-II loop (Icp 30 uA, R1 18 kOhm, C1 31 pF) with PRESET, realignment (beta 0.6), LK within
 +-150 ps, slips at +-T, vcwin with 10 mV hysteresis, EARLY from a set offset and the trim with
-seeded noise. Cases: reset values; start-up to lock with calibration; the search at N = 7, 8, 9 over
-a +-18 % process spread; counts +-1 off with the target on a band and between bands (D9); each bank
+seeded noise, and phalign (a period of ALIGN restarts the ring at zero phase error). Cases: reset
+values; start-up to lock with calibration; the search at N = 7, 8, 9 over a +-18 % process spread; counts +-1 off with the target on a band and between bands (D9); each bank
 end, on the end band and out of reach; a ring that never starts and one that starts at the second
 attempt; loss of lock by LK (15 periods low: none; 16: lock lost) and by slips; the lock thresholds;
 a -40 -> 125 C ramp over 200 us and back (band steps, no loss of lock, no slip; LK low 76 periods in
@@ -174,9 +186,18 @@ a step, so blanking is needed: D4); blanking that ends (LK never back: loss of l
 the step, BLANK = 4: 64), LK chattering after a step (loss of lock after 1000 periods), a slip
 inside the blanking; drift at both bank ends and with tracking off;
 bad register writes at every read-only and unused address; manual band; N changed while locked;
-six calibration offsets; an acquisition that never locks; the enables.
-Run (`signoff sim signoff/pukar.toml logic --corner tt`, 2026-12-20): failures 0, checks 286,
-lint_warnings 0, latches 0, 1513 generic cells; 3.3 s wall. The same bench built with Verilator 5
-(`verilator --binary --timing --top-module tb_pukar_ctrl tb/pukar_plant.sv tb/tb_pukar_ctrl.sv
-rtl/*.sv`, not part of the script) printed the same: failures 0, checks 286, two band steps in the
-ramp with LK low for 76 periods.
+six calibration offsets; an acquisition that never locks (its ring 0.4 % off its band: started
+at zero phase error, a ring right on the target holds LK with no pump); the enables; a phalign
+that misses its end of count (the plant ignores ALIGN: lock from the ring's own phase, -16 ns).
+ALIGN is judged at the pins in every case: one period, right before each release of the pump
+(PRESET falling, CPEN rising) out of a search or the manual band, in the final band, with PRESET
+high for at least 13 periods before it and the pump off, LOCKED and RLG_EN low; none in a failed
+search, a dead ring, a drift step (each step's release counted) or a re-acquisition after a loss
+of lock (LK, slip, in and after a step); again after a commanded relock (N, manual band), an
+acquisition time-out and EN off and on.
+Run (`signoff sim signoff/pukar.toml logic --corner tt`, 2026-12-20): failures 0, checks 343,
+lint_warnings 0, latches 0, 1525 generic cells; 5.0 s wall. The same bench built with Verilator 5
+(`verilator --binary --timing -Wno-fatal --top-module tb_pukar_ctrl tb/pukar_plant.sv
+tb/tb_pukar_ctrl.sv rtl/*.sv`, not part of the script; its twelve warnings are width warnings in
+the bench, none in rtl/) printed the same: failures 0, checks 343, two band steps in the ramp with
+LK low for 76 periods.
