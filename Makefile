@@ -1,5 +1,6 @@
 # PUKAR: two commands do all on a fresh machine.
-#   make loop   the main job: the transistor loop at tt, with docs/plots/lock_tt.png
+#   make loop   the main job: the transistor loop at tt, with docs/plots/lock_tt.png (N=7 or N=9:
+#               the loop at 350 or 450 MHz, with docs/plots/lock_tt_n7.png or _n9.png)
 #   make test   the tests: the model's pytest suite, then the whole sign-off
 # signoff (on PATH) is the project's sign-off; only SIGNOFF PASS is signed off.
 
@@ -7,6 +8,8 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 LOOP   := build/signoff/pukar.sim.loop/spec/loop/tt
+N      ?= 8
+LOCKPNG := docs/plots/lock_tt$(if $(filter-out 8,$(N)),_n$(N)).png
 
 .PHONY: all venv loop test pytest signoff plots clean
 
@@ -21,8 +24,8 @@ venv: $(VENV)/.done
 
 # The transistor loop at the typical corner, run as sign-off runs it.
 loop: venv
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/pukar.toml loop --corner tt
-	cp $(LOOP)/lock.png docs/plots/lock_tt.png
+	PUKAR_N=$(N) PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/pukar.toml loop --corner tt
+	cp $(LOOP)/lock.png $(LOCKPNG)
 
 # The tuning-curve plot, from the newest ring-bench run at tt, 27 C under build/signoff.
 plots: venv

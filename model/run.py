@@ -1,23 +1,27 @@
 #!/usr/bin/env python3
 """PUKAR's command benches, as signoff runs them (signoff/pukar.toml).
 
-    run.py loop [--corner NAME] [--kit NAME]
+    run.py loop [--corner NAME] [--kit NAME] [--n 7|8|9]
 
 loop: at the corner that signoff sets ($SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-$SIGNOFF_DIR), measures the ring at the window centre to pick the band for 400 MHz and the
-VCTRL that gives it, then runs the corner's whole transistor deck (ip/pukar_core.spice) from that
-band with VCTRL preset: realignment off until lock, then realignment on. It prints, as
-`name = number`: locked, power_mw, the PFD error and the ring's pre-realignment error at a1
-(review D1), the band and the preset. Exits non-zero when a simulation fails.
-
-The `fit` bench (model fit over temperature, bandwidth, margin, jitter, ramp) is not built yet.
+$SIGNOFF_DIR), runs the whole transistor core (ip/pukar_core.spice) as the controller starts it
+(the design review, F5), in one continuous transient of at most 2.5 us (F8): the ring held by RST
+at the operating point, then released; the band searched on the core itself with VCTRL held at
+VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the last two); VCTRL released
+from there with the pump on and the reference at a phase the bench does not choose; realignment
+off until the PFD error has stayed within +-100 ps for 32 periods, then on; the last 50 periods
+judged. It prints, as `name = number`: the search's steps, locked, locked_off, the PFD error, the
+ring's pre-realignment error at a1 (review D1), the window's lead on a1 in the core (F6), power.
+Exits non-zero when a simulation fails.
 """
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -29,7 +33,6 @@ sys.path.insert(0, str(ROOT))
 LIMITS = ROOT / "signoff" / "pukar.limits.toml"
 FREF = 50e6
 N_DEFAULT = 8
-VC_SHARES = {"lo": 0.35, "mid": 0.50, "hi": 0.65}  # window references, as shares of VDD (bias cell)
 
 
 # ngspice's lines that void a run (as signoff reads them); a failed measure is checked where it is used
@@ -52,6 +55,8 @@ def arguments(argv):
     parser.add_argument("command", choices=["loop"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--kit", default=None)
+    parser.add_argument("--n", type=int, choices=[7, 8, 9], default=int(os.environ.get("PUKAR_N", N_DEFAULT)),
+                        help="the division ratio (default: $PUKAR_N, else 8; make loop N=7 sets it)")
     args = parser.parse_args(argv)
     kit, corners = known()
     if args.kit is not None and args.kit != kit:
@@ -97,89 +102,90 @@ def bits(band):
     return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-# ---------------------------------------------------------------- ring measurement
+class Pipe:
+    """One ngspice run in pipe mode, advanced a piece at a time: the deck is loaded once, the transient
+    stops at each time the bench asks for (`stop when`), sources are altered there as the controller
+    would move its outputs, and the run resumes. One continuous transient: no piece is simulated twice.
+    After each piece the saved vectors are written to a file, which the bench reads."""
 
-# rlg_core alone, its pins loaded as in the core. Each run starts at an a1 rising edge
-# (ring nodes and the shared node vr set by .ic), so a few periods give the frequency.
-RING_FIXTURE = """
-.param vc=0.6 b4=0 b3=0 b2=0 b1=0 b0=0 vr0=0.9
-vdd vdd 0 {vdd}
-vref ref 0 0
-vwin win 0 0
-vvc vctrl 0 {{vc}}
-vb4 b4 0 {{b4*{vdd}}}
-vb3 b3 0 {{b3*{vdd}}}
-vb2 b2 0 {{b2*{vdd}}}
-vb1 b1 0 {{b1*{vdd}}}
-vb0 b0 0 {{b0*{vdd}}}
-iib vdd ib 10u
-xdut ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
-ca1 a1 0 10f
-ca1b a1b 0 10f
-ca2 a2 0 10f
-ca2b a2b 0 10f
-ca3b a3b 0 15f
-ca4 a4 0 10f
-.ic v(xdut.na1)=0 v(xdut.na1b)={{vr0}} v(xdut.na2)={{vr0}} v(xdut.na2b)=0 v(xdut.na3)=0 v(xdut.na3b)={{vr0}}
-+ v(xdut.na4)={{vr0/2}} v(xdut.na4b)={{vr0/2}} v(xdut.vr)={{vr0}}
-"""
+    def __init__(self, corner, name, body, saves, t_stop, step, max_step, minutes):
+        self.corner, self.name, self.saves = corner, name, saves
+        self.path = corner.dir / f"{name}.sp"
+        self.path.write_text(f"* PUKAR {name} at {corner.name}\n.include \"{corner.header}\"\n"
+                             f".include \"{corner.netlist}\"\n{body}\n.end\n")
+        self.log_path = corner.dir / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=corner.dir, stdin=subprocess.PIPE, stdout=self.log,
+                                     stderr=subprocess.STDOUT, text=True)
+        self.deadline = time.monotonic() + minutes * 60
+        self.minutes = minutes
+        self.tran = f"tran {step} {t_stop} 0 {max_step}"
+        self.pieces = 0
+        self.started = False
+        self.now = 0.0
+        self.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"source {self.path.name}",
+                  "option numdgt=12", "save " + " ".join(saves))
 
-
-def ring_frequencies(corner, points, name, f_floor):
-    """Frequencies (Hz) of the ring at each (band, vctrl) point, from one ngspice run.
-
-    Each point is a short transient from an a1 rising edge; the frequency is timed between the
-    second and fourth rising zero crossings of a1 - a1b, with a 40 ps maximum step (about 60
-    steps a cycle), as the ring bench does.
-    """
-    lines = [RING_FIXTURE.format(vdd=corner.vdd), ".control", "set num_threads=1", f"let vrg = {0.74 * corner.vdd}"]
-    for k, (band, vc) in enumerate(points):
-        lines += [f"alterparam b{4 - i} = {bit}" for i, bit in enumerate(bits(band))]
-        lines += [f"alterparam vc = {vc}", "alterparam vr0 = $&vrg", "reset", f"tran 40p {0.5e-9 + 3.5 / f_floor:.4e} 0 40p", "let d = v(xdut.na1) - v(xdut.na1b)",
-                  f"meas tran ta_{k} when d=0 rise=2", f"meas tran tb_{k} when d=0 rise=4",
-                  f"meas tran va_{k} avg v(xdut.vr) from=ta_{k} to=tb_{k}",
-                  f"let fg = 2/(tb_{k} - ta_{k})", f"let vrg = va_{k}", f"print fg", "destroy all"]
-    lines += [".endc"]
-    text = corner.deck(name, "\n".join(lines), minutes=20)
-    found = [float(m[1]) for m in re.finditer(r"(?m)^fg\s*=\s*(\S+)", text)]
-    failed = re.findall(r"(?m)^\s*(?:error: measure\s+|.*meas.*\s)(t[ab]_\d+).*failed", text)
-    if failed or len(found) != len(points):
-        raise BenchError(f"{name}: the ring did not give two timed periods at every point "
-                         f"({len(found)} of {len(points)}; failed: {', '.join(failed) or 'none'})")
-    return found
-
-
-def pick(corner, f_target, vc):
-    """The band for f_target and the VCTRL preset: both bank ends at the window centre, the band
-    that 1/f, linear in the code, points to, then it and its neighbours over the window."""
-    from model.rpll import NoBandError, pick_band
-
-    ends = ring_frequencies(corner, [(0, vc["mid"]), (31, vc["mid"])], "ring_ends", 0.4 * f_target)
-    inverse = np.interp(1 / f_target, [1 / ends[0], 1 / ends[1]], [0, 31])
-    guess = int(round(float(inverse)))
-    for spread in (1, 3):
-        candidates = list(range(max(0, guess - spread), min(31, guess + spread) + 1))
-        points = [(band, v) for band in candidates for v in (vc["lo"], vc["mid"], vc["hi"])]
-        table = {band: {} for band in candidates}
-        for (band, v), f in zip(points, ring_frequencies(corner, points, f"ring_bands{spread}", 0.8 * f_target)):
-            table[band][v] = f
+    def send(self, *lines):
         try:
-            band, vpreset = pick_band(table, f_target, (vc["lo"], vc["hi"]))
-            return band, vpreset, table
-        except NoBandError as error:
-            last = error
-    raise BenchError(f"band pick: {last}")
+            self.proc.stdin.write("\n".join(lines) + "\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{self.name}: ngspice ended early; see {self.log_path}") from None
+
+    def alter(self, **values):
+        """Set DC sources (by instance name) to new values before the next piece."""
+        self.send(*[f"alter {source} dc={value:.6g}" for source, value in values.items()])
+
+    def run_to(self, t):
+        """Advance the transient to time t; return the waveforms from 0 to t."""
+        self.pieces += 1
+        out = f"{self.name}_{self.pieces}.txt"
+        self.send("delete all", f"stop when time > {t:.6e}", "resume" if self.started else self.tran,
+                  f"wrdata {out}.part " + " ".join(self.saves), f"shell mv {out}.part {out}")
+        self.started = True
+        done = self.corner.dir / out
+        while not done.exists():
+            if self.proc.poll() is not None:
+                raise BenchError(f"{self.name}: ngspice ended before {t * 1e9:.1f} ns; see {self.log_path}")
+            if time.monotonic() > self.deadline:
+                self.close()
+                raise BenchError(f"{self.name}: ngspice ran over {self.minutes} minutes (at {t * 1e9:.1f} ns)")
+            time.sleep(0.5)
+        self.check()
+        wave = read_wrdata(done)
+        done.replace(self.corner.dir / f"{self.name}.txt")   # the newest piece's file is kept, the others not
+        self.now = wave["time"][-1]
+        return wave
+
+    def check(self):
+        self.log.flush()
+        bad = [line for line in self.log_path.read_text().split("\n") if ERROR.search(line)]
+        if bad:
+            self.close()
+            raise BenchError(f"{self.name}: ngspice failed ({bad[0].strip()}); see {self.log_path}")
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.send("quit")
+                self.proc.stdin.close()
+                self.proc.wait(timeout=30)
+            except (BenchError, subprocess.TimeoutExpired, OSError):
+                self.proc.kill()
+        self.log.close()
 
 
 # ---------------------------------------------------------------- the transistor loop
 
-# The whole core at the corner. The operating point is taken with the ring's nodes held by .ic
-# at an a1 rising edge, so the ring starts running at t = 0; PRESET holds VCTRL (and C1) at the
-# preset while the pump is off; then the pump runs with realignment off; then RLG_EN is raised.
+# The whole core at the corner, started as the controller starts it (the design review, F5): the
+# operating point is taken with the ring held by RST and VCTRL tied to VC_MID by PRESET through vcbuf;
+# the controller's outputs are DC sources that the bench alters between pieces of one transient.
 LOOP_DECK = """
 .include "{root}/ip/pukar_core.spice"
 vdd vdd 0 {vdd}
-vref ref 0 {ref}
+* the reference runs from the start, at a phase that nothing in the bench chooses from the ring
+vref ref 0 pulse(0 {vdd} {t_ref0} 100p 100p {t_half} {tref})
 vnsel1 nsel1 0 {nsel1}
 vnsel0 nsel0 0 {nsel0}
 vb4 b4 0 {b4}
@@ -187,42 +193,111 @@ vb3 b3 0 {b3}
 vb2 b2 0 {b2}
 vb1 b1 0 {b1}
 vb0 b0 0 {b0}
-vpre preset 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel_end} 0)
-vset vcset 0 {vpreset}
-vcpen cpen 0 pwl(0 0 {t_rel} 0 {t_rel_end} {vdd})
-vrlg rlg_en 0 pwl(0 0 {t_on} 0 {t_on_end} {vdd})
+vrlg rlg_en 0 0
+vpre preset 0 {vdd}
+vcpen cpen 0 0
 vpd pd 0 0
+vrst rst 0 {vdd}
 vgate gate 0 0
 voen oen 0 {vdd}
 * the ADC's sampling input
 cadc clk_adc 0 0.5p
-xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset vcset cpen pd gate oen clk_adc lk slip_up slip_dn vc_hi vc_lo
+xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset cpen pd rst gate oen clk_adc lk slip_up slip_dn vc_hi vc_lo
 + c7 c6 c5 c4 c3 c2 c1 c0 vdd 0 pukar_core
-.ic v(xcore.xrlg.na1)=0 v(xcore.xrlg.na1b)={vr0} v(xcore.xrlg.na2)={vr0} v(xcore.xrlg.na2b)=0
-+ v(xcore.xrlg.na3)=0 v(xcore.xrlg.na3b)={vr0} v(xcore.xrlg.na4)={vr0h} v(xcore.xrlg.na4b)={vr0h}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
 * 10 GOhm from every node to ground: the lean flip-flops' dynamic nodes float at DC, and without it the
 * operating point of the whole core fails gmin and source stepping (docs/notes/loop-operating-point.md);
 * 0.1 nA a volt is far below every device's leakage and moves VCTRL by under 0.1 ps a period
-option rshunt=1e10
-tran 10p {t_stop} 0 50p
-wrdata {name}.txt v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(xcore.win) v(xcore.a1) v(xcore.refi) v(xcore.divrt) v(xcore.refd) i(vdd) v(clk_adc) v(lk) v(xcore.xrlg.vr)
-.endc
+.option rshunt=1e10
 """
 
+LOOP_SAVES = ["v(xcore.vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.win)", "v(xcore.a1)", "v(xcore.refi)",
+              "v(xcore.refd)", "i(vdd)", "v(lk)", "v(rlg_en)", "v(xcore.xrlg.na1)", "v(xcore.xrlg.vr)"]
 
-def loop_deck(corner, name, band, vpreset, vr0, ref, t_rel, t_on, t_stop, n, minutes=90):
-    vdd, nsel, b = corner.vdd, n - 7, bits(band)
-    body = LOOP_DECK.format(root=ROOT, vdd=vdd, ref=ref, nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
-                            b4=b[0] * vdd, b3=b[1] * vdd, b2=b[2] * vdd, b1=b[3] * vdd, b0=b[4] * vdd,
-                            t_rel=t_rel, t_rel_end=t_rel + 1e-9, t_on=t_on, t_on_end=t_on + 1e-9,
-                            vpreset=f"{vpreset:.5f}", vr0=f"{vr0:.4f}", vr0h=f"{vr0 / 2:.4f}", t_stop=t_stop, name=name)
-    corner.deck(name, body, minutes=minutes)
-    return read_wrdata(corner.dir / f"{name}.txt")
+# The bench's schedule, in one transient of at most T_BUDGET (the design review, F8: the whole core
+# costs about 25 CPU-minutes a simulated microsecond).
+T_BUDGET = 2.5e-6       # whole-core transient, in all
+T_RST = 5e-9            # RST released (the bias has settled at the operating point)
+PROBE_SETTLE = 6e-9     # after a band change, before timing the ring
+PROBE_GATE = 16e-9      # the ring timed over this gate (about 6 periods)
+LOCK_PERIODS = 32       # realignment off until this many periods within LOCK_BOUND (controller: LK for 32)
+LOCK_BOUND = 100e-12
+JUDGED = 50             # periods judged with realignment on, after SETTLE_ON periods
+SETTLE_ON = 3
+CHECK = 100e-9          # lock looked for every CHECK of simulated time
+
+
+def search_band(pipe, f_target, vdd, t0):
+    """The controller's band search, on the core itself (PRESET holds VCTRL at VC_MID through vcbuf, pump
+    off): a 5-step binary search from the bank's middle, code 0 the fastest; the final band is the nearer
+    to f_target of the last two measured. Each step times A1 over PROBE_GATE and gives the count that fcnt
+    would give over 32 reference periods (A1 / 2). Returns (band, time, steps)."""
+    steps, t, code = [], t0, 16
+    for size in (8, 4, 2, 1, 0):
+        pipe.alter(**{f"vb{4 - i}": bit * vdd for i, bit in enumerate(bits(code))})
+        wave = pipe.run_to(t + PROBE_SETTLE + PROBE_GATE)
+        a1 = crossings(wave["time"], wave["v(xcore.a1)"], vdd / 2)
+        a1 = a1[a1 >= t + PROBE_SETTLE]
+        if a1.size < 3:
+            raise BenchError(f"band search: {a1.size} A1 edges in band {code}; the ring does not run in the core")
+        f = (a1.size - 1) / (a1[-1] - a1[0])
+        steps.append((code, f))
+        t = pipe.now
+        if size:
+            code += size if f > f_target else -size
+    (c4, f4), (c5, f5) = steps[-2], steps[-1]
+    band = c4 if abs(f4 - f_target) < abs(f5 - f_target) else c5
+    if band != c5:
+        pipe.alter(**{f"vb{4 - i}": bit * vdd for i, bit in enumerate(bits(band))})
+    return band, t, steps
+
+
+def loop(corner, n=N_DEFAULT):
+    vdd, tref, f_target = corner.vdd, 1 / FREF, n * FREF
+    nsel = n - 7
+    body = LOOP_DECK.format(root=ROOT, vdd=vdd, t_ref0="7.3n", t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}",
+                            nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
+                            **{f"b{4 - i}": bit * vdd for i, bit in enumerate(bits(16))})
+    pipe = Pipe(corner, "loop", body, LOOP_SAVES, T_BUDGET, "10p", "50p", minutes=90)
+    try:
+        # 1. start-up: RST released once the bias has settled
+        pipe.run_to(T_RST)
+        pipe.alter(vrst=0)
+        # 2. band search on the core, PRESET holding VCTRL at VC_MID, pump off
+        band, t, steps = search_band(pipe, f_target, vdd, T_RST + 10e-9)
+        for k, (code, f) in enumerate(steps, 1):
+            print(f"search{k}_band = {code}")
+            print(f"search{k}_f_mhz = {f / 1e6:.3f}")
+            print(f"search{k}_count = {f / 2 * 32 * tref:.1f}")
+        print(f"band = {band}")
+        # 3. acquisition: PRESET released at VC_MID, pump on, realignment off until lock
+        wave = pipe.run_to(t + PROBE_SETTLE)
+        t_rel = pipe.now
+        pipe.alter(vpre=0, vcpen=vdd)
+        t_on, t_lock = None, None
+        t_last = T_BUDGET - (JUDGED + SETTLE_ON + 1) * tref
+        while t_on is None and pipe.now < t_last:
+            wave = pipe.run_to(min(pipe.now + CHECK, t_last))
+            times, errors = pfd_errors(wave, vdd)
+            t_lock = first_lock(times, errors, t_rel)
+            if t_lock is not None:
+                t_on = pipe.now
+                pipe.alter(vrlg=vdd)
+        # 4. realignment on, then the judged periods
+        if t_on is not None:
+            wave = pipe.run_to(t_on + (JUDGED + SETTLE_ON + 1) * tref)
+    finally:
+        pipe.close()
+    t_stop = wave["time"][-1]
+    print(f"n = {n}")
+    print(f"ngspice_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+    print(f"t_release_us = {t_rel * 1e6:.4f}")
+    print(f"t_lock_off_us = {(t_lock if t_lock is not None else float('nan')) * 1e6:.4f}")
+    print(f"t_rlg_on_us = {(t_on if t_on is not None else float('nan')) * 1e6:.4f}")
+    print(f"sim_us = {t_stop * 1e6:.4f}")
+    figures, pfd = judge_loop(wave, vdd, n, t_rel, t_on, t_stop)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    plot_lock(wave, pfd, t_rel, t_on, corner.dir / "lock.png", f"PUKAR transistor loop, {corner.name}, N = {n}, band {band}")
 
 
 def crossings(t, v, level, rising=True):
@@ -241,39 +316,73 @@ def read_wrdata(path):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
-def judge_loop(wave, vdd, n, t_on, t_stop, periods=50):
-    """The lock figures, from the loop's waveforms: see the module's docstring."""
-    t = wave["time"]
-    half = vdd / 2
+def pfd_errors(wave, vdd):
+    """PFD error in each reference period: DN rising (feedback) minus UP rising (reference), paired
+    within half a reference period; returns (times of the UP edges, errors)."""
+    t, half, tref = wave["time"], vdd / 2, 1 / FREF
     up = crossings(t, wave["v(xcore.up)"], half)
     dn = crossings(t, wave["v(xcore.dn)"], half)
-    refd = crossings(t, wave["v(xcore.refd)"], half)
-    win = crossings(t, wave["v(xcore.win)"], half)
-    a1 = crossings(t, wave["v(xcore.a1)"], half)
-    refi = crossings(t, wave["v(xcore.refi)"], half)
-    tref = 1 / FREF
-    start = t_stop - periods * tref
-    # PFD error: DN rising (feedback) minus UP rising (reference) in each reference period
     errors, times = [], []
     for tu in up:
         near = dn[np.abs(dn - tu) < tref / 2]
         if near.size:
             errors.append(near[np.argmin(np.abs(near - tu))] - tu)
             times.append(tu)
-    errors, times = np.array(errors), np.array(times)
-    last = errors[times >= start]
-    off = errors[(times >= t_on - 10 * tref) & (times < t_on)]
-    windows = [np.count_nonzero((win >= r) & (win < r + tref)) for r in refd if start <= r < t_stop - tref]
+    return np.array(times), np.array(errors)
+
+
+def first_lock(times, errors, t_from, periods=LOCK_PERIODS, bound=LOCK_BOUND):
+    """The time of the edge that completes the first run of `periods` consecutive reference periods
+    (after t_from) whose PFD error is within +-bound, or None. A period with no paired DN edge (a
+    missing feedback edge, or an error beyond half a period) breaks the run."""
+    tref = 1 / FREF
+    run, last = 0, None
+    for tk, ek in zip(times, errors):
+        if tk < t_from:
+            continue
+        if abs(ek) <= bound:
+            run = run + 1 if run and abs(tk - last - tref) < tref / 4 else 1
+        else:
+            run = 0
+        last = tk
+        if run >= periods:
+            return tk
+    return None
+
+
+def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED):
+    """The lock figures (the design review, F5). `locked` is 1 only when the loop first held lock with
+    realignment off (LOCK_PERIODS periods within LOCK_BOUND after the pump was released at t_rel, before
+    RLG_EN rose at t_on), and then, over the last `periods` reference periods, every period has exactly
+    one window and a PFD error within +-100 ps, and the ring runs at n x fref within 0.1 %."""
+    t, half, tref = wave["time"], vdd / 2, 1 / FREF
+    times, errors = pfd_errors(wave, vdd)
+    refd = crossings(t, wave["v(xcore.refd)"], half)
+    win = crossings(t, wave["v(xcore.win)"], half)
+    win_fall = crossings(t, wave["v(xcore.win)"], half, rising=False)
+    a1 = crossings(t, wave["v(xcore.a1)"], half)
+    refi = crossings(t, wave["v(xcore.refi)"], half)
+    start = t_stop - periods * tref
+    t_lock = first_lock(times, errors, t_rel) if t_on is not None else None
+    locked_off = t_lock is not None and t_lock <= t_on
+    judged = t_on is not None and start >= t_on
+    last = errors[times >= start] if judged else np.array([])
+    frames = [r for r in refd if start <= r < t_stop - tref] if judged else []
+    windows = [np.count_nonzero((win >= r) & (win < r + tref)) for r in frames]
     edges = a1[a1 >= start]
     f_mean = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 2 else 0.0
     f_target = n * FREF
-    locked = (last.size >= periods - 2 and np.all(np.abs(last) <= 100e-12) and len(windows) >= periods - 2
-              and all(w >= 1 for w in windows) and abs(f_mean / f_target - 1) <= 1e-3)
-    power = -np.mean(wave["i(vdd)"][t >= start]) * vdd
-    # the ring's own a1 edge, extrapolated from the four periods before each window, against the injected edge
-    pre, shift = [], []
+    locked = (locked_off and judged and last.size >= periods - 1 and np.all(np.abs(last) <= LOCK_BOUND)
+              and len(windows) >= periods - 1 and all(w == 1 for w in windows) and abs(f_mean / f_target - 1) <= 1e-3)
+    sel = t >= start
+    power = -np.mean(wave["i(vdd)"][sel]) * vdd
+    # the ring's own a1 edge, extrapolated from the four periods before each window, against the injected
+    # edge (the design review, D1); the window's lead on the realigned node a1 itself (vr/2 crossing) and
+    # its close after it, as they are in the core (F6)
+    pre, shift, lead, close = [], [], [], []
     period = 1 / f_target
-    for r in refi[refi >= start]:
+    node = crossings(t, wave["v(xcore.xrlg.na1)"] - wave["v(xcore.xrlg.vr)"] / 2, 0.0)
+    for r in refi[refi >= start] if judged else []:
         before = a1[(a1 < r - period / 2) & (a1 > r - 6 * period)]
         after = a1[np.abs(a1 - r) < period / 2]
         if before.size >= 4 and after.size:
@@ -281,20 +390,31 @@ def judge_loop(wave, vdd, n, t_on, t_stop, periods=50):
             own = np.polyval(slope, before.size)
             pre.append(own - r)
             shift.append(own - after[0])
+    for w in win[win >= start] if judged else []:
+        nxt = node[node > w]
+        if nxt.size:
+            lead.append(nxt[0] - w)
+            fall = win_fall[win_fall > w]
+            if fall.size:
+                close.append(fall[0] - nxt[0])
+    nan = float("nan")
     return {
         "locked": int(bool(locked)),
-        "locked_off": int(bool(off.size >= 8 and np.all(np.abs(off) <= 100e-12))),
+        "locked_off": int(bool(locked_off)),
         "f_mean_mhz": f_mean / 1e6,
-        "pfd_err_mean_ps": float(np.mean(last)) * 1e12 if last.size else float("nan"),
-        "pfd_err_max_ps": float(np.max(np.abs(last))) * 1e12 if last.size else float("nan"),
+        "pfd_err_mean_ps": float(np.mean(last)) * 1e12 if last.size else nan,
+        "pfd_err_max_ps": float(np.max(np.abs(last))) * 1e12 if last.size else nan,
         "win_per_period_min": min(windows) if windows else 0,
-        "a1_pre_err_ps": float(np.mean(pre)) * 1e12 if pre else float("nan"),
-        "a1_shift_ps": float(np.mean(shift)) * 1e12 if shift else float("nan"),
+        "win_per_period_max": max(windows) if windows else 0,
+        "a1_pre_err_ps": float(np.mean(pre)) * 1e12 if pre else nan,
+        "a1_shift_ps": float(np.mean(shift)) * 1e12 if shift else nan,
+        "win_lead_core_ps": float(np.min(lead)) * 1e12 if lead else nan,
+        "win_close_core_ps": float(np.max(close)) * 1e12 if close else nan,
         "power_mw": power * 1e3,
     }, (times, errors)
 
 
-def plot_lock(wave, pfd, t_on, path, title):
+def plot_lock(wave, pfd, t_rel, t_on, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -302,82 +422,30 @@ def plot_lock(wave, pfd, t_on, path, title):
     fig, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     axes[0].plot(t, wave["v(xcore.vctrl)"], lw=0.8)
     axes[0].set_ylabel("VCTRL (V)")
-    axes[1].plot(pfd[0] * 1e6, pfd[1] * 1e12, ".", ms=2)
-    axes[1].set_ylabel("PFD error (ps)")
-    axes[1].set_ylim(-500, 500)
-    axes[2].plot(t, wave["v(xcore.win)"], lw=0.4)
-    axes[2].set_ylabel("WIN (V)")
+    axes[1].plot(pfd[0] * 1e6, pfd[1] * 1e9, ".", ms=2)
+    axes[1].set_ylabel("PFD error (ns)")
+    axes[1].set_yscale("symlog", linthresh=0.1)
+    axes[1].axhspan(-0.1, 0.1, color="green", alpha=0.15, lw=0)
+    axes[2].plot(t, wave["v(xcore.win)"], lw=0.4, label="WIN")
+    axes[2].plot(t, wave["v(rlg_en)"], lw=0.8, label="RLG_EN")
+    axes[2].set_ylabel("V")
+    axes[2].legend(loc="upper left", fontsize=7)
     axes[2].set_xlabel("time (us)")
     for axis in axes:
-        axis.axvline(t_on * 1e6, color="grey", ls="--", lw=0.6)
+        axis.axvline(t_rel * 1e6, color="grey", ls=":", lw=0.6)
+        if t_on is not None:
+            axis.axvline(t_on * 1e6, color="grey", ls="--", lw=0.6)
         axis.grid(alpha=0.3)
     axes[0].set_title(title)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
 
 
-def loop(corner, n=N_DEFAULT):
-    vdd = corner.vdd
-    vc = {key: share * vdd for key, share in VC_SHARES.items()}
-    f_target, tref = n * FREF, 1 / FREF
-    # 1. the band for f_target and the VCTRL that gives it, from the ring alone
-    band, vpreset, table = pick(corner, f_target, vc)
-    print(f"band = {band}")
-    print(f"vpreset = {vpreset:.4f}")
-    print(f"f_band_mid_mhz = {table[band][vc['mid']] / 1e6:.3f}")
-    vr0 = 0.74 * vdd
-    # 2. probes of the whole core with PRESET holding VCTRL and the reference still (the design
-    #    review's D12: start from the settled point). The first gives the ring's frequency in the
-    #    core (bias cell, loads), which moves the preset by the band's measured gain; the second,
-    #    at the corrected preset, where the divider's edges fall and the delays from REF to UP and
-    #    from DIVRT to DN, so that the reference starts phase-aligned.
-    first = loop_deck(corner, "loop_freq", band, vpreset, vr0, "0", t_rel=1, t_on=1, t_stop=30e-9, n=n, minutes=15)
-    a1 = crossings(first["time"], first["v(xcore.a1)"], vdd / 2)
-    if a1.size < 8:
-        raise BenchError(f"probe: {a1.size} a1 edges in 30 ns; the ring does not run in the core")
-    f_core = (a1.size - 5) / (a1[-1] - a1[4])
-    curve = table[band]
-    kvco = (curve[vc["hi"]] - curve[vc["lo"]]) / (vc["hi"] - vc["lo"])
-    vpreset += (f_target - f_core) / kvco
-    print(f"f_core_mhz = {f_core / 1e6:.3f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"vpreset_core = {vpreset:.4f}")
-    probe = loop_deck(corner, "loop_probe", band, vpreset, vr0, f"pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0)",
-                      t_rel=1, t_on=1, t_stop=60e-9, n=n, minutes=15)
-    t, half = probe["time"], vdd / 2
-    up = crossings(t, probe["v(xcore.up)"], half)
-    divrt = crossings(t, probe["v(xcore.divrt)"], half)
-    dn = crossings(t, probe["v(xcore.dn)"], half)
-    if up.size < 1 or divrt.size < 2:
-        raise BenchError(f"probe: {up.size} UP and {divrt.size} DIVRT edges in 60 ns; the core does not run")
-    d_up = up[0] - 2.05e-9
-    # DN rises after a DIVRT edge only where the PFD was reset before it (the REF edge at 2 ns resets it)
-    after = [d - v for v in divrt for d in dn if 0 < d - v < 2e-9]
-    if not after:
-        raise BenchError("probe: DN did not follow DIVRT")
-    d_dn = after[0]
-    t_ref0 = divrt[0] + d_dn - d_up
-    while t_ref0 < 1e-9:
-        t_ref0 += n / f_target
-    print(f"d_up_ps = {d_up * 1e12:.1f}")
-    print(f"d_dn_ps = {d_dn * 1e12:.1f}")
-    # 3. the loop: pump on after one reference period, realignment on after 0.3 us, then 1.1 us
-    t_rel = t_ref0 + 1.5 * tref
-    t_on = t_rel + 0.3e-6
-    t_stop = t_on + 1.1e-6
-    ref = f"pulse(0 {vdd} {t_ref0 - 50e-12:.4e} 100p 100p {tref / 2 - 100e-12:.4e} {tref:.4e})"
-    wave = loop_deck(corner, "loop", band, vpreset, vr0, ref, t_rel, t_on, t_stop, n)
-    figures, pfd = judge_loop(wave, vdd, n, t_on, t_stop)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    plot_lock(wave, pfd, t_on, corner.dir / "lock.png", f"PUKAR transistor loop, {corner.name}, N = {n}, band {band}")
-
-
 def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
     try:
         corner = Corner(args.corner)
-        {"loop": loop}[args.command](corner)
+        {"loop": loop}[args.command](corner, args.n)
     except BenchError as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1
