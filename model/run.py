@@ -146,6 +146,7 @@ class Pipe:
         self.started = True
         done = self.corner.dir / out
         while not done.exists():
+            self.check()
             if self.proc.poll() is not None:
                 raise BenchError(f"{self.name}: ngspice ended before {t * 1e9:.1f} ns; see {self.log_path}")
             if time.monotonic() > self.deadline:
@@ -198,11 +199,12 @@ vpre preset 0 {vdd}
 vcpen cpen 0 0
 vpd pd 0 0
 vrst rst 0 {vdd}
+valign align 0 0
 vgate gate 0 0
 voen oen 0 {vdd}
 * the ADC's sampling input
 cadc clk_adc 0 0.5p
-xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset cpen pd rst gate oen clk_adc lk slip_up slip_dn vc_hi vc_lo
+xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset cpen pd rst align gate oen clk_adc lk slip_up slip_dn vc_hi vc_lo
 + c7 c6 c5 c4 c3 c2 c1 c0 vdd 0 pukar_core
 * 10 GOhm from every node to ground: the lean flip-flops' dynamic nodes float at DC, and without it the
 * operating point of the whole core fails gmin and source stepping (docs/notes/loop-operating-point.md);
@@ -224,6 +226,8 @@ LOCK_BOUND = 100e-12
 JUDGED = 50             # periods judged with realignment on, after SETTLE_ON periods
 SETTLE_ON = 3
 CHECK = 100e-9          # lock looked for every CHECK of simulated time
+T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
+T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge
 
 
 def search_band(pipe, f_target, vdd, t0):
@@ -254,7 +258,7 @@ def search_band(pipe, f_target, vdd, t0):
 def loop(corner, n=N_DEFAULT):
     vdd, tref, f_target = corner.vdd, 1 / FREF, n * FREF
     nsel = n - 7
-    body = LOOP_DECK.format(root=ROOT, vdd=vdd, t_ref0="7.3n", t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}",
+    body = LOOP_DECK.format(root=ROOT, vdd=vdd, t_ref0=f"{T_REF0 - 50e-12:.4e}", t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}",
                             nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
                             **{f"b{4 - i}": bit * vdd for i, bit in enumerate(bits(16))})
     pipe = Pipe(corner, "loop", body, LOOP_SAVES, T_BUDGET, "10p", "50p", minutes=90)
@@ -269,10 +273,16 @@ def loop(corner, n=N_DEFAULT):
             print(f"search{k}_f_mhz = {f / 1e6:.3f}")
             print(f"search{k}_count = {f / 2 * 32 * tref:.1f}")
         print(f"band = {band}")
-        # 3. acquisition: PRESET released at VC_MID, pump on, realignment off until lock
-        wave = pipe.run_to(t + PROBE_SETTLE)
+        # 3. acquisition: the controller raises ALIGN for one reference period (the ring stops at its
+        #    end of count and restarts at the next reference edge: phalign), then releases PRESET at
+        #    VC_MID and turns the pump on; realignment stays off until lock. Its outputs change just
+        #    after its clock's (REF's) rising edge.
+        k = T_REF0 + np.ceil((t + PROBE_SETTLE - T_REF0) / tref) * tref
+        pipe.run_to(k + T_CLK_Q)
+        pipe.alter(valign=vdd)
+        pipe.run_to(k + tref + T_CLK_Q)
         t_rel = pipe.now
-        pipe.alter(vpre=0, vcpen=vdd)
+        pipe.alter(valign=0, vpre=0, vcpen=vdd)
         t_on, t_lock = None, None
         t_last = T_BUDGET - (JUDGED + SETTLE_ON + 1) * tref
         while t_on is None and pipe.now < t_last:
@@ -291,6 +301,9 @@ def loop(corner, n=N_DEFAULT):
     print(f"n = {n}")
     print(f"ngspice_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
     print(f"t_release_us = {t_rel * 1e6:.4f}")
+    times, errors = pfd_errors(wave, vdd)
+    first = errors[times > t_rel + tref / 2]   # the first comparison whose feedback edge follows the restart
+    print(f"first_err_ps = {first[0] * 1e12 if first.size else float('nan'):.1f}")
     print(f"t_lock_off_us = {(t_lock if t_lock is not None else float('nan')) * 1e6:.4f}")
     print(f"t_rlg_on_us = {(t_on if t_on is not None else float('nan')) * 1e6:.4f}")
     print(f"sim_us = {t_stop * 1e6:.4f}")

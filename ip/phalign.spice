@@ -1,0 +1,39 @@
+* phalign: phase-aligned start of the loop. The controller raises ALIGN for one reference period
+* just before it releases the pump; the ring is then stopped at its own end of count and restarted
+* by the next reference edge, so that the first feedback edge after the release falls near the
+* reference edge instead of anywhere in the 20 ns period (the design review, F5 and F8: an
+* acquisition from an arbitrary phase takes longer than the loop bench's 2.5 us allow;
+* docs/notes/loop-acquisition-time.md).
+*
+* Ports: ALIGN  from the controller (clk_ref domain), high for one reference period
+*        EOC    the divider's end-of-count (high for the ring period around the aligned A3B edge)
+*        REF    the reference input (the pin, before rlg_core's reference buffer)
+*        RSTC   the controller's ring reset (start-up)
+*        RST    to rlg_core's RST: RSTC OR hold
+* hold is set by the rising EOC while ALIGN is high, cleared by a short pulse a fixed delay after
+* each rising REF edge, and held clear while RSTC is high (so the cell's state is defined from
+* power-up and at an operating point). EOC rises about one stage delay after the falling A3B edge,
+* some five stage delays before a1 rises; hold reaches RST a flop and a gate later, while a1 is low:
+* RST forces only what the ring is about to do (a1 stays low, a4 low), so the ring runs on by itself
+* into its reset state (a3b rises: the aligned edge) with no node forced against an edge in
+* progress, and stops with a1 about to rise. Released, a1 rises at once and the divider, frozen
+* just after its aligned edge, counts N more A3B edges: the first DIVRT comes N ring periods after
+* the release.
+* The release delay: the reference reaches the PFD through rlg_core's reference buffer (REFD, 1.26 ns
+* after REF at tt), and the ring's first period after a reset is longer than its own (a1 and a4
+* rise together, a1b follows a stage later). Released at REFD itself, the first PFD error was
+* +650 ps at tt (loop bench, feedback late); released from REF through 530 ps of delay cells it is
+* about 120 ps earlier than REFD less that excess. The ring's stage delay is the same at every
+* corner (the band search sets the frequency), so the corner spread is the delay cells' (about
+* +-30 %, +-160 ps).
+* While ALIGN is low, RST = RSTC and the cell only loads EOC (one flop clock pin) and REF.
+.subckt phalign ALIGN EOC REF RSTC RST VDD VSS
+XD1 rd1 REF VDD VSS sg13g2_dlygate4sd3_1 $ 357 ps at tt
+XD2 rd2 rd1 VDD VSS sg13g2_dlygate4sd2_1 $ 175 ps at tt: the release 530 ps after REF
+XD3 rd3 rd2 VDD VSS sg13g2_dlygate4sd1_1 $ the clearing pulse's width, 123 ps at tt
+XI1 rd3n rd3 VDD VSS sg13g2_inv_1
+XN1 rpn rd2 rd3n VDD VSS sg13g2_nand2_1 $ rpn low for one delay after each delayed REF edge
+XN2 rb RSTC rpn VDD VSS sg13g2_nor2b_1 $ rb = rpn AND NOT RSTC: also clear while RSTC holds the ring
+XF1 hold EOC ALIGN rb VDD VSS sg13g2_dfrbpq_1 $ hold: set at EOC while ALIGN, cleared by rb
+XO1 RST RSTC hold VDD VSS sg13g2_or2_2 $ drives rlg_core's reset gates
+.ends phalign
