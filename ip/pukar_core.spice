@@ -10,16 +10,17 @@
 *        CPEN       charge pump enable
 *        PD         power-down: bias cell off, the whole vti off (F1)
 *        RST        ring reset: a1 held low, a1b high until the sequencer releases it (F1)
+*        ALIGN      phase-aligned start: one reference period high just before the pump is released
 *        GATE       frequency-count gate
 *        OEN        output clock enable (corrector and buffer)
 *        CLK_ADC    the ADC's sampling clock (0.5 pF outside)
 *        LK SLIP_UP SLIP_DN VC_HI VC_LO C7..C0  status to the controller
-.subckt pukar_core REF NSEL1 NSEL0 B4 B3 B2 B1 B0 RLG_EN PRESET CPEN PD RST GATE OEN
+.subckt pukar_core REF NSEL1 NSEL0 B4 B3 B2 B1 B0 RLG_EN PRESET CPEN PD RST ALIGN GATE OEN
 + CLK_ADC LK SLIP_UP SLIP_DN VC_HI VC_LO C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS
 * bias: IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators, IB5 vcbuf; window references
 xbias PD ib1 ib2 ib3 ib4 ib5 vclo vcmid vchi VDD VSS bias
 * the realigned ring with its band bank, vti, replica, injector, switches and reference buffer
-xrlg REF vctrl win B4 B3 B2 B1 B0 ib1 RST PD a1 a1b a2 a2b a3b a4 refd refi VDD VSS rlg_core
+xrlg REF vctrl win B4 B3 B2 B1 B0 ib1 rstr PD a1 a1b a2 a2b a3b a4 refd refi VDD VSS rlg_core
 * PFD: reference (refd, through its matched ref flop) against the retimed divider output
 xpfd refd divrt up upb dn dnb VDD VSS pfd
 xcp up upb dn dnb CPEN vctrl ib2 VDD VSS cp
@@ -31,6 +32,8 @@ xvcb vcmid PRESET ib5 vcset VDD VSS vcbuf
 xdiv a3b NSEL1 NSEL0 eoc divrt VDD VSS divider
 * window: a4 samples the end-of-count, the injected edge closes it (review D2)
 xwin a4 eoc refi RLG_EN win VDD VSS wingen
+* the ring stopped at its end of count and restarted by the reference (phase-aligned start)
+xpha ALIGN eoc REF RST rstr VDD VSS phalign
 xlk up dn refd LK SLIP_UP SLIP_DN VDD VSS lksense
 xfc a1 GATE C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS fcnt
 xvcw vctrl vclo vchi ib4 VC_HI VC_LO VDD VSS vcwin
