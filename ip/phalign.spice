@@ -20,12 +20,18 @@
 * just after its aligned edge, counts N more A3B edges: the first DIVRT comes N ring periods after
 * the release.
 * The release delay: the reference reaches the PFD through rlg_core's reference buffer (REFD, 1.26 ns
-* after REF at tt), and the ring's first period after a reset is longer than its own (a1 and a4
-* rise together, a1b follows a stage later). Released at REFD itself, the first PFD error was
-* +650 ps at tt (loop bench, feedback late); released from REF through 530 ps of delay cells it is
-* about 120 ps earlier than REFD less that excess. The ring's stage delay is the same at every
-* corner (the band search sets the frequency), so the corner spread is the delay cells' (about
-* +-30 %, +-160 ps).
+* after REF at tt), and the ring's first periods after a stop are slower than its own (a1 and a4 rise
+* together; the shared node vr has risen while the ring stood). Released at REFD itself, the first
+* PFD error was +640 ps at tt (loop bench); released from REF through 530 ps of delay cells, +315 ps,
+* growing to +695 ps over three periods as vr settled back (loop bench, tt, attempt 3 in
+* docs/notes/loop-acquisition-time.md).
+* One stop for each ALIGN pulse: done is set by the first clearing pulse after ALIGN rises and blocks
+* hold until ALIGN falls, so an EOC edge between that pulse and ALIGN's fall (the controller moves
+* ALIGN on clk_ref, after REFD) cannot stop the ring again with the pump already on. A pulse with no
+* EOC rising edge between ALIGN's rise and the first clearing pulse (about 19 of the 20 ns) leaves
+* the ring running: the loop then acquires from the phase it has.
+* ALIGN is sampled by EOC without a synchroniser: a flop that resolves late stops the ring later in
+* the same ring period or not at all, either of which the loop acquires from.
 * While ALIGN is low, RST = RSTC and the cell only loads EOC (one flop clock pin) and REF.
 .subckt phalign ALIGN EOC REF RSTC RST VDD VSS
 XD1 rd1 REF VDD VSS sg13g2_dlygate4sd3_1 $ 357 ps at tt
@@ -34,6 +40,8 @@ XD3 rd3 rd2 VDD VSS sg13g2_dlygate4sd1_1 $ the clearing pulse's width, 123 ps at
 XI1 rd3n rd3 VDD VSS sg13g2_inv_1
 XN1 rpn rd2 rd3n VDD VSS sg13g2_nand2_1 $ rpn low for one delay after each delayed REF edge
 XN2 rb RSTC rpn VDD VSS sg13g2_nor2b_1 $ rb = rpn AND NOT RSTC: also clear while RSTC holds the ring
-XF1 hold EOC ALIGN rb VDD VSS sg13g2_dfrbpq_1 $ hold: set at EOC while ALIGN, cleared by rb
+XF2 done rd2 VDD ALIGN VDD VSS sg13g2_dfrbpq_1 $ done: set at the first clearing edge, cleared while ALIGN is low
+XN3 arm done ALIGN VDD VSS sg13g2_nor2b_1 $ arm = ALIGN AND NOT done
+XF1 hold EOC arm rb VDD VSS sg13g2_dfrbpq_1 $ hold: set at EOC while armed, cleared by rb
 XO1 RST RSTC hold VDD VSS sg13g2_or2_2 $ drives rlg_core's reset gates
 .ends phalign

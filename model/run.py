@@ -227,7 +227,7 @@ JUDGED = 50             # periods judged with realignment on, after SETTLE_ON pe
 SETTLE_ON = 3
 CHECK = 100e-9          # lock looked for every CHECK of simulated time
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
-T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge
+T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (REFD rising)
 
 
 def search_band(pipe, f_target, vdd, t0):
@@ -273,11 +273,15 @@ def loop(corner, n=N_DEFAULT):
             print(f"search{k}_f_mhz = {f / 1e6:.3f}")
             print(f"search{k}_count = {f / 2 * 32 * tref:.1f}")
         print(f"band = {band}")
-        # 3. acquisition: the controller raises ALIGN for one reference period (the ring stops at its
-        #    end of count and restarts at the next reference edge: phalign), then releases PRESET at
-        #    VC_MID and turns the pump on; realignment stays off until lock. Its outputs change just
-        #    after its clock's (REF's) rising edge.
-        k = T_REF0 + np.ceil((t + PROBE_SETTLE - T_REF0) / tref) * tref
+        # 3. acquisition: the controller raises ALIGN for one reference period (phalign stops the ring
+        #    at its end of count and restarts it from the next reference edge), then releases PRESET at
+        #    VC_MID and turns the pump on; realignment stays off until lock. Its clock is REFD (clk_ref)
+        #    and its outputs move T_CLK_Q after that clock's rising edge.
+        wave = pipe.run_to(t + PROBE_SETTLE)
+        refd = crossings(wave["time"], wave["v(xcore.refd)"], vdd / 2)
+        if refd.size < 2:
+            raise BenchError(f"acquisition: {refd.size} REFD edges by {pipe.now * 1e9:.0f} ns; the reference buffer does not run")
+        k = refd[-1] + tref
         pipe.run_to(k + T_CLK_Q)
         pipe.alter(valign=vdd)
         pipe.run_to(k + tref + T_CLK_Q)
