@@ -1,6 +1,6 @@
 * PUKAR core: the leaf cells wired as the PUKAR architecture's "Loop" section draws them.
 * Not a signoff cell (a listed parent would hide its children's layout): benches .include it.
-* Controls that the controller drives (RLG_EN, PRESET, CPEN, PD, RST, band, NSEL, GATE, OEN) are ports here.
+* Controls that the controller drives (RLG_EN, PRESET, CPEN, PD, RST, ALIGN, band, NSEL, GATE, OEN) are ports here.
 *
 * Ports: REF        50 MHz reference input
 *        NSEL1 NSEL0  N = 7 + NSEL
