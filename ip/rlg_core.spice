@@ -161,8 +161,8 @@ XT4B na4b t4b VDD VSS rlg_tap
 
 * --- vrr: copy of vr for replica and injector (review D7, F4) -----------------
 * Flipped-voltage follower with PMOS devices (no NMOS follower fits: vr reaches
-* 0.95 V at 1.14 V). XMLS, source on vr, is a diode on I1 (1 x IB): fs = vr - Vsg.
-* XMF1 (its source on vrr, its drain fx sunk by I2 = 16 x IB) runs at 0.8 x XMLS's
+* 0.95 V at 1.14 V). XMLS, source on vr, is a diode on I1 (XMLK): fs = vr - Vsg.
+* XMF1 (its source on vrr, its drain fx sunk by I2 = 16 x I1) runs at 0.8 x XMLS's
 * current density, so vrr sits one smaller Vsg above fs, under vr at DC: the REF
 * edges' overshoot (below) lifts vrr's mean back to about vr + 12 mV when REF runs
 * at 50 MHz (ring bench vrr_offset_mv, tt 27 C; at equal densities it was +31 mV). The pass device XMF2 (gate fx) sources every
@@ -170,16 +170,23 @@ XT4B na4b t4b VDD VSS rlg_tap
 * gate) is the follower's only high-impedance node: its gain and speed come from
 * I2, so that vrr answers within the replica's edge and is low-impedance at DC.
 * Wells on the sources: no body effect between the matched pair.
+* The follower's currents are copies of a quarter of the ring's own reference current
+* (XMQP on pb, about 10 uA at tt into the diode XMQN), which is near flat over
+* temperature and largest at the slow corner: with IB's copies (IB falls to 6.4 uA at
+* ss, 1.14 V, -40 C) the follower drooped 85 mV at each REF edge there, against 47 mV
+* at tt, and the replica offset reached +83 ps.
+XMQP qn pb VDD VDD sg13_lv_pmos w=4u l=0.5u
+XMQN qn qn VSS VSS sg13_lv_nmos w=2u l=2u
 XMLS fs fs vr vr sg13_lv_pmos w=1.6u l=0.26u
-XMLK fs IB VSS VSS sg13_lv_nmos w=2u l=2u
+XMLK fs qn VSS VSS sg13_lv_nmos w=2u l=2u
 XMF1 fx fs vrr vrr sg13_lv_pmos w=32u l=0.26u ng=8
-XMFK fx IB VSS VSS sg13_lv_nmos w=32u l=2u ng=8
+XMFK fx qn VSS VSS sg13_lv_nmos w=32u l=2u ng=8
 XMF2 vrr fx VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
-* standing sink (10 x IB): XMF2 stays well on, and vrr comes down after an edge's overshoot
-XMSK vrr IB VSS VSS sg13_lv_nmos w=20u l=2u ng=4
-* decoupling 16 pF (cap_cmim 103 x 103 um): holds vrr while the loop turns XMF2
+* standing sink (10 x): XMF2 stays well on, and vrr comes down after an edge's overshoot
+XMSK vrr qn VSS VSS sg13_lv_nmos w=20u l=2u ng=4
+* decoupling 19.5 pF (cap_cmim 114 x 114 um): holds vrr while the loop turns XMF2
 * on at each REF edge; the whole follower stays under the 20 pF the review allows
-XCRR vrr VSS cap_cmim w=103u l=103u
+XCRR vrr VSS cap_cmim w=114u l=114u
 
 * --- refbuf -------------------------------------------------------------------
 * REF (50 MHz, full swing) to complementary logic, then three ring-like stages on
