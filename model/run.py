@@ -10,7 +10,7 @@ band with VCTRL preset: realignment off until lock, then realignment on. It prin
 `name = number`: locked, power_mw, the PFD error and the ring's pre-realignment error at a1
 (review D1), the band and the preset. Exits non-zero when a simulation fails.
 
-The `fit` bench (model fit over temperature, bandwidth, margin, jitter, ramp) is not built yet.
+fit (model/fit.py): ring, pump, filter and delays at -40, 27, 125 C; the oscillator's fit; bw_off, pm_off.
 """
 
 import argparse
@@ -49,7 +49,7 @@ def known():
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("command", choices=["loop"])
+    parser.add_argument("command", choices=["loop", "fit"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--kit", default=None)
     args = parser.parse_args(argv)
@@ -377,7 +377,11 @@ def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
     try:
         corner = Corner(args.corner)
-        {"loop": loop}[args.command](corner)
+        if args.command == "fit":
+            from model.fit import fit
+            fit(corner, BenchError)
+        else:
+            loop(corner)
     except BenchError as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,606 @@
+"""The fit bench: PUKAR's blocks measured at the corner, the oscillator fitted, and the loop's
+realignment-off bandwidth and margin from the linear model (`python3 model/run.py fit`).
+
+At the corner's process and supply (signoff's $SIGNOFF_HEADER; the cells from $SIGNOFF_NETLIST),
+and at -40, 27 and 125 C (each deck sets its own .temp, and the bench checks in each log that
+ngspice ran every analysis at that temperature), it measures:
+
+  ring    rlg_core fed by the bias cell (IB1 into IB; the design review, F2), RST and PD low, REF and
+          WIN low, pins loaded as in the loop bench's ring fixture. Each point is a transient
+          started from a running ring (the loop bench's .ic at an a1 rising edge) and timed over
+          two periods of a1 - a1b (rising zero crossings of the ring nodes, 40 ps steps): periods
+          3-4 where vr starts from a point measured at the same control voltage, else 10-11 (vr
+          settles in several ns). First band 16 at VC_MID (0.50 VDD), then bands 0 and 31 there
+          and band 16 over the window; then the bands that 1/f, piecewise linear in the code,
+          points to for 350, 400 and 450 MHz, until two neighbours bracket each target at VC_MID;
+          both at the window's ends VC_LO, VC_HI (0.35, 0.65 VDD). The band in use for N = 7, 8,
+          9 is the one whose curve holds N fref nearest VC_MID (model.rpll.pick_band, as the loop
+          bench picks); it gets the curve's inner points (0.425, 0.575 VDD), and its gain
+          Kvco is the slope of a quadratic through its five points where it reaches N fref.
+  pump    pfd and cp, the pump fed by the bias cell's IB2, VCTRL held at VC_MID, REFD and FB ideal
+          edges offset by +50, 0, -50 ps, +2 and -2 ns, one period each after a settling one; a
+          charge meter integrates the pump's current each period. Icp is the mean of the up and
+          down slopes dQ/de between the small and the large offsets; the offset is the e of zero
+          charge, found and then centred on in a second run (positive: the loop locks with FB
+          late; printed against A3B, through the divider's retime); delays REFD to UP, FB to DN.
+  divider the divider at N = 8, clocked by an ideal A3B at 400 MHz, driving the pfd's FB: its
+          retime delay, A3B rising to DIVRT rising (a flop's clock to output, taken for every N),
+          and the period of DIVRT (must be N).
+  filter  lpf (PRESET low) by .ac from VCTRL: R1, C1 and C2 fitted to its admittance
+          Y = s C2 + s C1/(1 + s R1 C1) over 10 kHz - 50 MHz, at the corner's passive corner.
+
+It fits the Verilog-A oscillator's law (model/va/rpll_osc.va),
+    f = (I0 + g (V - VC_MID)) (1 + tc (T - 27 C)) / (C0 + band Cu),
+to every ring point at the three temperatures. The law fixes only g/I0, Cu/C0, tc and I0/C0; its
+scale is set by I0 = the current that rlg_core draws from VDD at VC_MID in the band nearest
+400 MHz at 27 C. beta is the ring bench's, fitted in a later part.
+
+With the linear model of the PUKAR architecture ("Model"; model/rpll.py), realignment off
+(beta = 0), A(s) with e^{-s(T/2 + t_d)}, t_d = the divider's retime delay plus FB to DN, and the
+measured Icp, R1, C1, C2 and Kvco at each temperature, it prints for every N and temperature
+(each on its own line, judged by the rows bw_off and pm_off):
+    bw_off_mhz   closed-loop -3 dB bandwidth
+    pm_off_deg   phase margin
+and as extra figures the fitted oscillator (osc_*), Kvco, Icp, the offset, R1, C1, C2, t_d, the
+crossover and the loop gain Kvco Icp R1 / N, each line followed by its conditions. Any failed
+simulation, unmet check or missing figure raises; a target that no band holds over the window
+prints nan for its bandwidth and margin (the rows fail there).
+"""
+
+import os
+import re
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model.rpll import NoBandError, Rpll, pick_band
+
+FREF = 50e6
+TEMPS = (-40.0, 27.0, 125.0)
+NS = (7, 8, 9)
+WINDOW = (0.35, 0.65)                     # VC_LO, VC_HI as shares of VDD (bias cell)
+MID = 0.50                                # VC_MID
+CURVE = (0.35, 0.425, 0.50, 0.575, 0.65)  # a band's curve: shares of VDD over the window
+SURVEY = (0, 16, 31)                      # bands measured at VC_MID first
+NBANDS = 32
+RING_STEP = 40e-12                        # ring transients: maximum step (about 60 a cycle)
+SETTLE = (3, 5)                           # rising edges of A1 - A1B that time a point: vr started near
+SETTLE_LONG = (10, 12)                    # its own level, or not
+PUMP_OFFSETS = (50e-12, 0.0, -50e-12, 2e-9, -2e-9)   # FB after REFD, one period each
+
+
+# ---------------------------------------------------------------- arithmetic (tests/test_fit.py)
+
+def osc_law(params, temp, band, v, vmid):
+    """f of the Verilog-A oscillator: (I0 + g (V - VC_MID)) (1 + tc (T - 27)) / (C0 + band Cu)."""
+    i0, g, c0, cu, tc = params
+    return (i0 + g * (np.asarray(v) - vmid)) * (1.0 + tc * (np.asarray(temp) - 27.0)) / (c0 + np.asarray(band) * cu)
+
+
+def fit_oscillator(temp, band, v, f, vmid, i0):
+    """Least-squares fit of the oscillator's law to measured points (relative error in f).
+
+    temp (C), band, v (V), f (Hz): arrays of equal length. i0 (A) sets the scale that the law
+    leaves free. Returns (i0, g, c0, cu, tc) and the relative residuals f_law/f - 1.
+    """
+    temp, band, v, f = (np.asarray(x, dtype=float) for x in (temp, band, v, f))
+    if len(f) < 5 or len(set(band)) < 2 or len(set(temp)) < 2 or len(set(v)) < 2:
+        raise ValueError("the oscillator's fit needs points over two bands, two temperatures and two voltages")
+    dv, dt = v - vmid, temp - 27.0
+    # f = F (1 + k dv)(1 + tc dt)/(1 + u band) with F = I0/C0, k = g/I0, u = Cu/C0
+    start = [np.log(np.max(f)), 0.2, 0.03, 0.0]
+
+    def residual(p):
+        lnf, k, u, tc = p
+        law = lnf + np.log1p(k * dv) + np.log1p(tc * dt) - np.log1p(u * band)
+        return law - np.log(f)
+
+    done = least_squares(residual, start, x_scale=[1.0, 0.1, 0.01, 1e-3])
+    if not done.success:
+        raise ValueError(f"the oscillator's fit did not converge: {done.message}")
+    lnf, k, u, tc = done.x
+    c0 = i0 / np.exp(lnf)
+    params = (i0, k * i0, c0, u * c0, tc)
+    return params, osc_law(params, temp, band, v, vmid) / f - 1.0
+
+
+def curve_gain(points, f_target):
+    """(V, Kvco) where a band's measured curve {V: f} reaches f_target: a quadratic through its
+    points (least squares), its root nearest the points' middle that lies within them, and the
+    slope there. Raises ValueError when the curve does not reach f_target between its ends."""
+    v = np.array(sorted(points), dtype=float)
+    f = np.array([points[x] for x in sorted(points)], dtype=float)
+    if len(v) < 3:
+        raise ValueError("a curve needs at least three points")
+    c2, c1, c0 = np.polyfit(v, f, 2)
+    roots = np.roots([c2, c1, c0 - f_target]) if abs(c2) > 0 else np.array([(f_target - c0) / c1])
+    roots = [r.real for r in np.atleast_1d(roots) if abs(r.imag) < 1e-12 and v[0] <= r.real <= v[-1]]
+    if not roots:
+        raise ValueError(f"the curve ({f.min() / 1e6:.1f}-{f.max() / 1e6:.1f} MHz) does not reach "
+                         f"{f_target / 1e6:.1f} MHz")
+    vt = min(roots, key=lambda r: abs(r - 0.5 * (v[0] + v[-1])))
+    return float(vt), float(c1 + 2.0 * c2 * vt)
+
+
+def band_guess(survey, f_target):
+    """The band code where 1/f, piecewise linear in the code through the surveyed {band: f} at
+    VC_MID, reaches 1/f_target (clipped to the bank)."""
+    bands = np.array(sorted(survey), dtype=float)
+    inv = np.array([1.0 / survey[b] for b in sorted(survey)])
+    if np.any(np.diff(inv) <= 0):
+        raise ValueError("the ring's frequency at VC_MID does not fall with the band code")
+    return float(np.clip(np.interp(1.0 / f_target, inv, bands), 0, NBANDS - 1))
+
+
+def bracket(mid, f_target):
+    """The bands that hold f_target between them at VC_MID: (b, b + 1) with f(b) >= f_target >
+    f(b + 1), both measured; (0,) or (31,) beyond the bank's ends; None if not yet known."""
+    if 0 in mid and f_target >= mid[0]:
+        return (0,)
+    if NBANDS - 1 in mid and f_target <= mid[NBANDS - 1]:
+        return (NBANDS - 1,)
+    for b in range(NBANDS - 1):
+        if b in mid and b + 1 in mid and mid[b] >= f_target > mid[b + 1]:
+            return (b, b + 1)
+    return None
+
+
+def pump_figures(offsets, charges, centre=0.0):
+    """Icp, mismatch and offset from the net charge of one period at each FB offset e (FB after
+    REFD). offsets holds three small ones (within 0.1 ns of centre) and two large ones (beyond 1 ns).
+
+    Returns icp (A), mismatch (Iup - Idn)/Icp, offset (s: the e of zero charge; positive: the loop
+    locks with FB late), inside (whether the zero lies between the small offsets: if not, offset is
+    the line through them, extrapolated) and sign (+1 if the charge for e > 0 is positive).
+    """
+    q = dict(zip(offsets, charges))
+    small = sorted(e for e in q if abs(e - centre) < 1e-10)
+    big = sorted(e for e in q if abs(e - centre) > 1e-9)
+    if len(small) != 3 or len(big) != 2:
+        raise ValueError("the pump needs three small and two large offsets")
+    up = (q[big[1]] - q[small[2]]) / (big[1] - small[2])      # FB late: UP is the longer pulse
+    dn = (q[small[0]] - q[big[0]]) / (small[0] - big[0])      # FB early: DN is the longer pulse
+    sign = 1.0 if up + dn > 0 else -1.0
+    up, dn = sign * up, sign * dn
+    if up <= 0 or dn <= 0:
+        raise ValueError(f"the pump's charge does not grow with the offset (up {up:.3g}, down {dn:.3g} A)")
+    icp = 0.5 * (up + dn)
+    e, qs = np.array(small), sign * np.array([q[x] for x in small])
+    inside = bool(qs[0] <= 0 <= qs[2])
+    if inside:
+        k = 0 if qs[1] > 0 else 1                              # the segment where the charge crosses zero
+        offset = e[k] - qs[k] * (e[k + 1] - e[k]) / (qs[k + 1] - qs[k])
+    else:
+        slope, cept = np.polyfit(e, qs, 1)
+        if slope <= 0:
+            raise ValueError("the pump's charge does not grow with the offset near the centre")
+        offset = -cept / slope
+    return {"icp": icp, "mismatch": (up - dn) / icp, "offset": float(offset), "inside": inside, "sign": sign}
+
+
+def retime_delay(t_out, t_clock0, period):
+    """Delay from the latest clock edge (t_clock0 + k period) at or before t_out to t_out."""
+    return float(t_out - (t_clock0 + np.floor((t_out - t_clock0) / period) * period))
+
+
+def fit_filter(freq, y):
+    """(R1, C1, C2) of Y = s C2 + s C1/(1 + s R1 C1), least squares in relative error."""
+    freq, y = np.asarray(freq, dtype=float), np.asarray(y, dtype=complex)
+    s = 2j * np.pi * freq
+    ctot = float(np.imag(y[0]) / (2 * np.pi * freq[0]))
+    c2 = float(np.imag(y[-1]) / (2 * np.pi * freq[-1]))
+    r = 1.0 / max(np.real(y[-1]), 1e-12)
+    start = np.log([r, max(ctot - c2, 1e-15), max(c2, 1e-16)])
+
+    def residual(p):
+        r1, c1, c2 = np.exp(p)
+        e = (s * c2 + s * c1 / (1 + s * r1 * c1)) / y - 1.0
+        return np.concatenate([e.real, e.imag])
+
+    done = least_squares(residual, start)
+    if not done.success:
+        raise ValueError(f"the filter's fit did not converge: {done.message}")
+    r1, c1, c2 = np.exp(done.x)
+    return float(r1), float(c1), float(c2), float(np.max(np.abs(residual(done.x))))
+
+
+def loop_figures(icp, r1, c1, c2, kvco, n, td):
+    """Realignment-off figures of the architecture's linear model (beta = 0)."""
+    m = Rpll(icp=icp, r1=r1, c1=c1, c2=c2, kvco=kvco, n=n, fref=FREF, beta=0.0, td=td)
+    return {"bw": m.bandwidth(), "pm": m.phase_margin(), "fc": m.crossover(), "gain": m.loop_gain_spread()}
+
+
+TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+def check_temperature(log, temp):
+    """Raise ValueError unless every analysis in an ngspice log ran at temp (C)."""
+    seen = [float(x) for x in TEMP_LINE.findall(log)]
+    if not seen:
+        raise ValueError("ngspice reported no analysis temperature")
+    if any(abs(x - temp) > 1e-6 for x in seen):
+        raise ValueError(f"ngspice ran at {sorted(set(seen))} C, not {temp:g} C")
+
+
+def printed(log, name):
+    """The value of a `print name` line of an ngspice log (the last one)."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found:
+        raise ValueError(f"{name} was not printed")
+    return float(found[-1])
+
+
+# ---------------------------------------------------------------- decks
+
+def bits(band):
+    return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def temp_name(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+# rlg_core from the bias cell, as in the core: IB1 into IB through a 0 V meter, the other outputs
+# into diodes as their consumers sink them; rlg_core on its own supply source, so that i(vddr) is
+# its current alone. Pins loaded as in the loop bench's ring fixture.
+RING_FIXTURE = """
+.temp {temp}
+.param vc=0.6 b4=0 b3=0 b2=0 b1=0 b0=0 vr0=0.9
+vdd vdd 0 {{vdd}}
+vddr vddr 0 {{vdd}}
+vlo lo 0 0
+vvc vctrl 0 {{vc}}
+vb4 b4 0 {{b4*vdd}}
+vb3 b3 0 {{b3*vdd}}
+vb2 b2 0 {{b2*vdd}}
+vb1 b1 0 {{b1*vdd}}
+vb0 b0 0 {{b0*vdd}}
+xbias lo ibo ib2 ib3 ib4 vclo vcmid vchi vdd 0 bias
+vib ibo ib 0
+xd2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u
+xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
+xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
+xdut lo vctrl lo b4 b3 b2 b1 b0 ib lo lo a1 a1b a2 a2b a3b a4 refd refi vddr 0 rlg_core
+ca1 a1 0 10f
+ca1b a1b 0 10f
+ca2 a2 0 10f
+ca2b a2b 0 10f
+ca3b a3b 0 15f
+ca4 a4 0 10f
+crefd refd 0 10f
+crefi refi 0 10f
+.ic v(xdut.na1)=0 v(xdut.na1b)={{vr0}} v(xdut.na2)={{vr0}} v(xdut.na2b)=0 v(xdut.na3)=0 v(xdut.na3b)={{vr0}}
++ v(xdut.na4)={{vr0/2}} v(xdut.na4b)={{vr0/2}} v(xdut.vr)={{vr0}}
+"""
+
+
+class Bench:
+    """The fit bench at one corner: its decks and what they measured."""
+
+    def __init__(self, corner, failure):
+        self.corner, self.failure, self.vdd = corner, failure, corner.vdd
+        self.ring = {t: {} for t in TEMPS}        # temp: {(band, share): point dict}
+
+    def deck(self, name, body, temp, minutes=10):
+        log = self.corner.deck(name, body, minutes=minutes)
+        try:
+            check_temperature(log, temp)
+        except ValueError as error:
+            raise self.failure(f"{name}: {error}") from None
+        return log
+
+    # ---- ring
+    def ring_points(self, temp, points, name):
+        """Measure [(band, share)] at temp; each point's frequency, currents and vr are kept."""
+        points = [p for p in dict.fromkeys(points) if p not in self.ring[temp]]
+        if not points:
+            return
+        lines = [RING_FIXTURE.format(temp=temp), ".control", "set num_threads=1"]
+        rises = []
+        for k, (band, share) in enumerate(points):
+            guess, vr0, (ra, rb) = self.ring_guess(temp, band, share)
+            rises.append((ra, rb))
+            stop = 0.5e-9 + (rb - 0.7) / (0.85 * guess)
+            lines += [f"alterparam b{4 - i} = {bit}" for i, bit in enumerate(bits(band))]
+            lines += [f"alterparam vc = {share * self.vdd:.6f}", f"alterparam vr0 = {vr0:.4f}", "reset",
+                      f"tran {RING_STEP:.3g} {stop:.4e} 0 {RING_STEP:.3g}",
+                      "let d = v(xdut.na1) - v(xdut.na1b)",
+                      f"let ta_{k} = -1", f"let tb_{k} = -1",
+                      f"meas tran ta_{k} when d=0 rise={ra}", f"meas tran tb_{k} when d=0 rise={rb}",
+                      f"if tb_{k} > ta_{k}", f"if ta_{k} > 0",
+                      f"meas tran vr_{k} avg v(xdut.vr) from=ta_{k} to=tb_{k}",
+                      f"meas tran ir_{k} avg i(vddr) from=ta_{k} to=tb_{k}",
+                      f"meas tran ib_{k} avg i(vib) from=ta_{k} to=tb_{k}",
+                      f"print vr_{k} ir_{k} ib_{k}", "end", "end",
+                      f"print ta_{k} tb_{k}", "destroy all"]
+        lines += [".endc"]
+        log = self.deck(name, "\n".join(lines), temp)
+        bad = []
+        for k, (band, share) in enumerate(points):
+            ta, tb = printed(log, f"ta_{k}"), printed(log, f"tb_{k}")
+            if not (0 < ta < tb):
+                bad.append(f"band {band} at {share:g} VDD")
+                continue
+            self.ring[temp][(band, share)] = {
+                "f": (rises[k][1] - rises[k][0]) / (tb - ta), "vr": printed(log, f"vr_{k}"),
+                "i": -printed(log, f"ir_{k}"), "ib": printed(log, f"ib_{k}")}
+        if bad:
+            raise self.failure(f"{name}: the ring gave no two timed periods at {', '.join(bad)} "
+                               f"({temp:g} C; see {name}.log)")
+
+    def ring_guess(self, temp, band, share):
+        """(f, vr0, rises) for a point: a frequency that it will not run below by more than 15 %
+        (for the run's length), a start for vr, and the rising edges that time it. vr settles in
+        several ns (a 19 mV start error moves the third and fourth periods by 0.26 %, tt), and it
+        moves with VCTRL but hardly with the band: a point with a measured point at its own
+        control voltage starts from that one's vr and is timed over periods 3-4; any other is
+        timed over periods 10-11."""
+        done = self.ring[temp]
+        if not done:
+            return 250e6, 0.74 * self.vdd, SETTLE_LONG
+        near = min(done, key=lambda p: (abs(p[0] - band), abs(p[1] - share)))
+        f = done[near]["f"] / (1 + 0.05 * max(0, band - near[0])) * (1 - 0.5 * max(0.0, near[1] - share))
+        same = [p for p in done if p[1] == share]
+        if same:
+            return f, done[min(same, key=lambda p: abs(p[0] - band))]["vr"], SETTLE
+        return f, done[near]["vr"], SETTLE_LONG
+
+    def mid(self, temp):
+        return {b: p["f"] for (b, s), p in self.ring[temp].items() if s == MID}
+
+    def ring_at(self, temp):
+        """The bands in use at temp: {n: (band, vctrl, kvco)}, or {n: why there is none}."""
+        tag = temp_name(temp)
+        # one band at VC_MID first (its length from no guess), then the bank's ends and that band's
+        # whole curve: its vr starts the other bands' points
+        self.ring_points(temp, [(SURVEY[1], MID)], f"ring_{tag}_first")
+        self.ring_points(temp, [(b, MID) for b in SURVEY] + [(SURVEY[1], s) for s in CURVE], f"ring_{tag}_survey")
+        for step in range(4):
+            mid = self.mid(temp)
+            want = []
+            for n in NS:
+                if bracket(mid, n * FREF) is None:
+                    g = int(np.floor(band_guess(mid, n * FREF)))
+                    want += [(b, MID) for b in (g, g + 1) if b < NBANDS]
+            if not want:
+                break
+            self.ring_points(temp, want, f"ring_{tag}_mid{step}")
+        mid = self.mid(temp)
+        pairs = {n: bracket(mid, n * FREF) for n in NS}
+        for n, pair in pairs.items():
+            if pair is None:
+                raise ValueError(f"no two bands bracket {n * FREF / 1e6:g} MHz at VC_MID")
+        self.ring_points(temp, [(b, s) for pair in pairs.values() for b in pair for s in WINDOW], f"ring_{tag}_ends")
+        picked = {}
+        for n, pair in pairs.items():
+            table = {b: {s * self.vdd: self.ring[temp][(b, s)]["f"] for s in (WINDOW[0], MID, WINDOW[1])} for b in pair}
+            try:
+                picked[n] = pick_band(table, n * FREF, (WINDOW[0] * self.vdd, WINDOW[1] * self.vdd))[0]
+            except NoBandError as error:
+                picked[n] = str(error)
+        self.ring_points(temp, [(b, s) for b in picked.values() if not isinstance(b, str) for s in CURVE],
+                         f"ring_{tag}_curves")
+        used = {}
+        for n, band in picked.items():
+            if isinstance(band, str):
+                used[n] = band
+                continue
+            curve = {s * self.vdd: self.ring[temp][(band, s)]["f"] for s in CURVE}
+            try:
+                vk, kvco = curve_gain(curve, n * FREF)
+                used[n] = (band, vk, kvco)
+            except ValueError as error:
+                used[n] = f"band {band}: {error}"
+        return used
+
+    # ---- pump
+    def pump(self, temp):
+        """The pump's figures; a second run centres the small offsets on the zero-charge point
+        when the first finds it outside them (the pfd's reference path holds a flop that FB's
+        does not: the divider's retime stands for it)."""
+        out = self.pump_run(temp, 0.0, f"pump_{temp_name(temp)}")
+        if not out["inside"]:
+            centre = round(out["offset"], 12)
+            out = self.pump_run(temp, centre, f"pump_{temp_name(temp)}_centred")
+            if not out["inside"]:
+                raise self.failure(f"pump at {temp:g} C: the zero-charge point ({out['offset'] * 1e12:.1f} ps) "
+                                   f"is not within 50 ps of {centre * 1e12:.1f} ps")
+        return out
+
+    def pump_run(self, temp, centre, name):
+        vdd, tref = self.vdd, 1.0 / FREF
+        offsets = [centre + e for e in PUMP_OFFSETS]
+        t0 = 3e-9                                   # the settling period's edges
+        refs = [t0 + k * tref for k in range(len(PUMP_OFFSETS) + 1)]
+        fbs = [refs[0]] + [r + e for r, e in zip(refs[1:], offsets)]
+        edge, high_ref, high_fb = 50e-12, tref / 2, 2.5e-9
+
+        def pwl(starts, high):
+            pts = ["0 0"]
+            for t in starts:
+                a = t - edge / 2
+                pts += [f"{a:.5e} 0", f"{a + edge:.5e} {vdd}", f"{a + edge + high:.5e} {vdd}", f"{a + 2 * edge + high:.5e} 0"]
+            return "pwl(" + " ".join(pts) + ")"
+
+        body = f"""
+.temp {temp}
+.option chgtol=1e-15
+vdd vdd 0 {{vdd}}
+vlo lo 0 0
+xbias lo ib1 ibo ib3 ib4 vclo vcmid vchi vdd 0 bias
+vib ibo ib 0
+xd1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=1u
+xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
+xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
+ven en 0 {{vdd}}
+vc vc 0 {{0.5*vdd}}
+vref refd 0 {pwl(refs, high_ref)}
+vfb fb 0 {pwl(fbs, high_fb)}
+xpfd refd fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb en vc ib vdd 0 cp
+* charge meter: FQ copies the current of VC into CQ (the simulator's own integral)
+fq 0 qint vc 1
+cq qint 0 1
+rq qint 0 1m
+.control
+set num_threads=1
+tran 1n {refs[-1] + tref / 2:.5e}
+"""
+        lines = []
+        for k, r in enumerate(refs[1:]):
+            lines += [f"meas tran qa{k} find v(qint) at={r - tref / 2:.5e}", f"meas tran qb{k} find v(qint) at={r + tref / 2:.5e}",
+                      f"let q{k} = qb{k} - qa{k}", f"print q{k}"]
+        big = 1 + PUMP_OFFSETS.index(2e-9)          # REF first, FB about 2 ns later: UP then DN rise cleanly
+        r, rf = refs[big], refs[big] + offsets[big - 1]
+        lines += [f"meas tran tup when v(up)={vdd / 2} rise=1 td={r - 1e-9:.5e}",
+                  f"meas tran tdn when v(dn)={vdd / 2} rise=1 td={r - 1e-9:.5e}",
+                  f"meas tran ibp avg i(vib) from={r - 5e-9:.5e} to={r - 1e-9:.5e}",
+                  f"let t_up = tup - {r:.5e}", f"let t_dn = tdn - {rf:.5e}", "print t_up t_dn ibp", ".endc"]
+        log = self.deck(name, body + "\n".join(lines), temp)
+        charges = [printed(log, f"q{k}") for k in range(len(PUMP_OFFSETS))]
+        out = pump_figures(offsets, charges, centre)
+        out.update(t_up=printed(log, "t_up"), t_dn=printed(log, "t_dn"), ib=printed(log, "ibp"))
+        if not (0 < out["t_up"] < 2e-9 and 0 < out["t_dn"] < 2e-9):
+            raise self.failure(f"pump at {temp:g} C: REF to UP {out['t_up']:.3g} s, FB to DN {out['t_dn']:.3g} s")
+        return out
+
+    # ---- divider
+    def divider(self, temp, n=8):
+        """The divider's retime delay (A3B rising, half-way, to DIVRT rising) at N = n; it divides by n."""
+        vdd, period = self.vdd, 1.0 / (n * FREF)
+        name = f"divider_{temp_name(temp)}"
+        body = f"""
+.temp {temp}
+vdd vdd 0 {{vdd}}
+vlo lo 0 0
+va3b a3b 0 pulse(0 {{vdd}} 1n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
+vn1 nsel1 0 {((n - 7) >> 1) * vdd}
+vn0 nsel0 0 {((n - 7) & 1) * vdd}
+xdiv a3b nsel1 nsel0 eoc divrt vdd 0 divider
+* loads as in the core: EOC into wingen's flop (about 10 fF), DIVRT into the pfd's FB
+ceoc eoc 0 10f
+xpfd lo divrt up upb dn dnb vdd 0 pfd
+.control
+set num_threads=1
+* no operating point (uic): the divider's dynamic nodes float at DC, where it fails now and then;
+* from all nodes at 0 V the divider settles into its count within its first cycle
+tran 5p {1e-9 + 3.3 * n * period:.5e} 0 20p uic
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(divrt)={vdd / 2} rise=2
+meas tran t2 when v(divrt)={vdd / 2} rise=3
+print t1 t2
+.endc
+"""
+        log = self.deck(name, body, temp)
+        t1, t2 = printed(log, "t1"), printed(log, "t2")
+        if not (0 < t1 < t2) or abs((t2 - t1) / (n * period) - 1) > 1e-3:
+            raise self.failure(f"{name}: DIVRT rose at {t1:.4g} and {t2:.4g} s, not N = {n} A3B periods apart")
+        clock = 1e-9 + 25e-12                        # A3B's first rising edge, half-way up
+        return retime_delay(t2, clock, period)
+
+    # ---- filter
+    def filter(self, temp):
+        name = f"lpf_{temp_name(temp)}"
+        body = f"""
+.temp {temp}
+vdd vdd 0 {{vdd}}
+vpre preset 0 0
+vset vcset 0 {{0.5*vdd}}
+vt vctrl 0 dc {{0.5*vdd}} ac 1
+xlpf vctrl preset vcset vdd 0 lpf
+.control
+set num_threads=1
+ac dec 10 10k 50meg
+let yr = -real(i(vt))
+let yi = -imag(i(vt))
+wrdata {name}.txt yr yi
+.endc
+"""
+        self.deck(name, body, temp)
+        data = np.loadtxt(self.corner.dir / f"{name}.txt", ndmin=2)
+        if data.shape[0] < 20:
+            raise self.failure(f"{name}: {data.shape[0]} frequencies, not a whole sweep")
+        freq, y = data[:, 0], data[:, 1] + 1j * data[:, -1]
+        try:
+            r1, c1, c2, err = fit_filter(freq, y)
+        except ValueError as error:
+            raise self.failure(f"{name}: {error}") from None
+        if err > 0.02:
+            raise self.failure(f"{name}: R1 + C1 in parallel with C2 fits the filter only within {100 * err:.1f} %")
+        return {"r1": r1, "c1": c1, "c2": c2, "err": err}
+
+
+def fit(corner, failure=RuntimeError):
+    """The bench: measure, fit, print the figures (see the module's docstring)."""
+    t_start = os.times()
+    bench = Bench(corner, failure)
+    vdd, vmid = corner.vdd, MID * corner.vdd
+    used, pump, divider, lpf = {}, {}, {}, {}
+    for temp in TEMPS:
+        for part, store, measure in (("ring", used, bench.ring_at), ("pump", pump, bench.pump),
+                                     ("divider", divider, bench.divider), ("filter", lpf, bench.filter)):
+            try:
+                store[temp] = measure(temp)
+            except ValueError as error:
+                raise failure(f"{part} at {temp:g} C: {error} (logs in {corner.dir})") from None
+
+    # the oscillator's law over every ring point; its scale from rlg_core's current at 27 C
+    pts = [(t, b, s * vdd, p["f"], p["i"]) for t in TEMPS for (b, s), p in bench.ring[t].items()]
+    ref = min((p for p in pts if p[0] == 27.0 and abs(p[2] - vmid) < 1e-9), key=lambda p: abs(p[3] - 400e6))
+    temp, band, v, f, _ = (np.array(x) for x in zip(*pts))
+    try:
+        params, err = fit_oscillator(temp, band, v, f, vmid, ref[4])
+    except ValueError as error:
+        raise failure(f"oscillator fit: {error}") from None
+    i0, g, c0, cu, tc = params
+    print(f"osc_i0_ua = {i0 * 1e6:.4f} (rlg_core's supply current at VC_MID, band {ref[1]}, 27 C: the law's scale)")
+    print(f"osc_g_ua_v = {g * 1e6:.4f}")
+    print(f"osc_c0_ff = {c0 * 1e15:.4f}")
+    print(f"osc_cu_ff = {cu * 1e15:.4f}")
+    print(f"osc_tc_ppm_k = {tc * 1e6:.2f}")
+    print(f"osc_fit_rms_pct = {100 * np.sqrt(np.mean(err ** 2)):.3f} (over {len(err)} ring points)")
+    print(f"osc_fit_max_pct = {100 * np.max(np.abs(err)):.3f}")
+
+    for temp in TEMPS:
+        at = f"({temp:g} C)"
+        p, l, td = pump[temp], lpf[temp], divider[temp] + pump[temp]["t_dn"]
+        mid = bench.mid(temp)
+        near = min(mid, key=lambda b: abs(mid[b] - 400e6))
+        print(f"ib_ring_ua = {bench.ring[temp][(near, MID)]['ib'] * 1e6:.3f} {at} (bias cell IB1 into rlg_core, band {near}, VC_MID)")
+        print(f"ib_pump_ua = {p['ib'] * 1e6:.3f} {at} (bias cell IB2 into cp)")
+        print(f"icp_ua = {p['icp'] * 1e6:.3f} {at}")
+        print(f"icp_mismatch_pct = {100 * p['mismatch']:.3f} {at} ((Iup - Idn)/Icp)")
+        print(f"pump_offset_ps = {(p['offset'] - divider[temp]) * 1e12:.2f} {at} "
+              "(A3B after REFD at zero charge, through the divider's retime)")
+        print(f"t_ref_up_ps = {p['t_up'] * 1e12:.1f} {at} (REFD to UP)")
+        print(f"t_retime_ps = {divider[temp] * 1e12:.1f} {at} (A3B to DIVRT, N 8)")
+        print(f"t_fb_dn_ps = {p['t_dn'] * 1e12:.1f} {at} (FB to DN)")
+        print(f"td_ps = {td * 1e12:.1f} {at} (t_d: A3B to DN)")
+        print(f"r1_kohm = {l['r1'] / 1e3:.4f} {at}")
+        print(f"c1_pf = {l['c1'] * 1e12:.4f} {at}")
+        print(f"c2_pf = {l['c2'] * 1e12:.4f} {at}")
+        print(f"icp_r1_v = {p['icp'] * l['r1']:.4f} {at}")
+        for n in NS:
+            where = f"(N {n}, {temp:g} C"
+            if isinstance(used[temp][n], str):
+                for name in ("bw_off_mhz", "pm_off_deg"):
+                    print(f"{name} = nan {where}: {used[temp][n]})")
+                continue
+            b, vk, kvco = used[temp][n]
+            where += f", band {b}, VCTRL {vk:.4f} V)"
+            print(f"kvco_mhz_v = {kvco / 1e6:.3f} {where}")
+            print(f"kvco_fit_mhz_v = {g / (c0 + b * cu) * (1 + tc * (temp - 27)) / 1e6:.3f} {where} (fitted law)")
+            try:
+                lf = loop_figures(p["icp"], l["r1"], l["c1"], l["c2"], kvco, n, td)
+            except ValueError as error:
+                for name in ("bw_off_mhz", "pm_off_deg"):
+                    print(f"{name} = nan {where}: {error}")
+                continue
+            print(f"loop_gain_mhz = {lf['gain'] / 1e6:.4f} {where} (Kvco Icp R1 / N)")
+            print(f"fc_off_mhz = {lf['fc'] / 1e6:.4f} {where}")
+            print(f"bw_off_mhz = {lf['bw'] / 1e6:.4f} {where}")
+            print(f"pm_off_deg = {lf['pm']:.3f} {where}")
+    t_end = os.times()
+    cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
+    print(f"cpu_min = {cpu / 60:.2f} (ngspice, this run)")
