@@ -41,7 +41,8 @@ measured Icp, R1, C1, C2 and Kvco at each temperature, it prints for every N and
 (each on its own line, judged by the rows bw_off and pm_off):
     bw_off_mhz   closed-loop -3 dB bandwidth
     pm_off_deg   phase margin
-and as extra figures the fitted oscillator (osc_*), Kvco, Icp, the offset, R1, C1, C2, t_d, the
+and as extra figures the fitted oscillator (osc_*; osc_t_* the same law with I0 and g fitted at
+each temperature in place of tc, to show what a single tc misses), Kvco, Icp, the offset, R1, C1, C2, t_d, the
 crossover and the loop gain Kvco Icp R1 / N, each line followed by its conditions. Any failed
 simulation, unmet check or missing figure raises; a target that no band holds over the window
 prints nan for its bandwidth and margin (the rows fail there).
@@ -102,6 +103,31 @@ def fit_oscillator(temp, band, v, f, vmid, i0):
     c0 = i0 / np.exp(lnf)
     params = (i0, k * i0, c0, u * c0, tc)
     return params, osc_law(params, temp, band, v, vmid) / f - 1.0
+
+
+def fit_oscillator_by_temp(temp, band, v, f, vmid, i0):
+    """The law with I0 and g fitted at each temperature in place of tc (C0 and Cu shared):
+    f = (I0_T + g_T (V - VC_MID)) / (C0 + band Cu). i0 (A) is I0 at 27 C, the scale.
+    Returns ({T: (I0_T, g_T)}, C0, Cu) and the relative residuals f_law/f - 1."""
+    temp, band, v, f = (np.asarray(x, dtype=float) for x in (temp, band, v, f))
+    temps = sorted(set(temp))
+    if 27.0 not in temps or len(set(band)) < 2 or len(set(v)) < 2:
+        raise ValueError("the oscillator's fit by temperature needs 27 C, two bands and two voltages")
+    idx = np.array([temps.index(t) for t in temp])
+    dv, nt = v - vmid, len(temps)
+
+    def law(p):
+        lnf, k, u = p[:nt], p[nt:2 * nt], p[-1]
+        return lnf[idx] + np.log1p(k[idx] * dv) - np.log1p(u * band)
+
+    start = [np.log(np.max(f))] * nt + [0.2] * nt + [0.03]
+    done = least_squares(lambda p: law(p) - np.log(f), start, x_scale=[1.0] * nt + [0.1] * nt + [0.01])
+    if not done.success:
+        raise ValueError(f"the oscillator's fit by temperature did not converge: {done.message}")
+    lnf, k, u = done.x[:nt], done.x[nt:2 * nt], done.x[-1]
+    c0 = i0 / np.exp(lnf[temps.index(27.0)])
+    by_temp = {t: (np.exp(lnf[j]) * c0, k[j] * np.exp(lnf[j]) * c0) for j, t in enumerate(temps)}
+    return (by_temp, c0, u * c0), np.exp(law(done.x)) / f - 1.0
 
 
 def curve_gain(points, f_target):
@@ -561,6 +587,18 @@ def fit(corner, failure=RuntimeError):
     print(f"osc_tc_ppm_k = {tc * 1e6:.2f}")
     print(f"osc_fit_rms_pct = {100 * np.sqrt(np.mean(err ** 2)):.3f} (over {len(err)} ring points)")
     print(f"osc_fit_max_pct = {100 * np.max(np.abs(err)):.3f}")
+    # the same points with I0 and g at each temperature (how far a single tc falls short)
+    try:
+        (by_temp, c0t, cut), errt = fit_oscillator_by_temp(temp, band, v, f, vmid, ref[4])
+    except ValueError as error:
+        raise failure(f"oscillator fit: {error}") from None
+    for t in TEMPS:
+        print(f"osc_t_i0_ua = {by_temp[t][0] * 1e6:.4f} ({t:g} C; I0 and g at each temperature, C0 and Cu shared)")
+        print(f"osc_t_g_ua_v = {by_temp[t][1] * 1e6:.4f} ({t:g} C)")
+    print(f"osc_t_c0_ff = {c0t * 1e15:.4f}")
+    print(f"osc_t_cu_ff = {cut * 1e15:.4f}")
+    print(f"osc_t_fit_rms_pct = {100 * np.sqrt(np.mean(errt ** 2)):.3f}")
+    print(f"osc_t_fit_max_pct = {100 * np.max(np.abs(errt)):.3f}")
 
     for temp in TEMPS:
         at = f"({temp:g} C)"
@@ -591,6 +629,7 @@ def fit(corner, failure=RuntimeError):
             where += f", band {b}, VCTRL {vk:.4f} V)"
             print(f"kvco_mhz_v = {kvco / 1e6:.3f} {where}")
             print(f"kvco_fit_mhz_v = {g / (c0 + b * cu) * (1 + tc * (temp - 27)) / 1e6:.3f} {where} (fitted law)")
+            print(f"kvco_t_fit_mhz_v = {by_temp[temp][1] / (c0t + b * cut) / 1e6:.3f} {where} (law fitted by temperature)")
             try:
                 lf = loop_figures(p["icp"], l["r1"], l["c1"], l["c2"], kvco, n, td)
             except ValueError as error:

@@ -179,3 +179,20 @@ def test_printed_takes_the_last_value_and_refuses_a_missing_one():
     assert fit.printed(log, "tb_0") == 3e-9
     with pytest.raises(ValueError, match="not printed"):
         fit.printed(log, "ta_1")
+
+
+def test_oscillator_fit_by_temperature_recovers_each_gain():
+    temp, band, v, _ = _points()
+    i0, g, c0, cu, _tc = LAW
+    i0_t = {-40.0: 0.8 * i0, 27.0: i0, 125.0: 1.3 * i0}
+    g_t = {-40.0: 1.4 * g, 27.0: g, 125.0: 0.5 * g}
+    f = np.array([(i0_t[t] + g_t[t] * (x - VMID)) / (c0 + b * cu) for t, b, x in zip(temp, band, v)])
+    (by_temp, c0f, cuf), err = fit.fit_oscillator_by_temp(temp, band, v, f, VMID, i0)
+    assert c0f == pytest.approx(c0, rel=1e-6) and cuf == pytest.approx(cu, rel=1e-6)
+    for t in i0_t:
+        assert by_temp[t][0] == pytest.approx(i0_t[t], rel=1e-6)
+        assert by_temp[t][1] == pytest.approx(g_t[t], rel=1e-6)
+    assert np.max(np.abs(err)) < 1e-9
+    # the single-tc law cannot follow it
+    _, err1 = fit.fit_oscillator(temp, band, v, f, VMID, i0)
+    assert np.max(np.abs(err1)) > 1e-2
