@@ -65,8 +65,8 @@ CURVE = (0.35, 0.425, 0.50, 0.575, 0.65)  # a band's curve: shares of VDD over t
 SURVEY = (0, 16, 31)                      # bands measured at VC_MID first
 NBANDS = 32
 RING_STEP = 40e-12                        # ring transients: maximum step (about 60 a cycle)
-SETTLE = (3, 5)                           # rising edges of A1 - A1B that time a point: vr started near
-SETTLE_LONG = (10, 12)                    # its own level, or not
+SETTLE = (3, 5)                           # rising zero crossings of na1 - na1b that time a point:
+SETTLE_LONG = (10, 12)                    # vr started near its own level, or not
 PUMP_OFFSETS = (50e-12, 0.0, -50e-12, 2e-9, -2e-9)   # FB after REFD, one period each
 
 
