@@ -55,11 +55,12 @@ vwck win2 win1 pulse(0 {rlev*vdd} {twon} 50p 50p {wwid} {tper})
 vwc win win2 pwl(0 0 {tkc} 0 {tkc+50p} {-rlev*vdd} {tkc+wwid+50p} {-rlev*vdd} {tkc+wwid+100p} 0)
 * the bias cell on its own supply; IB1 into rlg_core's IB through vib (its current, ib_ua)
 vddb vddb 0 {vdd}
-xbias 0 ib1 ib2 ib3 ib4 vclo vcmid vchi vddb 0 bias
+xbias 0 ib1 ib2 ib3 ib4 ib5 vclo vcmid vchi vddb 0 bias
 vib ib1 ib 0
 vi2 ib2 0 0.6
 vi3 ib3 0 0.6
 vi4 ib4 0 0.6
+vi5 ib5 0 0.6
 xdut ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
 ca1 a1 0 10f
 ca1b a1b 0 10f

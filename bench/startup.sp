@@ -55,11 +55,12 @@ vwin win 0 0
 vrefq refq 0 pulse(0 1 7n 100p 100p 9.9n 20n)
 bref ref 0 v = v(refq)*v(vdd)
 
-* the bias cell; IB2..IB4 into diode-connected NMOS as their consumers sink them
-xbias pd ib1 ib2 ib3 ib4 vclo vcmid vchi vdd 0 bias
+* the bias cell; IB2..IB5 into diode-connected NMOS as their consumers sink them
+xbias pd ib1 ib2 ib3 ib4 ib5 vclo vcmid vchi vdd 0 bias
 xl2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
 xl3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=2u
 xl4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=2u
+xl5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=2u
 * IB1 into rlg_core through a current probe; rlg_core's VDD through its own probe
 vib ib1 ib 0
 vmr vdd vddr 0

@@ -13,6 +13,8 @@ off until the PFD error has stayed within +-100 ps for 32 periods, then on; the 
 judged. It prints, as `name = number`: the search's steps, locked, locked_off, the PFD error, the
 ring's pre-realignment error at a1 (review D1), the window's lead on a1 in the core (F6), power.
 Exits non-zero when a simulation fails.
+
+fit (model/fit.py): ring, pump, filter and delays at -40, 27, 125 C; the oscillator's fit; bw_off, pm_off.
 """
 
 import argparse
@@ -52,7 +54,7 @@ def known():
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("command", choices=["loop"])
+    parser.add_argument("command", choices=["loop", "fit"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--kit", default=None)
     parser.add_argument("--n", type=int, choices=[7, 8, 9], default=int(os.environ.get("PUKAR_N", N_DEFAULT)),
@@ -462,7 +464,11 @@ def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
     try:
         corner = Corner(args.corner)
-        {"loop": loop}[args.command](corner, args.n)
+        if args.command == "fit":
+            from model.fit import fit
+            fit(corner, BenchError)
+        else:
+            loop(corner, args.n)
     except BenchError as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1
