@@ -229,19 +229,25 @@ XTJB jib tjib VDD VSS rlg_tap
 * at tt, startup bench). 4 um: the held nodes sink all of the current-fed ring's
 * current (1.1-2 mA) against the ring's PMOS; na4 (stage 3's inverter and latch) stays
 * at or below 0.16 V, 19 % of vr (DC checks at tt 27 C, ss/ff/sf/fs 125 C, ss/sf -40 C
-* with the bias cell's current; worst ff, 1.26 V, 125 C, 17.9 uA); 2 um let na4 rise to 0.43 V at ss, 1.14 V, 125 C, and a1b
-* fell with it to 0.28 V. The drains slow the ring by 0.35 % (tt, band 16, VC_MID).
+* with the bias cell's current; worst ff, 1.26 V, 125 C, 17.9 uA); 2 um let na4 rise to
+* 0.43 V at ss, 1.14 V, 125 C, and a1b fell with it to 0.28 V. The drains slow the ring
+* by 0.35 % (tt, band 16, VC_MID).
 * Without them the ring powers up latched in its even mode (a1 = a1b = 0.65 V at tt).
 XMRA na1 RST VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMRD na4 RST VSS VSS sg13_lv_nmos w=4u l=0.13u
 * PD high: IB held at VSS (XMIB, XMIF, vrr's tail and sink off), pb pulled to VDD
 * (XMPD and the ring source XMPO off), and the VCTRL branch XMV/XRV opened at its
-* foot by XMDV (a few hundred ohm on, against Rv's 36 kohm). Together the PD devices
-* move the ring by -0.04 % (tt, band 16, VC_MID); rlg_core draws 11 nA in PD at tt
-* with VCTRL at 0.65 VDD (startup bench).
+* foot by XMDV (a few hundred ohm on, against Rv's 36 kohm). vrr's pass device is
+* turned off (XMDO, og to VDD) and vrr held at VSS (XMDR): left alone, og sagged and
+* vrr sat at 0.57 V, mid-swing on the replica's and injector's tap inputs, and
+* rlg_core drew 19.6 uA in PD at sf, -40 C. With XMDO and XMDR, 1.4 nA there and at
+* most 1.45 uA (ff, 1.26 V, 125 C; DC checks with VCTRL at 0.65 VDD). XMDU and XMDV
+* move the ring by -0.04 % (tt, band 16, VC_MID).
 XMDI pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMDN pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMDB IB  PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMDU pb  pdb VDD VDD sg13_lv_pmos w=1u   l=0.13u
 XMDV svs pdb VSS VSS sg13_lv_nmos w=4u   l=0.13u
+XMDO og  pdb VDD VDD sg13_lv_pmos w=1u   l=0.13u
+XMDR vrr PD  VSS VSS sg13_lv_nmos w=1u   l=0.13u
 .ends rlg_core
