@@ -76,13 +76,15 @@ XWN da EN vc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XWP da enb vc VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * parking while EN is low: o1 and da tied to d1. XM3, XM4 and XM7 then form one diode of four
 * units carrying the tail's 2.5 uA and XM8's 2.5 uA, 1.25 uA a unit as in operation, so d1,
-* o1 and da sit within about 10 mV of o1's working level and XM7 never charges vc.
+* o1 and da sit within about 10 mV of o1's working level (nominal models) and XM7 never charges vc.
 * XSH is what keeps the parked stage stable: with o1 free, XM7 into d1 closes a positive loop
 * (o1 down, more current into d1, XM4 sources less, o1 further down) and o1 ran away, 0.14 V
-* in the 150 ns hold at tt. Both switches sit at about 0.55-0.65 V and carry only XM7's and
-* XM8's mismatch, so minimum NMOS (Vgs about 0.6 V).
-XWH da enb d1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XSH o1 enb d1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* in the 150 ns hold at tt. XSH must also be stiff against that loop (well under 1/(2 gm4),
+* about 15 kohm): with minimum 0.3u switches o1 and d1 still crept apart at sf (vc up 15-49 mV
+* in the hold, 25 samples). 2u at Vgs about 0.6 V gives a few kohm; with it vc held within
+* 0.1 mV over a 1 us hold (sf, nominal models). XWH carries only XM7's and XM8's mismatch.
+XWH da enb d1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XSH o1 enb d1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * Miller integrator XCC with XRZ in series: a zero at 1/(RZ CC) (about 13 Mrad/s) that
 * turns the integral loop into a PI loop whose proportional part crosses over near the
 * integrator pole 1/(RF CF), so the loop settles in one or two hundred ns at every corner;
