@@ -6,10 +6,10 @@
 * settled values at tt (.ic below), so the loop settles within about 300 ns.
 * Sequence (one run): settle; the duty window 355-405 ns; EN low at 405 ns for 150 ns; EN high
 * again at 555 ns and the duty read 100, 200 and 300 ns after it (the design review, F7).
-* Why 150 ns low: in the first cut, with EN low, f drained through RF to the low pin with
-* RF*CF of about 35 ns, and o1 and vc rose by 0.43 V with about the same time constant; 150 ns
-* is four of those time constants (98 % of the drift), and in a corrector whose XM7 is not
-* parked its 2.5 uA carries vc's 1.6 pF up by about 0.25 V in that time.
+* Why 150 ns low: in the first cut, with EN low, f drained through RF to the low pin (time
+* constant about 30 ns) and o1 and vc rose by 0.43 V (about 35 ns); 150 ns is over four of those
+* time constants (98 % of the drift), and in a corrector whose XM7 is not parked its 2.5 uA
+* carries vc's 1.6 pF up by about 0.25 V in that time.
 * Figures: duty_pct (CLK_ADC high time at VDD/2 over the 20 periods 355-405 ns);
 * duty_re100_pct, duty_re200_pct, duty_re300_pct (the same measure over the 4 periods, 10 ns,
 * that start 100, 200 and 300 ns after EN rises; window edges fall on A2's rising edges, where
