@@ -28,12 +28,12 @@ injected edge and the ring's a1 edge coincide.
 ## Cells
 | cell | ports | function |
 |---|---|---|
-| rlg_core | REF VCTRL WIN B4 B3 B2 B1 B0 IB A1 A1B A2 A2B A3B A4 REFD REFI VDD VSS | ring, band bank, vti, replica, injector, rlgsw, refbuf; REFD buffered reference, REFI the injected edge (logic copy); taps buffered to full swing |
+| rlg_core | REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI VDD VSS | ring, band bank, vti, replica, injector, rlgsw, refbuf; REFD buffered reference, REFI the injected edge (logic copy); taps buffered to full swing; RST high holds a1 low and a1b high, PD high turns the whole vti off (review F1) |
 | pfd | REF FB UP UPB DN DNB VDD VSS | two kit flip-flops with a delayed reset |
 | cp | UP UPB DN DNB EN VCTRL IB VDD VSS | 30 uA pump, op-amp up/down matching; EN low turns the pump off |
 | lpf | VCTRL PRESET VCSET VDD VSS | R1 in series with C1, and C2, from VCTRL to VSS; PRESET high ties VCTRL to VCSET |
 | divider | CLK NSEL1 NSEL0 EOC DIVRT VDD VSS | three extended-range 2/3 cells; N = 7 + NSEL (0, 1, 2); EOC high for one ring period; DIVRT retimed by CLK |
-| wingen | A4 EOC REFI RLG_EN WIN VDD VSS | flip-flop clocked by A4 samples EOC and RLG_EN together, reset by REFI; WIN is its output, so a window in progress finishes when RLG_EN falls |
+| wingen | A3B EOC REFI RLG_EN WIN VDD VSS | flip-flop clocked by A3B (two stages ahead of a1) samples EOC and RLG_EN together, reset by REFI, which also pulls WIN low directly (review F6); a window in progress finishes when RLG_EN falls |
 | lksense | UP DN REFD LK SLIP_UP SLIP_DN VDD VSS | LK high while the PFD error stays within +-150 ps; slip flags |
 | fcnt | CLK GATE C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS | ripple count of CLK/2 while GATE is high; cleared by an internal pulse on GATE's rising edge; while GATE is low the count holds (static, at least 1 us), read one reference period after GATE falls |
 | vcwin | VCTRL VCLO VCHI IB VC_HI VC_LO VDD VSS | VC_HI = VCTRL above VCHI, VC_LO = VCTRL below VCLO, each with at least 10 mV hysteresis |
@@ -41,3 +41,4 @@ injected edge and the ring's a1 edge coincide.
 | outbuf | DCO CLK_ADC VDD VSS | output buffer into the ADC's 0.5 pF |
 | bias | PD IB1 IB2 IB3 IB4 IB5 VCLO VCMID VCHI VDD VSS | constant-gm with start-up; PD high powers down; IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators, IB5 vcbuf |
 | vcbuf | VCMID PRESET IB VCSET VDD VSS | unity-gain buffer of VC_MID driving VCSET, and through the lpf's PRESET gates C1 and C2, while PRESET is high (review F3); PRESET low: no current from VDD or IB, VCSET high-impedance; stable only with the lpf's gates as its load (both follow PRESET) |
+| phalign | ALIGN EOC REF RSTC RST VDD VSS | phase-aligned start: while the controller's ALIGN is high, the first EOC edge stops the ring (RST), and the reference (REF through 530 ps of kit delay cells) restarts it; once for each ALIGN pulse; RST = RSTC otherwise (kit cells) |

@@ -27,3 +27,16 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | case | what was run | state |
 |---|---|---|
 | 1 Replica fed the ring's current but switching at 50 MHz does not have the ring's delay | held for the plan. The replica (two shaping stages and two ring stages, band-loaded like ring nodes) and the injector run from `vrr`, a buffered copy of the ring's shared-node voltage, not of its current. The ring bench prints `offset_ps`, the error at which one window leaves a1's phase unchanged against the lock point: -1.4 ps at tt 27 C, +1.2 and +1.4 ps at tt -40 and 125 C, +11.6 ps at ss -40 C (standalone ring-bench runs at band 15, before the CI run) | row `replica_offset` (within the +-40 ps trim) at every corner and temperature; N = 7 and 9 are not run (the bench takes the band nearest 400 MHz) |
+
+## Review of the first cut (F1 to F8)
+
+| finding | fix in this build | run that covers it | state |
+|---|---|---|---|
+| F1 the ring latches in its even mode; nothing starts it from power-up | RST in rlg_core: two NMOS pull-downs hold a1 and a4 low (a1b high through stage 4); PD opens the whole vti, its VCTRL branch too (`ip/rlg_core.spice`, `docs/notes/rlg_core-power-up-latch.md`, `docs/notes/rlg_core-reset-strength.md`) | `startup` bench: VDD and the bias cell ramped from 0 V, no `.ic`, PD then RST released as the sequencer does, bands 16 and 31; rows `ring_startup`, `ring_start_time`, `ring_reset_holds`, `ring_reset_state`, `ring_pd_current` at every corner and -40/27/125 C, `ring_startup_mismatch` (10 samples at tt); planted fault `ring_reset_never_holds` | built; figures in the README's results table |
+| F2 the ring rows and the band pick used an ideal 10 uA | the ring bench feeds rlg_core from the bias cell (IB1); vti mixes IB with a Vgs/R current so that the drift at fixed VCTRL and band is 6-12 % with the bias cell's real current (`docs/notes/rlg_core-drift-bias-cell.md`); the loop bench finds its band on the core itself | `ring` bench at 15 points, row `ring_drift` and the locked ring rows; `loop` bench's band search | built; misses in `signoff/pending` |
+| F3 nothing drives VCSET | `vcbuf` (`ip/vcbuf.spice`): current-mirror OTA follower of VC_MID, fed by the bias cell's new IB5, on only while PRESET is high; vcwin keeps the string's own VCLO and VCHI | `vcbuf` bench (bias cell, vcbuf, real lpf, from VC_LO and from VC_HI): rows `vcbuf_settle`, `vcbuf_offset`, `vcbuf_offset_mismatch`, `vcbuf_off_current`; planted fault `vcbuf_tenth_current`; the loop bench presets through it | built |
+| F4 the vrr regulator rang and was the largest device | vrr is a PMOS flipped-voltage follower of vr with 16 pF (`docs/notes/rlg_core-vrr-follower.md`); the ring bench measures beta and `offset_ps` with REF running at 50 MHz after vrr has settled (`docs/notes/rlg_core-realign-with-ref.md`) | `ring` bench, rows `realign_beta` and `replica_offset` at 15 points | built; misses in `signoff/pending` |
+| F5 `locked` could not fail on the cases it is meant to catch | the loop bench starts as the controller does: RST released, band searched on the core at VC_MID through vcbuf (five probes, the nearer of the last two), ALIGN, PRESET released at VC_MID with the pump on, the reference at a phase the bench does not choose, realignment on only after 32 periods within +-100 ps; `locked` needs that lock first, exactly one window in every judged period and the PFD error within +-100 ps over the last 50. An acquisition from an arbitrary phase does not fit the 2.5 us (`docs/notes/loop-acquisition-time.md`): the product gains a phase-aligned start (`phalign`, the controller's ALIGN) | `loop` bench at five corners (rows `lock`, `lock_tt`); pytest `tests/test_judge.py` (pump-off waveform held by injection, two windows in a period, realignment never on: each reads 0); logic bench checks ALIGN at the pins | built; N = 7 and 9 (`make loop N=7`, `N=9`) not run in this build |
+| F6 the window opened at a1, not before it | wingen clocked from A3B (two stages ahead of a1) and closed by REFI in one stage; the tap buffers kept (`docs/notes/rlg_core-tap-speed.md`, `docs/notes/wingen-clocked-from-a3b.md`) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9, rows `wingen_lead`, `wingen_close`, `wingen_reopen` at tt, ss_hot, ff_cold; planted fault `wingen_close_without_refi`; the loop bench prints `win_lead_core_ps` and `win_close_core_ps` | built; misses in `signoff/pending` |
+| F7 the corrector did not hold while disabled | dcc parks its amplifier and holds its integrator while EN is low (`ip/dcc.spice`) | `dcc` bench: EN low 150 ns from the settled loop, duty printed 100, 200 and 300 ns after re-enable; rows `duty_reenable` (25 samples, five corners) and `duty_reenable_nominal`; planted fault `dcc_amp_not_parked` | built |
+| F8 the loop's simulation cost had no room | one continuous loop deck a corner (ngspice in pipe mode, stopped and resumed where the controller acts), at most 2.5 us of whole-core transient; no piece simulated twice; faults aimed at short benches | CPU-minutes per bench in the README, from the final CI run | built |
