@@ -261,11 +261,13 @@ XMRD na4 RST VSS VSS sg13_lv_nmos w=4u l=0.13u
 * PD high: IB held at VSS (XMIB, XMIF, vrr's tail and sink off), pb pulled to VDD
 * (XMPD and the ring source XMPO off), and the VCTRL branch XMV/XRV opened at its
 * foot by XMDV (a few hundred ohm on, against Rv's 36 kohm). vrr's pass device is
-* turned off (XMDO, its gate fx to VDD) and vrr held at VSS (XMDR): left alone (with
-* the earlier OTA-driven vrr, whose pass gate was og) the gate sagged and vrr sat at 0.57 V, mid-swing on the replica's and injector's tap inputs, and
-* rlg_core drew 19.6 uA in PD at sf, -40 C. With XMDO and XMDR, 1.4 nA there and at
-* most 1.45 uA (ff, 1.26 V, 125 C; DC checks with VCTRL at 0.65 VDD). XMDU and XMDV
-* move the ring by -0.04 % (tt, band 16, VC_MID).
+* turned off (XMDO, its gate fx to VDD) and vrr held at VSS (XMDR). Measured with the
+* earlier OTA-driven vrr (pass gate og): left alone, og sagged, vrr sat at 0.57 V,
+* mid-swing on the replica's and injector's tap inputs, and rlg_core drew 19.6 uA in PD
+* at sf, -40 C; with the two devices, 1.4 nA there and at most 1.45 uA (ff, 1.26 V,
+* 125 C; DC checks with VCTRL at 0.65 VDD). The startup bench's row ring_pd_current
+* judges the follower as merged. XMDU and XMDV move the ring by -0.04 % (tt, band 16,
+* VC_MID).
 XMDI pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMDN pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMDB IB  PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
