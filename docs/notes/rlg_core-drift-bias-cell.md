@@ -18,11 +18,14 @@ and the ring keeps its own slow-down when hot. Three mixes, standalone deck at c
 - 1.1 x IB, XRC 20 um: 10.0 % tt, 10.7 % ss 1.14 V, 9.9 % ff 1.26 V, 10.4 % sf, 9.4 % fs
   (inside, near the top);
 - 1.2 x IB, XRC 21 um (kept): 8.3 % tt, 9.1 % ss 1.14 V.
-The ring bench prints the figure as `drift_pct` (row ring_drift): 8.49 % at tt 27 C, band 14
-(a run of the deck with the centre sweep only, before the injector change below moved nothing in
-the ring). The Vgs share also gives the slow corner more current (higher Vgs).
+The ring bench prints the figure as `drift_pct` (row ring_drift; the deck runs the three
+temperatures itself, so each of its runs prints it): 8.2 % tt, 9.4 % ss_hot, 7.5 % ff_cold,
+8.6 % sf, 7.8 % fs (five corners x -40/27/125 C, signoff sim, one corner at a time); the ring is
+faster cold than hot at every corner. The Vgs share also gives the slow corner more current
+(higher Vgs).
 
 Side effect: the Vgs/R share follows the diode's own current (XMCX mirrors the PMOS diode), so
-VCTRL's share is amplified a little: Kvco at tt, 27 C rose from 96.6-109 to about 126 MHz/V
-(ring bench), above the architecture's 90-120 MHz/V budget; the loop's filter is sized from
-Kvco (see the report of the ring bench runs).
+VCTRL's share is amplified a little: Kvco at the band nearest 400 MHz rose to 115-134 MHz/V at
+tt over -40..125 C (96.6 MHz/V in the README's loop bench, 109 in the earlier ring bench at tt
+27 C) and 102-143 MHz/V over the 15 points, above the architecture's 90-120 MHz/V budget; the
+loop's filter is sized from Kvco.

@@ -17,6 +17,7 @@ error is taken from the ring's own crossings just before it, so no figure rests 
 The bench prints the settled frequency and how far the sweep's reading lies above it
 (`f_settled_mhz`, `f400_settle_pct`: 1.03 % at tt, 27 C).
 
-Open: the sweep's figures (fmin, fmax, f400, Kvco) read about 1 % fast for the same reason;
-overlap and step are ratios of points measured alike. Timing more periods at each of the 96 points
-would cost several times the bench's budget.
+Later, with the follower biased as now (docs/notes/rlg_core-vrr-follower.md, tries 5-6), the
+same check reads -0.01 to +0.25 % at the 15 points (`f400_settle_pct`): the 1 % lengthening was seen
+with the first follower (tries 1-3) and is gone; its cause was not traced. The bench keeps the
+48-period run and prints the figure, so a return of it shows.
