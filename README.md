@@ -17,14 +17,19 @@ PUKAR architecture, and the faults found in it are the design review's D1 to D12
 REF ─► refbuf ─ REFD ─┬──────────────────────────────────────────► pfd (ref flop) ─┐
                       ├─► replica (2 ring stages on vrr) ─► injector ─► rlgsw ═► a1/a1b  (while WIN)
                       └─► REFI (the injected edge, logic copy) ─► wingen (reset)     │
-   vrr = buffered copy of the ring's shared node vr (review D7; second review, case 1)  │
+   vrr = follower of the ring's shared node vr (review D7, F4; second review, case 1)  │
 ring: a1 → a2 → a3 → a4 → (crossed) → a1, all stages on vr fed by vti(VCTRL, IB)       │
+      RST holds a1 low and a1b high, PD turns vti off (review F1)                       │
 A3B ─► divider (3 × extended-range 2/3, N = 7/8/9) ─► DIVRT (retimed by A3B) ─► pfd ◄──┘
-A4 ─► wingen (samples EOC, reset by REFI) ─► WIN (and RLG_EN)
+A3B ─► wingen (samples EOC, reset by REFI) ─► WIN (and RLG_EN)   (review D2, F6)
 pfd ─UP/DN─► cp (30 uA) ─► lpf (R1 rppd; C1, C2 cap_cmim; PRESET to VCSET) ─ VCTRL ─► vti
+bias VCMID ─► vcbuf ─ VCSET (while PRESET; review F3)
+ALIGN, EOC, REF ─► phalign ─► RST: the ring stopped at its end of count, restarted by REF
 VCTRL ─► vcwin (VC_LO / VC_HI)     UP/DN ─► lksense (LK, slips)     A1 ─► fcnt (/2, count)
 A2/A2B ─► dcc (threshold-moved buffer, RC integrator, error amp) ─► outbuf ─► CLK_ADC (0.5 pF)
-bias (constant-gm, start-up) ─► IB1..IB4, VCLO/VCMID/VCHI
+bias (constant-gm, start-up) ─► IB1..IB5, VCLO/VCMID/VCHI
+controller (rtl/, clk_ref): PD, RST, ALIGN, band, PRESET, CPEN, RLG_EN, GATE, OEN, NSEL; reads
+   LK, slips, VC_HI/VC_LO, the count; register block (docs/controller.md)
 ```
 
 Cells and ports: `docs/blocks.md`. One block a file under `ip/`; `ip/pukar_core.spice` wires them.
