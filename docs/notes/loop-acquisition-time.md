@@ -25,6 +25,27 @@ restart, near the reference edge, and only the residual frequency error and the 
 remain. Run (attempt 2, same working tree, tt, release at REFD): first PFD error +640 ps (feedback
 late), within 100 ps from 0.43 us, an undershoot to -92 ps, realignment-off lock reached at 1.17 us.
 
-Attempt 3: the release taken from REF through 530 ps of kit delay cells instead of from REFD, so that
-the restart's excess delay (the first ring period after a reset is longer than the ring's own, as
-a1 and a4 rise together) is taken off the first error: see the loop bench's first_err_ps.
+Attempt 3 (working tree, tt, the real vcbuf and the ring reset merged, first-cut vti and vrr): the
+release taken from REF through 530 ps of kit delay cells instead of from REFD. The first PFD error
+was +315 ps, but it grew to +695 ps over three periods: while the ring stands, its shared node vr
+moves, and the first periods after the restart run slow until vr has settled back. The release
+point moves the first error, not this growth. The cell keeps the REF-based release, with a flop
+that allows one stop for each ALIGN pulse (an EOC edge between the clearing pulse and ALIGN's fall
+could otherwise stop the ring again with the pump on).
+
+Attempt 4 (the merged build: drift-shaped vti, vrr follower, window from A3B; loop bench at tt,
+`signoff sim`, 2026-12-20): the band search ended on band 14, 1.5 % below 400 MHz at VC_MID (the
+nearer of the last two bands). The first error after the aligned restart was +626 ps; the 1.5 %
+frequency error then walked it to +1.73 ns before the pump had moved VCTRL enough, and it came
+down by about 45 ps a period: at 1.42 us, the last moment that leaves room for 32 periods of lock
+and the 53 judged periods, it was still several hundred ps. Not locked (locked 0, 25 CPU-minutes
+for 1.42 us of the whole core).
+
+What is left: the band search leaves up to half a band step (about 2 %) of frequency error at
+VC_MID, and this loop needs about 1 us to take up the phase error that such an error builds, so
+within 2.5 us the bench locks only where the chosen band lies close to the target. The plan's own
+band-step budget (the architecture, Budgets: settle to 100 ps within 3.5 us) says the same. Ways
+out, none tried yet: a longer loop deck (about 3.5 us a corner: CI's 100 minutes hold it on 8
+cores, not on 2), a preset nearer the final VCTRL than VC_MID (the search's last two counts give
+the band's gain, but vcbuf only copies VC_MID), or a wider loop during acquisition (a second pump
+current and R1, switched by the controller).
