@@ -9,24 +9,24 @@ quoted come from the CI run recorded in the README's results table unless a row 
 
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
-| D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench prints `pfd_err_mean_ps` and `a1_pre_err_ps`: at tt -8.3 ps and 18.9 ps with realignment on | built; the forced-pump-offset spur check is pending with the spur row |
-| D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide, from the falling CLK edge; wingen samples it (and RLG_EN) with A4 and is reset by the injected edge REFI | `wingen` bench at N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`), with rlg_core's own tap lags | built; no window reopens, but with rlg_core's slow tap buffers the lead and the close miss their rows (`docs/notes/wingen-tap-lag.md`): open, in `signoff/pending` |
-| D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by a project row on the ring bench's `beta`; the periodic term and ofscal are not built | ring bench (row `realign_beta`, 15 points) | partly built; pending: fit bench (periodic term), ofscal cell, loop trim and spur |
-| D4 every drift band step raised loss of lock | LK-based loss of lock blanked during a commanded relock | none yet | pending: controller (`rtl/`) and its logic bench |
-| D5 ramp lag and ring drift unbudgeted | vti's VCTRL branch has a temperature weight (`ip/rlg_core.spice`) | ring rows at -40, 27, 125 C | drift figure and ramp lag pending: fit bench |
-| D6 corners paired slow-hot and fast-cold only | ring rows at -40, 27, 125 C at all five corners (locked `at`) | `ring` bench, 15 points | built; misses listed in `signoff/pending` |
-| D7 injector fed from the ring's shared node | replica and injector run on `vrr`, a buffered copy of the ring's shared-node voltage (an OTA driving a PMOS pass device) with 90 pF of its own decoupling | ring bench prints `disturb_off_ps`, `disturb_on_ps` and `beta` at every corner and temperature | built |
-| D8 pump current scaled with N, loop-gain spread | Icp is one value for every N, set by 0.45 VDD across an rppd of 3 x R1 at R1's width, so Icp R1 tracks (0.515-0.614 V over corners, pump DC sweep); R1, C1, C2 = 17.8 kOhm, 31 pF, 1.6 pF (`ip/lpf.spice`) | pfdcp bench prints `icp_r1_v`; `loop` bench at tt | bandwidth and margin rows pending: fit bench |
-| D9 band search could not resolve one band | fcnt counts a ring tap (A1) / 2 while GATE is high, holds while it is low, clears on its rising edge | scratch checks only (160 counts in 640 ns of 500 MHz at tt, ss_hot, ff_cold) | pending: controller and logic bench |
-| D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 (2.41 at tt) with a 20 fF wiring allowance on every ring and replica node | `ring` bench (`fmin_mhz`, `fmax_mhz`, 15 points) | built |
-| D11 no simulation-time budget | one thread a run, `minutes` on every bench, the loop starts phase-aligned from the picked band with VCTRL preset | CPU time per bench in the README | the loop bench is several times over the plan's 16 CPU-minutes (`docs/notes/loop-simulation-time.md`): open |
-| D12 phase step too large, spur window too early | the loop's step and spur parts are not built | none yet | pending: loop step and spur parts, with the model comparison |
+| D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench prints `pfd_err_mean_ps` and `a1_pre_err_ps` over the judged periods (where it locks) | built; the forced-pump-offset spur check is pending with the spur bench |
+| D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide, from the falling CLK edge; wingen samples it (and RLG_EN) with A3B, two stages ahead of a1, is reset by REFI, and REFI pulls WIN low directly (review F6) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`) | built; figures in the README, misses in `signoff/pending` |
+| D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by the row `realign_beta`, measured with REF running (review F4); the controller's offset calibration (EARLY to TRIM) is written; the ofscal cell, the periodic term and the spur bench are not built | `ring` bench (row `realign_beta`, 15 points); logic bench (calibration) | partly built; pending: ofscal, noise budget, spur |
+| D4 every drift band step raised loss of lock | LK-based loss of lock blanked after a drift band step for LOCKCFG.BLANK x 16 periods (4.8 us at reset, never over 5 us), slips armed, VCTRL pre-stepped through PRESET (`rtl/ctrl_seq.sv`) | logic bench: a ramp with band steps both ways and LK low 76 periods in a step (no loss of lock, no slip), LK never back (loss of lock), a slip in the blanking (loss of lock); planted fault `blanking_never_ends` | built in the controller; the model ramp is pending |
+| D5 ramp lag and ring drift unbudgeted | vti's fixed current is 1.2 x IB plus a Vgs/R share that falls with temperature, so the drift with the bias cell's real current is 6-12 % (`docs/notes/rlg_core-drift-bias-cell.md`) | `ring` bench `drift_pct` (row `ring_drift`; the deck runs -40, 27, 125 C itself) | drift built; the ramp lag is pending (fit bench's ramp) |
+| D6 corners paired slow-hot and fast-cold only | ring rows at -40, 27, 125 C at all five corners (locked `at`); the fit bench measures ring (bias cell), pump, filter and delays at -40, 27, 125 C at every corner | `ring` bench, 15 points; `fit` bench, bandwidth and margin for every N and temperature | built |
+| D7 injector fed from the ring's shared node | replica and injector run on `vrr`, a PMOS flipped-voltage follower of vr with 19.5 pF, biased from a quarter of the ring's reference current (`docs/notes/rlg_core-vrr-follower.md`) | ring bench prints `disturb_off_ps`, `disturb_on_ps` and `beta` at every corner and temperature, REF running | built |
+| D8 pump current scaled with N, loop-gain spread | Icp is one value for every N, set by 0.45 VDD across an rppd of 3 x R1 at R1's width, so Icp R1 tracks; R1, C1, C2 = 17.8 kOhm, 31 pF, 1.6 pF (`ip/lpf.spice`) | `fit` bench: Icp, Icp R1, bandwidth and margin for every N, temperature and band in use; pfdcp bench `icp_r1_v` | built; misses in `signoff/pending` |
+| D9 band search could not resolve one band | fcnt counts A1 / 2 while GATE is high; the controller's search takes the nearer of its two bracketing bands with a one-count correction and flags a failure where the end band cannot reach the target inside vcwin's window (`rtl/ctrl_bsearch.sv`) | logic bench: targets on bands 0, 5, 15, 25, 31 with counts -1, 0, +1 and random +-1; beyond either bank end; planted fault `band_search_one_off`; the loop bench runs the same search on the transistor core (from timed A1 edges) | built; one count is 0.78 % at N = 8, not 0.4 % (`docs/notes/controller-count-resolution.md`); the model search at ss and ff is pending |
+| D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring and replica node | `ring` bench (`fmin_mhz`, `fmax_mhz`, 15 points) | built |
+| D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench cannot acquire within its budget at every corner (`docs/notes/loop-acquisition-time.md`) |
+| D12 phase step too large, spur window too early | the loop's step and spur parts are not built | none yet | pending: loop step and spur benches, with the model comparison |
 
 ## Second review
 
 | case | what was run | state |
 |---|---|---|
-| 1 Replica fed the ring's current but switching at 50 MHz does not have the ring's delay | held for the plan. The replica (two shaping stages and two ring stages, band-loaded like ring nodes) and the injector run from `vrr`, a buffered copy of the ring's shared-node voltage, not of its current. The ring bench prints `offset_ps`, the error at which one window leaves a1's phase unchanged against the lock point: -1.4 ps at tt 27 C, +1.2 and +1.4 ps at tt -40 and 125 C, +11.6 ps at ss -40 C (standalone ring-bench runs at band 15, before the CI run) | row `replica_offset` (within the +-40 ps trim) at every corner and temperature; N = 7 and 9 are not run (the bench takes the band nearest 400 MHz) |
+| 1 Replica fed the ring's current but switching at 50 MHz does not have the ring's delay | held for the plan. The replica (two shaping stages and two ring stages, band-loaded like ring nodes) and the injector run from `vrr`, now a follower of the ring's shared-node voltage (review F4). The ring bench prints `offset_ps`, the error at which one window leaves a1's phase unchanged against the lock point, measured with REF running at 50 MHz: -48.9 to +34.1 ps at the 15 points (ring bench runs of this build before the CI run; the CI run's figure is in the README) | row `replica_offset` (within the +-40 ps trim) at every corner and temperature: missed at ff_cold 125 C, in `signoff/pending`; N = 7 and 9 are not run (the bench takes the band nearest 400 MHz) |
 
 ## Review of the first cut (F1 to F8)
 
