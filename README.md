@@ -87,14 +87,18 @@ Two commands do all on a fresh machine (Debian, with the tools below):
     make loop    # the main job: the transistor loop at tt, writes docs/plots/lock_tt.png
     make test    # the tests: pytest on the model, then the whole sign-off (signoff run)
 
+`make loop N=7` and `make loop N=9` run the loop at 350 and 450 MHz (plots `lock_tt_n7.png`,
+`lock_tt_n9.png`); `make logic` runs the controller's lint, synthesis and self-checking bench.
+
 Tools the project needs: `ngspice` (45), `openvaf`, Python 3.11 (the Makefile makes a venv with
-numpy, scipy, control, matplotlib and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, and
+numpy, scipy, control, matplotlib and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5,
+Icarus Verilog and a Yosys with `read_slang` built in (the logic bench), and
 **`signoff`**, the project's sign-off command (`signoff run signoff/pukar.toml`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, `signoff/pending`, which CI prints.
 
 Other entry points: `signoff sim signoff/pukar.toml BENCH --corner tt` runs one bench
-(ring, pfdcp, dcc, wingen, loop) at one corner; `python3 model/behav.py` runs the behavioural loop
+(ring, pfdcp, dcc, wingen, startup, vcbuf, fit, loop, logic) at one corner; `python3 model/behav.py` runs the behavioural loop
 and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linear model's figures.
 
 ## Layout of the repository
@@ -102,8 +106,10 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 | folder | what |
 |---|---|
 | `ip/` | the leaf cells, hand-written SPICE, and `pukar_core.spice` |
-| `bench/` | ngspice decks: ring, pfdcp, dcc, wingen |
-| `model/` | `rpll.py` (linear RPLL model, band pick), `va/` and `behav/` (behavioural loop), `run.py` (the loop bench) |
+| `bench/` | ngspice decks: ring, pfdcp, dcc, wingen, startup, vcbuf |
+| `model/` | `rpll.py` (linear RPLL model, band pick), `va/` and `behav/` (behavioural loop), `run.py` (the loop and fit benches), `fit.py` (the fit bench) |
+| `rtl/`, `tb/` | the controller in SystemVerilog (register map: `docs/controller.md`), its behavioural plant, self-checking bench and `run_logic.sh` (the logic bench) |
+| `tests/faults/` | planted faults: patches that signoff applies to a copy (each says so in its first lines) |
 | `signoff/` | `pukar.toml`, the locked `pukar.limits.toml`, `pending` |
 | `docs/` | blocks, review table, notes of design failures, plots |
 | `tests/` | pytest |
