@@ -6,11 +6,12 @@ about 0.5. With the re-enable sequence one run simulates 865 ns in
 place of 410 ns (settling 355 ns and the locked duty window 355-405 ns, unchanged; EN low 150 ns;
 310 ns after re-enable for the windows at 100, 200 and 300 ns), and the corrector has 8 more
 transistors (37 MOS with outbuf, against 29). Measured on this machine while other
-simulations ran on it (load about 6 of 8 cores), one sample at a time, 25 samples at tt: 9.3
-CPU-seconds a run for the first cut's bench and 24.1 for this one, 2.6 times; by the solver's
-counts (about 90,000 Newton iterations against 49,000, each over 37 MOS against 29) about 2.3
-times. In the CI run's terms (0.34 CPU-minutes a run) that is about 0.8-0.9 CPU-minutes a run,
-100-110 CPU-minutes for the bench's 125 runs, against 42 before.
+simulations ran on it (load 6 to 10 of 8 cores), one sample at a time, 25 samples a corner: 9.3
+CPU-seconds a run for the first cut's bench (tt) and 19.2-24.1 for this one (19.7 at tt within
+the same hour as the 9.3), about 2.1-2.6 times; by the solver's counts (about 90,000 Newton
+iterations against 49,000, each over 37 MOS against 29) about 2.3 times. In the CI run's terms
+(0.34 CPU-minutes a run) that is about 0.7-0.9 CPU-minutes a run, 90-110 CPU-minutes for the
+bench's 125 runs, against 42 before.
 
 **Tried, not kept** (scratch runs of the 865 ns deck):
 - a 100 ps maximum step (tran 100p): 20 % fewer iterations, but at ss_hot the settled duty read
