@@ -1,0 +1,20 @@
+# rlg_core: PD left vrr at mid-swing, and rlg_core drew 19.6 uA powered down
+
+What failed: the startup bench's power-down figure (`ipd_ua`: rlg_core's supply current with PD
+and RST high, VCTRL at 0.65 VDD, operating point) read 19.6 uA at sf, 1.2 V, -40 C against
+0.01 uA at tt, 27 C and at most 2.0 uA elsewhere (row `ring_pd_current`, at most 5 uA; startup
+bench at the five corners, -40/27/125 C). PD then held IB at VSS, pulled pb to VDD and opened
+the VCTRL branch's foot: vti and the ring were off (vr 0.11 V).
+
+Cause: vrr, the replica and injector supply, stayed up. With IB at VSS its OTA has no tail
+current, and its output og, the gate of the PMOS pass device XMPS (16 um, L 0.13 um), is left to
+leakage: a DC check at sf, -40 C found og at 1.11 V and vrr at 0.57 V. The replica's and
+injector's high nodes sit at vrr, and 0.57 V is mid-swing at the inputs of their tap buffers
+(first inverter on VDD), which then conduct from VDD to VSS. Holding vrr at VSS alone was worse
+(37-64 uA, DC checks at sf -40 C, tt, ff 125 C): XMPS then conducted into the pull-down.
+
+Fix: PD also pulls og to VDD (XMDO, PMOS 1 um, gate pdb), which turns XMPS off, and holds vrr
+at VSS (XMDR, NMOS 1 um). DC checks with VCTRL at 0.65 VDD: 1.4 nA at sf, -40 C, 8 nA at tt,
+27 C, 0.14 uA at ss, 1.14 V, 125 C, 0.59 uA at sf, 125 C, 1.45 uA at ff, 1.26 V, 125 C.
+vrr is being rebuilt as a follower of vr (the design review, F4): its pass device must go off
+with PD the same way, or XMDO goes with the OTA it serves.
