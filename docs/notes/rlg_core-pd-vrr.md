@@ -18,3 +18,7 @@ at VSS (XMDR, NMOS 1 um). DC checks with VCTRL at 0.65 VDD: 1.4 nA at sf, -40 C,
 27 C, 0.14 uA at ss, 1.14 V, 125 C, 0.59 uA at sf, 125 C, 1.45 uA at ff, 1.26 V, 125 C.
 vrr is being rebuilt as a follower of vr (the design review, F4): its pass device must go off
 with PD the same way, or XMDO goes with the OTA it serves.
+
+Merged build: vrr is the flipped-voltage follower (pass device XMF2, gate fx); XMDO now pulls fx to
+VDD and XMDR still holds vrr at VSS. The DC figures above were taken with the OTA; the startup
+bench's row `ring_pd_current` judges the merged cell in the CI run (README results).
