@@ -29,7 +29,7 @@ settled (the bench releases it 15 reference periods after PD falls; the bias cel
 0.1 us). At tt, 27 C (startup bench, final cell): a1 0.044 V and a1b 0.788 V while held, no A1
 edge while RST is high, the first A1 edge 0.72 ns (band 16) and 1.00 ns (band 31) after RST
 falls, 0.28 ring periods, 390.5 and 279.2 MHz over the last 50 ns, 39 and 28 edges in 100 ns.
-Over the five corners at -40, 27 and 125 C the first edge comes within 0.23-0.35 periods and
+Over the five corners at -40, 27 and 125 C the first edge comes within 0.23-0.34 periods and
 the edges kept are 98.8-101.2 % of a ring at its settled frequency. The reset's drains slow the
 ring by 0.35 % (tt, band 16, VC_MID, ideal 10 uA IB: 388.32 against 389.67 MHz).
 
