@@ -7,8 +7,8 @@ place of 410 ns (settling 355 ns and the locked duty window 355-405 ns, unchange
 310 ns after re-enable for the windows at 100, 200 and 300 ns), and the corrector has 8 more
 transistors (37 MOS with outbuf, against 29). Measured on this machine while other
 simulations ran on it (load 6 to 10 of 8 cores), one sample at a time, 25 samples a corner: 9.3
-CPU-seconds a run for the first cut's bench (tt) and 19.2-24.1 for this one (19.7 at tt within
-the same hour as the 9.3), about 2.1-2.6 times; by the solver's counts (about 90,000 Newton
+CPU-seconds a run for the first cut's bench (tt) and 19.2-24.8 for this one (19.7 at tt within
+the same hour as the 9.3), about 2.1-2.7 times; by the solver's counts (about 90,000 Newton
 iterations against 49,000, each over 37 MOS against 29) about 2.3 times. In the CI run's terms
 (0.34 CPU-minutes a run) that is about 0.7-0.9 CPU-minutes a run, 90-110 CPU-minutes for the
 bench's 125 runs, against 42 before.
