@@ -38,5 +38,5 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | F4 the vrr regulator rang and was the largest device | vrr is a PMOS flipped-voltage follower of vr with 16 pF (`docs/notes/rlg_core-vrr-follower.md`); the ring bench measures beta and `offset_ps` with REF running at 50 MHz after vrr has settled (`docs/notes/rlg_core-realign-with-ref.md`) | `ring` bench, rows `realign_beta` and `replica_offset` at 15 points | built; misses in `signoff/pending` |
 | F5 `locked` could not fail on the cases it is meant to catch | the loop bench starts as the controller does: RST released, band searched on the core at VC_MID through vcbuf (five probes, the nearer of the last two), ALIGN, PRESET released at VC_MID with the pump on, the reference at a phase the bench does not choose, realignment on only after 32 periods within +-100 ps; `locked` needs that lock first, exactly one window in every judged period and the PFD error within +-100 ps over the last 50. An acquisition from an arbitrary phase does not fit the 2.5 us (`docs/notes/loop-acquisition-time.md`): the product gains a phase-aligned start (`phalign`, the controller's ALIGN) | `loop` bench at five corners (rows `lock`, `lock_tt`); pytest `tests/test_judge.py` (pump-off waveform held by injection, two windows in a period, realignment never on: each reads 0); logic bench checks ALIGN at the pins | built; N = 7 and 9 (`make loop N=7`, `N=9`) not run in this build |
 | F6 the window opened at a1, not before it | wingen clocked from A3B (two stages ahead of a1) and closed by REFI in one stage; the tap buffers kept (`docs/notes/rlg_core-tap-speed.md`, `docs/notes/wingen-clocked-from-a3b.md`) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9, rows `wingen_lead`, `wingen_close`, `wingen_reopen` at tt, ss_hot, ff_cold; planted fault `wingen_close_without_refi`; the loop bench prints `win_lead_core_ps` and `win_close_core_ps` | built; misses in `signoff/pending` |
-| F7 the corrector did not hold while disabled | dcc parks its amplifier and holds its integrator while EN is low (`ip/dcc.spice`) | `dcc` bench: EN low 150 ns from the settled loop, duty printed 100, 200 and 300 ns after re-enable; rows `duty_reenable` (25 samples, five corners) and `duty_reenable_nominal`; planted fault `dcc_amp_not_parked` | built |
+| F7 the corrector did not hold while disabled | while EN is low, SENSE's filter is cut from RF and held at the VDD/2 reference, and the amplifier is parked (its output cut from vc, o1 and the output tied to the mirror node), so XCC keeps the integrator's charge (`ip/dcc.spice`, `docs/notes/dcc-hold-while-disabled.md`; pulling o1 to VDD, as the review proposed, left the duty at 47.3-47.8 % for 80 ns) | `dcc` bench: EN low 150 ns from the settled loop, duty printed 100, 200 and 300 ns after re-enable; rows `duty_reenable` (300 ns, 25 samples x 5 corners) and `duty_reenable_nominal`; planted fault `dcc_amp_not_parked` | built; the bench costs 2.1-2.7 times its former CPU time (`docs/notes/dcc-bench-reenable-cost.md`) |
 | F8 the loop's simulation cost had no room | one continuous loop deck a corner (ngspice in pipe mode, stopped and resumed where the controller acts), at most 2.5 us of whole-core transient; no piece simulated twice; faults aimed at short benches | CPU-minutes per bench in the README, from the final CI run | built |
