@@ -393,8 +393,8 @@ def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED):
     f_target = n * FREF
     locked = (locked_off and judged and last.size >= periods - 1 and np.all(np.abs(last) <= LOCK_BOUND)
               and len(windows) >= periods - 1 and all(w == 1 for w in windows) and abs(f_mean / f_target - 1) <= 1e-3)
-    sel = t >= start
-    power = -np.mean(wave["i(vdd)"][sel]) * vdd
+    # the locked loop's power (the specification's power row): not measured where the loop did not lock
+    power = -np.mean(wave["i(vdd)"][t >= start]) * vdd if locked else float("nan")
     # the ring's own a1 edge, extrapolated from the four periods before each window, against the injected
     # edge (the design review, D1); the window's lead on the realigned node a1 itself (vr/2 crossing) and
     # its close after it, as they are in the core (F6)

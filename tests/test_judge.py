@@ -84,7 +84,9 @@ def test_small_error_is_locked():
 
 
 def test_large_error_is_not_locked():
-    assert judge(waves(lambda t: 150e-12))["locked"] == 0
+    figures = judge(waves(lambda t: 150e-12))
+    assert figures["locked"] == 0
+    assert np.isnan(figures["power_mw"])   # the locked loop's power is not measured on an unlocked one
 
 
 def test_wrong_frequency_is_not_locked():
