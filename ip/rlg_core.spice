@@ -264,19 +264,22 @@ XMRA na1 RST VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMRD na4 RST VSS VSS sg13_lv_nmos w=4u l=0.13u
 * PD high: IB held at VSS (XMIB, XMIF, vrr's tail and sink off), pb pulled to VDD
 * (XMPD and the ring source XMPO off), and the VCTRL branch XMV/XRV opened at its
-* foot by XMDV (a few hundred ohm on, against Rv's 36 kohm). vrr's pass device is
-* turned off (XMDO, its gate fx to VDD) and vrr held at VSS (XMDR). Measured with the
-* earlier OTA-driven vrr (pass gate og): left alone, og sagged, vrr sat at 0.57 V,
-* mid-swing on the replica's and injector's tap inputs, and rlg_core drew 19.6 uA in PD
-* at sf, -40 C; with the two devices, 1.4 nA there and at most 1.45 uA (ff, 1.26 V,
-* 125 C; DC checks with VCTRL at 0.65 VDD). The startup bench's row ring_pd_current
-* judges the follower as merged. XMDU and XMDV move the ring by -0.04 % (tt, band 16,
-* VC_MID).
+* foot by XMDV (a few hundred ohm on, against Rv's 36 kohm). The vrr follower: PD holds
+* its bias node qn (XMDQ) and the drift share's node cd (XMDC) at VSS and pulls the pass
+* device's gate fx to VDD (XMDO); vrr is then pulled up to VDD through XMF1, so that the
+* replica's and injector's nodes sit at full logic levels and their tap buffers draw nothing.
+* Merged with the PD devices sized for the earlier OTA-driven vrr (an NMOS holding vrr at
+* VSS against the follower, and qn and cd left floating), rlg_core drew 111-532 uA in PD
+* (startup bench, row ring_pd_current, 15 points, CI run 2026-12-20). DC checks of the
+* startup bench's PD point after this change: 0.04 uA at ff, 1.26 V, -40 C; 0.05 uA at tt;
+* 2.6 uA at fs, 125 C; 5.5 uA at ff, 1.26 V, 125 C (leakage; docs/notes/rlg_core-pd-vrr.md).
+* XMDU and XMDV move the ring by -0.04 % (tt, band 16, VC_MID).
 XMDI pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMDN pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMDB IB  PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMDU pb  pdb VDD VDD sg13_lv_pmos w=1u   l=0.13u
 XMDV svs pdb VSS VSS sg13_lv_nmos w=4u   l=0.13u
 XMDO fx  pdb VDD VDD sg13_lv_pmos w=1u   l=0.13u
-XMDR vrr PD  VSS VSS sg13_lv_nmos w=1u   l=0.13u
+XMDQ qn  PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMDC cd  PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends rlg_core

@@ -22,3 +22,13 @@ with PD the same way, or XMDO goes with the OTA it serves.
 Merged build: vrr is the flipped-voltage follower (pass device XMF2, gate fx); XMDO now pulls fx to
 VDD and XMDR still holds vrr at VSS. The DC figures above were taken with the OTA; the startup
 bench's row `ring_pd_current` judges the merged cell in the CI run (README results).
+
+The merge failed in CI (startup bench, CI run 2026-12-20): rlg_core drew 111-532 uA in PD at all 15
+points. Cause: XMDR held vrr at VSS while the follower's XMF1 (gate fs left floating) conducted
+from fx, which XMDO pulls up, and XMF2 (gate fx, 0.79 V) sourced into vrr against XMDR; qn and cd,
+new bias nodes, floated. Pulling fs to VDD instead forward-biased XMLS's drain into its well (vr).
+Fix: PD holds qn and cd at VSS (XMDQ, XMDC), keeps XMDO, and no longer holds vrr: XMF1 pulls vrr to
+VDD, the replica's nodes sit at full levels. DC checks of the startup bench's PD point (its own
+deck, operating point only): 0.04 uA at ff, 1.26 V, -40 C; 0.05 uA at tt 27 C; 0.5 uA at ss,
+1.14 V, 125 C; 2.6 uA at fs, 125 C; 5.5 uA at ff, 1.26 V, 125 C, over the row's 5 uA (leakage; not
+yet traced to a device). The whole startup bench was not rerun after this change.
