@@ -36,48 +36,69 @@ Cells and ports: `docs/blocks.md`. One block a file under `ip/`; `ip/pukar_core.
 
 ## Results
 
-Every figure below is printed by a bench of `signoff/pukar.toml`; "CI run" is the whole sign-off
-(`signoff run signoff/pukar.toml`, the last step of `make test`) on a clean clone, 2026-12-20, whose
-report is `build/signoff/pukar/report.json`. All blocks are first-cut schematics (no layout yet).
-Rows not yet built or not yet met stand in `signoff/pending`, with their reasons.
+Every figure below is printed by a bench of `signoff/pukar.toml`. "CI run" is the whole of
+`.ci/run` (pytest, then `signoff run signoff/pukar.toml`) on a clean clone, 2026-12-20, at commit
+2bc8f3b; its report was `build/signoff/pukar/report.json`. That run ended SIGNOFF FAIL: the
+startup bench's PD current, a dcc row that its deck cannot run without mismatch models, and two
+planted faults whose rows also failed on the clean copy; the commits after it fix or re-aim those
+(below) and were not run through the whole CI again. All blocks are schematics (no layout yet).
+Rows not met or not built stand in `signoff/pending`, with their reasons.
 
-| row (limit) | figure | where | state |
+| row (limit) | figure (CI run) | where | state |
 |---|---|---|---|
-| lock_tt: whole loop locks at tt (project row) | locked = 1: over the last 50 reference periods with realignment on, PFD error -8.3 ps mean, 20.8 ps peak; 399.999 MHz; a window in every period | loop bench, tt, N = 8, band 15 | met |
-| lock: locks at every corner | locked at tt, sf, fs; not at ff_cold (PFD error -88 ps mean, 118 ps peak); ss_hot: the core's operating point does not converge | loop bench, 5 corners | pending |
-| power <= 12 mW (tt) | 2.41 mW | loop bench, tt, locked loop, 0.5 pF on CLK_ADC | met |
-| ring_fmin <= 340 MHz | 323.8 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C | met |
-| ring_fmax >= 460 MHz | 582.4 MHz worst (ss_hot, 125 C) | ring bench, 15 points | met |
-| band_step <= 5 % | 4.10 % worst (ss_hot, 27 C) | ring bench, 15 points | met |
-| band_overlap >= 3 % | 2.28 % worst (ss_hot, 125 C); 2.28-9.72 % | ring bench, 15 points | pending |
-| replica_offset within +-40 ps (second review, case 1) | -25.7 to +26.9 ps | ring bench, 15 points | met |
-| realign_beta 0.6-0.9 (D3, D7) | 0.582-0.663 (0.582 at fs, -40 C) | ring bench, 15 points | pending |
+| lock: locks at every corner | not locked at tt, sf, fs, ff_cold within the bench's 2.5 us; ss_hot: the operating point of the first piece failed | loop bench, 5 corners | pending |
+| lock_tt (project row) | 0 (band 13; a cycle slip after the release) | loop bench, tt | pending |
+| power <= 12 mW (tt) | 2.63 mW over the last 50 periods of the unlocked run; since then the bench prints the locked loop's power only (nan unlocked) | loop bench, tt | pending |
+| ring_fmin <= 340 MHz | 317.6 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell | met |
+| ring_fmax >= 460 MHz | 555.8 MHz worst (ss_hot, 125 C) | ring bench, 15 points | met |
+| band_step <= 5 % | 4.34 % worst (ss_hot, 27 C) | ring bench, 15 points | met |
+| band_overlap >= 3 % | 4.55 % worst (ss_hot, 125 C) | ring bench, 15 points | met |
+| realign_beta 0.6-0.9 (D3, D7, F4) | 0.657-0.889, REF running | ring bench, 15 points | met |
+| replica_offset within +-40 ps (second review, case 1) | -54.0 ps (ff_cold, 125 C) to +26.8 ps | ring bench, 15 points | pending |
+| ring_drift 6-12 % (D5, F2; project row) | 7.57-9.55 % | ring bench, 15 points | met |
+| bw_off 0.8-3 MHz (model) | 1.65-2.71 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners | met |
+| pm_off >= 55 deg (model) | 58.9 deg worst (ff_cold) | fit bench, 5 corners | met |
 | static_phase_error <= 50 ps | 31.8 ps worst (ss_hot) | pfdcp bench, 25 mismatch samples x 5 corners | met |
-| duty 48.5-51.5 % | 49.68-50.31 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input | met |
-| wingen_lead >= 150 ps (D2) | 2.7 ps (tt), -13.0 ps (ss_hot), 12.7 ps (ff_cold) | wingen bench, N = 7, 8, 9, with rlg_core's tap lags | pending |
-| wingen_close <= 300 ps (D2) | 324 ps (tt), 378 ps (ss_hot), 286 ps (ff_cold) | wingen bench | pending |
-| wingen_reopen = 0 (D2) | 0 | wingen bench, tt, ss_hot, ff_cold | met |
-| bw_off, pm_off, jitter, ramp rows | not built (fit bench) | | pending |
-| spur, step_agreement | not built (loop bench parts) | | pending |
-| logic_bench, flow rows | not built (controller) | | pending |
+| duty 48.5-51.5 % | 49.69-50.30 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input | met |
+| duty_reenable 48.5-51.5 %, 300 ns after re-enable (F7; project row) | 49.95-50.26 % at tt (25 samples; the row now runs at every corner) | dcc bench | met |
+| wingen_lead >= 150 ps (D2, F6) | 187.4 ps worst (ss_hot) | wingen bench on rlg_core, N = 7, 8, 9, tt/ss_hot/ff_cold | met |
+| wingen_close <= 300 ps (D2, F6) | 332.8 ps at ss_hot, 300.0 at tt, 292.6 at ff_cold | wingen bench | pending |
+| wingen_reopen = 0 | 0 | wingen bench | met |
+| ring_startup >= 90 % (F1; project row) | 99.2-101.3 % | startup bench, 15 points, power-up with the bias cell | met |
+| ring_startup_mismatch >= 90 % | 98.9-100.2 % | startup bench, tt, 10 samples | met |
+| ring_start_time <= 1 period | 0.34 periods worst | startup bench, 15 points | met |
+| ring_reset_holds = 0, ring_reset_state >= 60 % | 0; 92.4 % worst | startup bench, 15 points | met |
+| ring_pd_current <= 5 uA | 111-532 uA in the CI run; fixed after it, DC checks 0.04-5.5 uA (5.5 at ff, 1.26 V, 125 C) | startup bench | pending |
+| vcbuf_settle <= 200 ns (F3) | 96.3-112.0 ns | vcbuf bench, 5 corners | met |
+| vcbuf_offset +-3 mV / with mismatch +-5 mV | -0.95 to +1.60 mV / -4.00 to +3.74 mV | vcbuf bench (25 samples x tt, ss_hot, ff_cold) | met |
+| vcbuf_off_current <= 100 nA | 10.4-65.2 nA | vcbuf bench | met |
+| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 343; 0; 0 | logic bench | met |
+| jitter, ramp rows, spur, step_agreement, flow rows | not built | | pending |
 
-The loop bench picks the band from the ring alone (ideal 10 uA bias), moves the VCTRL preset by a
-30 ns probe of the whole core (at tt: 403.6 MHz at 0.626 V, so 0.589 V with the band's 96.6 MHz/V),
-starts the reference phase-aligned from a second probe, runs 0.3 us with realignment off (the PFD
-error stood near +150 ps when RLG_EN rose, so `locked_off` is 0) and 1.1 us with it on. With
-realignment on, the ring's own a1 edge came 18.9 ps before the injected edge's logic copy and each
-window moved a1 by 6.5 ps (tt, `a1_pre_err_ps`, `a1_shift_ps`; review D1).
+Planted faults in the CI run: ring_reset_never_holds, vcbuf_tenth_current, band_search_one_off,
+blanking_never_ends caught; wingen_close_without_refi aimed at wingen_close, which failed on the
+clean copy too, so it is now aimed at a one-run ff_cold row; dcc_amp_not_parked aimed at a row the
+deck cannot run, now out of the sign-off (its cost, `signoff/pending`).
 
-Other figures: Kvco 96.6 MHz/V at band 15 (loop bench's ring pick, tt); rlg_core 1.24 mW and
-beta 0.63 at tt 27 C (ring bench); Icp 31.0-32.6 uA and Icp R1 0.55-0.58 V at tt (pfdcp bench);
-CLK_ADC edges 78-84 ps at tt, 109-120 ps at ss_hot (dcc bench). The linear model (`model/rpll.py`,
-architecture defaults, not yet fitted): crossover 1.04 MHz, margin 60.7 deg, -3 dB bandwidth
-1.65 MHz with realignment off.
+The loop bench starts the core as the controller does (review F5): ring held by RST at the
+operating point, released; band search on the core at VC_MID through vcbuf (five probes; the
+steps, frequencies and counts are printed); ALIGN (the ring stopped at its end of count and
+restarted by the reference, `phalign`); PRESET released, pump on, reference at a phase the bench
+does not choose; realignment on only after 32 periods within +-100 ps. In the CI run the first
+PFD error after the restart was +0.84 ns at tt, +0.18 ns at sf, +0.70 ns at fs, and the 0.5-1.5 %
+frequency error of the band found then built it up faster than the loop took it down within
+2.5 us (`docs/notes/loop-acquisition-time.md`). With the first-cut rlg_core, the same bench locked
+at tt (working-tree run: lock with realignment off at 1.07 us, realignment on at 1.17 us, PFD
+error -43 ps mean and 52 ps peak over the last 50 periods, 2.41 mW, window lead on a1 in the core
+60 ps). N = 7 and 9 were not run.
 
-Plots: `docs/plots/lock_tt.png` (the loop at tt: VCTRL, PFD error, WIN; the CI run's tt loop, as
-`make loop` makes it), `docs/plots/tuning_tt.png` (tuning curves from the CI run's ring bench at tt,
-27 C; `make plots` draws it from the newest such run),
-`docs/plots/model_lock.png` (the behavioural loop; made by `python3 model/behav.py`).
+Other figures (CI run): Kvco 102-143 MHz/V at the band nearest 400 MHz (ring bench, 15 points);
+fit: Icp and the oscillator fit per corner (`fit` bench's output); CLK_ADC edges 80-84 ps at tt,
+111-121 ps at ss_hot (dcc bench).
+
+Plots: `docs/plots/lock_tt.png` (the CI run's tt loop: VCTRL, PFD error, WIN and RLG_EN; not
+locked), `docs/plots/tuning_tt.png` (tuning curves from the CI run's ring bench at tt, 27 C, drawn
+by `model/plot_tuning.py`), `docs/plots/model_lock.png` (the behavioural loop; `python3 model/behav.py`).
 
 
 ## Commands
@@ -116,17 +137,23 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 ## CI time per bench
 
-Measured in the CI run of the final code (8 cores, `signoff run` with 8 workers, one ngspice thread
-a run): 46 minutes wall and 339 CPU-minutes for the whole of `.ci/run`. Wall minutes a run, from
-each run folder's file times, with eight runs side by side:
+The CI run above (8 cores, `signoff run` with 8 workers, one ngspice thread a run): 93.9 minutes wall
+and 434 CPU-minutes for the whole of `.ci/run`; the planted faults took 38 of those minutes, run one
+after another (the startup fault reran its row's 15 points twice). Since then the startup and
+wingen faults aim at one-run rows and the dcc fault is out, which takes most of those 38 minutes
+off; that was not measured. Wall minutes a run, from each run folder's file times, eight runs side
+by side:
 
 | bench | runs | minutes a run (mean / most) | minutes in all |
 |---|---|---|---|
-| loop (ring pick, two probes, 1.4 us of the whole core) | 5 | 36.5 / 45.5 (ss_hot ends when its first probe runs over 15 minutes) | 182.6 |
-| ring (32 bands at the window centre, ends of the bands near range, realignment runs) | 15 | 6.0 / 6.6 | 90.2 |
-| pfdcp (mismatch) | 125 | 0.22 / 0.28 | 27.5 |
-| dcc (mismatch) | 125 | 0.34 / 0.40 | 42.2 |
-| wingen | 3 | 0.76 / 0.80 | 2.3 |
+| loop (one continuous transient, at most 2.5 us of the whole core; 1.42 us in this run) | 5 | 29.1 / 38.1 (ss_hot ended at its operating point) | 145.3 |
+| ring (bias cell; bands, drift over three temperatures, beta and offset with REF running) | 15 | 8.4 / 9.9 | 125.4 |
+| dcc (mismatch, re-enable sequence) | 125 | 0.41 / 0.51 | 51.3 |
+| fit (ring, pump, filter, delays at three temperatures; model) | 5 | 10.1 / 10.6 | 50.3 |
+| startup (power-up, bands 16 and 31) | 25 | 1.39 / 1.72 | 34.8 |
+| pfdcp (mismatch) | 125 | 0.15 / 0.19 | 19.1 |
+| wingen (rlg_core, divider, wingen; N = 7, 8, 9) | 3 | 2.04 / 2.28 | 6.1 |
+| vcbuf (nominal and mismatch) | 80 | 0.06 / 0.08 | 4.7 |
+| logic (lint, synthesis, bench) | 1 | 0.05 | 0.1 |
 
-The loop bench is far over the plan's 16 CPU-minutes a run (review D11,
-`docs/notes/loop-simulation-time.md`): on a 2-core machine this CI would not fit in 120 minutes.
+On a 2-core machine this CI would not fit in 120 minutes.
