@@ -78,7 +78,10 @@ Rows not met or not built stand in `signoff/pending`, with their reasons.
 Planted faults in the CI run: ring_reset_never_holds, vcbuf_tenth_current, band_search_one_off,
 blanking_never_ends caught; wingen_close_without_refi aimed at wingen_close, which failed on the
 clean copy too, so it is now aimed at a one-run ff_cold row; dcc_amp_not_parked aimed at a row the
-deck cannot run, now out of the sign-off (its cost, `signoff/pending`).
+deck cannot run, now out of the sign-off (its cost, `signoff/pending`). After those edits, with
+`signoff sim`: the startup bench at ff_cold, 125 C (ring_pd_current 5.46 uA, every other startup
+row met), and the two re-aimed faults on patched copies (wingen_close_ff 376.6 ps at ff_cold,
+ring_reset_holds_tt 208 crossings at tt: both caught; clean: 292.6 ps and 0 in the CI run).
 
 The loop bench starts the core as the controller does (review F5): ring held by RST at the
 operating point, released; band search on the core at VC_MID through vcbuf (five probes; the
