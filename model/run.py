@@ -104,6 +104,11 @@ def bits(band):
     return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
+def band_levels(band, vdd, prefix="vb"):
+    """The band code's bits as levels of the sources (or deck fields) PREFIX4..PREFIX0."""
+    return {f"{prefix}{4 - i}": bit * vdd for i, bit in enumerate(bits(band))}
+
+
 class Pipe:
     """One ngspice run in pipe mode, advanced a piece at a time: the deck is loaded once, the transient
     stops at each time the bench asks for (`stop when`), sources are altered there as the controller
@@ -117,6 +122,7 @@ class Pipe:
                              f".include \"{corner.netlist}\"\n{body}\n.end\n")
         self.log_path = corner.dir / f"{name}.log"
         self.log = open(self.log_path, "w")
+        self.scanned = 0   # bytes of the log already scanned for errors
         self.proc = subprocess.Popen(["ngspice", "-p"], cwd=corner.dir, stdin=subprocess.PIPE, stdout=self.log,
                                      stderr=subprocess.STDOUT, text=True)
         self.deadline = time.monotonic() + minutes * 60
@@ -162,8 +168,14 @@ class Pipe:
         return wave
 
     def check(self):
+        """Raise on any error line that ngspice has written since the last check (whole lines only)."""
         self.log.flush()
-        bad = [line for line in self.log_path.read_text().split("\n") if ERROR.search(line)]
+        with open(self.log_path, "rb") as log:
+            log.seek(self.scanned)
+            text = log.read()
+        whole = text.rfind(b"\n") + 1
+        self.scanned += whole
+        bad = [line for line in text[:whole].decode(errors="replace").split("\n") if ERROR.search(line)]
         if bad:
             self.close()
             raise BenchError(f"{self.name}: ngspice failed ({bad[0].strip()}); see {self.log_path}")
@@ -239,7 +251,7 @@ def search_band(pipe, f_target, vdd, t0):
     would give over 32 reference periods (A1 / 2). Returns (band, time, steps)."""
     steps, t, code = [], t0, 16
     for size in (8, 4, 2, 1, 0):
-        pipe.alter(**{f"vb{4 - i}": bit * vdd for i, bit in enumerate(bits(code))})
+        pipe.alter(**band_levels(code, vdd))
         wave = pipe.run_to(t + PROBE_SETTLE + PROBE_GATE)
         a1 = crossings(wave["time"], wave["v(xcore.a1)"], vdd / 2)
         a1 = a1[a1 >= t + PROBE_SETTLE]
@@ -253,7 +265,7 @@ def search_band(pipe, f_target, vdd, t0):
     (c4, f4), (c5, f5) = steps[-2], steps[-1]
     band = c4 if abs(f4 - f_target) < abs(f5 - f_target) else c5
     if band != c5:
-        pipe.alter(**{f"vb{4 - i}": bit * vdd for i, bit in enumerate(bits(band))})
+        pipe.alter(**band_levels(band, vdd))
     return band, t, steps
 
 
@@ -262,7 +274,7 @@ def loop(corner, n=N_DEFAULT):
     nsel = n - 7
     body = LOOP_DECK.format(root=ROOT, vdd=vdd, t_ref0=f"{T_REF0 - 50e-12:.4e}", t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}",
                             nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
-                            **{f"b{4 - i}": bit * vdd for i, bit in enumerate(bits(16))})
+                            **band_levels(16, vdd, prefix="b"))
     pipe = Pipe(corner, "loop", body, LOOP_SAVES, T_BUDGET, "10p", "50p", minutes=90)
     try:
         # 1. start-up: RST released once the bias has settled
