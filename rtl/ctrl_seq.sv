@@ -252,6 +252,13 @@ module ctrl_seq #(
         st       <= S_PRE;  // commanded relock: RLG_EN off now, no loss-of-lock flag
         tmr      <= 12'(PRESET_LEN - 1);
         cal_done <= 1'b0;
+      end else if (in_lock && (lol_now || (st == S_STEP_WAIT && tmr == 12'd0))) begin
+        // loss of lock in any locked state (CAL, LOCK, STEP_*), or no relock within ACQ_MAX
+        // periods of a band step: back to acquisition, flagged
+        lol_set <= 1'b1;
+        st      <= S_ACQ;
+        tmr     <= 12'(ACQ_MAX - 1);
+        ld_clr  <= 1'b1;
       end else begin
         case (st)
           S_OFF: begin  // EN high: start from power-up
@@ -320,23 +327,13 @@ module ctrl_seq #(
             tmr       <= 12'(PRESET_LEN - 1);
           end
           S_CAL:
-          if (lol_now) begin
-            lol_set <= 1'b1;
-            st      <= S_ACQ;
-            tmr     <= 12'(ACQ_MAX - 1);
-            ld_clr  <= 1'b1;
-          end else if (cal_done_p) begin
+          if (cal_done_p) begin
             cal_done <= 1'b1;
             st       <= S_LOCK;
             oen_q    <= 1'b1;
           end
           S_LOCK:
-          if (lol_now) begin
-            lol_set <= 1'b1;
-            st      <= S_ACQ;
-            tmr     <= 12'(ACQ_MAX - 1);
-            ld_clr  <= 1'b1;
-          end else if (drift_hi && band_q == 5'd0) driftend_set <= 1'b1;
+          if (drift_hi && band_q == 5'd0) driftend_set <= 1'b1;
           else if (drift_lo && band_q == 5'd31) driftend_set <= 1'b1;
           else if (drift_hi || drift_lo) begin
             st     <= S_STEP_OFF;
@@ -344,39 +341,20 @@ module ctrl_seq #(
             bl_tmr <= {blank, 4'b0000};
           end
           S_STEP_OFF: begin
-            if (lol_now) begin
-              lol_set <= 1'b1;
-              st      <= S_ACQ;
-              tmr     <= 12'(ACQ_MAX - 1);
-              ld_clr  <= 1'b1;
-            end else begin
-              st     <= S_STEP_PRE;
-              band_q <= up ? band_q - 5'd1 : band_q + 5'd1;
-              tmr    <= 12'(PRESET_LEN - 1);
-              ld_clr <= 1'b1;
-              if (steps != 8'hff) steps <= steps + 8'd1;
-            end
+            st     <= S_STEP_PRE;
+            band_q <= up ? band_q - 5'd1 : band_q + 5'd1;
+            tmr    <= 12'(PRESET_LEN - 1);
+            ld_clr <= 1'b1;
+            if (steps != 8'hff) steps <= steps + 8'd1;
           end
-          S_STEP_PRE:
-          if (lol_now) begin
-            lol_set <= 1'b1;
-            st      <= S_ACQ;
-            tmr     <= 12'(ACQ_MAX - 1);
-            ld_clr  <= 1'b1;
-          end else begin
+          S_STEP_PRE: begin
             ld_clr <= 1'b1;  // LK means nothing while VCTRL is preset
             if (tmr == 12'd0) begin
               st  <= S_STEP_WAIT;
               tmr <= 12'(ACQ_MAX - 1);
             end
           end
-          S_STEP_WAIT:
-          if (lol_now || tmr == 12'd0) begin  // lost, or no relock within ACQ_MAX periods
-            lol_set <= 1'b1;
-            st      <= S_ACQ;
-            tmr     <= 12'(ACQ_MAX - 1);
-            ld_clr  <= 1'b1;
-          end else if (ld_good) st <= S_LOCK;
+          S_STEP_WAIT: if (ld_good) st <= S_LOCK;
           default: st <= S_OFF;
         endcase
       end
