@@ -196,7 +196,8 @@ search, a dead ring, a drift step (each step's release counted) or a re-acquisit
 of lock (LK, slip, in and after a step); again after a commanded relock (N, manual band), an
 acquisition time-out and EN off and on.
 Run (`signoff sim signoff/pukar.toml logic --corner tt`, 2026-12-20): failures 0, checks 343,
-lint_warnings 0, latches 0, 1525 generic cells; 5.0 s wall. The same bench built with Verilator 5
+lint_warnings 0, latches 0, 1525 generic cells; 5.0 s wall. After loss of lock was gathered into
+one branch of the sequencer (`bash tb/run_logic.sh`, the same day): failures 0, checks 343, 1462 cells. The same bench built with Verilator 5
 (`verilator --binary --timing -Wno-fatal --top-module tb_pukar_ctrl tb/pukar_plant.sv
 tb/tb_pukar_ctrl.sv rtl/*.sv`, not part of the script; its twelve warnings are width warnings in
 the bench, none in rtl/) printed the same: failures 0, checks 343, two band steps in the ramp with
