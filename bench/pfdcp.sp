@@ -27,6 +27,8 @@
 vdd vdd 0 {vdd}
 vc vc 0 {0.5*vdd}
 ven en 0 {vdd}
+* the acquisition gear off: the locked loop's pump
+vgear gear 0 0
 iib vdd ib 10u
 vref refd 0 pwl(
 + 0 0 3.000n 0 3.100n {vdd} 13.000n {vdd}
@@ -56,7 +58,7 @@ vrtb rtb 0 pwl(
 xbt a3bb a3b vdd 0 sg13g2_buf_2
 xft fb a3bb vdd rtb vdd 0 sg13g2_dfrbpq_1
 xpfd refd fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb en vc ib vdd 0 cp
+xcp up upb dn dnb en gear vc ib vdd 0 cp
 * charge meter: FQ copies the source current of VC into CQ, so v(qint) is the charge (C) that the
 * pump delivered, integrated by the simulator's own formula (an integral of sampled currents is not);
 * RQ (tau 1 ms) only gives the node a DC path, and keeps its start value (VC's leakage x 1 mOhm)

@@ -11,7 +11,13 @@
 * pair alone at 1.14 V.
 * EN low: PT to VDD and NG to VSS, no current either way.
 * IB: 10 uA from the bias cell into MNB (IB at 0.42 V, tt). Draws 0.14 mA from VDD at tt.
-.subckt cp UP UPB DN DNB EN VCTRL IB VDD VSS
+* GEAR high (the controller, while the loop acquires with realignment off): a second pump of 8 x Icp
+* (240 uA) adds to the first, so that Icp is 9 x; the filter's R1 falls to R1/3 with it (lpf), which
+* keeps the damping and makes the loop three times as fast (docs/notes/loop-acquisition-gear.md).
+* Its sources come from their own short-L mirrors of MPV (accuracy does not matter during
+* acquisition) and are switched at their drains by gates of UP and DN with GEAR: GEAR low leaves
+* them without current and their switches off, so the locked loop's pump is the first one alone.
+.subckt cp UP UPB DN DNB EN GEAR VCTRL IB VDD VSS
 * --- bias from IB
 XMNB  IB  IB  VSS VSS sg13_lv_nmos w=2u l=1u $ IB diode, 10 uA
 XMNB2 PB  IB  VSS VSS sg13_lv_nmos w=2u l=1u $ 10 uA into the PMOS bias diode
@@ -72,4 +78,27 @@ XMEI  ENB EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ ENB = not EN
 XMEN  ENB EN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMPE  PT  EN  VDD VDD sg13_lv_pmos w=1u l=0.13u $ EN low: up sources off (overrides A1's 2.5 uA)
 XMNE  NG  ENB VSS VSS sg13_lv_nmos w=4u l=0.13u $ EN low: down sources off (sinks MPV2's 10 uA at a few mV)
+* --- acquisition gear: 8 x Icp more while GEAR (and EN) are high
+XMGI  GRB GEAR VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ GRB = not GEAR
+XMGN  GRB GEAR VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMPV3 GS  PG  VDD VDD sg13_lv_pmos w=8u l=1u $ a third copy of MPV: 10 uA (none with EN low: PG follows A0, NG off)
+XMGS  NGB GRB GS  VDD sg13_lv_pmos w=1u l=0.13u $ passes it only while GEAR is high
+XMNRG NGB NGB VSS VSS sg13_lv_nmos w=1u l=0.25u $ boost diode; L = 0.25u: 24 x its width stays small at the drain
+XMNGO NGB GRB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ GEAR low: boost down sources off
+XMNR2 PGB NGB VSS VSS sg13_lv_nmos w=1u l=0.25u $ 10 uA into the PMOS boost diode
+XMPRG PGB PGB VDD VDD sg13_lv_pmos w=3u l=0.25u $ PMOS boost diode
+XMPGO PGB GEAR VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ GEAR low: boost up sources off
+XMPSG PU2 PGB VDD VDD sg13_lv_pmos w=3u l=0.25u m=22 $ boost up source, 240 uA at VCTRL = VDD/2 (22 units: the PMOS diode runs 10 % high through MNR2)
+XMNSG NU2 NGB VSS VSS sg13_lv_nmos w=1u l=0.25u m=24 $ boost down source, 240 uA
+* switch drives: UGB = not (UP and GEAR), DG = DN and GEAR (= not (DNB or GRB)); 1 um inputs load the PFD little
+XMA1  UGB UP   VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMA2  UGB GEAR VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMA3  UGB UP   A3X VSS sg13_lv_nmos w=1u l=0.13u
+XMA4  A3X GEAR VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMO1  O1X DNB  VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMO2  DG  GRB  O1X VDD sg13_lv_pmos w=2u l=0.13u
+XMO3  DG  DNB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMO4  DG  GRB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMPU2 VCTRL UGB PU2 VDD sg13_lv_pmos w=8u l=0.13u $ boost up switch: about 70 mV at 240 uA
+XMNU2 VCTRL DG  NU2 VSS sg13_lv_nmos w=4u l=0.13u $ boost down switch
 .ends

@@ -15,7 +15,7 @@
 *        OEN        output clock enable (corrector and buffer)
 *        CLK_ADC    the ADC's sampling clock (0.5 pF outside)
 *        LK SLIP_UP SLIP_DN VC_HI VC_LO C7..C0  status to the controller
-.subckt pukar_core REF NSEL1 NSEL0 B4 B3 B2 B1 B0 RLG_EN PRESET CPEN PD RST ALIGN GATE OEN
+.subckt pukar_core REF NSEL1 NSEL0 B4 B3 B2 B1 B0 RLG_EN PRESET CPEN GEAR PD RST ALIGN GATE OEN
 + CLK_ADC LK SLIP_UP SLIP_DN VC_HI VC_LO C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS
 * bias: IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators, IB5 vcbuf; window references
 xbias PD ib1 ib2 ib3 ib4 ib5 vclo vcmid vchi VDD VSS bias
@@ -23,8 +23,8 @@ xbias PD ib1 ib2 ib3 ib4 ib5 vclo vcmid vchi VDD VSS bias
 xrlg REF vctrl win B4 B3 B2 B1 B0 ib1 rstr PD a1 a1b a2 a2b a3b a4 refd refi VDD VSS rlg_core
 * PFD: reference (refd, through its matched ref flop) against the retimed divider output
 xpfd refd divrt up upb dn dnb VDD VSS pfd
-xcp up upb dn dnb CPEN vctrl ib2 VDD VSS cp
-xlpf vctrl PRESET vcset VDD VSS lpf
+xcp up upb dn dnb CPEN GEAR vctrl ib2 VDD VSS cp
+xlpf vctrl PRESET GEAR vcset VDD VSS lpf
 * VCSET buffer: a copy of VC_MID for the preset, on only while PRESET is high (review F3); vcwin
 * keeps its own references (the string's VCLO and VCHI taps)
 xvcb vcmid PRESET ib5 vcset VDD VSS vcbuf

@@ -461,11 +461,12 @@ xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
 xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
 xd5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=1u
 ven en 0 {{vdd}}
+vgear gear 0 0
 vc vc 0 {{0.5*vdd}}
 vref refd 0 {pwl(refs, high_ref)}
 vfb fb 0 {pwl(fbs, high_fb)}
 xpfd refd fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb en vc ib vdd 0 cp
+xcp up upb dn dnb en gear vc ib vdd 0 cp
 * charge meter: FQ copies the current of VC into CQ (the simulator's own integral)
 fq 0 qint vc 1
 cq qint 0 1
@@ -534,9 +535,10 @@ print t1 t2
 .temp {temp}
 vdd vdd 0 {{vdd}}
 vpre preset 0 0
+vgear gear 0 0
 vset vcset 0 {{0.5*vdd}}
 vt vctrl 0 dc {{0.5*vdd}} ac 1
-xlpf vctrl preset vcset vdd 0 lpf
+xlpf vctrl preset gear vcset vdd 0 lpf
 .control
 set num_threads=1
 ac dec 10 10k 50meg

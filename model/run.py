@@ -211,6 +211,7 @@ vb0 b0 0 {b0}
 vrlg rlg_en 0 0
 vpre preset 0 {vdd}
 vcpen cpen 0 0
+vgear gear 0 0
 vpd pd 0 0
 vrst rst 0 {vdd}
 valign align 0 0
@@ -218,7 +219,7 @@ vgate gate 0 0
 voen oen 0 {vdd}
 * the ADC's sampling input
 cadc clk_adc 0 0.5p
-xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset cpen pd rst align gate oen clk_adc lk slip_up slip_dn vc_hi vc_lo
+xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset cpen gear pd rst align gate oen clk_adc lk slip_up slip_dn vc_hi vc_lo
 + c7 c6 c5 c4 c3 c2 c1 c0 vdd 0 pukar_core
 * 10 GOhm from every node to ground: the lean flip-flops' dynamic nodes float at DC, and without it the
 * operating point of the whole core fails gmin and source stepping (docs/notes/loop-operating-point.md);
@@ -227,7 +228,7 @@ xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset cpen pd rst align gate oen cl
 """
 
 LOOP_SAVES = ["v(xcore.vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.win)", "v(xcore.a1)", "v(xcore.refi)",
-              "v(xcore.refd)", "i(vdd)", "v(lk)", "v(rlg_en)", "v(xcore.xrlg.na1)", "v(xcore.xrlg.vr)"]
+              "v(xcore.refd)", "i(vdd)", "v(lk)", "v(rlg_en)", "v(gear)", "v(xcore.xrlg.na1)", "v(xcore.xrlg.vr)"]
 
 # The bench's schedule, in one transient of at most T_BUDGET (the design review, F8: the whole core
 # costs about 25 CPU-minutes a simulated microsecond).
@@ -300,7 +301,7 @@ def loop(corner, n=N_DEFAULT):
         pipe.alter(valign=vdd)
         pipe.run_to(k + tref + T_CLK_Q)
         t_rel = pipe.now
-        pipe.alter(valign=0, vpre=0, vcpen=vdd)
+        pipe.alter(valign=0, vpre=0, vcpen=vdd, vgear=vdd)
         t_on, t_lock = None, None
         t_last = T_BUDGET - (JUDGED + SETTLE_ON + 1) * tref
         while t_on is None and pipe.now < t_last:
@@ -309,7 +310,7 @@ def loop(corner, n=N_DEFAULT):
             t_lock = first_lock(times, errors, t_rel)
             if t_lock is not None:
                 t_on = pipe.now
-                pipe.alter(vrlg=vdd)
+                pipe.alter(vrlg=vdd, vgear=0)
         # 4. realignment on, then the judged periods
         if t_on is not None:
             wave = pipe.run_to(t_on + (JUDGED + SETTLE_ON + 1) * tref)
@@ -459,6 +460,7 @@ def plot_lock(wave, pfd, t_rel, t_on, path, title):
     axes[1].axhspan(-0.1, 0.1, color="green", alpha=0.15, lw=0)
     axes[2].plot(t, wave["v(xcore.win)"], lw=0.4, label="WIN")
     axes[2].plot(t, wave["v(rlg_en)"], lw=0.8, label="RLG_EN")
+    axes[2].plot(t, wave["v(gear)"], lw=0.8, label="GEAR")
     axes[2].set_ylabel("V")
     axes[2].legend(loc="upper left", fontsize=7)
     axes[2].set_xlabel("time (us)")

@@ -18,7 +18,7 @@
 //          and CPEN rises on one clk_ref edge. Only this entry into ACQ (from a search or the
 //          manual band) is aligned: a loss of lock re-acquires without it (the ring is near
 //          lock), and a drift band step never stops the ring (phase continuity).
-//   ACQ    PRESET low, pump on; LK high for the lock count (32) -> CAL or LOCK; no lock within
+//   ACQ    PRESET low, pump on in its acquisition gear (GEAR); LK high for the lock count (32) -> CAL or LOCK; no lock within
 //          ACQ_MAX periods: STATUS.ACQTO and a new band search.
 //   CAL    realignment off, pump on: ctrl_ofscal (once after each band search, if CALEN).
 //   LOCK   RLG_EN on (if RLGEN). Loss of lock (a slip, or LK low for the loss count, 16) -> ACQ.
@@ -26,7 +26,7 @@
 //   STEP_OFF  RLG_EN low for one period (a window in progress finishes); LK blanking starts.
 //   STEP_PRE  band +-1 (VC_HI: one band faster, code - 1), PRESET high and pump off for
 //          PRESET_LEN periods: VCTRL pre-stepped to VC_MID.
-//   STEP_WAIT pump on; LK high for the lock count -> LOCK (RLG_EN on again); no relock within
+//   STEP_WAIT pump on, GEAR high; LK high for the lock count -> LOCK (RLG_EN on again); no relock within
 //          ACQ_MAX periods (LK chattering, never low for the loss count) is loss of lock.
 //   Through STEP_*, a slip is loss of lock at once; LK low is loss of lock only once the blanking
 //   (LOCKCFG.BLANK x 16 periods, at most 240 periods = 4.8 us) has run out (the design review, D4).
@@ -75,6 +75,7 @@ module ctrl_seq #(
     output logic       preset,
     output logic       cpen,
     output logic       align,
+    output logic       gear,
     output logic       rlg_en,
     output logic       gate,
     output logic       oen,
@@ -369,6 +370,10 @@ module ctrl_seq #(
   assign cpen     = (st == S_ACQ) || (st == S_CAL) || (st == S_LOCK) || (st == S_STEP_OFF) ||
                     (st == S_STEP_WAIT);
   assign align    = (st == S_ALIGN);
+  // GEAR: the pump's acquisition current and the filter's lower R1 (cp, lpf) while the loop
+  // acquires with realignment off, from a release (ACQ) or a band step (STEP_WAIT); it falls on
+  // the edge on which RLG_EN rises (LOCK) or calibration starts (CAL: offsets at the lock current)
+  assign gear     = (st == S_ACQ) || (st == S_STEP_WAIT);
   assign rlg_en   = (st == S_LOCK) && rlgen;
   assign oen      = oe && oen_q;
   assign band     = (st == S_SEARCH) ? bs_trial : band_q;

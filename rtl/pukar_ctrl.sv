@@ -10,7 +10,9 @@
 // Outputs to the core are flops (no decode glitch reaches an analog pin), but GATE, which comes
 // straight from ctrl_fcount's flop so that the count is read one period after it falls.
 // ALIGN (to phalign) is ctrl_seq's state ALIGN decoded and flopped like PRESET and CPEN, so
-// that ALIGN and PRESET fall and CPEN rises on one clk_ref edge.
+// that ALIGN and PRESET fall and CPEN rises on one clk_ref edge. GEAR (to cp and lpf: the
+// acquisition current and R1) is flopped the same way: it rises with CPEN at a release and falls
+// on the edge on which RLG_EN rises.
 // The sequence, the search and the register map: ctrl_seq, ctrl_bsearch, ctrl_regs,
 // docs/controller.md.
 module pukar_ctrl #(
@@ -44,6 +46,7 @@ module pukar_ctrl #(
     output logic       PRESET,
     output logic       CPEN,
     output logic       ALIGN,
+    output logic       GEAR,
     output logic       RLG_EN,
     output logic       GATE,
     output logic       OEN,
@@ -60,7 +63,7 @@ module pukar_ctrl #(
   logic [4:0] mband, trim_wdata, trim, band;
   logic [3:0] blank;
   logic [7:0] steps;
-  logic pd, rst, preset, cpen, align, rlg_en, oen, locked;
+  logic pd, rst, preset, cpen, align, gear, rlg_en, oen, locked;
   logic bandfail, dead, lol_set, driftend_set, acqto_set, restart;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -152,6 +155,7 @@ module pukar_ctrl #(
       .preset      (preset),
       .cpen        (cpen),
       .align       (align),
+      .gear        (gear),
       .rlg_en      (rlg_en),
       .gate        (GATE),
       .oen         (oen),
@@ -176,6 +180,7 @@ module pukar_ctrl #(
       PRESET <= 1'b0;
       CPEN   <= 1'b0;
       ALIGN  <= 1'b0;
+      GEAR   <= 1'b0;
       RLG_EN <= 1'b0;
       OEN    <= 1'b0;
       NSEL   <= 2'd1;
@@ -188,6 +193,7 @@ module pukar_ctrl #(
       PRESET <= preset;
       CPEN   <= cpen;
       ALIGN  <= align;
+      GEAR   <= gear;
       RLG_EN <= rlg_en;
       OEN    <= oen;
       NSEL   <= nsel;

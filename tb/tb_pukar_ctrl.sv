@@ -16,7 +16,7 @@ module tb_pukar_ctrl;
   logic [7:0] PRDATA;
   logic LK, SLIP_UP, SLIP_DN, VC_HI, VC_LO, EARLY;
   logic [7:0] CNT;
-  logic PD, RST, PRESET, CPEN, ALIGN, RLG_EN, GATE, OEN, LOCKED;
+  logic PD, RST, PRESET, CPEN, ALIGN, GEAR, RLG_EN, GATE, OEN, LOCKED;
   logic [4:0] BAND, TRIM;
   logic [1:0] NSEL;
 
@@ -44,6 +44,7 @@ module tb_pukar_ctrl;
       .PRESET (PRESET),
       .CPEN   (CPEN),
       .ALIGN  (ALIGN),
+      .GEAR   (GEAR),
       .RLG_EN (RLG_EN),
       .GATE   (GATE),
       .OEN    (OEN),
@@ -88,6 +89,10 @@ module tb_pukar_ctrl;
   // ---- monitors (read a moment after each edge) ----
   int cyc = 0;  // periods since reset release
   int inv_bad = 0;  // invariant breaches
+  // GEAR (the pump's acquisition current): only with the pump on, never with PRESET or RLG_EN,
+  // high from every release (it rises with CPEN), low again in LOCK whether or not RLG_EN rises
+  int gear_bad = 0, gear_rises = 0;
+  bit gear_q = 0, seq_lock_q = 0;
   int rlg_rises = 0, rlg_short = 0;  // RLG_EN rising; of those, with too short an LK streak
   int lock_need = 32;  // LK streak the bench expects before RLG_EN
   int locked_falls = 0, t_locked_fall = -1;
@@ -151,6 +156,12 @@ module tb_pukar_ctrl;
         preset_at_rst = PRESET;
       end
       rel = preset_q && !PRESET && !cpen_q && CPEN;
+      if (GEAR && (!CPEN || PRESET || RLG_EN || PD || RST)) gear_bad++;
+      if (rel && !GEAR) gear_bad++;
+      if (GEAR && seq_lock_q) gear_bad++;  // the output flops follow the state one period late
+      seq_lock_q = (dut.u_seq.st == dut.u_seq.S_LOCK);
+      if (GEAR && !gear_q) gear_rises++;
+      gear_q = GEAR;
       if (ALIGN && (!PRESET || CPEN || LOCKED || RLG_EN || PD || RST || al_q)) al_bad++;
       if (ALIGN && !al_q) begin
         al_pulses++;
@@ -399,6 +410,9 @@ module tb_pukar_ctrl;
     cycles(500);
     check(locked_falls == 0 && plant.slips == t0 && LOCKED, "holds lock 10 us, no slip");
     check(inv_bad == 0, "no RLG_EN with PRESET or pump off, no PRESET with pump, no GATE in reset");
+    check(gear_bad == 0 && gear_rises >= 1, $sformatf(
+          "GEAR from the release to lock only, with the pump on (%0d rises, %0d breaches)", gear_rises,
+          gear_bad));
     check_align(1, "after the search");
     check(al_band == 5'(bexp) && plant.aligns == 1,
           $sformatf("ALIGN in the final band (%0d), with the ring running (%0d)", al_band, plant.aligns));
@@ -871,6 +885,8 @@ module tb_pukar_ctrl;
     check(al_bad_all == 0 && rel_noalign_all == 0,
           $sformatf("through every case: %0d ALIGN periods out of place, %0d releases from a search without ALIGN",
                     al_bad_all, rel_noalign_all));
+    check(gear_bad == 0, $sformatf("through every case: GEAR only from a release to lock, with the pump on (%0d breaches)",
+                                   gear_bad));
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
