@@ -1,18 +1,17 @@
-* phalign: phase-aligned start of the loop. The controller raises ALIGN for one reference period
+* phalign: phase-aligned start of the loop. The controller raises ALIGN for two reference periods
 * just before it releases the pump; the ring is then stopped at its own end of count and restarted
-* by the next reference edge, so that the first feedback edge after the release falls near the
+* by the second reference edge, so that the first feedback edge after the release falls near the
 * reference edge instead of anywhere in the 20 ns period (the design review, F5 and F8: an
 * acquisition from an arbitrary phase takes longer than the loop bench's 2.5 us allow;
 * docs/notes/loop-acquisition-time.md).
 *
-* Ports: ALIGN  from the controller (clk_ref domain), high for one reference period
+* Ports: ALIGN  from the controller (clk_ref domain), high for two reference periods
 *        EOC    the divider's end-of-count (high for the ring period around the aligned A3B edge)
 *        REF    the reference input (the pin, before rlg_core's reference buffer)
 *        RSTC   the controller's ring reset (start-up)
 *        RST    to rlg_core's RST: RSTC OR hold
-* hold is set by the rising EOC while ALIGN is high, cleared by a short pulse a fixed delay after
-* each rising REF edge, and held clear while RSTC is high (so the cell's state is defined from
-* power-up and at an operating point). EOC rises about one stage delay after the falling A3B edge,
+* hold is set by the rising EOC while armed and cleared by a short pulse a fixed delay after a
+* rising REF edge (below). EOC rises about one stage delay after the falling A3B edge,
 * some five stage delays before a1 rises; hold reaches RST a flop and a gate later, while a1 is low:
 * RST forces only what the ring is about to do (a1 stays low, a4 low), so the ring runs on by itself
 * into its reset state (a3b rises: the aligned edge) with no node forced against an edge in
@@ -25,11 +24,16 @@
 * PFD error was +640 ps at tt (loop bench); released from REF through 530 ps of delay cells, +315 ps,
 * growing to +695 ps over three periods as vr settled back (loop bench, tt, attempt 3 in
 * docs/notes/loop-acquisition-time.md).
-* One stop for each ALIGN pulse: done is set by the first clearing pulse after ALIGN rises and blocks
-* hold until ALIGN falls, so an EOC edge between that pulse and ALIGN's fall (the controller moves
-* ALIGN on clk_ref, after REFD) cannot stop the ring again with the pump already on. A pulse with no
-* EOC rising edge between ALIGN's rise and the first clearing pulse (about 19 of the 20 ns) leaves
-* the ring running: the loop then acquires from the phase it has.
+* Two reference periods of ALIGN (the controller): the ring's count is about one reference period,
+* so its first end of count after ALIGN rises comes within the first period or just after it. hold is
+* set by that EOC edge (armed from ALIGN's rise until done) and cleared by the clearing pulse of the
+* SECOND delayed REF edge after ALIGN rises (sec gates the pulses: set at the end of the first one),
+* 1 ns before the controller moves ALIGN, PRESET and CPEN on that edge. A single-period window (the first
+* cut: armed from ALIGN's rise to the first clearing pulse, about 19 of the 20 ns) missed an EOC that fell
+* in the remaining 1 ns: the loop bench at tt then released the pump with the ring at its own phase
+* (docs/notes/phalign-armed-window.md). One stop for each ALIGN pulse: done is set when hold clears
+* (the restart) and blocks hold until ALIGN falls. ALIGN low holds hold clear (power-up, the operating
+* point, and a stop that comes after the second clearing pulse: the ring then restarts when ALIGN falls).
 * ALIGN is sampled by EOC without a synchroniser: a flop that resolves late stops the ring later in
 * the same ring period or not at all, either of which the loop acquires from.
 * While ALIGN is low, RST = RSTC and the cell only loads EOC (one flop clock pin) and REF.
@@ -38,9 +42,11 @@ XD1 rd1 REF VDD VSS sg13g2_dlygate4sd3_1 $ 357 ps at tt
 XD2 rd2 rd1 VDD VSS sg13g2_dlygate4sd2_1 $ 175 ps at tt: the release 530 ps after REF
 XD3 rd3 rd2 VDD VSS sg13g2_dlygate4sd1_1 $ the clearing pulse's width, 123 ps at tt
 XI1 rd3n rd3 VDD VSS sg13g2_inv_1
-XN1 rpn rd2 rd3n VDD VSS sg13g2_nand2_1 $ rpn low for one delay after each delayed REF edge
-XN2 rb RSTC rpn VDD VSS sg13g2_nor2b_1 $ rb = rpn AND NOT RSTC: also clear while RSTC holds the ring
-XF2 done rd2 VDD ALIGN VDD VSS sg13g2_dfrbpq_1 $ done: set at the first clearing edge, cleared while ALIGN is low
+XF3 sec rd3 VDD ALIGN VDD VSS sg13g2_dfrbpq_1 $ sec: set as the first pulse after ALIGN rises ends, cleared while ALIGN is low
+XN1 rpn rd2 rd3n sec VDD VSS sg13g2_nand3_1 $ rpn low for one delay after each delayed REF edge from the second on
+XA1 rb rpn ALIGN VDD VSS sg13g2_and2_1 $ rb: clears hold at that pulse, and holds it clear while ALIGN is low
+XI2 holdn hold VDD VSS sg13g2_inv_1
+XF2 done holdn VDD ALIGN VDD VSS sg13g2_dfrbpq_1 $ done: set when hold clears (the restart), cleared while ALIGN is low
 XN3 arm done ALIGN VDD VSS sg13g2_nor2b_1 $ arm = ALIGN AND NOT done
 XF1 hold EOC arm rb VDD VSS sg13g2_dfrbpq_1 $ hold: set at EOC while armed, cleared by rb
 XO1 RST RSTC hold VDD VSS sg13g2_or2_2 $ drives rlg_core's reset gates

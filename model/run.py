@@ -243,6 +243,7 @@ SETTLE_ON = 3
 CHECK = 100e-9          # lock looked for every CHECK of simulated time
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
 T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (REFD rising)
+ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
 
 
 def search_band(pipe, f_target, vdd, t0):
@@ -298,8 +299,9 @@ def loop(corner, n=N_DEFAULT):
             raise BenchError(f"acquisition: {refd.size} REFD edges by {pipe.now * 1e9:.0f} ns; the reference buffer does not run")
         k = refd[-1] + tref
         pipe.run_to(k + T_CLK_Q)
+        t_align = pipe.now
         pipe.alter(valign=vdd)
-        pipe.run_to(k + tref + T_CLK_Q)
+        pipe.run_to(k + ALIGN_PERIODS * tref + T_CLK_Q)
         t_rel = pipe.now
         pipe.alter(valign=0, vpre=0, vcpen=vdd, vgear=vdd)
         t_on, t_lock = None, None
@@ -323,6 +325,10 @@ def loop(corner, n=N_DEFAULT):
     times, errors = pfd_errors(wave, vdd)
     first = errors[times > t_rel + tref / 2]   # the first comparison whose feedback edge follows the restart
     print(f"first_err_ps = {first[0] * 1e12 if first.size else float('nan'):.1f}")
+    # the ring's stop while ALIGN was high (phalign): the longest gap between A1 rising edges
+    a1 = crossings(wave["time"], wave["v(xcore.a1)"], vdd / 2)
+    a1 = a1[(a1 >= t_align) & (a1 <= t_rel + tref)]
+    print(f"align_stop_ns = {np.max(np.diff(a1)) * 1e9 if a1.size > 1 else float('nan'):.2f}")
     print(f"t_lock_off_us = {(t_lock if t_lock is not None else float('nan')) * 1e6:.4f}")
     print(f"t_rlg_on_us = {(t_on if t_on is not None else float('nan')) * 1e6:.4f}")
     print(f"sim_us = {t_stop * 1e6:.4f}")

@@ -12,9 +12,9 @@
 //   SRCH0  MAN: load the manual band, go to ALIGN; else start the band search:
 //   SEARCH PRESET high, pump off, ctrl_bsearch; found: ALIGN; on failure
 //   BFAIL  PRESET high, pump off, STATUS.BANDFAIL; a commanded relock retries.
-//   ALIGN  one period in the final band, PRESET still high and the pump off, with ALIGN high:
-//          phalign stops the ring at its end of count and restarts it at the next reference
-//          edge, so acquisition starts near zero phase error. Then ACQ: ALIGN and PRESET fall
+//   ALIGN  two periods in the final band, PRESET still high and the pump off, with ALIGN high:
+//          phalign stops the ring at its first end of count and restarts it at the second
+//          reference edge, so acquisition starts near zero phase error. Then ACQ: ALIGN and PRESET fall
 //          and CPEN rises on one clk_ref edge. Only this entry into ACQ (from a search or the
 //          manual band) is aligned: a loss of lock re-acquires without it (the ring is near
 //          lock), and a drift band step never stops the ring (phase continuity).
@@ -40,6 +40,9 @@ module ctrl_seq #(
     parameter int ALIVE_GATE = 8,     // periods of the alive count
     parameter int DEAD_MIN   = 4,     // fewer counts: dead (a live ring gives >= 24)
     parameter int PRESET_LEN = 12,    // periods of PRESET for vcbuf to settle (240 ns >= 200 ns)
+    parameter int ALIGN_LEN  = 2,     // periods of ALIGN: phalign stops the ring at the first end of
+                                      // count after ALIGN rises and restarts it at the second
+                                      // reference edge, which a count of up to 2 periods leaves room for
     parameter int ACQ_MAX    = 1000,  // periods of acquisition before a new search (20 us)
     parameter int DRIFT_N    = 8,     // periods of VC_HI or VC_LO before a band step
     parameter int CAL_WAIT   = 32,    // ofscal: settling periods a trial
@@ -297,6 +300,7 @@ module ctrl_seq #(
           if (man) begin
             band_q <= mband;
             st     <= S_ALIGN;
+            tmr    <= 12'(ALIGN_LEN - 1);
           end else begin
             bs_start <= 1'b1;
             st       <= S_SEARCH;
@@ -305,10 +309,14 @@ module ctrl_seq #(
           if (bs_done) begin
             band_q <= bs_band;
             if (bs_fail) st <= S_BFAIL;
-            else st <= S_ALIGN;
+            else begin
+              st  <= S_ALIGN;
+              tmr <= 12'(ALIGN_LEN - 1);
+            end
           end
           S_BFAIL: st <= S_BFAIL;
-          S_ALIGN: begin  // one period, then the pump is released
+          S_ALIGN:  // ALIGN_LEN periods, then the pump is released
+          if (tmr == 12'd0) begin
             st     <= S_ACQ;
             tmr    <= 12'(ACQ_MAX - 1);
             ld_clr <= 1'b1;

@@ -106,14 +106,14 @@ module tb_pukar_ctrl;
   bit preset_at_rst = 0;
   bit rlg_q = 0, locked_q = 0, pd_q = 1, rst_q = 1;
   logic [4:0] band_q = 5'd16;
-  // ALIGN (phalign): one period, just before the pump is released into acquisition from a band
+  // ALIGN (phalign): two periods, just before the pump is released into acquisition from a band
   // search or the manual band, with PRESET high and the pump off; never in a drift step or a
   // re-acquisition after a loss of lock. A release is PRESET falling with CPEN rising; it comes
   // from a band step when LOCKED was high before it, else from a search or the manual band.
   // (The bench never lets EN fall or a relock land during ALIGN.)
   int al_pulses = 0;  // ALIGN rising edges
-  int al_bad = 0;  // ALIGN with PRESET low, pump on, LOCKED, RLG_EN, PD or RST; longer than one
-                   // period; rising after fewer than 13 periods of PRESET; not followed at once
+  int al_bad = 0;  // ALIGN with PRESET low, pump on, LOCKED, RLG_EN, PD or RST; other than two
+                   // periods; rising after fewer than 13 periods of PRESET; not followed at once
                    // by a release; right before a band step's release
   int rel_acq = 0, rel_noalign = 0;  // releases from a search or the manual band; without ALIGN
   int rel_step = 0;  // releases within a band step
@@ -121,6 +121,7 @@ module tb_pukar_ctrl;
   int preset_run = 0;  // periods of PRESET high before this one
   logic [4:0] al_band = '0;  // band during the last ALIGN
   bit al_q = 0, preset_q = 0, cpen_q = 0;
+  int al_run = 0;  // periods of ALIGN high before this one (the controller holds it for two)
   bit rel;
 
   always @(posedge clk) begin
@@ -162,13 +163,13 @@ module tb_pukar_ctrl;
       seq_lock_q = (dut.u_seq.st == dut.u_seq.S_LOCK);
       if (GEAR && !gear_q) gear_rises++;
       gear_q = GEAR;
-      if (ALIGN && (!PRESET || CPEN || LOCKED || RLG_EN || PD || RST || al_q)) al_bad++;
+      if (ALIGN && (!PRESET || CPEN || LOCKED || RLG_EN || PD || RST || al_run >= 2)) al_bad++;
       if (ALIGN && !al_q) begin
         al_pulses++;
         al_band = BAND;
         if (preset_run < 13) al_bad++;
       end
-      if (al_q && !ALIGN && !rel) al_bad++;
+      if (al_q && !ALIGN && (!rel || al_run != 2)) al_bad++;
       if (rel && locked_q) begin
         rel_step++;
         if (al_q) al_bad++;
@@ -177,10 +178,12 @@ module tb_pukar_ctrl;
         rel_acq++;
         if (!al_q || al_band != BAND) rel_noalign++;
       end
-      if (ALIGN && (!PRESET || CPEN || LOCKED || RLG_EN || PD || RST || al_q)) al_bad_all++;
+      if (ALIGN && (!PRESET || CPEN || LOCKED || RLG_EN || PD || RST || al_run >= 2)) al_bad_all++;
+      if (al_q && !ALIGN && al_run != 2) al_bad_all++;
       if (rel && !locked_q && !al_q) rel_noalign_all++;
       preset_run = PRESET ? preset_run + 1 : 0;
       al_q = ALIGN;
+      al_run = ALIGN ? al_run + 1 : 0;
       preset_q = PRESET;
       cpen_q = CPEN;
       while (seen_windows < plant.windows) begin
@@ -291,6 +294,7 @@ module tb_pukar_ctrl;
     preset_run = 0;
     al_band = '0;
     al_q = 0;
+    al_run = 0;
     preset_q = 0;
     cpen_q = 0;
   endtask
@@ -414,8 +418,8 @@ module tb_pukar_ctrl;
           "GEAR from the release to lock only, with the pump on (%0d rises, %0d breaches)", gear_rises,
           gear_bad));
     check_align(1, "after the search");
-    check(al_band == 5'(bexp) && plant.aligns == 1,
-          $sformatf("ALIGN in the final band (%0d), with the ring running (%0d)", al_band, plant.aligns));
+    check(al_band == 5'(bexp) && plant.aligns == 2,
+          $sformatf("ALIGN in the final band (%0d), with the ring running (%0d periods)", al_band, plant.aligns));
 
     // ---- 3. band search over N and process spread (no count error) ----
     for (nn = 0; nn < 3; nn++) begin

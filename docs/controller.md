@@ -31,7 +31,8 @@ review, D4 and D9. Bench: `tb/` (`make logic`, or signoff's command bench `logic
 | BAND[4:0] | out | B4..B0 | band code, 0 the highest frequency |
 | PRESET | out | lpf, vcbuf | VCTRL tied to VCSET (VC_MID) |
 | CPEN | out | cp EN | pump on |
-| ALIGN | out | phalign ALIGN | high for one reference period just before the pump is released after a band search or the manual band (sequence, step 3); phalign then stops the ring at its end of count and restarts it at the next reference edge |
+| ALIGN | out | phalign ALIGN | high for two reference periods just before the pump is released after a band search or the manual band (sequence, step 3); phalign then stops the ring at its first end of count and restarts it at the second reference edge |
+| GEAR | out | cp, lpf GEAR | the acquisition gear: the pump's second source (9 x Icp in all) and R1/3, from each release of the pump (acquisition, a drift step's wait) until lock |
 | RLG_EN | out | wingen | realignment on |
 | GATE | out | fcnt | count gate |
 | OEN | out | dcc | output clock enable |
@@ -41,8 +42,9 @@ review, D4 and D9. Bench: `tb/` (`make logic`, or signoff's command bench `logic
 
 Every output but GATE comes from a flop (no decode glitch on an analog pin); GATE comes from
 `ctrl_fcount`'s own flop. ALIGN is `ctrl_seq`'s state ALIGN decoded and flopped like PRESET and
-CPEN, so ALIGN and PRESET fall and CPEN rises on one clk_ref edge. Top parameters (defaults):
-`BIAS_WAIT` 50 periods, `PRESET_LEN` 12, `ACQ_MAX` 1000, `CAL_WAIT` 32, `CAL_VOTES` 16; a
+CPEN, so ALIGN and PRESET fall and CPEN and GEAR rise on one clk_ref edge; GEAR falls on the edge
+on which RLG_EN rises (or calibration starts). Top parameters (defaults):
+`BIAS_WAIT` 50 periods, `PRESET_LEN` 12, `ALIGN_LEN` 2 (in ctrl_seq), `ACQ_MAX` 1000, `CAL_WAIT` 32, `CAL_VOTES` 16; a
 transistor-level bench may shorten them.
 
 ## Sequence (`ctrl_seq`)
@@ -62,10 +64,11 @@ transistor-level bench may shorten them.
    Design note `docs/notes/controller-count-resolution.md` has the resolution: 0.78 % a count at
    400 MHz.
 3. **Aligned start and acquisition.** After a band search, or with the manual band (CTRL.MAN),
-   one period in the final band with ALIGN high, PRESET still high and the pump still off: phalign
-   stops the ring at its own end of count and restarts it at the next reference edge, so that
+   two periods in the final band with ALIGN high, PRESET still high and the pump still off: phalign
+   stops the ring at its first end of count and restarts it at the second reference edge, so that
    acquisition starts near zero phase error. At the next clk_ref edge ALIGN and PRESET fall and
-   the pump turns on (acquisition). This holds after every search, so also after a commanded
+   the pump turns on in its acquisition gear (GEAR: 9 x Icp, R1/3; a loop three times as fast,
+   docs/notes/loop-acquisition-gear.md). This holds after every search, so also after a commanded
    relock and after an acquisition time-out's new search; a search that fails (BANDFAIL) never
    raises ALIGN. LK high for the lock count (LOCKCFG.LKN, 32) gives lock; no lock in 1000
    periods (20 us): STATUS.ACQTO and a new search.
@@ -83,7 +86,7 @@ transistor-level bench may shorten them.
    lock, the pump stays on).
 7. **Drift tracking** (CTRL.TRKEN; review D4). VC_HI or VC_LO for 8 periods: RLG_EN off for one
    period, then band -1 (VC_HI: one band faster) or +1 with PRESET high and the pump off for 12
-   periods (VCTRL pre-stepped to VC_MID through vcbuf), then the pump on with no ALIGN (the ring's
+   periods (VCTRL pre-stepped to VC_MID through vcbuf), then the pump on in its gear with no ALIGN (the ring's
    phase carries on through a step); LK high for the lock count
    puts RLG_EN on again (no such streak within 1000 periods: loss of lock). From the step's start
    LK-based loss of lock is blanked for LOCKCFG.BLANK x 16 periods (4.8 us at reset, at most 240
@@ -189,12 +192,14 @@ bad register writes at every read-only and unused address; manual band; N change
 six calibration offsets; an acquisition that never locks (its ring 0.4 % off its band: started
 at zero phase error, a ring right on the target holds LK with no pump); the enables; a phalign
 that misses its end of count (the plant ignores ALIGN: lock from the ring's own phase, -16 ns).
-ALIGN is judged at the pins in every case: one period, right before each release of the pump
+ALIGN is judged at the pins in every case: two periods, right before each release of the pump
 (PRESET falling, CPEN rising) out of a search or the manual band, in the final band, with PRESET
 high for at least 13 periods before it and the pump off, LOCKED and RLG_EN low; none in a failed
 search, a dead ring, a drift step (each step's release counted) or a re-acquisition after a loss
 of lock (LK, slip, in and after a step); again after a commanded relock (N, manual band), an
-acquisition time-out and EN off and on.
+acquisition time-out and EN off and on. GEAR is judged at the pins in every case: high at each
+release of the pump, only with the pump on and never with PRESET, RLG_EN, PD or RST, and low in
+LOCK (also with realignment disabled).
 Run (`signoff sim signoff/pukar.toml logic --corner tt`, 2026-12-20): failures 0, checks 343,
 lint_warnings 0, latches 0, 1525 generic cells; 5.0 s wall. After loss of lock was gathered into
 one branch of the sequencer (`bash tb/run_logic.sh`, the same day): failures 0, checks 343, 1462 cells. The same bench built with Verilator 5
