@@ -1,6 +1,6 @@
 * PUKAR core: the leaf cells wired as the PUKAR architecture's "Loop" section draws them.
 * Not a signoff cell (a listed parent would hide its children's layout): benches .include it.
-* Controls that the controller drives (RLG_EN, PRESET, CPEN, PD, RST, ALIGN, band, NSEL, GATE, OEN) are ports here.
+* Controls that the controller drives (RLG_EN, PRESET, CPEN, GEAR, PD, RST, ALIGN, band, NSEL, GATE, OEN) are ports here.
 *
 * Ports: REF        50 MHz reference input
 *        NSEL1 NSEL0  N = 7 + NSEL
@@ -8,9 +8,10 @@
 *        RLG_EN     realignment enable (gates WIN)
 *        PRESET     ties VCTRL to VCSET, vcbuf's copy of VC_MID (band search and band steps; F3)
 *        CPEN       charge pump enable
+*        GEAR       acquisition gear: the pump's second source (9 x Icp in all) and R1/3 (cp, lpf)
 *        PD         power-down: bias cell off, the whole vti off (F1)
 *        RST        ring reset: a1 held low, a1b high until the sequencer releases it (F1)
-*        ALIGN      phase-aligned start: one reference period high just before the pump is released
+*        ALIGN      phase-aligned start: two reference periods high just before the pump is released
 *        GATE       frequency-count gate
 *        OEN        output clock enable (corrector and buffer)
 *        CLK_ADC    the ADC's sampling clock (0.5 pF outside)

@@ -30,8 +30,8 @@ injected edge and the ring's a1 edge coincide.
 |---|---|---|
 | rlg_core | REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI VDD VSS | ring, band bank, vti, replica, injector, rlgsw, refbuf; REFD buffered reference, REFI the injected edge (logic copy); taps buffered to full swing; RST high holds a1 low and a1b high, PD high turns the whole vti off (review F1) |
 | pfd | REF FB UP UPB DN DNB VDD VSS | two kit flip-flops with a delayed reset |
-| cp | UP UPB DN DNB EN VCTRL IB VDD VSS | 30 uA pump, op-amp up/down matching; EN low turns the pump off |
-| lpf | VCTRL PRESET VCSET VDD VSS | R1 in series with C1, and C2, from VCTRL to VSS; PRESET high ties VCTRL to VCSET |
+| cp | UP UPB DN DNB EN GEAR VCTRL IB VDD VSS | 30 uA pump, op-amp up/down matching; EN low turns the pump off; GEAR high adds a second pump of 8 x Icp (240 uA, own short-L mirrors, drain-switched by UP/DN gated with GEAR) for acquisition |
+| lpf | VCTRL PRESET GEAR VCSET VDD VSS | R1 in series with C1, and C2, from VCTRL to VSS; PRESET high ties VCTRL to VCSET; GEAR high puts R1/2 in parallel with R1 (R1/3) through a transmission gate |
 | divider | CLK NSEL1 NSEL0 EOC DIVRT VDD VSS | three extended-range 2/3 cells; N = 7 + NSEL (0, 1, 2); EOC high for one ring period; DIVRT retimed by CLK |
 | wingen | A3B EOC REFI RLG_EN WIN VDD VSS | flip-flop clocked by A3B (two stages ahead of a1) samples EOC and RLG_EN together, reset by REFI, which also pulls WIN low directly (review F6); a window in progress finishes when RLG_EN falls |
 | lksense | UP DN REFD LK SLIP_UP SLIP_DN VDD VSS | LK high while the PFD error stays within +-150 ps; slip flags |
@@ -41,4 +41,4 @@ injected edge and the ring's a1 edge coincide.
 | outbuf | DCO CLK_ADC VDD VSS | output buffer into the ADC's 0.5 pF |
 | bias | PD IB1 IB2 IB3 IB4 IB5 VCLO VCMID VCHI VDD VSS | constant-gm with start-up; PD high powers down; IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators, IB5 vcbuf |
 | vcbuf | VCMID PRESET IB VCSET VDD VSS | unity-gain buffer of VC_MID driving VCSET, and through the lpf's PRESET gates C1 and C2, while PRESET is high (review F3); PRESET low: no current from VDD or IB, VCSET high-impedance; stable only with the lpf's gates as its load (both follow PRESET) |
-| phalign | ALIGN EOC REF RSTC RST VDD VSS | phase-aligned start: while the controller's ALIGN is high, the first EOC edge stops the ring (RST), and the reference (REF through 530 ps of kit delay cells) restarts it; once for each ALIGN pulse; RST = RSTC otherwise (kit cells) |
+| phalign | ALIGN EOC REF RSTC RST VDD VSS | phase-aligned start: ALIGN high for two reference periods; the first EOC edge after it rises stops the ring (RST), and the second reference edge (REF through 530 ps of kit delay cells) restarts it; once for each ALIGN pulse; ALIGN low clears the stop; RST = RSTC otherwise (kit cells) |
