@@ -227,6 +227,42 @@ xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset cpen gear pd rst align gate o
 .option rshunt=1e10
 """
 
+# The divider's state at the operating point (docs/notes/loop-op-ss-hot.md). Its C2MOS flops are
+# dynamic, and while RST holds the ring its clock a3b stands high (a1 low, a2 high, a3 low). At 125 C
+# the held nodes' leakage outweighs the shunt, and each 2/3 cell's slave leaks toward its own inverse
+# (the cell toggles), so the stopped divider's DC state is mid-rail (Q1..Q3 0.96-1.10 V, QN 0.51-0.57 V
+# at ss_hot); in the whole core ngspice's gmin and source stepping then fail. The divider alone at the
+# same corner, clock and NSEL finds that state (its ports are gates at DC), and the loop deck's op holds
+# the divider's own nodes there (.ic: the transient's operating point only), so the op is the one the
+# whole core has, found in seconds; nothing is held once the transient starts. The retime flop (the
+# kit's buffer and static flop, DIVRT) is left free: like the other static flops its state at power-up
+# is the op's, and held at the divider alone's state it fought the pfd (sf: source stepping, 71 CPU-s).
+DIVIDER_REST = """
+vdd vdd 0 {vdd}
+vclk clk 0 {vdd}
+vnsel1 nsel1 0 {nsel1}
+vnsel0 nsel0 0 {nsel0}
+xdiv clk nsel1 nsel0 eoc divrt vdd 0 divider
+.option rshunt=1e10
+.control
+set num_threads=1
+set numdgt=12
+op
+print all
+.endc
+"""
+
+
+def divider_rest(corner, vdd, nsel1, nsel0):
+    """The `.ic` line of the divider's nodes (as xcore's) at its DC state with the clock held high."""
+    log = corner.deck("divider_rest", DIVIDER_REST.format(vdd=vdd, nsel1=nsel1, nsel0=nsel0), minutes=5)
+    nodes = [(name, value) for name, value in re.findall(r"^(xdiv\.[\w.]+|eoc) = (\S+)$", log, re.M)
+             if not name.startswith(("xdiv.xbr.", "xdiv.xfr.", "xdiv.ckr"))]
+    if len(nodes) < 20:
+        raise BenchError(f"divider_rest: {len(nodes)} divider nodes read; see {corner.dir / 'divider_rest.log'}")
+    pairs = [f"v(xcore.{name})={value}" for name, value in nodes]
+    return ".ic " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)) + "\n"
+
 LOOP_SAVES = ["v(xcore.vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.win)", "v(xcore.a1)", "v(xcore.refi)",
               "v(xcore.refd)", "i(vdd)", "v(lk)", "v(rlg_en)", "v(gear)", "v(xcore.xrlg.na1)", "v(xcore.xrlg.vr)"]
 
@@ -276,6 +312,7 @@ def loop(corner, n=N_DEFAULT):
     body = LOOP_DECK.format(root=ROOT, vdd=vdd, t_ref0=f"{T_REF0 - 50e-12:.4e}", t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}",
                             nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
                             **band_levels(16, vdd, prefix="b"))
+    body += divider_rest(corner, vdd, ((nsel >> 1) & 1) * vdd, (nsel & 1) * vdd)
     pipe = Pipe(corner, "loop", body, LOOP_SAVES, T_BUDGET, "10p", "50p", minutes=90)
     try:
         # 1. start-up: RST released once the bias has settled
