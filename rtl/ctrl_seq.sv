@@ -13,7 +13,7 @@
 //   SEARCH PRESET high, pump off, ctrl_bsearch; found: ALIGN; on failure
 //   BFAIL  PRESET high, pump off, STATUS.BANDFAIL; a commanded relock retries.
 //   ALIGN  two periods in the final band, PRESET still high and the pump off, with ALIGN high:
-//          phalign stops the ring at its first end of count and restarts it at the second
+//          phalign stops the ring at its first end of count and restarts it at the next
 //          reference edge, so acquisition starts near zero phase error. Then ACQ: ALIGN and PRESET fall
 //          and CPEN rises on one clk_ref edge. Only this entry into ACQ (from a search or the
 //          manual band) is aligned: a loss of lock re-acquires without it (the ring is near
@@ -41,8 +41,8 @@ module ctrl_seq #(
     parameter int DEAD_MIN   = 4,     // fewer counts: dead (a live ring gives >= 24)
     parameter int PRESET_LEN = 12,    // periods of PRESET for vcbuf to settle (240 ns >= 200 ns)
     parameter int ALIGN_LEN  = 2,     // periods of ALIGN: phalign stops the ring at the first end of
-                                      // count after ALIGN rises and restarts it at the second
-                                      // reference edge, which a count of up to 2 periods leaves room for
+                                      // count after ALIGN rises (a count is about one period) and restarts
+                                      // it at the next reference edge, before the release
     parameter int ACQ_MAX    = 1000,  // periods of acquisition before a new search (20 us)
     parameter int DRIFT_N    = 8,     // periods of VC_HI or VC_LO before a band step
     parameter int CAL_WAIT   = 32,    // ofscal: settling periods a trial

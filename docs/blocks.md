@@ -41,4 +41,4 @@ injected edge and the ring's a1 edge coincide.
 | outbuf | DCO CLK_ADC VDD VSS | output buffer into the ADC's 0.5 pF |
 | bias | PD IB1 IB2 IB3 IB4 IB5 VCLO VCMID VCHI VDD VSS | constant-gm with start-up; PD high powers down; IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators, IB5 vcbuf |
 | vcbuf | VCMID PRESET IB VCSET VDD VSS | unity-gain buffer of VC_MID driving VCSET, and through the lpf's PRESET gates C1 and C2, while PRESET is high (review F3); PRESET low: no current from VDD or IB, VCSET high-impedance; stable only with the lpf's gates as its load (both follow PRESET) |
-| phalign | ALIGN EOC REF RSTC RST VDD VSS | phase-aligned start: ALIGN high for two reference periods; the first EOC edge after it rises stops the ring (RST), and the second reference edge (REF through 530 ps of kit delay cells) restarts it; once for each ALIGN pulse; ALIGN low clears the stop; RST = RSTC otherwise (kit cells) |
+| phalign | ALIGN EOC REF RSTC RST VDD VSS | phase-aligned start: ALIGN high for two reference periods; the first EOC edge after it rises stops the ring (RST), and the next reference edge (REF through 530 ps of kit delay cells) restarts it, before the release; once for each ALIGN pulse; ALIGN low clears the stop; RST = RSTC otherwise (kit cells) |

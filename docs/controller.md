@@ -31,7 +31,7 @@ review, D4 and D9. Bench: `tb/` (`make logic`, or signoff's command bench `logic
 | BAND[4:0] | out | B4..B0 | band code, 0 the highest frequency |
 | PRESET | out | lpf, vcbuf | VCTRL tied to VCSET (VC_MID) |
 | CPEN | out | cp EN | pump on |
-| ALIGN | out | phalign ALIGN | high for two reference periods just before the pump is released after a band search or the manual band (sequence, step 3); phalign then stops the ring at its first end of count and restarts it at the second reference edge |
+| ALIGN | out | phalign ALIGN | high for two reference periods just before the pump is released after a band search or the manual band (sequence, step 3); phalign then stops the ring at its first end of count and restarts it at the next reference edge |
 | GEAR | out | cp, lpf GEAR | the acquisition gear: the pump's second source (9 x Icp in all) and R1/3, from each release of the pump (acquisition, a drift step's wait) until lock |
 | RLG_EN | out | wingen | realignment on |
 | GATE | out | fcnt | count gate |
@@ -65,7 +65,7 @@ transistor-level bench may shorten them.
    400 MHz.
 3. **Aligned start and acquisition.** After a band search, or with the manual band (CTRL.MAN),
    two periods in the final band with ALIGN high, PRESET still high and the pump still off: phalign
-   stops the ring at its first end of count and restarts it at the second reference edge, so that
+   stops the ring at its first end of count and restarts it at the next reference edge, so that
    acquisition starts near zero phase error. At the next clk_ref edge ALIGN and PRESET fall and
    the pump turns on in its acquisition gear (GEAR: 9 x Icp, R1/3; a loop three times as fast,
    docs/notes/loop-acquisition-gear.md). This holds after every search, so also after a commanded
