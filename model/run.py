@@ -7,10 +7,11 @@ loop: at the corner that signoff sets ($SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOF
 $SIGNOFF_DIR), runs the whole transistor core (ip/pukar_core.spice) as the controller starts it
 (the design review, F5), in one continuous transient of at most 2.5 us (F8): the ring held by RST
 at the operating point, then released; the band searched on the core itself with VCTRL held at
-VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the last two); VCTRL released
-from there with the pump on and the reference at a phase the bench does not choose; realignment
-off until the PFD error has stayed within +-100 ps for 32 periods, then on; the last 50 periods
-judged. It prints, as `name = number`: the search's steps, locked, locked_off, the PFD error, the
+VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the last two); ALIGN for two
+reference periods (phalign stops the ring at its end of count and restarts it from the reference);
+VCTRL released from VC_MID with the pump on in its acquisition gear (GEAR: 9 x Icp, R1/3) and the
+reference at a phase the bench does not choose; realignment off until the PFD error has stayed
+within +-100 ps for 32 periods, then on with GEAR low; the last 50 periods judged. It prints, as `name = number`: the search's steps, locked, locked_off, the PFD error, the
 ring's pre-realignment error at a1 (review D1), the window's lead on a1 in the core (F6), power.
 Exits non-zero when a simulation fails.
 
@@ -326,10 +327,11 @@ def loop(corner, n=N_DEFAULT):
             print(f"search{k}_f_mhz = {f / 1e6:.3f}")
             print(f"search{k}_count = {f / 2 * 32 * tref:.1f}")
         print(f"band = {band}")
-        # 3. acquisition: the controller raises ALIGN for one reference period (phalign stops the ring
-        #    at its end of count and restarts it from the next reference edge), then releases PRESET at
-        #    VC_MID and turns the pump on; realignment stays off until lock. Its clock is REFD (clk_ref)
-        #    and its outputs move T_CLK_Q after that clock's rising edge.
+        # 3. acquisition: the controller raises ALIGN for two reference periods (phalign stops the ring
+        #    at its first end of count and restarts it from the next reference edge), then releases
+        #    PRESET at VC_MID and turns the pump on with GEAR high; realignment stays off until lock,
+        #    when RLG_EN rises and GEAR falls. Its clock is REFD (clk_ref) and its outputs move T_CLK_Q
+        #    after that clock's rising edge.
         wave = pipe.run_to(t + PROBE_SETTLE)
         refd = crossings(wave["time"], wave["v(xcore.refd)"], vdd / 2)
         if refd.size < 2:
