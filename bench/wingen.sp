@@ -17,9 +17,13 @@
 *   the ring period that ends at the aligned A3B edge), delayed by an ideal line of T - dly - lag1
 *   (T ring period, dly REF to the injector's edge ji, lag1 A1 pin after the a1 node; all three
 *   from the last probe), so that ji lands on the a1 edge that the window serves, as in a loop whose
-*   offset is trimmed (the architecture's ofscal). An ideal one-shot stretches each pulse to about
-*   half a reference period (11 ns at tt), as REF's own duty cycle would, so that REFI stays high
-*   as long as in the product.
+*   offset is trimmed (the architecture's ofscal). dly is taken at the probe's second REF edge, one
+*   reference period after its first, when the replica supply vrr is in the state that a running
+*   REF leaves it in: at the first edge, 1.5 ns after the start, vrr had not settled (20 mV under
+*   its level at the judged edge at ss_hot) and the replica ran up to 190 ps slower than in the
+*   judged run (docs/notes/wingen-bench-reference-aim.md). An ideal one-shot stretches each
+*   pulse to about half a reference period (11 ns at tt), as REF's own duty cycle would, so that
+*   REFI stays high as long as in the product.
 * - Loads: pins A1, A1B, A2, A2B, A4, REFD 10 fF (kit-cell inputs and wiring); A3B the divider and
 *   wingen plus 5 fF of wiring; REFI wingen plus 5 fF; EOC 5 fF; DIVRT 5 fF (the pfd's input).
 * The divider and wingen are powered up by a supply ramp of their own (they have dynamic nodes and
@@ -55,9 +59,11 @@
 .param b4 = 0 b3 = 1 b2 = 1 b1 = 1 b0 = 1
 .param vr0 = 0.9
 .param nsel1 = 0 nsel0 = 1
-* pm = 1: probe (REF one step at trp, RLG_EN low); pm = 0: judged run (REF from the line)
+* pm = 1: probe (REF rises at trp, falls half a reference period tpp later and rises again at
+* trp + tpp, RLG_EN low); pm = 0: judged run (REF from the line)
 .param pm = 1
 .param trp = 1.5n
+.param tpp = 20n
 .param ten = 12n
 .param dtl = 1n
 
@@ -75,8 +81,9 @@ IIB vib ib 10u
 VN1 nsel1 0 {vdd*nsel1}
 VN0 nsel0 0 {vdd*nsel0}
 VEN rlg_en 0 PWL(0 0 {ten} 0 {ten + 100p} {vdd*(1 - pm)})
-* REF: in a probe, one rising edge at trp (50 ps); in the judged run, the line's output
-VRS refstep 0 PWL(0 0 {trp} 0 {trp + 50p} {vdd})
+* REF: in a probe, rising at trp and trp + tpp, falling at trp + tpp/2 (50 ps edges); in the
+* judged run, the line's output
+VRS refstep 0 PWL(0 0 {trp} 0 {trp + 50p} {vdd} {trp + tpp/2} {vdd} {trp + tpp/2 + 50p} 0 {trp + tpp} 0 {trp + tpp + 50p} {vdd})
 * the line's input: A1 pin while m1 is high (smooth logic AND), through 50 ohm into 50 ohm
 BLS lsrc 0 V = {vdd} * 0.25 * (1 + tanh((v(a1) - {vdd}/2)/0.04)) * (1 + tanh((v(xdiv.m1) - {vdd}/2)/0.04))
 RLS lsrc lin 50
@@ -129,6 +136,8 @@ let band = 0
 let boff = 0
 let tpr = 0
 let tstp = 0
+let tstpb = 0
+let tppv = 0
 let dly = 0
 let lag1 = 0
 let lag3 = 0
@@ -224,11 +233,16 @@ foreach nn 7 8 9
   let vb = va + (ft - fa)/(0.25*fa)
   let vcv = vb
   let it = 0
+  * probe B lasts one reference period more: REF's second rising edge times dly and rlag, with
+  * the replica supply vrr in the state a running REF leaves it in (see the header)
+  let tppv = $nn*tt
+  alterparam tpp = $&tppv
+  let tstpb = tstp + tppv
   while it < 2
     alterparam vc = $&vcv
     alterparam vr0 = $&vrg
     reset
-    tran 40p $&tstp 0 40p
+    tran 40p $&tstpb 0 40p
     let nprobe = nprobe + 1
     let d = v(xdut.na1) - v(xdut.na1b)
     let dj = v(xdut.ji) - v(xdut.jib)
@@ -240,12 +254,12 @@ foreach nn 7 8 9
     meas tran pb_a3n_{$nn}_$&it when d3=0 rise=2
     let tfr = pb_a3n_{$nn}_$&it
     meas tran pb_a3p_{$nn}_$&it when v(a3b)=$&vh rise=1 from=$&tfr
-    meas tran pb_tj_{$nn}_$&it when dj=0 rise=1
-    meas tran pb_ri_{$nn}_$&it when v(refi)=$&vh rise=1
+    meas tran pb_tj_{$nn}_$&it when dj=0 rise=2
+    meas tran pb_ri_{$nn}_$&it when v(refi)=$&vh rise=2
     let fb = 1/(pb_t4_{$nn}_$&it - pb_t2_{$nn}_$&it)
     let lag1 = pb_a1p_{$nn}_$&it - pb_t2_{$nn}_$&it
     let lag3 = pb_a3p_{$nn}_$&it - pb_a3n_{$nn}_$&it
-    let dly = pb_tj_{$nn}_$&it - (1.5e-9 + 25e-12)
+    let dly = pb_tj_{$nn}_$&it - (1.5e-9 + tppv + 25e-12)
     let rlag = pb_ri_{$nn}_$&it - pb_tj_{$nn}_$&it
     destroy all
     if abs(fb/ft - 1) < 0.003

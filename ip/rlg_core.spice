@@ -73,9 +73,10 @@ XMP4 OB O  S   S   sg13_lv_pmos w=10u l=0.26u ng=2
 * The injector nodes' bank: rlg_bank with caps and switches 2 x: with the stage's
 * own parasitics, ji's edge then lands where one window leaves a1's phase
 * unchanged when the ring is locked (ring bench offset_ps, REF running, with the
-* vrr follower and the 2.5 x stage: -6.9 ps at tt 27 C; -48.9 ps at ff_cold 125 C,
-* where vrr's mean rides 44 mV above vr, to +34.1 ps at ss_hot 125 C).
-* The offset moves about 1.5 ps per mV of vrr against vr (vrr follower, below).
+* vrr follower and the 2.5 x stage: +0.1 ps at tt 27 C, -30.4 ps at ff_cold 27 C to
+* +23.7 ps at ss_hot 27 C over the 15 points; realignment part of the ring bench).
+* The offset follows vrr against vr (vrr follower, below): at ff_cold 125 C it moved
+* 93 ps for 50 mV of vrr's mean (tries 7 and 8 in the follower's note).
 .subckt rlg_bankj N B4 B3 B2 B1 B0 VSS
 XCW N VSS cap_cmim w=7.3u l=3.650u
 XC0 N n0 cap_cmim w=4.44u l=2.220u
@@ -100,6 +101,18 @@ XMP1 m IN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMN2 OUT m VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMP2 OUT m VDD VDD sg13_lv_pmos w=2u l=0.13u
 .ends rlg_tap
+
+* REFI's tap: rlg_tap with a 2 um first NMOS, which moves the first inverter's threshold
+* down (it trips lower in ji's rising swing), and a 4 um output PMOS for REFI's load
+* (wingen's 10.5 um of gates and 5 fF): 50 ps less lag than rlg_tap at ss, 1.14 V,
+* 125 C (wingen bench refilag, first run with it: 184-212 ps against 229-263). The first PMOS
+* stays 0.5 um: ji's high level is vrr, under VDD, and a wider one would conduct there.
+.subckt rlg_tapr IN OUT VDD VSS
+XMN1 m IN VSS VSS sg13_lv_nmos w=2u   l=0.13u
+XMP1 m IN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN2 OUT m VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMP2 OUT m VDD VDD sg13_lv_pmos w=4u l=0.13u
+.ends rlg_tapr
 
 * ---------------------------------------------------------------------------
 * RST high holds the ring (a1 low, a1b high); PD high turns the whole vti off (review F1).
@@ -164,32 +177,55 @@ XT4B na4b t4b VDD VSS rlg_tap
 * --- vrr: copy of vr for replica and injector (review D7, F4) -----------------
 * Flipped-voltage follower with PMOS devices (no NMOS follower fits: vr reaches
 * 0.95 V at 1.14 V). XMLS, source on vr, is a diode on I1 (XMLK): fs = vr - Vsg.
-* XMF1 (its source on vrr, its drain fx sunk by I2 = 16 x I1) runs at 0.8 x XMLS's
-* current density, so vrr sits one smaller Vsg above fs, under vr at DC: the REF
-* edges' overshoot (below) lifts vrr's mean back to about vr + 11 mV when REF runs
-* at 50 MHz (ring bench vrr_offset_mv, tt 27 C; at equal densities it was +31 mV).
-* The pass device XMF2 (gate fx) sources every edge's charge. The local loop (fx,
-* through XMF2's gate) is the follower's only high-impedance node: its gain and
-* speed come from I2, so that vrr answers within the replica's edge and is
-* low-impedance at DC.
+* XMF1 (its source on vrr, its drain fx) carries I2 = 16 x I1: XMFK sinks 20 x I1 from
+* fx, of which XMUP's 4 x I1 comes through XRS. vrr sits one Vsg of XMF1 above fs; XMLS at
+* 1.9 um (XMF1's density 0.95 x XMLS's) puts vrr's static level 2-20 mV above vr, so that
+* the injected edge lands on a1's own edge over the corners (ring bench offset_ps; DC
+* checks with vr forced: 1.6 um put vrr 18 mV lower, 2.4 um 24 mV higher).
+* The pass device XMF2 sources every edge's charge; its gate g2 sits one fixed step above
+* fx: XMUP's 4 x I1 (about 43 uA at tt) through XRS (5.2 kohm) gives 0.23 V at every corner
+* (DC checks, tt, ss 1.14 V -40/125 C, ff 1.26 V 125 C). Without that step fx = g2 had to
+* sit where XMF2 draws the follower's current, 0.81 V at ff, 1.26 V, 125 C, which is above
+* fs + Vt of XMF1 (fs 0.35 V there): XMF1 fell into triode and vrr rose 63 mV above vr
+* between the REF edges (ring bench at ff_cold 125 C: vrr's mean 44 mV above vr, offset_ps
+* -54.0, the row's only miss; docs/notes/rlg_core-vrr-follower.md, try 7). With the step
+* XMF1 stays saturated from ss, 1.14 V, -40 C (fx 0.24 V, XMFK still saturated) to ff, 1.26
+* V, 125 C (fx 0.59 V); a smaller XMF2 instead (20 um, L 0.3 um) kept XMF1 saturated but
+* left vrr 25 mV under vr at ss, 1.14 V, 125 C, where XMF2 has 0.2 V of headroom, and beta
+* fell to 0.34 there. XCS (0.5 pF, several times XMF2's gate by estimate) carries fx's fast
+* moves to g2:
+* through XRS alone (5.2 kohm into XMF2's gate, about 0.4 ns) the loop answered an edge
+* late, vrr drooped 92 mV and overshot to 0.93 V at tt, and offset_ps read +48 at tt
+* 27 C (ring bench, realignment part); with XCS, 53 mV and +0.1 ps. The local loop (fx
+* and g2) is the follower's only high-impedance node: its gain and speed come from I2,
+* so that vrr answers within the replica's edge and is low-impedance at DC.
 * Wells on the sources: no body effect between the matched pair.
 * The follower's currents are copies of a quarter of the ring's own reference current
-* (XMQP on pb, about 10 uA at tt into the diode XMQN), which is near flat over
-* temperature and largest at the slow corner: with IB's copies (IB falls to 6.4 uA at
-* ss, 1.14 V, -40 C) the follower drooped 85 mV at each REF edge there, against 47 mV
+* (XMQP on pb, about 10 uA at tt into the diode XMQN; XMUP likewise on pb), which is near
+* flat over temperature and largest at the slow corner: with IB's copies (IB falls to 6.4
+* uA at ss, 1.14 V, -40 C) the follower drooped 85 mV at each REF edge there, against 47 mV
 * at tt, and the replica offset reached +83 ps.
+* XMSF and XMSS (gate pdb, on in operation) sit in the drains of the sinks XMFK and XMSK:
+* in PD the sinks' gate qn is at VSS, but at ff, 1.26 V, 125 C these wide devices still
+* leaked 1.7 uA from fx and vrr (held at VDD, below); the off switch above each cuts that
+* to under 0.1 uA (PD, below).
 XMQP qn pb VDD VDD sg13_lv_pmos w=4u l=0.5u
 XMQN qn qn VSS VSS sg13_lv_nmos w=2u l=2u
-XMLS fs fs vr vr sg13_lv_pmos w=1.6u l=0.26u
+XMLS fs fs vr vr sg13_lv_pmos w=1.9u l=0.26u
 XMLK fs qn VSS VSS sg13_lv_nmos w=2u l=2u
 XMF1 fx fs vrr vrr sg13_lv_pmos w=32u l=0.26u ng=8
-XMFK fx qn VSS VSS sg13_lv_nmos w=32u l=2u ng=8
-XMF2 vrr fx VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
+XMFK fk qn VSS VSS sg13_lv_nmos w=40u l=2u ng=10
+XMSF fx pdb fk VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMUP g2 pb VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XRS g2 fx VSS rppd w=0.5u l=10u
+XCS g2 fx cap_cmim w=18u l=18u
+XMF2 vrr g2 VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
 * standing sink (10 x): XMF2 stays well on, and vrr comes down after an edge's overshoot
-XMSK vrr qn VSS VSS sg13_lv_nmos w=20u l=2u ng=4
-* decoupling 19.5 pF (cap_cmim 114 x 114 um): holds vrr while the loop turns XMF2
-* on at each REF edge; the whole follower stays under the 20 pF the review allows
-XCRR vrr VSS cap_cmim w=114u l=114u
+XMSK sk qn VSS VSS sg13_lv_nmos w=20u l=2u ng=4
+XMSS vrr pdb sk VSS sg13_lv_nmos w=6u l=0.13u
+* decoupling 19.2 pF (cap_cmim 113 x 113 um): holds vrr while the loop turns XMF2
+* on at each REF edge; with XCS the whole follower stays under the 20 pF the review allows
+XCRR vrr VSS cap_cmim w=113u l=113u
 
 * --- refbuf -------------------------------------------------------------------
 * REF (50 MHz, full swing) to complementary logic, then three ring-like stages on
@@ -229,8 +265,8 @@ XTR1B r1b tr1b VDD VSS rlg_tap
 * inverter; its nodes carry a scaled bank (rlg_bankj) so that r1 plus ji take two
 * ring-stage delays and ji's edge lands on a1's own edge at lock, at every band.
 * No inverter sits between the replica and a1. Through rlgsw it outdrives the
-* ring's stage 4 (beta 0.66-0.89 over the 15 corner and temperature points, 0.82 at
-* tt 27 C, REF running).
+* ring's stage 4 (beta 0.71-0.87 over the 15 corner and temperature points, 0.82 at
+* tt 27 C, REF running; realignment part of the ring bench).
 XJ r1 r1b ji jib vrr VSS rlg_stg4
 XBJ  ji  B4 B3 B2 B1 B0 VSS rlg_bankj
 XBJB jib B4 B3 B2 B1 B0 VSS rlg_bankj
@@ -244,8 +280,12 @@ XMG2N jib WIN  na1b VSS sg13_lv_nmos w=8u  l=0.13u ng=2
 XMG2P jib winb na1b VDD sg13_lv_pmos w=16u l=0.13u ng=4
 
 * --- REFI: logic copy of the injected edge (after ji, so never before it) -----
-XTJ  ji  REFI VDD VSS rlg_tap
-XTJB jib tjib VDD VSS rlg_tap
+* rlg_tapr (below), not the ring's tap: the window closes on REFI, and with the vrr
+* follower and the 2.5 x injector the ring's tap put REFI 229-263 ps after ji at ss,
+* 1.14 V, 125 C, and the close 333 ps after it (wingen bench, 300 ps asked). The dummy on
+* jib is the same cell, so ji and jib carry equal loads.
+XTJ  ji  REFI VDD VSS rlg_tapr
+XTJB jib tjib VDD VSS rlg_tapr
 
 * --- ring reset and power-down (review F1) -------------------------------------
 * RST high holds a1 low and, through stage 4, a1b high: NMOS pull-downs on na1 and
@@ -272,7 +312,15 @@ XMRD na4 RST VSS VSS sg13_lv_nmos w=4u l=0.13u
 * VSS against the follower, and qn and cd left floating), rlg_core drew 111-532 uA in PD
 * (startup bench, row ring_pd_current, 15 points, CI run 2026-12-20). DC checks of the
 * startup bench's PD point after this change: 0.04 uA at ff, 1.26 V, -40 C; 0.05 uA at tt;
-* 2.6 uA at fs, 125 C; 5.5 uA at ff, 1.26 V, 125 C (leakage; docs/notes/rlg_core-pd-vrr.md).
+* 2.6 uA at fs, 125 C; 5.5 uA at ff, 1.26 V, 125 C, over the row's 5 uA. Traced there
+* (device currents of that operating point): XMDO fed 4.1 uA, of which the follower's
+* sinks XMFK (1.0 uA, from fx) and XMSK (0.7 uA, through XMF1 from vrr) leaked 1.7 uA with
+* their gate qn at VSS, the replica's and injector's off NMOS 2.4 uA (their supply vrr at
+* VDD), the ring source XMPO 0.36 uA. XMSF and XMSS (gate pdb) now open those sinks'
+* drains in PD: 3.95 uA at ff, 1.26 V, 125 C (startup bench, signoff sim at ff_cold
+* 125 C), 1.6 uA at fs, 125 C, at most 1.1 uA at the other points (DC checks of the same
+* point; docs/notes/rlg_core-pd-vrr.md). XMDO's
+* pull-up on fx also takes g2 to VDD through XRS (XMUP is off with pb at VDD).
 * XMDU and XMDV move the ring by -0.04 % (tt, band 16, VC_MID).
 XMDI pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMDN pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u

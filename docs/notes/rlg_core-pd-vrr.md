@@ -33,3 +33,28 @@ deck, operating point only): 0.04 uA at ff, 1.26 V, -40 C; 0.05 uA at tt 27 C; 0
 1.14 V, 125 C; 2.6 uA at fs, 125 C; 5.5 uA at ff, 1.26 V, 125 C, over the row's 5 uA (leakage; not
 yet traced to a device). After this change the startup bench was rerun at ff_cold, 125 C only: 5.46 uA
 there, every other startup row met.
+
+Traced (5.46 uA at ff, 1.26 V, 125 C): an operating point of the startup bench's PD point (same
+sources, the bias cell, VCTRL at 0.65 VDD; `show all` on every device) gave the PD pull-up XMDO
+4.1 uA. Of that, the follower's sinks leaked 1.7 uA with their gate qn held at VSS (XMFK 1.0 uA
+from fx, XMSK 0.7 uA from vrr: 32 um and 20 um of NMOS at Vgs = 0, threshold about 0.10 V
+there), and 2.4 uA went through XMF1 into vrr, held at VDD, and out through the off NMOS of the
+replica and the injector (the injector's stage 0.55 + 0.18 uA, each replica stage about 0.3 uA).
+The rest: the ring source XMPO 0.36 uA, XMDU 0.31 uA (pb's branch). It is subthreshold leakage
+that grows 25-35 x from 27 to 125 C (ff, tt); the other corners stay under 2.6 uA, their
+thresholds being higher.
+
+Fix: an NMOS switch (gate pdb: on in operation, off in PD) in the drain of each sink, XMSF
+(8 um, above XMFK) and XMSS (6 um, above XMSK). Off, the switch's source rises until its own
+Vgs is negative, and the pair leaks under 0.1 uA. In operation XMSF drops 30-75 mV (fx
+0.21 V or more with vr at 0.8-1.05 V, so XMFK's drain stays at 0.18 V or more, saturated); XMSS, above the standing sink,
+runs as its cascode (its source 0.16-0.60 V under vrr), which leaves XMSK saturated (DC checks,
+ss 1.14 V -40/125 C, tt, ff 1.26 V 125 C). The replica's and injector's leakage stays:
+vrr must sit at a rail in PD (at VSS, XMF1's drain at VDD would forward-bias its well, which
+is on vrr), and at VDD every stage has one NMOS off across the full supply. DC checks of the
+PD point at the 15 points (own deck under build/, operating point only): 3.95 uA at ff,
+1.26 V, 125 C; 1.6 uA at fs, 125 C; 1.1 uA at tt, 125 C; 1.0 uA at sf, 125 C; 0.3 uA at ss,
+1.14 V, 125 C; at most 0.15 uA at 27 and -40 C.
+The startup bench itself (signoff sim at ff_cold 125 C, 1.5 minutes) then read ipd_ua 3.95 uA,
+every other startup row met there (ring_startup 99.9 %, ring_start_time 0.29 periods,
+ring_reset_state 92.4 %, no reset crossings). The other 14 points were not rerun with the bench.
