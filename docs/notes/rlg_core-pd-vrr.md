@@ -57,4 +57,5 @@ PD point at the 15 points (own deck under build/, operating point only): 3.95 uA
 1.14 V, 125 C; at most 0.15 uA at 27 and -40 C.
 The startup bench itself (signoff sim at ff_cold 125 C, 1.5 minutes) then read ipd_ua 3.95 uA,
 every other startup row met there (ring_startup 99.9 %, ring_start_time 0.29 periods,
-ring_reset_state 92.4 %, no reset crossings). The other 14 points were not rerun with the bench.
+ring_reset_state 92.4 %, no reset crossings); at fs 125 C and tt 125 C (1.7 and 1.9 minutes)
+1.60 and 1.12 uA, every startup row met. The other 12 points were not rerun with the bench.

@@ -32,8 +32,8 @@ probe fixed (docs/notes/wingen-bench-reference-aim.md):
 | ss_hot | 257.1 (257.1, 248.9, 219.2) | 172-207 | 185.9 | 0 |
 | ff_cold | 228.7 (228.7, 221.7, 213.3) | 165-196 | 244.8 | 0 |
 
-(ss_hot: signoff sim, 2.1 CPU-minutes; tt and ff_cold: the same deck in a copy under build/,
-2.1 and 3.0 CPU-minutes.) The lead at ss_hot moved by 1.5 ps (187.4 before): the window still
+(signoff sim of the wingen bench at each corner, 2.1-2.9 CPU-minutes; a copy of the deck under
+build/ gave the same figures.) The lead at ss_hot moved by 1.5 ps (187.4 before): the window still
 opens from A3B.
 
 The tap-speed note (docs/notes/rlg_core-tap-speed.md) found that a lower threshold costs 60-80 ps

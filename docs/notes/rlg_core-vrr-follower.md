@@ -65,7 +65,8 @@ CPU-minutes a point.
 10. XCS, 0.5 pF across XRS, carries fx's fast moves to g2 (XCRR 113 um, 19.2 pF, so that the
    follower stays under 20 pF): tt 27 C +0.1 ps, droop 53 mV. The 15 points, this build
    (realignment part of the ring bench, 3.4-4.5 CPU-minutes a point; the ring bench itself,
-   signoff sim at ff_cold 125 C, gave the same -2.24 ps and 0.868 and met every ring row there):
+   signoff sim at ff_cold 125 C and 27 C and ss_hot 27 C and 125 C, 6.1-7.6 CPU-minutes each,
+   gave the same offset and beta to the digits shown and met every ring row at those four):
 
    | corner | temp (C) | offset_ps | beta | vrr - vr, mean (mV) | droop (mV) |
    |---|---|---|---|---|---|
