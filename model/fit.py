@@ -46,8 +46,24 @@ each temperature in place of tc, to show what a single tc misses), Kvco, Icp, th
 crossover and the loop gain Kvco Icp R1 / N, each line followed by its conditions. Any failed
 simulation, unmet check or missing figure raises; a target that no band holds over the window
 prints nan for its bandwidth and margin (the rows fail there).
+
+Then the behavioural loop with the controller (model/behav/ctrl_loop.sp: rtl/pukar_ctrl.sv through
+d_cosim, built by Verilator; the oscillator with the temperature as an input node and the law
+    f = (I0 (1 + tc dT + tc2 dT^2) + g (1 + tg dT)(V - VC_MID)) / (C0 + band Cu),
+fitted to the same ring points, osc_r_*), fed with this bench's Icp (and its slope over
+temperature), R1, C1, C2, retime delay and pump offset at 27 C. Three runs from power-up
+(ramp_cases below): the ramp, -40 -> 125 C over 200 us once locked at -40 C, judged by the rows
+ramp_lol, ramp_slips, ramp_band_steps and ramp_settle
+    ramp_lol_flags   the controller's loss-of-lock flags (LOCKED falling, or STATUS.LOL)
+    ramp_slips       cycle slips at the PFD (its edges paired in order; beyond +-T is a slip)
+    ramp_band_steps  STEPS over the ramp
+    ramp_settle_us   after each band step, until |PFD error| stays within 100 ps (the most;
+                     nan if a step never did, or if no step was taken)
+and the power-up and band-fail cases (rows model_powerup and model_bandfail: powerup_ok,
+bandfail_ok, 1 when the controller's STATUS reads what the case must give), and ramp_cpu_min.
 """
 
+import json
 import os
 import re
 
@@ -103,6 +119,42 @@ def fit_oscillator(temp, band, v, f, vmid, i0):
     c0 = i0 / np.exp(lnf)
     params = (i0, k * i0, c0, u * c0, tc)
     return params, osc_law(params, temp, band, v, vmid) / f - 1.0
+
+
+def osc_law_ramp(params, temp, band, v, vmid):
+    """f of the oscillator as the ramp runs it (model/va/rpll_osc.va, temperature as an input):
+    (I0 (1 + tc dT + tc2 dT^2) + g (1 + tg dT)(V - VC_MID)) / (C0 + band Cu), dT = T - 27."""
+    i0, g, c0, cu, tc, tc2, tg = params
+    dt = np.asarray(temp) - 27.0
+    return ((i0 * (1.0 + tc * dt + tc2 * dt ** 2) + g * (1.0 + tg * dt) * (np.asarray(v) - vmid))
+            / (c0 + np.asarray(band) * cu))
+
+
+def fit_oscillator_ramp(temp, band, v, f, vmid, i0):
+    """Least-squares fit of the ramp's law (osc_law_ramp) to measured points, relative error in f:
+    the first law with a temperature term of its own on g (tg) and a second-order one on I0 (tc2),
+    so that three temperatures fix I0 and g at each (docs/notes/fit-measurement.md: the gain falls
+    with temperature faster than the current). i0 (A) sets the scale. Returns (i0, g, c0, cu, tc,
+    tc2, tg) and the relative residuals."""
+    temp, band, v, f = (np.asarray(x, dtype=float) for x in (temp, band, v, f))
+    if len(f) < 7 or len(set(band)) < 2 or len(set(temp)) < 3 or len(set(v)) < 2:
+        raise ValueError("the ramp's law needs points over two bands, three temperatures and two voltages")
+    dv, dt = v - vmid, temp - 27.0
+
+    # f = F (1 + tc dt + tc2 dt^2 + k (1 + tg dt) dv)/(1 + u band), F = I0/C0, k = g/I0, u = Cu/C0
+    def residual(p):
+        lnf, k, u, tc, tc2, tg = p
+        return lnf + np.log(np.maximum(1 + tc * dt + tc2 * dt ** 2 + k * (1 + tg * dt) * dv, 1e-9)) \
+            - np.log1p(u * band) - np.log(f)
+
+    start = [np.log(np.max(f)), 0.2, 0.03, 0.0, 0.0, 0.0]
+    done = least_squares(residual, start, x_scale=[1.0, 0.1, 0.01, 1e-3, 1e-6, 1e-3])
+    if not done.success:
+        raise ValueError(f"the ramp's law did not converge: {done.message}")
+    lnf, k, u, tc, tc2, tg = done.x
+    c0 = i0 / np.exp(lnf)
+    params = (i0, k * i0, c0, u * c0, tc, tc2, tg)
+    return params, osc_law_ramp(params, temp, band, v, vmid) / f - 1.0
 
 
 def fit_oscillator_by_temp(temp, band, v, f, vmid, i0):
@@ -575,6 +627,14 @@ def fit(corner, failure=RuntimeError):
             except ValueError as error:
                 raise failure(f"{part} at {temp:g} C: {error} (logs in {corner.dir})") from None
 
+    # what was measured, for the record (and for reruns of the model alone: model/ramp.py --points)
+    (corner.dir / "fit_points.json").write_text(json.dumps({
+        "corner": corner.name, "vdd": vdd,
+        "ring": [[t, b, s, p["f"], p["i"], p["vr"], p["ib"]] for t in TEMPS for (b, s), p in bench.ring[t].items()],
+        "used": {str(t): {str(n): u for n, u in used[t].items()} for t in TEMPS},
+        "pump": {str(t): pump[t] for t in TEMPS}, "divider": {str(t): divider[t] for t in TEMPS},
+        "filter": {str(t): lpf[t] for t in TEMPS}}, indent=1, default=lambda o: o.item() if hasattr(o, "item") else str(o)))
+
     # the oscillator's law over every ring point; its scale from rlg_core's current at 27 C
     pts = [(t, b, s * vdd, p["f"], p["i"]) for t in TEMPS for (b, s), p in bench.ring[t].items()]
     ref = min((p for p in pts if p[0] == 27.0 and abs(p[2] - vmid) < 1e-9), key=lambda p: abs(p[3] - 400e6))
@@ -646,4 +706,220 @@ def fit(corner, failure=RuntimeError):
             print(f"pm_off_deg = {lf['pm']:.3f} {where}")
     t_end = os.times()
     cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
-    print(f"cpu_min = {cpu / 60:.2f} (ngspice, this run)")
+    print(f"cpu_min = {cpu / 60:.2f} (ngspice, the measurements and fits above)")
+
+    # the ramp's law: g with a temperature term of its own, I0 with a second-order one
+    try:
+        law, errr = fit_oscillator_ramp(temp, band, v, f, vmid, ref[4])
+    except ValueError as error:
+        raise failure(f"oscillator fit: {error}") from None
+    print(f"osc_r_tc_ppm_k = {law[4] * 1e6:.2f} (the ramp's law: I0 (1 + tc dT + tc2 dT^2) + g (1 + tg dT) dV)")
+    print(f"osc_r_tc2_ppb_k2 = {law[5] * 1e9:.3f}")
+    print(f"osc_r_tg_ppm_k = {law[6] * 1e6:.2f}")
+    print(f"osc_r_fit_rms_pct = {100 * np.sqrt(np.mean(errr ** 2)):.3f} (over {len(errr)} ring points)")
+    print(f"osc_r_fit_max_pct = {100 * np.max(np.abs(errr)):.3f}")
+    icps = np.array([pump[t]["icp"] for t in TEMPS])
+    ticp = np.polyfit(np.array(TEMPS) - 27.0, icps, 1)[0] / pump[27.0]["icp"]
+    ramp_cases(corner, failure, vdd, law, pump[27.0]["icp"], ticp, lpf[27.0], divider[27.0],
+               pump[27.0]["offset"] - divider[27.0])
+
+
+# ---------------------------------------------------------------- the loop with its controller
+# The behavioural loop with the controller through d_cosim (model/behav/ctrl_loop.sp), fed from
+# this bench's own measurements at the corner: the ring's law with its temperature terms (the
+# temperature is the oscillator's input node), Icp at the three temperatures, R1, C1, C2 and the
+# retime delay at 27 C, the pump's offset at 27 C as the static offset of the injected edge.
+# Three runs, one after another, each from power-up (POR) through the controller's own sequence:
+#   ramp      at -40 C until RAMP_T0 (power-up, search, acquisition, lock), then -40 -> 125 C over
+#             200 us, then RAMP_HOLD at 125 C. Judged over the ramp and the hold: the controller's
+#             loss-of-lock flags (LOCKED falling; STATUS.LOL), cycle slips (the PFD's edges) and the
+#             slip flags it was given, its band steps (STEPS), and after each band step the time until
+#             the PFD error stays within +-100 ps (the specification, use case 2).
+#   powerup   at 27 C: STATUS must read LOCKED and RLG and no flag, RLG_EN on, and the PFD error
+#             within +-100 ps over the last 50 periods.
+#   bandfail  at 27 C with the reference raised until 8 fref lies BANDFAIL_OVER above band 0 at
+#             VC_MID (the fitted law): STATUS must read BANDFAIL, not LOCKED, with the pump off,
+#             PRESET high, no ALIGN and band 0.
+RAMP_TEMPS = (-40.0, 125.0)
+RAMP_LEN = 200e-6
+RAMP_T0 = 10e-6          # the model locks from power-up in about 6.1 us (tt, -40 and 27 C)
+RAMP_HOLD = 10e-6
+POWERUP_STOP = 10e-6
+BANDFAIL_STOP = 5e-6       # the search fails at 3.4 us (tt)
+BANDFAIL_OVER = 1.10
+RAMP_MAX_STEP = 10e-12   # ring taps' logic edges within one step (adc_bridge); FB's path is balanced by half of it
+SETTLE_BOUND = 100e-12
+LOCK_JUDGED = 50         # periods of PFD error judged at the end of the power-up case
+BETA_MODEL = 0.6         # realigning factor: the row realign_beta's lower end (not measured by this bench)
+
+
+def ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs):
+    """The deck's .params from this bench's measurements."""
+    i0, g, c0, cu, tc, tc2, tg = law
+    return {"vdd": vdd, "i0": i0, "gvc": g, "c0": c0, "cu": cu, "tc": tc, "tc2": tc2, "tg": tg,
+            "icp": icp, "ticp": ticp, "r1": lpf["r1"], "c1": lpf["c1"], "c2": lpf["c2"],
+            "t_rt": t_retime, "t_ofs": t_ofs, "beta": BETA_MODEL, "t_step": RAMP_MAX_STEP}
+
+
+def judge_ramp(ev, t0, t1, period):
+    """Figures of the ramp case between t0 (the ramp's start) and t1 (the run's end)."""
+    from model.behav import (BAND_BITS, STATUS_BITS, STEPS_BITS, ST_LOL, ST_LOCKED, ST_RLG, bus_at,
+                             bus_changes, cycle_slips, falls, pfd_errors, rises, settle_times)
+    out = {}
+    status0 = bus_at(ev, STATUS_BITS, t0)
+    out["locked_at_start"] = int(status0 >= 0 and (status0 & ST_LOCKED) and (status0 & ST_RLG)
+                                 and bus_at(ev, ["locked"], t0) == 1)
+    lf = falls(ev, "locked")
+    status1 = bus_at(ev, STATUS_BITS, t1 - 2 * period)
+    lol_falls = int(np.sum((lf > t0) & (lf <= t1)))
+    out["lol_flags"] = max(lol_falls, int(status1 < 0 or bool(status1 & ST_LOL)))
+    tr, err = pfd_errors(ev, period)
+    out["slips"] = cycle_slips(rises(ev, "refp"), rises(ev, "divrt"), period, t0, t1)
+    out["slip_flags"] = int(sum(np.sum((rises(ev, n) > t0) & (rises(ev, n) <= t1)) for n in ("slip_up", "slip_dn")))
+    steps0, steps1 = bus_at(ev, STEPS_BITS, t0), bus_at(ev, STEPS_BITS, t1 - 2 * period)
+    out["band_steps"] = steps1 - steps0 if min(steps0, steps1) >= 0 else np.nan
+    changes = bus_changes(ev, BAND_BITS, t0, t1)
+    out["band_changes"] = changes
+    out["band_start"], out["band_end"] = bus_at(ev, BAND_BITS, t0), bus_at(ev, BAND_BITS, t1)
+    settle = settle_times([t for t, _ in changes], t1, tr, err, SETTLE_BOUND)
+    out["settle"] = settle
+    out["settle_max"] = (max(s for s, _ in settle) if settle and not any(np.isnan(s) for s, _ in settle) else np.nan)
+    # LK: the longest run of periods with LK low (sampled at REFD), and the error with RLG_EN on
+    sel = (tr > t0) & (tr < t1)
+    lk = np.array([bus_at(ev, ["lk"], t) for t in tr[sel]])
+    runs, run = [0], 0
+    for x in lk:
+        run = run + 1 if x == 0 else 0
+        runs.append(run)
+    out["lk_low_max"] = max(runs)
+    rlg = np.array([bus_at(ev, ["rlgen"], t) for t in tr[sel]])
+    e_on = err[sel][rlg == 1]
+    out["err_rlg_max"] = float(np.nanmax(np.abs(e_on))) if len(e_on) else np.nan
+    out["tr"], out["err"] = tr, err
+    return out
+
+
+def judge_powerup(ev, t_end, period):
+    from model.behav import STATUS_BITS, ST_LOCKED, ST_RLG, bus_at, pfd_errors, rises
+    status = bus_at(ev, STATUS_BITS, t_end - 2 * period)
+    rl = rises(ev, "rlgen")
+    tr, err = pfd_errors(ev, period)
+    last = err[(tr > t_end - LOCK_JUDGED * period) & (tr < t_end)]
+    err_max = float(np.max(np.abs(last))) if len(last) and not np.isnan(last).any() else np.nan
+    ok = (status == (ST_LOCKED | ST_RLG) and bus_at(ev, ["rlgen"], t_end) == 1 and bus_at(ev, ["locked"], t_end) == 1
+          and err_max <= SETTLE_BOUND)
+    return {"status": status, "lock_us": float(rl[0] * 1e6) if len(rl) else np.nan, "err_max": err_max,
+            "ok": int(bool(ok))}
+
+
+def judge_bandfail(ev, t_end, period):
+    from model.behav import BAND_BITS, STATUS_BITS, ST_BANDFAIL, ST_LOCKED, ST_RLG, bus_at, rises
+    status = bus_at(ev, STATUS_BITS, t_end - 2 * period)
+    band = bus_at(ev, BAND_BITS, t_end)
+    aligns = len(rises(ev, "align"))
+    ok = (status >= 0 and bool(status & ST_BANDFAIL) and not status & (ST_LOCKED | ST_RLG) and band == 0
+          and bus_at(ev, ["cpen"], t_end) == 0 and bus_at(ev, ["preset"], t_end) == 1 and aligns == 0)
+    return {"status": status, "band": band, "aligns": aligns, "ok": int(bool(ok))}
+
+
+def plot_ramp(path, analog, ramp, t0, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from model.behav import BAND_BITS  # noqa: F401
+    fig, ax = plt.subplots(4, 1, sharex=True, figsize=(8, 8))
+    t = analog[:, 0] * 1e6
+    ax[0].plot(t, analog[:, 2], lw=1)
+    ax[0].set_ylabel("temperature (C)")
+    bt = [0.0] + [c[0] * 1e6 for c in ramp["band_changes"]] + [t[-1]]
+    bv = [ramp["band_start"]] + [c[1] for c in ramp["band_changes"]]
+    ax[1].step(bt[:-1] + [bt[-1]], bv + [bv[-1]], where="post", lw=1)
+    ax[1].set_ylabel("band")
+    ax[2].plot(t, analog[:, 1], lw=0.8)
+    ax[2].set_ylabel("VCTRL (V)")
+    ax[3].plot(ramp["tr"] * 1e6, ramp["err"] * 1e12, ".", ms=1.5)
+    ax[3].set_yscale("symlog", linthresh=100)
+    ax[3].axhspan(-100, 100, color="g", alpha=0.1)
+    ax[3].set_ylabel("PFD error (ps)\nlinear within +-100")
+    ax[3].set_xlabel("time (us)")
+    for a in ax:
+        a.axvline(t0 * 1e6, color="k", ls="--", lw=0.8)
+        for c in ramp["band_changes"]:
+            a.axvline(c[0] * 1e6, color="r", ls=":", lw=0.6)
+        a.grid(alpha=0.3)
+    ax[0].set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs):
+    """Build the controller and the oscillator, run the three cases, print their figures."""
+    from model.behav import RunError, build_ctrl, compile_va, run_ctrl_case
+    build = str(corner.dir)
+    t_start = os.times()
+    base = ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs)
+    period = 1.0 / FREF
+    i0, g, c0, cu, tc, tc2, tg = law
+    f_band0 = i0 / c0                            # band 0 at VC_MID, 27 C
+    fref_fail = BANDFAIL_OVER * f_band0 / 8
+    cases = {
+        "ramp": dict(base, temp0=RAMP_TEMPS[0], temp1=RAMP_TEMPS[1], t_r0=RAMP_T0, t_r1=RAMP_T0 + RAMP_LEN,
+                     t_stop=RAMP_T0 + RAMP_LEN + RAMP_HOLD),
+        "powerup": dict(base, temp0=27.0, temp1=27.0, t_stop=POWERUP_STOP),
+        "bandfail": dict(base, temp0=27.0, temp1=27.0, fref=fref_fail, t_stop=BANDFAIL_STOP),
+    }
+    cpu, runs = 0.0, {}
+    try:
+        compile_va(build)
+        build_ctrl(build)
+        for name, prm in cases.items():
+            ev, analog, _log, c = run_ctrl_case(build, name, prm)
+            cpu += c
+            runs[name] = (ev, analog)
+    except RunError as error:
+        raise failure(f"the loop with its controller: {error}") from None
+    t_end = os.times()
+    cpu_all = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
+
+    law_at = f"(law: I0 {i0 * 1e6:.2f} uA, g {g * 1e6:.2f} uA/V, C0 {c0 * 1e15:.2f} fF, Cu {cu * 1e15:.3f} fF, " \
+             f"tc {tc * 1e6:.1f} ppm/K, tc2 {tc2 * 1e9:.2f} ppb/K2, tg {tg * 1e6:.1f} ppm/K; Icp {icp * 1e6:.2f} uA, " \
+             f"{ticp * 1e6:.0f} ppm/K; beta {BETA_MODEL})"
+    ev, analog = runs["ramp"]
+    t0, t1 = RAMP_T0, cases["ramp"]["t_stop"]
+    r = judge_ramp(ev, t0, t1, period)
+    at = f"(-40 -> 125 C in 200 us from {t0 * 1e6:g} us, then {RAMP_HOLD * 1e6:g} us at 125 C; N 8)"
+    print(f"ramp_locked_at_start = {r['locked_at_start']} (STATUS LOCKED and RLG at the ramp's start, -40 C)")
+    if not r["locked_at_start"]:
+        for name in ("ramp_lol_flags", "ramp_slips", "ramp_band_steps", "ramp_settle_us"):
+            print(f"{name} = nan {at}: the loop was not locked when the ramp began")
+    else:
+        print(f"ramp_lol_flags = {r['lol_flags']} {at}")
+        print(f"ramp_slips = {r['slips']} {at} (cycle slips at the PFD)")
+        print(f"ramp_slip_flags = {r['slip_flags']} {at} (lksense's SLIP_UP and SLIP_DN)")
+        print(f"ramp_band_steps = {r['band_steps']} {at} (STEPS; band {r['band_start']} -> {r['band_end']})")
+        for (t, b), (s, _n) in zip(r["band_changes"], r["settle"]):
+            print(f"ramp_step_settle_us = {s * 1e6:.3f} (band {b} at {t * 1e6:.2f} us)")
+        print(f"ramp_settle_us = {r['settle_max'] * 1e6:.3f} {at} (after each band step, until |PFD error| "
+              f"stays below 100 ps; the most)")
+        print(f"ramp_lk_low_max = {r['lk_low_max']} (periods: the longest run of LK low)")
+        print(f"ramp_err_rlg_max_ps = {r['err_rlg_max'] * 1e12:.1f} (|PFD error|, the most while RLG_EN is on)")
+    print(f"ramp_vctrl_min_v = {np.min(analog[analog[:, 0] > t0, 1]):.4f}")
+    print(f"ramp_vctrl_max_v = {np.max(analog[analog[:, 0] > t0, 1]):.4f}")
+    plot_ramp(corner.dir / "ramp.png", analog, r, t0,
+              f"PUKAR behavioural loop with its controller, {corner.name}: -40 -> 125 C in 200 us")
+
+    ev, _ = runs["powerup"]
+    p = judge_powerup(ev, cases["powerup"]["t_stop"], period)
+    print(f"powerup_status = {p['status']} (STATUS at {POWERUP_STOP * 1e6:g} us, 27 C; 65 = LOCKED and RLG)")
+    print(f"powerup_lock_us = {p['lock_us']:.3f} (RLG_EN on, from power-on)")
+    print(f"powerup_err_max_ps = {p['err_max'] * 1e12:.1f} (|PFD error| over the last {LOCK_JUDGED} periods)")
+    print(f"powerup_ok = {p['ok']} (STATUS reads LOCKED and RLG and no flag; RLG_EN on; the PFD error within +-100 ps)")
+    ev, _ = runs["bandfail"]
+    b = judge_bandfail(ev, cases["bandfail"]["t_stop"], 1.0 / fref_fail)
+    print(f"bandfail_fref_mhz = {fref_fail / 1e6:.3f} (8 fref {100 * (BANDFAIL_OVER - 1):.0f} % above band 0 at VC_MID, 27 C, by the law)")
+    print(f"bandfail_status = {b['status']} (STATUS at {BANDFAIL_STOP * 1e6:g} us; 4 = BANDFAIL alone)")
+    print(f"bandfail_ok = {b['ok']} (BANDFAIL set, not locked, band {b['band']}, pump off, PRESET high, "
+          f"{b['aligns']} ALIGN pulses)")
+    print(f"ramp_law {law_at}")
+    print(f"ramp_cpu_min = {cpu_all / 60:.2f} (the three runs {cpu / 60:.2f}, with the controller's and the oscillator's builds)")

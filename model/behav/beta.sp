@@ -22,29 +22,30 @@ PUKAR behavioural ring: realigning factor of rpll_osc against the error at the i
 .param t_lead = 200e-12         $ WIN's lead on the injected edge (loop.sp: about 200 ps)
 
 Vc vc 0 {vcf0}
+Vtmp tmp 0 27
 Vb band 0 {band}
 V0 refi0 0 0
 Vw0 win0 0 0
-N0 vc band win0 refi0 a1_r0 a1b_r0 a2_r0 a2b_r0 a3b_r0 a4_r0 xs_r0 ys_r0 osc
+N0 vc band win0 refi0 tmp 0 a1_r0 a1b_r0 a2_r0 a2b_r0 a3b_r0 a4_r0 xs_r0 ys_r0 osc
 Vr_m200 refi_m200 0 pulse(0 1 {t_inj - (-200)*1e-12 - t_edge/2} {t_edge} {t_edge} 5n 1)
 Vw_m200 win_m200 0 pulse(0 1 {t_inj - (-200)*1e-12 - t_lead - t_edge/2} {t_edge} {t_edge} {t_lead + tw - t_edge} 1)
-N_m200 vc band win_m200 refi_m200 a1_m200 a1b_m200 a2_m200 a2b_m200 a3b_m200 a4_m200 xs_m200 ys_m200 osc
+N_m200 vc band win_m200 refi_m200 tmp 0 a1_m200 a1b_m200 a2_m200 a2b_m200 a3b_m200 a4_m200 xs_m200 ys_m200 osc
 Vr_m100 refi_m100 0 pulse(0 1 {t_inj - (-100)*1e-12 - t_edge/2} {t_edge} {t_edge} 5n 1)
 Vw_m100 win_m100 0 pulse(0 1 {t_inj - (-100)*1e-12 - t_lead - t_edge/2} {t_edge} {t_edge} {t_lead + tw - t_edge} 1)
-N_m100 vc band win_m100 refi_m100 a1_m100 a1b_m100 a2_m100 a2b_m100 a3b_m100 a4_m100 xs_m100 ys_m100 osc
+N_m100 vc band win_m100 refi_m100 tmp 0 a1_m100 a1b_m100 a2_m100 a2b_m100 a3b_m100 a4_m100 xs_m100 ys_m100 osc
 Vr_m40 refi_m40 0 pulse(0 1 {t_inj - (-40)*1e-12 - t_edge/2} {t_edge} {t_edge} 5n 1)
 Vw_m40 win_m40 0 pulse(0 1 {t_inj - (-40)*1e-12 - t_lead - t_edge/2} {t_edge} {t_edge} {t_lead + tw - t_edge} 1)
-N_m40 vc band win_m40 refi_m40 a1_m40 a1b_m40 a2_m40 a2b_m40 a3b_m40 a4_m40 xs_m40 ys_m40 osc
+N_m40 vc band win_m40 refi_m40 tmp 0 a1_m40 a1b_m40 a2_m40 a2b_m40 a3b_m40 a4_m40 xs_m40 ys_m40 osc
 Vr_p40 refi_p40 0 pulse(0 1 {t_inj - (40)*1e-12 - t_edge/2} {t_edge} {t_edge} 5n 1)
 Vw_p40 win_p40 0 pulse(0 1 {t_inj - (40)*1e-12 - t_lead - t_edge/2} {t_edge} {t_edge} {t_lead + tw - t_edge} 1)
-N_p40 vc band win_p40 refi_p40 a1_p40 a1b_p40 a2_p40 a2b_p40 a3b_p40 a4_p40 xs_p40 ys_p40 osc
+N_p40 vc band win_p40 refi_p40 tmp 0 a1_p40 a1b_p40 a2_p40 a2b_p40 a3b_p40 a4_p40 xs_p40 ys_p40 osc
 Vr_p100 refi_p100 0 pulse(0 1 {t_inj - (100)*1e-12 - t_edge/2} {t_edge} {t_edge} 5n 1)
 Vw_p100 win_p100 0 pulse(0 1 {t_inj - (100)*1e-12 - t_lead - t_edge/2} {t_edge} {t_edge} {t_lead + tw - t_edge} 1)
-N_p100 vc band win_p100 refi_p100 a1_p100 a1b_p100 a2_p100 a2b_p100 a3b_p100 a4_p100 xs_p100 ys_p100 osc
+N_p100 vc band win_p100 refi_p100 tmp 0 a1_p100 a1b_p100 a2_p100 a2b_p100 a3b_p100 a4_p100 xs_p100 ys_p100 osc
 Vr_p200 refi_p200 0 pulse(0 1 {t_inj - (200)*1e-12 - t_edge/2} {t_edge} {t_edge} 5n 1)
 Vw_p200 win_p200 0 pulse(0 1 {t_inj - (200)*1e-12 - t_lead - t_edge/2} {t_edge} {t_edge} {t_lead + tw - t_edge} 1)
-N_p200 vc band win_p200 refi_p200 a1_p200 a1b_p200 a2_p200 a2b_p200 a3b_p200 a4_p200 xs_p200 ys_p200 osc
-.model osc rpll_osc(i0={i0} g={gvc} c0={c0} cu={cu} vcmid={vcmid} beta={beta} tw={tw}
+N_p200 vc band win_p200 refi_p200 tmp 0 a1_p200 a1b_p200 a2_p200 a2b_p200 a3b_p200 a4_p200 xs_p200 ys_p200 osc
+.model osc rpll_osc (i0={i0} g={gvc} c0={c0} cu={cu} vcmid={vcmid} beta={beta} tw={tw}
 + vth=0.5 vlog=1 vmid=0.5 vamp=0.5)
 .ic v(xs_r0)=1 v(ys_r0)=0 v(xs_m200)=1 v(ys_m200)=0 v(xs_m100)=1 v(ys_m100)=0 v(xs_m40)=1 v(ys_m40)=0 v(xs_p40)=1 v(ys_p40)=0 v(xs_p100)=1 v(ys_p100)=0 v(xs_p200)=1 v(ys_p200)=0
 .tran 1p 20n 0 1p uic

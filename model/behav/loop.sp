@@ -50,9 +50,10 @@ Vref ref 0 pulse(0 1 5n 1p 1p {0.5/fref-1p} {1/fref})
 Vrlg rlg 0 pulse(0 1 {t_rlg} 10p 10p 1 2)
 Vband band 0 {band}
 
-* ---- ring (Verilog-A): inputs VCTRL, band, WIN and the injected edge REFI
-N1 vctrl band win_a refi_a a1 a1b a2 a2b a3b a4 xs ys osc
-.model osc rpll_osc(i0={i0} g={gvc} c0={c0} cu={cu} vcmid={vcmid} beta={beta} tw={tw}
+* ---- ring (Verilog-A): inputs VCTRL, band, WIN, the injected edge REFI, temperature (27 C), RST (low)
+Vtmp tmp 0 27
+N1 vctrl band win_a refi_a tmp 0 a1 a1b a2 a2b a3b a4 xs ys osc
+.model osc rpll_osc (i0={i0} g={gvc} c0={c0} cu={cu} vcmid={vcmid} beta={beta} tw={tw}
 + vth=0.5 vlog=1 vmid=0.5 vamp=0.5)
 
 * ---- analog to logic (comparators at the tap's centre) and back

@@ -5,10 +5,17 @@
 // quadrature pair (xs, ys) = (cos phi, sin phi): OpenVAF has no idtmod, cross, timer,
 // transition or absdelay, and an ever-growing phase state loses resolution.
 //
-//   f     = (I0 + g*(V(vctrl) - VC_MID)) * (1 + tc*(T - 27 C)) / (C0 + band*Cu)
+//   f     = (I0*(1 + tc*dT + tc2*dT^2) + g*(1 + tg*dT)*(V(vctrl) - VC_MID)) / (C0 + band*Cu),
+//           dT = V(temp) - 27: the temperature in C is an input node (a transient runs at one
+//           .temp, so a ramp drives this node); tg = tc, tc2 = 0 is the fit's first law
+//           (I0 + g dV)(1 + tc dT)
 //   phi'  = 2*pi*f - kp*gate*wrap(phi - th)
 //   th'   = 2*pi*f*gate - (1 - WIN)*(1 - REFI)*th/tau_th   (target phase: 0 at the injected edge)
 //   gate  = WIN * REFI                            (from the injected edge until WIN closes)
+//   RST   (phalign or the controller): the ring runs on to its reset state, a1 about to rise
+//         (phi = -dstop), and stays there; released, a1 rises at once. The rate falls linearly
+//         to 0 over the last dstop of phase before the stop, so the stop is smooth; a ring that
+//         RST finds within dstop past the stop (a1 just risen) stands where it is.
 //
 // With kp = -ln(1 - beta)/tw and a gate of area tw, one realignment leaves (1 - beta) of the
 // phase error that the ring had at the injected edge: beta is the realigning factor, linear
@@ -25,11 +32,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rpll_osc(vctrl, band, win, refi, a1, a1b, a2, a2b, a3b, a4, xs, ys);
-    input vctrl, band, win, refi;
+module rpll_osc(vctrl, band, win, refi, temp, rst, a1, a1b, a2, a2b, a3b, a4, xs, ys);
+    input vctrl, band, win, refi, temp, rst;
     output a1, a1b, a2, a2b, a3b, a4;
     inout xs, ys;
-    electrical vctrl, band, win, refi, a1, a1b, a2, a2b, a3b, a4, xs, ys;
+    electrical vctrl, band, win, refi, temp, rst, a1, a1b, a2, a2b, a3b, a4, xs, ys;
     electrical th;
 
     parameter real i0 = 100e-6 from (0:inf);        // A: ring current at VC_MID
@@ -37,7 +44,10 @@ module rpll_osc(vctrl, band, win, refi, a1, a1b, a2, a2b, a3b, a4, xs, ys);
     parameter real c0 = 156.25e-15 from (0:inf);    // C: charge per period, band 0
     parameter real cu = 7.0565e-15 from [0:inf);    // C: per band code (f(0)/f(31) = 2.4)
     parameter real vcmid = 0.6;                     // V: VC_MID = VDD/2
-    parameter real tc = 0.0;                        // 1/K: frequency drift (fitted later)
+    parameter real tc = 0.0;                        // 1/K: I0's temperature coefficient
+    parameter real tc2 = 0.0;                       // 1/K^2: I0's second-order term
+    parameter real tg = 0.0;                        // 1/K: g's temperature coefficient
+    parameter real dstop = 0.05 from (0:1);         // rad: RST's stop, before a1 rises
     parameter real beta = 0.6 from [0:1);           // realigning factor
     parameter real tw = 150e-12 from (0:inf);       // s: gate width (REFI rise to WIN fall)
     parameter real vth = 0.5;                       // V: logic threshold of WIN and REFI
@@ -48,10 +58,11 @@ module rpll_osc(vctrl, band, win, refi, a1, a1b, a2, a2b, a3b, a4, xs, ys);
     parameter real tau_th = 20e-12 from (0:inf);    // s: target phase reset between gates
     parameter real tsc = 1e-12 from (0:inf);        // s: state equation scale (currents ~ mA)
 
-    real f, w, x, y, r2, gw, gr, gate, t, d, kp, wi;
+    real f, w, x, y, r2, gw, gr, gate, t, d, kp, wi, dt, gs, ds, run;
 
     analog begin
-        f = (i0 + g*(V(vctrl) - vcmid)) * (1.0 + tc*($temperature - 300.15))
+        dt = V(temp) - 27.0;
+        f = (i0*(1.0 + tc*dt + tc2*dt*dt) + g*(1.0 + tg*dt)*(V(vctrl) - vcmid))
             / (c0 + V(band)*cu);
         if (f < 1e6) f = 1e6;
         w = 2.0*`M_PI*f;
@@ -68,7 +79,11 @@ module rpll_osc(vctrl, band, win, refi, a1, a1b, a2, a2b, a3b, a4, xs, ys);
         // wrapped phase of the ring relative to the target phase th
         d = atan2(y*cos(t) - x*sin(t), x*cos(t) + y*sin(t));
         kp = -ln(1.0 - beta)/tw;
-        wi = w - kp*gate*d;
+        // RST: the ring's rate, 1 until dstop before the stop phase -dstop, falling to 0 there
+        gs = V(rst)/vlog;  gs = (gs < 0.0) ? 0.0 : ((gs > 1.0) ? 1.0 : gs);
+        ds = atan2(y*cos(dstop) + x*sin(dstop), x*cos(dstop) - y*sin(dstop));   // phi + dstop
+        run = (ds <= -dstop || ds > dstop) ? 1.0 : ((ds < 0.0) ? -ds/dstop : 0.0);
+        wi = w*(1.0 - gs*(1.0 - run)) - kp*gate*d;
 
         // state equations, scaled by tsc: x' = -wi*y + k(1-r2)x, y' = wi*x + k(1-r2)y
         I(xs) <+ tsc*ddt(V(xs)) - tsc*(-wi*y + kamp*(1.0 - r2)*x);

@@ -1,0 +1,105 @@
+`timescale 1ns / 1ps
+// PUKAR behavioural loop: the controller (rtl/pukar_ctrl.sv, unchanged) as ngspice sees it through
+// d_cosim and Icarus Verilog (model/behav/ctrl_loop.sp; the fit bench compiles this file with rtl/).
+// Not product logic: a thin wrapper that stands for the chip's register master.
+//
+// Start sequence (fixed): the controller's reset follows the deck's power-on POR_N; two periods
+// later one register write, TRIM = 0x10 (CALEN off, code 16): the offset calibration needs ofscal's
+// EARLY, and ofscal is not built, so EARLY is tied low and the calibration is not run. Every other
+// register keeps its reset value: CTRL 0x4F (EN, RLGEN, TRKEN, OE; N = 8), LOCKCFG 0xFA (lock after
+// 32 periods of LK, loss after 16, LK blanked 240 periods after a band step).
+// After the write the port reads STATUS and STEPS on alternate periods (PSEL high, PENABLE low: a
+// read has no side effect) and holds each in an output register: the deck's judge reads the flags
+// through the register port, as the chip's host would.
+// Ports: one input and one output vector, most significant bit first in the deck's d_cosim
+// instance (Verilator's shim, built by `ngspice vlnggen`, reorders separate ports; one vector a
+// direction keeps the order). PD and OEN are not wired out: the model's ring follows RST alone (the
+// controller raises RST wherever it raises PD) and has no output clock.
+module pukar_cosim (
+    input  logic [14:0] IN,   // clk_ref (REFD), POR_N, LK, SLIP_UP, SLIP_DN, VC_HI, VC_LO, CNT[7:0]
+    output logic [30:0] OUT   // RST, BAND[4:0], PRESET, CPEN, ALIGN, GEAR, RLG_EN, GATE, NSEL[1:0],
+                              // LOCKED, STATUS[7:0], STEPS[7:0]
+);
+  logic clk_ref, POR_N, LK, SLIP_UP, SLIP_DN, VC_HI, VC_LO;
+  logic [7:0] CNT;
+  logic PD, RST, PRESET, CPEN, ALIGN, GEAR, RLG_EN, GATE, OEN, LOCKED;
+  logic [4:0] BAND;
+  logic [1:0] NSEL;
+  logic [7:0] STATUS, STEPS;
+  assign {clk_ref, POR_N, LK, SLIP_UP, SLIP_DN, VC_HI, VC_LO, CNT} = IN;
+  assign OUT = {RST, BAND, PRESET, CPEN, ALIGN, GEAR, RLG_EN, GATE, NSEL, LOCKED, STATUS, STEPS};
+  logic       psel, penable, pwrite;
+  logic [3:0] paddr;
+  logic [7:0] pwdata, prdata;
+  logic [4:0] trim;
+  logic [1:0] seq;  // 0: wait, 1: write set-up, 2: write access, 3: reads
+
+  pukar_ctrl u_ctrl (
+      .clk_ref(clk_ref),
+      .rst_n  (POR_N),
+      .PSEL   (psel),
+      .PENABLE(penable),
+      .PWRITE (pwrite),
+      .PADDR  (paddr),
+      .PWDATA (pwdata),
+      .PRDATA (prdata),
+      .LK     (LK),
+      .SLIP_UP(SLIP_UP),
+      .SLIP_DN(SLIP_DN),
+      .VC_HI  (VC_HI),
+      .VC_LO  (VC_LO),
+      .CNT    (CNT),
+      .EARLY  (1'b0),
+      .PD     (PD),
+      .RST    (RST),
+      .BAND   (BAND),
+      .PRESET (PRESET),
+      .CPEN   (CPEN),
+      .ALIGN  (ALIGN),
+      .GEAR   (GEAR),
+      .RLG_EN (RLG_EN),
+      .GATE   (GATE),
+      .OEN    (OEN),
+      .NSEL   (NSEL),
+      .TRIM   (trim),
+      .LOCKED (LOCKED)
+  );
+
+  always_ff @(posedge clk_ref or negedge POR_N) begin
+    if (!POR_N) begin
+      seq     <= 2'd0;
+      psel    <= 1'b0;
+      penable <= 1'b0;
+      pwrite  <= 1'b0;
+      paddr   <= 4'd0;
+      pwdata  <= 8'h00;
+      STATUS  <= 8'h00;
+      STEPS   <= 8'h00;
+    end else begin
+      case (seq)
+        2'd0: begin  // TRIM write, set-up phase
+          seq    <= 2'd1;
+          psel   <= 1'b1;
+          pwrite <= 1'b1;
+          paddr  <= 4'd5;
+          pwdata <= 8'h10;
+        end
+        2'd1: begin  // access phase: the write takes effect on the next edge
+          seq     <= 2'd2;
+          penable <= 1'b1;
+        end
+        2'd2: begin  // reads from here on: STATUS first
+          seq     <= 2'd3;
+          penable <= 1'b0;
+          pwrite  <= 1'b0;
+          paddr   <= 4'd2;
+        end
+        default: begin
+          if (paddr == 4'd2) STATUS <= prdata;
+          else STEPS <= prdata;
+          paddr <= (paddr == 4'd2) ? 4'd4 : 4'd2;
+        end
+      endcase
+    end
+  end
+endmodule
