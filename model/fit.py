@@ -663,6 +663,16 @@ def fit(corner, failure=RuntimeError):
     print(f"osc_t_cu_ff = {cut * 1e15:.4f}")
     print(f"osc_t_fit_rms_pct = {100 * np.sqrt(np.mean(errt ** 2)):.3f}")
     print(f"osc_t_fit_max_pct = {100 * np.max(np.abs(errt)):.3f}")
+    # the ramp's law: g with a temperature term of its own, I0 with a second-order one
+    try:
+        law, errr = fit_oscillator_ramp(temp, band, v, f, vmid, ref[4])
+    except ValueError as error:
+        raise failure(f"oscillator fit: {error}") from None
+    print(f"osc_r_tc_ppm_k = {law[4] * 1e6:.2f} (the ramp's law: I0 (1 + tc dT + tc2 dT^2) + g (1 + tg dT) dV)")
+    print(f"osc_r_tc2_ppb_k2 = {law[5] * 1e9:.3f}")
+    print(f"osc_r_tg_ppm_k = {law[6] * 1e6:.2f}")
+    print(f"osc_r_fit_rms_pct = {100 * np.sqrt(np.mean(errr ** 2)):.3f} (over {len(errr)} ring points)")
+    print(f"osc_r_fit_max_pct = {100 * np.max(np.abs(errr)):.3f}")
 
     for temp in TEMPS:
         at = f"({temp:g} C)"
@@ -708,16 +718,6 @@ def fit(corner, failure=RuntimeError):
     cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
     print(f"cpu_min = {cpu / 60:.2f} (ngspice, the measurements and fits above)")
 
-    # the ramp's law: g with a temperature term of its own, I0 with a second-order one
-    try:
-        law, errr = fit_oscillator_ramp(temp, band, v, f, vmid, ref[4])
-    except ValueError as error:
-        raise failure(f"oscillator fit: {error}") from None
-    print(f"osc_r_tc_ppm_k = {law[4] * 1e6:.2f} (the ramp's law: I0 (1 + tc dT + tc2 dT^2) + g (1 + tg dT) dV)")
-    print(f"osc_r_tc2_ppb_k2 = {law[5] * 1e9:.3f}")
-    print(f"osc_r_tg_ppm_k = {law[6] * 1e6:.2f}")
-    print(f"osc_r_fit_rms_pct = {100 * np.sqrt(np.mean(errr ** 2)):.3f} (over {len(errr)} ring points)")
-    print(f"osc_r_fit_max_pct = {100 * np.max(np.abs(errr)):.3f}")
     icps = np.array([pump[t]["icp"] for t in TEMPS])
     ticp = np.polyfit(np.array(TEMPS) - 27.0, icps, 1)[0] / pump[27.0]["icp"]
     ramp_cases(corner, failure, vdd, law, pump[27.0]["icp"], ticp, lpf[27.0], divider[27.0],
