@@ -17,3 +17,7 @@ each step is a context switch with system calls, whether or not the controller h
 `eval()` call in the same thread. 3 us then took 8.7 s, the same as with the outputs tied off. The
 wrapper has one input and one output vector, as the kit notes ask for Verilator (its shim reorders
 separate ports), and the deck's d_cosim instance lists their bits most significant first.
+With Verilator, the fit bench's three runs of the loop with its controller (242 simulated us in
+all, 10 ps maximum step) and both builds cost, as `ramp_cpu_min` (`signoff sim signoff/pukar.toml
+fit --corner C`, 2026-12-20): 10.32 at tt, 11.56 at ss_hot, 12.23 at ff_cold, 11.51 at sf, on a
+machine shared with other benches; the bench's measurements before them cost 9.0-9.3 more.
