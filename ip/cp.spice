@@ -101,4 +101,9 @@ XMO3  DG  DNB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMO4  DG  GRB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMPU2 VCTRL UGB PU2 VDD sg13_lv_pmos w=8u l=0.13u $ boost up switch: about 70 mV at 240 uA
 XMNU2 VCTRL DG  NU2 VSS sg13_lv_nmos w=4u l=0.13u $ boost down switch
+* GEAR low leaves GS, PU2 and NU2 between devices that are all off: tie them to their rails (no
+* node without a DC path; the fit bench's pump deck failed its operating point at fs, -40 C, without)
+XMGU  GS  GEAR VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ GS to VDD: MPV3 without Vds
+XMPUU PU2 GEAR VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ PU2 to VDD: the up boost source without Vds
+XMNDD NU2 GRB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NU2 to VSS: the down boost source without Vds
 .ends
