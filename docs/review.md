@@ -19,14 +19,14 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | D8 pump current scaled with N, loop-gain spread | Icp is one value for every N, set by 0.45 VDD across an rppd of 3 x R1 at R1's width, so Icp R1 tracks; R1, C1, C2 = 17.8 kOhm, 31 pF, 1.6 pF (`ip/lpf.spice`) | `fit` bench: Icp, Icp R1, bandwidth and margin for every N, temperature and band in use; pfdcp bench `icp_r1_v` | built; misses in `signoff/pending` |
 | D9 band search could not resolve one band | fcnt counts A1 / 2 while GATE is high; the controller's search takes the nearer of its two bracketing bands with a one-count correction and flags a failure where the end band cannot reach the target inside vcwin's window (`rtl/ctrl_bsearch.sv`) | logic bench: targets on bands 0, 5, 15, 25, 31 with counts -1, 0, +1 and random +-1; beyond either bank end; planted fault `band_search_one_off`; the loop bench runs the same search on the transistor core (from timed A1 edges) | built; one count is 0.78 % at N = 8, not 0.4 % (`docs/notes/controller-count-resolution.md`); the model search at ss and ff is pending |
 | D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring and replica node | `ring` bench (`fmin_mhz`, `fmax_mhz`, 15 points) | built |
-| D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench cannot acquire within its budget at every corner (`docs/notes/loop-acquisition-time.md`) |
+| D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench acquires within its budget at every corner with the acquisition gear (`docs/notes/loop-acquisition-gear.md`) |
 | D12 phase step too large, spur window too early | the loop's step and spur parts are not built | none yet | pending: loop step and spur benches, with the model comparison |
 
 ## Second review
 
 | case | what was run | state |
 |---|---|---|
-| 1 Replica fed the ring's current but switching at 50 MHz does not have the ring's delay | held for the plan. The replica (two shaping stages and two ring stages, band-loaded like ring nodes) and the injector run from `vrr`, now a follower of the ring's shared-node voltage (review F4). The ring bench prints `offset_ps`, the error at which one window leaves a1's phase unchanged against the lock point, measured with REF running at 50 MHz: -48.9 to +34.1 ps at the 15 points (ring bench runs of this build before the CI run; the CI run's figure is in the README) | row `replica_offset` (within the +-40 ps trim) at every corner and temperature: missed at ff_cold 125 C, in `signoff/pending`; N = 7 and 9 are not run (the bench takes the band nearest 400 MHz) |
+| 1 Replica fed the ring's current but switching at 50 MHz does not have the ring's delay | held for the plan. The replica (two shaping stages and two ring stages, band-loaded like ring nodes) and the injector run from `vrr`, a follower of the ring's shared-node voltage (review F4) whose pass device's gate rides a fixed step above its loop node, so that vrr sits on vr at the fast, hot corner too (`docs/notes/rlg_core-vrr-follower.md`). The ring bench prints `offset_ps`, the error at which one window leaves a1's phase unchanged against the lock point, measured with REF running at 50 MHz (figures in the README) | row `replica_offset` (within the +-40 ps trim) at every corner and temperature; N = 7 and 9 are not run (the bench takes the band nearest 400 MHz) |
 
 ## Review of the first cut (F1 to F8)
 
@@ -35,8 +35,8 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | F1 the ring latches in its even mode; nothing starts it from power-up | RST in rlg_core: two NMOS pull-downs hold a1 and a4 low (a1b high through stage 4); PD opens the whole vti, its VCTRL branch too (`ip/rlg_core.spice`, `docs/notes/rlg_core-power-up-latch.md`, `docs/notes/rlg_core-reset-strength.md`) | `startup` bench: VDD and the bias cell ramped from 0 V, no `.ic`, PD then RST released as the sequencer does, bands 16 and 31; rows `ring_startup`, `ring_start_time`, `ring_reset_holds`, `ring_reset_state`, `ring_pd_current` at every corner and -40/27/125 C, `ring_startup_mismatch` (10 samples at tt); planted fault `ring_reset_never_holds` | built; figures in the README's results table |
 | F2 the ring rows and the band pick used an ideal 10 uA | the ring bench feeds rlg_core from the bias cell (IB1); vti mixes IB with a Vgs/R current so that the drift at fixed VCTRL and band is 6-12 % with the bias cell's real current (`docs/notes/rlg_core-drift-bias-cell.md`); the loop bench finds its band on the core itself | `ring` bench at 15 points, row `ring_drift` and the locked ring rows; `loop` bench's band search | built; misses in `signoff/pending` |
 | F3 nothing drives VCSET | `vcbuf` (`ip/vcbuf.spice`): current-mirror OTA follower of VC_MID, fed by the bias cell's new IB5, on only while PRESET is high; vcwin keeps the string's own VCLO and VCHI | `vcbuf` bench (bias cell, vcbuf, real lpf, from VC_LO and from VC_HI): rows `vcbuf_settle`, `vcbuf_offset`, `vcbuf_offset_mismatch`, `vcbuf_off_current`; planted fault `vcbuf_tenth_current`; the loop bench presets through it | built |
-| F4 the vrr regulator rang and was the largest device | vrr is a PMOS flipped-voltage follower of vr with 16 pF (`docs/notes/rlg_core-vrr-follower.md`); the ring bench measures beta and `offset_ps` with REF running at 50 MHz after vrr has settled (`docs/notes/rlg_core-realign-with-ref.md`) | `ring` bench, rows `realign_beta` and `replica_offset` at 15 points | built; misses in `signoff/pending` |
-| F5 `locked` could not fail on the cases it is meant to catch | the loop bench starts as the controller does: RST released, band searched on the core at VC_MID through vcbuf (five probes, the nearer of the last two), ALIGN, PRESET released at VC_MID with the pump on, the reference at a phase the bench does not choose, realignment on only after 32 periods within +-100 ps; `locked` needs that lock first, exactly one window in every judged period and the PFD error within +-100 ps over the last 50. An acquisition from an arbitrary phase does not fit the 2.5 us (`docs/notes/loop-acquisition-time.md`): the product gains a phase-aligned start (`phalign`, the controller's ALIGN) | `loop` bench at five corners (rows `lock`, `lock_tt`); pytest `tests/test_judge.py` (pump-off waveform held by injection, two windows in a period, realignment never on: each reads 0); logic bench checks ALIGN at the pins | built; N = 7 and 9 (`make loop N=7`, `N=9`) not run in this build |
-| F6 the window opened at a1, not before it | wingen clocked from A3B (two stages ahead of a1) and closed by REFI in one stage; the tap buffers kept (`docs/notes/rlg_core-tap-speed.md`, `docs/notes/wingen-clocked-from-a3b.md`) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9, rows `wingen_lead`, `wingen_close`, `wingen_reopen` at tt, ss_hot, ff_cold; planted fault `wingen_close_without_refi`; the loop bench prints `win_lead_core_ps` and `win_close_core_ps` | built; misses in `signoff/pending` |
-| F7 the corrector did not hold while disabled | while EN is low, SENSE's filter is cut from RF and held at the VDD/2 reference, and the amplifier is parked (its output cut from vc, o1 and the output tied to the mirror node), so XCC keeps the integrator's charge (`ip/dcc.spice`, `docs/notes/dcc-hold-while-disabled.md`; pulling o1 to VDD, as the review proposed, left the duty at 47.3-47.8 % for 80 ns) | `dcc` bench: EN low 150 ns from the settled loop, duty printed 100, 200 and 300 ns after re-enable; rows `duty_reenable` (300 ns, 25 samples x 5 corners) and `duty_reenable_nominal`; planted fault `dcc_amp_not_parked` | built; the bench costs 2.1-2.7 times its former CPU time (`docs/notes/dcc-bench-reenable-cost.md`) |
-| F8 the loop's simulation cost had no room | one continuous loop deck a corner (ngspice in pipe mode, stopped and resumed where the controller acts), at most 2.5 us of whole-core transient; no piece simulated twice; faults aimed at short benches | CPU-minutes per bench in the README, from the final CI run | built |
+| F4 the vrr regulator rang and was the largest device | vrr is a PMOS flipped-voltage follower of vr, its pass device's gate one fixed step (XMUP, XRS, XCS) above the loop node, 19.2 pF plus 0.5 pF (`docs/notes/rlg_core-vrr-follower.md`); the ring bench measures beta and `offset_ps` with REF running at 50 MHz after vrr has settled (`docs/notes/rlg_core-realign-with-ref.md`) | `ring` bench, rows `realign_beta` and `replica_offset` at 15 points | built; figures in the README |
+| F5 `locked` could not fail on the cases it is meant to catch | the loop bench starts as the controller does: RST released, band searched on the core at VC_MID through vcbuf (five probes, the nearer of the last two), ALIGN for two periods, PRESET released at VC_MID with the pump on, the reference at a phase the bench does not choose, realignment on only after 32 periods within +-100 ps; `locked` needs that lock first, exactly one window in every judged period and the PFD error within +-100 ps over the last 50. An acquisition from an arbitrary phase, and then from the search's residual frequency error, does not fit the 2.5 us with the locked loop's pump (`docs/notes/loop-acquisition-time.md`): the product gains a phase-aligned start (`phalign`, the controller's ALIGN; `docs/notes/phalign-armed-window.md`) and an acquisition gear (the controller's GEAR: 9 x Icp and R1/3 until lock; `docs/notes/loop-acquisition-gear.md`) | `loop` bench at five corners (rows `lock`, `lock_tt`); pytest `tests/test_judge.py` (pump-off waveform held by injection, two windows in a period, realignment never on: each reads 0); logic bench checks ALIGN and GEAR at the pins; `make loop N=7` and `N=9` at tt (README) | built; locked at five corners and at N = 7 and 9 (README) |
+| F6 the window opened at a1, not before it | wingen clocked from A3B (two stages ahead of a1) and closed by REFI in one stage; the tap buffers kept, REFI from its own faster tap `rlg_tapr` (`docs/notes/rlg_core-tap-speed.md`, `docs/notes/wingen-clocked-from-a3b.md`, `docs/notes/rlg_core-refi-tap.md`) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9, rows `wingen_lead`, `wingen_close`, `wingen_reopen` at tt, ss_hot, ff_cold; planted fault `wingen_close_without_refi`; the loop bench prints `win_lead_core_ps` and `win_close_core_ps` | built; figures in the README |
+| F7 the corrector did not hold while disabled | while EN is low, SENSE's filter is cut from RF and held at the VDD/2 reference, and the amplifier is parked (its output cut from vc, o1 and the output tied to the mirror node), so XCC keeps the integrator's charge (`ip/dcc.spice`, `docs/notes/dcc-hold-while-disabled.md`; pulling o1 to VDD, as the review proposed, left the duty at 47.3-47.8 % for 80 ns) | `dcc` bench: EN low 150 ns from the settled loop, duty printed 100, 200 and 300 ns after re-enable; row `duty_reenable` (300 ns, 25 samples x 5 corners); planted fault `dcc_amp_not_parked`, checked by hand on a patched copy and out of the sign-off for its cost (`signoff/pending`, dcc_fault_out) | built; the bench costs 2.1-2.7 times its former CPU time (`docs/notes/dcc-bench-reenable-cost.md`) |
+| F8 the loop's simulation cost had no room | one continuous loop deck a corner (ngspice in pipe mode, stopped and resumed where the controller acts), at most 2.5 us of whole-core transient, ending 54 periods after realignment comes on (2.1-2.5 us); no piece simulated twice; faults aimed at short benches; the operating point at ss_hot found with the divider's own DC state (`docs/notes/loop-op-ss-hot.md`) | CPU-minutes per bench in the README, from the final CI run | built |

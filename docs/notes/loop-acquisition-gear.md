@@ -31,3 +31,18 @@ the lock window; at the gear's fall the loop is locked and the pulses are short,
 Icp moves VCTRL by under a millivolt.
 The bandwidth and margin rows (bw_off, pm_off) judge the locked loop (GEAR low); the gear's loop is
 the same loop three times as fast (crossover about 3.3-5 MHz against 50 MHz of reference).
+
+Runs (`signoff sim signoff/pukar.toml loop --corner C`, 2026-12-20, working trees; the figures that
+the README records come from its CI run):
+- tt, before phalign's last fix: band 13, first error +149 ps, realignment-off lock complete at
+  1.19 us, RLG_EN at 1.29 us, judged PFD error 15 ps mean, 28 ps peak, 2.67 mW, 47.2 CPU-minutes
+  for 2.37 us.
+- sf, fs, ff_cold with the same build: locked; ff_cold's stop fell in the first ALIGN period and its
+  UP ran into the release (a cycle slip; lock complete only at 1.41 us), the case that phalign's
+  last fix removes. With that fix: ff_cold locked at 0.89 us (first error +310 ps), fs at 1.17 us
+  (+1218 ps: its stop fell in the first period, so the ring ran one period at its -2.2 % before the
+  release), ss_hot at 0.91 us (+900 ps: at ss_hot the ring's first edge after the restart comes
+  after REFD).
+- N = 7 and 9 at tt (`make loop N=7`, `N=9`): locked at 0.91 and 0.99 us, judged PFD error 14 and
+  13 ps mean, 23 and 24 ps peak.
+- With rlg_core's later vrr follower and REFI tap: tt (band 14) and ss_hot locked at 0.93 and 0.91 us.

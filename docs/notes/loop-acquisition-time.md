@@ -49,3 +49,8 @@ out, none tried yet: a longer loop deck (about 3.5 us a corner: CI's 100 minutes
 cores, not on 2), a preset nearer the final VCTRL than VC_MID (the search's last two counts give
 the band's gain, but vcbuf only copies VC_MID), or a wider loop during acquisition (a second pump
 current and R1, switched by the controller).
+
+Attempt 5 (the acquisition gear, docs/notes/loop-acquisition-gear.md; phalign with a two-period
+ALIGN, docs/notes/phalign-armed-window.md): the loop bench locks at all five corners within the
+2.5 us (`signoff sim` runs of 2026-12-20 in working trees, before the CI run that the README records;
+realignment-off lock complete at 0.89-1.19 us, `locked` 1 everywhere).
