@@ -22,13 +22,13 @@ ring: a1 → a2 → a3 → a4 → (crossed) → a1, all stages on vr fed by vti(
       RST holds a1 low and a1b high, PD turns vti off (review F1)                       │
 A3B ─► divider (3 × extended-range 2/3, N = 7/8/9) ─► DIVRT (retimed by A3B) ─► pfd ◄──┘
 A3B ─► wingen (samples EOC, reset by REFI) ─► WIN (and RLG_EN)   (review D2, F6)
-pfd ─UP/DN─► cp (30 uA) ─► lpf (R1 rppd; C1, C2 cap_cmim; PRESET to VCSET) ─ VCTRL ─► vti
+pfd ─UP/DN─► cp (30 uA; 9 x with GEAR) ─► lpf (R1 rppd, R1/3 with GEAR; C1, C2 cap_cmim; PRESET to VCSET) ─ VCTRL ─► vti
 bias VCMID ─► vcbuf ─ VCSET (while PRESET; review F3)
-ALIGN, EOC, REF ─► phalign ─► RST: the ring stopped at its end of count, restarted by REF
+ALIGN, EOC, REF ─► phalign ─► RST: the ring stopped at its end of count, restarted by REF (ALIGN: two periods)
 VCTRL ─► vcwin (VC_LO / VC_HI)     UP/DN ─► lksense (LK, slips)     A1 ─► fcnt (/2, count)
 A2/A2B ─► dcc (threshold-moved buffer, RC integrator, error amp) ─► outbuf ─► CLK_ADC (0.5 pF)
 bias (constant-gm, start-up) ─► IB1..IB5, VCLO/VCMID/VCHI
-controller (rtl/, clk_ref): PD, RST, ALIGN, band, PRESET, CPEN, RLG_EN, GATE, OEN, NSEL; reads
+controller (rtl/, clk_ref): PD, RST, ALIGN, band, PRESET, CPEN, GEAR, RLG_EN, GATE, OEN, NSEL; reads
    LK, slips, VC_HI/VC_LO, the count; register block (docs/controller.md)
 ```
 
@@ -131,7 +131,7 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 |---|---|
 | `ip/` | the leaf cells, hand-written SPICE, and `pukar_core.spice` |
 | `bench/` | ngspice decks: ring, pfdcp, dcc, wingen, startup, vcbuf |
-| `model/` | `rpll.py` (linear RPLL model, band pick), `va/` and `behav/` (behavioural loop), `run.py` (the loop and fit benches), `fit.py` (the fit bench) |
+| `model/` | `rpll.py` (linear RPLL model, band pick), `va/` and `behav/` (behavioural loop; `behav/ctrl_loop.sp` with the controller), `cosim/` (the controller's wrapper for ngspice's d_cosim), `run.py` (the loop and fit benches), `fit.py` (the fit bench), `acquire.py` (acquisition time, with and without the gear) |
 | `rtl/`, `tb/` | the controller in SystemVerilog (register map: `docs/controller.md`), its behavioural plant, self-checking bench and `run_logic.sh` (the logic bench) |
 | `tests/faults/` | planted faults: patches that signoff applies to a copy (each says so in its first lines) |
 | `signoff/` | `pukar.toml`, the locked `pukar.limits.toml`, `pending` |

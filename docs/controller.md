@@ -200,9 +200,10 @@ of lock (LK, slip, in and after a step); again after a commanded relock (N, manu
 acquisition time-out and EN off and on. GEAR is judged at the pins in every case: high at each
 release of the pump, only with the pump on and never with PRESET, RLG_EN, PD or RST, and low in
 LOCK (also with realignment disabled).
-Run (`signoff sim signoff/pukar.toml logic --corner tt`, 2026-12-20): failures 0, checks 343,
-lint_warnings 0, latches 0, 1525 generic cells; 5.0 s wall. After loss of lock was gathered into
-one branch of the sequencer (`bash tb/run_logic.sh`, the same day): failures 0, checks 343, 1462 cells. The same bench built with Verilator 5
+Run (`bash tb/run_logic.sh`, 2026-12-20, with GEAR and the two-period ALIGN): failures 0, checks
+345, lint_warnings 0, latches 0, 1469 generic cells (the CI run's figures are in the README). Before
+GEAR (`signoff sim signoff/pukar.toml logic --corner tt`, the same day): failures 0, checks 343,
+1462 cells after loss of lock was gathered into one branch of the sequencer. The same bench built with Verilator 5
 (`verilator --binary --timing -Wno-fatal --top-module tb_pukar_ctrl tb/pukar_plant.sv
 tb/tb_pukar_ctrl.sv rtl/*.sv`, not part of the script; its twelve warnings are width warnings in
 the bench, none in rtl/) printed the same: failures 0, checks 343, two band steps in the ramp with
