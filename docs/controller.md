@@ -201,7 +201,7 @@ acquisition time-out and EN off and on. GEAR is judged at the pins in every case
 release of the pump, only with the pump on and never with PRESET, RLG_EN, PD or RST, and low in
 LOCK (also with realignment disabled).
 Run (`bash tb/run_logic.sh`, 2026-12-20, with GEAR and the two-period ALIGN): failures 0, checks
-345, lint_warnings 0, latches 0, 1469 generic cells (the CI run's figures are in the README). Before
+345, lint_warnings 0, latches 0, 1481 generic cells (the CI run's figures are in the README). Before
 GEAR (`signoff sim signoff/pukar.toml logic --corner tt`, the same day): failures 0, checks 343,
 1462 cells after loss of lock was gathered into one branch of the sequencer. The same bench built with Verilator 5
 (`verilator --binary --timing -Wno-fatal --top-module tb_pukar_ctrl tb/pukar_plant.sv
