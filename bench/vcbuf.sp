@@ -42,6 +42,8 @@
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vpre preset 0 pwl(0 0 20n 0 20.1n {vdd} 320n {vdd} 320.1n 0)
+* the acquisition gear off (as during a preset: the controller raises GEAR only with the pump on)
+vgear gear 0 0
 
 * ---- copy lo: from VC_LO ----
 xbl pd ib1l ib2l ib3l ib4l ibl vclol vcmidl vchil vdd 0 bias
@@ -50,7 +52,7 @@ vmil ibl ibml 0
 vmdl vdd vddl 0
 vmsl vssl 0 0
 xvl vcmidl preset ibml vcsetl vddl vssl vcbuf
-xll vctrll preset vcsetl vdd 0 lpf
+xll vctrll preset gear vcsetl vdd 0 lpf
 
 * ---- copy hi: from VC_HI ----
 xbh pd ib1h ib2h ib3h ib4h ibh vcloh vcmidh vchih vdd 0 bias
@@ -58,7 +60,7 @@ vmih ibh ibmh 0
 vmdh vdd vddh 0
 vmsh vssh 0 0
 xvh vcmidh preset ibmh vcseth vddh vssh vcbuf
-xlh vctrlh preset vcseth vdd 0 lpf
+xlh vctrlh preset gear vcseth vdd 0 lpf
 
 .ic v(vctrll)={0.35*vdd} v(xll.vc1)={0.35*vdd} v(vctrlh)={0.65*vdd} v(xlh.vc1)={0.65*vdd}
 
