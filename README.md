@@ -37,71 +37,83 @@ Cells and ports: `docs/blocks.md`. One block a file under `ip/`; `ip/pukar_core.
 ## Results
 
 Every figure below is printed by a bench of `signoff/pukar.toml`. "CI run" is the whole of
-`.ci/run` (pytest, then `signoff run signoff/pukar.toml`) on a clean clone, 2026-12-20, at commit
-2bc8f3b; its report was `build/signoff/pukar/report.json`. That run ended SIGNOFF FAIL: the
-startup bench's PD current, a dcc row that its deck cannot run without mismatch models, and two
-planted faults whose rows also failed on the clean copy; the commits after it fix or re-aim those
-(below) and were not run through the whole CI again. All blocks are schematics (no layout yet).
-Rows not met or not built stand in `signoff/pending`, with their reasons.
+`.ci/run` (pytest, then `signoff run signoff/pukar.toml`) on a clean clone with an empty HOME,
+2026-12-20, at commit 839ae7c; its report was `build/signoff/pukar/report.json`. That run took
+68.2 minutes wall (4089 s) and ended SIGNOFF FAIL on one cause: the vcbuf bench's deck still
+instanced lpf without its new GEAR port, so every vcbuf row gave no value and the planted fault
+vcbuf_tenth_current, aimed at one of them, could catch nothing. Fixed after that run (the deck ties
+GEAR low); then, with `signoff sim`, the vcbuf bench at all five corners (every row met: settling
+96.7-111.8 ns, offset -0.95 to +1.60 mV, with mismatch -3.21 to +4.86 mV, off current 10.4-65.2 nA)
+and the fault on a patched copy at tt (settling 299.8 ns against 200: caught). The whole CI was not
+run again after that fix. 67 pytest cases passed. All blocks are schematics (no layout yet). Rows not
+met or not built stand in `signoff/pending`, with their reasons.
 
 | row (limit) | figure (CI run) | where | state |
 |---|---|---|---|
-| lock: locks at every corner | not locked at tt, sf, fs, ff_cold within the bench's 2.5 us; ss_hot: the operating point of the first piece failed | loop bench, 5 corners | pending |
-| lock_tt (project row) | 0 (band 13; a cycle slip after the release) | loop bench, tt | pending |
-| power <= 12 mW (tt) | 2.63 mW over the last 50 periods of the unlocked run; since then the bench prints the locked loop's power only (nan unlocked) | loop bench, tt | pending |
-| ring_fmin <= 340 MHz | 317.6 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell | met |
-| ring_fmax >= 460 MHz | 555.8 MHz worst (ss_hot, 125 C) | ring bench, 15 points | met |
-| band_step <= 5 % | 4.34 % worst (ss_hot, 27 C) | ring bench, 15 points | met |
-| band_overlap >= 3 % | 4.55 % worst (ss_hot, 125 C) | ring bench, 15 points | met |
-| realign_beta 0.6-0.9 (D3, D7, F4) | 0.657-0.889, REF running | ring bench, 15 points | met |
-| replica_offset within +-40 ps (second review, case 1) | -54.0 ps (ff_cold, 125 C) to +26.8 ps | ring bench, 15 points | pending |
-| ring_drift 6-12 % (D5, F2; project row) | 7.57-9.55 % | ring bench, 15 points | met |
-| bw_off 0.8-3 MHz (model) | 1.65-2.71 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners | met |
-| pm_off >= 55 deg (model) | 58.9 deg worst (ff_cold) | fit bench, 5 corners | met |
-| static_phase_error <= 50 ps | 31.8 ps worst (ss_hot) | pfdcp bench, 25 mismatch samples x 5 corners | met |
+| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot | loop bench, 5 corners | met |
+| lock_tt (project row) | 1 | loop bench, tt | met |
+| power <= 12 mW (tt) | 2.75 mW over the judged periods (2.25-3.34 mW at the five corners) | loop bench | met |
+| ring_fmin <= 340 MHz | 315.4 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell | met |
+| ring_fmax >= 460 MHz | 555.6 MHz worst (ss_hot, 125 C) | ring bench, 15 points | met |
+| band_step <= 5 % | 4.35 % worst (ss_hot, 27 C) | ring bench, 15 points | met |
+| band_overlap >= 3 % | 4.64 % worst (ss_hot, 125 C) | ring bench, 15 points | met |
+| realign_beta 0.6-0.9 (D3, D7, F4) | 0.712-0.868, REF running | ring bench, 15 points | met |
+| replica_offset within +-40 ps (second review, case 1) | -30.4 ps (ff_cold, 27 C) to +23.7 ps (ss_hot, 27 C) | ring bench, 15 points | met |
+| ring_drift 6-12 % (D5, F2; project row) | 7.53-9.57 % | ring bench, 15 points | met |
+| bw_off 0.8-3 MHz (model) | 1.66-2.72 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners | met |
+| pm_off >= 55 deg (model) | 58.8 deg worst (ff_cold) | fit bench, 5 corners | met |
+| ramp_lol = 0, ramp_slips = 0 (model with the controller) | 0 and 0 at every corner | fit bench: 200 us, -40 to 125 C, controller through d_cosim | met |
+| ramp_band_steps >= 1 | 2 at every corner | fit bench | met |
+| ramp_settle <= 5 us | 0.52-0.70 us | fit bench | met |
+| model_powerup, model_bandfail (project rows) | 1 and 1 at every corner | fit bench: the same loop from power-up, and with a target beyond a bank end | met |
+| static_phase_error <= 50 ps | 40.6 ps worst (ss_hot) | pfdcp bench, 25 mismatch samples x 5 corners | met |
 | duty 48.5-51.5 % | 49.69-50.30 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input | met |
-| duty_reenable 48.5-51.5 %, 300 ns after re-enable (F7; project row) | 49.95-50.26 % at tt (25 samples; the row now runs at every corner) | dcc bench | met |
-| wingen_lead >= 150 ps (D2, F6) | 187.4 ps worst (ss_hot) | wingen bench on rlg_core, N = 7, 8, 9, tt/ss_hot/ff_cold | met |
-| wingen_close <= 300 ps (D2, F6) | 332.8 ps at ss_hot, 300.0 at tt, 292.6 at ff_cold | wingen bench | pending |
+| duty_reenable 48.5-51.5 %, 300 ns after re-enable (F7; project row) | 49.78-50.31 % | dcc bench, 25 samples x 5 corners | met |
+| wingen_lead >= 150 ps (D2, F6) | 185.9 ps worst (ss_hot) | wingen bench on rlg_core, N = 7, 8, 9, tt/ss_hot/ff_cold | met |
+| wingen_close <= 300 ps (D2, F6) | 257.1 ps worst (ss_hot); 228.7 at ff_cold | wingen bench | met |
 | wingen_reopen = 0 | 0 | wingen bench | met |
-| ring_startup >= 90 % (F1; project row) | 99.2-101.3 % | startup bench, 15 points, power-up with the bias cell | met |
-| ring_startup_mismatch >= 90 % | 98.9-100.2 % | startup bench, tt, 10 samples | met |
+| ring_startup >= 90 % (F1; project row) | 99.3-101.3 % | startup bench, 15 points, power-up with the bias cell | met |
+| ring_startup_mismatch >= 90 % | 98.95-100.25 % | startup bench, tt, 10 samples | met |
 | ring_start_time <= 1 period | 0.34 periods worst | startup bench, 15 points | met |
 | ring_reset_holds = 0, ring_reset_state >= 60 % | 0; 92.4 % worst | startup bench, 15 points | met |
-| ring_pd_current <= 5 uA | 111-532 uA in the CI run; fixed after it, DC checks 0.04-5.5 uA (5.5 at ff, 1.26 V, 125 C) | startup bench | pending |
-| vcbuf_settle <= 200 ns (F3) | 96.3-112.0 ns | vcbuf bench, 5 corners | met |
-| vcbuf_offset +-3 mV / with mismatch +-5 mV | -0.95 to +1.60 mV / -4.00 to +3.74 mV | vcbuf bench (25 samples x tt, ss_hot, ff_cold) | met |
-| vcbuf_off_current <= 100 nA | 10.4-65.2 nA | vcbuf bench | met |
-| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 343; 0; 0 | logic bench | met |
-| jitter, ramp rows, spur, step_agreement, flow rows | not built | | pending |
+| ring_pd_current <= 5 uA | 3.95 uA worst (ff_cold, 125 C) | startup bench, 15 points | met |
+| vcbuf rows (F3) | no value in the CI run (the deck's lpf port); met at five corners after the fix, above | vcbuf bench | met after the CI run |
+| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 345; 0; 0 | logic bench | met |
+| jitter, spur, step_agreement, flow rows | not built | | pending |
 
-Planted faults in the CI run: ring_reset_never_holds, vcbuf_tenth_current, band_search_one_off,
-blanking_never_ends caught; wingen_close_without_refi aimed at wingen_close, which failed on the
-clean copy too, so it is now aimed at a one-run ff_cold row; dcc_amp_not_parked aimed at a row the
-deck cannot run, now out of the sign-off (its cost, `signoff/pending`). After those edits, with
-`signoff sim`: the startup bench at ff_cold, 125 C (ring_pd_current 5.46 uA, every other startup
-row met), and the two re-aimed faults on patched copies (wingen_close_ff 376.6 ps at ff_cold,
-ring_reset_holds_tt 208 crossings at tt: both caught; clean: 292.6 ps and 0 in the CI run).
+Planted faults in the CI run: ring_reset_never_holds, band_search_one_off, blanking_never_ends and
+wingen_close_without_refi caught; vcbuf_tenth_current could catch nothing there (its row gave no
+value on the clean copy) and is caught on a patched copy after the fix (above). dcc_amp_not_parked
+is out of the sign-off for its cost (`signoff/pending`).
 
 The loop bench starts the core as the controller does (review F5): ring held by RST at the
 operating point, released; band search on the core at VC_MID through vcbuf (five probes; the
-steps, frequencies and counts are printed); ALIGN (the ring stopped at its end of count and
-restarted by the reference, `phalign`); PRESET released, pump on, reference at a phase the bench
-does not choose; realignment on only after 32 periods within +-100 ps. In the CI run the first
-PFD error after the restart was +0.84 ns at tt, +0.18 ns at sf, +0.70 ns at fs, and the 0.5-1.5 %
-frequency error of the band found then built it up faster than the loop took it down within
-2.5 us (`docs/notes/loop-acquisition-time.md`). With the first-cut rlg_core, the same bench locked
-at tt (working-tree run: lock with realignment off at 1.07 us, realignment on at 1.17 us, PFD
-error -43 ps mean and 52 ps peak over the last 50 periods, 2.41 mW, window lead on a1 in the core
-60 ps). N = 7 and 9 were not run.
+steps, frequencies and counts are printed); ALIGN for two periods (the ring stopped at its end of
+count and restarted by the reference, `phalign`); PRESET released, pump on in its acquisition gear
+(GEAR: 9 x Icp and R1/3, `docs/notes/loop-acquisition-gear.md`), reference at a phase the bench does
+not choose; realignment on, and GEAR off, only after 32 periods within +-100 ps; the last 50 periods
+judged. CI run, five corners:
 
-Other figures (CI run): Kvco 102-143 MHz/V at the band nearest 400 MHz (ring bench, 15 points);
-fit: Icp and the oscillator fit per corner (`fit` bench's output); CLK_ADC edges 80-84 ps at tt,
-111-121 ps at ss_hot (dcc bench).
+| corner | band | first PFD error | lock with realignment off complete | judged PFD error mean / peak | window lead on a1 / close after it (core) | power |
+|---|---|---|---|---|---|---|
+| tt | 14 | +937 ps | 1.01 us | 21.7 / 32.5 ps | 330 / 192 ps | 2.75 mW |
+| sf | 15 | +373 ps | 0.91 us | 16.9 / 24.8 ps | 328 / 197 ps | 2.83 mW |
+| fs | 13 | +1183 ps | 1.17 us | 22.2 / 31.0 ps | 341 / 183 ps | 2.69 mW |
+| ff_cold | 23 | +268 ps | 0.89 us | -3.2 / 16.0 ps | 351 / 191 ps | 3.34 mW |
+| ss_hot | 7 | +919 ps | 0.91 us | 39.5 / 51.9 ps | 303 / 202 ps | 2.25 mW |
 
-Plots: `docs/plots/lock_tt.png` (the CI run's tt loop: VCTRL, PFD error, WIN and RLG_EN; not
-locked), `docs/plots/tuning_tt.png` (tuning curves from the CI run's ring bench at tt, 27 C, drawn
-by `model/plot_tuning.py`), `docs/plots/model_lock.png` (the behavioural loop; `python3 model/behav.py`).
+N = 7 and 9 at tt (`make loop N=7`, `make loop N=9`, working trees of 2026-12-20 with the build
+before rlg_core's last vrr and REFI-tap edits): locked, band 19 and 10, lock with realignment off
+complete at 0.91 and 0.99 us, judged PFD error 14.0 / 23.3 ps and 13.1 / 23.6 ps (mean / peak),
+2.69 and 2.78 mW (`docs/plots/lock_tt_n7.png`, `lock_tt_n9.png`).
+
+Plots: `docs/plots/lock_tt.png` (the loop at tt, N = 8: VCTRL, PFD error, WIN, RLG_EN and GEAR;
+from a `signoff sim` run of 2026-12-20 before phalign's last fix and rlg_core's last edits: band 13,
+locked, 15 ps mean), `docs/plots/lock_tt_n7.png`, `lock_tt_n9.png` (above), `docs/plots/ramp_tt.png`
+(the fit bench's ramp at tt: temperature, band, VCTRL, PFD error; `signoff sim` of 2026-12-20),
+`docs/plots/tuning_tt.png` (tuning curves from an earlier CI run's ring bench at tt, 27 C, drawn by
+`model/plot_tuning.py`), `docs/plots/model_lock.png` (the older behavioural loop; `python3
+model/behav.py`).
 
 
 ## Commands
@@ -140,23 +152,22 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 ## CI time per bench
 
-The CI run above (8 cores, `signoff run` with 8 workers, one ngspice thread a run): 93.9 minutes wall
-and 434 CPU-minutes for the whole of `.ci/run`; the planted faults took 38 of those minutes, run one
-after another (the startup fault reran its row's 15 points twice). Since then the startup and
-wingen faults aim at one-run rows and the dcc fault is out, which takes most of those 38 minutes
-off; that was not measured. Wall minutes a run, from each run folder's file times, eight runs side
+The CI run above (8 cores, `signoff run` with 8 workers, one ngspice thread a run): 68.2 minutes
+wall for the whole of `.ci/run`; the sign-off's spec group took 64 of them and the planted faults
+3.7 (run one after another). Wall minutes a run, from each run folder's file times, eight runs side
 by side:
 
 | bench | runs | minutes a run (mean / most) | minutes in all |
 |---|---|---|---|
-| loop (one continuous transient, at most 2.5 us of the whole core; 1.42 us in this run) | 5 | 29.1 / 38.1 (ss_hot ended at its operating point) | 145.3 |
-| ring (bias cell; bands, drift over three temperatures, beta and offset with REF running) | 15 | 8.4 / 9.9 | 125.4 |
-| dcc (mismatch, re-enable sequence) | 125 | 0.41 / 0.51 | 51.3 |
-| fit (ring, pump, filter, delays at three temperatures; model) | 5 | 10.1 / 10.6 | 50.3 |
-| startup (power-up, bands 16 and 31) | 25 | 1.39 / 1.72 | 34.8 |
-| pfdcp (mismatch) | 125 | 0.15 / 0.19 | 19.1 |
-| wingen (rlg_core, divider, wingen; N = 7, 8, 9) | 3 | 2.04 / 2.28 | 6.1 |
-| vcbuf (nominal and mismatch) | 80 | 0.06 / 0.08 | 4.7 |
-| logic (lint, synthesis, bench) | 1 | 0.05 | 0.1 |
+| loop (one continuous transient of the whole core, 2.07-2.27 us of the 2.5 us allowed) | 5 | 40.9 / 43.5 | 204.3 |
+| ring (bias cell; bands, drift over three temperatures, beta and offset with REF running) | 15 | 6.65 / 7.95 | 99.8 |
+| fit (ring, pump, filter, delays at three temperatures; model; the ramp, power-up and band-fail loops with the controller) | 5 | 19.4 / 20.0 | 96.9 |
+| dcc (mismatch, re-enable sequence) | 125 | 0.37 / 0.48 | 46.2 |
+| startup (power-up, bands 16 and 31) | 26 | 1.43 / 1.80 | 37.1 |
+| pfdcp (mismatch) | 125 | 0.13 / 0.19 | 16.3 |
+| wingen (rlg_core, divider, wingen; N = 7, 8, 9) | 3 | 2.19 / 2.89 | 6.6 |
+| vcbuf (no value in this run: each run stopped at the deck's error) | 80 | 0.00 | 0.3 |
+| logic (lint, synthesis, bench) | 1 | 0.06 | 0.1 |
 
+The loop bench's ngspice alone took 34.7-42.8 CPU-minutes a corner (its printed `ngspice_cpu_min`).
 On a 2-core machine this CI would not fit in 120 minutes.
