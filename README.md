@@ -123,12 +123,15 @@ Two commands do all on a fresh machine (Debian, with the tools below):
     make loop    # the main job: the transistor loop at tt, writes docs/plots/lock_tt.png
     make test    # the tests: pytest on the model, then the whole sign-off (signoff run)
 
-`make loop N=7` and `make loop N=9` run the loop at 350 and 450 MHz (plots `lock_tt_n7.png`,
-`lock_tt_n9.png`); `make logic` runs the controller's lint, synthesis and self-checking bench.
+`make loop` passes only when the run printed `locked = 1` (signoff sim's own exit status is
+non-zero while a loop row, step_agreement, is still pending). `make loop N=7` and `make loop N=9`
+run the loop at 350 and 450 MHz (plots `lock_tt_n7.png`, `lock_tt_n9.png`); `make logic` runs the
+controller's lint, synthesis and self-checking bench.
 
 Tools the project needs: `ngspice` (45), `openvaf`, Python 3.11 (the Makefile makes a venv with
 numpy, scipy, control, matplotlib and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5,
-Icarus Verilog and a Yosys with `read_slang` built in (the logic bench), and
+Icarus Verilog and a Yosys with `read_slang` built in (the logic bench), g++ (the fit bench builds
+the controller for ngspice's d_cosim with `ngspice vlnggen`), and
 **`signoff`**, the project's sign-off command (`signoff run signoff/pukar.toml`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, `signoff/pending`, which CI prints.
