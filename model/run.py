@@ -11,8 +11,9 @@ VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the last two)
 reference periods (phalign stops the ring at its end of count and restarts it from the reference);
 VCTRL released from VC_MID with the pump on in its acquisition gear (GEAR: 9 x Icp, R1/3) and the
 reference at a phase the bench does not choose; realignment off until the PFD error has stayed
-within +-100 ps for 32 periods, then on with GEAR low; the last 50 periods judged. It prints, as `name = number`: the search's steps, locked, locked_off, the PFD error, the
-ring's pre-realignment error at a1 (review D1), the window's lead on a1 in the core (F6), power.
+within +-100 ps for 32 periods, then on with GEAR low; the last 50 periods judged. It prints, as
+`name = number`: the search's steps, locked, locked_off, the PFD error, the ring's pre-realignment
+error at a1 (review D1), the window's lead on a1 in the core (F6), power.
 Exits non-zero when a simulation fails.
 
 fit (model/fit.py): ring, pump, filter and delays at -40, 27, 125 C; the oscillator's fit; bw_off, pm_off.
@@ -311,10 +312,10 @@ def search_band(pipe, f_target, vdd, t0):
 def loop(corner, n=N_DEFAULT):
     vdd, tref, f_target = corner.vdd, 1 / FREF, n * FREF
     nsel = n - 7
+    nsel1, nsel0 = ((nsel >> 1) & 1) * vdd, (nsel & 1) * vdd
     body = LOOP_DECK.format(root=ROOT, vdd=vdd, t_ref0=f"{T_REF0 - 50e-12:.4e}", t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}",
-                            nsel1=((nsel >> 1) & 1) * vdd, nsel0=(nsel & 1) * vdd,
-                            **band_levels(16, vdd, prefix="b"))
-    body += divider_rest(corner, vdd, ((nsel >> 1) & 1) * vdd, (nsel & 1) * vdd)
+                            nsel1=nsel1, nsel0=nsel0, **band_levels(16, vdd, prefix="b"))
+    body += divider_rest(corner, vdd, nsel1, nsel0)
     pipe = Pipe(corner, "loop", body, LOOP_SAVES, T_BUDGET, "10p", "50p", minutes=90)
     try:
         # 1. start-up: RST released once the bias has settled
