@@ -31,13 +31,17 @@ proc W {layer wd x1 y1 x2 y2} {
         R $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
     }
 }
-# vias: a 0.26 um cut area with both metals extended 0.05 um (directional enclosure)
+# vias: a 0.26 um cut area with both metals extended (directional enclosure)
 array set vlo {via1 m1 via2 m2 via3 m3 via4 m4}
 array set vhi {via1 m2 via2 m3 via3 m4 via4 m5}
 proc V {via x y} {
     global vlo vhi
-    R $vlo($via) [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    R $vhi($via) [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    # pads of 0.4 um above Metal2 (Metal3/4 minimum area 0.144 um2)
+    set a [expr {$via eq "via1" ? 0.18 : 0.2}]
+    set b [expr {$via eq "via1" ? 0.18 : 0.2}]
+    if {$via eq "via2"} { set a 0.18 }
+    R $vlo($via) [expr {$x - $a}] [expr {$y - $a}] [expr {$x + $a}] [expr {$y + $a}]
+    R $vhi($via) [expr {$x - $b}] [expr {$y - $b}] [expr {$x + $b}] [expr {$y + $b}]
     R $via [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 # stack from metal A to metal B (1..5) at x y
@@ -184,3 +188,125 @@ proc stage {name n1 p1 n3 p3} {
     P VSS m1 0 0 $wd 0.5
     return $wd
 }
+
+# ---- rlg_tap / rlg_tapr: two inverters, IN on the left edge, OUT on the right ----------------
+# Same rows as a stage (VSS rail, NMOS, channel, PMOS, VDD rail; the well is VDD), L 0.13 um.
+proc tap {name wn1 wp1 wn2 wp2} {
+    global SH
+    newcell $name
+    set l 0.13
+    # the output PMOS in fingers of at most 2 um
+    set np2 [expr {int(ceil($wp2 / 2.0))}]
+    set wp2 [expr {$wp2 / $np2}]
+    set h [half $l 1]
+    set hb [half $l $np2]
+    set xa [expr {0.9 + $h}]
+    set xm [expr {$xa + $h + 0.45}]
+    set xb [expr {$xm + 0.45 + $hb}]
+    set xo [expr {$xb + $hb + 0.45}]
+    set wd [expr {$xo + 0.9}]
+    set yn 4.0; set yp 6.2
+    ptap 0 0 $wd 0.5
+    R nwell 0 5.85 $wd $SH
+    ntap 0.3 10.5 [expr {$wd - 0.3}] 11.0
+    set sA [nmos $xa $yn $wn1 $l 1]; set sAp [pmos $xa $yp $wp1 $l 1]
+    set sB [nmos $xb $yn $wn2 $l 1]; set sBp [pmos $xb $yp $wp2 $l $np2]
+    foreach {s w} [list $sA $wn1 $sB $wn2] {
+        foreach x [even $s] { R m1 [expr {$x - 0.13}] 0.25 [expr {$x + 0.13}] [expr {$yn - $w + 0.2}] }
+    }
+    foreach {s w} [list $sAp $wp1 $sBp $wp2] {
+        foreach x [even $s] { R m1 [expr {$x - 0.13}] [expr {$yp + $w - 0.2}] [expr {$x + 0.13}] 10.75 }
+    }
+    foreach x [list $xa $xb] { R m1 [expr {$x - 0.15}] [expr {$yn + 0.14}] [expr {$x + 0.15}] [expr {$yp - 0.14}] }
+    # drains: first inverter to m (a Metal2 vertical at xm, on to the second gate), second to OUT
+    set ynt [expr {$yn - 0.25}]; set ypt [expr {$yp + 0.25}]
+    foreach {s sp xv} [list $sA $sAp $xm $sB $sBp $xo] {
+        set x [lindex $s 1]
+        V via1 $x $ynt; W m2 0.26 $x $ynt $xv $ynt
+        foreach x [odd $sp] { V via1 $x $ypt; W m2 0.26 $x $ypt $xv $ypt }
+        W m2 0.3 $xv $ynt $xv $ypt
+    }
+    V via1 $xb 4.9; W m2 0.26 $xm 4.9 $xb 4.9
+    V via1 $xa 5.15; W m2 0.26 0.2 5.15 $xa 5.15
+    W m2 0.26 $xo 5.15 [expr {$wd - 0.2}] 5.15
+    P IN  m2 0 5.02 0.4 5.28
+    P OUT m2 [expr {$wd - 0.4}] 5.02 $wd 5.28
+    P VDD m1 0 10.5 $wd 11.0
+    P VSS m1 0 0 $wd 0.5
+    return $wd
+}
+
+# ---- rlg_bank / rlg_bankj: five switched MIM caps on node N --------------------------------
+# One row of caps (bit 4 first, next to N's stack at the left edge), each cap's switch under
+# it. N: the caps' top plates joined by a TopMetal1 strap, down to Metal4 at the left edge.
+# Bottom plate k: a Metal5 tab in the gap right of cap k (Via4 0.81 um from the MIM), a
+# Metal3 drop to the switch's drain track on Metal2. B0..B4: Metal3 lines across the cell
+# under cap 4 (the banks of a column abut), gates up on Metal1 and over on Metal2.
+# Each cap is the generator's, of the schematic's w (x) and l (y); switch fingers <= 2.2 um.
+set BH 11.8
+proc bank {name caps sws} {
+    global BH
+    newcell $name
+    set yc 5.7
+    ptap 0 0 1 0.5
+    # N's stack: TopMetal1 pad, TopVia1, Metal5 island, Via4, Metal4 port
+    R m6 0.4 [expr {$yc - 0.9}] 2.2 [expr {$yc + 0.9}]
+    R m5 0.75 [expr {$yc - 0.55}] 1.85 [expr {$yc + 0.55}]
+    R via5 0.99 [expr {$yc - 0.31}] 1.61 [expr {$yc + 0.31}]
+    V via4 1.3 $yc
+    W m4 0.4 0 $yc 1.3 $yc
+    P N m4 0 [expr {$yc - 0.2}] 0.4 [expr {$yc + 0.2}]
+    set px 2.8
+    set xB {}
+    set k 4
+    set capx {}
+    foreach {cw cl} [lreverse_pairs $caps] {
+        set pw [expr {$cw + 1.2}]; set ph [expr {$cl + 1.2}]
+        set cx [expr {$px + $pw / 2.0}]
+        set c [gen "c$cw/$cl" cap_cmim "w $cw l $cl"]
+        place $c $cx $yc
+        lappend capx [list $k $px $cx [expr {$px + $pw}] [expr {$yc - $ph / 2.0}]]
+        set px [expr {$px + $pw + 1.15}]
+        incr k -1
+    }
+    set wd [expr {$px - 0.4}]
+    R m6 0.4 [expr {$yc - 0.9}] [expr {[lindex $capx end 2]}] [expr {$yc + 0.9}]
+    R psd 0 0 $wd 0.5; R psc 0.1 0.1 [expr {$wd - 0.1}] 0.4; R m1 0 0 $wd 0.5
+    # bit lines under cap 4
+    set x4 [lindex $capx 0 1]
+    for {set b 0} {$b < 5} {incr b} {
+        set xb [expr {$x4 + 1.0 + 0.8 * $b}]
+        lappend xB $xb
+        W m3 0.3 $xb 0.15 $xb [expr {$BH - 0.15}]
+        P B$b m3 [expr {$xb - 0.15}] 0 [expr {$xb + 0.15}] 0.4
+    }
+    # switches
+    foreach cap $capx {
+        lassign $cap k pl cx pr pb
+        set wt [lindex $sws $k]
+        set nf [expr {int(ceil($wt / 2.2 - 1e-6))}]
+        set wf [expr {$wt / $nf}]
+        set s [nmos $cx [expr {0.9 + $wf}] $wf 0.13 $nf]
+        foreach x [even $s] { R m1 [expr {$x - 0.13}] 0.25 [expr {$x + 0.13}] 1.1 }
+        # drain track to the tab's drop
+        set xs [expr {$pr + 0.36}]
+        foreach x [odd $s] { V via1 $x 1.15 }
+        W m2 0.26 [lindex [odd $s] 0] 1.15 $xs 1.15
+        set yt [expr {$pb + 0.55}]
+        V via2 $xs 1.15
+        W m3 0.3 $xs 1.15 $xs $yt
+        V via3 $xs $yt; V via4 $xs $yt
+        R m5 [expr {$pr - 0.1}] [expr {$yt - 0.2}] [expr {$xs + 0.2}] [expr {$yt + 0.2}]
+        # gate: up on Metal1, over on Metal2 to its bit line
+        set yg [expr {4.2 + 0.6 * $k}]
+        set ybar [expr {0.9 + $wf + 0.22}]
+        R m1 [expr {$cx - 0.15}] [expr {$ybar - 0.08}] [expr {$cx + 0.15}] $yg
+        V via1 $cx $yg
+        W m2 0.26 $cx $yg [lindex $xB $k] $yg
+        V via2 [lindex $xB $k] $yg
+    }
+    P VSS m1 0 0 $wd 0.5
+    return $wd
+}
+# caps are given bit 0 first as {w l w l ...}; drawn bit 4 first
+proc lreverse_pairs {l} { set r {}; foreach {a b} $l { set r [linsert $r 0 $a $b] }; return $r }
