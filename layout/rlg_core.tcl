@@ -7,6 +7,7 @@
 # SG_TOP (environment) picks another top cell for a partial build (rlg_stg while drawing).
 
 set root [pwd]
+file delete -force $root/build/mag
 file mkdir $root/build/mag
 cd $root/build/mag
 set toplist [expr {[info exists env(SG_TOP)] ? $env(SG_TOP) : "rlg_core"}]
@@ -38,11 +39,19 @@ proc V {via x y} {
     global vlo vhi
     # pads of 0.4 um above Metal2 (Metal3/4 minimum area 0.144 um2)
     set a [expr {$via eq "via1" ? 0.18 : 0.2}]
-    set b [expr {$via eq "via1" ? 0.18 : 0.2}]
-    if {$via eq "via2"} { set a 0.18 }
+    set b 0.2
     R $vlo($via) [expr {$x - $a}] [expr {$y - $a}] [expr {$x + $a}] [expr {$y + $a}]
     R $vhi($via) [expr {$x - $b}] [expr {$y - $b}] [expr {$x + $b}] [expr {$y + $b}]
     R $via [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+# a row of vias from x1 to x2 at y (pitch 0.5 um), the metals joined
+proc VA {via x1 x2 y} {
+    global vlo vhi
+    R $vlo($via) [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    R $vhi($via) [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    for {set x $x1} {$x <= $x2 + 0.001} {set x [expr {$x + 0.5}]} {
+        R $via [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
 }
 # stack from metal A to metal B (1..5) at x y
 proc VS {a b x y} {
@@ -87,6 +96,7 @@ proc gen {key gname params} {
     return $devcell($key)
 }
 proc place {cell x y {orient ""}} {
+    if {[info exists ::env(SG_DEBUG)]} { puts "PLACE $cell $x $y $orient in [cellname list self]" }
     box [f $x]um [f $y]um [f $x]um [f $y]um
     if {$orient eq ""} { getcell $cell child 0 0 } else { getcell $cell child 0 0 $orient }
 }
@@ -189,7 +199,7 @@ proc stage {name n1 p1 n3 p3} {
     return $wd
 }
 
-# ---- rlg_tap / rlg_tapr: two inverters, IN on the left edge, OUT on the right ----------------
+# ---- rlg_tap / rlg_tapr: two inverters, IN on the left edge (y 5.7), OUT on the right (y 5.15) -
 # Same rows as a stage (VSS rail, NMOS, channel, PMOS, VDD rail; the well is VDD), L 0.13 um.
 proc tap {name wn1 wp1 wn2 wp2} {
     global SH
@@ -227,9 +237,10 @@ proc tap {name wn1 wp1 wn2 wp2} {
         W m2 0.3 $xv $ynt $xv $ypt
     }
     V via1 $xb 4.9; W m2 0.26 $xm 4.9 $xb 4.9
-    V via1 $xa 5.15; W m2 0.26 0.2 5.15 $xa 5.15
+    V via1 $xa 5.7; W m2 0.26 0.2 5.7 $xa 5.7
+    R m1 [expr {$xa - 0.18}] 5.5 [expr {$xa + 0.18}] [expr {$yp - 0.14}]
     W m2 0.26 $xo 5.15 [expr {$wd - 0.2}] 5.15
-    P IN  m2 0 5.02 0.4 5.28
+    P IN  m2 0 5.57 0.4 5.83
     P OUT m2 [expr {$wd - 0.4}] 5.02 $wd 5.28
     P VDD m1 0 10.5 $wd 11.0
     P VSS m1 0 0 $wd 0.5
@@ -310,3 +321,295 @@ proc bank {name caps sws} {
 }
 # caps are given bit 0 first as {w l w l ...}; drawn bit 4 first
 proc lreverse_pairs {l} { set r {}; foreach {a b} $l { set r [linsert $r 0 $a $b] }; return $r }
+
+# ---- a row of loose devices in the top cell (switches, refbuf, vti, follower, power-down) ---
+# Bottom to top: VSS rail (substrate ties), the NMOS sources' and drains' channel, the NMOS,
+# the gate channel (NMOS gates' tracks, then PMOS gates'), the PMOS, their channel, and the
+# well's rail (n-well ties; the well is WELL). Each device is {w l nf D G S}: w of one finger,
+# drains the odd strips, sources the even ones. A strip or gate reaches its net's Metal2
+# track in its channel on Metal1; each track runs to its net's Metal3 line at the row's left
+# end, or to the x that SPINES gives for that net. Returns {height width {net x ...}}.
+proc drow {x0 y0 ndevs pdevs well {spines {}}} {
+    set nets {}
+    foreach d [concat $ndevs $pdevs] { foreach n [lrange $d 3 5] { if {$n ni [list VSS $well] && $n ni $nets} { lappend nets $n } } }
+    set sp [dict create]
+    set xs [expr {$x0 + 0.5}]
+    foreach n $nets {
+        if {[dict exists $spines $n]} { dict set sp $n [dict get $spines $n] } else { dict set sp $n $xs; set xs [expr {$xs + 0.8}] }
+    }
+    # channels: nets in order of appearance
+    set chn {}; set chg {}; set chgp {}; set chp {}
+    foreach d $ndevs { lassign $d w l nf D G S
+        foreach n [list $D $S] { if {$n ne "VSS" && $n ni $chn} { lappend chn $n } }
+        if {$G ni $chg} { lappend chg $G } }
+    foreach d $pdevs { lassign $d w l nf D G S
+        foreach n [list $D $S] { if {$n ne $well && $n ni $chp} { lappend chp $n } }
+        if {$G ni $chgp} { lappend chgp $G } }
+    set wn 0; foreach d $ndevs { set wn [expr {max($wn, [lindex $d 0])}] }
+    set wp 0; foreach d $pdevs { set wp [expr {max($wp, [lindex $d 0])}] }
+    set y [expr {$y0 + 1.0}]
+    set tr [dict create]
+    foreach n $chn { dict set tr n,$n $y; set y [expr {$y + 0.6}] }
+    set ybn [expr {$y + 0.3}]
+    set y [expr {$ybn + $wn + 0.75}]
+    foreach n $chg { dict set tr g,$n $y; set y [expr {$y + 0.6}] }
+    foreach n $chgp { dict set tr q,$n $y; set y [expr {$y + 0.6}] }
+    set ybp [expr {$y + 0.45}]
+    set y [expr {$ybp + $wp + 0.5}]
+    if {[llength $pdevs] == 0} { set ybp $y; set y [expr {$y - 0.5}] }
+    foreach n $chp { dict set tr p,$n $y; set y [expr {$y + 0.6}] }
+    set ytop [expr {$y + 0.6}]
+    # track extents, from the spine
+    set ext [dict create]
+    foreach k [dict keys $tr] { set n [lindex [split $k ,] 1]; dict set ext $k [list [dict get $sp $n] [dict get $sp $n]] }
+    proc _reach {extv k x} { upvar $extv e; lassign [dict get $e $k] a b; dict set e $k [list [expr {min($a,$x)}] [expr {max($b,$x)}]] }
+    set xd [expr {$xs + 0.5}]
+    set xn $xd
+    foreach d $ndevs { lassign $d w l nf D G S
+        set h [half $l $nf]; set cx [expr {$xn + $h}]
+        set st [nmos $cx [expr {$ybn + $w}] $w $l $nf]
+        foreach x [even $st] {
+            if {$S eq "VSS"} { R m1 [expr {$x - 0.13}] [expr {$y0 + 0.25}] [expr {$x + 0.13}] [expr {$ybn + 0.2}] } \
+            else { set t [dict get $tr n,$S]; R m1 [expr {$x - 0.13}] $t [expr {$x + 0.13}] [expr {$ybn + 0.2}]; V via1 $x $t; _reach ext n,$S $x }
+        }
+        foreach x [odd $st] {
+            if {$D eq "VSS"} { R m1 [expr {$x - 0.13}] [expr {$y0 + 0.25}] [expr {$x + 0.13}] [expr {$ybn + 0.2}] } \
+            else { set t [dict get $tr n,$D]; R m1 [expr {$x - 0.13}] $t [expr {$x + 0.13}] [expr {$ybn + 0.2}]; V via1 $x $t; _reach ext n,$D $x }
+        }
+        set t [dict get $tr g,$G]
+        R m1 [expr {$cx - 0.15}] [expr {$ybn + $w + 0.14}] [expr {$cx + 0.15}] $t; V via1 $cx $t; _reach ext g,$G $cx
+        set xn [expr {$xn + 2 * $h + 0.3}]
+    }
+    set xp $xd
+    foreach d $pdevs { lassign $d w l nf D G S
+        set h [half $l $nf]; set cx [expr {$xp + $h}]
+        set st [pmos $cx $ybp $w $l $nf]
+        foreach x [even $st] {
+            if {$S eq $well} { R m1 [expr {$x - 0.13}] [expr {$ybp + $w - 0.2}] [expr {$x + 0.13}] [expr {$ytop - 0.25}] } \
+            else { set t [dict get $tr p,$S]; R m1 [expr {$x - 0.13}] [expr {$ybp + $w - 0.2}] [expr {$x + 0.13}] $t; V via1 $x $t; _reach ext p,$S $x }
+        }
+        foreach x [odd $st] {
+            set t [dict get $tr p,$D]; R m1 [expr {$x - 0.13}] [expr {$ybp + $w - 0.2}] [expr {$x + 0.13}] $t; V via1 $x $t; _reach ext p,$D $x
+        }
+        set t [dict get $tr q,$G]
+        R m1 [expr {$cx - 0.15}] $t [expr {$cx + 0.15}] [expr {$ybp - 0.14}]; V via1 $cx $t; _reach ext q,$G $cx
+        set xp [expr {$xp + 2 * $h + 0.3}]
+    }
+    set x1 [expr {max($xn, $xp) + 0.4}]
+    # tracks and their vias onto the Metal3 lines
+    dict for {k e} $ext {
+        lassign $e a b; set n [lindex [split $k ,] 1]; set t [dict get $tr $k]
+        W m2 0.26 $a $t $b $t
+        V via2 [dict get $sp $n] $t
+    }
+    foreach n $nets { if {![dict exists $spines $n]} { set x [dict get $sp $n]; W m3 0.3 $x [expr {$y0 + 0.3}] $x [expr {$ytop - 0.3}] } }
+    # rails
+    R m1 $x0 $y0 $x1 [expr {$y0 + 0.5}]
+    R psd [expr {$xd - 0.3}] $y0 $x1 [expr {$y0 + 0.5}]; R psc [expr {$xd - 0.2}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y0 + 0.4}]
+    if {[llength $pdevs]} {
+        R nwell [expr {$xd - 0.5}] [expr {$ybp - 0.6}] [expr {$x1 + 0.3}] [expr {$ytop + 0.3}]
+        R m1 $x0 [expr {$ytop - 0.5}] $x1 $ytop
+        R nsd [expr {$xd - 0.2}] [expr {$ytop - 0.5}] $x1 $ytop; R nsc [expr {$xd - 0.1}] [expr {$ytop - 0.4}] [expr {$x1 - 0.1}] [expr {$ytop - 0.1}]
+    }
+    return [list [expr {$ytop - $y0}] [expr {$x1 - $x0}] $sp]
+}
+
+# ---- C000: a fixed cap on a replica node (top plate up to Metal4 at its right edge) --------
+proc fixcap {name cw} {
+    global BH
+    newcell $name
+    set yc 5.7
+    R m6 0.4 [expr {$yc - 0.9}] 2.2 [expr {$yc + 0.9}]
+    R m5 0.75 [expr {$yc - 0.55}] 1.85 [expr {$yc + 0.55}]
+    R via5 0.99 [expr {$yc - 0.31}] 1.61 [expr {$yc + 0.31}]
+    V via4 1.3 $yc
+    W m4 0.4 0 $yc 1.3 $yc
+    P N m4 0 [expr {$yc - 0.2}] 0.4 [expr {$yc + 0.2}]
+    set pw [expr {$cw + 1.2}]
+    set px 2.8
+    set c [gen "c$cw/$cw" cap_cmim "w $cw l $cw"]
+    place $c [expr {$px + $pw / 2.0}] $yc
+    R m6 0.4 [expr {$yc - 0.9}] [expr {$px + $pw / 2.0}] [expr {$yc + 0.9}]
+    # bottom plate (VSS): a tab right of the cap, down to the Metal1 rail
+    set xs [expr {$px + $pw + 0.36}]
+    set yt [expr {$yc - $pw / 2.0 + 0.55}]
+    R m5 [expr {$px + $pw - 0.1}] [expr {$yt - 0.2}] [expr {$xs + 0.2}] [expr {$yt + 0.2}]
+    V via4 $xs $yt; V via3 $xs $yt
+    W m3 0.3 $xs $yt $xs 0.9
+    V via2 $xs 0.9; V via1 $xs 0.9
+    W m1 0.3 $xs 0.9 $xs 0.25
+    set wd [expr {$xs + 0.6}]
+    R psd 0 0 $wd 0.5; R psc 0.1 0.1 [expr {$wd - 0.1}] 0.4
+    P VSS m1 0 0 $wd 0.5
+    return $wd
+}
+
+# =============================================================================================
+# Cells
+set Ws  [stage rlg_stg 2 4 1 2];    save rlg_stg
+set W4  [stage rlg_stg4 5 10 2 4];  save rlg_stg4
+set Wt  [tap rlg_tap 1 0.5 1 2];    save rlg_tap
+set Wtr [tap rlg_tapr 2 0.5 1 4];   save rlg_tapr
+set Wb  [bank rlg_bank {2.22 2.22 2.22 4.44 4.44 4.44 4.44 8.88 8.88 8.88} {0.55 1.1 2.2 4.4 8.8}]; save rlg_bank
+set Wbj [bank rlg_bankj {4.44 2.22 4.44 4.44 8.88 4.44 8.88 8.88 17.76 8.88} {1.1 2.2 4.4 8.8 17.6}]; save rlg_bankj
+set Wc  [fixcap rlg_c000 10];       save rlg_c000
+
+# =============================================================================================
+# rlg_core. The ring column: rows bottom to top S1 S2 S3 S4 (ring, supply vr), the switch row
+# (rlgsw, reset), J (injector), R1 R0 R00 R000 (replica and refbuf stages, supply vrr), the
+# refbuf inverters. Each row: [bank] [tap] gap [stage] gap [tap] [bank], a-nodes on the left,
+# their complements mirrored on the right. In each gap four Metal3 lines (A nearest the stage,
+# then B, C, D) carry the nodes between rows; crossed pairs cross on Metal4 over the stage,
+# drawn mirror-equal.
+newcell rlg_core
+set H $BH
+set E [expr {$W4 / 2.0}]
+array set TX [list A [expr {$E + 0.7}] B [expr {$E + 1.5}] C [expr {$E + 2.3}] D [expr {$E + 3.1}]]
+set TE [expr {$E + 3.8}]
+set TW 6.1
+set BE [expr {$TE + $TW + 0.4}]
+set XL [expr {-($BE + $Wbj + 1.0)}]
+set XR [expr {$BE + $Wbj + 1.0}]
+array set pin {}
+proc tx {s t} { global TX; return [expr {$s * $TX($t)}] }
+# Metal3 line of track T on side S from y1 to y2
+proc line {s t y1 y2} { W m3 0.3 [tx $s $t] $y1 [tx $s $t] $y2 }
+# a stage port (Metal2 at the stage's edge, x = S * half width) to track T
+proc tostage {s t hw y} { W m2 0.26 [expr {$s * $hw}] $y [tx $s $t] $y; V via2 [tx $s $t] $y }
+
+# row bases
+set rowy {}
+for {set r 0} {$r < 4} {incr r} { lappend rowy [expr {$r * $H}] }
+set y4 [expr {4 * $H}]
+# the switch row first (its height sets the rows above)
+set sw [drow [expr {-$E}] $y4 \
+    [list {2 0.13 2 na1 RST VSS} {2 0.13 2 na4 RST VSS} {2 0.13 4 ji WIN na1} {1 0.13 1 winb WIN VSS} {2 0.13 4 jib WIN na1b}] \
+    [list {2 0.13 8 ji winb na1} {2 0.13 1 winb WIN VDD} {2 0.13 8 jib winb na1b}] VDD \
+    [dict create na1 [tx -1 D] na4 [tx -1 B] ji [tx -1 C] jib [tx 1 C] na1b [tx 1 D]]]
+set h4 [lindex $sw 0]
+lappend rowy $y4
+set y5 [expr {$y4 + $h4 + 0.6}]
+for {set r 5} {$r < 10} {incr r} { lappend rowy [expr {$y5 + ($r - 5) * $H}] }
+proc ry {r} { global rowy; return [lindex $rowy $r] }
+
+# stages, taps, banks
+set rows {
+    0 rlg_stg vr  rlg_tap rlg_bank
+    1 rlg_stg vr  rlg_tap rlg_bank
+    2 rlg_stg vr  rlg_tap rlg_bank
+    3 rlg_stg vr  rlg_tap rlg_bank
+    5 rlg_stg4 vrr rlg_tapr rlg_bankj
+    6 rlg_stg vrr rlg_tap rlg_bank
+    7 rlg_stg vrr rlg_tap rlg_bank
+    8 rlg_stg vrr - rlg_bank
+    9 rlg_stg vrr - rlg_c000
+}
+foreach {r cell sup tp bk} $rows {
+    set y [ry $r]
+    set hw [expr {$cell eq "rlg_stg4" ? $E : $Ws / 2.0}]
+    place $cell [expr {-$hw}] $y
+    if {$tp ne "-"} { place $tp [expr {-$TE}] $y h; place $tp $TE $y }
+    place $bk [expr {-$BE}] $y h; place $bk $BE $y
+    # VSS rail across the row
+    R m1 $XL $y $XR [expr {$y + 0.5}]
+    # supply strap vias on the stage's S rail
+    VA via1 -0.75 0.75 [expr {$y + 10.75}]; VA via2 -0.75 0.75 [expr {$y + 10.75}]
+    # VDD strap vias on the taps' rails
+    if {$tp ne "-"} { foreach s {-1 1} { set x [expr {$s * ($TE + $TW / 2.0)}]; VA via1 [expr {$x - 0.25}] [expr {$x + 0.25}] [expr {$y + 10.75}]; VA via2 [expr {$x - 0.25}] [expr {$x + 0.25}] [expr {$y + 10.75}] } }
+}
+# node hookup in row R on side S: the stage's output (Metal2, y 3.0) onto track T, with the
+# tap's input (Metal2, y 5.7) and the bank's node (Metal4, y 5.7)
+proc hook {r s t hw {tap 1}} {
+    global TE BE
+    set y [ry $r]
+    tostage $s $t $hw [expr {$y + 3.0}]
+    if {$tap} { W m2 0.26 [expr {$s * $TE}] [expr {$y + 5.7}] [tx $s $t] [expr {$y + 5.7}]; V via2 [tx $s $t] [expr {$y + 5.7}] }
+    W m4 0.4 [expr {$s * $BE}] [expr {$y + 5.7}] [tx $s $t] [expr {$y + 5.7}]
+    V via3 [tx $s $t] [expr {$y + 5.7}]
+}
+set hs [expr {$Ws / 2.0}]
+foreach s {-1 1} {
+    # S1 (row 0) -> a2 on B, S2 -> a3 on A, S3 -> a4 on B, S4 -> a1 on D
+    hook 0 $s B $hs; tostage $s B $hs [expr {[ry 1] + 5.15}]; line $s B [expr {[ry 0] + 3.0}] [expr {[ry 1] + 5.15}]
+    hook 1 $s A $hs; tostage $s A $hs [expr {[ry 2] + 5.15}]; line $s A [expr {[ry 1] + 3.0}] [expr {[ry 2] + 5.15}]
+    hook 2 $s B $hs
+    hook 3 $s D $hs; tostage $s D $hs [expr {[ry 0] + 5.15}]
+    line $s D [expr {[ry 0] + 5.15}] [expr {$y4 + $h4 - 0.5}]
+    # J (row 5) -> ji on C, down into the switch row
+    hook 5 $s C $E; line $s C [expr {[ry 5] + 5.7}] [expr {$y4 + 0.8}]
+    # R1 (row 6) -> r1 on A, into J's input
+    hook 6 $s A $hs; tostage $s A $E [expr {[ry 5] + 5.15}]; line $s A [expr {[ry 6] + 5.7}] [expr {[ry 5] + 5.15}]
+    # R0 (row 7) -> r0 on B, into R1's input
+    hook 7 $s B $hs; tostage $s B $hs [expr {[ry 6] + 5.15}]; line $s B [expr {[ry 7] + 5.7}] [expr {[ry 6] + 5.15}]
+    # R00 (row 8) -> r00 on B (crossed into R0), R000 (row 9) -> r000 on B (crossed into R00)
+    hook 8 $s B $hs 0
+    hook 9 $s B $hs 0
+}
+# a4 runs on up into the switch row (reset XMRD)
+line -1 B [expr {[ry 2] + 3.0}] [expr {$y4 + $h4 - 0.5}]
+# crossings: the left B line to the right A line at yc, the right B line to the left A line
+# at yc + 1; each node's two Metal3 pieces add to the same length
+proc cross {rfrom rto yc} {
+    global hs
+    foreach {s dy} {-1 0 1 1.0} {
+        set y [expr {$yc + $dy}]
+        set yo [expr {[ry $rfrom] + 3.0}]
+        if {$rfrom > $rto} { set yo [expr {[ry $rfrom] + 5.7}] }
+        if {$rfrom < $rto} { line $s B $yo $y }
+        if {$rfrom > $rto} { line $s B [expr {[ry $rfrom] + 5.7}] $y }
+        V via3 [tx $s B] $y
+        W m4 0.4 [tx $s B] $y [tx [expr {-$s}] A] $y
+        V via3 [tx [expr {-$s}] A] $y
+        line [expr {-$s}] A $y [expr {[ry $rto] + 5.15}]
+        tostage [expr {-$s}] A $hs [expr {[ry $rto] + 5.15}]
+    }
+}
+cross 2 3 [expr {[ry 2] + 8.0}]
+cross 8 7 [expr {[ry 7] + 8.0}]
+cross 9 8 [expr {[ry 8] + 8.0}]
+# the refbuf inverters on top: REF -> rn -> rp -> rn2; rn2 into R000's I (left A), rp into IB
+set y10 [expr {[ry 9] + $H}]
+set rb [drow [expr {-$E}] $y10 \
+    [list {1 0.13 1 rn REF VSS} {2 0.13 1 rp rn VSS} {2 0.13 1 rn2 rp VSS}] \
+    [list {2 0.13 1 rn REF VDD} {2 0.13 2 rp rn VDD} {2 0.13 2 rn2 rp VDD}] VDD \
+    [dict create rn2 [tx -1 A] rp [tx 1 A]]]
+set h10 [lindex $rb 0]
+foreach s {-1 1} {
+    line $s A [expr {[ry 9] + 5.15}] [expr {$y10 + $h10 - 0.5}]
+    tostage $s A $hs [expr {[ry 9] + 5.15}]
+}
+set ytop [expr {$y10 + $h10}]
+# rails of the two device rows across the column; VDD rails out to the VDD straps
+foreach {y h} [list $y4 $h4 $y10 $h10] {
+    R m1 $XL $y $XR [expr {$y + 0.5}]
+    foreach s {-1 1} {
+        set xv [expr {$s * ($TE + $TW / 2.0)}]
+        R m1 [expr {$s > 0 ? $E - 1.0 : $xv - 0.5}] [expr {$y + $h - 0.5}] [expr {$s > 0 ? $xv + 0.5 : -$E + 1.0}] [expr {$y + $h}]
+        VA via1 [expr {$xv - 0.25}] [expr {$xv + 0.25}] [expr {$y + $h - 0.25}]; VA via2 [expr {$xv - 0.25}] [expr {$xv + 0.25}] [expr {$y + $h - 0.25}]
+    }
+}
+# VDD straps (Metal3 over the tap columns), vr and vrr straps (Metal3 over the stages)
+foreach s {-1 1} { W m3 1.0 [expr {$s * ($TE + $TW / 2.0)}] 0.5 [expr {$s * ($TE + $TW / 2.0)}] [expr {$ytop - 0.25}] }
+W m3 2.0 0 [expr {[ry 0] + 10.75}] 0 [expr {[ry 3] + 10.75}]
+W m3 2.0 0 [expr {[ry 5] + 10.75}] 0 [expr {[ry 9] + 10.75}]
+# bank bits: Metal3 lines through the switch row, down to Metal4 buses under row 0
+set yb0 -0.9
+for {set b 0} {$b < 5} {incr b} {
+    set yb [expr {$yb0 - 0.8 * $b}]
+    foreach s {-1 1} {
+        set x [expr {$s * ($BE + 3.8 + 0.8 * $b)}]
+        W m3 0.3 $x [expr {[ry 3] + $H - 0.2}] $x [expr {[ry 5] + 0.2}]
+        W m3 0.3 $x $yb $x 0.2
+        V via3 $x $yb
+    }
+    W m4 0.4 [expr {-($BE + 3.8 + 0.8 * $b)}] $yb [expr {$BE + 3.8 + 0.8 * $b}] $yb
+    set pin(B$b) [list m4 -0.2 [expr {$yb - 0.2}] 0.2 [expr {$yb + 0.2}]]
+}
+# tap outputs that are pins (Metal2 at the tap's outer edge, y 5.15)
+foreach {r s name wt} [list 3 -1 A1 $Wt 3 1 A1B $Wt 0 -1 A2 $Wt 0 1 A2B $Wt 1 1 A3B $Wt 2 -1 A4 $Wt 7 -1 REFD $Wt 5 -1 REFI $Wtr] {
+    set xo [expr {$s * ($TE + $wt)}]
+    set pin($name) [list m2 [expr {min($xo, $xo - $s * 0.4)}] [expr {[ry $r] + 5.02}] [expr {max($xo, $xo - $s * 0.4)}] [expr {[ry $r] + 5.28}]]
+}
+set pin(WIN) [list m3 [expr {[dict get [lindex $sw 2] WIN] - 0.15}] [expr {$y4 + 1.0}] [expr {[dict get [lindex $sw 2] WIN] + 0.15}] [expr {$y4 + 1.4}]]
+set pin(RST) [list m3 [expr {[dict get [lindex $sw 2] RST] - 0.15}] [expr {$y4 + 1.0}] [expr {[dict get [lindex $sw 2] RST] + 0.15}] [expr {$y4 + 1.4}]]
+set pin(REF) [list m3 [expr {[dict get [lindex $rb 2] REF] - 0.15}] [expr {$y10 + 1.0}] [expr {[dict get [lindex $rb 2] REF] + 0.15}] [expr {$y10 + 1.4}]]
