@@ -11,7 +11,7 @@ LOOP   := build/signoff/pukar.sim.loop/spec/loop/tt
 N      ?= 8
 LOCKPNG := docs/plots/lock_tt$(if $(filter-out 8,$(N)),_n$(N)).png
 
-.PHONY: all venv loop test pytest signoff plots clean lint synth logic
+.PHONY: all venv loop test pytest signoff plots clean lint synth logic layout
 
 all: test
 
@@ -26,7 +26,7 @@ venv: $(VENV)/.done
 # while any row of the loop bench is unmet or not measured (step_agreement stands in
 # signoff/pending), so the job is judged by the bench's own figures: it fails unless the run
 # printed locked = 1 and wrote its plot.
-loop: venv
+loop: venv layout
 	-PUKAR_N=$(N) PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/pukar.toml loop --corner tt
 	grep -q '^locked = 1$$' $(LOOP)/command.log || { echo "make loop: the loop did not lock (see $(LOOP)/command.log)" >&2; exit 1; }
 	cp $(LOOP)/lock.png $(LOCKPNG)
@@ -38,13 +38,31 @@ plots: venv
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/pukar.toml
+# both configurations run; the target fails if either is not signed off
+signoff: venv layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/rlg_core.toml; a=$$?; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/pukar.toml; b=$$?; \
+	test $$a -eq 0 -a $$b -eq 0
 
 test: pytest signoff
 
 clean:
 	rm -rf build $(VENV)
+
+# ---- rlg_core's layout: Magic with the kit's generators (layout/rlg_core.tcl), then EXTBlock
+# over the rppd resistors (Magic leaves it out; KLayout's Python). Writes build/rlg_core.gds.
+PDK_ROOT  ?= /opt/pdk
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/rlg_core.gds
+
+build/rlg_core.gds: layout/rlg_core.tcl layout/extblock.py
+	mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rlg_core.tcl </dev/null >build/layout.log 2>&1 || true
+	test -s $@ || { tail -20 build/layout.log; echo "make layout: Magic wrote no $@ (build/layout.log)" >&2; exit 1; }
+	$(KLAYOUT_PY) layout/extblock.py $@
 
 # ---- the controller (rtl/, tb/) ----
 RTL := rtl/ctrl_sync.sv rtl/ctrl_fcount.sv rtl/ctrl_lockdet.sv rtl/ctrl_bsearch.sv \

@@ -147,8 +147,9 @@ XRV sv svs VSS rppd w=0.5u l=70u
 XMPD pb pb VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 XMPO vr pb VDD VDD sg13_lv_pmos w=320u l=0.5u ng=64
 * decoupling of the shared node (2 pF): the stages' edge currents come from
-* here; vr ripples +-3 mV at 400 MHz
-XCVR vr VSS cap_cmim w=36u l=36u
+* here; vr ripples +-3 mV at 400 MHz. Drawn as three caps of 20.78 um (the kit's
+* Magic generator draws at most 30 um a side): 1295 um2, as the 36 um cap's 1296
+XCVR vr VSS cap_cmim w=20.78u l=20.78u m=3
 
 * --- ring ---------------------------------------------------------------------
 XS1 na1  na1b na2  na2b vr VSS rlg_stg
@@ -223,9 +224,11 @@ XMF2 vrr g2 VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
 * standing sink (10 x): XMF2 stays well on, and vrr comes down after an edge's overshoot
 XMSK sk qn VSS VSS sg13_lv_nmos w=20u l=2u ng=4
 XMSS vrr pdb sk VSS sg13_lv_nmos w=6u l=0.13u
-* decoupling 19.2 pF (cap_cmim 113 x 113 um): holds vrr while the loop turns XMF2
-* on at each REF edge; with XCS the whole follower stays under the 20 pF the review allows
-XCRR vrr VSS cap_cmim w=113u l=113u
+* decoupling 19.2 pF (cap_cmim 113 x 113 um of area): holds vrr while the loop turns XMF2
+* on at each REF edge; with XCS the whole follower stays under the 20 pF the review allows.
+* Drawn as 16 caps of 28.25 um, the same area: one MIM may hold at most 5625 um2 (the kit's
+* rule MIM.g) and the generator draws at most 30 um a side
+XCRR vrr VSS cap_cmim w=28.25u l=28.25u m=16
 
 * --- refbuf -------------------------------------------------------------------
 * REF (50 MHz, full swing) to complementary logic, then three ring-like stages on

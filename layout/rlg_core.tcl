@@ -584,10 +584,13 @@ foreach {y h} [list $y4 $h4 $y10 $h10] {
     R m1 $XL $y $XR [expr {$y + 0.5}]
     foreach s {-1 1} {
         set xv [expr {$s * ($TE + $TW / 2.0)}]
-        R m1 [expr {$s > 0 ? $E - 1.0 : $xv - 0.5}] [expr {$y + $h - 0.5}] [expr {$s > 0 ? $xv + 0.5 : -$E + 1.0}] [expr {$y + $h}]
+        R m1 [expr {$s > 0 ? -$E + 1.0 : $xv - 0.5}] [expr {$y + $h - 0.5}] [expr {$s > 0 ? $xv + 0.5 : -$E + 1.0}] [expr {$y + $h}]
         VA via1 [expr {$xv - 0.25}] [expr {$xv + 0.25}] [expr {$y + $h - 0.25}]; VA via2 [expr {$xv - 0.25}] [expr {$xv + 0.25}] [expr {$y + $h - 0.25}]
     }
 }
+# VSS straps: Metal1 at both outer edges of the column, joining every row's rail
+R m1 $XR 0 [expr {$XR + 0.5}] [expr {$y10 + 0.5}]
+R m1 [expr {$XL - 0.5}] 0 $XL [expr {$y10 + 0.5}]
 # VDD straps (Metal3 over the tap columns), vr and vrr straps (Metal3 over the stages)
 foreach s {-1 1} { W m3 1.0 [expr {$s * ($TE + $TW / 2.0)}] 0.5 [expr {$s * ($TE + $TW / 2.0)}] [expr {$ytop - 0.25}] }
 W m3 2.0 0 [expr {[ry 0] + 10.75}] 0 [expr {[ry 3] + 10.75}]
@@ -613,3 +616,161 @@ foreach {r s name wt} [list 3 -1 A1 $Wt 3 1 A1B $Wt 0 -1 A2 $Wt 0 1 A2B $Wt 1 1 
 set pin(WIN) [list m3 [expr {[dict get [lindex $sw 2] WIN] - 0.15}] [expr {$y4 + 1.0}] [expr {[dict get [lindex $sw 2] WIN] + 0.15}] [expr {$y4 + 1.4}]]
 set pin(RST) [list m3 [expr {[dict get [lindex $sw 2] RST] - 0.15}] [expr {$y4 + 1.0}] [expr {[dict get [lindex $sw 2] RST] + 0.15}] [expr {$y4 + 1.4}]]
 set pin(REF) [list m3 [expr {[dict get [lindex $rb 2] REF] - 0.15}] [expr {$y10 + 1.0}] [expr {[dict get [lindex $rb 2] REF] + 0.15}] [expr {$y10 + 1.4}]]
+
+# =============================================================================================
+# vti, the vrr follower, power-down: three device rows right of the column (under XCRR).
+# Every net of the part has a Metal3 line at the part's left end, across all three rows.
+set xb0 [expr {$XR + 1.0}]
+set bnets {IB VCTRL PD pdb pb cd cg sv svs qn fs fk fx sk g2 vr vrr}
+set bsp [dict create]
+set i 0
+foreach n $bnets { dict set bsp $n [expr {$xb0 + 0.5 + 0.8 * $i}]; incr i }
+set xbd [expr {$xb0 + 0.8 * [llength $bnets]}]
+set ba [drow $xbd 0 \
+    [list {2 2 1 IB IB VSS} {2.4 2 1 pb IB VSS} {5 1 2 cd cg VSS} {4 0.5 1 pb cd cg} {5 1 2 pb VCTRL sv} \
+          {2 2 1 qn qn VSS} {2 2 1 fs qn VSS} {4 2 10 fk qn VSS} {4 0.13 2 fx pdb fk} {5 2 4 sk qn VSS} \
+          {3 0.13 2 vrr pdb sk} {0.3 0.13 1 pdb PD VSS} {0.5 0.13 1 IB PD VSS} {2 0.13 2 svs pdb VSS} \
+          {0.5 0.13 1 qn PD VSS} {0.5 0.13 1 cd PD VSS}] \
+    [list {1.6 0.5 1 cd pb VDD} {4 0.5 4 pb pb VDD} {4 0.5 1 qn pb VDD} {4 0.5 4 g2 pb VDD} \
+          {5 0.13 8 vrr g2 VDD} {0.6 0.13 1 pdb PD VDD} {1 0.13 1 pb pdb VDD} {1 0.13 1 fx pdb VDD} \
+          {5 0.5 64 vr pb VDD}] VDD $bsp]
+set yb1 [expr {[lindex $ba 0] + 0.8}]
+set bl [drow $xbd $yb1 {} [list {1.9 0.26 1 fs fs vr}] vr $bsp]
+set yb2 [expr {$yb1 + [lindex $bl 0] + 1.0}]
+set bf [drow $xbd $yb2 {} [list {4 0.26 8 fx fs vrr}] vrr $bsp]
+set ybt [expr {$yb2 + [lindex $bf 0]}]
+foreach n $bnets { set x [dict get $bsp $n]; W m3 0.3 $x 0.3 $x [expr {$ybt - 0.3}] }
+set xbr [expr {$xbd + max([lindex $ba 1], [lindex $bl 1], [lindex $bf 1])}]
+puts "BIAS rows: [lindex $ba 0] [lindex $bl 0] [lindex $bf 0], width [expr {$xbr - $xb0}]"
+# VSS: the column's row-0 rail on to the part's rail; the follower rows' rails to vr and vrr
+R m1 $XR 0 $xbd 0.5
+foreach {y n} [list [expr {$yb1 + [lindex $bl 0] - 0.25}] vr [expr {$yb2 + [lindex $bf 0] - 0.25}] vrr] {
+    set x [dict get $bsp $n]
+    R m1 [expr {$x - 0.2}] [expr {$y - 0.25}] $xbd [expr {$y + 0.25}]
+    V via1 $x $y; V via2 $x $y
+}
+# the follower rows' VSS rails (substrate ties only) join the main VSS by Metal1 at the left
+foreach y [list $yb1 $yb2] { R m1 $XR $y $xbd [expr {$y + 0.5}]; R m1 $XR 0 [expr {$XR + 0.5}] [expr {$y + 0.5}] }
+# resistors (rppd, bar 0), upright right of the rows; each end up to Metal4 and over to its line
+set xr0 [expr {$xbr + 1.0}]
+R m1 $xbr 0 [expr {$xr0 + 6.0}] 0.5
+set ri 0
+foreach {l yb nlo nhi} {70 2.0 sv svs 21 3.0 VSS cg 10 4.0 fx g2} {
+    set xr [expr {$xr0 + 2.0 * $ri}]
+    set c [gen "r$l" rppd "w 0.5 l $l bar 0 guard 0"]
+    place $c $xr [expr {$yb + $l / 2.0 + 0.28}]
+    foreach {n y} [list $nlo $yb $nhi [expr {$yb + $l + 0.56}]] {
+        if {$n eq "VSS"} { W m1 0.36 $xr $y $xr 0.25; R m2 [expr {$xr - 0.2}] [expr {$y - 0.2}] [expr {$xr + 0.2}] [expr {$y + 0.2}]; continue }
+        V via2 $xr $y; V via3 $xr $y
+        set xs [dict get $bsp $n]
+        W m4 0.4 $xs $y $xr $y
+        V via3 $xs $y
+        if {$y > $ybt - 0.5} { W m3 0.3 $xs [expr {$ybt - 0.5}] $xs $y }
+    }
+    incr ri
+}
+set xbr [expr {$xr0 + 6.0}]
+# supplies into the part: VDD (Metal4 from the column's right VDD strap), vr (Metal4 from
+# the vr strap), vrr (Metal4 from the vrr strap, via the XCRR top-plate island)
+set xvd [expr {$TE + $TW / 2.0}]
+set yvd [expr {[lindex $ba 0] - 0.25}]
+VS 1 4 [expr {$xbd + 0.3}] $yvd
+W m4 0.4 $xvd $yvd [expr {$xbd + 0.3}] $yvd
+V via3 $xvd $yvd
+set yvr [expr {[ry 3] + 10.0}]
+V via3 0 $yvr
+W m4 0.6 0 $yvr [dict get $bsp vr] $yvr
+V via3 [dict get $bsp vr] $yvr
+
+# ---- XCRR: 16 caps of 28.25 um (4 x 4) over the part; bottom plates (VSS) joined on Metal5,
+# top plates (vrr) on TopMetal1; vrr's island in a wider gap between the first two columns
+set cw 28.25; set pw [expr {$cw + 1.2}]
+set g 1.15; set gi 2.6
+set xc0 $xb0
+set cxs {}
+for {set i 0} {$i < 4} {incr i} { lappend cxs [expr {$xc0 + $pw / 2.0 + $i * ($pw + $g) + ($i > 0 ? $gi - $g : 0)}] }
+set cys {}
+for {set j 0} {$j < 4} {incr j} { lappend cys [expr {$pw / 2.0 + $j * ($pw + $g)}] }
+set c [gen "c$cw/$cw" cap_cmim "w $cw l $cw"]
+foreach x $cxs { foreach y $cys { place $c $x $y } }
+set xl [lindex $cxs 0]; set xh [lindex $cxs end]; set yl [lindex $cys 0]; set yh [lindex $cys end]
+foreach y $cys { R m5 $xl [expr {$y - 2.5}] $xh [expr {$y + 2.5}]; R m6 $xl [expr {$y - 2.5}] $xh [expr {$y + 2.5}] }
+foreach x $cxs { R m5 [expr {$x - 2.5}] $yl [expr {$x + 2.5}] $yh; R m6 [expr {$x - 2.5}] $yl [expr {$x + 2.5}] $yh }
+set yrr [expr {[ry 9] + 10.75}]
+set xi [expr {$xc0 + $pw + $gi / 2.0}]
+if {$yrr > $yh + $pw / 2.0 - 1.0} { set yrr [expr {[lindex $cys 2] + $pw / 2.0 - 4.0}] }
+R m6 [expr {$xi - 0.85}] [expr {$yrr - 0.85}] [expr {$xi + 0.85}] [expr {$yrr + 0.85}]
+R m6 [lindex $cxs 0] [expr {$yrr - 0.85}] [lindex $cxs 1] [expr {$yrr + 0.85}]
+R m5 [expr {$xi - 0.55}] [expr {$yrr - 0.55}] [expr {$xi + 0.55}] [expr {$yrr + 0.55}]
+R via5 [expr {$xi - 0.31}] [expr {$yrr - 0.31}] [expr {$xi + 0.31}] [expr {$yrr + 0.31}]
+V via4 $xi $yrr
+W m4 0.6 0 $yrr $xi $yrr
+V via3 0 $yrr
+W m3 2.0 0 [expr {[ry 9] + 10.75}] 0 $yrr
+set xsv [dict get $bsp vrr]
+V via3 $xsv $yrr; W m3 0.3 $xsv [expr {$ybt - 0.5}] $xsv $yrr
+# bottom plates to VSS: a Metal5 tab left of the first cap, down to the Metal1 rail
+R m5 [expr {$xc0 - 0.9}] 0.05 [expr {$xc0 + 0.2}] 0.45
+VS 1 5 [expr {$xc0 - 0.5}] 0.25
+set ymax [expr {$yh + $pw / 2.0}]
+
+# ---- XCVR (vr, 3 caps of 20.78 um) and XCS (g2 over fx, 18 um) over the column's middle ------
+set cw 20.78; set pw [expr {$cw + 1.2}]
+set c [gen "c$cw/$cw" cap_cmim "w $cw l $cw"]
+set vys {}
+for {set j 0} {$j < 3} {incr j} { lappend vys [expr {0.5 + $pw / 2.0 + $j * ($pw + 1.15)}]; place $c 0 [lindex $vys end] }
+R m5 -2.5 [lindex $vys 0] 2.5 [lindex $vys end]; R m6 -2.5 [lindex $vys 0] 2.5 [lindex $vys end]
+set yi [lindex $vys 0]
+set xi [expr {$pw / 2.0 + 1.3}]
+R m6 [expr {$pw / 2.0 - 1.0}] [expr {$yi - 0.85}] [expr {$xi + 0.85}] [expr {$yi + 0.85}]
+R m5 [expr {$xi - 0.55}] [expr {$yi - 0.55}] [expr {$xi + 0.55}] [expr {$yi + 0.55}]
+R via5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 0.31}]
+V via4 $xi $yi
+W m4 0.6 0 $yi $xi $yi
+V via3 0 $yi
+# bottom plates: a tab on the left to row 1's VSS rail
+set yt [expr {[ry 1] + 0.25}]
+R m5 [expr {-$pw / 2.0 - 1.4}] [expr {$yt - 0.2}] [expr {-$pw / 2.0 + 0.1}] [expr {$yt + 0.2}]
+VS 1 5 [expr {-$pw / 2.0 - 1.2}] $yt
+# XCS
+set cw 18.0; set pw [expr {$cw + 1.2}]
+set c [gen "c$cw/$cw" cap_cmim "w $cw l $cw"]
+set ycs [expr {[lindex $vys end] + 11.0 + 1.5 + $pw / 2.0}]
+place $c 0 $ycs
+# its top plate (g2) and bottom plate (fx) to the part's lines on Metal4
+set xi [expr {$pw / 2.0 + 1.3}]
+set yi [expr {$ycs + 3.0}]
+R m6 [expr {$pw / 2.0 - 1.0}] [expr {$yi - 0.85}] [expr {$xi + 0.85}] [expr {$yi + 0.85}]
+R m5 [expr {$xi - 0.55}] [expr {$yi - 0.55}] [expr {$xi + 0.55}] [expr {$yi + 0.55}]
+R via5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 0.31}]
+V via4 $xi $yi
+# over the banks on Metal4 only in a row's free band (6.4 to 11.6 um above its base)
+set xg [dict get $bsp g2]
+set yb [expr {[ry 7] + 6.6}]
+V via3 $xi $yi; W m3 0.3 $xi $yi $xi $yb; V via3 $xi $yb
+W m4 0.4 $xi $yb $xg $yb; V via3 $xg $yb; W m3 0.3 $xg [expr {$ybt - 0.5}] $xg $yb
+set yf [expr {$ycs - 3.0}]
+R m5 [expr {$pw / 2.0 - 0.1}] [expr {$yf - 0.2}] [expr {$pw / 2.0 + 0.56}] [expr {$yf + 0.2}]
+V via4 [expr {$pw / 2.0 + 0.36}] $yf
+set xf [dict get $bsp fx]
+set xt [expr {$pw / 2.0 + 0.36}]
+set yb [expr {[ry 5] + 7.0}]
+V via3 $xt $yf; W m3 0.3 $xt $yf $xt $yb; V via3 $xt $yb
+W m4 0.4 $xt $yb $xf $yb; V via3 $xf $yb; W m3 0.3 $xf [expr {$ybt - 0.5}] $xf $yb
+
+# ---- pins, in the schematic's port order ---------------------------------------------------
+foreach n {VCTRL IB PD} { set x [dict get $bsp $n]; set pin($n) [list m3 [expr {$x - 0.15}] 1.0 [expr {$x + 0.15}] 1.4] }
+set pin(VDD) [list m3 [expr {$xvd - 0.5}] 2.0 [expr {$xvd + 0.5}] 2.5]
+set pin(VSS) [list m1 [expr {$XR - 1.0}] 0 $XR 0.5]
+set portn 0
+foreach n {REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI VDD VSS} { P $n {*}$pin($n) }
+select top cell
+puts "rlg_core bbox (um): [box values]"
+puts "ROWS $rowy ycs $ycs yrr $yrr"
+save rlg_core
+# GDS (rppd's EXTBlock is added afterwards: see the Makefile)
+cd $root
+if {![info exists env(SG_NOGDS)]} {
+    gds write build/rlg_core.gds
+    quit -noprompt
+}
