@@ -248,69 +248,78 @@ proc tap {name wn1 wp1 wn2 wp2} {
 }
 
 # ---- rlg_bank / rlg_bankj: five switched MIM caps on node N --------------------------------
-# One row of caps (bit 4 first, next to N's stack at the left edge), each cap's switch under
-# it. N: the caps' top plates joined by a TopMetal1 strap, down to Metal4 at the left edge.
-# Bottom plate k: a Metal5 tab in the gap right of cap k (Via4 0.81 um from the MIM), a
-# Metal3 drop to the switch's drain track on Metal2. B0..B4: Metal3 lines across the cell
-# under cap 4 (the banks of a column abut), gates up on Metal1 and over on Metal2.
-# Each cap is the generator's, of the schematic's w (x) and l (y); switch fingers <= 2.2 um.
+# Rows of caps (rlg_bank one row, bit 4 first; rlg_bankj two, bits 4 3 and 2 1 0), the first
+# next to N's stack at the left edge, each cap's switch under it. N: the caps' top plates
+# joined by TopMetal1, down to Metal4 at the left edge. Bottom plate k: a Metal5 tab in the
+# gap right of cap k (Via4 0.81 um from the MIM), a Metal3 drop to the switch's drain track
+# on Metal2. B0..B4: Metal3 lines across the cell under the first cap of each row (the banks
+# of a column abut), gates up on Metal1 and over on Metal2. Each cap is the generator's, of
+# the schematic's w (x) and l (y); switch fingers at most 2.2 um.
 set BH 11.8
-proc bank {name caps sws} {
+proc bank {name caps sws rows} {
     global BH
     newcell $name
     set yc 5.7
-    ptap 0 0 1 0.5
+    set nr [llength $rows]
     # N's stack: TopMetal1 pad, TopVia1, Metal5 island, Via4, Metal4 port
-    R m6 0.4 [expr {$yc - 0.9}] 2.2 [expr {$yc + 0.9}]
+    R m6 0.2 [expr {$yc - 0.9}] 1.95 [expr {($nr - 1) * $BH + $yc + 0.9}]
     R m5 0.75 [expr {$yc - 0.55}] 1.85 [expr {$yc + 0.55}]
     R via5 0.99 [expr {$yc - 0.31}] 1.61 [expr {$yc + 0.31}]
     V via4 1.3 $yc
     W m4 0.4 0 $yc 1.3 $yc
     P N m4 0 [expr {$yc - 0.2}] 0.4 [expr {$yc + 0.2}]
-    set px 2.8
-    set xB {}
-    set k 4
     set capx {}
-    foreach {cw cl} [lreverse_pairs $caps] {
-        set pw [expr {$cw + 1.2}]; set ph [expr {$cl + 1.2}]
-        set cx [expr {$px + $pw / 2.0}]
-        set c [gen "c$cw/$cl" cap_cmim "w $cw l $cl"]
-        place $c $cx $yc
-        lappend capx [list $k $px $cx [expr {$px + $pw}] [expr {$yc - $ph / 2.0}]]
-        set px [expr {$px + $pw + 1.15}]
-        incr k -1
+    set wd 0
+    set i 0
+    foreach bits $rows {
+        set yb [expr {$i * $BH}]
+        set px 2.8
+        foreach k $bits {
+            set cw [lindex $caps [expr {2 * $k}]]; set cl [lindex $caps [expr {2 * $k + 1}]]
+            set pw [expr {$cw + 1.2}]; set ph [expr {$cl + 1.2}]
+            set cx [expr {$px + $pw / 2.0}]
+            set c [gen "c$cw/$cl" cap_cmim "w $cw l $cl"]
+            place $c $cx [expr {$yb + $yc}]
+            lappend capx [list $k $px $cx [expr {$px + $pw}] [expr {$yb + $yc - $ph / 2.0}] $yb]
+            set px [expr {$px + $pw + 1.15}]
+        }
+        R m6 0.2 [expr {$yb + $yc - 0.9}] [expr {[lindex $capx end 2]}] [expr {$yb + $yc + 0.9}]
+        set wd [expr {max($wd, $px - 0.4)}]
+        incr i
     }
-    set wd [expr {$px - 0.4}]
-    R m6 0.4 [expr {$yc - 0.9}] [expr {[lindex $capx end 2]}] [expr {$yc + 0.9}]
-    R psd 0 0 $wd 0.5; R psc 0.1 0.1 [expr {$wd - 0.1}] 0.4; R m1 0 0 $wd 0.5
-    # bit lines under cap 4
-    set x4 [lindex $capx 0 1]
+    for {set i 0} {$i < $nr} {incr i} {
+        set yb [expr {$i * $BH}]
+        R psd 0 $yb $wd [expr {$yb + 0.5}]; R psc 0.1 [expr {$yb + 0.1}] [expr {$wd - 0.1}] [expr {$yb + 0.4}]; R m1 0 $yb $wd [expr {$yb + 0.5}]
+    }
+    # bit lines under the first cap of each row
+    set xB {}
     for {set b 0} {$b < 5} {incr b} {
-        set xb [expr {$x4 + 1.0 + 0.8 * $b}]
+        set xb [expr {3.8 + 0.8 * $b}]
         lappend xB $xb
-        W m3 0.3 $xb 0.15 $xb [expr {$BH - 0.15}]
+        W m3 0.3 $xb 0.15 $xb [expr {$nr * $BH - 0.15}]
         P B$b m3 [expr {$xb - 0.15}] 0 [expr {$xb + 0.15}] 0.4
     }
     # switches
     foreach cap $capx {
-        lassign $cap k pl cx pr pb
+        lassign $cap k pl cx pr pb yb
         set wt [lindex $sws $k]
         set nf [expr {int(ceil($wt / 2.2 - 1e-6))}]
         set wf [expr {$wt / $nf}]
-        set s [nmos $cx [expr {0.9 + $wf}] $wf 0.13 $nf]
-        foreach x [even $s] { R m1 [expr {$x - 0.13}] 0.25 [expr {$x + 0.13}] 1.1 }
+        set s [nmos $cx [expr {$yb + 0.9 + $wf}] $wf 0.13 $nf]
+        foreach x [even $s] { R m1 [expr {$x - 0.13}] [expr {$yb + 0.25}] [expr {$x + 0.13}] [expr {$yb + 1.1}] }
         # drain track to the tab's drop
         set xs [expr {$pr + 0.36}]
-        foreach x [odd $s] { V via1 $x 1.15 }
-        W m2 0.26 [lindex [odd $s] 0] 1.15 $xs 1.15
+        set yd [expr {$yb + 1.15}]
+        foreach x [odd $s] { V via1 $x $yd }
+        W m2 0.26 [lindex [odd $s] 0] $yd $xs $yd
         set yt [expr {$pb + 0.55}]
-        V via2 $xs 1.15
-        W m3 0.3 $xs 1.15 $xs $yt
+        V via2 $xs $yd
+        W m3 0.3 $xs $yd $xs $yt
         V via3 $xs $yt; V via4 $xs $yt
         R m5 [expr {$pr - 0.1}] [expr {$yt - 0.2}] [expr {$xs + 0.2}] [expr {$yt + 0.2}]
         # gate: up on Metal1, over on Metal2 to its bit line
-        set yg [expr {4.2 + 0.6 * $k}]
-        set ybar [expr {0.9 + $wf + 0.22}]
+        set yg [expr {$yb + 4.2 + 0.6 * $k}]
+        set ybar [expr {$yb + 0.9 + $wf + 0.22}]
         R m1 [expr {$cx - 0.15}] [expr {$ybar - 0.08}] [expr {$cx + 0.15}] $yg
         V via1 $cx $yg
         W m2 0.26 $cx $yg [lindex $xB $k] $yg
@@ -319,8 +328,6 @@ proc bank {name caps sws} {
     P VSS m1 0 0 $wd 0.5
     return $wd
 }
-# caps are given bit 0 first as {w l w l ...}; drawn bit 4 first
-proc lreverse_pairs {l} { set r {}; foreach {a b} $l { set r [linsert $r 0 $a $b] }; return $r }
 
 # ---- a row of loose devices in the top cell (switches, refbuf, vti, follower, power-down) ---
 # Bottom to top: VSS rail (substrate ties), the NMOS sources' and drains' channel, the NMOS,
@@ -450,8 +457,9 @@ set Ws  [stage rlg_stg 2 4 1 2];    save rlg_stg
 set W4  [stage rlg_stg4 5 10 2 4];  save rlg_stg4
 set Wt  [tap rlg_tap 1 0.5 1 2];    save rlg_tap
 set Wtr [tap rlg_tapr 2 0.5 1 4];   save rlg_tapr
-set Wb  [bank rlg_bank {2.22 2.22 2.22 4.44 4.44 4.44 4.44 8.88 8.88 8.88} {0.55 1.1 2.2 4.4 8.8}]; save rlg_bank
-set Wbj [bank rlg_bankj {4.44 2.22 4.44 4.44 8.88 4.44 8.88 8.88 17.76 8.88} {1.1 2.2 4.4 8.8 17.6}]; save rlg_bankj
+# caps {w l} and switch widths bit 0 first
+set Wb  [bank rlg_bank {2.22 2.22 2.22 4.44 4.44 4.44 4.44 8.88 8.88 8.88} {0.55 1.1 2.2 4.4 8.8} {{4 3 2 1 0}}]; save rlg_bank
+set Wbj [bank rlg_bankj {4.44 2.22 4.44 4.44 8.88 4.44 8.88 8.88 17.76 8.88} {1.1 2.2 4.4 8.8 17.6} {{4 3} {2 1 0}}]; save rlg_bankj
 set Wc  [fixcap rlg_c000 10];       save rlg_c000
 
 # =============================================================================================
@@ -468,8 +476,8 @@ array set TX [list A [expr {$E + 0.7}] B [expr {$E + 1.5}] C [expr {$E + 2.3}] D
 set TE [expr {$E + 3.8}]
 set TW 6.1
 set BE [expr {$TE + $TW + 0.4}]
-set XL [expr {-($BE + $Wbj + 1.0)}]
-set XR [expr {$BE + $Wbj + 1.0}]
+set XL [expr {-($BE + max($Wb, $Wbj) + 1.0)}]
+set XR [expr {$BE + max($Wb, $Wbj) + 1.0}]
 array set pin {}
 proc tx {s t} { global TX; return [expr {$s * $TX($t)}] }
 # Metal3 line of track T on side S from y1 to y2
@@ -489,7 +497,8 @@ set sw [drow [expr {-$E}] $y4 \
 set h4 [lindex $sw 0]
 lappend rowy $y4
 set y5 [expr {$y4 + $h4 + 0.6}]
-for {set r 5} {$r < 10} {incr r} { lappend rowy [expr {$y5 + ($r - 5) * $H}] }
+# J is two rows high (rlg_bankj in two rows of caps)
+for {set r 5} {$r < 10} {incr r} { lappend rowy [expr {$y5 + ($r - 5 + ($r > 5)) * $H}] }
 proc ry {r} { global rowy; return [lindex $rowy $r] }
 
 # stages, taps, banks
@@ -510,8 +519,9 @@ foreach {r cell sup tp bk} $rows {
     place $cell [expr {-$hw}] $y
     if {$tp ne "-"} { place $tp [expr {-$TE}] $y h; place $tp $TE $y }
     place $bk [expr {-$BE}] $y h; place $bk $BE $y
-    # VSS rail across the row
+    # VSS rail across the row (and across J's upper half, where rlg_bankj's second row sits)
     R m1 $XL $y $XR [expr {$y + 0.5}]
+    if {$cell eq "rlg_stg4"} { R m1 $XL [expr {$y + $H}] $XR [expr {$y + $H + 0.5}] }
     # supply strap vias on the stage's S rail
     VA via1 -0.75 0.75 [expr {$y + 10.75}]; VA via2 -0.75 0.75 [expr {$y + 10.75}]
     # VDD strap vias on the taps' rails
@@ -632,15 +642,21 @@ set ba [drow $xbd 0 \
           {3 0.13 2 vrr pdb sk} {0.3 0.13 1 pdb PD VSS} {0.5 0.13 1 IB PD VSS} {2 0.13 2 svs pdb VSS} \
           {0.5 0.13 1 qn PD VSS} {0.5 0.13 1 cd PD VSS}] \
     [list {1.6 0.5 1 cd pb VDD} {4 0.5 4 pb pb VDD} {4 0.5 1 qn pb VDD} {4 0.5 4 g2 pb VDD} \
-          {5 0.13 8 vrr g2 VDD} {0.6 0.13 1 pdb PD VDD} {1 0.13 1 pb pdb VDD} {1 0.13 1 fx pdb VDD} \
-          {5 0.5 64 vr pb VDD}] VDD $bsp]
-set yb1 [expr {[lindex $ba 0] + 0.8}]
+          {5 0.13 8 vrr g2 VDD} {0.6 0.13 1 pdb PD VDD} {1 0.13 1 pb pdb VDD} {1 0.13 1 fx pdb VDD}] VDD $bsp]
+# the ring's source XMPO in a row of its own (VDD rail joined to the row below on Metal2)
+set ybp [expr {[lindex $ba 0] + 0.8}]
+set bp [drow $xbd $ybp {} [list {5 0.5 64 vr pb VDD}] VDD $bsp]
+set xj [expr {$xbd + max([lindex $ba 1], [lindex $bp 1]) + 0.5}]
+foreach {y w} [list [expr {[lindex $ba 0] - 0.25}] [lindex $ba 1] [expr {$ybp + [lindex $bp 0] - 0.25}] [lindex $bp 1]] { R m1 [expr {$xbd + $w - 1.0}] [expr {$y - 0.25}] [expr {$xj + 0.2}] [expr {$y + 0.25}]; V via1 $xj $y }
+W m2 0.4 $xj [expr {[lindex $ba 0] - 0.25}] $xj [expr {$ybp + [lindex $bp 0] - 0.25}]
+R m1 $XR $ybp $xbd [expr {$ybp + 0.5}]
+set yb1 [expr {$ybp + [lindex $bp 0] + 0.8}]
 set bl [drow $xbd $yb1 {} [list {1.9 0.26 1 fs fs vr}] vr $bsp]
 set yb2 [expr {$yb1 + [lindex $bl 0] + 1.0}]
 set bf [drow $xbd $yb2 {} [list {4 0.26 8 fx fs vrr}] vrr $bsp]
 set ybt [expr {$yb2 + [lindex $bf 0]}]
 foreach n $bnets { set x [dict get $bsp $n]; W m3 0.3 $x 0.3 $x [expr {$ybt - 0.3}] }
-set xbr [expr {$xbd + max([lindex $ba 1], [lindex $bl 1], [lindex $bf 1])}]
+set xbr [expr {max($xj + 0.5, $xbd + max([lindex $ba 1], [lindex $bl 1], [lindex $bf 1]))}]
 puts "BIAS rows: [lindex $ba 0] [lindex $bl 0] [lindex $bf 0], width [expr {$xbr - $xb0}]"
 # VSS: the column's row-0 rail on to the part's rail; the follower rows' rails to vr and vrr
 R m1 $XR 0 $xbd 0.5
@@ -653,7 +669,7 @@ foreach {y n} [list [expr {$yb1 + [lindex $bl 0] - 0.25}] vr [expr {$yb2 + [lind
 foreach y [list $yb1 $yb2] { R m1 $XR $y $xbd [expr {$y + 0.5}]; R m1 $XR 0 [expr {$XR + 0.5}] [expr {$y + 0.5}] }
 # resistors (rppd, bar 0), upright right of the rows; each end up to Metal4 and over to its line
 set xr0 [expr {$xbr + 1.0}]
-R m1 $xbr 0 [expr {$xr0 + 6.0}] 0.5
+R m1 $xbd 0 [expr {$xr0 + 6.0}] 0.5
 set ri 0
 foreach {l yb nlo nhi} {70 2.0 sv svs 21 3.0 VSS cg 10 4.0 fx g2} {
     set xr [expr {$xr0 + 2.0 * $ri}]
@@ -682,23 +698,25 @@ V via3 0 $yvr
 W m4 0.6 0 $yvr [dict get $bsp vr] $yvr
 V via3 [dict get $bsp vr] $yvr
 
-# ---- XCRR: 16 caps of 28.25 um (4 x 4) over the part; bottom plates (VSS) joined on Metal5,
-# top plates (vrr) on TopMetal1; vrr's island in a wider gap between the first two columns
+# ---- XCRR: 16 caps of 28.25 um, 15 (3 x 5) over the part and one over the column's middle;
+# bottom plates (VSS) joined on Metal5, top plates (vrr) on TopMetal1; vrr's island in a
+# wider gap between the first two columns
 set cw 28.25; set pw [expr {$cw + 1.2}]
 set g 1.15; set gi 2.6
 set xc0 $xb0
 set cxs {}
-for {set i 0} {$i < 4} {incr i} { lappend cxs [expr {$xc0 + $pw / 2.0 + $i * ($pw + $g) + ($i > 0 ? $gi - $g : 0)}] }
+for {set i 0} {$i < 3} {incr i} { lappend cxs [expr {$xc0 + $pw / 2.0 + $i * ($pw + $g) + ($i > 0 ? $gi - $g : 0)}] }
 set cys {}
-for {set j 0} {$j < 4} {incr j} { lappend cys [expr {$pw / 2.0 + $j * ($pw + $g)}] }
+for {set j 0} {$j < 5} {incr j} { lappend cys [expr {-4.3 + $pw / 2.0 + $j * ($pw + $g)}] }
 set c [gen "c$cw/$cw" cap_cmim "w $cw l $cw"]
 foreach x $cxs { foreach y $cys { place $c $x $y } }
 set xl [lindex $cxs 0]; set xh [lindex $cxs end]; set yl [lindex $cys 0]; set yh [lindex $cys end]
-foreach y $cys { R m5 $xl [expr {$y - 2.5}] $xh [expr {$y + 2.5}]; R m6 $xl [expr {$y - 2.5}] $xh [expr {$y + 2.5}] }
+foreach y $cys { R m5 $xl [expr {$y - 10.5}] $xh [expr {$y - 5.5}]; R m6 $xl [expr {$y - 2.5}] $xh [expr {$y + 2.5}] }
 foreach x $cxs { R m5 [expr {$x - 2.5}] $yl [expr {$x + 2.5}] $yh; R m6 [expr {$x - 2.5}] $yl [expr {$x + 2.5}] $yh }
-set yrr [expr {[ry 9] + 10.75}]
+set yrr [expr {[ry 9] + 10.0}]
 set xi [expr {$xc0 + $pw + $gi / 2.0}]
-if {$yrr > $yh + $pw / 2.0 - 1.0} { set yrr [expr {[lindex $cys 2] + $pw / 2.0 - 4.0}] }
+set ok 0; foreach y $cys { if {abs($yrr - $y) < $pw / 2.0 - 2.0 && ($yrr > $y - 4.5 || $yrr < $y - 11.5)} { set ok 1 } }
+if {!$ok} { error "vrr's island at $yrr is off the XCRR caps' rows" }
 R m6 [expr {$xi - 0.85}] [expr {$yrr - 0.85}] [expr {$xi + 0.85}] [expr {$yrr + 0.85}]
 R m6 [lindex $cxs 0] [expr {$yrr - 0.85}] [lindex $cxs 1] [expr {$yrr + 0.85}]
 R m5 [expr {$xi - 0.55}] [expr {$yrr - 0.55}] [expr {$xi + 0.55}] [expr {$yrr + 0.55}]
@@ -758,6 +776,26 @@ set yb [expr {[ry 5] + 7.0}]
 V via3 $xt $yf; W m3 0.3 $xt $yf $xt $yb; V via3 $xt $yb
 W m4 0.4 $xt $yb $xf $yb; V via3 $xf $yb; W m3 0.3 $xf [expr {$ybt - 0.5}] $xf $yb
 
+# XCRR's sixteenth cap: top plate to the vrr strap on Metal4, bottom plate to a row's VSS rail
+set cw 28.25; set pw [expr {$cw + 1.2}]
+set c [gen "c$cw/$cw" cap_cmim "w $cw l $cw"]
+set y16 [expr {$ycs + 9.6 + 1.5 + $pw / 2.0}]
+place $c 0 $y16
+set xi [expr {$pw / 2.0 + 1.3}]
+set yi [expr {[ry 8] + 3.0}]
+if {abs($yi - $y16) > $pw / 2.0 - 2.0} { error "the sixteenth cap's island is off the cap" }
+R m6 [expr {$pw / 2.0 - 1.0}] [expr {$yi - 0.85}] [expr {$xi + 0.85}] [expr {$yi + 0.85}]
+R m5 [expr {$xi - 0.55}] [expr {$yi - 0.55}] [expr {$xi + 0.55}] [expr {$yi + 0.55}]
+R via5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 0.31}]
+V via4 $xi $yi
+W m4 0.6 0 $yi $xi $yi
+V via3 0 $yi
+set yt ""
+foreach r {6 7 8 9} { if {abs([ry $r] + 0.25 - $y16) < $pw / 2.0 - 1.0} { set yt [expr {[ry $r] + 0.25}] } }
+if {$yt eq ""} { error "no row rail under the sixteenth cap for its VSS tab" }
+R m5 [expr {-$pw / 2.0 - 1.4}] [expr {$yt - 0.2}] [expr {-$pw / 2.0 + 0.1}] [expr {$yt + 0.2}]
+VS 1 5 [expr {-$pw / 2.0 - 1.2}] $yt
+
 # ---- pins, in the schematic's port order ---------------------------------------------------
 foreach n {VCTRL IB PD} { set x [dict get $bsp $n]; set pin($n) [list m3 [expr {$x - 0.15}] 1.0 [expr {$x + 0.15}] 1.4] }
 set pin(VDD) [list m3 [expr {$xvd - 0.5}] 2.0 [expr {$xvd + 0.5}] 2.5]
@@ -771,6 +809,6 @@ save rlg_core
 # GDS (rppd's EXTBlock is added afterwards: see the Makefile)
 cd $root
 if {![info exists env(SG_NOGDS)]} {
-    gds write build/rlg_core.gds
+    gds write [expr {[info exists env(SG_GDS)] ? $env(SG_GDS) : "build/rlg_core.gds"}]
     quit -noprompt
 }
