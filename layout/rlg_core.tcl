@@ -135,14 +135,19 @@ proc newcell {name} {
 # VSS rail (substrate ties), PMOS row under the S rail (n-well ties: the well is S). Drains
 # are the odd strips, sources the even ones (Metal1 down to VSS, up to S). Metal2: O and OB
 # tracks over each row, joined by a vertical; the latch's gates crossed in the channel.
-# Widths: w of one finger (NMOS 3, PMOS 3.75, latch 2.5 um), L 0.26 um.
+# Widths: w of one finger (NMOS 3, PMOS 3.75, latch 2.5 um), L 0.26 um. TIERS lists the
+# fingers {MN1 MP1 MN3 MP3} of each tier; rlg_stg4 is two tiers (11.8 um apart, the same
+# columns) that the top cell joins at their edges, so it is no wider than a ring stage.
 set SH 11.3
-proc stage {name n1 p1 n3 p3} {
-    global SH
+set BH 11.8
+proc stage {name tiers} {
+    global SH BH
     newcell $name
     set l 0.26
-    set hA [expr {max([half $l $n1], [half $l $p1])}]
-    set hB [expr {max([half $l $n3], [half $l $p3])}]
+    set hA 0; set hB 0
+    foreach t $tiers { lassign $t n1 p1 n3 p3
+        set hA [expr {max($hA, [half $l $n1], [half $l $p1])}]
+        set hB [expr {max($hB, [half $l $n3], [half $l $p3])}] }
     set x1 [expr {0.9 + $hA}]
     set xo [expr {$x1 + $hA + 0.6}]
     set x2 [expr {$xo + 0.6 + $hB}]
@@ -150,12 +155,14 @@ proc stage {name n1 p1 n3 p3} {
     set xob [expr {$x3 + $hB + 0.6}]
     set x4 [expr {$xob + 0.6 + $hA}]
     set wd [expr {$x4 + $hA + 0.9}]
-    set yn 4.0; set yp 6.2
-    set ynt 3.0; set ypt 7.2
+    set yo 0
+    foreach t $tiers { lassign $t n1 p1 n3 p3
+    set yn [expr {$yo + 4.0}]; set yp [expr {$yo + 6.2}]
+    set ynt [expr {$yo + 3.0}]; set ypt [expr {$yo + 7.2}]
     # rails
-    ptap 0 0 $wd 0.5
-    R nwell 0 5.85 $wd $SH
-    ntap 0.3 10.5 [expr {$wd - 0.3}] 11.0
+    ptap 0 $yo $wd [expr {$yo + 0.5}]
+    R nwell 0 [expr {$yo + 5.85}] $wd [expr {$yo + $SH}]
+    ntap 0.3 [expr {$yo + 10.5}] [expr {$wd - 0.3}] [expr {$yo + 11.0}]
     # devices
     set sN1 [nmos $x1 $yn 3 $l $n1];   set sP1 [pmos $x1 $yp 3.75 $l $p1]
     set sN3 [nmos $x2 $yn 2.5 $l $n3]; set sP3 [pmos $x2 $yp 2.5 $l $p3]
@@ -163,10 +170,10 @@ proc stage {name n1 p1 n3 p3} {
     set sN2 [nmos $x4 $yn 3 $l $n1];   set sP2 [pmos $x4 $yp 3.75 $l $p1]
     # sources to the rails
     foreach {s w} [list $sN1 3 $sN3 2.5 $sN4 2.5 $sN2 3] {
-        foreach x [even $s] { R m1 [expr {$x - 0.13}] 0.25 [expr {$x + 0.13}] [expr {$yn - $w + 0.2}] }
+        foreach x [even $s] { R m1 [expr {$x - 0.13}] [expr {$yo + 0.25}] [expr {$x + 0.13}] [expr {$yn - $w + 0.2}] }
     }
     foreach {s w} [list $sP1 3.75 $sP3 2.5 $sP4 2.5 $sP2 3.75] {
-        foreach x [even $s] { R m1 [expr {$x - 0.13}] [expr {$yp + $w - 0.2}] [expr {$x + 0.13}] 10.75 }
+        foreach x [even $s] { R m1 [expr {$x - 0.13}] [expr {$yp + $w - 0.2}] [expr {$x + 0.13}] [expr {$yo + 10.75}] }
     }
     # drains: O on the left half, OB on the right
     foreach {row y} [list n $ynt p $ypt] {
@@ -183,13 +190,15 @@ proc stage {name n1 p1 n3 p3} {
     # gate columns (Metal1 from the NMOS bar to the PMOS bar)
     foreach x [list $x1 $x2 $x3 $x4] { R m1 [expr {$x - 0.15}] [expr {$yn + 0.14}] [expr {$x + 0.15}] [expr {$yp - 0.14}] }
     # latch gates crossed: O to column 3, OB to column 2
-    V via1 $x3 4.9;  W m2 0.26 $xo 4.9 $x3 4.9
-    V via1 $x2 5.45; W m2 0.26 $x2 5.45 $xob 5.45
+    V via1 $x3 [expr {$yo + 4.9}];  W m2 0.26 $xo [expr {$yo + 4.9}] $x3 [expr {$yo + 4.9}]
+    V via1 $x2 [expr {$yo + 5.45}]; W m2 0.26 $x2 [expr {$yo + 5.45}] $xob [expr {$yo + 5.45}]
     # inputs and outputs on Metal2 at the edges
-    V via1 $x1 5.15; W m2 0.26 0.2 5.15 $x1 5.15
-    V via1 $x4 5.15; W m2 0.26 $x4 5.15 [expr {$wd - 0.2}] 5.15
+    V via1 $x1 [expr {$yo + 5.15}]; W m2 0.26 0.2 [expr {$yo + 5.15}] $x1 [expr {$yo + 5.15}]
+    V via1 $x4 [expr {$yo + 5.15}]; W m2 0.26 $x4 [expr {$yo + 5.15}] [expr {$wd - 0.2}] [expr {$yo + 5.15}]
     W m2 0.26 0.2 $ynt [lindex [odd $sN1] 0] $ynt
     W m2 0.26 [lindex [odd $sN2] end] $ynt [expr {$wd - 0.2}] $ynt
+    set yo [expr {$yo + $BH}]
+    }
     P I  m2 0 5.02 0.4 5.28
     P IB m2 [expr {$wd - 0.4}] 5.02 $wd 5.28
     P O  m2 0 2.87 0.4 3.13
@@ -453,8 +462,8 @@ proc fixcap {name cw} {
 
 # =============================================================================================
 # Cells
-set Ws  [stage rlg_stg 2 4 1 2];    save rlg_stg
-set W4  [stage rlg_stg4 5 10 2 4];  save rlg_stg4
+set Ws  [stage rlg_stg {{2 4 1 2}}];               save rlg_stg
+set W4  [stage rlg_stg4 {{3 5 1 2} {2 5 1 2}}];   save rlg_stg4
 set Wt  [tap rlg_tap 1 0.5 1 2];    save rlg_tap
 set Wtr [tap rlg_tapr 2 0.5 1 4];   save rlg_tapr
 # caps {w l} and switch widths bit 0 first
@@ -471,7 +480,7 @@ set Wc  [fixcap rlg_c000 10];       save rlg_c000
 # drawn mirror-equal.
 newcell rlg_core
 set H $BH
-set E [expr {$W4 / 2.0}]
+set E [expr {max($Ws, $W4) / 2.0}]
 array set TX [list A [expr {$E + 0.7}] B [expr {$E + 1.5}] C [expr {$E + 2.3}] D [expr {$E + 3.1}]]
 set TE [expr {$E + 3.8}]
 set TW 6.1
@@ -521,7 +530,10 @@ foreach {r cell sup tp bk} $rows {
     place $bk [expr {-$BE}] $y h; place $bk $BE $y
     # VSS rail across the row (and across J's upper half, where rlg_bankj's second row sits)
     R m1 $XL $y $XR [expr {$y + 0.5}]
-    if {$cell eq "rlg_stg4"} { R m1 $XL [expr {$y + $H}] $XR [expr {$y + $H + 0.5}] }
+    if {$cell eq "rlg_stg4"} {
+        R m1 $XL [expr {$y + $H}] $XR [expr {$y + $H + 0.5}]
+        VA via1 -0.75 0.75 [expr {$y + $H + 10.75}]; VA via2 -0.75 0.75 [expr {$y + $H + 10.75}]
+    }
     # supply strap vias on the stage's S rail
     VA via1 -0.75 0.75 [expr {$y + 10.75}]; VA via2 -0.75 0.75 [expr {$y + 10.75}]
     # VDD strap vias on the taps' rails
@@ -546,7 +558,9 @@ foreach s {-1 1} {
     hook 3 $s D $hs; tostage $s D $hs [expr {[ry 0] + 5.15}]
     line $s D [expr {[ry 0] + 5.15}] [expr {$y4 + $h4 - 0.5}]
     # J (row 5) -> ji on C, down into the switch row
-    hook 5 $s C $E; line $s C [expr {[ry 5] + 5.7}] [expr {$y4 + 0.8}]
+    hook 5 $s C $E; line $s C [expr {[ry 5] + $H + 3.0}] [expr {$y4 + 0.8}]
+    # J's second tier: its output onto C, its input from A
+    tostage $s C $E [expr {[ry 5] + $H + 3.0}]; tostage $s A $E [expr {[ry 5] + $H + 5.15}]
     # R1 (row 6) -> r1 on A, into J's input
     hook 6 $s A $hs; tostage $s A $E [expr {[ry 5] + 5.15}]; line $s A [expr {[ry 6] + 5.7}] [expr {[ry 5] + 5.15}]
     # R0 (row 7) -> r0 on B, into R1's input
@@ -793,8 +807,9 @@ V via3 0 $yi
 set yt ""
 foreach r {6 7 8 9} { if {abs([ry $r] + 0.25 - $y16) < $pw / 2.0 - 1.0} { set yt [expr {[ry $r] + 0.25}] } }
 if {$yt eq ""} { error "no row rail under the sixteenth cap for its VSS tab" }
-R m5 [expr {-$pw / 2.0 - 1.4}] [expr {$yt - 0.2}] [expr {-$pw / 2.0 + 0.1}] [expr {$yt + 0.2}]
-VS 1 5 [expr {-$pw / 2.0 - 1.2}] $yt
+# (clear of the VDD strap over the left tap column)
+R m5 [expr {-$pw / 2.0 - 2.2}] [expr {$yt - 0.2}] [expr {-$pw / 2.0 + 0.1}] [expr {$yt + 0.2}]
+VS 1 5 [expr {-$pw / 2.0 - 2.0}] $yt
 
 # ---- pins, in the schematic's port order ---------------------------------------------------
 foreach n {VCTRL IB PD} { set x [dict get $bsp $n]; set pin($n) [list m3 [expr {$x - 0.15}] 1.0 [expr {$x + 0.15}] 1.4] }
