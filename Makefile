@@ -11,7 +11,7 @@ LOOP   := build/signoff/pukar.sim.loop/spec/loop/tt
 N      ?= 8
 LOCKPNG := docs/plots/lock_tt$(if $(filter-out 8,$(N)),_n$(N)).png
 
-.PHONY: all venv loop test pytest signoff plots clean lint synth logic layout
+.PHONY: all venv loop test pytest signoff plots clean lint synth logic layout layout-plot
 
 all: test
 
@@ -63,6 +63,10 @@ build/rlg_core.gds: layout/rlg_core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rlg_core.tcl </dev/null >build/layout.log 2>&1 || true
 	test -s $@ || { tail -20 build/layout.log; echo "make layout: Magic wrote no $@ (build/layout.log)" >&2; exit 1; }
 	$(KLAYOUT_PY) layout/extblock.py $@
+
+# docs/plots/layout_rlg_core.png from the GDS
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
 
 # ---- the controller (rtl/, tb/) ----
 RTL := rtl/ctrl_sync.sv rtl/ctrl_fcount.sv rtl/ctrl_lockdet.sv rtl/ctrl_bsearch.sv \
