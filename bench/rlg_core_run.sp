@@ -1,9 +1,9 @@
 * rlg_core as drawn starts and runs: the bias cell feeds IB, VCTRL at the window centre (0.5 vdd),
 * the mid band (B4..B0 = 10000), REF and WIN low (no realignment), PD low; RST high until 2 ns,
 * as the controller's power-up sequence releases it.
-* Prints osc_mhz (a1's frequency over the 8 periods from 20 ns, at the pin A1) and vr_v (the
-* ring's shared node then). A ring that latches in its even mode, or a drawn loop that is broken,
-* has no A1 edges there and fails the run.
+* Prints osc_mhz (a1's frequency over the 4 periods from 15 ns, at the pin A1; down to 100 MHz
+* they end inside the run) and vr_v (the ring's shared node then). A ring that latches in its even
+* mode, or a drawn loop that is broken, has no A1 edges there and fails the run.
 .include ../ip/rlg_core.spice
 .include ../ip/bias.spice
 
@@ -37,11 +37,11 @@ crefi refi 0 10f
 .control
 set num_threads=1
 save v(a1) v(xdut.vr)
-tran 20p 45n 0 20p
-meas tran run_t1 when v(a1)=0.6 rise=1 td=20n
-meas tran run_t9 when v(a1)=0.6 rise=9 td=20n
-meas tran run_vr avg v(xdut.vr) from=20n to=40n
-let osc_mhz = 8 / (run_t9 - run_t1) / 1e6
+tran 20p 60n 0 20p
+meas tran run_t1 when v(a1)=0.6 rise=1 td=15n
+meas tran run_t5 when v(a1)=0.6 rise=5 td=15n
+meas tran run_vr avg v(xdut.vr) from=15n to=55n
+let osc_mhz = 4 / (run_t5 - run_t1) / 1e6
 let vr_v = run_vr
 print osc_mhz vr_v
 .endc

@@ -53,6 +53,36 @@ na1b reach the switch row (rlgsw and the reset NMOS) on a line four rows long, n
 NMOS there, and the transmission gates' interleaved source and drain strips couple ji to na1
 (9.3 fF) and jib to na1b (11.0 fF).
 
+## The ring bench on the extracted netlist
+
+`signoff sim signoff/pukar.toml ring --corner tt --at temp=27`, one point, bias cell on its
+schematic; first on the schematic with its wiring allowance (XCW), then on the extracted netlist of
+the committed layout (XCW removed from the schematic):
+
+| figure | schematic with XCW | extracted layout |
+|---|---|---|
+| fmin_mhz (row ring_fmin, at most 340) | 251.76 | 256.48 |
+| fmax_mhz (row ring_fmax, at least 460) | 675.39 | 693.97 |
+| overlap_min_pct (row band_overlap, at least 3) | 8.60 | 8.74 |
+| step_max_pct (row band_step, at most 5) | 3.45 | 3.55 |
+| realign_beta (0.6-0.9) | 0.819 | 0.774 |
+| offset_ps (row replica_offset, +-40) | +0.11 | -9.01 |
+| drift_pct (row ring_drift, 6-12) | 8.13 | 8.32 |
+| f400_band, f400_mhz, kvco_mhz_v | | 14, 402.13, 133.8 |
+| power_mw, vr_v | | 1.31, 0.877 |
+| vrr_offset_mv, vrr_droop_mv, refi_lag_ps | | 11.2, 81.2, 194.7 |
+| CPU-minutes | 7.6 | 18.7 |
+
+The drawn wiring stands in for the allowance within a few per cent at tt: the ring runs 2-3 %
+faster, beta falls 0.045 and the replica offset moves 9 ps. The extracted netlist (1,470
+capacitors) takes about 2.5 times the schematic's simulation time. An earlier draw of the layout
+(41,358 um2, the same ring-node loads within 1 fF but ji 3.6 fF lighter) gave 255.61 / 689.13 MHz,
+8.77 %, 3.53 %, beta 0.774, offset -15.8 ps, drift 8.32 % (17.6 CPU-minutes).
+
+`signoff run signoff/rlg_core.toml -j 1` (2.6 minutes): DRC, LVS and extraction pass; row `runs`
+383.7 MHz at tt, 307.5 at ss_hot, 475.3 at ff_cold (the drawn ring starts from RST and runs at the
+mid band); row `area` fails (below).
+
 ## DRC and LVS problems met, and their fixes
 
 - **Duplicated devices** (Magic: "Can't place a cell on an exact copy of itself"): a rerun loaded
