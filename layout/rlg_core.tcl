@@ -345,7 +345,7 @@ proc bank {name caps sws rows} {
 # drains the odd strips, sources the even ones. A strip or gate reaches its net's Metal2
 # track in its channel on Metal1; each track runs to its net's Metal3 line at the row's left
 # end, or to the x that SPINES gives for that net. Returns {height width {net x ...}}.
-proc drow {x0 y0 ndevs pdevs well {spines {}}} {
+proc drow {x0 y0 ndevs pdevs well {spines {}} {wide {}}} {
     set nets {}
     foreach d [concat $ndevs $pdevs] { foreach n [lrange $d 3 5] { if {$n ni [list VSS $well] && $n ni $nets} { lappend nets $n } } }
     set sp [dict create]
@@ -415,7 +415,7 @@ proc drow {x0 y0 ndevs pdevs well {spines {}}} {
     # tracks and their vias onto the Metal3 lines
     dict for {k e} $ext {
         lassign $e a b; set n [lindex [split $k ,] 1]; set t [dict get $tr $k]
-        W m2 0.26 $a $t $b $t
+        W m2 [expr {[dict exists $wide $n] ? [dict get $wide $n] : 0.26}] $a $t $b $t
         V via2 [dict get $sp $n] $t
     }
     foreach n $nets { if {![dict exists $spines $n]} { set x [dict get $sp $n]; W m3 0.3 $x [expr {$y0 + 0.3}] $x [expr {$ytop - 0.3}] } }
@@ -613,8 +613,8 @@ foreach {y h} [list $y4 $h4 $y10 $h10] {
     }
 }
 # VSS straps: Metal1 at both outer edges of the column, joining every row's rail
-R m1 $XR 0 [expr {$XR + 0.5}] [expr {$y10 + 0.5}]
-R m1 [expr {$XL - 0.5}] 0 $XL [expr {$y10 + 0.5}]
+R m1 [expr {$XR - 0.8}] 0 [expr {$XR + 0.5}] [expr {$y10 + 0.5}]
+R m1 [expr {$XL - 0.5}] 0 [expr {$XL + 0.8}] [expr {$y10 + 0.5}]
 # VDD straps (Metal3 over the tap columns), vr and vrr straps (Metal3 over the stages)
 foreach s {-1 1} { W m3 1.0 [expr {$s * ($TE + $TW / 2.0)}] 0.5 [expr {$s * ($TE + $TW / 2.0)}] [expr {$ytop - 0.25}] }
 W m3 2.0 0 [expr {[ry 0] + 10.75}] 0 [expr {[ry 3] + 10.75}]
@@ -659,12 +659,24 @@ set ba [drow $xbd 0 \
           {5 0.13 8 vrr g2 VDD} {0.6 0.13 1 pdb PD VDD} {1 0.13 1 pb pdb VDD} {1 0.13 1 fx pdb VDD}] VDD $bsp]
 # the ring's source XMPO in a row of its own (VDD rail joined to the row below on Metal2)
 set ybp [expr {[lindex $ba 0] + 0.8}]
-set bp [drow $xbd $ybp {} [list {5 0.5 64 vr pb VDD}] VDD $bsp]
+set bp [drow $xbd $ybp {} [list {5 0.5 64 vr pb VDD}] VDD $bsp [dict create vr 1.6]]
+# the ring's current (up to 2 mA) leaves XMPO on wide metal: vr on its 1.6 um Metal2 track with
+# Metal3 and Metal4 bands over it (via rows), VDD on a 2 um Metal2/Metal3 band above its rail,
+# where the VDD pin is
+set ytp [expr {$ybp + [lindex $bp 0]}]
+set xp0 [expr {$xbd + 3.0}]; set xp1 [expr {$xbd + [lindex $bp 1] - 1.0}]
+set yvt [expr {$ytp - 1.2}]
+R m3 $xp0 [expr {$yvt - 0.8}] $xp1 [expr {$yvt + 0.8}]; R m4 [expr {$xbd + 0.3}] [expr {$yvt - 0.8}] $xp1 [expr {$yvt + 0.8}]
+foreach dy {-0.4 0.4} { VA via2 [expr {$xp0 + 0.3}] [expr {$xp1 - 0.3}] [expr {$yvt + $dy}]; VA via3 [expr {$xp0 + 0.3}] [expr {$xp1 - 0.3}] [expr {$yvt + $dy}] }
+R m1 $xbd [expr {$ytp - 0.5}] [expr {$xbd + [lindex $bp 1]}] [expr {$ytp + 1.0}]
+R m2 $xp0 [expr {$ytp + 0.3}] $xp1 [expr {$ytp + 2.3}]; R m3 $xp0 [expr {$ytp + 0.3}] $xp1 [expr {$ytp + 2.3}]
+VA via1 [expr {$xp0 + 0.3}] [expr {$xp1 - 0.3}] [expr {$ytp + 0.5}]
+foreach dy {0.8 1.8} { VA via2 [expr {$xp0 + 0.3}] [expr {$xp1 - 0.3}] [expr {$ytp + $dy}] }
 set xj [expr {$xbd + max([lindex $ba 1], [lindex $bp 1]) + 0.5}]
 foreach {y w} [list [expr {[lindex $ba 0] - 0.25}] [lindex $ba 1] [expr {$ybp + [lindex $bp 0] - 0.25}] [lindex $bp 1]] { R m1 [expr {$xbd + $w - 1.0}] [expr {$y - 0.25}] [expr {$xj + 0.2}] [expr {$y + 0.25}]; V via1 $xj $y }
 W m2 0.4 $xj [expr {[lindex $ba 0] - 0.25}] $xj [expr {$ybp + [lindex $bp 0] - 0.25}]
 R m1 $XR $ybp $xbd [expr {$ybp + 0.5}]
-set yb1 [expr {$ybp + [lindex $bp 0] + 0.8}]
+set yb1 [expr {$ybp + [lindex $bp 0] + 3.0}]
 set bl [drow $xbd $yb1 {} [list {1.9 0.26 1 fs fs vr}] vr $bsp]
 set yb2 [expr {$yb1 + [lindex $bl 0] + 1.0}]
 set bf [drow $xbd $yb2 {} [list {4 0.26 8 fx fs vrr}] vrr $bsp]
@@ -700,6 +712,13 @@ foreach {l yb nlo nhi} {70 2.0 sv svs 21 3.0 VSS cg 10 4.0 fx g2} {
     incr ri
 }
 set xbr [expr {$xr0 + 6.0}]
+# guard ring round the bias part (vti, the follower, power-down, the resistors): substrate ties
+# on VSS, its left side and bottom on the Metal1 that joins the part's VSS rails
+set gx0 $XR; set gx1 [expr {$xbr + 1.0}]; set gy1 [expr {max($ybt, 72.6) + 1.4}]
+foreach {x1 y1 x2 y2} [list $gx0 0 $gx1 0.5  $gx0 [expr {$gy1 - 0.5}] $gx1 $gy1  $gx0 0 [expr {$gx0 + 0.5}] $gy1  [expr {$gx1 - 0.5}] 0 $gx1 $gy1] {
+    R psd $x1 $y1 $x2 $y2; R m1 $x1 $y1 $x2 $y2
+    R psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
 # supplies into the part: VDD (Metal4 from the column's right VDD strap), vr (Metal4 from
 # the vr strap), vrr (Metal4 from the vrr strap, via the XCRR top-plate island)
 set xvd [expr {$TE + $TW / 2.0}]
@@ -708,8 +727,9 @@ VS 1 4 [expr {$xbd + 0.3}] $yvd
 W m4 0.4 $xvd $yvd [expr {$xbd + 0.3}] $yvd
 V via3 $xvd $yvd
 set yvr [expr {[ry 3] + 10.0}]
-V via3 0 $yvr
-W m4 0.6 0 $yvr [dict get $bsp vr] $yvr
+foreach dy {-0.4 0.4} { VA via3 -0.75 0.75 [expr {$yvr + $dy}] }
+W m4 2.4 0 $yvr [expr {$xbd + 1.5}] $yvr
+W m4 2.4 [expr {$xbd + 1.5}] $yvr [expr {$xbd + 1.5}] $yvt
 V via3 [dict get $bsp vr] $yvr
 
 # ---- XCRR: 16 caps of 28.25 um, 15 (3 x 5) over the part and one over the column's middle;
@@ -760,10 +780,15 @@ R via5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 
 V via4 $xi $yi
 W m4 0.6 0 $yi $xi $yi
 V via3 0 $yi
-# bottom plates: a tab on the left to row 1's VSS rail
-set yt [expr {[ry 1] + 0.25}]
-R m5 [expr {-$pw / 2.0 - 1.4}] [expr {$yt - 0.2}] [expr {-$pw / 2.0 + 0.1}] [expr {$yt + 0.2}]
-VS 1 5 [expr {-$pw / 2.0 - 1.2}] $yt
+# bottom plates (VSS): tabs down to the rows' VSS rails on both sides (not on row 1's right,
+# where vr's island is), so the plates also carry the ring stages' return current
+foreach {r sides} {1 -1  2 {-1 1}  3 {-1 1}  4 {-1 1}  5 {-1 1}} {
+    set yt [expr {[ry $r] + 0.25}]
+    foreach s $sides {
+        R m5 [expr {$s * ($pw / 2.0 - 0.1)}] [expr {$yt - 0.2}] [expr {$s * ($pw / 2.0 + 1.4)}] [expr {$yt + 0.2}]
+        VS 1 5 [expr {$s * ($pw / 2.0 + 1.2)}] $yt
+    }
+}
 # XCS
 set cw 18.0; set pw [expr {$cw + 1.2}]
 set c [gen "c$cw/$cw" cap_cmim "w $cw l $cw"]
@@ -804,17 +829,21 @@ R via5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 
 V via4 $xi $yi
 W m4 0.6 0 $yi $xi $yi
 V via3 0 $yi
-set yt ""
-foreach r {6 7 8 9} { if {abs([ry $r] + 0.25 - $y16) < $pw / 2.0 - 1.0} { set yt [expr {[ry $r] + 0.25}] } }
-if {$yt eq ""} { error "no row rail under the sixteenth cap for its VSS tab" }
-# (clear of the VDD strap over the left tap column)
-R m5 [expr {-$pw / 2.0 - 2.2}] [expr {$yt - 0.2}] [expr {-$pw / 2.0 + 0.1}] [expr {$yt + 0.2}]
-VS 1 5 [expr {-$pw / 2.0 - 2.0}] $yt
+# bottom plate: tabs to the VSS rails of the rows under it, both sides, 2 um out (clear of the
+# VDD straps over the tap columns)
+foreach r {7 8} {
+    set yt [expr {[ry $r] + 0.25}]
+    if {abs($yt - $y16) > $pw / 2.0 - 1.0} { continue }
+    foreach s {-1 1} {
+        R m5 [expr {$s * ($pw / 2.0 + 2.2)}] [expr {$yt - 0.2}] [expr {$s * ($pw / 2.0 - 0.1)}] [expr {$yt + 0.2}]
+        VS 1 5 [expr {$s * ($pw / 2.0 + 2.0)}] $yt
+    }
+}
 
 # ---- pins, in the schematic's port order ---------------------------------------------------
 foreach n {VCTRL IB PD} { set x [dict get $bsp $n]; set pin($n) [list m3 [expr {$x - 0.15}] 1.0 [expr {$x + 0.15}] 1.4] }
-set pin(VDD) [list m3 [expr {$xvd - 0.5}] 2.0 [expr {$xvd + 0.5}] 2.5]
-set pin(VSS) [list m1 [expr {$XR - 1.0}] 0 $XR 0.5]
+set pin(VDD) [list m3 $xp0 [expr {$ytp + 0.3}] [expr {$xp0 + 4.0}] [expr {$ytp + 2.3}]]
+set pin(VSS) [list m1 [expr {$XR - 0.8}] 0 [expr {$XR + 0.5}] 4.0]
 set portn 0
 foreach n {REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI VDD VSS} { P $n {*}$pin($n) }
 select top cell

@@ -21,9 +21,16 @@ Picture: `docs/plots/layout_rlg_core.png` (`layout/plot_layout.py`).
   gaps sit next to the ring stages); J's nodes run beside stage 4 with its orientation.
 - **Bank bits**: Metal3 lines through each bank column (the bank cells abut), Metal4 buses under
   row 0 to the pins B0..B4.
-- **Supplies**: vr and vrr on 2 um Metal3 straps over the stages (via rows on every stage's S
-  rail), VDD on Metal3 over the tap columns, VSS on every row's Metal1 rail, joined at both outer
-  edges; vr, vrr and VDD reach the bias part on 0.4-0.6 um Metal4.
+- **Supplies** (the ring's current, up to about 2 mA, on wide metal): vr and vrr on 2 um Metal3
+  straps over the stages (rows of vias on every stage's S rail); XMPO's drains on a 1.6 um Metal2
+  track with Metal3 and Metal4 bands over it, up to the vr strap on a 2.4 um Metal4 bus; XMPO's
+  sources on a 2 um Metal2/Metal3 band over its rail, where the VDD pin is; VDD to the taps on
+  1 um Metal3 over the tap columns; VSS on every row's Metal1 rail, joined by 1.3 um Metal1 at the
+  column's outer edges and by the bottom plates (Metal5) of XCVR and of XCRR's sixteenth cap,
+  tabbed down to the rows' rails on both sides. The widths assume about 1 mA/um; the kit's
+  current-density table was not read (its process specification is a PDF that no tool here opens).
+- **Guard ring** (substrate ties on VSS) round the bias part: vti, the vrr follower, the
+  power-down devices and the resistors.
 - **Bias part** (right, under XCRR): vti (XMIB ... XMPO), the vrr follower and the power-down
   devices in rows of devices with their own Metal2 channels and a Metal3 line for each net; XMPO
   (64 fingers) in a row of its own; the follower's PMOS XMLS (well vr) and XMF1 (well vrr) in
@@ -32,20 +39,20 @@ Picture: `docs/plots/layout_rlg_core.png` (`layout/plot_layout.py`).
   (1); XCVR (vr, 3 caps of 20.78 um) and XCS over the column's middle. The ring stages sit under
   MIM bottom plates that are VSS.
 
-Area 31,987 um2 (206.9 x 154.6 um), against the issue's 0.03 mm2: see "Unmet" below.
+Area 32,146 um2 (207.9 x 154.6 um), against the issue's 0.03 mm2: see "Unmet" below.
 
 ## Ring-node wiring (extraction of the committed layout)
 
-Magic's extracted capacitance of each node, all its coupling capacitors summed (wires, the
+`signoff extract signoff/rlg_core.toml rlg_core` (build/extracted/rlg_core.spice). Magic's extracted capacitance of each node, all its coupling capacitors summed (wires, the
 devices' overlaps; the junctions are in the devices' ad/as), fF:
 
 | na1 | na1b | na2 | na2b | na3 | na3b | na4 | na4b | ji | jib |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 40.4 | 37.1 | 20.5 | 20.5 | 20.8 | 20.7 | 33.4 | 25.1 | 42.9 | 42.4 |
+| 40.6 | 37.7 | 20.5 | 20.5 | 20.8 | 20.7 | 33.4 | 25.1 | 42.9 | 42.4 |
 
 | r000 | r000b | r00 | r00b | r0 | r0b | r1 | r1b | vr | vrr |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 18.5 | 17.5 | 23.9 | 23.8 | 21.0 | 21.9 | 25.2 | 25.5 | 116.2 | 216.7 |
+| 18.5 | 17.5 | 23.9 | 23.8 | 21.0 | 21.9 | 25.2 | 25.5 | 155.5 | 217.6 |
 
 The schematic carried 20 fF on each ring and replica node and 40 fF on ji and jib (XCW, the
 design review, D10); XCW is gone from the schematic now. na1, na1b and na4 carry more: na1 and
@@ -57,7 +64,9 @@ NMOS there, and the transmission gates' interleaved source and drain strips coup
 
 `signoff sim signoff/pukar.toml ring --corner tt --at temp=27`, one point, bias cell on its
 schematic; first on the schematic with its wiring allowance (XCW), then on the extracted netlist of
-the committed layout (XCW removed from the schematic):
+the layout as committed before the wide supply metal and the guard ring were added (XCW removed
+from the schematic). Those two changes left every ring and replica node's capacitance as it was
+except na1 (+0.2 fF) and na1b (+0.6 fF), and added 39 fF to vr; the bench was not run again:
 
 | figure | schematic with XCW | extracted layout |
 |---|---|---|
@@ -79,9 +88,9 @@ capacitors) takes about 2.5 times the schematic's simulation time. An earlier dr
 (41,358 um2, the same ring-node loads within 1 fF but ji 3.6 fF lighter) gave 255.61 / 689.13 MHz,
 8.77 %, 3.53 %, beta 0.774, offset -15.8 ps, drift 8.32 % (17.6 CPU-minutes).
 
-`signoff run signoff/rlg_core.toml -j 1` (2.6 minutes): DRC, LVS and extraction pass; row `runs`
-383.7 MHz at tt, 307.5 at ss_hot, 475.3 at ff_cold (the drawn ring starts from RST and runs at the
-mid band); row `area` fails (below).
+`signoff run signoff/rlg_core.toml -j 1` on the committed layout (3.3 minutes): DRC, LVS and
+extraction pass; row `runs` 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (the drawn ring
+starts from RST and runs at the mid band); row `area` fails (below).
 
 ## DRC and LVS problems met, and their fixes
 
@@ -114,10 +123,10 @@ mid band); row `area` fails (below).
 
 ## Unmet
 
-- **Area** 31,987 um2 against 30,000 (row `area` of `signoff/rlg_core.toml`). The MIMs need
+- **Area** 32,146 um2 against 30,000 (row `area` of `signoff/rlg_core.toml`). The MIMs need
   about 18,000 um2 of cap area (XCRR alone 12,769 um2, cut into 16 by MIM.g); the 16 banks use
   their rows poorly (5 small caps, each with 0.6 um of Metal5 round it and 1.15 um gaps for the
   bottom-plate tabs). First drawn at 41,358 um2 (rlg_bankj in one row set the column's width, XCRR
   as 4 x 4 beside it); rlg_bankj in two rows, XCRR as 3 x 5 plus one over the column and
-  rlg_stg4 in two tiers gave 31,987. Still open: stacking the banks' bit-2 and bit-0 caps (about
+  rlg_stg4 in two tiers gave 31,987; the guard ring 159 more. Still open: stacking the banks' bit-2 and bit-0 caps (about
   1,200 um2), rows 11.6 um high (about 450 um2).
