@@ -30,14 +30,15 @@ XMP4 OB O  S   S   sg13_lv_pmos w=5u   l=0.26u
 .ends rlg_stg
 
 * ---------------------------------------------------------------------------
-* Band bank on one ring node N: wiring allowance plus 5 binary switched caps.
+* Band bank on one ring node N: 5 binary switched caps.
 * Bit high = switch on = cap in = lower frequency. cap_cmim ~1.5 fF/um2.
 * Unit cap 7.4 fF; with the node's own load (stage, latch, tap, wiring, off
-* switches) f(0)/f(31) = 2.41 and steps of 2.0-4.3 % at tt (ring bench).
+* switches) f(0)/f(31) = 2.41 and steps of 2.0-4.3 % at tt (ring bench, schematic with
+* the 20 fF wiring allowance that the drawn wires now replace, review D10).
 * Binary weights: the step falls from the fast end to the slow end.
 .subckt rlg_bank N B4 B3 B2 B1 B0 VSS
-* wiring allowance (review D10): 20 fF on every ring and replica node
-XCW N VSS cap_cmim w=3.65u l=3.65u
+* no wiring allowance here: the extracted layout (layout/rlg_core.tcl) carries the drawn
+* wires' load (review D10)
 * switches: Ron x C ~ 20 ps for every bit (W doubles with C); L minimum
 XC0 N n0 cap_cmim w=2.22u l=2.22u
 XS0 n0 B0 VSS VSS sg13_lv_nmos w=0.55u l=0.13u
@@ -78,7 +79,7 @@ XMP4 OB O  S   S   sg13_lv_pmos w=10u l=0.26u ng=2
 * The offset follows vrr against vr (vrr follower, below): at ff_cold 125 C it moved
 * 93 ps for 50 mV of vrr's mean (tries 7 and 8 in the follower's note).
 .subckt rlg_bankj N B4 B3 B2 B1 B0 VSS
-XCW N VSS cap_cmim w=7.3u l=3.650u
+* no wiring allowance (40 fF, review D10): the drawn wires replace it
 XC0 N n0 cap_cmim w=4.44u l=2.220u
 XS0 n0 B0 VSS VSS sg13_lv_nmos w=1.10u l=0.13u
 XC1 N n1 cap_cmim w=4.44u l=4.440u
