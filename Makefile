@@ -55,7 +55,7 @@ PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/rlg_core.gds
+layout: build/rlg_core.gds build/extracted/rlg_core_sim.spice
 
 build/rlg_core.gds: layout/rlg_core.tcl layout/extblock.py
 	mkdir -p build
@@ -63,6 +63,15 @@ build/rlg_core.gds: layout/rlg_core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rlg_core.tcl </dev/null >build/layout.log 2>&1 || true
 	test -s $@ || { tail -20 build/layout.log; echo "make layout: Magic wrote no $@ (build/layout.log)" >&2; exit 1; }
 	$(KLAYOUT_PY) layout/extblock.py $@
+
+# The netlist that the PUKAR benches simulate (the rlg_core cell's `extracted` key in
+# signoff/pukar.toml): signoff's own extraction (Magic, capacitance only), its parallel fingers
+# merged into multi-finger devices by layout/merge_fingers.py (567 fingers into 249 devices: the
+# simulation time follows the device count). signoff compares it with the schematic and with
+# Magic's capacitance.
+build/extracted/rlg_core_sim.spice: build/rlg_core.gds layout/merge_fingers.py
+	signoff extract signoff/rlg_core.toml rlg_core
+	python3 layout/merge_fingers.py build/extracted/rlg_core.spice $@
 
 # docs/plots/layout_rlg_core.png from the GDS
 layout-plot: layout
