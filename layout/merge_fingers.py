@@ -9,12 +9,17 @@ spends its time evaluating PSP devices, not solving the matrix (the PUKAR archit
 the ring bench took about 2.7 times its schematic time on the finger-by-finger netlist.
 
 Fingers are parallel when they share model, L, W, gate, bulk and the pair of source/drain nets. They
-become one device with W = the sum, ng = the count, and AS, AD, PS, PD the sums of each finger's own
-(a finger drawn the other way round adds its AS to AD and its AD to AS). The kit's model card passes
-given AS, AD, PS, PD and ng to PSP unchanged (sg13g2_moslv_mod.lib), so junction and perimeter
-capacitance are kept. Every other line (capacitors, resistors, MIM and rppd devices) is copied as it is.
-This file only reduces the netlist that the benches simulate; signoff still compares it with the
-schematic (the cell's `extracted` key) and with Magic's own capacitance.
+become one device of the finger's W with the multiplier m = the count, and AS, AD, PS, PD the mean
+of the fingers' own on each terminal (a finger drawn the other way round adds its AS to the drain's
+and its AD to the source's). The kit's model card passes m to PSP as its multiplier, so the device
+is evaluated once and its currents and charges scaled: equal to the fingers apart wherever their
+junction charge is linear in area and perimeter, as PSP's is. (One device of W = the sum with
+ng = the count is not: PSP then takes less drain capacitance from the same AS, AD, PS, PD, 8.5
+against 10.8 fF for four 3.75 um fingers at 1 GHz, an ngspice AC check of both, 2026-12-21; m = 4
+gave 10.81 against 10.81 fF and the same drain current.) Every other line (capacitors, resistors,
+MIM and rppd devices) is copied as it is. This file only reduces the netlist that the benches
+simulate; signoff still compares it with the schematic (the cell's `extracted` key) and with
+Magic's own capacitance.
 """
 
 import re
@@ -57,13 +62,14 @@ def merge(lines):
         key = (model.lower(), p["l"], p["w"], g, b, frozenset((d, s)))
         if key not in groups:
             groups[key] = {"name": name, "d": d, "g": g, "s": s, "b": b, "model": model, "p": p,
-                           "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+                           "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
             order.append(key)
             out.append(key)
         grp = groups[key]
         same = d == grp["d"]
-        grp["w"] += value(p["w"])
-        grp["ng"] += int(p.get("ng", "1"))
+        if int(p.get("ng", "1")) != 1:
+            raise ValueError(f"{name}: ng={p['ng']} (Magic writes one device a finger): not merged")
+        grp["ng"] += 1
         grp["ad"] += value(p["ad"] if same else p["as"])
         grp["as"] += value(p["as"] if same else p["ad"])
         grp["pd"] += value(p["pd"] if same else p["ps"])
@@ -74,11 +80,12 @@ def merge(lines):
             text.append(item)
             continue
         grp = groups[item]
-        extra = " ".join(f"{k}={v}" for k, v in grp["p"].items() if k not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
+        n = grp["ng"]
+        extra = " ".join(f"{k}={v}" for k, v in grp["p"].items() if k not in ("w", "l", "ng", "m", "ad", "as", "pd", "ps"))
         text.append(f"{grp['name']} {grp['d']} {grp['g']} {grp['s']} {grp['b']} {grp['model']} "
-                    f"w={grp['w'] * 1e6:.6g}u l={grp['p']['l']} ng={grp['ng']} "
-                    f"ad={grp['ad'] * 1e12:.6g}p as={grp['as'] * 1e12:.6g}p "
-                    f"pd={grp['pd'] * 1e6:.6g}u ps={grp['ps'] * 1e6:.6g}u {extra}".rstrip())
+                    f"w={grp['p']['w']} l={grp['p']['l']}{f' m={n}' if n > 1 else ''} "
+                    f"ad={grp['ad'] / n * 1e12:.6g}p as={grp['as'] / n * 1e12:.6g}p "
+                    f"pd={grp['pd'] / n * 1e6:.6g}u ps={grp['ps'] / n * 1e6:.6g}u {extra}".rstrip())
     fingers = sum(g["ng"] for g in groups.values())
     return text, fingers, len(groups)
 
@@ -100,7 +107,7 @@ def main(argv):
     if before == 0:
         print(f"merge_fingers: {src} holds no sg13 MOSFET", file=sys.stderr)
         return 1
-    text.insert(1, f"* {before} MOSFET fingers merged into {after} devices by layout/merge_fingers.py")
+    text.insert(1, f"* {before} MOSFET fingers merged into {after} devices (multiplier m) by layout/merge_fingers.py")
     dst.write_text("\n".join(text) + "\n")
     print(f"merge_fingers: {before} fingers -> {after} devices ({dst})")
     return 0
