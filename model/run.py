@@ -17,6 +17,9 @@ error at a1 (review D1), the window's lead on a1 in the core (F6), power.
 Exits non-zero when a simulation fails.
 
 fit (model/fit.py): ring, pump, filter and delays at -40, 27, 125 C; the oscillator's fit; bw_off, pm_off.
+
+spur (model/spur.py): the loop's deck from the settled point, the reference spur at CLK_ADC over 100
+settled reference periods (review D12; $PUKAR_SPUR_PERIODS records fewer while designing).
 """
 
 import argparse
@@ -56,7 +59,7 @@ def known():
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("command", choices=["loop", "fit"])
+    parser.add_argument("command", choices=["loop", "fit", "spur"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--kit", default=None)
     parser.add_argument("--n", type=int, choices=[7, 8, 9], default=int(os.environ.get("PUKAR_N", N_DEFAULT)),
@@ -527,6 +530,9 @@ def main(argv=None):
         if args.command == "fit":
             from model.fit import fit
             fit(corner, BenchError)
+        elif args.command == "spur":
+            from model.spur import RECORD, spur
+            spur(corner, args.n, sys.modules[__name__], int(os.environ.get("PUKAR_SPUR_PERIODS", RECORD)))
         else:
             loop(corner, args.n)
     except BenchError as error:

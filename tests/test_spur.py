@@ -1,0 +1,109 @@
+"""The spur bench's extraction (model/spur.py) on synthetic edge trains with a known periodic error,
+and its edge-count and settling judgements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.rpll import spur_dbc as spur_budget  # noqa: E402
+from model.rpll import Rpll  # noqa: E402
+from model.spur import EdgeError, record_edges, settling, slow_tau, spur_lines  # noqa: E402
+
+FREF, N = 50e6, 8
+F0 = N * FREF
+PERIODS = 100
+
+
+def train(error, periods=PERIODS, f0=F0, t0=3.1e-9):
+    """Rising edges at t0 + k/f0 + error(k) for whole reference periods."""
+    k = np.arange(periods * N)
+    return t0 + k / f0 + error(k)
+
+
+def test_sine_error_gives_its_sideband():
+    amp = 5e-12
+    edges = train(lambda k: amp * np.sin(2 * np.pi * k / N + 0.7))
+    f0, lines = spur_lines(edges)
+    assert f0 == pytest.approx(F0, rel=1e-6)   # the fitted line takes a little of the sine
+    assert lines[1][0] == pytest.approx(amp, rel=1e-3)
+    # phase amplitude 2 pi f0 amp, each sideband phi/2: 20 log10(pi f0 amp) = -44.03 dBc
+    assert lines[1][1] == pytest.approx(20 * np.log10(np.pi * F0 * amp), abs=0.01)
+    assert lines[1][1] == pytest.approx(-44.03, abs=0.01)
+    for h in (2, 3, 4):
+        assert lines[h][1] < -80
+
+
+def test_harmonic_is_read_at_its_own_line():
+    edges = train(lambda k: 2e-12 * np.cos(2 * np.pi * 3 * k / N))
+    _, lines = spur_lines(edges)
+    assert lines[3][0] == pytest.approx(2e-12, rel=1e-3)
+    assert lines[1][1] < -100
+
+
+def test_sawtooth_of_a_realigned_ring_matches_the_budget():
+    # a ring that drifts by beta dt a reference period and is pulled back at each window: a sawtooth
+    # of peak-to-peak beta dt, whose first line is the architecture's 20 log10(beta f0 dt)
+    beta, dt = 0.7, 30e-12
+    edges = train(lambda k: beta * dt * ((k % N) / N - 0.5))
+    _, lines = spur_lines(edges)
+    # the sawtooth sampled N times a period has a fundamental (pi/N)/sin(pi/N) of the continuous one's
+    # (0.22 dB at N = 8); the fitted line takes a little of it
+    sampled = 20 * np.log10((np.pi / N) / np.sin(np.pi / N))
+    assert lines[1][1] == pytest.approx(spur_budget(beta, F0, dt) + sampled, abs=0.05)
+
+
+def test_mean_period_and_a_linear_trend_are_removed():
+    amp = 3e-12
+    edges = train(lambda k: amp * np.sin(2 * np.pi * k / N) + 1e-15 * k, f0=F0 * 1.0002)
+    f0, lines = spur_lines(edges)
+    assert f0 == pytest.approx(F0 * 1.0002 / (1 + 1e-15 * F0 * 1.0002), rel=1e-6)
+    assert lines[1][0] == pytest.approx(amp, rel=1e-3)
+
+
+def test_record_takes_whole_periods_and_catches_a_missing_edge():
+    edges = train(lambda k: 0 * k, periods=PERIODS + 10)
+    start = 3.1e-9 + 5 / FREF - 0.2 / F0
+    got = record_edges(edges, start, PERIODS, N)
+    assert got.size == PERIODS * N
+    with pytest.raises(EdgeError):
+        record_edges(np.delete(edges, 400), start, PERIODS, N)
+    # an edge gone and an extra one elsewhere: the count holds, an interval does not
+    bad = np.sort(np.append(np.delete(edges, 400), edges[700] + 1.1e-9))
+    with pytest.raises(EdgeError):
+        record_edges(bad, start, PERIODS, N)
+
+
+def test_slow_tau_is_the_models_slow_pole():
+    # 1/(1 + G) of the realigned loop at low frequency is s a/(s + p): the pole p from the full model
+    for beta, kvco in ((0.712, 101.7e6), (0.819, 100e6)):
+        m = Rpll(beta=beta, kvco=kvco)
+        f = np.logspace(3, 6, 4000)[:200]
+        s = 2j * np.pi * f
+        fit = np.linalg.lstsq(np.vstack([np.ones_like(s), 1 / s]).T, 1 + m.G(f), rcond=None)[0]   # 1/e = 1/a + p/(a s)
+        assert slow_tau(kvco, beta, 8) == pytest.approx(1 / (fit[1] / fit[0]).real, rel=0.06)
+
+
+TAU = 6e-6
+
+
+def test_settling_passes_a_flat_error_and_fails_a_drifting_one():
+    tref = 1 / FREF
+    times = 1e-6 + np.arange(150) * tref
+    start, t_on = times[50] - 0.3e-9, times[0]
+    flat = 30e-12 + 0.5e-12 * np.sin(np.arange(150))
+    check = settling(times, flat, start, PERIODS, t_on, TAU)
+    assert check["ok"] and len(check["blocks"]) == 5 and len(check["before"]) == 2
+    assert check["mean"] == pytest.approx(30e-12, abs=0.1e-12)
+    # the slow mode's tail: from 60 ps toward 30 ps with the loop's tau; the record's blocks stay
+    # within 1 dB of their mean, but the trend has about 13 ps still to go
+    drift = 30e-12 + 30e-12 * np.exp(-(times - times[0]) / TAU)
+    check = settling(times, drift, start, PERIODS, t_on, TAU)
+    assert check["dev"] <= check["tol"] and check["rest"] > check["tol"] and not check["ok"]
+    # a step within the record
+    step = np.where(times < times[100], 30e-12, 40e-12)
+    assert not settling(times, step, start, PERIODS, t_on, TAU)["ok"]
+    # errors missing from most of the record: no verdict of settled
+    assert not settling(times[:60], flat[:60], start, PERIODS, t_on, TAU)["ok"]
