@@ -7,10 +7,11 @@ the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (the design re
   settled point  (the design review, D12) the band and the VCTRL at which the ring runs at N fref at
                  this corner, from the fit bench's ring measure of rlg_core alone (model/fit.py,
                  Bench.ring_at: the bias cell's IB, the core's pin loads, the band whose curve holds
-                 N fref nearest VC_MID, and the VCTRL where its measured curve reaches N fref). That
-                 costs a few CPU-seconds against about half a CPU-minute for each probe of the whole
-                 core, and it put the ring within 0.1 % of the core's own frequency at ss_hot (band 7 at
-                 VC_MID: 398.1 MHz alone, 397.7 MHz in the core, CI run of 839ae7c).
+                 N fref nearest VC_MID, and the VCTRL where its measured curve reaches N fref). It
+                 costs 3.2 CPU-minutes at ss_hot (the bands for N = 7, 8 and 9), against about half a
+                 CPU-minute for each 20 ns probe of the whole core and several probes to bracket the
+                 VCTRL, and the ring alone is within 0.1 % of the core's own frequency at ss_hot (band 7
+                 at VC_MID: 398.1 MHz alone, 397.7 MHz in the core, CI run of 839ae7c).
   start          the operating point with the ring held by RST, PRESET low and VCTRL (with the
                  filter's C1 node) set there by .ic, the divider at its rest state (the loop bench's
                  divider_rest); RST released; ALIGN for two reference periods on the controller's clock
@@ -48,7 +49,10 @@ the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (the design re
                  20 log10(beta f0 dt).
   prediction     spur_pred_dbc = 20 log10(beta f0 |dt|), dt the mean PFD error over the record (the
                  PFD's lock offset, the architecture's dt of "spur and offsets"); spur_pred_a1_dbc
-                 the same from the ring's pre-realignment error at a1 as the loop bench prints it.
+                 the same from the ring's pre-realignment error at a1 as the loop bench prints it
+                 (its own a1 edge, extrapolated, against REFI, the injected edge's logic copy, whose
+                 tap delay it carries); spur_pull_dbc = 20 log10(f0 |pull|) from the pull itself, the
+                 a1 edge's mean move at a window (a1_shift_ps: beta dt as it happens, no beta taken).
                  beta is the ring bench's figure at the corner's temperature, read from the CI run of
                  839ae7c (BETA_RING below; the ring bench's beta run, REF running for 1 us on rlg_core,
                  is not repeated here).
@@ -288,7 +292,7 @@ def judge_spur(run, wave, vdd, n, periods, beta, kvco, t_rel, t_on, t_lock, plot
         print(f"settle_block{k}_ps = {value * 1e12:.3f}")
     print(f"settle_mean_ps = {check['mean'] * 1e12:.3f}")
     print(f"settle_dev_ps = {check['dev'] * 1e12:.3f}")
-    print(f"settle_slope_ps_us = {check['slope'] * 1e6 * 1e12:.3f}")
+    print(f"settle_slope_ps_us = {check['slope'] * 1e6:.3f}")
     print(f"settle_tau_us = {tau * 1e6:.3f}")
     print(f"settle_rest_ps = {check['rest'] * 1e12:.3f}")
     print(f"settle_tol_ps = {check['tol'] * 1e12:.3f}")
@@ -311,6 +315,10 @@ def judge_spur(run, wave, vdd, n, periods, beta, kvco, t_rel, t_on, t_lock, plot
             if h > 1:
                 print(f"spur_h{h}_dbc = {dbc:.3f}")
         level = lines[1][1]
+        # the spur of each settling block, for information: a loop still settling shows it moving
+        for k in range(periods // BLOCK):
+            part = pin[k * BLOCK * n:(k + 1) * BLOCK * n]
+            print(f"spur_block{k + 1}_dbc = {spur_lines(part)[1][1][1]:.3f}")
     except EdgeError as error:
         why.append(f"CLK_ADC: {error}")
     try:
@@ -323,15 +331,17 @@ def judge_spur(run, wave, vdd, n, periods, beta, kvco, t_rel, t_on, t_lock, plot
     print(f"spur_pred_dbc = {20 * np.log10(max(beta * f0 * abs(dt), 1e-30)) if np.isfinite(dt) else float('nan'):.3f}")
     dt_a1 = figures["a1_pre_err_ps"] * 1e-12
     print(f"spur_pred_a1_dbc = {20 * np.log10(max(beta * f0 * abs(dt_a1), 1e-30)) if np.isfinite(dt_a1) else float('nan'):.3f}")
+    pull = figures["a1_shift_ps"] * 1e-12
+    print(f"spur_pull_dbc = {20 * np.log10(max(f0 * abs(pull), 1e-30)) if np.isfinite(pull) else float('nan'):.3f}")
     if level is not None:
         print(f"spur_measured_dbc = {level:.3f}")
     print(f"spur_dbc = {level if level is not None and not why else float('nan'):.3f}")
     if plot is not None:
-        plot_spur(wave, pfd, t_rel, t_on, start, pin if level is not None else None, plot, title)
+        plot_spur(wave, pfd, t_rel, t_on, start, pin if level is not None else None, n, plot, title)
     return why
 
 
-def plot_spur(wave, pfd, t_rel, t_on, start, pin, path, title):
+def plot_spur(wave, pfd, t_rel, t_on, start, pin, n, path, title):
     """The whole run (VCTRL, PFD error) and the record's timing error at CLK_ADC."""
     import matplotlib
     matplotlib.use("Agg")
@@ -351,11 +361,16 @@ def plot_spur(wave, pfd, t_rel, t_on, start, pin, path, title):
         axis.grid(alpha=0.3)
         axis.set_xlabel("time (us)")
     if pin is not None:
-        err, _ = timing_error(pin)
-        axes[2].plot((pin - start) * 1e9, err * 1e12, ".-", ms=2, lw=0.4)
-        axes[2].set_xlim(0, 200)
-    axes[2].set_xlabel("time in the record (ns; first 10 reference periods)")
-    axes[2].set_ylabel("CLK_ADC timing error (ps)")
+        # the periodic part: the timing error folded over one reference period (N edges), in each
+        # settling block and over the whole record
+        err = timing_error(pin)[0][: (pin.size // n) * n].reshape(-1, n)
+        err = err - err.mean(axis=1, keepdims=True)     # each period's own mean (the slow wander) out
+        for k in range(0, err.shape[0] // BLOCK):
+            axes[2].plot(err[k * BLOCK:(k + 1) * BLOCK].mean(axis=0) * 1e12, lw=0.6, label=f"periods {k * BLOCK + 1}-{(k + 1) * BLOCK}")
+        axes[2].plot(err.mean(axis=0) * 1e12, "k.-", lw=1.2, label="record")
+        axes[2].legend(fontsize=6, ncol=3)
+    axes[2].set_xlabel("CLK_ADC rising edge within the reference period")
+    axes[2].set_ylabel("timing error (ps)")
     axes[2].grid(alpha=0.3)
     axes[0].set_title(title)
     fig.tight_layout()
