@@ -107,3 +107,56 @@ def test_settling_passes_a_flat_error_and_fails_a_drifting_one():
     assert not settling(times, step, start, PERIODS, t_on, TAU)["ok"]
     # errors missing from most of the record: no verdict of settled
     assert not settling(times[:60], flat[:60], start, PERIODS, t_on, TAU)["ok"]
+
+
+# ---- the whole judgement on synthetic waveforms of the loop (tests/test_judge.py's), with CLK_ADC
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model.run as run  # noqa: E402
+from model.spur import judge_spur  # noqa: E402
+from test_judge import T_ON, T_REL, VDD, square, waves  # noqa: E402
+
+AMP = 4e-12   # a sine timing error at fref on CLK_ADC: 20 log10(pi f0 AMP) = -45.98 dBc
+
+
+def with_pin(wave, amp=AMP, drop=None):
+    t = wave["time"]
+    shift = amp * np.sin(2 * np.pi * FREF * t)
+    wave["v(clk_adc)"] = square(t - shift, 1 / F0, 2.4e-9, 0.5 / F0)
+    if drop is not None:   # the output pulse that rises near `drop` missing (its whole high phase)
+        rise = 2.4e-9 + np.round((drop - 2.4e-9) * F0) / F0
+        gone = (t > rise - 0.2e-9) & (t < rise + 0.5 / F0 + 0.2e-9)
+        wave["v(clk_adc)"] = np.where(gone, 0.0, wave["v(clk_adc)"])
+    return wave
+
+
+def judged(wave, capsys, t_on=T_ON, periods=20):
+    why = judge_spur(run, wave, VDD, N, periods, 0.8, 100e6, T_REL, t_on, None)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    return why, {k: float(v) for k, v in out.items()}
+
+
+def test_settled_locked_loop_gives_the_pins_spur(capsys):
+    why, out = judged(with_pin(waves(lambda t: 30e-12)), capsys)
+    assert why == [] and out["settled"] == 1 and out["locked"] == 1
+    assert out["spur_dbc"] == pytest.approx(20 * np.log10(np.pi * F0 * AMP), abs=0.1)
+    assert out["spur_pred_dbc"] == pytest.approx(spur_budget(0.8, F0, 30e-12), abs=0.05)
+
+
+def test_unlocked_loop_gives_no_spur(capsys):
+    why, out = judged(with_pin(waves(lambda t: 150e-12)), capsys)
+    assert why and np.isnan(out["spur_dbc"])
+    why, out = judged(with_pin(waves(lambda t: 10e-12)), capsys, t_on=None)
+    assert why and np.isnan(out["spur_dbc"])
+
+
+def test_settling_loop_gives_no_spur(capsys):
+    # the mean PFD error still on the slow mode's tail: 60 ps toward 30 ps with a 5 us time constant
+    why, out = judged(with_pin(waves(lambda t: 30e-12 + 30e-12 * np.exp(-np.clip(t - T_ON, 0, None) / 5e-6))),
+                      capsys, periods=40)
+    assert out["settled"] == 0 and np.isnan(out["spur_dbc"]) and np.isfinite(out["spur_measured_dbc"])
+
+
+def test_missing_pin_edge_gives_no_spur(capsys):
+    why, out = judged(with_pin(waves(lambda t: 30e-12), drop=1.75e-6), capsys)
+    assert any("CLK_ADC" in w for w in why) and np.isnan(out["spur_dbc"])
