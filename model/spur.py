@@ -32,7 +32,7 @@ the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (the design re
                  tau from the linear model at the measured Kvco and beta (slow_tau); tol =
                  max(SETTLE_ABS, SETTLE_REL |mean|), about 1 dB of a spur set by the mean error (the
                  architecture's dt). The slow mode is the design review's D12: with realignment on the
-                 loop settles with tau of about 5-6 us (slow_tau at ss_hot and tt), so an error left by
+                 loop settles with tau of about 5 us (slow_tau: 5.1 us at ss_hot and at tt), so an error left by
                  the step that RLG_EN and GEAR make moves the mean PFD error through the record for
                  several us; (1) alone passes a tail that (2) catches.
   spur           the rising edges of CLK_ADC (the output pin, after the corrector and the output

@@ -14,7 +14,7 @@ a tolerance of 4.5 ps), which a slow tail passes.
 Cause: the realignment-on loop's slow mode. With realignment on the pump sees only the error the
 window leaves, so the loop gain below fref falls to K (R1 + 1/(s C1)) with K = T (1/beta - 1/2)
 Icp Kvco / N (the PUKAR architecture's Model, at low frequency), a real pole with tau = C1 (1 + K
-R1) / K: 5.1 us at ss_hot (beta 0.712, Kvco 101.7 MHz/V), 6.3 us at tt. Lock with realignment off
+R1) / K: 5.1 us at ss_hot (beta 0.712, Kvco 101.7 MHz/V) and at tt (0.819, 125.2 MHz/V). Lock with realignment off
 leaves the ring at exactly N fref with no drift and the PFD error at the pump's balance in its
 acquisition gear; the settled loop with realignment on needs a drift of beta dt every period (the
 spur's source), the window's own pull on the ring and the pump's balance without the gear. The step
@@ -37,6 +37,13 @@ loop bench already shows lock with realignment off first; (b) the offset calibra
 trim brings dt, and with it the slow mode's step, toward zero; (c) a deck of about 3 tau (15 us,
 some 300 CPU-minutes at ss_hot), past CI's budget.
 
+The same at tt, while designing (`PUKAR_SPUR_PERIODS=20 signoff sim signoff/pukar.toml spur
+--corner tt`, the committed judgement with its earlier plot, a 20-period record at 1.0-1.4 us; 29.5
+minutes wall, 29.3 CPU-minutes): band 14, VCTRL 0.6420 V, lock with realignment off by 0.75 us, RLG_EN at 0.77 us;
+locked; mean PFD error 19.4 ps with a slope of -2.8 ps/us, 14.2 ps still to move against 2.3 ps:
+settled = 0, spur_dbc = nan, exit 1; the record read -56.0 dBc at CLK_ADC.
+
 Not figures, for the order of size only: the architecture's 20 log10(beta f0 dt) with the record's
-mean PFD error gives -39.5 dBc; the window's pull at a1 (17.4 ps a period) gives -43.2 dBc; the last
-20-period block reads -43.6 dBc and was still rising.
+mean PFD error gives -39.5 dBc at ss_hot (-43.9 at tt); the window's pull at a1 (17.4 ps a
+period at ss_hot, 13.8 at tt) gives -43.2 dBc (-45.2 at tt); at ss_hot the last 20-period block
+read -43.6 dBc and was still rising.
