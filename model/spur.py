@@ -29,7 +29,8 @@ the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (the design re
                  when (1) each of its blocks lies within tol of the record's mean PFD error, and (2)
                  the error's least-squares trend over the record, read as the tail of the
                  realignment-on loop's slow mode, has at most tol still to move: |slope| tau <= tol,
-                 tau from the linear model at the measured Kvco and beta (slow_tau); tol =
+                 tau from the linear model (slow_tau) at the measured Kvco, BETA_RING's beta and
+                 the plan's Icp, R1 and C1 (30 uA, 18 kOhm, 31 pF); tol =
                  max(SETTLE_ABS, SETTLE_REL |mean|), about 1 dB of a spur set by the mean error (the
                  architecture's dt). The slow mode is the design review's D12: with realignment on the
                  loop settles with tau of about 5 us (slow_tau: 5.1 us at ss_hot and at tt), so an error left by
@@ -253,8 +254,6 @@ def spur(corner, n, run, periods=RECORD):
     print(f"t_align_us = {t_align * 1e6:.4f}")
     why = judge_spur(run, wave, vdd, n, periods, BETA_RING[corner.name], kvco, t_rel, t_on, t_lock,
                      corner.dir / "spur.png", f"PUKAR spur bench, {corner.name}, N = {n}, band {band}")
-    if t_on is None:
-        why.insert(0, f"(no lock with realignment off by {t_last * 1e6:.3f} us)")
     if why:
         raise BenchError("spur not judged: " + "; ".join(why))
 
@@ -280,7 +279,7 @@ def judge_spur(run, wave, vdd, n, periods, beta, kvco, t_rel, t_on, t_lock, plot
         print(f"{name} = {value:.6g}")
     why = []
     if t_on is None:
-        why.append("no lock with realignment off")
+        why.append(f"no lock with realignment off by {(t_stop - (periods + MIN_ON) * tref) * 1e6:.3f} us")
     elif not figures["locked"]:
         why.append("the record is not locked (judge_loop)")
     # settling
