@@ -61,6 +61,11 @@ ramp_lol, ramp_slips, ramp_band_steps and ramp_settle
                      nan if a step never did, or if no step was taken)
 and the power-up and band-fail cases (rows model_powerup and model_bandfail: powerup_ok,
 bandfail_ok, 1 when the controller's STATUS reads what the case must give), and ramp_cpu_min.
+
+Between the two, the noise budget (model/noise.py) at 27 C and the corner's own temperature: the
+ring's impulse sensitivity and .noise, the pump, R1, reference buffer, pfd, retime and output path,
+through the realigned-PLL transfers with this bench's Icp, R1, C1, C2, Kvco, t_d and pump offset:
+jitter_ps (row jitter), jitter_gain_db (row realign_gain) and each source's part.
 """
 
 import json
@@ -717,6 +722,10 @@ def fit(corner, failure=RuntimeError):
     t_end = os.times()
     cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
     print(f"cpu_min = {cpu / 60:.2f} (ngspice, the measurements and fits above)")
+
+    # the noise budget (model/noise.py): jitter_ps, jitter_gain_db and each source's part
+    from model.noise import run as noise_budget
+    noise_budget(bench, failure, used, pump, divider, lpf, RING_FIXTURE, plot=corner.dir / "phase_noise.png")
 
     icps = np.array([pump[t]["icp"] for t in TEMPS])
     ticp = np.polyfit(np.array(TEMPS) - 27.0, icps, 1)[0] / pump[27.0]["icp"]
