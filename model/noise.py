@@ -9,10 +9,11 @@ $SIGNOFF_NETLIST: whatever rlg_core signoff gives, schematic or extracted).
 1. The ring (Hajimiri's impulse sensitivity function). rlg_core fed by the bias cell as the fit
    bench's ring points are (RING_FIXTURE), band and VCTRL where it runs at 400 MHz, REF, WIN, RST, PD
    low (free running). ONE transient at 200 steps a cycle: the ring settles, then KICKS_A1 charge
-   kicks of Q_A1 (a 10 ps current pulse; a ring node holds about 100 fC, so a kick moves it by a
-   few %) into the ring node a1, one every GAP_A1 periods at phases spread over one cycle, then
+   kicks of Q_A1 (a 10 ps current pulse; a1 holds q_max = C_a1 x swing, 230 fC at tt, so a kick
+   is about 1 % of it) into the ring node a1, one every GAP_A1 periods at phases spread over one cycle, then
    KICKS_VR kicks of Q_VR into the ring's shared supply node vr (its current-fed supply: the vti
-   source's noise reaches the ring there). Each kick's phase shift is read from the zero crossings
+   source's noise reaches the ring there; the vrr follower rings for about 5 periods after such a
+   kick, so these are read 9 periods after it). Each kick's phase shift is read from the zero crossings
    of a1 - a1b (a line through the crossings before the kick and one through those after it,
    compared at the kick) and gives g(x) = Gamma(x)/q_max = dphi/dq (rad/C) at its phase x
    (x = 0 at a1 - a1b rising). One node stands for all eight: the ring's four stages are the same
@@ -86,7 +87,7 @@ BETAS = tuple(np.round(np.linspace(0.6, 0.9, 7), 3))   # the row realign_beta's 
 # the impulse sensitivity transient
 KICKS_A1 = 24                     # kicks into a1 (the specification of the method: 20-50 in all)
 KICKS_VR = 4                      # kicks into vr (its ISF hardly moves over the cycle)
-Q_A1 = 3e-15                      # C: a ring node holds about 100 fC (C_a1 x swing, printed)
+Q_A1 = 3e-15                      # C: a1 holds about 230 fC at tt (q_max = C_a1 x swing, printed)
 Q_VR = 30e-15                     # C: vr carries 2 pF of decoupling: 30 fC is 15 mV there
 KICK_W = 10e-12                   # s: kick width (2 ps edges)
 GAP_A1, GAP_VR = 4, 14            # periods between kicks

@@ -22,3 +22,18 @@ Runs of the noise part alone on the fit bench's tt measurements (27 C, band 14, 
 4. **The divider's transient wrote 160 MB.** Saving every vector (the PSP devices' own inner nodes
    too) for 67 ns at 5 ps. Fix: a 2 ps transient lists the circuit's nodes first and the path's
    transient saves only those voltages.
+
+## What the budget shows (fit bench, `signoff sim`, 2026-12-21, tt and ss_hot)
+
+The free-running ring's L(1 MHz) is -92.0 dBc/Hz at tt 27 C (-91.8 at ss_hot 27 C, -91.9 at
+125 C): on the worst-corner budget of the PUKAR architecture (-92) but 2 dB over rlg_core's
+first-cut budget at tt (-94). The eight ring nodes give only -102.9 (tt); the rest comes in at vr,
+the current-fed supply: the noise of the bias cell's IB and of vti's own mirror (the PMOS diode
+XMPD, mirrored 1:20 into the ring source), mostly flicker, so the 1/f^3 region reaches about 20-27
+MHz. It is realigned away below fref (the ring's part falls from 15.9 ps without realignment to
+4.2 ps with it at tt); a filter on vti's PMOS gate (pb) or a quieter, larger vti mirror would lower
+it. Not changed here.
+
+At ss_hot the periodic term dominates: the pump's untrimmed offset (31.0 ps at 27 C) at beta 0.9
+predicts -39.1 dBc and adds 6.3 ps, which puts jitter_ps at 7.03 ps (the stretch limit is 7). The
+offset calibration (ofscal, residual at most 5 ps) is not built.
