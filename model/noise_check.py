@@ -23,6 +23,11 @@ build/noise_check/.
    (L = 8 <g^2> S / (8 pi^2 df^2) and sigma_c^2 = L df^2 / f0^3).
 Prints check_sigma_sim_ps, check_sigma_pred_ps, their ratio and the statistical uncertainty of the
 simulated figure (1/sqrt(2 periods)). Exits non-zero when a run fails.
+
+Run 2026-12-21 on the fit bench's tt run (signoff sim of commit 1250088), defaults: S_w 7.68e-23
+A^2/Hz, g_rms 1.54e12 rad/C; simulated 0.528 ps over 121 periods, predicted 0.536 ps, ratio 0.986
+(+-6.4 % statistical); 19.8 CPU-minutes (the noisy transient alone about 14: its sources step
+every 10 ps).
 """
 import argparse
 import json
