@@ -54,9 +54,9 @@ the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (the design re
                  (its own a1 edge, extrapolated, against REFI, the injected edge's logic copy, whose
                  tap delay it carries); spur_pull_dbc = 20 log10(f0 |pull|) from the pull itself, the
                  a1 edge's mean move at a window (a1_shift_ps: beta dt as it happens, no beta taken).
-                 beta is the ring bench's figure at the corner's temperature, read from the CI run of
-                 839ae7c (BETA_RING below; the ring bench's beta run, REF running for 1 us on rlg_core,
-                 is not repeated here).
+                 beta is the ring bench's figure at the corner's temperature on the extracted rlg_core
+                 (BETA_RING below; the ring bench's beta run, REF running for 1 us on rlg_core, is not
+                 repeated here).
 
 It prints, as `name = number`: the settled point, the lock times, the settling blocks and the test,
 the loop bench's figures over the record, the spur and its harmonics at CLK_ADC (and at the ring's
@@ -86,9 +86,10 @@ HARMONICS = 4
 EDGE_SLACK = 0.2        # an interval of CLK_ADC beyond 20 % of the mean period: a missing or extra edge
 
 # beta, the share of an a1 error that one window removes: the ring bench's figure (row realign_beta,
-# REF running at 50 MHz, the bias cell's IB) at each corner's own temperature, CI run of 839ae7c
-# (2026-12-20, schematic rlg_core): used only for the prediction, never for spur_dbc.
-BETA_RING = {"tt": 0.819, "ss_hot": 0.712, "ff_cold": 0.826, "sf": 0.812, "fs": 0.806}
+# REF running at 50 MHz, the bias cell's IB) at each corner's own temperature, on the extracted
+# rlg_core (signoff sim of the ring bench at its 15 points, 2026-12-21, commit 29bec31's rlg_core):
+# used only for the prediction, never for spur_dbc.
+BETA_RING = {"tt": 0.774, "ss_hot": 0.654, "ff_cold": 0.845, "sf": 0.775, "fs": 0.773}
 
 
 # ---------------------------------------------------------------- arithmetic (tests/test_spur.py)
