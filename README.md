@@ -36,30 +36,35 @@ Cells and ports: `docs/blocks.md`. One block a file under `ip/`; `ip/pukar_core.
 
 ## Results
 
-Every figure below is printed by a bench of `signoff/pukar.toml`. "CI run" is the whole of
-`.ci/run` (pytest, then `signoff run signoff/pukar.toml`) on a clean clone with an empty HOME,
-2026-12-20, at commit 839ae7c; its report was `build/signoff/pukar/report.json`. That run took
-68.2 minutes wall (4089 s) and ended SIGNOFF FAIL on one cause: the vcbuf bench's deck still
-instanced lpf without its new GEAR port, so every vcbuf row gave no value and the planted fault
-vcbuf_tenth_current, aimed at one of them, could catch nothing. Fixed after that run (the deck ties
-GEAR low); then, with `signoff sim`, the vcbuf bench at all five corners (every row met: settling
-96.7-111.8 ns, offset -0.95 to +1.60 mV, with mismatch -3.21 to +4.86 mV, off current 10.4-65.2 nA)
-and the fault on a patched copy at tt (settling 299.8 ns against 200: caught). The whole CI was not
-run again after that fix. 67 pytest cases passed. All blocks are schematics (no layout yet). Rows not
-met or not built stand in `signoff/pending`, with their reasons.
+Every figure below is printed by a bench of `signoff/pukar.toml` (or `signoff/rlg_core.toml`).
+rlg_core is drawn (`layout/rlg_core.tcl`, `make layout`: Magic with the kit's generators; DRC and LVS
+clean in `signoff run signoff/rlg_core.toml`, 32,146 um2; `docs/plots/layout_rlg_core.png`,
+`docs/notes/rlg_core-layout.md`), and every bench simulates its extracted netlist: Magic's
+capacitance-only extraction through `signoff extract`, its 567 MOSFET fingers merged into 249
+devices with the multiplier m (`layout/merge_fingers.py`; the same ring-bench figures to every
+printed digit at tt, 27 C, in half the time). The other blocks are schematics.
 
-| row (limit) | figure (CI run) | where | state |
+Sources, in the table's third column: "CI run" is the whole of `.ci/run` on a clean clone with an
+empty HOME, 2026-12-20, at commit 839ae7c (schematic rlg_core; 68.2 minutes; its one failure, the
+vcbuf deck's lpf port, was fixed after it and the vcbuf bench met at five corners with `signoff sim`).
+"extracted, signoff sim" is `signoff sim` on the extracted rlg_core, 2026-12-21: the ring bench at
+all 15 points, the wingen and startup benches at all their points, the loop at tt (`make loop`).
+"schematic, signoff sim" marks the fit bench's noise budget and the spur bench, first run on the
+schematic rlg_core on 2026-12-21 before the layout was merged. Rows not met or not built stand in
+`signoff/pending`, with their reasons.
+
+| row (limit) | figure | where (source) | state |
 |---|---|---|---|
-| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot | loop bench, 5 corners | met |
+| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot (CI run, schematic rlg_core); 1 at tt on the extracted rlg_core (lock with realignment off complete 1.03 us, judged PFD error 34.4 / 43.9 ps mean / peak) | loop bench, 5 corners (CI run); tt (extracted, signoff sim) | met |
 | lock_tt (project row) | 1 | loop bench, tt | met |
 | power <= 12 mW (tt) | 2.75 mW over the judged periods (2.25-3.34 mW at the five corners) | loop bench | met |
-| ring_fmin <= 340 MHz | 315.4 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell | met |
-| ring_fmax >= 460 MHz | 555.6 MHz worst (ss_hot, 125 C) | ring bench, 15 points | met |
-| band_step <= 5 % | 4.35 % worst (ss_hot, 27 C) | ring bench, 15 points | met |
-| band_overlap >= 3 % | 4.64 % worst (ss_hot, 125 C) | ring bench, 15 points | met |
-| realign_beta 0.6-0.9 (D3, D7, F4) | 0.712-0.868, REF running | ring bench, 15 points | met |
-| replica_offset within +-40 ps (second review, case 1) | -30.4 ps (ff_cold, 27 C) to +23.7 ps (ss_hot, 27 C) | ring bench, 15 points | met |
-| ring_drift 6-12 % (D5, F2; project row) | 7.53-9.57 % | ring bench, 15 points | met |
+| ring_fmin <= 340 MHz | 320.2 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell (extracted, signoff sim) | met |
+| ring_fmax >= 460 MHz | 576.6 MHz worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
+| band_step <= 5 % | 4.55 % worst (ss_hot, -40 C) | ring bench, 15 points (extracted, signoff sim) | met |
+| band_overlap >= 3 % | 4.67 % worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
+| realign_beta 0.6-0.9 (D3, D7, F4) | 0.654-0.846, REF running | ring bench, 15 points (extracted, signoff sim) | met |
+| replica_offset within +-40 ps (second review, case 1) | -58.3 ps (ss_hot, 125 C) to +3.3 ps (sf, -40 C); -40.6 at ss_hot 27 C and -40.9 at fs 125 C also outside (the schematic with its wiring allowance: -30.4 to +23.7) | ring bench, 15 points (extracted, signoff sim) | missed at 3 of 15 points: a1's drawn wiring is heavier than the replica's (`docs/notes/rlg_core-extracted-offset.md`); pending |
+| ring_drift 6-12 % (D5, F2; project row) | 7.65-9.39 % | ring bench, 15 points (extracted, signoff sim) | met |
 | bw_off 0.8-3 MHz (model) | 1.66-2.72 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners | met |
 | pm_off >= 55 deg (model) | 58.8 deg worst (ff_cold) | fit bench, 5 corners | met |
 | ramp_lol = 0, ramp_slips = 0 (model with the controller) | 0 and 0 at every corner | fit bench: 200 us, -40 to 125 C, controller through d_cosim | met |
@@ -69,8 +74,8 @@ met or not built stand in `signoff/pending`, with their reasons.
 | static_phase_error <= 50 ps | 40.6 ps worst (ss_hot) | pfdcp bench, 25 mismatch samples x 5 corners | met |
 | duty 48.5-51.5 % | 49.69-50.30 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input | met |
 | duty_reenable 48.5-51.5 %, 300 ns after re-enable (F7; project row) | 49.78-50.31 % | dcc bench, 25 samples x 5 corners | met |
-| wingen_lead >= 150 ps (D2, F6) | 185.9 ps worst (ss_hot) | wingen bench on rlg_core, N = 7, 8, 9, tt/ss_hot/ff_cold | met |
-| wingen_close <= 300 ps (D2, F6) | 257.1 ps worst (ss_hot); 228.7 at ff_cold | wingen bench | met |
+| wingen_lead >= 150 ps (D2, F6) | 178.7 ps worst (ss_hot) | wingen bench on rlg_core, N = 7, 8, 9, tt/ss_hot/ff_cold (extracted, signoff sim) | met |
+| wingen_close <= 300 ps (D2, F6) | 261.3 ps worst (tt); 251.8 at ff_cold | wingen bench (extracted, signoff sim) | met |
 | wingen_reopen = 0 | 0 | wingen bench | met |
 | ring_startup >= 90 % (F1; project row) | 99.3-101.3 % | startup bench, 15 points, power-up with the bias cell | met |
 | ring_startup_mismatch >= 90 % | 98.95-100.25 % | startup bench, tt, 10 samples | met |
@@ -79,7 +84,13 @@ met or not built stand in `signoff/pending`, with their reasons.
 | ring_pd_current <= 5 uA | 3.95 uA worst (ff_cold, 125 C) | startup bench, 15 points | met |
 | vcbuf rows (F3) | no value in the CI run (the deck's lpf port); met at five corners after the fix, above | vcbuf bench | met after the CI run |
 | logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 345; 0; 0 | logic bench | met |
-| jitter, spur, step_agreement, flow rows | not built | | pending |
+| jitter <= 9 ps (model and noise budget) | 4.59 ps at tt; 7.03 ps at ss_hot 27 C, 5.83 at 125 C (the worst over beta 0.6-0.9) | fit bench (schematic, signoff sim of tt and ss_hot) | met at the two corners run; the CI run gives all five on the extracted ring |
+| realign_gain >= 4 dB (stretch) | 11.5 dB at tt; 9.1 / 11.7 dB at ss_hot 27 / 125 C | fit bench (schematic, signoff sim) | met |
+| jitter_stretch <= 7 ps (stretch) | 7.03 ps at ss_hot 27 C: 6.28 ps of it the periodic term of the pump's untrimmed 31 ps offset | fit bench (schematic, signoff sim) | missed (a stretch row gates nothing); ofscal is not built |
+| spur <= -35 dBc (ss_hot) | not judged: the record did not settle (the unsettled record read -47.4 dBc, its blocks rising to -43.6) | spur bench (schematic, signoff sim, 61 minutes) | pending (`docs/notes/spur-bench.md`) |
+| rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,146 um2 (207.9 x 154.6 um) | signoff run signoff/rlg_core.toml | missed; pending |
+| rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
+| step_agreement, flow rows | not built | | pending |
 
 Planted faults in the CI run: ring_reset_never_holds, band_search_one_off, blanking_never_ends and
 wingen_close_without_refi caught; vcbuf_tenth_current could catch nothing there (its row gave no
@@ -102,18 +113,32 @@ judged. CI run, five corners:
 | ff_cold | 23 | +268 ps | 0.89 us | -3.2 / 16.0 ps | 351 / 191 ps | 3.34 mW |
 | ss_hot | 7 | +919 ps | 0.91 us | 39.5 / 51.9 ps | 303 / 202 ps | 2.25 mW |
 
+On the extracted rlg_core at tt (`make loop`, 2026-12-21): band 14, first PFD error -200 ps, lock
+with realignment off complete at 1.03 us, judged PFD error 34.4 / 43.9 ps (mean / peak; the replica's
+offset on the extracted ring, above), window lead on a1 324 ps and close after it 207 ps, 2.70 mW.
+
 N = 7 and 9 at tt (`make loop N=7`, `make loop N=9`, working trees of 2026-12-20 with the build
 before rlg_core's last vrr and REFI-tap edits): locked, band 19 and 10, lock with realignment off
 complete at 0.91 and 0.99 us, judged PFD error 14.0 / 23.3 ps and 13.1 / 23.6 ps (mean / peak),
 2.69 and 2.78 mW (`docs/plots/lock_tt_n7.png`, `lock_tt_n9.png`).
 
-Plots: `docs/plots/lock_tt.png` (the loop at tt, N = 8: VCTRL, PFD error, WIN, RLG_EN and GEAR;
-from a `signoff sim` run of 2026-12-20 before phalign's last fix and rlg_core's last edits: band 13,
-locked, 15 ps mean), `docs/plots/lock_tt_n7.png`, `lock_tt_n9.png` (above), `docs/plots/ramp_tt.png`
-(the fit bench's ramp at tt: temperature, band, VCTRL, PFD error; `signoff sim` of 2026-12-20),
-`docs/plots/tuning_tt.png` (tuning curves from an earlier CI run's ring bench at tt, 27 C, drawn by
-`model/plot_tuning.py`), `docs/plots/model_lock.png` (the older behavioural loop; `python3
-model/behav.py`).
+Plots: `docs/plots/lock_tt.png` (the loop at tt, N = 8, on the extracted rlg_core: VCTRL, PFD
+error, WIN, RLG_EN and GEAR; `make loop`, 2026-12-21: band 14, locked, 34.4 ps mean, 2.70 mW, 49.2
+CPU-minutes of ngspice), `docs/plots/lock_tt_n7.png`, `lock_tt_n9.png` (above, schematic rlg_core),
+`docs/plots/layout_rlg_core.png` (the drawn rlg_core, `make layout-plot`),
+`docs/plots/phase_noise_tt.png` (phase noise by source with realignment on and off; the fit bench's
+noise budget at tt, schematic rlg_core, signoff sim of 2026-12-21), `docs/plots/spur_ss_hot.png`
+(the spur bench's unsettled record at ss_hot: PFD error blocks and the folded timing error at
+CLK_ADC; schematic rlg_core, 2026-12-21), `docs/plots/ramp_tt.png` (the fit bench's ramp at tt:
+temperature, band, VCTRL, PFD error; `signoff sim` of 2026-12-20), `docs/plots/tuning_tt.png`
+(tuning curves from an earlier CI run's ring bench at tt, 27 C, drawn by `model/plot_tuning.py`),
+`docs/plots/model_lock.png` (the older behavioural loop; `python3 model/behav.py`).
+
+The noise budget's method, checked once at tt (`python3 model/noise_check.py` on the fit bench's tt
+run folder, schematic rlg_core, 2026-12-21): a transient of the free-running ring with seeded
+trrandom current sources on its eight nodes, sized from .noise, gave 0.528 ps of period jitter over
+121 periods; the impulse-sensitivity method predicts 0.536 ps for the same sources (ratio 0.986,
++-6.4 % statistical).
 
 
 ## Commands
@@ -128,7 +153,7 @@ non-zero while a loop row, step_agreement, is still pending). `make loop N=7` an
 run the loop at 350 and 450 MHz (plots `lock_tt_n7.png`, `lock_tt_n9.png`); `make logic` runs the
 controller's lint, synthesis and self-checking bench.
 
-Tools the project needs: `ngspice` (45), `openvaf`, Python 3.11 (the Makefile makes a venv with
+Tools the project needs: `ngspice` (45), `openvaf`, Magic and KLayout (rlg_core's layout, `make layout`), Python 3.11 (the Makefile makes a venv with
 numpy, scipy, control, matplotlib and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5,
 Icarus Verilog and a Yosys with `read_slang` built in (the logic bench), g++ (the fit bench builds
 the controller for ngspice's d_cosim with `ngspice vlnggen`), and
@@ -137,7 +162,8 @@ the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 on the pending list, `signoff/pending`, which CI prints.
 
 Other entry points: `signoff sim signoff/pukar.toml BENCH --corner tt` runs one bench
-(ring, pfdcp, dcc, wingen, startup, vcbuf, fit, loop, logic) at one corner; `python3 model/behav.py` runs the behavioural loop
+(ring, pfdcp, dcc, wingen, startup, vcbuf, fit, loop, spur, logic) at one corner; `make layout` draws rlg_core
+(`build/rlg_core.gds`) and writes the netlist that the benches simulate (`build/extracted/rlg_core_sim.spice`); `python3 model/behav.py` runs the behavioural loop
 and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linear model's figures.
 
 ## Layout of the repository
@@ -145,11 +171,12 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 | folder | what |
 |---|---|
 | `ip/` | the leaf cells, hand-written SPICE, and `pukar_core.spice` |
-| `bench/` | ngspice decks: ring, pfdcp, dcc, wingen, startup, vcbuf |
-| `model/` | `rpll.py` (linear RPLL model, band pick), `va/` and `behav/` (behavioural loop; `behav/ctrl_loop.sp` with the controller), `cosim/` (the controller's wrapper for ngspice's d_cosim), `run.py` (the loop and fit benches), `fit.py` (the fit bench), `acquire.py` (acquisition time, with and without the gear) |
+| `bench/` | ngspice decks: ring, pfdcp, dcc, wingen, startup, vcbuf, rlg_core_run (the drawn block's own row) |
+| `layout/` | `rlg_core.tcl` (Magic, the kit's device generators), `extblock.py` (EXTBlock over the rppd bodies), `merge_fingers.py` (the simulated netlist's fingers merged), `plot_layout.py` |
+| `model/` | `rpll.py` (linear RPLL model, band pick), `va/` and `behav/` (behavioural loop; `behav/ctrl_loop.sp` with the controller), `cosim/` (the controller's wrapper for ngspice's d_cosim), `run.py` (the loop, fit and spur benches), `fit.py` (the fit bench), `noise.py` (its noise budget; `noise_check.py` the method's check), `spur.py` (the spur bench), `acquire.py` (acquisition time, with and without the gear) |
 | `rtl/`, `tb/` | the controller in SystemVerilog (register map: `docs/controller.md`), its behavioural plant, self-checking bench and `run_logic.sh` (the logic bench) |
 | `tests/faults/` | planted faults: patches that signoff applies to a copy (each says so in its first lines) |
-| `signoff/` | `pukar.toml`, the locked `pukar.limits.toml`, `pending` |
+| `signoff/` | `pukar.toml`, the locked `pukar.limits.toml`, `rlg_core.toml` (the drawn block alone), `pending` |
 | `docs/` | blocks, review table, notes of design failures, plots |
 | `tests/` | pytest |
 

@@ -11,16 +11,16 @@ quoted come from the CI run recorded in the README's results table unless a row 
 |---|---|---|---|
 | D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench prints `pfd_err_mean_ps` and `a1_pre_err_ps` over the judged periods (where it locks) | built; the forced-pump-offset spur check is pending with the spur bench |
 | D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide, from the falling CLK edge; wingen samples it (and RLG_EN) with A3B, two stages ahead of a1, is reset by REFI, and REFI pulls WIN low directly (review F6) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`) | built; figures in the README, misses in `signoff/pending` |
-| D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by the row `realign_beta`, measured with REF running (review F4); the controller's offset calibration (EARLY to TRIM) is written; the ofscal cell, the periodic term and the spur bench are not built | `ring` bench (row `realign_beta`, 15 points); logic bench (calibration) | partly built; pending: ofscal, noise budget, spur |
+| D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by the row `realign_beta`, measured with REF running (review F4); the controller's offset calibration (EARLY to TRIM) is written; the fit bench's noise budget (`model/noise.py`) adds the periodic term from the pump's measured, untrimmed offset at the worst beta of 0.6-0.9 (`jitter_periodic_ps`, `spur_pred_dbc`); the ofscal cell is not built | `ring` bench (row `realign_beta`, 15 points); logic bench (calibration); `fit` bench (jitter rows; signoff sim on the schematic ring, 2026-12-21: periodic term 1.62 ps at tt, 6.28 ps at ss_hot 27 C, -39.1 dBc predicted from a 31.0 ps offset) | partly built; pending: ofscal, its trim code, the spur with calibration, beta fitted in the fit bench |
 | D4 every drift band step raised loss of lock | LK-based loss of lock blanked after a drift band step for LOCKCFG.BLANK x 16 periods (4.8 us at reset, never over 5 us), slips armed, VCTRL pre-stepped through PRESET (`rtl/ctrl_seq.sv`) | logic bench: a ramp with band steps both ways and LK low 76 periods in a step (no loss of lock, no slip), LK never back (loss of lock), a slip in the blanking (loss of lock); planted fault `blanking_never_ends` | built; the model ramp (fit bench: the behavioural loop with the controller through d_cosim, -40 to 125 C in 200 us) gives no loss of lock and no slip at five corners (rows `ramp_lol`, `ramp_slips`, `ramp_band_steps`, `ramp_settle`, CI run); the transistor loop has no band step yet |
 | D5 ramp lag and ring drift unbudgeted | vti's fixed current is 1.2 x IB plus a Vgs/R share that falls with temperature, so the drift with the bias cell's real current is 6-12 % (`docs/notes/rlg_core-drift-bias-cell.md`) | `ring` bench `drift_pct` (row `ring_drift`; the deck runs -40, 27, 125 C itself) | drift built; the model ramp meets its rows (CI run); the ramp lag alone is not separated from the pump offset (`signoff/pending`, review_D5) |
 | D6 corners paired slow-hot and fast-cold only | ring rows at -40, 27, 125 C at all five corners (locked `at`); the fit bench measures ring (bias cell), pump, filter and delays at -40, 27, 125 C at every corner | `ring` bench, 15 points; `fit` bench, bandwidth and margin for every N and temperature | built |
 | D7 injector fed from the ring's shared node | replica and injector run on `vrr`, a PMOS flipped-voltage follower of vr with 19.5 pF, biased from a quarter of the ring's reference current (`docs/notes/rlg_core-vrr-follower.md`) | ring bench prints `disturb_off_ps`, `disturb_on_ps` and `beta` at every corner and temperature, REF running | built |
 | D8 pump current scaled with N, loop-gain spread | Icp is one value for every N, set by 0.45 VDD across an rppd of 3 x R1 at R1's width, so Icp R1 tracks; R1, C1, C2 = 17.8 kOhm, 31 pF, 1.6 pF (`ip/lpf.spice`) | `fit` bench: Icp, Icp R1, bandwidth and margin for every N, temperature and band in use; pfdcp bench `icp_r1_v` | built; misses in `signoff/pending` |
 | D9 band search could not resolve one band | fcnt counts A1 / 2 while GATE is high; the controller's search takes the nearer of its two bracketing bands with a one-count correction and flags a failure where the end band cannot reach the target inside vcwin's window (`rtl/ctrl_bsearch.sv`) | logic bench: targets on bands 0, 5, 15, 25, 31 with counts -1, 0, +1 and random +-1; beyond either bank end; planted fault `band_search_one_off`; the loop bench runs the same search on the transistor core (from timed A1 edges) | built; one count is 0.78 % at N = 8, not 0.4 % (`docs/notes/controller-count-resolution.md`); the model search at ss and ff is pending |
-| D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring and replica node | `ring` bench (`fmin_mhz`, `fmax_mhz`, 15 points) | built |
+| D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring and replica node; rlg_core is now drawn (`layout/rlg_core.tcl`) and the allowance is out of the schematic: every bench simulates the extracted netlist (ring nodes 20.5-40.6 fF of drawn wiring, `docs/notes/rlg_core-layout.md`) | `ring` bench on the extracted netlist, 15 points (signoff sim, 2026-12-21): fmin 320.2 MHz worst (at most 340), fmax 576.6 MHz worst (at least 460), overlap 4.67 %, step 4.55 % | built; the extracted ring's replica offset misses at three points (`docs/notes/rlg_core-extracted-offset.md`, pending) |
 | D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench acquires within its budget at every corner with the acquisition gear (`docs/notes/loop-acquisition-gear.md`) |
-| D12 phase step too large, spur window too early | the loop's step and spur parts are not built | none yet | pending: loop step and spur benches, with the model comparison |
+| D12 phase step too large, spur window too early | the spur bench (`model/spur.py`, command `spur`, ss_hot) records 100 periods and judges its own settling (spread of 20-period blocks and the trend against the realignment-on slow mode's tau); started from lock with realignment off it does not settle within the deck's 3 us (`docs/notes/spur-bench.md`); the loop's +-40 ps steps are not built | `spur` bench at ss_hot (signoff sim on the schematic ring, 2026-12-21: not settled, spur_dbc nan; the unsettled record -47.4 dBc) | pending: a settled start for the spur record, loop steps with the model comparison |
 
 ## Second review
 
@@ -35,7 +35,7 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | F1 the ring latches in its even mode; nothing starts it from power-up | RST in rlg_core: two NMOS pull-downs hold a1 and a4 low (a1b high through stage 4); PD opens the whole vti, its VCTRL branch too (`ip/rlg_core.spice`, `docs/notes/rlg_core-power-up-latch.md`, `docs/notes/rlg_core-reset-strength.md`) | `startup` bench: VDD and the bias cell ramped from 0 V, no `.ic`, PD then RST released as the sequencer does, bands 16 and 31; rows `ring_startup`, `ring_start_time`, `ring_reset_holds`, `ring_reset_state`, `ring_pd_current` at every corner and -40/27/125 C, `ring_startup_mismatch` (10 samples at tt); planted fault `ring_reset_never_holds` | built; figures in the README's results table |
 | F2 the ring rows and the band pick used an ideal 10 uA | the ring bench feeds rlg_core from the bias cell (IB1); vti mixes IB with a Vgs/R current so that the drift at fixed VCTRL and band is 6-12 % with the bias cell's real current (`docs/notes/rlg_core-drift-bias-cell.md`); the loop bench finds its band on the core itself | `ring` bench at 15 points, row `ring_drift` and the locked ring rows; `loop` bench's band search | built; misses in `signoff/pending` |
 | F3 nothing drives VCSET | `vcbuf` (`ip/vcbuf.spice`): current-mirror OTA follower of VC_MID, fed by the bias cell's new IB5, on only while PRESET is high; vcwin keeps the string's own VCLO and VCHI | `vcbuf` bench (bias cell, vcbuf, real lpf, from VC_LO and from VC_HI): rows `vcbuf_settle`, `vcbuf_offset`, `vcbuf_offset_mismatch`, `vcbuf_off_current`; planted fault `vcbuf_tenth_current`; the loop bench presets through it | built |
-| F4 the vrr regulator rang and was the largest device | vrr is a PMOS flipped-voltage follower of vr, its pass device's gate one fixed step (XMUP, XRS, XCS) above the loop node, 19.2 pF plus 0.5 pF (`docs/notes/rlg_core-vrr-follower.md`); the ring bench measures beta and `offset_ps` with REF running at 50 MHz after vrr has settled (`docs/notes/rlg_core-realign-with-ref.md`) | `ring` bench, rows `realign_beta` and `replica_offset` at 15 points | built; figures in the README |
+| F4 the vrr regulator rang and was the largest device | vrr is a PMOS flipped-voltage follower of vr, its pass device's gate one fixed step (XMUP, XRS, XCS) above the loop node, 19.2 pF plus 0.5 pF (`docs/notes/rlg_core-vrr-follower.md`); the ring bench measures beta and `offset_ps` with REF running at 50 MHz after vrr has settled (`docs/notes/rlg_core-realign-with-ref.md`) | `ring` bench, rows `realign_beta` and `replica_offset` at 15 points | built; on the extracted netlist (signoff sim, 2026-12-21) beta 0.654-0.846 at the 15 points and the replica offset -58.3 to +3.3 ps, three points outside +-40 ps (pending, `docs/notes/rlg_core-extracted-offset.md`) |
 | F5 `locked` could not fail on the cases it is meant to catch | the loop bench starts as the controller does: RST released, band searched on the core at VC_MID through vcbuf (five probes, the nearer of the last two), ALIGN for two periods, PRESET released at VC_MID with the pump on, the reference at a phase the bench does not choose, realignment on only after 32 periods within +-100 ps; `locked` needs that lock first, exactly one window in every judged period and the PFD error within +-100 ps over the last 50. An acquisition from an arbitrary phase, and then from the search's residual frequency error, does not fit the 2.5 us with the locked loop's pump (`docs/notes/loop-acquisition-time.md`): the product gains a phase-aligned start (`phalign`, the controller's ALIGN; `docs/notes/phalign-armed-window.md`) and an acquisition gear (the controller's GEAR: 9 x Icp and R1/3 until lock; `docs/notes/loop-acquisition-gear.md`) | `loop` bench at five corners (rows `lock`, `lock_tt`); pytest `tests/test_judge.py` (pump-off waveform held by injection, two windows in a period, realignment never on: each reads 0); logic bench checks ALIGN and GEAR at the pins; `make loop N=7` and `N=9` at tt (README) | built; locked at five corners and at N = 7 and 9 (README) |
 | F6 the window opened at a1, not before it | wingen clocked from A3B (two stages ahead of a1) and closed by REFI in one stage; the tap buffers kept, REFI from its own faster tap `rlg_tapr` (`docs/notes/rlg_core-tap-speed.md`, `docs/notes/wingen-clocked-from-a3b.md`, `docs/notes/rlg_core-refi-tap.md`) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9, rows `wingen_lead`, `wingen_close`, `wingen_reopen` at tt, ss_hot, ff_cold; planted fault `wingen_close_without_refi`; the loop bench prints `win_lead_core_ps` and `win_close_core_ps` | built; figures in the README |
 | F7 the corrector did not hold while disabled | while EN is low, SENSE's filter is cut from RF and held at the VDD/2 reference, and the amplifier is parked (its output cut from vc, o1 and the output tied to the mirror node), so XCC keeps the integrator's charge (`ip/dcc.spice`, `docs/notes/dcc-hold-while-disabled.md`; pulling o1 to VDD, as the review proposed, left the duty at 47.3-47.8 % for 80 ns) | `dcc` bench: EN low 150 ns from the settled loop, duty printed 100, 200 and 300 ns after re-enable; row `duty_reenable` (300 ns, 25 samples x 5 corners); planted fault `dcc_amp_not_parked`, checked by hand on a patched copy and out of the sign-off for its cost (`signoff/pending`, dcc_fault_out) | built; the bench costs 2.1-2.7 times its former CPU time (`docs/notes/dcc-bench-reenable-cost.md`) |
