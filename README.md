@@ -77,11 +77,11 @@ schematic rlg_core on 2026-12-21 before the layout was merged. Rows not met or n
 | wingen_lead >= 150 ps (D2, F6) | 178.7 ps worst (ss_hot) | wingen bench on rlg_core, N = 7, 8, 9, tt/ss_hot/ff_cold (extracted, signoff sim) | met |
 | wingen_close <= 300 ps (D2, F6) | 261.3 ps worst (tt); 251.8 at ff_cold | wingen bench (extracted, signoff sim) | met |
 | wingen_reopen = 0 | 0 | wingen bench | met |
-| ring_startup >= 90 % (F1; project row) | 99.3-101.3 % | startup bench, 15 points, power-up with the bias cell | met |
-| ring_startup_mismatch >= 90 % | 98.95-100.25 % | startup bench, tt, 10 samples | met |
-| ring_start_time <= 1 period | 0.34 periods worst | startup bench, 15 points | met |
-| ring_reset_holds = 0, ring_reset_state >= 60 % | 0; 92.4 % worst | startup bench, 15 points | met |
-| ring_pd_current <= 5 uA | 3.95 uA worst (ff_cold, 125 C) | startup bench, 15 points | met |
+| ring_startup >= 90 % (F1; project row) | 98.98-101.41 % | startup bench, 15 points, power-up with the bias cell (extracted, signoff sim) | met |
+| ring_startup_mismatch >= 90 % | 98.79-101.29 % | startup bench, tt, 10 samples (extracted, signoff sim) | met |
+| ring_start_time <= 1 period | 0.34 periods worst | startup bench, 15 points (extracted, signoff sim) | met |
+| ring_reset_holds = 0, ring_reset_state >= 60 % | 0; 92.2 % worst | startup bench, 15 points (extracted, signoff sim) | met |
+| ring_pd_current <= 5 uA | 3.96 uA worst (ff_cold, 125 C) | startup bench, 15 points (extracted, signoff sim) | met |
 | vcbuf rows (F3) | no value in the CI run (the deck's lpf port); met at five corners after the fix, above | vcbuf bench | met after the CI run |
 | logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 345; 0; 0 | logic bench | met |
 | jitter <= 9 ps (model and noise budget) | 4.59 ps at tt; 7.03 ps at ss_hot 27 C, 5.83 at 125 C (the worst over beta 0.6-0.9) | fit bench (schematic, signoff sim of tt and ss_hot) | met at the two corners run; the CI run gives all five on the extracted ring |
@@ -93,7 +93,8 @@ schematic rlg_core on 2026-12-21 before the layout was merged. Rows not met or n
 | step_agreement, flow rows | not built | | pending |
 
 Planted faults in the CI run: ring_reset_never_holds, band_search_one_off, blanking_never_ends and
-wingen_close_without_refi caught; vcbuf_tenth_current could catch nothing there (its row gave no
+wingen_close_without_refi caught (the last again on the extracted rlg_core, a patched copy with
+`signoff sim` at ff_cold, 2026-12-21: 339.9 ps against 300); vcbuf_tenth_current could catch nothing there (its row gave no
 value on the clean copy) and is caught on a patched copy after the fix (above). dcc_amp_not_parked
 is out of the sign-off for its cost (`signoff/pending`).
 
