@@ -289,8 +289,10 @@ ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
 
 def search_band(pipe, f_target, vdd, t0):
     """The controller's band search, on the core itself (PRESET holds VCTRL at VC_MID through vcbuf, pump
-    off): a 5-step binary search from the bank's middle, code 0 the fastest; the final band is the nearer
-    to f_target of the last two measured. Each step times A1 over PROBE_GATE and gives the count that fcnt
+    off): a 5-step successive approximation from the bank's middle, code 0 the fastest, as
+    rtl/ctrl_bsearch.sv does it: it ends at the highest code c that runs at or above f_target, and the
+    final band is the nearer to f_target of c and c + 1 (the lowest code measured below f_target), the two
+    measured bands that bracket it. Each step times A1 over PROBE_GATE and gives the count that fcnt
     would give over 32 reference periods (A1 / 2). Returns (band, time, steps)."""
     steps, t, code = [], t0, 16
     for size in (8, 4, 2, 1, 0):
@@ -305,9 +307,15 @@ def search_band(pipe, f_target, vdd, t0):
         t = pipe.now
         if size:
             code += size if f > f_target else -size
-    (c4, f4), (c5, f5) = steps[-2], steps[-1]
-    band = c4 if abs(f4 - f_target) < abs(f5 - f_target) else c5
-    if band != c5:
+    above = [(c, f) for c, f in steps if f >= f_target]
+    below = [(c, f) for c, f in steps if f < f_target]
+    if not above or not below:
+        raise BenchError(f"band search: no measured band {'at or above' if not above else 'below'} {f_target / 1e6:.1f} MHz "
+                         f"(the controller flags a bank end)")
+    c_hi, f_hi = max(above)      # the slowest band at or above the target
+    c_lo, f_lo = min(below)      # the fastest band below it
+    band = c_hi if abs(f_hi - f_target) <= abs(f_lo - f_target) else c_lo
+    if band != steps[-1][0]:
         pipe.alter(**band_levels(band, vdd))
     return band, t, steps
 
