@@ -49,9 +49,11 @@ empty HOME, 2026-12-20, at commit 839ae7c (schematic rlg_core; 68.2 minutes; its
 vcbuf deck's lpf port, was fixed after it and the vcbuf bench met at five corners with `signoff sim`).
 "extracted, signoff sim" is `signoff sim` on the extracted rlg_core, 2026-12-21: the ring bench at
 all 15 points, the wingen and startup benches at all their points, the loop at tt (`make loop`).
-"schematic, signoff sim" marks the fit bench's noise budget and the spur bench, first run on the
-schematic rlg_core on 2026-12-21 before the layout was merged. Rows not met or not built stand in
-`signoff/pending`, with their reasons.
+"CI run of 2026-12-21" is the whole of `.ci/run` on a clean clone with an empty HOME at commit
+1462f54, the extracted rlg_core in every bench (see the loop section for its one failure, fixed
+after it). "schematic, signoff sim" marks runs on the schematic rlg_core on 2026-12-21 before the
+layout was merged (the noise budget's method check, the spur bench's first runs). Rows not met or
+not built stand in `signoff/pending`, with their reasons.
 
 | row (limit) | figure | where (source) | state |
 |---|---|---|---|
@@ -65,8 +67,8 @@ schematic rlg_core on 2026-12-21 before the layout was merged. Rows not met or n
 | realign_beta 0.6-0.9 (D3, D7, F4) | 0.654-0.846, REF running | ring bench, 15 points (extracted, signoff sim) | met |
 | replica_offset within +-40 ps (second review, case 1) | -58.3 ps (ss_hot, 125 C) to +3.3 ps (sf, -40 C); -40.6 at ss_hot 27 C and -40.9 at fs 125 C also outside (the schematic with its wiring allowance: -30.4 to +23.7) | ring bench, 15 points (extracted, signoff sim) | missed at 3 of 15 points: a1's drawn wiring is heavier than the replica's (`docs/notes/rlg_core-extracted-offset.md`); pending |
 | ring_drift 6-12 % (D5, F2; project row) | 7.65-9.39 % | ring bench, 15 points (extracted, signoff sim) | met |
-| bw_off 0.8-3 MHz (model) | 1.66-2.72 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners | met |
-| pm_off >= 55 deg (model) | 58.8 deg worst (ff_cold) | fit bench, 5 corners | met |
+| bw_off 0.8-3 MHz (model) | 1.64-2.68 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners (extracted, CI run of 2026-12-21: the extracted Kvco needs no new R1, C1, C2, Icp) | met |
+| pm_off >= 55 deg (model) | 58.5 deg worst | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
 | ramp_lol = 0, ramp_slips = 0 (model with the controller) | 0 and 0 at every corner | fit bench: 200 us, -40 to 125 C, controller through d_cosim | met |
 | ramp_band_steps >= 1 | 2 at every corner | fit bench | met |
 | ramp_settle <= 5 us | 0.52-0.70 us | fit bench | met |
@@ -84,9 +86,9 @@ schematic rlg_core on 2026-12-21 before the layout was merged. Rows not met or n
 | ring_pd_current <= 5 uA | 3.96 uA worst (ff_cold, 125 C) | startup bench, 15 points (extracted, signoff sim) | met |
 | vcbuf rows (F3) | no value in the CI run (the deck's lpf port); met at five corners after the fix, above | vcbuf bench | met after the CI run |
 | logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 345; 0; 0 | logic bench | met |
-| jitter <= 9 ps (model and noise budget) | 4.59 ps at tt; 7.03 ps at ss_hot 27 C, 5.83 at 125 C (the worst over beta 0.6-0.9) | fit bench (schematic, signoff sim of tt and ss_hot) | met at the two corners run; the CI run gives all five on the extracted ring |
-| realign_gain >= 4 dB (stretch) | 11.5 dB at tt; 9.1 / 11.7 dB at ss_hot 27 / 125 C | fit bench (schematic, signoff sim) | met |
-| jitter_stretch <= 7 ps (stretch) | 7.03 ps at ss_hot 27 C: 6.28 ps of it the periodic term of the pump's untrimmed 31 ps offset | fit bench (schematic, signoff sim) | missed (a stretch row gates nothing); ofscal is not built |
+| jitter <= 9 ps (model and noise budget) | 7.01 ps worst (ss_hot 27 C; 5.80 at 125 C); 4.79 tt, 4.51 sf, 5.00 fs, 4.20 / 3.76 ff_cold 27 / -40 C (the worst over beta 0.6-0.9) | fit bench, 5 corners (extracted, the CI run of 2026-12-21 below) | met |
+| realign_gain >= 4 dB (stretch) | 8.99 dB worst (ss_hot 27 C); 11.44 at tt | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
+| jitter_stretch <= 7 ps (stretch) | 7.01 ps at ss_hot 27 C: 6.28 ps of it the periodic term of the pump's untrimmed offset (-39.1 dBc predicted) | fit bench (extracted, CI run of 2026-12-21) | missed (a stretch row gates nothing); ofscal is not built |
 | spur <= -35 dBc (ss_hot) | not judged: the record did not settle (the unsettled record read -47.4 dBc, its blocks rising to -43.6) | spur bench (schematic, signoff sim, 61 minutes) | pending (`docs/notes/spur-bench.md`) |
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,146 um2 (207.9 x 154.6 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
@@ -117,6 +119,16 @@ judged. CI run, five corners:
 On the extracted rlg_core at tt (`make loop`, 2026-12-21): band 14, first PFD error -200 ps, lock
 with realignment off complete at 1.03 us, judged PFD error 34.4 / 43.9 ps (mean / peak; the replica's
 offset on the extracted ring, above), window lead on a1 324 ps and close after it 207 ps, 2.70 mW.
+
+The CI run of 2026-12-21 (commit 1462f54, extracted rlg_core) locked at tt, sf, fs and ff_cold (lock
+with realignment off complete at 1.03, 1.35, 0.89 and 1.01 us; judged PFD error 34.4, 38.8, 33.7 and
+0.0 ps mean) and not at ss_hot: the loop bench's band search took the nearer of its last two probes
+(band 7, 2.9 % fast) where the controller takes the nearer of the two that bracket the target (band
+8, 1.4 % slow), and lock with realignment off was still 0.1 us from complete when the deck's time for
+it ran out. Fixed after that run (`model/run.py`, search_band); `signoff sim` of the loop at ss_hot
+with the fix: band 8, locked, lock with realignment off complete at 1.11 us, judged PFD error 25.7 /
+36.8 ps, 2.28 mW. The fix also changes the band at sf (16 for 15) and ff_cold (24 for 23), where the
+bracketing band is nearer; those two corners were not rerun.
 
 N = 7 and 9 at tt (`make loop N=7`, `make loop N=9`, working trees of 2026-12-20 with the build
 before rlg_core's last vrr and REFI-tap edits): locked, band 19 and 10, lock with realignment off
