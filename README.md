@@ -195,6 +195,17 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 ## CI time per bench
 
+The CI run of 2026-12-21 (commit 1462f54, extracted rlg_core): pytest, `make layout` and
+`signoff run signoff/rlg_core.toml` took about 2 minutes; `signoff run signoff/pukar.toml`'s spec
+group 123.6 minutes (7414 s), on a machine that also carried up to three other simulations of this
+session (so the loop runs took 46-56 CPU-minutes of ngspice against 35-43 in the clean CI run of
+2026-12-20). The spur bench's one run (61 CPU-minutes at ss_hot) starts only after the loop's five
+runs (signoff queues runs in the order of the limits' rows: loop, ring, fit, spur) and ends last, so
+on a clean machine the whole CI is estimated at 100-115 minutes: over the 100 asked. The table below
+is the clean CI run of 2026-12-20 (schematic rlg_core, no spur bench); on the extracted ring, by
+`signoff sim`: ring 8 CPU-minutes a point (the finger-merged netlist; about 19 unmerged), fit 30-33
+wall minutes a corner with the noise budget, spur 61 minutes at ss_hot.
+
 The CI run above (8 cores, `signoff run` with 8 workers, one ngspice thread a run): 68.2 minutes
 wall for the whole of `.ci/run`; the sign-off's spec group took 64 of them and the planted faults
 3.7 (run one after another). Wall minutes a run, from each run folder's file times, eight runs side
