@@ -94,7 +94,11 @@ not built stand in `signoff/pending`, with their reasons.
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
 | step_agreement, flow rows | not built | | pending |
 
-Planted faults in the CI run: ring_reset_never_holds, band_search_one_off, blanking_never_ends and
+In the CI run of 2026-12-21 (extracted rlg_core) band_search_one_off, blanking_never_ends,
+vcbuf_tenth_current and wingen_close_without_refi were caught; ring_reset_never_holds gave no value:
+its patch changes the schematic's reset gates alone, and signoff refuses the drawn layout's extraction
+against the patched schematic (`signoff/pending` until the patch changes the layout script too).
+Planted faults in the CI run of 2026-12-20: ring_reset_never_holds, band_search_one_off, blanking_never_ends and
 wingen_close_without_refi caught (the last again on the extracted rlg_core, a patched copy with
 `signoff sim` at ff_cold, 2026-12-21: 339.9 ps against 300); vcbuf_tenth_current could catch nothing there (its row gave no
 value on the clean copy) and is caught on a patched copy after the fix (above). dcc_amp_not_parked
