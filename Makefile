@@ -66,7 +66,7 @@ build/rlg_core.gds: layout/rlg_core.tcl layout/extblock.py
 
 # The netlist that the PUKAR benches simulate (the rlg_core cell's `extracted` key in
 # signoff/pukar.toml): signoff's own extraction (Magic, capacitance only), its parallel fingers
-# merged into multi-finger devices by layout/merge_fingers.py (567 fingers into 249 devices: the
+# merged into devices with the multiplier m by layout/merge_fingers.py (567 fingers into 249 devices: the
 # simulation time follows the device count). signoff compares it with the schematic and with
 # Magic's capacitance.
 build/extracted/rlg_core_sim.spice: build/rlg_core.gds layout/merge_fingers.py

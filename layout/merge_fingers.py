@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of signoff's extracted rlg_core into multi-finger devices.
+"""Merge the parallel fingers of signoff's extracted rlg_core into devices with a multiplier m.
 
     python3 layout/merge_fingers.py build/extracted/rlg_core.spice build/extracted/rlg_core_sim.spice
 
@@ -49,7 +49,7 @@ def params(text):
 
 def merge(lines):
     """Return the netlist's lines with parallel fingers merged, and the counts before and after."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         m = MOS.match(line)
         if not m:
@@ -63,7 +63,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "d": d, "g": g, "s": s, "b": b, "model": model, "p": p,
                            "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
             out.append(key)
         grp = groups[key]
         same = d == grp["d"]
