@@ -150,12 +150,14 @@ class Pipe:
         """Set DC sources (by instance name) to new values before the next piece."""
         self.send(*[f"alter {source} dc={value:.6g}" for source, value in values.items()])
 
-    def run_to(self, t):
-        """Advance the transient to time t; return the waveforms from 0 to t."""
+    def run_to(self, t, read=None):
+        """Advance the transient to time t; return the waveforms from 0 to t: all the saved vectors, or
+        only those in `read` (a piece that reads two vectors writes and parses no others: each piece's
+        file holds the whole run from 0, so its size grows with the run)."""
         self.pieces += 1
         out = f"{self.name}_{self.pieces}.txt"
         self.send("delete all", f"stop when time > {t:.6e}", "resume" if self.started else self.tran,
-                  f"wrdata {out}.part " + " ".join(self.saves), f"shell mv {out}.part {out}")
+                  f"wrdata {out}.part " + " ".join(read or self.saves), f"shell mv {out}.part {out}")
         self.started = True
         done = self.corner.dir / out
         while not done.exists():
@@ -285,6 +287,8 @@ CHECK = 100e-9          # lock looked for every CHECK of simulated time
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
 T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (REFD rising)
 ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
+PIPE_MINUTES = 140      # the loop's own time-out: twice its longest run (70 wall minutes) on the slower
+                        # machine of this kind (the design review, F15); the bench's is 150
 
 
 def search_band(pipe, f_target, vdd, t0):
@@ -297,7 +301,7 @@ def search_band(pipe, f_target, vdd, t0):
     steps, t, code = [], t0, 16
     for size in (8, 4, 2, 1, 0):
         pipe.alter(**band_levels(code, vdd))
-        wave = pipe.run_to(t + PROBE_SETTLE + PROBE_GATE)
+        wave = pipe.run_to(t + PROBE_SETTLE + PROBE_GATE, read=["v(xcore.a1)"])
         a1 = crossings(wave["time"], wave["v(xcore.a1)"], vdd / 2)
         a1 = a1[a1 >= t + PROBE_SETTLE]
         if a1.size < 3:
@@ -327,10 +331,10 @@ def loop(corner, n=N_DEFAULT):
     body = LOOP_DECK.format(root=ROOT, vdd=vdd, t_ref0=f"{T_REF0 - 50e-12:.4e}", t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}",
                             nsel1=nsel1, nsel0=nsel0, **band_levels(16, vdd, prefix="b"))
     body += divider_rest(corner, vdd, nsel1, nsel0)
-    pipe = Pipe(corner, "loop", body, LOOP_SAVES, T_BUDGET, "10p", "50p", minutes=90)
+    pipe = Pipe(corner, "loop", body, LOOP_SAVES, T_BUDGET, "10p", "50p", minutes=PIPE_MINUTES)
     try:
         # 1. start-up: RST released once the bias has settled
-        pipe.run_to(T_RST)
+        pipe.run_to(T_RST, read=["v(rlg_en)"])
         pipe.alter(vrst=0)
         # 2. band search on the core, PRESET holding VCTRL at VC_MID, pump off
         band, t, steps = search_band(pipe, f_target, vdd, T_RST + 10e-9)
@@ -344,29 +348,28 @@ def loop(corner, n=N_DEFAULT):
         #    PRESET at VC_MID and turns the pump on with GEAR high; realignment stays off until lock,
         #    when RLG_EN rises and GEAR falls. Its clock is REFD (clk_ref) and its outputs move T_CLK_Q
         #    after that clock's rising edge.
-        wave = pipe.run_to(t + PROBE_SETTLE)
+        wave = pipe.run_to(t + PROBE_SETTLE, read=["v(xcore.refd)"])
         refd = crossings(wave["time"], wave["v(xcore.refd)"], vdd / 2)
         if refd.size < 2:
             raise BenchError(f"acquisition: {refd.size} REFD edges by {pipe.now * 1e9:.0f} ns; the reference buffer does not run")
         k = refd[-1] + tref
-        pipe.run_to(k + T_CLK_Q)
+        pipe.run_to(k + T_CLK_Q, read=["v(rlg_en)"])
         t_align = pipe.now
         pipe.alter(valign=vdd)
-        pipe.run_to(k + ALIGN_PERIODS * tref + T_CLK_Q)
+        pipe.run_to(k + ALIGN_PERIODS * tref + T_CLK_Q, read=["v(rlg_en)"])
         t_rel = pipe.now
         pipe.alter(valign=0, vpre=0, vcpen=vdd, vgear=vdd)
         t_on, t_lock = None, None
         t_last = T_BUDGET - (JUDGED + SETTLE_ON + 1) * tref
         while t_on is None and pipe.now < t_last:
-            wave = pipe.run_to(min(pipe.now + CHECK, t_last))
+            wave = pipe.run_to(min(pipe.now + CHECK, t_last), read=["v(xcore.up)", "v(xcore.dn)"])
             times, errors = pfd_errors(wave, vdd)
             t_lock = first_lock(times, errors, t_rel)
             if t_lock is not None:
                 t_on = pipe.now
                 pipe.alter(vrlg=vdd, vgear=0)
-        # 4. realignment on, then the judged periods
-        if t_on is not None:
-            wave = pipe.run_to(t_on + (JUDGED + SETTLE_ON + 1) * tref)
+        # 4. realignment on, then the judged periods; the last piece reads every saved vector
+        wave = pipe.run_to(t_on + (JUDGED + SETTLE_ON + 1) * tref if t_on is not None else pipe.now + tref)
     finally:
         pipe.close()
     t_stop = wave["time"][-1]
