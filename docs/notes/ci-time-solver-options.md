@@ -1,0 +1,49 @@
+# Solver options for CI time (the design review, F15)
+
+## Failure
+CI on a slower 8-core machine of this kind ran 163.6 minutes and 973 CPU-minutes (the design review,
+"Review of the drawn loop", F15): cost, not design. Among the levers that keep every judgement are
+ngspice's solver options, taken only where no printed figure moves beyond its last printed digit.
+
+## What was run (2026-12-21, this machine, 8 cores shared with other runs)
+1. A whole-core test: the loop deck at tt (extracted rlg_core) with RST released at 5 ns, PRESET
+   holding VCTRL at VC_MID, the reference running, 80 ns of transient (`tran 10p 80n 0 50p`), four
+   variants side by side. Figures: Newton iterations, the 20th rising edge of a1 (`ta`), the second
+   rising edge of DN (`td`).
+
+   | options added to reltol=1e-3 | iterations | ta (ns) | td (ns) |
+   |---|---|---|---|
+   | none | 10,019 | 55.88971 | 34.93980 |
+   | trtol=20 | 9,116 (-9 %) | 55.88974 | 34.93054 |
+   | abstol=1e-10 vntol=1e-5 trtol=20 | 8,961 (-11 %) | 55.88942 | 34.93054 |
+   | reltol=3e-3 abstol=1e-10 vntol=1e-5 trtol=20 | 8,464 (-16 %) | 55.89033 | 34.93173 |
+   | klu | 10,017 | 55.88971 | 34.93980 |
+
+   trtol moves DN's edge by 0.9 ps. KLU gives the same iterations and edges to every printed digit,
+   its matrix factored in 7.0 s against 18.3 s (Sparse) over the 80 ns. Its cost, Sparse and KLU run
+   side by side, twice: 175.8 and 153.9 s of user time, then 174.1 and 153.5 s: 12 % less.
+2. The loop bench at tt (`signoff sim ... loop --corner tt`, three runs side by side on a loaded
+   machine): without options (before), with trtol=20, and with abstol=1e-10 vntol=1e-5 trtol=20.
+
+   | figure | before | trtol=20 | abstol, vntol, trtol |
+   |---|---|---|---|
+   | band | 14 | 14 | 14 |
+   | first_err_ps | -200.0 | -186.0 | -184.5 |
+   | t_lock_off_us | 1.0292 | 1.0092 | 1.0092 |
+   | pfd_err_mean_ps / max | 34.43 / 43.93 | 38.43 / 48.09 | 35.62 / 46.42 |
+   | a1_pre_err_ps | 10.85 | 8.97 | 5.91 |
+   | power_mw | 2.696 | 2.569 | 2.570 |
+   | ngspice CPU-minutes | 67.9 | 61.8 | 60.7 |
+
+   trtol saves 9-11 % of the loop's CPU and moves its judged PFD error by 1-4 ps and its power by
+   5 % (the supply current's average over coarser steps): not taken.
+3. The ring bench at tt, its three temperatures: with abstol=1e-10 vntol=1e-5 (5 % less CPU)
+   replica_offset at 27 C moved from -9.63 to -9.92 ps and beta from 0.7737 to 0.7741; with trtol=20
+   as well (6 % less), band_step, band_overlap, fmax and beta moved in their third digit: not taken.
+   With klu every figure of the 21 rows' values equalled the run without it to all printed digits.
+
+## Fix
+`klu` in signoff/pukar.toml's [spice] options, for every bench; the noise budget's .noise decks
+select Sparse again (`.option sparse`), since ngspice stops .noise under KLU with an error (which
+the fit bench would report as a failed run, not a silent skip). trtol, abstol, vntol and reltol stay
+at their defaults (reltol 1e-3, the project's).
