@@ -439,11 +439,13 @@ def first_lock(times, errors, t_from, periods=LOCK_PERIODS, bound=LOCK_BOUND):
     return None
 
 
-def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED):
+def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED, off_first=True):
     """The lock figures (the design review, F5). `locked` is 1 only when the loop first held lock with
     realignment off (LOCK_PERIODS periods within LOCK_BOUND after the pump was released at t_rel, before
     RLG_EN rose at t_on), and then, over the last `periods` reference periods, every period has exactly
-    one window and a PFD error within +-100 ps, and the ring runs at n x fref within 0.1 %."""
+    one window and a PFD error within +-100 ps, and the ring runs at n x fref within 0.1 %.
+    off_first=False drops the first condition (the spur bench, which starts with realignment on from
+    the realigned loop's settled point; model/spur.py says why); locked_off is printed either way."""
     t, half, tref = wave["time"], vdd / 2, 1 / FREF
     times, errors = pfd_errors(wave, vdd)
     refd = crossings(t, wave["v(xcore.refd)"], half)
@@ -461,7 +463,7 @@ def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED):
     edges = a1[a1 >= start]
     f_mean = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 2 else 0.0
     f_target = n * FREF
-    locked = (locked_off and judged and last.size >= periods - 1 and np.all(np.abs(last) <= LOCK_BOUND)
+    locked = ((locked_off or not off_first) and judged and last.size >= periods - 1 and np.all(np.abs(last) <= LOCK_BOUND)
               and len(windows) >= periods - 1 and all(w == 1 for w in windows) and abs(f_mean / f_target - 1) <= 1e-3)
     # the locked loop's power (the specification's power row): not measured where the loop did not lock
     power = -np.mean(wave["i(vdd)"][t >= start]) * vdd if locked else float("nan")

@@ -2,40 +2,73 @@
 (`python3 model/run.py spur`; figure spur.spur_dbc, row `spur` of the locked limits).
 
 At the corner that signoff sets, in one continuous transient of the whole core (ip/pukar_core.spice,
-the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (the design review, F8):
+the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (2.3 us, the PUKAR architecture's
+Simulation budget), started at the point where the realigned loop rests, so that the record needs no
+acquisition before it and does not restart the realignment-on slow mode (the design review, D12):
 
-  settled point  (the design review, D12) the band and the VCTRL at which the ring runs at N fref at
-                 this corner, from the fit bench's ring measure of rlg_core alone (model/fit.py,
-                 Bench.ring_at: the bias cell's IB, the core's pin loads, the band whose curve holds
-                 N fref nearest VC_MID, and the VCTRL where its measured curve reaches N fref). It
-                 costs 3.2 CPU-minutes at ss_hot (the bands for N = 7, 8 and 9), against about half a
-                 CPU-minute for each 20 ns probe of the whole core and several probes to bracket the
-                 VCTRL, and the ring alone is within 0.1 % of the core's own frequency at ss_hot (band 7
-                 at VC_MID: 398.1 MHz alone, 397.7 MHz in the core, CI run of 839ae7c).
-  start          the operating point with the ring held by RST, PRESET low and VCTRL (with the
-                 filter's C1 node) set there by .ic, the divider at its rest state (the loop bench's
-                 divider_rest); RST released; ALIGN for two reference periods on the controller's clock
-                 (phalign stops the ring at its end of count and restarts it from the reference), then
-                 the pump on in its acquisition gear, as the controller does (the loop bench).
-  lock           realignment off until the PFD error has stayed within +-100 ps for 32 periods
-                 (the loop bench's first_lock), checked at every controller clock edge; then RLG_EN
-                 high and GEAR low.
+  blocks         measured in this command at the corner's process, supply and temperature, with the
+                 fit bench's decks (model/fit.py, Bench): the ring alone (Bench.ring_at: rlg_core from
+                 the bias cell, the core's pin loads, the band whose curve holds N fref nearest VC_MID,
+                 its five-point curve f(VCTRL) and Kvco; 3.2 CPU-minutes at ss_hot), the pump (pfd and
+                 cp at GEAR low, VCTRL at VC_MID: Icp and the FB offset of zero charge, with the
+                 delays REFD to UP and FB to DN), the divider's retime delay at N, and the filter's R1
+                 and C1 (.ac). The pump, divider and filter decks take seconds.
+  settled point  with realignment on the loop rests where the pump's mean charge a period is zero:
+                 the PFD error at the pump's zero-charge point, which puts A3B after REFD by
+                     delta = t_zero - t_retime
+                 (t_zero the FB offset of zero charge, t_retime A3B to DIVRT). The window then moves
+                 a1 every reference period by
+                     s = beta (r - delta)
+                 (positive: later), r the replica offset (the injected edge's neutral point against
+                 a1's own edge when A3B and REFD coincide) and beta the share of an error that one window
+                 removes, both the ring bench's figures at the corner's temperature on the extracted
+                 rlg_core (R_RING, BETA_RING below: that bench's realignment run, REF running for
+                 1 us on rlg_core, is not repeated here). At rest the ring's own drift over a
+                 reference period cancels that move, N / f_s - T + s = 0, so its free-running
+                 frequency is
+                     f_s = N fref / (1 - s fref),
+                 and VCTRL_s is where the band's measured curve reaches f_s / k (a quadratic through
+                 its five points, model/fit.py's curve_gain), with the gain Kvco there; k is the ring's
+                 frequency in the core over the ring alone's at the same VCTRL. The pump's offset is
+                 measured at VC_MID, not at VCTRL_s.
+                 From the blocks alone (k = 1, r the ring bench's) the point misses the core's rest by
+                 far (docs/notes/spur-bench.md, attempt 3: at ss_hot the ring in the core ran 0.14 %
+                 slower than alone, and the replica offset in the core read +27.3 ps against the ring
+                 bench's -58.3 ps; the record began 100 ps of PFD error from rest). Where IN_CORE holds
+                 the corner, k and r are those that the core itself showed in this bench's named run
+                 (its record's mean VCTRL, PFD error and pull at a1: k = f_core / f_alone with
+                 f_core = N fref / (1 - s fref), and r = s / beta + delta_m, delta_m the A3B after
+                 REFD of the record's mean PFD error); the point from the blocks alone is printed
+                 beside it (vctrl_blocks_v). Neither enters the judgement: a point off the rest gives
+                 a record that does not settle, and the row fails.
+  start          the operating point with the ring held by RST, PRESET low, VCTRL and the filter's C1
+                 node at VCTRL_s by .ic (the operating point only: no source holds them once the
+                 transient starts), the divider at its rest state (the loop bench's divider_rest); RST
+                 released; ALIGN for two reference periods on the controller's clock (phalign stops the
+                 ring at its end of count and restarts it from the reference), then, from the aligned
+                 restart, realignment on: RLG_EN high, the pump on, GEAR low. No realignment-off
+                 acquisition: the row is the locked loop's spur, which is the realigned loop at rest;
+                 a lock with realignment off (the loop bench's `locked_off`, shown at every corner by
+                 the loop bench) ends at N fref with the PFD error at the geared pump's balance, a
+                 point the realigned loop leaves again along its slow mode (tau about 5 us), which is
+                 what kept the record of the earlier deck from settling (docs/notes/spur-bench.md).
   record         the transient runs on to T_BUDGET; the last RECORD reference periods are recorded,
-                 at least MIN_ON periods after RLG_EN rose. The loop bench's judgement (judge_loop)
-                 over them gives locked (exactly one window a period, |PFD error| <= 100 ps, the ring
-                 at N fref), the PFD error and the ring's pre-realignment error at a1.
+                 at least MIN_ON periods after RLG_EN rose. The loop bench's judgement (judge_loop,
+                 without its realignment-off condition) over them gives locked (exactly one window a
+                 period, |PFD error| <= 100 ps, the ring at N fref within 0.1 %), the PFD error and the
+                 ring's pre-realignment error at a1.
   settling       the mean PFD error over successive 20-period blocks: those of the record, and the
                  whole ones between RLG_EN and the record (for information). The record is settled
                  when (1) each of its blocks lies within tol of the record's mean PFD error, and (2)
                  the error's least-squares trend over the record, read as the tail of the
                  realignment-on loop's slow mode, has at most tol still to move: |slope| tau <= tol,
-                 tau from the linear model (slow_tau) at the measured Kvco, BETA_RING's beta and
-                 the plan's Icp, R1 and C1 (30 uA, 18 kOhm, 31 pF); tol =
-                 max(SETTLE_ABS, SETTLE_REL |mean|), about 1 dB of a spur set by the mean error (the
-                 architecture's dt). The slow mode is the design review's D12: with realignment on the
-                 loop settles with tau of about 5 us (slow_tau: 5.1 us at ss_hot and at tt), so an error left by
-                 the step that RLG_EN and GEAR make moves the mean PFD error through the record for
-                 several us; (1) alone passes a tail that (2) catches.
+                 tau from the linear model (slow_tau) at the measured Kvco (at VCTRL_s), Icp, R1 and
+                 C1 and BETA_RING's beta; tol = max(SETTLE_ABS, SETTLE_REL |mean|), about 1 dB of a
+                 spur set by the mean error (the architecture's dt). The slow mode is the design
+                 review's D12: with realignment on the loop settles with tau of about 5 us, so an error
+                 left at the start moves the mean PFD error through the record; (1) alone passes a
+                 tail that (2) catches. For information, the record's mean less the pump's
+                 zero-charge point (settle_gap_ps) is what the slow mode would still have to move.
   spur           the rising edges of CLK_ADC (the output pin, after the corrector and the output
                  buffer) in the record: exactly RECORD x N of them, each interval within 20 % of the
                  mean period, else the edge train is broken. Their times less a fitted straight line
@@ -53,15 +86,13 @@ the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (the design re
                  the same from the ring's pre-realignment error at a1 as the loop bench prints it
                  (its own a1 edge, extrapolated, against REFI, the injected edge's logic copy, whose
                  tap delay it carries); spur_pull_dbc = 20 log10(f0 |pull|) from the pull itself, the
-                 a1 edge's mean move at a window (a1_shift_ps: beta dt as it happens, no beta taken).
-                 beta is the ring bench's figure at the corner's temperature on the extracted rlg_core
-                 (BETA_RING below; the ring bench's beta run, REF running for 1 us on rlg_core, is not
-                 repeated here).
+                 a1 edge's mean move at a window (a1_shift_ps: beta dt as it happens, no beta taken);
+                 spur_pull_pred_dbc = 20 log10(f0 |s|) from the settled point's s.
 
-It prints, as `name = number`: the settled point, the lock times, the settling blocks and the test,
-the loop bench's figures over the record, the spur and its harmonics at CLK_ADC (and at the ring's
-tap A1, for information), the prediction, and ngspice's CPU minutes. spur_dbc is nan, and the bench
-exits non-zero, when the loop did not lock with realignment off in time, the record is not locked,
+It prints, as `name = number`: the blocks and the settled point, the start's times, the settling
+blocks and the test, the loop bench's figures over the record, the spur and its harmonics at CLK_ADC
+(and at the ring's tap A1, for information), the prediction, and the CPU minutes (ngspice's, and the
+bench's own Python). spur_dbc is nan, and the bench exits non-zero, when the record is not locked,
 the mean PFD error has not settled, or an edge of CLK_ADC is missing: the row fails.
 
 While designing, PUKAR_SPUR_PERIODS=20 (say) records fewer periods and ends the transient as much
@@ -76,7 +107,7 @@ import numpy as np
 
 FREF = 50e6
 
-T_BUDGET = 3.0e-6       # whole-core transient of the spur deck (the design review, F8)
+T_BUDGET = 2.3e-6       # whole-core transient of the spur deck (the PUKAR architecture, Simulation)
 RECORD = 100            # reference periods recorded (the PUKAR architecture, Loop; D12)
 MIN_ON = 5              # periods at least between RLG_EN rising and the record
 BLOCK = 20              # periods a settling block
@@ -84,12 +115,28 @@ SETTLE_ABS = 2e-12      # settling test: every block of the record within this o
 SETTLE_REL = 0.12       # or within this share of |mean| if larger (20 log10(1.12) = 1 dB of spur)
 HARMONICS = 4
 EDGE_SLACK = 0.2        # an interval of CLK_ADC beyond 20 % of the mean period: a missing or extra edge
+PIECE = 0.25e-6         # the transient after RLG_EN runs in pieces of this length
+PIPE_MINUTES = 170      # the transient's time-out: at least twice its longest run on a machine 1.4x slower
 
 # beta, the share of an a1 error that one window removes: the ring bench's figure (row realign_beta,
 # REF running at 50 MHz, the bias cell's IB) at each corner's own temperature, on the extracted
 # rlg_core (signoff sim of the ring bench at its 15 points, 2026-12-21, commit 29bec31's rlg_core):
-# used only for the prediction, never for spur_dbc.
+# used for the settled point, slow_tau and the prediction, never for spur_dbc.
 BETA_RING = {"tt": 0.774, "ss_hot": 0.654, "ff_cold": 0.845, "sf": 0.775, "fs": 0.773}
+
+# r, the replica offset: the ring bench's offset_ps (row replica_offset) from the same runs, at each
+# corner's own temperature (docs/notes/rlg_core-extracted-offset.md, its table): the injected edge's
+# neutral point against a1's own edge when A3B and REFD coincide; negative: a1 later than the replica
+# and the injector expect. Used for the settled point only, never for spur_dbc.
+R_RING = {"tt": -9.6e-12, "ss_hot": -58.3e-12, "ff_cold": -38.6e-12, "sf": -1.1e-12, "fs": -16.9e-12}
+
+# k and r as the core showed them (the module's docstring, settled point): the spur bench's run at
+# ss_hot of 2026-12-21 with the preset from the blocks alone (docs/notes/spur-bench.md, attempt 3:
+# record 0.3-0.7 us, mean VCTRL 0.61510 V, where the ring alone runs at 399.316 MHz; pull at a1
+# -62.51 ps a period, so the ring in the core ran at 398.754 MHz; mean PFD error 119.35 ps against the
+# pump's zero-charge point 19.79 ps, so A3B after REFD by 122.84 ps; beta 0.654). Used for the preset
+# only, never for spur_dbc.
+IN_CORE = {"ss_hot": {"k": 0.998593, "r": 27.26e-12}}
 
 
 # ---------------------------------------------------------------- arithmetic (tests/test_spur.py)
@@ -131,6 +178,15 @@ def spur_lines(edges, fref=FREF, harmonics=HARMONICS):
         c = 2.0 / edges.size * np.sum(error * np.exp(-2j * np.pi * h * fref * edges))
         lines[h] = (abs(c), 20.0 * np.log10(max(np.pi * f0 * abs(c), 1e-30)))
     return f0, lines
+
+
+def settled_frequency(n, beta, r, delta, fref=FREF):
+    """(f_s, s) of the realigned loop at rest: s = beta (r - delta), the window's move of a1 each
+    reference period (positive: later), with delta the A3B-after-REFD at which the pump's charge is
+    zero and r the replica offset; the ring's own drift cancels it, N / f_s - T + s = 0, so
+    f_s = N fref / (1 - s fref)."""
+    s = beta * (r - delta)
+    return n * fref / (1.0 - s * fref), s
 
 
 def slow_tau(kvco, beta, n, icp=30e-6, r1=18e3, c1=31e-12, fref=FREF):
@@ -178,51 +234,106 @@ def settling(times, errors, start, periods, t_on, tau, block=BLOCK):
 
 # ---------------------------------------------------------------- the bench
 
+def cpu_minutes():
+    """CPU minutes so far: (ngspice and the other child processes, this process)."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (kids.ru_utime + kids.ru_stime) / 60, (own.ru_utime + own.ru_stime) / 60
+
+
 def settled_point(corner, n, temp, failure):
-    """(band, VCTRL, Kvco) at which rlg_core alone runs at n fref (the fit bench's ring measure)."""
-    from model.fit import Bench
+    """The blocks measured at the corner and the point where the realigned loop rests (the module's
+    docstring): a dict of band, v_ring (the ring alone at N fref), kvco_ring, icp, t_zero, t_up, t_dn,
+    t_retime, delta, pfd_zero (the PFD error, DN less UP, at zero charge), r1, c1, beta, r, k, s, f_s
+    (the core's), v_set and kvco (at v_set), and from the blocks alone r_ring, s_blocks, v_blocks."""
+    from model.fit import CURVE, Bench, curve_gain
+    bench = Bench(corner, failure)
     try:
-        used = Bench(corner, failure).ring_at(temp)[n]
+        used = bench.ring_at(temp)[n]
+    except ValueError as error:
+        raise failure(f"settled point: the ring: {error}") from None
+    if isinstance(used, str):
+        raise failure(f"settled point: the ring: {used}")
+    band, v_ring, kvco_ring = used
+    ring_cpu = cpu_minutes()[0]
+    try:
+        pump = bench.pump(temp)
+        t_retime = bench.divider(temp, n)
+        lpf = bench.filter(temp)
     except ValueError as error:
         raise failure(f"settled point: {error}") from None
-    if isinstance(used, str):
-        raise failure(f"settled point: {used}")
-    return used
+    beta = BETA_RING[corner.name]
+    delta = pump["offset"] - t_retime
+    curve = {share * corner.vdd: bench.ring[temp][(band, share)]["f"] for share in CURVE}
+    # from the blocks alone, and with the core's own k and r where IN_CORE holds the corner
+    f_b, s_b = settled_frequency(n, beta, R_RING[corner.name], delta)
+    cal = IN_CORE.get(corner.name, {"k": 1.0, "r": R_RING[corner.name]})
+    k, r = cal["k"], cal["r"]
+    f_s, s = settled_frequency(n, beta, r, delta)
+    try:
+        v_blocks, _ = curve_gain(curve, f_b)
+        v_set, kvco = curve_gain(curve, f_s / k)
+    except ValueError as error:
+        raise failure(f"settled point: band {band}: {error}") from None
+    return {"band": band, "v_ring": v_ring, "kvco_ring": kvco_ring, "ring_cpu": ring_cpu,
+            "icp": pump["icp"], "t_zero": pump["offset"], "t_up": pump["t_up"], "t_dn": pump["t_dn"],
+            "t_retime": t_retime, "delta": delta, "pfd_zero": pump["offset"] + pump["t_dn"] - pump["t_up"],
+            "r1": lpf["r1"], "c1": lpf["c1"], "beta": beta, "r": r, "s": s, "f_s": f_s,
+            "v_set": v_set, "kvco": kvco, "k": k, "r_ring": R_RING[corner.name], "s_blocks": s_b,
+            "v_blocks": v_blocks, "in_core": int(corner.name in IN_CORE)}
 
 
 def spur(corner, n, run, periods=RECORD):
     """The bench at one corner. run is the loop bench's module (model/run.py as it runs): its deck,
     Pipe, start-up constants and judgements are used as they are."""
     BenchError = run.BenchError
-    crossings, pfd_errors = run.crossings, run.pfd_errors
+    crossings = run.crossings
     vdd, tref = corner.vdd, 1.0 / FREF
     temp = float(os.environ.get("SIGNOFF_TEMP") or run.known()[1][corner.name]["temp"])
     t_end = T_BUDGET - (RECORD - periods) * tref
-    band, v_set, kvco = settled_point(corner, n, temp, BenchError)
-    cpu_ring = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+    pt = settled_point(corner, n, temp, BenchError)
+    v_set = pt["v_set"]
+    tau = slow_tau(pt["kvco"], pt["beta"], n, icp=pt["icp"], r1=pt["r1"], c1=pt["c1"])
     print(f"n = {n}")
-    print(f"band = {band}")
+    print(f"band = {pt['band']}")
+    print(f"vctrl_ring_v = {pt['v_ring']:.5f}")
+    print(f"kvco_ring_mhz_v = {pt['kvco_ring'] / 1e6:.3f}")
+    print(f"ring_cpu_min = {pt['ring_cpu']:.2f}")
+    print(f"icp_ua = {pt['icp'] * 1e6:.3f}")
+    print(f"pump_zero_fb_ps = {pt['t_zero'] * 1e12:.2f}")
+    print(f"t_retime_ps = {pt['t_retime'] * 1e12:.2f}")
+    print(f"pump_offset_ps = {pt['delta'] * 1e12:.2f}")
+    print(f"pfd_zero_ps = {pt['pfd_zero'] * 1e12:.2f}")
+    print(f"r1_kohm = {pt['r1'] / 1e3:.4f}")
+    print(f"c1_pf = {pt['c1'] * 1e12:.4f}")
+    print(f"beta_ring = {pt['beta']:.3f}")
+    print(f"replica_offset_ring_ps = {pt['r_ring'] * 1e12:.2f}")
+    print(f"pull_blocks_ps = {pt['s_blocks'] * 1e12:.3f}")
+    print(f"vctrl_blocks_v = {pt['v_blocks']:.5f}")
+    print(f"in_core = {pt['in_core']}")
+    print(f"ring_core_ratio = {pt['k']:.6f}")
+    print(f"replica_offset_ps = {pt['r'] * 1e12:.2f}")
+    print(f"pull_pred_ps = {pt['s'] * 1e12:.3f}")
+    print(f"f_settled_mhz = {pt['f_s'] / 1e6:.4f}")
     print(f"vctrl_preset_v = {v_set:.5f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.3f}")
-    print(f"ring_cpu_min = {cpu_ring:.2f}")
+    print(f"kvco_mhz_v = {pt['kvco'] / 1e6:.3f}")
+    print(f"blocks_cpu_min = {cpu_minutes()[0]:.2f}")
 
     nsel = n - 7
     nsel1, nsel0 = ((nsel >> 1) & 1) * vdd, (nsel & 1) * vdd
     body = run.LOOP_DECK.format(root=run.ROOT, vdd=vdd, t_ref0=f"{run.T_REF0 - 50e-12:.4e}",
                             t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}", nsel1=nsel1, nsel0=nsel0,
-                            **run.band_levels(band, vdd, prefix="b"))
+                            **run.band_levels(pt["band"], vdd, prefix="b"))
     body += run.divider_rest(corner, vdd, nsel1, nsel0)
     # VCTRL and the filter's C1 node at the settled point for the operating point (PRESET low, pump off:
     # nothing else drives them once the transient starts)
     body += f".ic v(xcore.vctrl)={v_set:.5f} v(xcore.xlpf.vc1)={v_set:.5f}\n"
-    pipe = run.Pipe(corner, "spur", body, run.LOOP_SAVES + ["v(clk_adc)"], t_end, "10p", "50p", minutes=150)
-    t_on = t_lock = None
+    pipe = run.Pipe(corner, "spur", body, run.LOOP_SAVES + ["v(clk_adc)"], t_end, "10p", "50p", minutes=PIPE_MINUTES)
     try:
         pipe.alter(vpre=0)
         # 1. RST released once the bias has settled
         pipe.run_to(run.T_RST)
         pipe.alter(vrst=0)
-        # 2. ALIGN for two periods from the controller's next clock edge (REFD rising), then the pump on
+        # 2. ALIGN for two periods from the controller's next clock edge (REFD rising)
         wave = pipe.run_to(run.T_RST + tref)
         refd = crossings(wave["time"], wave["v(xcore.refd)"], vdd / 2)
         if refd.size < 1:
@@ -232,59 +343,59 @@ def spur(corner, n, run, periods=RECORD):
         t_align = pipe.now
         pipe.alter(valign=vdd)
         pipe.run_to(clock + run.ALIGN_PERIODS * tref + run.T_CLK_Q)
-        t_rel = pipe.now
-        pipe.alter(valign=0, vcpen=vdd, vgear=vdd)
-        # 3. realignment off until lock, checked at each clock edge; then RLG_EN high, GEAR low
-        t_last = t_end - (periods + MIN_ON) * tref
-        j = run.ALIGN_PERIODS + run.LOCK_PERIODS
-        while clock + j * tref + run.T_CLK_Q <= t_last:
-            wave = pipe.run_to(clock + j * tref + run.T_CLK_Q)
-            times, errors = pfd_errors(wave, vdd)
-            t_lock = run.first_lock(times, errors, t_rel)
-            if t_lock is not None:
-                t_on = pipe.now
-                pipe.alter(vrlg=vdd, vgear=0)
-                break
-            j += 1
-        # 4. on to the end of the budget: the record is its last `periods` periods
-        if t_on is not None:
-            wave = pipe.run_to(t_end)
+        # 3. from the aligned restart, realignment on: RLG_EN high, the pump on, GEAR low
+        t_rel = t_on = pipe.now
+        pipe.alter(valign=0, vcpen=vdd, vgear=0, vrlg=vdd)
+        if t_end - periods * tref < t_on + MIN_ON * tref:
+            raise BenchError(f"the record ({periods} periods to {t_end * 1e6:.3f} us) would begin less than "
+                             f"{MIN_ON} periods after RLG_EN rose at {t_on * 1e6:.3f} us")
+        # 4. on to the end of the budget in pieces of PIECE (each piece's file shows the run's progress):
+        #    the record is its last `periods` periods
+        while pipe.now < t_end - 1e-12:
+            wave = pipe.run_to(min(pipe.now + PIECE, t_end))
     finally:
         pipe.close()
-    print(f"ngspice_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+    print(f"ngspice_cpu_min = {cpu_minutes()[0]:.2f}")
     print(f"t_align_us = {t_align * 1e6:.4f}")
-    why = judge_spur(run, wave, vdd, n, periods, BETA_RING[corner.name], kvco, t_rel, t_on, t_lock,
-                     corner.dir / "spur.png", f"PUKAR spur bench, {corner.name}, N = {n}, band {band}")
+    why = judge_spur(run, wave, vdd, n, periods, pt["beta"], tau, t_rel, t_on, pt["pfd_zero"], pt["s"],
+                     corner.dir / "spur.png", f"PUKAR spur bench, {corner.name}, N = {n}, band {pt['band']}")
+    kids, own = cpu_minutes()
+    print(f"bench_cpu_min = {kids + own:.2f}")
     if why:
         raise BenchError("spur not judged: " + "; ".join(why))
 
 
-def judge_spur(run, wave, vdd, n, periods, beta, kvco, t_rel, t_on, t_lock, plot=None, title=""):
+def judge_spur(run, wave, vdd, n, periods, beta, tau, t_rel, t_on, pfd_zero=None, pull_pred=None, plot=None,
+               title=""):
     """Print the spur bench's figures from its waveform (the last `periods` reference periods are the
-    record); return the reasons why spur_dbc is not judged (empty when it is)."""
+    record; RLG_EN rose at t_on, from the aligned restart at t_rel; tau is the slow mode's time
+    constant, pfd_zero the pump's zero-charge point as a PFD error and pull_pred the settled point's s,
+    both for information); return the reasons why spur_dbc is not judged (empty when it is)."""
     crossings, pfd_errors = run.crossings, run.pfd_errors
     tref, f0 = 1.0 / FREF, n * FREF
+    nan = float("nan")
     t_stop = wave["time"][-1]
     start = t_stop - periods * tref
     print(f"t_release_us = {t_rel * 1e6:.4f}")
-    print(f"t_lock_off_us = {(t_lock if t_lock is not None else float('nan')) * 1e6:.4f}")
-    print(f"t_rlg_on_us = {(t_on if t_on is not None else float('nan')) * 1e6:.4f}")
+    print(f"t_rlg_on_us = {(t_on if t_on is not None else nan) * 1e6:.4f}")
     print(f"t_record_us = {start * 1e6:.4f}")
     print(f"sim_us = {t_stop * 1e6:.4f}")
     print(f"record_periods = {periods}")
     times, errors = pfd_errors(wave, vdd)
-    off = errors[(times > (t_on or t_stop) - BLOCK * tref) & (times < (t_on or t_stop))]
-    print(f"pfd_err_off_ps = {np.mean(off) * 1e12 if off.size else float('nan'):.3f}")
-    figures, pfd = run.judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=periods)
+    # where the PFD error starts after the aligned restart, and its mean before the record
+    first = errors[times > t_rel + tref / 2]
+    print(f"first_err_ps = {first[0] * 1e12 if first.size else nan:.3f}")
+    early = errors[(times > (t_on or t_stop) + MIN_ON * tref - tref / 2) & (times < start - tref / 2)]
+    print(f"pfd_err_early_ps = {np.mean(early) * 1e12 if early.size else nan:.3f}")
+    figures, pfd = run.judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=periods, off_first=False)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     why = []
     if t_on is None:
-        why.append(f"no lock with realignment off by {(t_stop - (periods + MIN_ON) * tref) * 1e6:.3f} us")
+        why.append("RLG_EN never rose")
     elif not figures["locked"]:
         why.append("the record is not locked (judge_loop)")
     # settling
-    tau = slow_tau(kvco, beta, n)
     check = settling(times, errors, start, periods, (t_on or t_stop) + MIN_ON * tref, tau)
     for k, value in enumerate(check["before"], 1):
         print(f"settle_before{k}_ps = {value * 1e12:.3f}")
@@ -296,6 +407,8 @@ def judge_spur(run, wave, vdd, n, periods, beta, kvco, t_rel, t_on, t_lock, plot
     print(f"settle_tau_us = {tau * 1e6:.3f}")
     print(f"settle_rest_ps = {check['rest'] * 1e12:.3f}")
     print(f"settle_tol_ps = {check['tol'] * 1e12:.3f}")
+    if pfd_zero is not None:
+        print(f"settle_gap_ps = {(check['mean'] - pfd_zero) * 1e12:.3f}")
     print(f"settled = {int(check['ok'])}")
     if not check["ok"]:
         why.append(f"the mean PFD error has not settled: blocks within {check['dev'] * 1e12:.2f} ps of the "
@@ -328,20 +441,22 @@ def judge_spur(run, wave, vdd, n, periods, beta, kvco, t_rel, t_on, t_lock, plot
         print(f"run.py spur: A1 (information only): {error}", file=sys.stderr)
     print(f"beta_ring = {beta:.3f}")
     dt = figures["pfd_err_mean_ps"] * 1e-12
-    print(f"spur_pred_dbc = {20 * np.log10(max(beta * f0 * abs(dt), 1e-30)) if np.isfinite(dt) else float('nan'):.3f}")
+    print(f"spur_pred_dbc = {20 * np.log10(max(beta * f0 * abs(dt), 1e-30)) if np.isfinite(dt) else nan:.3f}")
     dt_a1 = figures["a1_pre_err_ps"] * 1e-12
-    print(f"spur_pred_a1_dbc = {20 * np.log10(max(beta * f0 * abs(dt_a1), 1e-30)) if np.isfinite(dt_a1) else float('nan'):.3f}")
+    print(f"spur_pred_a1_dbc = {20 * np.log10(max(beta * f0 * abs(dt_a1), 1e-30)) if np.isfinite(dt_a1) else nan:.3f}")
     pull = figures["a1_shift_ps"] * 1e-12
-    print(f"spur_pull_dbc = {20 * np.log10(max(f0 * abs(pull), 1e-30)) if np.isfinite(pull) else float('nan'):.3f}")
+    print(f"spur_pull_dbc = {20 * np.log10(max(f0 * abs(pull), 1e-30)) if np.isfinite(pull) else nan:.3f}")
+    if pull_pred is not None:
+        print(f"spur_pull_pred_dbc = {20 * np.log10(max(f0 * abs(pull_pred), 1e-30)):.3f}")
     if level is not None:
         print(f"spur_measured_dbc = {level:.3f}")
-    print(f"spur_dbc = {level if level is not None and not why else float('nan'):.3f}")
+    print(f"spur_dbc = {level if level is not None and not why else nan:.3f}")
     if plot is not None:
-        plot_spur(wave, pfd, t_rel, t_on, start, pin if level is not None else None, n, plot, title)
+        plot_spur(wave, pfd, t_rel, t_on, start, pin if level is not None else None, n, plot, title, pfd_zero)
     return why
 
 
-def plot_spur(wave, pfd, t_rel, t_on, start, pin, n, path, title):
+def plot_spur(wave, pfd, t_rel, t_on, start, pin, n, path, title, pfd_zero=None):
     """The whole run (VCTRL, PFD error) and the record's timing error at CLK_ADC."""
     import matplotlib
     matplotlib.use("Agg")
@@ -353,6 +468,9 @@ def plot_spur(wave, pfd, t_rel, t_on, start, pin, n, path, title):
     axes[1].plot(pfd[0] * 1e6, pfd[1] * 1e12, ".", ms=2)
     axes[1].set_ylabel("PFD error (ps)")
     axes[1].set_ylim(-150, 150)
+    if pfd_zero is not None:
+        axes[1].axhline(pfd_zero * 1e12, color="red", ls=":", lw=0.8, label="the pump's zero-charge point")
+        axes[1].legend(fontsize=6, loc="upper right")
     for axis in axes[:2]:
         axis.axvline(t_rel * 1e6, color="grey", ls=":", lw=0.6)
         if t_on is not None:

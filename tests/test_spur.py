@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.rpll import spur_dbc as spur_budget  # noqa: E402
 from model.rpll import Rpll  # noqa: E402
-from model.spur import EdgeError, record_edges, settling, slow_tau, spur_lines  # noqa: E402
+from model.spur import EdgeError, record_edges, settled_frequency, settling, slow_tau, spur_lines  # noqa: E402
 
 FREF, N = 50e6, 8
 F0 = N * FREF
@@ -86,6 +86,33 @@ def test_slow_tau_is_the_models_slow_pole():
         assert slow_tau(kvco, beta, 8) == pytest.approx(1 / (fit[1] / fit[0]).real, rel=0.06)
 
 
+def test_settled_frequency_holds_the_realigned_ring_at_the_pumps_balance():
+    # a cycle-by-cycle realigned ring: e_k is a1's own edge less the window's neutral point before the
+    # k-th window; the window removes beta e_k, and the ring adds N/f - T over a reference period. At
+    # f_s the ring rests where the PFD holds the pump's balance: A3B after REFD by delta puts a1's own
+    # edge at delta - r from the neutral point (the replica's r: the neutral point against a1's own edge
+    # when A3B and REFD coincide)
+    tref = 1 / FREF
+    for beta, r, delta in ((0.654, -58.3e-12, -46e-12), (0.8, 10e-12, 25e-12), (0.6, 0.0, 0.0)):
+        f_s, s = settled_frequency(N, beta, r, delta)
+        assert s == pytest.approx(beta * (r - delta))
+        e = 200e-12
+        for _ in range(200):
+            e = (1 - beta) * e + (N / f_s - tref)
+        assert e == pytest.approx(delta - r, abs=1e-16)
+    # a window that pulls a1 earlier every period (s < 0) needs a slower ring
+    f_s, s = settled_frequency(N, 0.654, -58.3e-12, -46e-12)
+    assert s < 0 and f_s < N * FREF
+    assert f_s / (N * FREF) - 1 == pytest.approx(s * FREF, rel=1e-3)
+
+
+def test_slow_tau_follows_the_measured_icp_and_c1():
+    # tau = C1 (1 + K R1) / K with K proportional to Icp: a lower Icp or a larger C1 settles slower
+    base = slow_tau(100e6, 0.654, 8)
+    assert slow_tau(100e6, 0.654, 8, icp=27e-6) > base
+    assert slow_tau(100e6, 0.654, 8, c1=34e-12) == pytest.approx(base * 34 / 31, rel=0.02)
+
+
 TAU = 6e-6
 
 
@@ -131,7 +158,7 @@ def with_pin(wave, amp=AMP, drop=None):
 
 
 def judged(wave, capsys, t_on=T_ON, periods=20):
-    why = judge_spur(run, wave, VDD, N, periods, 0.8, 100e6, T_REL, t_on, None)
+    why = judge_spur(run, wave, VDD, N, periods, 0.8, slow_tau(100e6, 0.8, N), T_REL, t_on)
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     return why, {k: float(v) for k, v in out.items()}
 
@@ -141,6 +168,12 @@ def test_settled_locked_loop_gives_the_pins_spur(capsys):
     assert why == [] and out["settled"] == 1 and out["locked"] == 1
     assert out["spur_dbc"] == pytest.approx(20 * np.log10(np.pi * F0 * AMP), abs=0.1)
     assert out["spur_pred_dbc"] == pytest.approx(spur_budget(0.8, F0, 30e-12), abs=0.05)
+
+
+def test_locked_from_a_realigned_start_needs_no_lock_with_realignment_off(capsys):
+    # the deck starts with realignment on: the record is judged on its own, whatever came before it
+    why, out = judged(with_pin(waves(lambda t: np.where(t > T_REL + 0.3e-6, 30e-12, 300e-12))), capsys)
+    assert out["locked_off"] == 0 and out["locked"] == 1 and why == []
 
 
 def test_unlocked_loop_gives_no_spur(capsys):
