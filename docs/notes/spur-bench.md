@@ -47,3 +47,47 @@ Not figures, for the order of size only: the architecture's 20 log10(beta f0 dt)
 mean PFD error gives -39.5 dBc at ss_hot (-43.9 at tt); the window's pull at a1 (17.4 ps a
 period at ss_hot, 13.8 at tt) gives -43.2 dBc (-45.2 at tt); at ss_hot the last 20-period block
 read -43.6 dBc and was still rising.
+
+## Attempt 3: the deck from the realigned loop's rest, preset from the blocks alone (2.3 us)
+
+What was tried (model/spur.py, the issue "CI passes on a slower machine of this kind", part 2): the
+deck no longer acquires with realignment off. It measures at the corner's temperature the ring alone
+(band, curve, Kvco), the pump (Icp, the FB offset of zero charge, REFD to UP, FB to DN), the
+divider's retime and the filter's R1 and C1, and presets VCTRL and C1's node where the realigned
+loop rests: A3B after REFD by delta = t_zero - t_retime, the window's move of a1 each period
+s = beta (r - delta), the ring's free-running f_s = N fref / (1 - s fref), VCTRL_s on the ring
+alone's curve. Then RST released, ALIGN for two periods and, from the aligned restart, RLG_EN high,
+the pump on, GEAR low; the record is the last periods of a 2.3 us transient. tau of the settling
+check from the measured Kvco, Icp, R1 and C1 (F14).
+
+Run: `PUKAR_SPUR_PERIODS=20 signoff sim signoff/pukar.toml spur --corner ss_hot`, 2026-12-21,
+extracted rlg_core, commit 2f78cf4's deck with the preset from the blocks alone (run "short1"; a
+0.7 us transient, record 0.3-0.7 us). Blocks: band 8, the ring alone at 400 MHz at VCTRL 0.62190 V,
+Kvco 100.7 MHz/V; Icp 26.87 uA; FB 323.89 ps after REFD at zero charge, retime 300.61 ps, so delta
+= 23.28 ps and the pump's zero-charge point is a PFD error (DN less UP) of 19.79 ps; R1 19.96 kOhm,
+C1 34.15 pF; tau 5.56 us. With the ring bench's r = -58.3 ps and beta 0.654: s = -53.4 ps, f_s =
+398.936 MHz, VCTRL preset 0.61135 V. 4.1 CPU-minutes for the blocks (3.3 of them the ring), 22.3 in
+all (18.2 for 0.7 us of the whole core: 26 CPU-minutes a simulated us on this machine, shared).
+
+What it gave: the PFD error began at 254 ps after the restart, fell to about 120 ps within eight
+periods (the realignment's fast mode) and then slid down at -63 ps/us; VCTRL rose from the preset to
+0.6151 V as the pump pushed. Record: mean PFD error 119.4 ps (largest 135 ps: not locked), one
+window a period, a1's pull 62.5 ps a period (a1 pulled earlier), pre-window error at a1 110.3 ps,
+350 ps still to move against a tolerance of 14.3 ps; spur_dbc nan, exit 1 (the unjudged record read
+-28.8 dBc at CLK_ADC).
+
+Cause: the point from the blocks alone is not the core's. (1) At the record's mean VCTRL (0.61510 V)
+the ring alone runs at 399.316 MHz; the ring in the core, drifting 62.5 ps a period against the
+pull, ran at 400 MHz / (1 + 62.5 ps x 50 MHz) = 398.754 MHz: 0.14 % slower, about 5.5 mV of VCTRL,
+which alone puts the record some 40 ps of PFD error off rest. (2) The replica offset in the core:
+with A3B after REFD by 23.28 + (119.35 - 19.79) = 122.84 ps in the record, s = beta (r - delta)
+gives r = -62.51 / 0.654 + 122.84 = +27.3 ps, against the ring bench's -58.3 ps at the same corner
+(its fixture's loads and edges on A3B and REFD are not the core's, F11). A VCTRL 1 mV off moves the
+rest's PFD error by T Kvco / (f0 beta) = 7.7 ps at ss_hot, while the settling tolerance is about
+2.4 ps (12 % of the 19.8 ps rest): the preset must land within 0.3 mV, 0.01 % of frequency, which
+no measurement of the ring alone gives.
+
+Fix tried next (attempt 4): the preset takes the ring's core-to-alone ratio k = 0.998593 and the
+replica offset r = +27.26 ps that the core itself showed in this run (IN_CORE in model/spur.py;
+the point from the blocks alone is still printed, vctrl_blocks_v). At ss_hot: s = 0.654 (27.26 -
+23.28) = +2.6 ps, f_s = 400.052 MHz in the core, VCTRL preset about 0.6279 V.
