@@ -82,7 +82,8 @@ pull, ran at 400 MHz / (1 + 62.5 ps x 50 MHz) = 398.754 MHz: 0.14 % slower, abou
 which alone puts the record some 40 ps of PFD error off rest. (2) The replica offset in the core:
 with A3B after REFD by 23.28 + (119.35 - 19.79) = 122.84 ps in the record, s = beta (r - delta)
 gives r = -62.51 / 0.654 + 122.84 = +27.3 ps, against the ring bench's -58.3 ps at the same corner
-(its fixture's loads and edges on A3B and REFD are not the core's, F11). A VCTRL 1 mV off moves the
+(not traced: the ring bench's fixture loads A3B and REFD with 15 and 10 fF and the pump and divider
+decks drive FB, REFD and A3B with ideal 50 ps edges, none of which is the core's; F11's concern). A VCTRL 1 mV off moves the
 rest's PFD error by T Kvco / (f0 beta) = 7.7 ps at ss_hot, while the settling tolerance is about
 2.4 ps (12 % of the 19.8 ps rest): the preset must land within 0.3 mV, 0.01 % of frequency, which
 no measurement of the ring alone gives.
