@@ -89,7 +89,7 @@ not built stand in `signoff/pending`, with their reasons.
 | jitter <= 9 ps (model and noise budget) | 7.01 ps worst (ss_hot 27 C; 5.80 at 125 C); 4.79 tt, 4.51 sf, 5.00 fs, 4.20 / 3.76 ff_cold 27 / -40 C (the worst over beta 0.6-0.9) | fit bench, 5 corners (extracted, the CI run of 2026-12-21 below) | met |
 | realign_gain >= 4 dB (stretch) | 8.99 dB worst (ss_hot 27 C); 11.44 at tt | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
 | jitter_stretch <= 7 ps (stretch) | 7.01 ps at ss_hot 27 C: 6.28 ps of it the periodic term of the pump's untrimmed offset (-39.1 dBc predicted) | fit bench (extracted, CI run of 2026-12-21) | missed (a stretch row gates nothing); ofscal is not built |
-| spur <= -35 dBc (ss_hot) | not judged: the record did not settle (the unsettled record read -47.4 dBc, its blocks rising to -43.6) | spur bench (schematic, signoff sim, 61 minutes) | pending (`docs/notes/spur-bench.md`) |
+| spur <= -35 dBc (ss_hot) | not judged: the record (locked, mean PFD error 11.2 ps) had 10.16 ps still to move against 2.00 ps; the unjudged record read -40.7 dBc | spur bench (extracted, signoff sim, 2.3 us from the realigned loop's rest, 75.6 CPU-minutes) | pending (`docs/notes/spur-bench.md`) |
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,146 um2 (207.9 x 154.6 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
 | step_agreement, flow rows | not built | | pending |
@@ -145,8 +145,8 @@ CPU-minutes of ngspice), `docs/plots/lock_tt_n7.png`, `lock_tt_n9.png` (above, s
 `docs/plots/layout_rlg_core.png` (the drawn rlg_core, `make layout-plot`),
 `docs/plots/phase_noise_tt.png` (phase noise by source with realignment on and off; the fit bench's
 noise budget at tt, schematic rlg_core, signoff sim of 2026-12-21), `docs/plots/spur_ss_hot.png`
-(the spur bench's unsettled record at ss_hot: PFD error blocks and the folded timing error at
-CLK_ADC; schematic rlg_core, 2026-12-21), `docs/plots/ramp_tt.png` (the fit bench's ramp at tt:
+(the spur bench's record at ss_hot from the realigned loop's rest, locked and not settled: VCTRL,
+PFD error and the folded timing error at CLK_ADC; extracted rlg_core, signoff sim of 2026-12-21, run full1 of attempt 4), `docs/plots/ramp_tt.png` (the fit bench's ramp at tt:
 temperature, band, VCTRL, PFD error; `signoff sim` of 2026-12-20), `docs/plots/tuning_tt.png`
 (tuning curves from an earlier CI run's ring bench at tt, 27 C, drawn by `model/plot_tuning.py`),
 `docs/plots/model_lock.png` (the older behavioural loop; `python3 model/behav.py`).

@@ -20,7 +20,7 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | D9 band search could not resolve one band | fcnt counts A1 / 2 while GATE is high; the controller's search takes the nearer of its two bracketing bands with a one-count correction and flags a failure where the end band cannot reach the target inside vcwin's window (`rtl/ctrl_bsearch.sv`) | logic bench: targets on bands 0, 5, 15, 25, 31 with counts -1, 0, +1 and random +-1; beyond either bank end; planted fault `band_search_one_off`; the loop bench runs the same search on the transistor core (from timed A1 edges) | built; one count is 0.78 % at N = 8, not 0.4 % (`docs/notes/controller-count-resolution.md`); the model search at ss and ff is pending |
 | D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring and replica node; rlg_core is now drawn (`layout/rlg_core.tcl`) and the allowance is out of the schematic: every bench simulates the extracted netlist (ring nodes 20.5-40.6 fF of drawn wiring, `docs/notes/rlg_core-layout.md`) | `ring` bench on the extracted netlist, 15 points (signoff sim, 2026-12-21): fmin 320.2 MHz worst (at most 340), fmax 576.6 MHz worst (at least 460), overlap 4.67 %, step 4.55 % | built; the extracted ring's replica offset misses at three points (`docs/notes/rlg_core-extracted-offset.md`, pending) |
 | D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench acquires within its budget at every corner with the acquisition gear (`docs/notes/loop-acquisition-gear.md`) |
-| D12 phase step too large, spur window too early | the spur bench (`model/spur.py`, command `spur`, ss_hot) records 100 periods and judges its own settling (spread of 20-period blocks and the trend against the realignment-on slow mode's tau); started from lock with realignment off it does not settle within the deck's 3 us (`docs/notes/spur-bench.md`); the loop's +-40 ps steps are not built | `spur` bench at ss_hot (signoff sim on the schematic ring, 2026-12-21: not settled, spur_dbc nan; the unsettled record -47.4 dBc) | pending: a settled start for the spur record, loop steps with the model comparison |
+| D12 phase step too large, spur window too early | the spur bench (`model/spur.py`, command `spur`, ss_hot) records 100 periods and judges its own settling (spread of 20-period blocks and the trend against the realignment-on slow mode's tau); it starts from the realigned loop's rest (VCTRL and C1's node preset from the ring alone, the pump's zero-charge point, the divider's retime and the pull at a1, with the core's own ring ratio and replica offset at ss_hot), realignment on from the aligned restart, 2.3 us in all; tau from the measured Kvco, Icp, R1 and C1 (F14) (`docs/notes/spur-bench.md`); the loop's +-40 ps steps are not built | `spur` bench at ss_hot (signoff sim on the extracted ring, 2026-12-21, run full1: locked, mean PFD error 11.2 ps, 10.16 ps still to move against 2.00 ps, spur_dbc nan; the unjudged record -40.7 dBc; 75.6 CPU-minutes) | pending: a record that settles within the deck, loop steps with the model comparison |
 
 ## Second review
 

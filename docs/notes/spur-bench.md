@@ -92,3 +92,47 @@ Fix tried next (attempt 4): the preset takes the ring's core-to-alone ratio k = 
 replica offset r = +27.26 ps that the core itself showed in this run (IN_CORE in model/spur.py;
 the point from the blocks alone is still printed, vctrl_blocks_v). At ss_hot: s = 0.654 (27.26 -
 23.28) = +2.6 ps, f_s = 400.052 MHz in the core, VCTRL preset about 0.6279 V.
+
+## Attempt 4: the same deck, preset with the core's own ring ratio and replica offset (2.3 us)
+
+Run: `signoff sim signoff/pukar.toml spur --corner ss_hot` (100-period record), 2026-12-21,
+extracted rlg_core, commit 2f78cf4 (run "full1"; 2.3 us of whole-core transient, record 0.3-2.3 us;
+the machine was shared with other simulations, load 6-11 on 8 cores). The blocks gave the same
+figures as attempt 3; with IN_CORE's k = 0.998593 and r = +27.26 ps: s = +2.60 ps, f_s = 400.052
+MHz in the core, VCTRL and C1's node preset to 0.62802 V (0.61135 V from the blocks alone), Kvco
+100.4 MHz/V there, tau 5.56 us.
+
+What it gave: after the aligned restart the PFD error read 106, 108, 63, 32, 26, 29, 22, 0, -10 ps
+in its first periods (the realignment's fast mode and the pump's first pulses, which moved C1's node
+by about +0.3 mV), and was near 10 ps from about 0.25 us on, with a scatter of 3.8 ps rms a period
+(dips to 0-5 ps every few hundred ns); VCTRL's mean fell slowly, 0.62735 V at 0.3 us to 0.62608 V at
+2.3 us (the pump's net DN while the error sits below its zero-charge point). Record (0.3-2.3 us): locked (one window
+every period, PFD error within 16.2 ps, 400.000 MHz), mean PFD error 11.22 ps; blocks 10.16, 9.43,
+11.46, 12.47, 12.57 ps (within 1.78 ps of the mean, against a tolerance of 2.00 ps), slope +1.81
+ps/us, so 10.16 ps still to move at tau 5.60 us: settled = 0, spur_dbc nan, exit 1. a1's pull
+-3.55 ps a period (a1 pulled later by 3.55 ps; s predicted +2.60 ps), pre-window error at a1
+30.6 ps, window lead on a1 296 ps, power 2.28 mW. The unjudged record read -40.67 dBc at CLK_ADC
+(blocks -38.1, -39.1, -41.9, -41.0, -40.3 dBc; harmonics -45.1, -49.5, -54.7 dBc), -42.6 dBc at A1;
+predicted -50.7 dBc from the mean PFD error, -41.9 from a1's pre-window error, -57.0 from the pull
+(-59.7 from the predicted s). Plot: docs/plots/spur_ss_hot.png (this run).
+
+Cost: 75.4 CPU-minutes of ngspice (the ring alone 5.4, the pump, divider, filter and divider_rest
+1.1, the 2.3 us transient about 69: 30 CPU-minutes a simulated us on this machine under that load),
+75.6 for the whole bench with its Python; 83 minutes wall. The deck ran 2.3 us in all, against 3.0
+for the realignment-off start. Pipe time-out 170 minutes (PIPE_MINUTES): twice 1.4 times the
+transient's 60-69 minutes is 168-193 at this run's loaded rate, 130 at the 46 that the earlier run's
+61 minutes for 3 us scale to; the bench's signoff time-out is to be 180 minutes.
+
+What it shows: (1) the start from the core's rest is right within about 10 ps of PFD error (1.3 mV
+of VCTRL): the record is locked from 0.25 us on, where the realignment-off start needed 0.77 us to
+reach realignment on and then stepped the slow mode (attempt 1: from -10.7 ps at lock to about
+41 ps). (2) It is not within the settling
+tolerance: the error sat about 8.6 ps below the pump's zero-charge point (19.79 ps by the pump deck)
+and VCTRL fell 1.3 mV over the record as the pump drove it toward rest; the calibration of attempt 3
+took beta 0.654 for a 100 ps step, so a beta in the core some 10 % off the ring bench's moves its
+point by about 1.3 mV. A second calibration from this record (a 9 ps step) would land within about
+0.1 mV by the same argument: not run. (3) The PFD error scatters 3.8 ps rms a period over 0.3-1.3 us (not traced:
+dips of 5-10 ps every few hundred ns); a least-squares slope over 100 such periods has, by
+analysis, about 0.7 ps/us of noise, 3.7 ps of 'still to move' at tau 5.6 us, above the 2.0 ps tolerance that a
+rest near 11-20 ps gives. A settled record can thus read unsettled on that noise alone; the check is
+kept as it stands (no gate is eased) and this is left to the issue that judges the row.
