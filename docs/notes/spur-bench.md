@@ -47,3 +47,92 @@ Not figures, for the order of size only: the architecture's 20 log10(beta f0 dt)
 mean PFD error gives -39.5 dBc at ss_hot (-43.9 at tt); the window's pull at a1 (17.4 ps a
 period at ss_hot, 13.8 at tt) gives -43.2 dBc (-45.2 at tt); at ss_hot the last 20-period block
 read -43.6 dBc and was still rising.
+
+## Attempt 3: the deck from the realigned loop's rest, preset from the blocks alone (2.3 us)
+
+What was tried (model/spur.py, the issue "CI passes on a slower machine of this kind", part 2): the
+deck no longer acquires with realignment off. It measures at the corner's temperature the ring alone
+(band, curve, Kvco), the pump (Icp, the FB offset of zero charge, REFD to UP, FB to DN), the
+divider's retime and the filter's R1 and C1, and presets VCTRL and C1's node where the realigned
+loop rests: A3B after REFD by delta = t_zero - t_retime, the window's move of a1 each period
+s = beta (r - delta), the ring's free-running f_s = N fref / (1 - s fref), VCTRL_s on the ring
+alone's curve. Then RST released, ALIGN for two periods and, from the aligned restart, RLG_EN high,
+the pump on, GEAR low; the record is the last periods of a 2.3 us transient. tau of the settling
+check from the measured Kvco, Icp, R1 and C1 (F14).
+
+Run: `PUKAR_SPUR_PERIODS=20 signoff sim signoff/pukar.toml spur --corner ss_hot`, 2026-12-21,
+extracted rlg_core, commit 2f78cf4's deck with the preset from the blocks alone (run "short1"; a
+0.7 us transient, record 0.3-0.7 us). Blocks: band 8, the ring alone at 400 MHz at VCTRL 0.62190 V,
+Kvco 100.7 MHz/V; Icp 26.87 uA; FB 323.89 ps after REFD at zero charge, retime 300.61 ps, so delta
+= 23.28 ps and the pump's zero-charge point is a PFD error (DN less UP) of 19.79 ps; R1 19.96 kOhm,
+C1 34.15 pF; tau 5.56 us. With the ring bench's r = -58.3 ps and beta 0.654: s = -53.4 ps, f_s =
+398.936 MHz, VCTRL preset 0.61135 V. 4.1 CPU-minutes for the blocks (3.3 of them the ring), 22.3 in
+all (18.2 for 0.7 us of the whole core: 26 CPU-minutes a simulated us on this machine, shared).
+
+What it gave: the PFD error began at 254 ps after the restart, fell to about 120 ps within eight
+periods (the realignment's fast mode) and then slid down at -63 ps/us; VCTRL rose from the preset to
+0.6151 V as the pump pushed. Record: mean PFD error 119.4 ps (largest 135 ps: not locked), one
+window a period, a1's pull 62.5 ps a period (a1 pulled earlier), pre-window error at a1 110.3 ps,
+350 ps still to move against a tolerance of 14.3 ps; spur_dbc nan, exit 1 (the unjudged record read
+-28.8 dBc at CLK_ADC).
+
+Cause: the point from the blocks alone is not the core's. (1) At the record's mean VCTRL (0.61510 V)
+the ring alone runs at 399.316 MHz; the ring in the core, drifting 62.5 ps a period against the
+pull, ran at 400 MHz / (1 + 62.5 ps x 50 MHz) = 398.754 MHz: 0.14 % slower, about 5.5 mV of VCTRL,
+which alone puts the record some 40 ps of PFD error off rest. (2) The replica offset in the core:
+with A3B after REFD by 23.28 + (119.35 - 19.79) = 122.84 ps in the record, s = beta (r - delta)
+gives r = -62.51 / 0.654 + 122.84 = +27.3 ps, against the ring bench's -58.3 ps at the same corner
+(not traced: the ring bench's fixture loads A3B and REFD with 15 and 10 fF and the pump and divider
+decks drive FB, REFD and A3B with ideal 50 ps edges, none of which is the core's; F11's concern). A VCTRL 1 mV off moves the
+rest's PFD error by T Kvco / (f0 beta) = 7.7 ps at ss_hot, while the settling tolerance is about
+2.4 ps (12 % of the 19.8 ps rest): the preset must land within 0.3 mV, 0.01 % of frequency, which
+no measurement of the ring alone gives.
+
+Fix tried next (attempt 4): the preset takes the ring's core-to-alone ratio k = 0.998593 and the
+replica offset r = +27.26 ps that the core itself showed in this run (IN_CORE in model/spur.py;
+the point from the blocks alone is still printed, vctrl_blocks_v). At ss_hot: s = 0.654 (27.26 -
+23.28) = +2.6 ps, f_s = 400.052 MHz in the core, VCTRL preset about 0.6279 V.
+
+## Attempt 4: the same deck, preset with the core's own ring ratio and replica offset (2.3 us)
+
+Run: `signoff sim signoff/pukar.toml spur --corner ss_hot` (100-period record), 2026-12-21,
+extracted rlg_core, commit 2f78cf4 (run "full1"; 2.3 us of whole-core transient, record 0.3-2.3 us;
+the machine was shared with other simulations, load 6-11 on 8 cores). The blocks gave the same
+figures as attempt 3; with IN_CORE's k = 0.998593 and r = +27.26 ps: s = +2.60 ps, f_s = 400.052
+MHz in the core, VCTRL and C1's node preset to 0.62802 V (0.61135 V from the blocks alone), Kvco
+100.4 MHz/V there, tau 5.56 us.
+
+What it gave: after the aligned restart the PFD error read 106, 108, 63, 32, 26, 29, 22, 0, -10 ps
+in its first periods (the realignment's fast mode and the pump's first pulses, which moved C1's node
+by about +0.3 mV), and was near 10 ps from about 0.25 us on, with a scatter of 3.8 ps rms a period
+(dips to 0-5 ps every few hundred ns); VCTRL's mean fell slowly, 0.62735 V at 0.3 us to 0.62608 V at
+2.3 us (the pump's net DN while the error sits below its zero-charge point). Record (0.3-2.3 us): locked (one window
+every period, PFD error within 16.2 ps, 400.000 MHz), mean PFD error 11.22 ps; blocks 10.16, 9.43,
+11.46, 12.47, 12.57 ps (within 1.78 ps of the mean, against a tolerance of 2.00 ps), slope +1.81
+ps/us, so 10.16 ps still to move at tau 5.60 us: settled = 0, spur_dbc nan, exit 1. a1's pull
+-3.55 ps a period (a1 pulled later by 3.55 ps; s predicted +2.60 ps), pre-window error at a1
+30.6 ps, window lead on a1 296 ps, power 2.28 mW. The unjudged record read -40.67 dBc at CLK_ADC
+(blocks -38.1, -39.1, -41.9, -41.0, -40.3 dBc; harmonics -45.1, -49.5, -54.7 dBc), -42.6 dBc at A1;
+predicted -50.7 dBc from the mean PFD error, -41.9 from a1's pre-window error, -57.0 from the pull
+(-59.7 from the predicted s). Plot: docs/plots/spur_ss_hot.png (this run).
+
+Cost: 75.4 CPU-minutes of ngspice (the ring alone 5.4, the pump, divider, filter and divider_rest
+1.1, the 2.3 us transient about 69: 30 CPU-minutes a simulated us on this machine under that load),
+75.6 for the whole bench with its Python; 83 minutes wall. The deck ran 2.3 us in all, against 3.0
+for the realignment-off start. Pipe time-out 170 minutes (PIPE_MINUTES): twice 1.4 times the
+transient's 60-69 minutes is 168-193 at this run's loaded rate, 130 at the 46 that the earlier run's
+61 minutes for 3 us scale to; the bench's signoff time-out is to be 180 minutes.
+
+What it shows: (1) the start from the core's rest is right within about 10 ps of PFD error (1.3 mV
+of VCTRL): the record is locked from 0.25 us on, where the realignment-off start needed 0.77 us to
+reach realignment on and then stepped the slow mode (attempt 1: from -10.7 ps at lock to about
+41 ps). (2) It is not within the settling
+tolerance: the error sat about 8.6 ps below the pump's zero-charge point (19.79 ps by the pump deck)
+and VCTRL fell 1.3 mV over the record as the pump drove it toward rest; the calibration of attempt 3
+took beta 0.654 for a 100 ps step, so a beta in the core some 10 % off the ring bench's moves its
+point by about 1.3 mV. A second calibration from this record (a 9 ps step) would land within about
+0.1 mV by the same argument: not run. (3) The PFD error scatters 3.8 ps rms a period over 0.3-1.3 us (not traced:
+dips of 5-10 ps every few hundred ns); a least-squares slope over 100 such periods has, by
+analysis, about 0.7 ps/us of noise, 3.7 ps of 'still to move' at tau 5.6 us, above the 2.0 ps tolerance that a
+rest near 11-20 ps gives. A settled record can thus read unsettled on that noise alone; the check is
+kept as it stands (no gate is eased) and this is left to the issue that judges the row.
