@@ -24,6 +24,17 @@
 // falls in the middle of REFI's edge, and it is not pulled back while WIN's edge falls (a reset
 // on WIN alone biased the pull by 1.3 ps; see the note model-realign-target).
 //
+// Rotating frame (fr > 0; fr = 0 is the plain pair above): the state is the pair in a frame that
+// turns at 2 pi fr, (X + iY) = (x + iy) e^(-i 2 pi fr t), so X' = -(wi - 2 pi fr) Y + ..., and the
+// taps rotate it back with the exact time. A trapezoidal step h slows a pair turning at rate W by
+// (W h)^2/12 (47 ppm at 400 MHz and 10 ps, 0.12 % at 50 ps); in the frame only W = wi - 2 pi fr
+// errs, near nothing once the ring runs at fr, so the step needs no cycle-count for frequency.
+// Step bounds (hstep, hgate > 0; 0 is none): a3b's rising edge clocks the divider and so times FB
+// at the PFD, a1's is what fcnt counts, and adc_bridge fires at the first time point after a
+// crossing (up to one step late); steps of at most hstep are made equal so that one lands hedge
+// after each of those crossings, whose logic edge is then hedge late at any step. hgate while the gate (WIN and REFI) or RST is on, where the
+// phase is pulled or stopped (in the frame, a standing ring turns at -2 pi fr).
+//
 // The frequency law is the architecture's ("Behavioural loop in ngspice"): I0, g in A and A/V,
 // C0, Cu as the charge per ring period at one unit of code (the ring's swing and its eight
 // stage transitions are folded into them), so that f = I/Q. Defaults: 640 MHz at band 0 and
@@ -57,8 +68,13 @@ module rpll_osc(vctrl, band, win, refi, temp, rst, a1, a1b, a2, a2b, a3b, a4, xs
     parameter real kamp = 2e8 from [0:inf);         // 1/s: amplitude restoring rate
     parameter real tau_th = 20e-12 from (0:inf);    // s: target phase reset between gates
     parameter real tsc = 1e-12 from (0:inf);        // s: state equation scale (currents ~ mA)
+    parameter real fr = 0.0 from [0:inf);           // Hz: the state's frame (the loop's target N fref)
+    parameter real hstep = 0.0 from [0:inf);        // s: the longest step (0: no bound of its own)
+    parameter real hedge = 1e-12 from [0:inf);      // s: the time point after a3b's rising crossing
+    parameter real hgate = 0.0 from [0:inf);        // s: step while gated or reset (0: no bound)
 
-    real f, w, x, y, r2, gw, gr, gate, t, d, kp, wi, dt, gs, ds, run;
+    real f, w, x, y, r2, gw, gr, gate, t, d, kp, wi, dt, gs, ds, run, wr, cr, sr, xf, yf, ph, da, ta, h;
+    integer ns;
 
     analog begin
         dt = V(temp) - 27.0;
@@ -72,8 +88,14 @@ module rpll_osc(vctrl, band, win, refi, temp, rst, a1, a1b, a2, a2b, a3b, a4, xs
         gr = V(refi)/vlog; gr = (gr < 0.0) ? 0.0 : ((gr > 1.0) ? 1.0 : gr);
         gate = gw*gr;
 
-        x = V(xs);
-        y = V(ys);
+        // the ring's pair (x, y) from the state (xf, yf) in the frame turning at wr
+        wr = 2.0*`M_PI*fr;
+        cr = cos(wr*$abstime);
+        sr = sin(wr*$abstime);
+        xf = V(xs);
+        yf = V(ys);
+        x = xf*cr - yf*sr;
+        y = xf*sr + yf*cr;
         t = V(th);
         r2 = x*x + y*y;
         // wrapped phase of the ring relative to the target phase th
@@ -85,9 +107,28 @@ module rpll_osc(vctrl, band, win, refi, temp, rst, a1, a1b, a2, a2b, a3b, a4, xs
         run = (ds <= -dstop || ds > dstop) ? 1.0 : ((ds < 0.0) ? -ds/dstop : 0.0);
         wi = w*(1.0 - gs*(1.0 - run)) - kp*gate*d;
 
-        // state equations, scaled by tsc: x' = -wi*y + k(1-r2)x, y' = wi*x + k(1-r2)y
-        I(xs) <+ tsc*ddt(V(xs)) - tsc*(-wi*y + kamp*(1.0 - r2)*x);
-        I(ys) <+ tsc*ddt(V(ys)) - tsc*( wi*x + kamp*(1.0 - r2)*y);
+        // state equations in the frame, scaled by tsc: x' = -wi*y + k(1-r2)x, y' = wi*x + k(1-r2)y
+        // turned by -wr t: xf' = -(wi - wr)*yf + k(1-r2)xf, yf' = (wi - wr)*xf + k(1-r2)yf
+        I(xs) <+ tsc*ddt(V(xs)) - tsc*(-(wi - wr)*yf + kamp*(1.0 - r2)*xf);
+        I(ys) <+ tsc*ddt(V(ys)) - tsc*( (wi - wr)*xf + kamp*(1.0 - r2)*yf);
+
+        // step bounds (1 s: none): equal steps of at most hstep that land hedge after the next rising
+        // crossing of a3b (phi = -pi/2) or a1 (phi = 0; ta, the time left at the rate w); hgate while
+        // gated or reset
+        h = 1.0;
+        if (hstep > 0.0) begin
+            ph = atan2(y, x);
+            da = -0.5*`M_PI - ph;
+            if (da <= 0.0) da = da + 2.0*`M_PI;
+            if (ph < 0.0 && -ph < da) da = -ph;
+            ta = da/w + hedge;
+            ns = ta/hstep;                  // rounds to the nearest (OpenVAF has no ceil)
+            if (ns*hstep < ta) ns = ns + 1;
+            h = ta/ns;
+        end
+        if (hgate > 0.0 && (gate > 0.0 || gs > 0.0) && h > hgate)
+            h = hgate;
+        $bound_step(h);
         I(th) <+ tsc*ddt(V(th)) - tsc*(w*gate - (1.0 - gw)*(1.0 - gr)*t/tau_th);
 
         // taps: sin(phi + alpha), alpha = the tap's lead on a1 in stage delays * pi/4
