@@ -756,10 +756,14 @@ RAMP_HOLD = 10e-6
 POWERUP_STOP = 10e-6
 BANDFAIL_STOP = 5e-6       # the search fails at 3.4 us (tt)
 BANDFAIL_OVER = 1.10
-RAMP_MAX_STEP = 10e-12   # ring taps' logic edges within one step (adc_bridge); FB's path is balanced by half of it
+RAMP_GATE_STEP = 10e-12   # maximum step while the ring is gated (the realignment) or reset
+RAMP_COARSE_STEP = 100e-12  # maximum step elsewhere (the oscillator turns in a frame at 8 fref)
+RAMP_EDGE_STEP = 1e-12    # a3b's logic edge (the divider's clock, FB) this long after its crossing; REF's path matches
 SETTLE_BOUND = 100e-12
 LOCK_JUDGED = 50         # periods of PFD error judged at the end of the power-up case
 BETA_MODEL = 0.6         # realigning factor: the row realign_beta's lower end (not measured by this bench)
+RAMP_MINUTES = {"ramp": 15, "powerup": 5, "bandfail": 5}   # time-outs: over twice each case's run on a
+                                                          # machine 1.4x slower (note fit-bench-cost)
 
 
 def ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs):
@@ -767,7 +771,8 @@ def ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs):
     i0, g, c0, cu, tc, tc2, tg = law
     return {"vdd": vdd, "i0": i0, "gvc": g, "c0": c0, "cu": cu, "tc": tc, "tc2": tc2, "tg": tg,
             "icp": icp, "ticp": ticp, "r1": lpf["r1"], "c1": lpf["c1"], "c2": lpf["c2"],
-            "t_rt": t_retime, "t_ofs": t_ofs, "beta": BETA_MODEL, "t_step": RAMP_MAX_STEP}
+            "t_rt": t_retime, "t_ofs": t_ofs, "beta": BETA_MODEL, "t_step": RAMP_GATE_STEP,
+            "t_coarse": RAMP_COARSE_STEP, "t_edge_step": RAMP_EDGE_STEP}
 
 
 def judge_ramp(ev, t0, t1, period):
@@ -883,9 +888,10 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs):
         compile_va(build)
         build_ctrl(build)
         for name, prm in cases.items():
-            ev, analog, _log, c = run_ctrl_case(build, name, prm)
+            ev, analog, _log, c = run_ctrl_case(build, name, prm, minutes=RAMP_MINUTES[name])
             cpu += c
             runs[name] = (ev, analog)
+            print(f"ramp_case_cpu_min = {c / 60:.2f} ({name}, {prm['t_stop'] * 1e6:g} us)")
     except RunError as error:
         raise failure(f"the loop with its controller: {error}") from None
     t_end = os.times()

@@ -8,6 +8,8 @@ PUKAR behavioural loop with its controller: power-up, band search, acquisition, 
 *   ring     Verilog-A, f = (I0 (1 + tc dT + tc2 dT^2) + g (1 + tg dT)(VCTRL - VC_MID))/(C0 + band Cu),
 *            temperature from node tempc (a PWL source, in C), band from the controller's B4..B0,
 *            RST from phalign (or the controller), pulled toward the injected edge during WIN
+*            (its state turns in a frame at f0; its time steps of at most t_coarse land t_edge_step
+*            after each rising crossing of a3b, the divider's clock)
 *   divider  N = 8 on A3B, DIVRT retimed by A3B, EOC high for the ring period around the aligned
 *            A3B edge (changing on falling A3B edges)
 *   wingen   a flop clocked by A3B samples EOC and RLG_EN, reset by REFI, which also pulls WIN low
@@ -55,7 +57,9 @@ PUKAR behavioural loop with its controller: power-up, band search, acquisition, 
 * ---- run
 .param t_por = 30e-9            $ power-on reset released
 .param t_stop = 20e-6
-.param t_step = 10e-12          $ maximum step: a tap's logic edge is up to one step late (adc_bridge)
+.param t_step = 10e-12          $ maximum step while the ring is gated (WIN and REFI) or reset (RST)
+.param t_coarse = 100e-12      $ maximum step elsewhere: the oscillator's state turns in a frame at f0
+.param t_edge_step = 1e-12     $ a3b's logic edge: a time point lands this long after its crossing
 .param t_out = 5e-9             $ analog output grid (.option interp)
 * ---- logic timing
 .param t_rt = 100e-12           $ retime flop clock-to-output (divider, clocked by A3B)
@@ -72,9 +76,10 @@ PUKAR behavioural loop with its controller: power-up, band search, acquisition, 
 .param t_gd = 200e-12           $ fcnt: GATE to GD (its clear pulse's width)
 .param t_ofs = 0                $ static offset: the pump's zero-charge point, FB late
 .param f0 = {8*fref}
-* The PFD's reference path matches FB's (retime flop, bridge, half a maximum step: see
-* model/behav/loop.sp and the note "model: the behavioural loop's own timing"); t_ofs moves it.
-.param t_refp = {t_rt + 1e-12 + t_step/2 + t_ofs}
+* The PFD's reference path matches FB's (retime flop, bridge, the time point t_edge_step after a3b's
+* crossing: see model/behav/loop.sp, the notes "model: the behavioural loop's own timing" and
+* "fit: the bench's cost"); t_ofs moves it.
+.param t_refp = {t_rt + 1e-12 + t_edge_step + t_ofs}
 .param t_rep = {2/(8*f0) - 1.5e-12 - t_edge/2}   $ replica of two ring stages, 2 tau
 
 * ---- supplies of the model's own nodes
@@ -91,11 +96,12 @@ Vtll tll 0 {vclo - v_hys/2}
 * ---- ring (Verilog-A)
 N1 vctrl band win_a refi_a tempc rst_a a1 a1b a2 a2b a3b a4 xs ys osc
 .model osc rpll_osc (i0={i0} g={gvc} c0={c0} cu={cu} tc={tc} tc2={tc2} tg={tg} vcmid={vcmid}
-+ beta={beta} tw={t_wclose} vth=0.5 vlog=1 vmid=0.5 vamp=0.5 dstop=0.05)
++ beta={beta} tw={t_wclose} vth=0.5 vlog=1 vmid=0.5 vamp=0.5 dstop=0.05 fr={f0} hstep={t_coarse}
++ hedge={t_edge_step} hgate={t_step})
 Bband band 0 V = 16*v(b4_a) + 8*v(b3_a) + 4*v(b2_a) + 2*v(b1_a) + v(b0_a)
 
 * ---- analog to logic, and back
-aadc [ref por onev a1 a3b a4] [refd pord one a1d a3bd a4d] adcb
+aadc [ref por onev a1 a3b] [refd pord one a1d a3bd] adcb
 .model adcb adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 * vcwin: set and reset comparators (VCTRL against the thresholds plus and minus half the hysteresis)
 avc [%vd(vctrl thh) %vd(thl vctrl) %vd(tll vctrl) %vd(vctrl tlh)] [hi_s hi_r lo_s lo_r] adcv
@@ -217,7 +223,7 @@ Sp2 nz vcset preset_a 0 swp
 
 .ic v(vctrl)={vcmid} v(nz)={vcmid} v(xs)=0.99875 v(ys)=-0.04998
 .options interp
-.tran {t_out} {t_stop} 0 {t_step} uic
+.tran {t_out} {t_stop} 0 {t_coarse} uic
 
 .control
 pre_osdi rpll_osc.osdi
