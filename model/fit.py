@@ -86,6 +86,7 @@ CURVE = (0.35, 0.425, 0.50, 0.575, 0.65)  # a band's curve: shares of VDD over t
 SURVEY = (0, 16, 31)                      # bands measured at VC_MID first
 NBANDS = 32
 RING_STEP = 40e-12                        # ring transients: maximum step (about 60 a cycle)
+RING_TAIL = 0.1e-9                        # a ring point's first run: this long after its guessed last crossing
 SETTLE = (3, 5)                           # rising zero crossings of na1 - na1b that time a point:
 SETTLE_LONG = (10, 12)                    # vr started near its own level, or not
 PUMP_OFFSETS = (50e-12, 0.0, -50e-12, 2e-9, -2e-9)   # FB after REFD, one period each
@@ -375,19 +376,41 @@ class Bench:
 
     # ---- ring
     def ring_points(self, temp, points, name):
-        """Measure [(band, share)] at temp; each point's frequency, currents and vr are kept."""
+        """Measure [(band, share)] at temp; each point's frequency, currents and vr are kept. Each
+        point's transient first runs only as long as its guessed frequency takes to the last timed
+        crossing (and RING_TAIL more); a point that the ring has not reached its crossings by then
+        is run again in a second deck, from the same start, for as long as the guess allows at 15 %
+        slower (the transient up to the shorter end is the same one)."""
         points = [p for p in dict.fromkeys(points) if p not in self.ring[temp]]
         if not points:
             return
+        plan = {p: self.ring_guess(temp, *p) for p in points}
+        short = self.ring_run(temp, points, plan, name, long=False)
+        missed = [p for p in points if p not in short]
+        done = dict(short)
+        if missed:
+            done.update(self.ring_run(temp, missed, plan, f"{name}_long", long=True))
+        bad = [f"band {band} at {share:g} VDD" for band, share in points if (band, share) not in done]
+        if bad:
+            raise self.failure(f"{name}: the ring gave no two timed periods at {', '.join(bad)} "
+                               f"({temp:g} C; see {name}.log)")
+        for p in points:
+            self.ring[temp][p] = done[p]
+
+    def ring_run(self, temp, points, plan, name, long):
+        """One deck of ring points (plan: each point's (guess, vr0, rises)); returns {point: figures}
+        for those whose crossings were all in."""
         lines = [RING_FIXTURE.format(temp=temp), ".control", "set num_threads=1"]
-        rises = []
         for k, (band, share) in enumerate(points):
-            guess, vr0, (ra, rb) = self.ring_guess(temp, band, share)
-            rises.append((ra, rb))
-            stop = 0.5e-9 + (rb - 0.7) / (0.85 * guess)
+            guess, vr0, (ra, rb) = plan[(band, share)]
+            stop = 0.5e-9 + (rb - 0.7) / (0.85 * guess) if long else RING_TAIL + (rb - 0.7) / guess
             lines += [f"alterparam b{4 - i} = {bit}" for i, bit in enumerate(bits(band))]
             lines += [f"alterparam vc = {share * self.vdd:.6f}", f"alterparam vr0 = {vr0:.4f}", "reset",
                       f"tran {RING_STEP:.3g} {stop:.4e} 0 {RING_STEP:.3g}",
+                      # the rising crossings of na1 - na1b, counted (a meas that fails writes an error)
+                      "let up = (v(xdut.na1) - v(xdut.na1b)) gt 0", "let nu = length(up)",
+                      f"let nr_{k} = mean((up[1,nu-1] - up[0,nu-2]) gt 0) * (nu - 1)", f"print nr_{k}",
+                      f"if nr_{k} > {rb - 0.5}",
                       "let d = v(xdut.na1) - v(xdut.na1b)",
                       f"let ta_{k} = -1", f"let tb_{k} = -1",
                       f"meas tran ta_{k} when d=0 rise={ra}", f"meas tran tb_{k} when d=0 rise={rb}",
@@ -396,21 +419,19 @@ class Bench:
                       f"meas tran ir_{k} avg i(vddr) from=ta_{k} to=tb_{k}",
                       f"meas tran ib_{k} avg i(vib) from=ta_{k} to=tb_{k}",
                       f"print vr_{k} ir_{k} ib_{k}", "end", "end",
-                      f"print ta_{k} tb_{k}", "destroy all"]
+                      f"print ta_{k} tb_{k}", "end", "destroy all"]
         lines += [".endc"]
         log = self.deck(name, "\n".join(lines), temp)
-        bad = []
+        out = {}
         for k, (band, share) in enumerate(points):
-            ta, tb = printed(log, f"ta_{k}"), printed(log, f"tb_{k}")
-            if not (0 < ta < tb):
-                bad.append(f"band {band} at {share:g} VDD")
+            if printed(log, f"nr_{k}") < plan[(band, share)][2][1] - 0.5:
                 continue
-            self.ring[temp][(band, share)] = {
-                "f": (rises[k][1] - rises[k][0]) / (tb - ta), "vr": printed(log, f"vr_{k}"),
-                "i": -printed(log, f"ir_{k}"), "ib": printed(log, f"ib_{k}")}
-        if bad:
-            raise self.failure(f"{name}: the ring gave no two timed periods at {', '.join(bad)} "
-                               f"({temp:g} C; see {name}.log)")
+            (ra, rb) = plan[(band, share)][2]
+            ta, tb = printed(log, f"ta_{k}"), printed(log, f"tb_{k}")
+            if 0 < ta < tb:
+                out[(band, share)] = {"f": (rb - ra) / (tb - ta), "vr": printed(log, f"vr_{k}"),
+                                      "i": -printed(log, f"ir_{k}"), "ib": printed(log, f"ib_{k}")}
+        return out
 
     def ring_guess(self, temp, band, share):
         """(f, vr0, rises) for a point: a frequency that it will not run below by more than 15 %
