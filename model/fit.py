@@ -365,9 +365,15 @@ class Bench:
     def __init__(self, corner, failure):
         self.corner, self.failure, self.vdd = corner, failure, corner.vdd
         self.ring = {t: {} for t in TEMPS}        # temp: {(band, share): point dict}
+        self.cpu = {}                             # part (a deck name's first word): ngspice CPU seconds
 
     def deck(self, name, body, temp, minutes=10):
+        t0 = os.times()
         log = self.corner.deck(name, body, minutes=minutes)
+        t1 = os.times()
+        part = name.split("_")[0]
+        self.cpu[part] = self.cpu.get(part, 0.0) + (t1.children_user - t0.children_user) + \
+            (t1.children_system - t0.children_system)
         try:
             check_temperature(log, temp)
         except ValueError as error:
@@ -639,6 +645,12 @@ wrdata {name}.txt yr yi
         return {"r1": r1, "c1": c1, "c2": c2, "err": err}
 
 
+def print_cpu(bench, parts):
+    """Each part's ngspice CPU minutes: parts {deck name's first word: what its decks are}."""
+    for part, what in parts.items():
+        print(f"cpu_{part}_min = {bench.cpu.get(part, 0.0) / 60:.2f} ({what})")
+
+
 def fit(corner, failure=RuntimeError):
     """The bench: measure, fit, print the figures (see the module's docstring)."""
     t_start = os.times()
@@ -743,6 +755,8 @@ def fit(corner, failure=RuntimeError):
     t_end = os.times()
     cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
     print(f"cpu_min = {cpu / 60:.2f} (ngspice, the measurements and fits above)")
+    print_cpu(bench, {"ring": "ring points at -40, 27, 125 C", "pump": "pfd and cp, -40, 27, 125 C",
+                      "divider": "the divider's retime, -40, 27, 125 C", "lpf": "the filter's .ac, -40, 27, 125 C"})
 
     # the noise budget (model/noise.py): jitter_ps, jitter_gain_db and each source's part
     from model.noise import run as noise_budget

@@ -85,7 +85,7 @@ F_LO, F_HI = 10e3, 100e6          # the specification's band
 BETAS = tuple(np.round(np.linspace(0.6, 0.9, 7), 3))   # the row realign_beta's range
 
 # the impulse sensitivity transient
-KICKS_A1 = 24                     # kicks into a1 (the specification of the method: 20-50 in all)
+KICKS_A1 = 20                     # kicks into a1 (the method asks for 20-50 in one transient)
 KICKS_VR = 4                      # kicks into vr (its ISF hardly moves over the cycle)
 Q_A1 = 3e-15                      # C: a1 holds about 230 fC at tt (q_max = C_a1 x swing, printed)
 Q_VR = 30e-15                     # C: vr carries 2 pF of decoupling: 30 fC is 15 mV there
@@ -386,7 +386,7 @@ tran {step:.4e} {stop:.5e} 0 {step:.4e}
 wrdata isf_{tag}.txt {saves}
 .endc
 """
-        self.deck(f"isf_{tag}", body, temp, minutes=20)
+        self.deck(f"isf_{tag}", body, temp, minutes=30)
         data = np.loadtxt(self.corner.dir / f"isf_{tag}.txt", ndmin=2)
         names = saves.split()
         if data.shape[0] < 1000 or data.shape[1] != 2 * len(names):
@@ -964,6 +964,11 @@ def run(bench, failure, used, pump, divider, lpf, fixture, plot=None):
     t_end = os.times()
     cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
     print(f"noise_cpu_min = {cpu / 60:.2f} (ngspice, the ISF transients and .noise runs)")
+    temps = ", ".join(f"{t:g}" for t in ring_temps(corner.name)) + " C"
+    for part, what in (("isf", "the ISF transients"), ("ringnoise", "the ring's .noise"), ("pumpnoise", "the pump's and R1's .noise"),
+                       ("refbuf", "the reference buffer's edge"), ("pfd", "the pfd's transient"), ("pfdup", "REFD to UP"),
+                       ("pfddn", "FB to DN"), ("retime", "the retime's edge"), ("outpath", "the output path's edge")):
+        print(f"cpu_{part}_min = {bench.cpu.get(part, 0.0) / 60:.2f} ({what}, {temps})")
 
 
 def ring_g_points(ring):
