@@ -9,7 +9,7 @@ PUKAR behavioural loop with its controller: power-up, band search, acquisition, 
 *            temperature from node tempc (a PWL source, in C), band from the controller's B4..B0,
 *            RST from phalign (or the controller), pulled toward the injected edge during WIN
 *            (its state turns in a frame at f0; its time steps of at most t_coarse land t_edge_step
-*            after each rising crossing of a3b, the divider's clock)
+*            after each rising crossing of a3b, the divider's clock, and of a1, which fcnt counts)
 *   divider  N = 8 on A3B, DIVRT retimed by A3B, EOC high for the ring period around the aligned
 *            A3B edge (changing on falling A3B edges)
 *   wingen   a flop clocked by A3B samples EOC and RLG_EN, reset by REFI, which also pulls WIN low
