@@ -86,6 +86,7 @@ CURVE = (0.35, 0.425, 0.50, 0.575, 0.65)  # a band's curve: shares of VDD over t
 SURVEY = (0, 16, 31)                      # bands measured at VC_MID first
 NBANDS = 32
 RING_STEP = 40e-12                        # ring transients: maximum step (about 60 a cycle)
+RING_TAIL = 0.1e-9                        # a ring point's first run: this long after its guessed last crossing
 SETTLE = (3, 5)                           # rising zero crossings of na1 - na1b that time a point:
 SETTLE_LONG = (10, 12)                    # vr started near its own level, or not
 PUMP_OFFSETS = (50e-12, 0.0, -50e-12, 2e-9, -2e-9)   # FB after REFD, one period each
@@ -364,9 +365,15 @@ class Bench:
     def __init__(self, corner, failure):
         self.corner, self.failure, self.vdd = corner, failure, corner.vdd
         self.ring = {t: {} for t in TEMPS}        # temp: {(band, share): point dict}
+        self.cpu = {}                             # part (a deck name's first word): ngspice CPU seconds
 
     def deck(self, name, body, temp, minutes=10):
+        t0 = os.times()
         log = self.corner.deck(name, body, minutes=minutes)
+        t1 = os.times()
+        part = name.split("_")[0]
+        self.cpu[part] = self.cpu.get(part, 0.0) + (t1.children_user - t0.children_user) + \
+            (t1.children_system - t0.children_system)
         try:
             check_temperature(log, temp)
         except ValueError as error:
@@ -375,19 +382,41 @@ class Bench:
 
     # ---- ring
     def ring_points(self, temp, points, name):
-        """Measure [(band, share)] at temp; each point's frequency, currents and vr are kept."""
+        """Measure [(band, share)] at temp; each point's frequency, currents and vr are kept. Each
+        point's transient first runs only as long as its guessed frequency takes to the last timed
+        crossing (and RING_TAIL more); a point that the ring has not reached its crossings by then
+        is run again in a second deck, from the same start, for as long as the guess allows at 15 %
+        slower (the transient up to the shorter end is the same one)."""
         points = [p for p in dict.fromkeys(points) if p not in self.ring[temp]]
         if not points:
             return
+        plan = {p: self.ring_guess(temp, *p) for p in points}
+        short = self.ring_run(temp, points, plan, name, long=False)
+        missed = [p for p in points if p not in short]
+        done = dict(short)
+        if missed:
+            done.update(self.ring_run(temp, missed, plan, f"{name}_long", long=True))
+        bad = [f"band {band} at {share:g} VDD" for band, share in points if (band, share) not in done]
+        if bad:
+            raise self.failure(f"{name}: the ring gave no two timed periods at {', '.join(bad)} "
+                               f"({temp:g} C; see {name}.log)")
+        for p in points:
+            self.ring[temp][p] = done[p]
+
+    def ring_run(self, temp, points, plan, name, long):
+        """One deck of ring points (plan: each point's (guess, vr0, rises)); returns {point: figures}
+        for those whose crossings were all in."""
         lines = [RING_FIXTURE.format(temp=temp), ".control", "set num_threads=1"]
-        rises = []
         for k, (band, share) in enumerate(points):
-            guess, vr0, (ra, rb) = self.ring_guess(temp, band, share)
-            rises.append((ra, rb))
-            stop = 0.5e-9 + (rb - 0.7) / (0.85 * guess)
+            guess, vr0, (ra, rb) = plan[(band, share)]
+            stop = 0.5e-9 + (rb - 0.7) / (0.85 * guess) if long else RING_TAIL + (rb - 0.7) / guess
             lines += [f"alterparam b{4 - i} = {bit}" for i, bit in enumerate(bits(band))]
             lines += [f"alterparam vc = {share * self.vdd:.6f}", f"alterparam vr0 = {vr0:.4f}", "reset",
                       f"tran {RING_STEP:.3g} {stop:.4e} 0 {RING_STEP:.3g}",
+                      # the rising crossings of na1 - na1b, counted (a meas that fails writes an error)
+                      "let up = (v(xdut.na1) - v(xdut.na1b)) gt 0", "let nu = length(up)",
+                      f"let nr_{k} = mean((up[1,nu-1] - up[0,nu-2]) gt 0) * (nu - 1)", f"print nr_{k}",
+                      f"if nr_{k} > {rb - 0.5}",
                       "let d = v(xdut.na1) - v(xdut.na1b)",
                       f"let ta_{k} = -1", f"let tb_{k} = -1",
                       f"meas tran ta_{k} when d=0 rise={ra}", f"meas tran tb_{k} when d=0 rise={rb}",
@@ -396,21 +425,19 @@ class Bench:
                       f"meas tran ir_{k} avg i(vddr) from=ta_{k} to=tb_{k}",
                       f"meas tran ib_{k} avg i(vib) from=ta_{k} to=tb_{k}",
                       f"print vr_{k} ir_{k} ib_{k}", "end", "end",
-                      f"print ta_{k} tb_{k}", "destroy all"]
+                      f"print ta_{k} tb_{k}", "end", "destroy all"]
         lines += [".endc"]
         log = self.deck(name, "\n".join(lines), temp)
-        bad = []
+        out = {}
         for k, (band, share) in enumerate(points):
-            ta, tb = printed(log, f"ta_{k}"), printed(log, f"tb_{k}")
-            if not (0 < ta < tb):
-                bad.append(f"band {band} at {share:g} VDD")
+            if printed(log, f"nr_{k}") < plan[(band, share)][2][1] - 0.5:
                 continue
-            self.ring[temp][(band, share)] = {
-                "f": (rises[k][1] - rises[k][0]) / (tb - ta), "vr": printed(log, f"vr_{k}"),
-                "i": -printed(log, f"ir_{k}"), "ib": printed(log, f"ib_{k}")}
-        if bad:
-            raise self.failure(f"{name}: the ring gave no two timed periods at {', '.join(bad)} "
-                               f"({temp:g} C; see {name}.log)")
+            (ra, rb) = plan[(band, share)][2]
+            ta, tb = printed(log, f"ta_{k}"), printed(log, f"tb_{k}")
+            if 0 < ta < tb:
+                out[(band, share)] = {"f": (rb - ra) / (tb - ta), "vr": printed(log, f"vr_{k}"),
+                                      "i": -printed(log, f"ir_{k}"), "ib": printed(log, f"ib_{k}")}
+        return out
 
     def ring_guess(self, temp, band, share):
         """(f, vr0, rises) for a point: a frequency that it will not run below by more than 15 %
@@ -618,6 +645,12 @@ wrdata {name}.txt yr yi
         return {"r1": r1, "c1": c1, "c2": c2, "err": err}
 
 
+def print_cpu(bench, parts):
+    """Each part's ngspice CPU minutes: parts {deck name's first word: what its decks are}."""
+    for part, what in parts.items():
+        print(f"cpu_{part}_min = {bench.cpu.get(part, 0.0) / 60:.2f} ({what})")
+
+
 def fit(corner, failure=RuntimeError):
     """The bench: measure, fit, print the figures (see the module's docstring)."""
     t_start = os.times()
@@ -722,6 +755,8 @@ def fit(corner, failure=RuntimeError):
     t_end = os.times()
     cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
     print(f"cpu_min = {cpu / 60:.2f} (ngspice, the measurements and fits above)")
+    print_cpu(bench, {"ring": "ring points at -40, 27, 125 C", "pump": "pfd and cp, -40, 27, 125 C",
+                      "divider": "the divider's retime, -40, 27, 125 C", "lpf": "the filter's .ac, -40, 27, 125 C"})
 
     # the noise budget (model/noise.py): jitter_ps, jitter_gain_db and each source's part
     from model.noise import run as noise_budget
@@ -756,10 +791,14 @@ RAMP_HOLD = 10e-6
 POWERUP_STOP = 10e-6
 BANDFAIL_STOP = 5e-6       # the search fails at 3.4 us (tt)
 BANDFAIL_OVER = 1.10
-RAMP_MAX_STEP = 10e-12   # ring taps' logic edges within one step (adc_bridge); FB's path is balanced by half of it
+RAMP_GATE_STEP = 10e-12   # maximum step while the ring is gated (the realignment) or reset
+RAMP_COARSE_STEP = 100e-12  # maximum step elsewhere (the oscillator turns in a frame at 8 fref)
+RAMP_EDGE_STEP = 1e-12    # a3b's logic edge (the divider's clock, FB) this long after its crossing; REF's path matches
 SETTLE_BOUND = 100e-12
 LOCK_JUDGED = 50         # periods of PFD error judged at the end of the power-up case
 BETA_MODEL = 0.6         # realigning factor: the row realign_beta's lower end (not measured by this bench)
+RAMP_MINUTES = {"ramp": 15, "powerup": 5, "bandfail": 5}   # time-outs: over twice each case's run on a
+                                                          # machine 1.4x slower (note fit-bench-cost)
 
 
 def ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs):
@@ -767,7 +806,8 @@ def ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs):
     i0, g, c0, cu, tc, tc2, tg = law
     return {"vdd": vdd, "i0": i0, "gvc": g, "c0": c0, "cu": cu, "tc": tc, "tc2": tc2, "tg": tg,
             "icp": icp, "ticp": ticp, "r1": lpf["r1"], "c1": lpf["c1"], "c2": lpf["c2"],
-            "t_rt": t_retime, "t_ofs": t_ofs, "beta": BETA_MODEL, "t_step": RAMP_MAX_STEP}
+            "t_rt": t_retime, "t_ofs": t_ofs, "beta": BETA_MODEL, "t_step": RAMP_GATE_STEP,
+            "t_coarse": RAMP_COARSE_STEP, "t_edge_step": RAMP_EDGE_STEP}
 
 
 def judge_ramp(ev, t0, t1, period):
@@ -883,9 +923,10 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs):
         compile_va(build)
         build_ctrl(build)
         for name, prm in cases.items():
-            ev, analog, _log, c = run_ctrl_case(build, name, prm)
+            ev, analog, _log, c = run_ctrl_case(build, name, prm, minutes=RAMP_MINUTES[name])
             cpu += c
             runs[name] = (ev, analog)
+            print(f"ramp_case_cpu_min = {c / 60:.2f} ({name}, {prm['t_stop'] * 1e6:g} us)")
     except RunError as error:
         raise failure(f"the loop with its controller: {error}") from None
     t_end = os.times()
