@@ -459,8 +459,9 @@ class Bench:
     def mid(self, temp):
         return {b: p["f"] for (b, s), p in self.ring[temp].items() if s == MID}
 
-    def ring_at(self, temp):
-        """The bands in use at temp: {n: (band, vctrl, kvco)}, or {n: why there is none}."""
+    def ring_at(self, temp, ns=NS):
+        """The bands in use at temp for the division ratios ns (the fit bench: 7, 8 and 9; the spur
+        bench its own N only): {n: (band, vctrl, kvco)}, or {n: why there is none}."""
         tag = temp_name(temp)
         # one band at VC_MID first (its length from no guess), then the bank's ends and that band's
         # whole curve: its vr starts the other bands' points
@@ -469,7 +470,7 @@ class Bench:
         for step in range(4):
             mid = self.mid(temp)
             want = []
-            for n in NS:
+            for n in ns:
                 if bracket(mid, n * FREF) is None:
                     g = int(np.floor(band_guess(mid, n * FREF)))
                     want += [(b, MID) for b in (g, g + 1) if b < NBANDS]
@@ -477,7 +478,7 @@ class Bench:
                 break
             self.ring_points(temp, want, f"ring_{tag}_mid{step}")
         mid = self.mid(temp)
-        pairs = {n: bracket(mid, n * FREF) for n in NS}
+        pairs = {n: bracket(mid, n * FREF) for n in ns}
         for n, pair in pairs.items():
             if pair is None:
                 raise ValueError(f"no two bands bracket {n * FREF / 1e6:g} MHz at VC_MID")

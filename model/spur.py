@@ -249,7 +249,7 @@ def settled_point(corner, n, temp, failure):
     from model.fit import CURVE, Bench, curve_gain
     bench = Bench(corner, failure)
     try:
-        used = bench.ring_at(temp)[n]
+        used = bench.ring_at(temp, ns=(n,))[n]
     except ValueError as error:
         raise failure(f"settled point: the ring: {error}") from None
     if isinstance(used, str):
