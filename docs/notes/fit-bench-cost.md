@@ -72,8 +72,8 @@ equal at tt), so ss_hot's measurements were not rerun. CPU-minutes:
 |---|---|---|---|---|
 | ring points | 11.6 | 13.64 | 18.9 | not rerun |
 | pump, divider, filter | 2.6 | 3.43 | 3.9 | not rerun |
-| noise budget: ISF | 5.3 | 7.10 | 14.7 | see below |
-| noise budget: the rest | 3.0 | 3.79 | 6.3 | see below |
+| noise budget: ISF | 5.3 | 7.10 | 14.7 | 12.60 |
+| noise budget: the rest | 3.0 | 3.79 | 6.3 | 6.98 |
 | loops with the controller | 21.51 | 4.44 | 20.17 | 4.51 |
 | the bench | 43.9 | 32.4 | 61.3 | not run whole |
 
@@ -113,6 +113,12 @@ minutes) are the next part to cut, and the method's kicks into a1 are at their l
   VCTRL 0.6001-1.1542 V, powerup_ok 1 (lock 6.185 us), bandfail_ok 1 (status 4): all equal; the band
   steps at 128.89 -> 128.93 us and 194.89 -> 194.81 us; ramp_err_rlg_max_ps 33.0 -> 37.0;
   powerup_err_max_ps 7.0 -> 4.0.
+- ss_hot, noise budget at 27 C (the before-run's measurements fed to the after-code's budget):
+  jitter_ps 7.0057 -> 7.0029 ps (row jitter <= 9; the stretch row's 7 is missed either way, as
+  before), jitter_gain_db 8.994 -> 8.977 dB, jitter_off_ps 19.7318 -> 19.6851, jitter_ring_ps
+  2.7838 -> 2.7766, isf_gamma_rms 0.3763 -> 0.3740, isf_fit_rel_rms 0.0476 -> 0.0519: within the
+  kicks' 5 % scatter about the fit. At 125 C: jitter_ps 5.8023 -> 5.7979, jitter_gain_db
+  11.722 -> 11.701, isf_gamma_rms 0.3436 -> 0.3430 (fit scatter 2.7 %).
 - ss_hot, loops with the controller: ramp_lol_flags 0, ramp_slips 0, ramp_band_steps 1 (10 -> 9),
   ramp_lk_low_max 17, powerup_ok 1 (lock 6.165 us), bandfail_ok 1: equal; ramp_settle_us 0.500 ->
   0.520 (row ramp_settle <= 5), the step at 143.55 -> 143.45 us, ramp_err_rlg_max_ps 54.0 -> 55.0,
