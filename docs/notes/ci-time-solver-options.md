@@ -42,8 +42,19 @@ ngspice's solver options, taken only where no printed figure moves beyond its la
    as well (6 % less), band_step, band_overlap, fmax and beta moved in their third digit: not taken.
    With klu every figure of the 21 rows' values equalled the run without it to all printed digits.
 
+4. The short benches at tt, Sparse and KLU (signoff sim, one point each): vcbuf (its 28 values: 25
+   mismatch samples, settle, offset, off current), pfdcp and dcc (2 mismatch samples each) equal to
+   every printed digit but the tenth or later; startup at 27 C: ring_startup 99.1977 -> 99.1906 %,
+   ring_start_time 0.29549 -> 0.29552 periods, the others equal; wingen: wingen_lead 227.17 ->
+   227.86 ps, the others equal. On those two the step control follows the solver's rounding
+   closely enough to move an edge by a fraction of a step.
+
 ## Fix
-`klu` in signoff/pukar.toml's [spice] options, for every bench; the noise budget's .noise decks
-select Sparse again (`.option sparse`), since ngspice stops .noise under KLU with an error (which
-the fit bench would report as a failed run, not a silent skip). trtol, abstol, vntol and reltol stay
+`klu` in signoff/pukar.toml's [spice] options; the noise budget's .noise decks select Sparse
+again (`.option sparse`), since ngspice stops .noise under KLU with an error (which the fit bench
+would report as a failed run, not a silent skip), and so do the startup and wingen decks, where KLU
+moved a printed figure (item 4). The loop, spur and fit benches run under KLU on the evidence of the
+whole-core test (item 1); their figures under KLU against those without it are compared in the
+README from the CI run that follows (loop at tt against item 2's "before"; fit at tt against
+docs/notes/fit-bench-cost.md's after-run). trtol, abstol, vntol and reltol stay
 at their defaults (reltol 1e-3, the project's).
