@@ -146,5 +146,6 @@ minutes here, which under load exceed CPU minutes):
 | the ramp case | 3.5 min (ss_hot after; before: over 20, its time-out) | 4.9 | 15 (was 20) |
 | the power-up and band-fail cases | 0.4 min | 0.6 | 5 (was 20) |
 
-The bench's own time-out in signoff/pukar.toml ([[bench]] fit, minutes = 60) is not changed here:
-the tt after-run took 36 wall minutes on this machine.
+The bench's own time-out in signoff/pukar.toml ([[bench]] fit) is 120 minutes (was 60), set with
+the other benches' (the README's CI section): the tt after-run took 36 wall minutes on this machine
+under load, the ss_hot before-run about 61 CPU-minutes.
