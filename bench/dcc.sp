@@ -19,6 +19,9 @@
 * vc_hold_mv (vc over the last 4 periods before EN rises, less vc over the 4 periods before EN
 * falls: the integrator's state across the hold, including o1's parking step).
 * Mismatch: the kit's _mismatch sections (signoff puts in the corner's own); run with samples.
+* KLU, ngspice's other sparse solver, with duty and duty_reenable equal to Sparse's to every printed digit (tt, 2 samples)
+* (docs/notes/ci-time-solver-options.md)
+.option klu
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch

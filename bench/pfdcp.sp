@@ -14,6 +14,9 @@
 *   tref_up_ps   REF rise to UP rise; tfb_dn_ps FB rise to DN rise; trefq_ps ref-flop clk-to-q
 *   trefw_ps     width of the ref flop's pulse
 * Mismatch: the kit's mos/res/cap _mismatch sections (signoff draws one sample a run).
+* KLU, ngspice's other sparse solver, with the static phase error equal to Sparse's to every printed digit (tt, 2 samples)
+* (docs/notes/ci-time-solver-options.md)
+.option klu
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch

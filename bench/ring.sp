@@ -26,6 +26,9 @@
 * The corner supplies models, temperature and .param vdd. IB is the bias cell's IB1 (the
 * constant-gm cell, ip/bias.spice, on its own supply so that i(vdd) is rlg_core's alone); its
 * other outputs sink into 0.6 V, as into their consumers' diodes. Pins carry 10 fF (2-4 kit-cell inputs).
+* KLU, ngspice's other sparse solver, with 21 values at tt's three temperatures equal to Sparse's to every printed digit
+* (docs/notes/ci-time-solver-options.md)
+.option klu
 .include ../ip/rlg_core.spice
 .include ../ip/bias.spice
 

@@ -31,9 +31,6 @@
 * The reset's load on the ring (two 4 um NMOS drains, on na1 and na4) slows the ring by
 * 0.35 % at tt, band 16, VC_MID, ideal 10 uA IB (388.32 against 389.67 MHz without them).
 * The corner supplies models, temperature and .param vdd.
-* Sparse, not the KLU solver that signoff/pukar.toml selects for the other benches: here KLU
-* moved a printed figure beyond its last digit (ring_startup moved 0.007 % at tt, 27 C under KLU (99.198 -> 99.191 %); docs/notes/ci-time-solver-options.md)
-.option sparse
 .include ../ip/rlg_core.spice
 .include ../ip/bias.spice
 

@@ -32,6 +32,9 @@
 *                   value before the preset
 *   vcref_back_off_ns  from T1 (PRESET falling) to the last time that VC_MID, VCHI or VCLO (either
 *                   copy) is more than 1 mV from its value before the preset
+* KLU, ngspice's other sparse solver, with its 28 values at tt equal to Sparse's to every printed digit
+* (docs/notes/ci-time-solver-options.md)
+.option klu
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

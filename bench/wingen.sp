@@ -51,9 +51,6 @@
 *   periodN   DIVRT period in ring periods (must equal N); eocwN EOC high time in ring periods
 * lead_min_ps: the least lead; close_max_ps: the latest close; reopen: the sum of reopN. A missing
 * window leaves its measures failed and so fails the run, as does any probe or measure that fails.
-* Sparse, not the KLU solver that signoff/pukar.toml selects for the other benches: here KLU
-* moved a printed figure beyond its last digit (wingen_lead moved 0.7 ps at tt under KLU (227.17 -> 227.86 ps); docs/notes/ci-time-solver-options.md)
-.option sparse
 .include ../ip/rlg_core.spice
 .include ../ip/divider.spice
 .include ../ip/wingen.spice

@@ -359,10 +359,6 @@ class Noise:
         self.corner, self.vdd = bench.corner, bench.vdd
 
     def deck(self, name, body, temp, minutes=15):
-        # the sign-off's header selects KLU, under which ngspice stops a .noise analysis with an
-        # error: a deck that runs one selects Sparse again (the same solution, docs/notes/ci-time-solver-options.md)
-        if re.search(r"^\s*noise\s", body, re.M):
-            body = ".option sparse\n" + body
         return self.bench.deck(name, body, temp, minutes=minutes)
 
     # ---- 1. the ring

@@ -49,12 +49,25 @@ ngspice's solver options, taken only where no printed figure moves beyond its la
    227.86 ps, the others equal. On those two the step control follows the solver's rounding
    closely enough to move an edge by a fraction of a step.
 
+5. The whole of `.ci/run` on a clean clone (commit 87cce7e, KLU in every bench but startup, wingen
+   and the .noise decks): the loop at tt against item 2's "before" (Sparse): band 14, first_err_ps
+   -204.1 (-200.0), t_lock_off_us 1.0292 (the same), pfd_err_mean_ps / max 33.75 / 43.52 (34.43 /
+   43.93), win_lead_core_ps 324.98 (323.93), win_close_core_ps 207.45 (207.48), power_mw 2.6951
+   (2.6956); ngspice 64.9 CPU-minutes against 67.9 (both on a loaded machine). The fit bench at tt
+   against its after-run under Sparse (docs/notes/fit-bench-cost.md): 118 of its 124 measurement
+   lines equal; the pump at 125 C moved in its last digit (icp_ua 31.312 -> 31.311,
+   icp_mismatch_pct 0.663 -> 0.662, pump_offset_ps 14.38 -> 14.41) and with it loop_gain_mhz and
+   fc_off_mhz by one unit of their fourth decimal.
+
 ## Fix
-`klu` in signoff/pukar.toml's [spice] options; the noise budget's .noise decks select Sparse
-again (`.option sparse`), since ngspice stops .noise under KLU with an error (which the fit bench
-would report as a failed run, not a silent skip), and so do the startup and wingen decks, where KLU
-moved a printed figure (item 4). The loop, spur and fit benches run under KLU on the evidence of the
-whole-core test (item 1); their figures under KLU against those without it are compared in the
-README from the CI run that follows (loop at tt against item 2's "before"; fit at tt against
-docs/notes/fit-bench-cost.md's after-run). trtol, abstol, vntol and reltol stay
-at their defaults (reltol 1e-3, the project's).
+KLU only where every printed figure was shown equal to Sparse's: the ring, pfdcp, dcc and vcbuf
+decks (`.option klu` in each). The loop and spur (whole core), fit, startup and wingen benches keep
+Sparse, the project's [spice] options (reltol 1e-3) unchanged: under KLU the loop's judged PFD
+error moved 0.7 ps and its window lead 1 ps (item 5), wingen's lead 0.7 ps (item 4), the fit
+bench's pump offset 0.03 ps. trtol, abstol, vntol and reltol stay at their defaults. ngspice stops
+a .noise analysis under KLU with an error, so a deck that selects KLU must not run .noise (none of
+the four does).
+
+The saving is therefore small: the ring bench's share of KLU's 12 % (its factor time is about 7 %
+of its run), a few percent of pfdcp, dcc and vcbuf; the whole-core benches, where KLU saved 12 %,
+keep Sparse.
