@@ -134,6 +134,13 @@ with the fix: band 8, locked, lock with realignment off complete at 1.11 us, jud
 36.8 ps, 2.28 mW. The fix also changes the band at sf (16 for 15) and ff_cold (24 for 23), where the
 bracketing band is nearer; those two corners were not rerun.
 
+The clean-clone `.ci/run` of commit 87cce7e (2026-12-21, extracted rlg_core; KLU in the loop
+deck, since returned to Sparse, which moved tt's judged PFD error by 0.7 ps) locked at all five
+corners: band 14 / 16 / 13 / 24 / 8 at tt / sf / fs / ff_cold / ss_hot, lock with realignment off
+complete at 1.03 / 0.89 / 0.89 / 0.89 / 1.11 us, judged PFD error 33.7 / 50.7 / 32.3 / -0.8 / 26.8 ps
+mean and 43.5 / 70.4 / 45.4 / 21.4 / 37.4 ps peak, window lead on a1 325 / 317 / 328 / 344 / 286 ps
+and close after it 207 / 216 / 195 / 189 / 194 ps, 2.70 / 2.81 / 2.65 / 3.33 / 2.28 mW.
+
 N = 7 and 9 at tt (`make loop N=7`, `make loop N=9`, working trees of 2026-12-20 with the build
 before rlg_core's last vrr and REFI-tap edits): locked, band 19 and 10, lock with realignment off
 complete at 0.91 and 0.99 us, judged PFD error 14.0 / 23.3 ps and 13.1 / 23.6 ps (mean / peak),
@@ -199,33 +206,44 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 ## CI time per bench
 
-The CI run of 2026-12-21 (commit 1462f54, extracted rlg_core): pytest, `make layout` and
-`signoff run signoff/rlg_core.toml` took about 2 minutes; `signoff run signoff/pukar.toml`'s spec
-group 123.6 minutes (7414 s), on a machine that also carried up to three other simulations of this
-session (so the loop runs took 46-56 CPU-minutes of ngspice against 35-43 in the clean CI run of
-2026-12-20). The spur bench's one run (61 CPU-minutes at ss_hot) starts only after the loop's five
-runs (signoff queues runs in the order of the limits' rows: loop, ring, fit, spur) and ends last, so
-on a clean machine the whole CI is estimated at 100-115 minutes: over the 100 asked. The table below
-is the clean CI run of 2026-12-20 (schematic rlg_core, no spur bench); on the extracted ring, by
-`signoff sim`: ring 8 CPU-minutes a point (the finger-merged netlist; about 19 unmerged), fit 30-33
-wall minutes a corner with the noise budget, spur 61 minutes at ss_hot.
+The whole of `.ci/run` on a clean clone beside the shared documents, with an empty HOME, at commit
+87cce7e (2026-12-21, this machine, 8 cores and nothing else running) took longer than CI's 120
+minutes: at 108 minutes the spec group was still in its dcc runs, with startup, vcbuf, wingen, logic
+and the planted faults to follow (about 130 minutes in all by the rate of the runs still queued).
+The design review's F15 (a slower machine of this kind) holds on this one too: the machine ran the
+loop bench at 60-71 CPU-minutes of ngspice a corner, against 46-56 on the machine of the CI run of
+1462f54 (103 minutes). CI's time is not met, and the cost cut asked by F15 (a third, to 500
+CPU-minutes) is not reached: `docs/notes/ci-time.md` says what was cut and what is left.
+`.ci/run` now ends by printing each bench's runs, total and longest wall minutes from the sign-off's
+run folders (`.ci/bench_minutes.py`, which judges nothing) and its own CPU time (bash's `times`).
+Wall minutes of the runs at 108 minutes into that run (eight runs side by side):
 
-The CI run above (8 cores, `signoff run` with 8 workers, one ngspice thread a run): 68.2 minutes
-wall for the whole of `.ci/run`; the sign-off's spec group took 64 of them and the planted faults
-3.7 (run one after another). Wall minutes a run, from each run folder's file times, eight runs side
-by side:
-
-| bench | runs | minutes a run (mean / most) | minutes in all |
+| bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop (one continuous transient of the whole core, 2.07-2.27 us of the 2.5 us allowed) | 5 | 40.9 / 43.5 | 204.3 |
-| ring (bias cell; bands, drift over three temperatures, beta and offset with REF running) | 15 | 6.65 / 7.95 | 99.8 |
-| fit (ring, pump, filter, delays at three temperatures; model; the ramp, power-up and band-fail loops with the controller) | 5 | 19.4 / 20.0 | 96.9 |
-| dcc (mismatch, re-enable sequence) | 125 | 0.37 / 0.48 | 46.2 |
-| startup (power-up, bands 16 and 31) | 26 | 1.43 / 1.80 | 37.1 |
-| pfdcp (mismatch) | 125 | 0.13 / 0.19 | 16.3 |
-| wingen (rlg_core, divider, wingen; N = 7, 8, 9) | 3 | 2.19 / 2.89 | 6.6 |
-| vcbuf (no value in this run: each run stopped at the deck's error) | 80 | 0.00 | 0.3 |
-| logic (lint, synthesis, bench) | 1 | 0.06 | 0.1 |
+| loop (2.07-2.27 us of whole-core transient a corner) | 5 | 351.1 | 77.9 (ff_cold) |
+| fit (the measurements, noise budget and the three loops with the controller) | 5 | 185.8 | 44.8 (ff_cold) |
+| ring (15 points) | 15 | 183.4 | 14.7 (tt, -40 C) |
+| spur (2.3 us from the realigned loop's rest, ss_hot) | 1 | 71.6 | 71.6 |
+| pfdcp (125 runs) | 125 | 27.3 | 0.3 |
+| dcc (35 of 125 runs so far) | 35 | 16.8 | 0.7 |
+| rlg_core's own run bench (`signoff/rlg_core.toml`) | 3 | 4.7 | 1.7 |
 
-The loop bench's ngspice alone took 34.7-42.8 CPU-minutes a corner (its printed `ngspice_cpu_min`).
-On a 2-core machine this CI would not fit in 120 minutes.
+Time-outs (`signoff/pukar.toml`, the loop's and spur's own pipes) are now at least twice each
+bench's longest run on the slower machine: ring 40, fit 120, loop 150 (its pipe 140), spur 240 (its
+pipe 230) minutes; the loop ran 78 minutes here, over half its 150.
+
+What was cut (part 2 of the CI issue; before-and-after runs at one corner in the notes):
+- fit: the three loops with the controller from 21.5 to 4.4 CPU-minutes at tt (20.2 to 4.5 at
+  ss_hot) by the Verilog-A oscillator's steps (a frame at f0, steps to 100 ps that land 1 ps after
+  each counted edge), ring points run to their last timed crossing, 20 ISF kicks in place of 24;
+  about 44 % of the bench at tt and 32 % at ss_hot (`docs/notes/fit-bench-cost.md`: the 124
+  measurement figures equal at tt, the jitter 4.7906 -> 4.7785 ps, the loops' rows unchanged).
+- spur: 2.3 us of whole-core transient from the realigned loop's rest, in place of 3 us from a
+  realignment-off acquisition (`docs/notes/spur-bench.md`, attempt 4); in the CI run above it ran 72
+  minutes and its record did not settle (9.86 ps still to move against 2.00 ps): pending.
+- the loop's pieces write and read only the vectors they use (its search and lock checks).
+- solver: KLU in the ring, pfdcp, dcc and vcbuf decks, where every printed figure equalled Sparse's;
+  in the CI run above KLU also ran the loop, spur and fit and moved the loop's judged PFD error by
+  0.7 ps at tt (33.75 against 34.43 ps), so those benches went back to Sparse after it; trtol,
+  abstol, vntol and reltol moved the loop's PFD error by 1-4 ps and its power by 5 % and were not
+  taken (`docs/notes/ci-time-solver-options.md`).

@@ -22,6 +22,14 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench acquires within its budget at every corner with the acquisition gear (`docs/notes/loop-acquisition-gear.md`) |
 | D12 phase step too large, spur window too early | the spur bench (`model/spur.py`, command `spur`, ss_hot) records 100 periods and judges its own settling (spread of 20-period blocks and the trend against the realignment-on slow mode's tau); it starts from the realigned loop's rest (VCTRL and C1's node preset from the ring alone, the pump's zero-charge point, the divider's retime and the pull at a1, with the core's own ring ratio and replica offset at ss_hot), realignment on from the aligned restart, 2.3 us in all; tau from the measured Kvco, Icp, R1 and C1 (F14) (`docs/notes/spur-bench.md`); the loop's +-40 ps steps are not built | `spur` bench at ss_hot (signoff sim on the extracted ring, 2026-12-21, run full1: locked, mean PFD error 11.2 ps, 10.16 ps still to move against 2.00 ps, spur_dbc nan; the unjudged record -40.7 dBc; 75.6 CPU-minutes) | pending: a record that settles within the deck, loop steps with the model comparison |
 
+## Review of the drawn loop (F9 to F15)
+
+F9 to F14 are the static-error and acquisition issues' work and are not built here.
+
+| finding | fix in this build | run that covers it | state |
+|---|---|---|---|
+| F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 150, spur 240 minutes; the loop's and spur's pipes 140 and 230); `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; the fit bench's loops with the controller cut to about a fifth, the spur deck at 2.3 us from the realigned loop's rest, KLU in the ring, pfdcp, dcc and vcbuf decks (`docs/notes/ci-time.md`, `docs/notes/fit-bench-cost.md`, `docs/notes/ci-time-solver-options.md`) | clean-clone `.ci/run` of 87cce7e on this session's machine (2026-12-21): every loop corner locked, but the run was still in its dcc runs at 108 minutes (about 130 in all), over CI's 120; loop 351, fit 186, ring 183, spur 72 wall minutes (README, CI time per bench) | open: the cost is not cut by a third and CI's time is not met on this machine |
+
 ## Second review
 
 | case | what was run | state |
