@@ -57,7 +57,7 @@ not built stand in `signoff/pending`, with their reasons.
 
 | row (limit) | figure | where (source) | state |
 |---|---|---|---|
-| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot (CI run, schematic rlg_core); 1 at tt on the extracted rlg_core (lock with realignment off complete 1.03 us, judged PFD error 34.4 / 43.9 ps mean / peak) | loop bench, 5 corners (CI run); tt (extracted, signoff sim) | met |
+| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core (clean-clone `.ci/run` of 87cce7e, KLU then in the loop deck; the loop section below); 1 at tt under Sparse (lock with realignment off complete 1.03 us, judged PFD error 34.4 / 43.9 ps mean / peak) | loop bench, 5 corners (CI run of 87cce7e); tt (extracted, signoff sim) | met |
 | lock_tt (project row) | 1 | loop bench, tt | met |
 | power <= 12 mW (tt) | 2.75 mW over the judged periods (2.25-3.34 mW at the five corners) | loop bench | met |
 | ring_fmin <= 340 MHz | 320.2 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell (extracted, signoff sim) | met |
