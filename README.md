@@ -208,25 +208,30 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 The whole of `.ci/run` on a clean clone beside the shared documents, with an empty HOME, at commit
 87cce7e (2026-12-21, this machine, 8 cores and nothing else running) took longer than CI's 120
-minutes: at 108 minutes the spec group was still in its dcc runs, with startup, vcbuf, wingen, logic
-and the planted faults to follow (about 130 minutes in all by the rate of the runs still queued).
+minutes: at 126 minutes the spec group was in its last startup runs, with the planted faults (run
+one after another) to follow, about 135 minutes in all.
 The design review's F15 (a slower machine of this kind) holds on this one too: the machine ran the
 loop bench at 60-71 CPU-minutes of ngspice a corner, against 46-56 on the machine of the CI run of
 1462f54 (103 minutes). CI's time is not met, and the cost cut asked by F15 (a third, to 500
 CPU-minutes) is not reached: `docs/notes/ci-time.md` says what was cut and what is left.
 `.ci/run` now ends by printing each bench's runs, total and longest wall minutes from the sign-off's
 run folders (`.ci/bench_minutes.py`, which judges nothing) and its own CPU time (bash's `times`).
-Wall minutes of the runs at 108 minutes into that run (eight runs side by side):
+Wall minutes of the runs at 126 minutes into that run (eight runs side by side; the faults not yet
+run):
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
 | loop (2.07-2.27 us of whole-core transient a corner) | 5 | 351.1 | 77.9 (ff_cold) |
+| ring (15 points) | 15 | 188.6 | 14.7 (tt, -40 C) |
 | fit (the measurements, noise budget and the three loops with the controller) | 5 | 185.8 | 44.8 (ff_cold) |
-| ring (15 points) | 15 | 183.4 | 14.7 (tt, -40 C) |
+| dcc | 125 | 88.2 | 0.9 |
 | spur (2.3 us from the realigned loop's rest, ss_hot) | 1 | 71.6 | 71.6 |
-| pfdcp (125 runs) | 125 | 27.3 | 0.3 |
-| dcc (35 of 125 runs so far) | 35 | 16.8 | 0.7 |
+| startup (22 of 26 runs so far) | 22 | 47.3 | 3.7 |
+| pfdcp | 125 | 27.3 | 0.3 |
+| wingen | 3 | 14.1 | 5.9 |
+| vcbuf | 80 | 10.4 | 0.2 |
 | rlg_core's own run bench (`signoff/rlg_core.toml`) | 3 | 4.7 | 1.7 |
+| logic | 1 | 0.1 | 0.1 |
 
 Time-outs (`signoff/pukar.toml`, the loop's and spur's own pipes) are now at least twice each
 bench's longest run on the slower machine: ring 40, fit 120, loop 150 (its pipe 140), spur 240 (its

@@ -28,7 +28,7 @@ F9 to F14 are the static-error and acquisition issues' work and are not built he
 
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
-| F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 150, spur 240 minutes; the loop's and spur's pipes 140 and 230); `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; the fit bench's loops with the controller cut to about a fifth, the spur deck at 2.3 us from the realigned loop's rest, KLU in the ring, pfdcp, dcc and vcbuf decks (`docs/notes/ci-time.md`, `docs/notes/fit-bench-cost.md`, `docs/notes/ci-time-solver-options.md`) | clean-clone `.ci/run` of 87cce7e on this session's machine (2026-12-21): every loop corner locked, but the run was still in its dcc runs at 108 minutes (about 130 in all), over CI's 120; loop 351, fit 186, ring 183, spur 72 wall minutes (README, CI time per bench) | open: the cost is not cut by a third and CI's time is not met on this machine |
+| F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 150, spur 240 minutes; the loop's and spur's pipes 140 and 230); `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; the fit bench's loops with the controller cut to about a fifth, the spur deck at 2.3 us from the realigned loop's rest, KLU in the ring, pfdcp, dcc and vcbuf decks (`docs/notes/ci-time.md`, `docs/notes/fit-bench-cost.md`, `docs/notes/ci-time-solver-options.md`) | clean-clone `.ci/run` of 87cce7e on this session's machine (2026-12-21): every loop corner locked, but the run was in its last startup runs at 126 minutes (about 135 in all with the faults), over CI's 120; loop 351, ring 189, fit 186, dcc 88, spur 72 wall minutes (README, CI time per bench) | open: the cost is not cut by a third and CI's time is not met on this machine |
 
 ## Second review
 

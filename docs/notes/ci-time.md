@@ -20,11 +20,11 @@ out equalled the earlier run's).
 
 ## Not fixed
 The clean-clone `.ci/run` of 87cce7e on this session's machine (2026-12-21, nothing else running)
-was still in its dcc runs at 108 minutes, about 130 minutes in all by the queued runs' rate, over
+was in its last startup runs at 126 minutes, about 135 minutes in all with the planted faults, over
 CI's 120. This machine ran the loop bench at 60-71 CPU-minutes of ngspice a corner (46-56 on the
 machine of the 1462f54 run, 103 minutes): it is the slower kind. The wall minutes of that run
-(README, CI time per bench): loop 351 (five runs of 62-78 minutes), fit 186, ring 183, spur 72,
-the short benches about 150. The loop and spur are half of it, and their cost is the whole core's
+(README, CI time per bench): loop 351 (five runs of 62-78 minutes), ring 189, fit 186, dcc 88,
+spur 72, startup 47, pfdcp 27, wingen 14, vcbuf 10. The loop and spur are half of it, and their cost is the whole core's
 device evaluation at the 50 ps step (50 steps a cycle) over 2.07-2.3 us: no solver option tried
 keeps their printed figures (`docs/notes/ci-time-solver-options.md`).
 
