@@ -208,8 +208,9 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 The whole of `.ci/run` on a clean clone beside the shared documents, with an empty HOME, at commit
 87cce7e (2026-12-21, this machine, 8 cores and nothing else running) took longer than CI's 120
-minutes: at 126 minutes the spec group was in its last startup runs, with the planted faults (run
-one after another) to follow, about 135 minutes in all.
+minutes: the sign-off's spec group ended OPEN (40 of 46 items passed, every miss on the pending list)
+after 7759 s (129 minutes), and the planted faults (run one after another) followed it, about 135
+minutes in all.
 The design review's F15 (a slower machine of this kind) holds on this one too: the machine ran the
 loop bench at 60-71 CPU-minutes of ngspice a corner, against 46-56 on the machine of the CI run of
 1462f54 (103 minutes). CI's time is not met, and the cost cut asked by F15 (a third, to 500
