@@ -353,7 +353,9 @@ def spur(corner, n, run, periods=RECORD):
         # 4. on to the end of the budget in pieces of PIECE (each piece's file shows the run's progress):
         #    the record is its last `periods` periods
         while pipe.now < t_end - 1e-12:
-            wave = pipe.run_to(min(pipe.now + PIECE, t_end))
+            t_next = min(pipe.now + PIECE, t_end)
+            # only the last piece's waveforms are judged: the others write one vector, not every saved one
+            wave = pipe.run_to(t_next, read=None if t_next >= t_end - 1e-12 else ["v(rlg_en)"])
     finally:
         pipe.close()
     print(f"ngspice_cpu_min = {cpu_minutes()[0]:.2f}")
