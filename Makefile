@@ -38,10 +38,14 @@ plots: venv
 pytest: venv
 	$(PY) -m pytest -q tests
 
-# both configurations run; the target fails if either is not signed off
+# both configurations run, side by side (rlg_core's few short runs beside pukar's long ones: its
+# own folders under build/signoff, and it reads the GDS and the extraction that make layout wrote);
+# rlg_core's report follows pukar's; the target fails if either is not signed off
 signoff: venv layout
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/rlg_core.toml; a=$$?; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/rlg_core.toml >build/rlg_core.signoff.log 2>&1 & r=$$!; \
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/pukar.toml; b=$$?; \
+	wait $$r; a=$$?; \
+	echo; echo "== signoff run signoff/rlg_core.toml (beside pukar's)"; cat build/rlg_core.signoff.log; \
 	test $$a -eq 0 -a $$b -eq 0
 
 test: pytest signoff
