@@ -287,8 +287,9 @@ CHECK = 100e-9          # lock looked for every CHECK of simulated time
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
 T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (REFD rising)
 ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
-PIPE_MINUTES = 140      # the loop's own time-out: twice its longest run (70 wall minutes) on the slower
-                        # machine of this kind (the design review, F15); the bench's is 150
+PIPE_MINUTES = 156      # the loop's own time-out: twice its longest run (77.9 wall minutes, ff_cold, CI
+                        # run of 87cce7e) on the slower machine of this kind (the design review, F15);
+                        # the bench's is 160
 
 
 def search_band(pipe, f_target, vdd, t0):
