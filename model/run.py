@@ -11,7 +11,8 @@ VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the last two)
 reference periods (phalign stops the ring at its end of count and restarts it from the reference);
 VCTRL released from VC_MID with the pump on in its acquisition gear (GEAR: 9 x Icp, R1/3) and the
 reference at a phase the bench does not choose; realignment off until the PFD error has stayed
-within +-100 ps for 32 periods, then on with GEAR low; the last 50 periods judged. It prints, as
+within +-100 ps for 32 periods, then on with GEAR low at the controller's next clock edge (REFD), as
+the controller moves them; the last 50 periods judged. It prints, as
 `name = number`: the search's steps, locked, locked_off, the PFD error, the ring's pre-realignment
 error at a1 (review D1), the window's lead on a1 in the core (F6), power.
 Exits non-zero when a simulation fails.
@@ -283,7 +284,7 @@ LOCK_PERIODS = 32       # realignment off until this many periods within LOCK_BO
 LOCK_BOUND = 100e-12
 JUDGED = 50             # periods judged with realignment on, after SETTLE_ON periods
 SETTLE_ON = 3
-CHECK = 100e-9          # lock looked for every CHECK of simulated time
+CHECK = 100e-9          # lock looked for every CHECK of simulated time, or sooner (acquisition, below)
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
 T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (REFD rising)
 ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
@@ -360,15 +361,30 @@ def loop(corner, n=N_DEFAULT):
         pipe.run_to(k + ALIGN_PERIODS * tref + T_CLK_Q, read=["v(rlg_en)"])
         t_rel = pipe.now
         pipe.alter(valign=0, vpre=0, vcpen=vdd, vgear=vdd)
+        #    The controller counts the 32nd period within the bound at its next clock edge (REFD rising,
+        #    one reference period after the REFD edge of that period) and moves RLG_EN and GEAR T_CLK_Q
+        #    after it. The bench looks every CHECK, or, while a run of periods within the bound goes
+        #    on, just after the edge that would complete it (half a period on: before that clock edge).
         t_on, t_lock = None, None
         t_last = T_BUDGET - (JUDGED + SETTLE_ON + 1) * tref
+        t_next = pipe.now + CHECK
         while t_on is None and pipe.now < t_last:
-            wave = pipe.run_to(min(pipe.now + CHECK, t_last), read=["v(xcore.up)", "v(xcore.dn)"])
+            wave = pipe.run_to(min(t_next, t_last), read=["v(xcore.up)", "v(xcore.dn)", "v(xcore.refd)"])
             times, errors = pfd_errors(wave, vdd)
-            t_lock = first_lock(times, errors, t_rel)
+            runs = lock_runs(times, errors, t_rel)
+            t_lock = next((tk for tk, run in runs if run >= LOCK_PERIODS), None)
             if t_lock is not None:
+                refd = crossings(wave["time"], wave["v(xcore.refd)"], vdd / 2)
+                clock = refd[refd <= t_lock][-1] + tref + T_CLK_Q
+                if clock > pipe.now:
+                    pipe.run_to(clock, read=["v(rlg_en)"])
                 t_on = pipe.now
                 pipe.alter(vrlg=vdd, vgear=0)
+            else:
+                t_next = pipe.now + CHECK
+                if runs and runs[-1][1]:
+                    t_edge, run = runs[-1]
+                    t_next = min(t_next, t_edge + (LOCK_PERIODS - run + 0.5) * tref)
         # 4. realignment on, then the judged periods; the last piece reads every saved vector
         wave = pipe.run_to(t_on + (JUDGED + SETTLE_ON + 1) * tref if t_on is not None else pipe.now + tref)
     finally:
@@ -424,12 +440,12 @@ def pfd_errors(wave, vdd):
     return np.array(times), np.array(errors)
 
 
-def first_lock(times, errors, t_from, periods=LOCK_PERIODS, bound=LOCK_BOUND):
-    """The time of the edge that completes the first run of `periods` consecutive reference periods
-    (after t_from) whose PFD error is within +-bound, or None. A period with no paired DN edge (a
+def lock_runs(times, errors, t_from, bound=LOCK_BOUND):
+    """For each reference period after t_from: (its UP edge, the length of the run of consecutive
+    periods within +-bound that ends with it; 0 when it is out). A period with no paired DN edge (a
     missing feedback edge, or an error beyond half a period) breaks the run."""
     tref = 1 / FREF
-    run, last = 0, None
+    run, last, out = 0, None, []
     for tk, ek in zip(times, errors):
         if tk < t_from:
             continue
@@ -438,9 +454,14 @@ def first_lock(times, errors, t_from, periods=LOCK_PERIODS, bound=LOCK_BOUND):
         else:
             run = 0
         last = tk
-        if run >= periods:
-            return tk
-    return None
+        out.append((tk, run))
+    return out
+
+
+def first_lock(times, errors, t_from, periods=LOCK_PERIODS, bound=LOCK_BOUND):
+    """The time of the edge that completes the first run of `periods` consecutive reference periods
+    (after t_from) whose PFD error is within +-bound, or None."""
+    return next((tk for tk, run in lock_runs(times, errors, t_from, bound) if run >= periods), None)
 
 
 def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED, off_first=True):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.run import crossings, first_lock, judge_loop  # noqa: E402
+from model.run import crossings, first_lock, judge_loop, lock_runs  # noqa: E402
 
 VDD, FREF, N = 1.2, 50e6, 8
 TREF = 1 / FREF
@@ -72,6 +72,18 @@ def test_first_lock_needs_32_consecutive_periods():
     gap = np.delete(times, 20)
     assert np.isclose(first_lock(gap, np.full(59, 20e-12), 0.0), gap[20 + 31])
     assert first_lock(times[:31], errors[:31] * 0, 0.0) is None
+
+
+def test_lock_runs_count_the_run_that_goes_on():
+    # the loop bench stops just after the edge that would complete a run still going on: the run's
+    # length at each edge, 0 at an edge out of bounds
+    times = 1e-6 + TREF * np.arange(12)
+    errors = np.full(12, 20e-12)
+    errors[4] = -150e-12
+    runs = lock_runs(times, errors, 0.0)
+    assert [run for _, run in runs] == [1, 2, 3, 4, 0, 1, 2, 3, 4, 5, 6, 7]
+    assert np.isclose(runs[-1][0], times[-1])
+    assert lock_runs(times, errors, times[6]) == [(tk, k + 1) for k, tk in enumerate(times[6:])]
 
 
 def test_small_error_is_locked():
