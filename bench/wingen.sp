@@ -51,6 +51,11 @@
 *   periodN   DIVRT period in ring periods (must equal N); eocwN EOC high time in ring periods
 * lead_min_ps: the least lead; close_max_ps: the latest close; reopen: the sum of reopN. A missing
 * window leaves its measures failed and so fails the run, as does any probe or measure that fails.
+* Run length: probe B halts once REFI has risen a second time, and the judged run a reference
+* period, a ring period and 1 ns after the served injection (DIVRT's second rise after it, the
+* last edge it measures, comes about a reference period after it): the last edges each measures.
+* ngspice's stop on TM (a node equal to the time, which sets no breakpoint) halts a run at an
+* accepted time point, so the points before it are those of the full run.
 .include ../ip/rlg_core.spice
 .include ../ip/divider.spice
 .include ../ip/wingen.spice
@@ -66,6 +71,8 @@
 .param tpp = 20n
 .param ten = 12n
 .param dtl = 1n
+* the supply's value for the thresholds (the corner's .param vdd)
+.csparam vddv = {vdd}
 
 VDD vdd 0 {vdd}
 * the logic's own supply: ramps up after the start (divider and wingen wake in any state)
@@ -109,6 +116,8 @@ CREFD refd 0 10f
 CREFI refi 0 5f
 CEOC eoc 0 5f
 CDIV divrt 0 5f
+* the time as a node, for the halts (isolated: no load, no breakpoint)
+BTM tm 0 V = time
 
 * the ring starts running at an a1 rising edge (as in the ring bench)
 .ic v(xdut.na1)=0 v(xdut.na1b)={vr0} v(xdut.na2)={vr0} v(xdut.na2b)=0 v(xdut.na3)=0 v(xdut.na3b)={vr0} v(xdut.na4)={vr0/2} v(xdut.na4b)={vr0/2} v(xdut.vr)={vr0}
@@ -116,11 +125,7 @@ CDIV divrt 0 5f
 .control
 set num_threads=1
 option method=trap
-save v(vdd) v(a1) v(a3b) v(refi) v(win) v(eoc) v(divrt) v(ref) v(xdiv.m1) v(xdut.na1) v(xdut.na1b) v(xdut.na3b) v(xdut.na3) v(xdut.ji) v(xdut.jib) v(xdut.vr)
-op
 setplot const
-let vddv = op1.v(vdd)
-destroy all
 let vh = vddv/2
 let vq = vddv/4
 * values kept in the const plot across runs
@@ -242,7 +247,32 @@ foreach nn 7 8 9
     alterparam vc = $&vcv
     alterparam vr0 = $&vrg
     reset
+    * halted at REF's second edge plus 1 ns, then every 0.5 ns until REFI has risen twice; no halt
+    * is set in the last 0.2 ns (five steps): one met at the run's last point stays pending and
+    * stops the next run at its start
+    let ptop = tstpb - 1e-12
+    let tlast = tstpb - 0.2e-9
+    let t_h = 1.5e-9 + tppv + 1e-9
+    stop when v(tm) > $&t_h
     tran 40p $&tstpb 0 40p
+    let tl = time[length(time) - 1]
+    while tl < ptop
+      let npt = length(time)
+      let ru = v(refi) gt vh
+      let nru = mean(ru[1,npt-1] - ru[0,npt-2] gt 0.5)*(npt - 1)
+      if nru > 1.5
+        let tl = tstpb
+      else
+        delete all
+        let t_h = t_h + 0.5e-9
+        if t_h < tlast
+          stop when v(tm) > $&t_h
+        end
+        resume
+        let tl = time[length(time) - 1]
+      end
+    end
+    delete all
     let nprobe = nprobe + 1
     let d = v(xdut.na1) - v(xdut.na1b)
     let dj = v(xdut.ji) - v(xdut.jib)
@@ -280,11 +310,35 @@ foreach nn 7 8 9
   alterparam ten = 12n
   alterparam vr0 = $&vrg
   reset
-  tran 40p $&tstp 0 40p
-  let d = v(xdut.na1) - v(xdut.na1b)
-  let dj = v(xdut.ji) - v(xdut.jib)
+  * halted a reference period and half a ring period after t_from (the served injection, the
+  * first after t_from, is past by then), then run on to a ring period and 1 ns past DIVRT's
+  * second rise after it (about a reference period after the injection): at most to tstp, and
+  * no halt in the last 0.2 ns (as in probe B)
   let tper = 1/fb
   let t_from = 12e-9 + tper
+  let ptop = tstp - 1e-12
+  let tlast = tstp - 0.2e-9
+  let t_h = t_from + ($nn + 0.5)*tper
+  stop when v(tm) > $&t_h
+  tran 40p $&tstp 0 40p
+  delete all
+  let tl = time[length(time) - 1]
+  if tl < ptop
+    let npt = length(time)
+    let ju = (v(xdut.ji) - v(xdut.jib)) gt 0
+    let jr = (ju[1,npt-1] - ju[0,npt-2] gt 0.5)*(time[1,npt-1] gt t_from)
+    let t_h = tstp
+    if mean(jr)*(npt - 1) > 0.5
+      let t_h = vecmin(jr*time[1,npt-1] + (1 - jr)) + ($nn + 1)*tper + 1e-9
+    end
+    if t_h < tlast
+      stop when v(tm) > $&t_h
+    end
+    resume
+    delete all
+  end
+  let d = v(xdut.na1) - v(xdut.na1b)
+  let dj = v(xdut.ji) - v(xdut.jib)
   meas tran t_ji_$nn when dj=0 rise=1 from=$&t_from
   let t_from = t_ji_{$nn} - tper/2
   meas tran t_a1_$nn when d=0 rise=1 from=$&t_from
