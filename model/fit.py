@@ -327,9 +327,10 @@ def temp_name(temp):
 # rlg_core from the bias cell, as in the core: IB1 into IB through a 0 V meter, the other outputs
 # into diodes as their consumers sink them; rlg_core on its own supply source, so that i(vddr) is
 # its current alone. Pins loaded as in the loop bench's ring fixture.
+RING_PARAMS = ".param vc=0.6 b4=0 b3=0 b2=0 b1=0 b0=0 vr0=0.9"
 RING_FIXTURE = """
 .temp {temp}
-.param vc=0.6 b4=0 b3=0 b2=0 b1=0 b0=0 vr0=0.9
+""" + RING_PARAMS + """
 vdd vdd 0 {{vdd}}
 vddr vddr 0 {{vdd}}
 vlo lo 0 0
@@ -405,14 +406,36 @@ class Bench:
 
     def ring_run(self, temp, points, plan, name, long):
         """One deck of ring points (plan: each point's (guess, vr0, rises)); returns {point: figures}
-        for those whose crossings were all in."""
-        lines = [RING_FIXTURE.format(temp=temp), ".control", "set num_threads=1"]
-        for k, (band, share) in enumerate(points):
+        for those whose crossings were all in.
+
+        Points that start from the same vr (the .ic) run one after another on one parse: the first
+        sets its band and VCTRL by alterparam and reset (the re-parse that the .ic needs; the deck's
+        first point by its .param line, on the deck's own parse), the next ones by alter on the band
+        and VCTRL sources, the band bits at the supply's own value. Each transient starts from the
+        .ic and the operating point found from it, as after a re-parse: every ring figure at tt
+        equals the one-parse-a-point deck's (docs/notes/fit-bench-cost.md)."""
+        groups = list(dict.fromkeys(f"{plan[p][1]:.4f}" for p in points))
+        order = sorted(range(len(points)), key=lambda k: groups.index(f"{plan[points[k]][1]:.4f}"))
+        # the deck's own parse serves the first point: its values in the .param line, as alterparam
+        # and reset would put them there
+        band, share = points[order[0]]
+        first = {f"b{4 - i}": bit for i, bit in enumerate(bits(band))}
+        first.update(vc=f"{share * self.vdd:.6f}", vr0=groups[0])
+        params = ".param " + " ".join(f"{key}={first[key]}" for key in ("vc", "b4", "b3", "b2", "b1", "b0", "vr0"))
+        lines = [RING_FIXTURE.format(temp=temp).replace(RING_PARAMS, params), ".control", "set num_threads=1"]
+        parsed = groups[0]                         # the vr0 of the parse in use
+        for k in order:
+            band, share = points[k]
             guess, vr0, (ra, rb) = plan[(band, share)]
             stop = 0.5e-9 + (rb - 0.7) / (0.85 * guess) if long else RING_TAIL + (rb - 0.7) / guess
-            lines += [f"alterparam b{4 - i} = {bit}" for i, bit in enumerate(bits(band))]
-            lines += [f"alterparam vc = {share * self.vdd:.6f}", f"alterparam vr0 = {vr0:.4f}", "reset",
-                      f"tran {RING_STEP:.3g} {stop:.4e} 0 {RING_STEP:.3g}",
+            if k != order[0] and f"{vr0:.4f}" != parsed:
+                lines += [f"alterparam b{4 - i} = {bit}" for i, bit in enumerate(bits(band))]
+                lines += [f"alterparam vc = {share * self.vdd:.6f}", f"alterparam vr0 = {vr0:.4f}", "reset"]
+                parsed = f"{vr0:.4f}"
+            elif k != order[0]:
+                lines += [f"alter vb{4 - i} dc = {'@vdd[dc]' if bit else 0}" for i, bit in enumerate(bits(band))]
+                lines += [f"alter vvc dc = {share * self.vdd:.6f}"]
+            lines += [f"tran {RING_STEP:.3g} {stop:.4e} 0 {RING_STEP:.3g}",
                       # the rising crossings of na1 - na1b, counted (a meas that fails writes an error)
                       "let up = (v(xdut.na1) - v(xdut.na1b)) gt 0", "let nu = length(up)",
                       f"let nr_{k} = mean((up[1,nu-1] - up[0,nu-2]) gt 0) * (nu - 1)", f"print nr_{k}",

@@ -99,6 +99,10 @@ PHASE_GAP_MAX = 2.5 / KICKS_A1    # largest gap between a1 kicks' phases over th
 HARMONICS = 6                     # Fourier terms of g(x) fitted through the a1 kicks
 NOISE_SWEEP = "dec 5 1k 10g"
 SWING_MIN = 0.4                   # share of VDD a node must swing to count in an edge path
+RETIME_SHORT = 1.75               # the retime's first transient: 1 ns + this many divider periods (DIVRT's second
+                                  # rise came 0.26-1.52 periods in at every corner and temperature that runs it:
+                                  # the fit bench's divider decks, CI run of 87cce7e)
+RETIME_TAIL = 0.5e-9              # s: the transient past that edge that edge_path reads (its window: 0.2 ns)
 
 # the cycle's symmetry: the eight ring nodes (rlg_core's names, as the fit bench's .ic)
 RING_NODES = ("na1", "na1b", "na2", "na2b", "na3", "na3b", "na4", "na4b")
@@ -463,9 +467,9 @@ wrdata isf_{tag}.txt {saves}
             lines += [f"vh_{n} xdut.{n} 0 dc {hold[n][0]:.6f}", f"ho_{n} o_{n} 0 vh_{n} 1"]
         ctl = [".control", "set num_threads=1", "set filetype=ascii"] + band_params(band, vk, vr0)
         runs = 0
-        # every ring node at the first point (which devices reach a ring node), then a1 and vr at each
-        jobs = [(0, n) for n in RING_NODES] + [(j, n) for j in range(1, SNAPS) for n in ("na1",)] + \
-            [(j, "vr") for j in range(SNAPS)]
+        # every ring node at the first point (which devices reach a ring node), then a1 and vr at each,
+        # point by point: one hold and one capacitance reading (ac) a point
+        jobs = [(0, n) for n in RING_NODES + ("vr",)] + [(j, n) for j in range(1, SNAPS) for n in ("na1", "vr")]
         last = None
         for j, n in jobs:
             if j != last:
@@ -798,6 +802,7 @@ xpfd lo divrt up upb dn dnb vdd 0 pfd
         drive = f"va3b a3b 0 pulse(0 {vdd} 1n {edge:.4e} {edge:.4e} {period / 2 - edge:.6e} {period:.6e})\n"
         mid = vdd / 2
         tran = f"tran 5p {1e-9 + 3.3 * N * period:.5e} 0 10p uic"
+        short = f"tran 5p {1e-9 + RETIME_SHORT * N * period:.5e} 0 10p uic"
 
         def t_out(r, _ta):
             tt = crossings(r["time"], r["divrt"], mid)
@@ -812,9 +817,16 @@ xpfd lo divrt up upb dn dnb vdd 0 pfd
             return ck[-1] if len(ck) else np.nan
 
         keep = lambda n: n.startswith(("xdiv.xbr.", "xdiv.xfr.")) or n in ("xdiv.ckr", "divrt")
+        # the short transient first; one whose second DIVRT edge is not in by RETIME_TAIL before its
+        # end runs again to the full length (a transient's points up to its end do not depend on
+        # where it ends: the figures are the full run's)
+        raw = self.edge_tran(f"retime_{tag}", temp, fixed, drive, short)
+        tb = t_out(raw, None)
+        if not (np.isfinite(tb) and tb + RETIME_TAIL < raw["time"][-1]):
+            raw = self.edge_tran(f"retime_{tag}_long", temp, fixed, drive, tran)
         return self.edge_path(f"retime_{tag}", temp, fixed, drive, tran, t_in=t_in, t_out=t_out, keep=keep,
                               hold_top=("a3b", "eoc", "divrt", "up", "upb", "dn", "dnb"),
-                              sources=("vdd", "lo", "nsel1", "nsel0"))
+                              sources=("vdd", "lo", "nsel1", "nsel0"), raw=raw)
 
     def outpath(self, temp, sr_a2):
         tag = temp_tag(temp)
