@@ -149,3 +149,91 @@ minutes here, which under load exceed CPU minutes):
 The bench's own time-out in signoff/pukar.toml ([[bench]] fit) is 120 minutes (was 60), set with
 the other benches' (the README's CI section): the tt after-run took 36 wall minutes on this machine
 under load, the ss_hot before-run about 61 CPU-minutes.
+
+## Second cut: the ring's re-parses, the ring's .noise, the retime's edge (CI's time, F15)
+
+**What was measured first** (2026-12-21, this machine, other members' runs beside it). The CI run of
+87cce7e spent, at tt, 12.4 of its 29 ngspice CPU-minutes on the ring points and 5.8 on the ISF
+transient. One ring deck of that run (ring_27_survey, six points) run alone with `rusage all` after
+each transient, Sparse as the bench runs it: each point spent 1.5-2.3 s on `reset` (the netlist
+parsed again: subckt and parameter expansion about 1.0 s, parsing about 0.6 s), 1.4-2.8 s on its
+operating point (319-610 Newton iterations: the direct try fails after 100, dynamic gmin stepping
+finds it) and 5-17 s on its transient (293-808 time points, bound by the 40 ps step): over the deck
+parse 11 %, operating point 13 %, transient 76 %. A deck's points differ in band and VCTRL, which
+are sources, and in vr0, the start of the `.ic`, which only a re-parse changes; a deck holds one
+vr0 for each control voltage (the same for all its points at VC_MID). The ring's .noise deck read
+a1's capacitance (an .ac and its operating point) 16 times for 8 cycle points; its 39 operating
+points each went through gmin stepping. The retime's edge transient ran to 67 ns where its last
+read crossing (DIVRT's second rise) is at 26.25 ns (tt, 27 C; 2836 of 7033 time points needed).
+
+**Cut** (commit 43ff12a):
+- Ring points that start from the same vr0 share one parse: the first of them sets band, VCTRL and
+  vr0 by alterparam and reset as before; the next ones set the band and VCTRL sources by `alter`
+  (a band bit at `@vdd[dc]`, the supply source's own value, or 0). A deck's first point is set in
+  its `.param` line, on the parse the deck makes anyway (text as alterparam writes it). The points
+  of a deck run grouped by vr0; their results are kept in the old order. At tt the 88 ring points
+  took 6 re-parses in place of 88, over the same 1366.74 ns of transients.
+- The ring's .noise takes a1 and vr at each cycle point together: 8 capacitance readings in place
+  of 16 (31 operating points in place of 39); the same 23 noise runs.
+- The retime's edge transient runs first to 1 ns + 1.75 divider periods (36 ns); when DIVRT's second
+  rise is not in by 0.5 ns before its end, the 67 ns transient runs as before. In the fit bench's
+  divider decks of the CI run of 87cce7e, that rise came 0.26-1.52 periods in at every corner and
+  temperature that runs the retime (27 C and the corner's own): no corner needs the second run.
+
+Each of these keeps the transient it replaces. Checked at the deck level, at tt:
+- ring: fit_points.json of the two whole-bench runs below is the same file, byte for byte (every
+  point's f, current, vr and bias current at -40, 27 and 125 C, the bands in use, pump, divider,
+  filter), and every ta, tb, vr, ir and ib the decks printed is equal. Before the whole run, the 27 C
+  ring part alone (a driver calling Bench.ring_at) gave the same 31 points, to the last bit.
+- ring .noise: the 23 noise spectra (rn_27_*.raw) equal value for value, the 8 capacitances equal.
+- retime: the short transient's 3782 time points before its last one equal the long one's point for
+  point (its end point at 36 ns differs: there the short run stops); the .noise deck built from it,
+  its holds and nodes, is the same text, and its 10 spectra the same files.
+
+**Tried and not taken**
+- `.option noopiter` (skip the direct Newton try that fails, 100 of the 319-610 iterations a point):
+  at 125 C (ring_125_survey) gmin stepping then ended at another operating point where the direct
+  try had failed too: ta moved 19 fs, tb 29 fs, vr 1.7 uV. Not taken.
+- KLU in the ring decks: every ring value equal to Sparse's (the CI run's KLU header against a
+  Sparse run here, -40 and 27 C). ring_27_mid0 (six points) took 35.2 CPU-seconds under KLU against
+  38.7 and 39.6 under Sparse (runs one after another, under load), but the gap is in device
+  evaluation (`rusage`'s load time), which the solver does not touch: the factor time fell by
+  0.3 s, and each operating point took 415 Newton iterations in place of 319. A saving beyond the
+  load's scatter was not shown. Not taken.
+- The bits by `alter vb4 dc = 1.2`: ngspice's `alter` reads 1.2 one unit in the last place away
+  from the netlist's parse of the same text (and 0.69, 0.78 V the same way; 0.42, 0.51, 0.60 V equal):
+  the bits take `@vdd[dc]`, which is exact; VCTRL by `alter` may sit one unit in the last place
+  (1e-16 V) from the re-parsed value: the figures above are equal.
+- The fit bench's divider decks run to 1 ns + 3.3 periods; their third DIVRT rise came 1.26-3.02
+  periods in over the corners (3.02 at ss_hot, -40 C): a short first run would run twice at ss_hot
+  (-40, 27 C) and ff_cold (125 C), the slowest corner longer. Not done.
+- The ISF transient: nothing in it is run twice, and its length is the kicks' windows; not changed.
+- The first ring deck guesses 250 MHz and runs 45.3 ns where 29 ns were needed at tt (36.5 ns at
+  ss_hot, 125 C): about 3 % of the ring points; left as it is.
+
+**Runs** (`signoff sim signoff/pukar.toml fit --corner tt`, side by side on this machine, 18:28-19:00
+UTC: before at 73da8a0 in a clone of this branch, after at 43ff12a in this worktree; the same
+header and cells). ngspice CPU-minutes, the bench's own prints:
+
+| part | before | after |
+|---|---|---|
+| ring points (`cpu_ring_min`) | 11.57 | 9.88 |
+| pump, divider, filter | 2.80 | 2.80 |
+| ISF transient (unchanged) | 5.82 | 6.19 |
+| ring .noise | 1.32 | 1.09 |
+| retime edge | 1.10 | 0.62 |
+| the other noise decks | 0.90 | 0.89 |
+| loops with the controller (`ramp_cpu_min`, unchanged) | 4.10 | 4.06 |
+| the bench (`cpu_min` + `noise_cpu_min` + `ramp_cpu_min`) | 27.61 | 25.52 |
+| wall minutes (command.log's times) | 30.1 | 27.0 |
+
+The unchanged ISF deck cost 6 % more in the after-run: the load, which the two runs shared, moves
+single parts by that much. The three changed parts went from 13.99 to 11.59 CPU-minutes
+(-2.40, -17
+%); the bench from 27.61 to 25.52 (-7.6 %; -8.9 % with the unchanged ISF at its before-run cost).
+Every line of command.log but the CPU lines is equal, 187 of 187: the fitted parameters, every
+bw_off, pm_off, Kvco and pump line, the noise budget's figures (jitter_ps 4.7785 ps, jitter_gain_db
+11.437 dB, L_ring, isf_*) and the loops with the controller's. Other corners were not run; the ring
+and retime changes take the same path there (a retime whose edge came late would run its long
+transient, as before). The spur bench measures its ring points through the same Bench.ring_points,
+so its ring decks change the same way; it was not run here.
