@@ -229,8 +229,8 @@ header and cells). ngspice CPU-minutes, the bench's own prints:
 
 The unchanged ISF deck cost 6 % more in the after-run: the load, which the two runs shared, moves
 single parts by that much. The three changed parts went from 13.99 to 11.59 CPU-minutes
-(-2.40, -17
-%); the bench from 27.61 to 25.52 (-7.6 %; -8.9 % with the unchanged ISF at its before-run cost).
+(-2.40, -17 %); the bench from 27.61 to 25.52 (-7.6 %; -8.9 % with the unchanged ISF at its
+before-run cost).
 Every line of command.log but the CPU lines is equal, 187 of 187: the fitted parameters, every
 bw_off, pm_off, Kvco and pump line, the noise budget's figures (jitter_ps 4.7785 ps, jitter_gain_db
 11.437 dB, L_ring, isf_*) and the loops with the controller's. Other corners were not run; the ring
