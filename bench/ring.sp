@@ -23,6 +23,9 @@
 *   edge); refd_delay_ps (REF to REFD); vrr_offset_mv (vrr less vr, mean over the measured periods);
 *   vrr_droop_mv (mean less least vrr there); vrr_settle_mv (vrr's period mean 0.3 us before the
 *   measured windows against the one just before them).
+* Runs of the realignment: A (50 free periods: the ring's own a1 edges and settled period), B (one
+*   REF edge with WIN low: REF to the injector's edge; it ends 1.5 periods past a1's 4th edge, an
+*   edge not found failing beta and offset_ps), L (REF running, the measured windows).
 * The corner supplies models, temperature and .param vdd. IB is the bias cell's IB1 (the
 * constant-gm cell, ip/bias.spice, on its own supply so that i(vdd) is rlg_core's alone); its
 * other outputs sink into 0.6 V, as into their consumers' diodes. Pins carry 10 fF (2-4 kit-cell inputs).
@@ -101,6 +104,7 @@ let tend_a = 0
 let own_lag = 0
 let trefb = 0
 let dly = 0
+let rb_ok = 0
 let t0 = 0
 let tst = 0
 let vcv = 0
@@ -381,13 +385,21 @@ let te = ra_te
 let t48 = ra_t48
 let t0s = (ra_t48 - ra_t40)/8
 destroy all
-* run B: one REF edge 1.5 periods before te, WIN low: REF to the injector's edge
+* run B: one REF edge 1.5 periods before te, WIN low: REF to the injector's edge; the run ends
+* 1.5 periods after te, past the one crossing it measures (about 0.8 periods before te at tt), and
+* an edge not found in it fails the realignment figures (rb_ok)
 let trefb = te - 3*t0/2
 alterparam tref = $&trefb
 reset
-tran 20p $&tst 0 20p
+let tstb = te + 1.5*t0
+tran 20p $&tstb 0 20p
 let dj = v(xdut.ji) - v(xdut.jib)
+let rb_tj = -1
 meas tran rb_tj when dj=0 rise=1
+let rb_ok = 0
+if rb_tj > trefb
+  let rb_ok = 1
+end
 let dly = rb_tj - trefb
 destroy all
 * run L: REF a clock of 8 settled ring periods, on a grid through the injected edge that lands
@@ -505,6 +517,10 @@ let ref_mhz = 1e-6/tper
 let f_settled_mhz = 1e-6/t0s
 let f400_settle_pct = 100*(fc[kb]*t0s - 1)
 let meas_start_us = 1e6*tks
+if rb_ok eq 0
+  let beta = 0
+  let offset_ps = 1e3
+end
 print beta offset_ps offset_cross_ps disturb_off_ps disturb_on_ps refi_lag_ps refd_delay_ps
 print x_ss_ps shift_ss_ps x_p40_ps shift_p40_ps x_m40_ps shift_m40_ps x_off_ps
 print vrr_offset_mv vrr_droop_mv vrr_settle_mv ref_mhz meas_start_us f_settled_mhz f400_settle_pct

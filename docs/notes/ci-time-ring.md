@@ -1,0 +1,89 @@
+# ring: the bench's cost (the design review, F15)
+
+**What was asked.** CI must finish well within 120 minutes on this 8-core machine; the clean-clone
+run of 87cce7e spent 189 run-minutes in the ring bench (15 points, 14.7 the longest), the second
+largest after the loop. A cut keeps every row, sequence, warm-up, point and printed figure.
+
+## Profile (before)
+The tt 27 C run folder of that CI run (its run.sp and cells.spice, the kit's OSDI models), run
+with `ngspice -b` on this machine (2026-12-21, other members' simulations beside it), `rusage`
+after each re-parse and each transient: 708 CPU-s (11.8 CPU-minutes), 772 s of wall time. Its
+figures equalled the CI run's to every printed digit (44 values and tuning.txt).
+
+| part | runs | seconds | share | Newton iterations | time points |
+|---|---|---|---|---|---|
+| re-parse (`reset`) | 91 | 94.8 | 12 % | - | - |
+| tuning transients with their operating points | 84 | 308.4 | 40 % | 77,947 (11,504 in the operating points) | 16,379 |
+| run A (50 free periods, 20 ps) | 1 | 76.8 | 10 % | 21,244 | 6,103 |
+| run B (one REF edge) | 1 | 15.0 | 2 % | 4,458 | 1,268 |
+| run L (REF running, 0.43 us) | 1 | 243.6 | 32 % | 76,004 | 21,712 |
+| drift (-40, 27, 125 C, and the band step) | 4 | 27.5 | 4 % | 7,556 | 1,716 |
+
+(Seconds: ngspice's timer between the marks; their sum, 766 s, is the run's wall time.) A
+re-parse costs about 1.1 s, almost all of it the subcircuit and parameter expansion of the
+10,283-line deck that the kit's `.lib` calls make (0.70 s) and its parsing (0.43 s). 24 of the 84
+tuning operating points fail plain Newton and take dynamic gmin stepping (298-457 iterations;
+the others 22-52).
+
+## Tried
+
+All in copies of that run folder at tt 27 C, three side by side, the figures compared at all ten
+printed digits: the 44 values the bench prints and tuning.txt.
+
+1. **Run B to 1.5 periods past a1's 4th edge (te)** in place of 9.5 periods and 1.2 ns: it
+   measures one crossing, the injector's edge about 0.8 periods before te at tt (5.78 ns; the run
+   went to 24.7 ns, now 11.5 ns). Its first step does not depend on its length above 2 ns
+   (tstop/100 against the 20 ps step), so its waveform is the same up to the new end. All 44
+   values and tuning.txt equal to every printed digit; rb_tj 5.780026 ns in both. 664 CPU-s
+   against the profile run's 708, but the machine's load moved between the two runs; run B's
+   share says about 8 s a run (1 %). **Taken**, with a check: an injector's edge not found in the
+   run sets beta to 0 and offset_ps to 1000, failing both rows (before, a missing edge left the
+   delay at 0 and the realignment figures plausible).
+2. **The tuning sweep without re-parses**: the band bits, VCTRL and vr0 by `alter` on their
+   sources, the nodes that start at vr0 held in the operating point by B-sources of 1e10 S to a
+   source vvr0 (`time > 0 ? 0 : ...`), as `.ic` holds a node, with run B as in 1. 592 CPU-s (-16 %
+   against the profile run). The 44 values equal to every printed digit, but tuning.txt moved in
+   bands 6 and 7 at the window centre (520.21801296 -> 520.21774234 MHz, 503.10314017 ->
+   503.10288706 MHz, their power and vr), and most operating points now take gmin stepping
+   (the nodes start from 0 or from the previous run, where `.ic` also sets the first guess).
+3. **The same B-sources with the re-parses kept**, to tell the two apart: f400_mhz 401.84495054 ->
+   401.84527350, power_mw 1.3109112 -> 1.3109004, vr_v, ib_ua, refd_delay_ps 1266.606 -> 1266.603,
+   meas_start_us and f400_settle_pct moved, and one operating point needed source stepping. The
+   operating point converges to reltol 1e-3, so its result follows the path taken to it: a
+   different hold or first guess moves the start of every tuning run by more than rounding, and
+   the figures with it. Item 2's equality at this point is chance. **2 and 3 not taken.**
+
+Not tried, and why:
+- shorter tuning, drift, run A and run L transients: each ends a fraction of a period past its
+  last crossing, with the margin its guessed frequency needs (the next band is up to 10 % slower,
+  the drift's temperatures up to about 10 % off); for the tuning runs under 4 ns ngspice's first
+  step also depends on the run's length (tstop/100 against the 40 ps step, over 10), so a shorter
+  run changes their waveform;
+- run A and run B merged: run B's REF edge lies before te, which run A measures; run L's settling
+  (0.35 us) is the warm-up that vrr_settle_mv judges;
+- the operating points (a nodeset, more plain Newton iterations before gmin stepping): by item 3
+  the path to the operating point moves the figures;
+- the re-parse itself: its cost is the kit's model libraries in the header that signoff writes.
+
+## After
+`signoff sim signoff/pukar.toml ring --corner tt` of this branch (the three temperatures side by
+side, 2026-12-21, machine load 8-10 from other members' runs): all 44 values and tuning.txt equal
+to the CI run of 87cce7e at every point to every printed digit (rb_tj too: 5.848112, 5.780026 and
+5.891160 ns at -40, 27 and 125 C), the netlist of cells the same file.
+
+| point | wall minutes, CI run of 87cce7e (8 runs side by side) | wall minutes, this run (load 8-10) |
+|---|---|---|
+| tt -40 C | 14.7 | 16.2 |
+| tt 27 C | 13.3 | 14.6 |
+| tt 125 C | 12.7 | 14.3 |
+
+The three took 36.3 CPU-minutes in all (`time` of `signoff sim`: 12.1 a point). Neither the wall
+minutes nor the two CPU figures of item 1 (708 and 664 CPU-s) were measured under the same load, so
+they do not show the cut; the saving stated is run B's share in the profile: about 13 ns of 20 ps
+steps, 8 CPU-s of 708 at tt 27 C, about 1 % of a run, about 2 of the bench's 189 run-minutes.
+
+## What this leaves
+The ring bench's time is its simulation: 84 tuning transients, each after a re-parse that the
+`.ic` of its start state needs (vr0 follows the previous band), run L's settling and measured
+windows, and run A's 50 periods. Apart from run B's tail, no cut was found that keeps every printed
+figure; the rest of F15's cut has to come from the other benches.
