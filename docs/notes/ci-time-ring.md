@@ -20,8 +20,9 @@ figures equalled the CI run's to every printed digit (44 values and tuning.txt).
 | drift (-40, 27, 125 C, and the band step) | 4 | 27.5 | 4 % | 7,556 | 1,716 |
 
 (Seconds: ngspice's timer between the marks; their sum, 766 s, is the run's wall time.) A
-re-parse costs about 1.1 s, almost all of it the subcircuit and parameter expansion of the
-10,283-line deck that the kit's `.lib` calls make (0.70 s) and its parsing (0.43 s). 24 of the 84
+re-parse costs about 1 s: ngspice reports 0.70 s of subcircuit and parameter expansion and 0.43 s
+of parsing for the 10,283-line deck (the kit's model libraries that signoff's header calls, and
+the cells); a deck of the header's `.lib` calls alone loads in 0.32 s. 24 of the 84
 tuning operating points fail plain Newton and take dynamic gmin stepping (298-457 iterations;
 the others 22-52).
 
@@ -44,14 +45,15 @@ printed digits: the 44 values the bench prints and tuning.txt.
    source vvr0 (`time > 0 ? 0 : ...`), as `.ic` holds a node, with run B as in 1. 592 CPU-s (-16 %
    against the profile run). The 44 values equal to every printed digit, but tuning.txt moved in
    bands 6 and 7 at the window centre (520.21801296 -> 520.21774234 MHz, 503.10314017 ->
-   503.10288706 MHz, their power and vr), and most operating points now take gmin stepping
-   (the nodes start from 0 or from the previous run, where `.ic` also sets the first guess).
+   503.10288706 MHz, their power and vr), and ngspice started gmin stepping 92 times in the run
+   against 26 (the held nodes start from 0 or from the previous run, where `.ic` also sets the
+   first guess).
 3. **The same B-sources with the re-parses kept**, to tell the two apart: f400_mhz 401.84495054 ->
    401.84527350, power_mw 1.3109112 -> 1.3109004, vr_v, ib_ua, refd_delay_ps 1266.606 -> 1266.603,
-   meas_start_us and f400_settle_pct moved, and one operating point needed source stepping. The
-   operating point converges to reltol 1e-3, so its result follows the path taken to it: a
+   meas_start_us and f400_settle_pct moved; gmin stepping started 92 times, and one operating
+   point needed source stepping after gmin stepping failed. The operating point converges to reltol 1e-3, so its result follows the path taken to it: a
    different hold or first guess moves the start of every tuning run by more than rounding, and
-   the figures with it. Item 2's equality at this point is chance. **2 and 3 not taken.**
+   the figures with it: item 2's equality at this one point cannot be relied on at the others. **2 and 3 not taken.**
 
 Not tried, and why:
 - shorter tuning, drift, run A and run L transients: each ends a fraction of a period past its
@@ -63,7 +65,7 @@ Not tried, and why:
   (0.35 us) is the warm-up that vrr_settle_mv judges;
 - the operating points (a nodeset, more plain Newton iterations before gmin stepping): by item 3
   the path to the operating point moves the figures;
-- the re-parse itself: its cost is the kit's model libraries in the header that signoff writes.
+- a cheaper re-parse: the header and the netlist of cells are signoff's, not the deck's.
 
 ## After
 `signoff sim signoff/pukar.toml ring --corner tt` of this branch (the three temperatures side by
@@ -76,8 +78,15 @@ to the CI run of 87cce7e at every point to every printed digit (rb_tj too: 5.848
 | tt -40 C | 14.7 | 16.2 |
 | tt 27 C | 13.3 | 14.6 |
 | tt 125 C | 12.7 | 14.3 |
+| ss_hot -40 C | 14.2 | 14.2 |
+| ss_hot 27 C | 11.3 | 12.7 |
+| ss_hot 125 C | 12.2 | 12.7 |
 
-The three took 36.3 CPU-minutes in all (`time` of `signoff sim`: 12.1 a point). Neither the wall
+Then `--corner ss_hot` (load 4-7): all 44 values and tuning.txt equal to the CI run's at its
+three points as well (rb_tj 5.945408, 6.001873 and 6.162084 ns; replica_offset -25.31, -40.61 and
+-58.27 ps, outside the row at 27 and 125 C as in the CI run: pending, the extracted ring's a1
+wiring). The three tt points took 36.3 CPU-minutes in all (`time` of `signoff sim`: 12.1 a
+point), the three ss_hot points 33.9 (11.3 a point). Neither the wall
 minutes nor the two CPU figures of item 1 (708 and 664 CPU-s) were measured under the same load, so
 they do not show the cut; the saving stated is run B's share in the profile: about 13 ns of 20 ps
 steps, 8 CPU-s of 708 at tt 27 C, about 1 % of a run, about 2 of the bench's 189 run-minutes.
