@@ -91,6 +91,14 @@ minutes nor the two CPU figures of item 1 (708 and 664 CPU-s) were measured unde
 they do not show the cut; the saving stated is run B's share in the profile: about 13 ns of 20 ps
 steps, 8 CPU-s of 708 at tt 27 C, about 1 % of a run, about 2 of the bench's 189 run-minutes.
 
+## A null change
+To see whether item 2's moves (tuning.txt in its seventh digit) are a noise floor that any change
+of the matrix would show: the same tt 27 C run folder of the CI run of 87cce7e with one unconnected
+0 V source added (`vnoop noop 0 0`, one more node and branch), `ngspice -b` (2026-12-21,
+18:57-19:17): all 236 printed values and tuning.txt equal to the CI run's to every printed digit.
+Under the same operating-point path the bench repeats exactly; item 2's and item 3's moves come from
+the path to the operating point (the held nodes and first guess), not from rounding.
+
 ## What this leaves
 The ring bench's time is its simulation: 84 tuning transients, each after a re-parse that the
 `.ic` of its start state needs (vr0 follows the previous band), run L's settling and measured

@@ -59,6 +59,28 @@ ngspice's solver options, taken only where no printed figure moves beyond its la
    icp_mismatch_pct 0.663 -> 0.662, pump_offset_ps 14.38 -> 14.41) and with it loop_gain_mhz and
    fc_off_mhz by one unit of their fourth decimal.
 
+6. The loop bench at tt after its RLG_EN moved to the controller's clock edge (commit 4c3275c),
+   three runs side by side (`signoff sim ... loop --corner tt` in three work trees, 2026-12-21,
+   18:38-19:50, the machine loaded 4-10): Sparse; KLU (`.option klu` in the loop's deck); and
+   Sparse with a null source (`vnoop noop 0 0`, an unconnected 0 V source: one more node and branch
+   in the matrix, nothing else), to see whether the step control follows any change of the matrix.
+
+   | figure | Sparse | Sparse with the null source | KLU |
+   |---|---|---|---|
+   | first_err_ps | -200.0 | -200.0 | -204.3 |
+   | t_lock_off_us | 1.0292 | 1.0292 | 1.0092 |
+   | t_rlg_on_us | 1.0489 | 1.0489 | 1.0289 |
+   | pfd_err_mean_ps / max | 34.8317 / 44.651 | 34.8317 / 44.651 | 34.0524 / 49.2081 |
+   | a1_pre_err_ps | 10.7128 | 10.7128 | 10.9497 |
+   | win_lead_core_ps | 321.642 | 321.642 | 320.072 |
+   | power_mw | 2.69294 | 2.69294 | 2.69388 |
+   | ngspice CPU-minutes | 63.62 | 64.39 | 59.26 |
+
+   The null source leaves every figure equal to its last printed digit: under Sparse the loop's
+   figures are repeatable, not at a noise floor that any change of the matrix would move. KLU
+   moves the lock by one reference period (the acquisition's 32nd period within the bound came
+   one period earlier) and the judged peak error by 4.6 ps, for 7 % less CPU here. Not taken.
+
 ## Fix
 KLU only where every printed figure was shown equal to Sparse's: the ring, pfdcp, dcc and vcbuf
 decks (`.option klu` in each). The loop and spur (whole core), fit, startup and wingen benches keep
