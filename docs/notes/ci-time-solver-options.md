@@ -79,7 +79,7 @@ ngspice's solver options, taken only where no printed figure moves beyond its la
    The null source leaves every figure equal to its last printed digit: under Sparse the loop's
    figures are repeatable, not at a noise floor that any change of the matrix would move. KLU
    moves the lock by one reference period (the acquisition's 32nd period within the bound came
-   one period earlier) and the judged peak error by 4.6 ps, for 7 % less CPU here. Not taken.
+   one period earlier) and the peak PFD error over the judged periods by 4.6 ps, for 7 % less CPU here. Not taken.
 
 ## Fix
 KLU only where every printed figure was shown equal to Sparse's: the ring, pfdcp, dcc and vcbuf

@@ -18,20 +18,71 @@ out equalled the earlier run's).
   bench at tt, 32 % at ss_hot), the spur deck at 2.3 us from the realigned loop's rest, the loop's
   pieces reading only the vectors they use, KLU in four short decks.
 
-## Not fixed
+## Not fixed: the first round's CI run
 The clean-clone `.ci/run` of 87cce7e on this session's machine (2026-12-21, nothing else running)
-was in its last startup runs at 126 minutes, about 135 minutes in all with the planted faults, over
-CI's 120. This machine ran the loop bench at 60-71 CPU-minutes of ngspice a corner (46-56 on the
-machine of the 1462f54 run, 103 minutes): it is the slower kind. The wall minutes of that run
-(README, CI time per bench): loop 351 (five runs of 62-78 minutes), ring 189, fit 186, dcc 88,
-spur 72, startup 47, pfdcp 27, wingen 14, vcbuf 10. The loop and spur are half of it, and their cost is the whole core's
-device evaluation at the 50 ps step (50 steps a cycle) over 2.07-2.3 us: no solver option tried
-keeps their printed figures (`docs/notes/ci-time-solver-options.md`).
+took 137.7 minutes and 952 CPU-minutes (user), over CI's 120: the spec group ended after 129
+minutes, the planted faults (one after another) after 135. This machine ran the loop bench at 60-71
+CPU-minutes of ngspice a corner (46-56 on the machine of the 1462f54 run, 103 minutes): it is the
+slower kind. Wall minutes by bench (README, CI time per bench, that run): loop 351 (five runs of
+62-78 minutes), ring 189, fit 186, dcc 88, startup 84 (26 runs), spur 72, pfdcp 27, wingen 14,
+vcbuf 10; 1039 in all, so CI's wall time is about a run-minute sum over eight, plus the faults'
+tail (the wingen fault's one run, 5.2 minutes) and the set-up before the sign-off (about 3 minutes).
+The loop and spur are 41 % of it: the whole core's device evaluation (1054 PSP transistors through
+OSDI, about 14-16 ms a Newton iteration, 3.3 iterations a point when the core is quiet) at the
+50 ps step over 2.07-2.3 us.
 
-Levers not yet tried, each to be shown at one corner before and after:
-- the ring bench: its 93 tuning transients each re-parse the netlist (`reset` after `alterparam`,
-  0.66 s) and find a new operating point (about 80 Newton iterations): about a fifth of a run;
-  band bits as sources changed by `alter` would keep the parse, but the ring nodes' `.ic` follows
-  the previous band's vr, which only a re-parse changes;
-- the loop raising RLG_EN at the controller's clock edge that completes the lock count (the bench
-  looks every 100 ns, 60 ns late at tt), which the lock-judgement issue changes anyway.
+## Second round (2026-12-21, evening)
+Each bench measured first at one point (profiles in its note), then cut; the rule: every figure the
+bench prints equal to all its printed digits at the measured point, the product's sequence, every
+check and the kit's steps as they were, unless said.
+
+Taken:
+- fit (`docs/notes/fit-bench-cost.md`): ring points that start from the same vr share one parse
+  (`alter` on the band and VCTRL sources), the ring's .noise reads each cycle point's capacitance
+  once, the retime's edge transient runs to 1.75 divider periods first: 27.61 -> 25.52
+  CPU-minutes at tt (-7.6 %, two whole-bench runs side by side), all 187 figure lines equal and
+  fit_points.json byte-identical.
+- ring (`docs/notes/ci-time-ring.md`): run B ends 1.5 periods past a1's 4th edge (about 1 % of a
+  run); an injector edge not found now fails beta and offset_ps. Profile at tt 27 C: tuning
+  transients with their operating points 40 %, run L 32 %, re-parses 12 %, run A 10 %. All 44
+  values and tuning.txt equal at the six points of tt and ss_hot.
+- wingen (`docs/notes/ci-time-short-decks.md`): no op for the supply's value, probe B and the
+  judged run halt after the last edge each measures: 3-8 % of a run, every printed line equal at
+  tt and ff_cold and on the planted fault. startup, dcc and pfdcp: no cut keeps their figures.
+- startup: ring_reset_holds_tt at tt, 27 C (`at = {temp = [27]}`), the point ring_reset_holds
+  already runs: one start-up run fewer (the CI run of 87cce7e ran the same deck twice, `tt` and
+  `tt_temp_27`).
+- loop: RLG_EN rises and GEAR falls at the controller's clock edge after the 32nd period within
+  +-100 ps (REFD rising, then T_CLK_Q), as the controller moves them, not at the bench's next
+  100 ns look, which came 60-100 ns late (the CI run of 87cce7e: 0.44 us of whole-core transient
+  over the five corners). A sequence made faithful, so its figures move: at tt (signoff sim,
+  2026-12-21) RLG_EN at 1.0489 us (1.0890 before), lock with realignment off at 1.0292 us as
+  before, judged PFD error 34.83 / 44.65 ps mean / peak (34.43 / 43.93), power 2.6929 mW (2.6956),
+  2.1289 us simulated (2.1690).
+- `make signoff` runs rlg_core's sign-off beside pukar's (its three short runs and its DRC, LVS and
+  extraction checks took about 3 minutes before pukar's started).
+- Time-outs from the CI run of 87cce7e's longest runs: loop 160 (its pipe 156), startup 8, wingen 12.
+
+Tried and not taken (the notes have the runs):
+- KLU in the loop's deck: 7 % less CPU at tt, but the lock came one reference period earlier and
+  the peak PFD error over the judged periods (printed, not a row) moved 4.6 ps, while a null 0 V source in the same deck moved no figure
+  (`docs/notes/ci-time-solver-options.md`, item 6).
+- the ring's tuning sweep without re-parses (`alter` and B-source holds in place of `.ic`): 16 %
+  less CPU of a ring run, the 44 values equal at tt 27 C, tuning.txt moved in bands 6 and 7 in its
+  seventh digit; the B-source holds with the re-parses kept moved f400_mhz and power_mw in their
+  sixth: the operating point's path moves the figures (a null source moved none).
+- `.option noopiter` in the fit's ring decks (moved edges by 19-29 fs), a short first run for the
+  fit's divider decks (longer at ss_hot).
+
+## What is left
+The cuts above are about 4 % of the run-minutes; F15 asked a third. What is left is simulation that
+the rows, the sequence and the kit's steps need, at the cost of the devices simulated:
+- the whole core's device count: the loop and spur simulate 1054 PSP transistors in every Newton
+  iteration, of which fcnt's 147 stand idle in both (the loop bench searches the band by timing A1;
+  GATE stays low), the PFD's two kit flip-flops with their reset delay take 136 and phalign 114 (its
+  work is the two periods of ALIGN). Leaner cells (a TSPC counter, a PFD of its own flops) are a design change
+  of their own, with their benches rerun, not a CI setting;
+- KLU in the whole-core decks, if a lock one acquisition period earlier is accepted as the
+  solver's rounding (it is not here: the null source shows the figures repeatable);
+- the ring bench's operating points from a held start in place of a re-parse (16 % of the bench),
+  on the same terms.
