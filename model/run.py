@@ -288,9 +288,9 @@ CHECK = 100e-9          # lock looked for every CHECK of simulated time, or soon
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
 T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (REFD rising)
 ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
-PIPE_MINUTES = 156      # the loop's own time-out: twice its longest run (77.9 wall minutes, ff_cold, CI
-                        # run of 87cce7e) on the slower machine of this kind (the design review, F15);
-                        # the bench's is 160
+PIPE_MINUTES = 165      # the loop's own time-out: over twice its longest run (80.1 wall minutes, ff_cold,
+                        # CI run of 14fff4e) on the slower machine of this kind (the design review, F15);
+                        # the bench's is 170
 
 
 def search_band(pipe, f_target, vdd, t0):

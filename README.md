@@ -57,7 +57,7 @@ not built stand in `signoff/pending`, with their reasons.
 
 | row (limit) | figure | where (source) | state |
 |---|---|---|---|
-| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core (clean-clone `.ci/run` of 87cce7e, KLU then in the loop deck; the loop section below); 1 at tt under Sparse (lock with realignment off complete 1.03 us, judged PFD error 34.4 / 43.9 ps mean / peak) | loop bench, 5 corners (CI run of 87cce7e); tt (extracted, signoff sim) | met |
+| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core (clean-clone `.ci/run` of 14fff4e; the loop section below); at tt lock with realignment off complete 1.03 us, judged PFD error 34.8 / 44.7 ps mean / peak | loop bench, 5 corners (CI run of 14fff4e) | met |
 | lock_tt (project row) | 1 | loop bench, tt | met |
 | power <= 12 mW (tt) | 2.75 mW over the judged periods (2.25-3.34 mW at the five corners) | loop bench | met |
 | ring_fmin <= 340 MHz | 320.2 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell (extracted, signoff sim) | met |
@@ -134,12 +134,15 @@ with the fix: band 8, locked, lock with realignment off complete at 1.11 us, jud
 36.8 ps, 2.28 mW. The fix also changes the band at sf (16 for 15) and ff_cold (24 for 23), where the
 bracketing band is nearer; those two corners were not rerun.
 
-The clean-clone `.ci/run` of commit 87cce7e (2026-12-21, extracted rlg_core; KLU in the loop
-deck, since returned to Sparse, which moved tt's judged PFD error by 0.7 ps) locked at all five
-corners: band 14 / 16 / 13 / 24 / 8 at tt / sf / fs / ff_cold / ss_hot, lock with realignment off
-complete at 1.03 / 0.89 / 0.89 / 0.89 / 1.11 us, judged PFD error 33.7 / 50.7 / 32.3 / -0.8 / 26.8 ps
-mean and 43.5 / 70.4 / 45.4 / 21.4 / 37.4 ps peak, window lead on a1 325 / 317 / 328 / 344 / 286 ps
-and close after it 207 / 216 / 195 / 189 / 194 ps, 2.70 / 2.81 / 2.65 / 3.33 / 2.28 mW.
+The clean-clone `.ci/run` of commit 14fff4e (2026-12-21, extracted rlg_core, Sparse; RLG_EN and
+GEAR at the controller's clock edge after the 32nd in-bound period) locked at all five corners:
+band 14 / 16 / 13 / 24 / 8 at tt / sf / fs / ff_cold / ss_hot, lock with realignment off complete
+at 1.03 / 0.91 / 0.89 / 0.89 / 1.11 us and RLG_EN at 1.05 / 0.93 / 0.91 / 0.91 / 1.13 us, judged
+PFD error 34.8 / 50.8 / 33.3 / -2.2 / 27.4 ps mean and 44.7 / 66.1 / 46.6 / 21.2 / 36.6 ps peak,
+window lead on a1 322 / 319 / 328 / 344 / 286 ps and close after it 207 / 216 / 195 / 189 / 194 ps,
+2.69 / 2.81 / 2.65 / 3.34 / 2.28 mW. (The CI run
+of 87cce7e, KLU then in the loop deck and RLG_EN at the bench's 100 ns look: 33.7 / 50.7 / 32.3 /
+-0.8 / 26.8 ps mean, 2.70 / 2.81 / 2.65 / 3.33 / 2.28 mW.)
 
 N = 7 and 9 at tt (`make loop N=7`, `make loop N=9`, working trees of 2026-12-20 with the build
 before rlg_core's last vrr and REFI-tap edits): locked, band 19 and 10, lock with realignment off
@@ -207,49 +210,64 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 ## CI time per bench
 
 The whole of `.ci/run` on a clean clone beside the shared documents, with an empty HOME, at commit
-87cce7e (2026-12-21, this machine, 8 cores and nothing else running) took longer than CI's 120
-minutes: the sign-off's spec group ended OPEN (40 of 46 items passed, every miss on the pending list)
-after 7759 s (129 minutes), and the planted faults (run one after another) followed it, about 135
-minutes in all.
-The design review's F15 (a slower machine of this kind) holds on this one too: the machine ran the
-loop bench at 60-71 CPU-minutes of ngspice a corner, against 46-56 on the machine of the CI run of
-1462f54 (103 minutes). CI's time is not met, and the cost cut asked by F15 (a third, to 500
-CPU-minutes) is not reached: `docs/notes/ci-time.md` says what was cut and what is left.
-`.ci/run` now ends by printing each bench's runs, total and longest wall minutes from the sign-off's
-run folders (`.ci/bench_minutes.py`, which judges nothing) and its own CPU time (bash's `times`).
-Wall minutes of the runs at 126 minutes into that run (eight runs side by side; the faults not yet
-run):
+14fff4e (2026-12-21, 19:50-22:00, this machine, 8 cores and nothing else running) took 130.3
+minutes and 906.8 CPU-minutes of user time, over CI's 120 minutes: the sign-off's spec group ended
+OPEN (40 of 46 items passed, every miss on the pending list) after 7469 s, the planted faults (one
+after another) OPEN after 275 s more (4 of 5 caught; ring_reset_never_holds pending), rlg_core's
+sign-off (beside pukar's) OPEN on its area row. Every loop corner locked. The design review's F15
+holds on this machine: it is the slower kind (the loop bench 61-71 CPU-minutes of ngspice a corner,
+against 46-56 on the machine of the CI run of 1462f54, 103 minutes). Neither CI's time nor the cost
+cut asked by F15 (a third, to 500 CPU-minutes) is met: `docs/notes/ci-time.md` says what was cut,
+what was tried and not taken, and what is left. Wall minutes of that run's runs (eight side by
+side), as `.ci/run` printed them (`.ci/bench_minutes.py`, which judges nothing):
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop (2.07-2.27 us of whole-core transient a corner) | 5 | 351.1 | 77.9 (ff_cold) |
-| ring (15 points) | 15 | 188.6 | 14.7 (tt, -40 C) |
-| fit (the measurements, noise budget and the three loops with the controller) | 5 | 185.8 | 44.8 (ff_cold) |
-| dcc | 125 | 88.2 | 0.9 |
-| spur (2.3 us from the realigned loop's rest, ss_hot) | 1 | 71.6 | 71.6 |
-| startup (22 of 26 runs so far) | 22 | 47.3 | 3.7 |
-| pfdcp | 125 | 27.3 | 0.3 |
-| wingen | 3 | 14.1 | 5.9 |
-| vcbuf | 80 | 10.4 | 0.2 |
-| rlg_core's own run bench (`signoff/rlg_core.toml`) | 3 | 4.7 | 1.7 |
+| loop (1.99-2.21 us of whole-core transient a corner) | 5 | 369.6 | 80.1 (ff_cold) |
+| fit (the measurements, noise budget and the three loops with the controller) | 5 | 170.6 | 46.8 (ss_hot) |
+| ring (15 points) | 15 | 168.3 | 12.9 (fs, -40 C) |
+| spur (2.3 us from the realigned loop's rest, ss_hot) | 1 | 77.9 | 77.9 |
+| startup | 25 | 76.3 | 3.7 |
+| dcc | 125 | 68.5 | 0.6 |
+| pfdcp | 125 | 26.7 | 0.2 |
+| wingen | 3 | 12.7 | 5.2 |
+| vcbuf | 80 | 10.7 | 0.2 |
+| rlg_core's own run bench (`signoff/rlg_core.toml`) | 3 | 7.8 | 2.8 |
+| planted faults (wingen at ff_cold 4.4 of them) | 5 | 5.4 | 4.5 |
 | logic | 1 | 0.1 | 0.1 |
+| all | 401 | 1000.2 | |
 
-Time-outs (`signoff/pukar.toml`, the loop's and spur's own pipes) are now at least twice each
-bench's longest run on the slower machine: ring 40, fit 120, loop 150 (its pipe 140), spur 240 (its
-pipe 230) minutes; the loop ran 78 minutes here, over half its 150.
+The CI run of 87cce7e before this round (the same machine, 2026-12-21): 137.7 minutes, 952.6
+CPU-minutes, 1038.8 run-minutes (loop 351.1 under KLU, ring 188.6, fit 185.8, dcc 88.2, startup
+84.0 in 26 runs, spur 71.6, pfdcp 27.3, wingen 14.1, vcbuf 10.4).
 
-What was cut (part 2 of the CI issue; before-and-after runs at one corner in the notes):
-- fit: the three loops with the controller from 21.5 to 4.4 CPU-minutes at tt (20.2 to 4.5 at
-  ss_hot) by the Verilog-A oscillator's steps (a frame at f0, steps to 100 ps that land 1 ps after
-  each counted edge), ring points run to their last timed crossing, 20 ISF kicks in place of 24;
-  about 44 % of the bench at tt and 32 % at ss_hot (`docs/notes/fit-bench-cost.md`: the 124
-  measurement figures equal at tt, the jitter 4.7906 -> 4.7785 ps, the loops' rows unchanged).
+Time-outs (`signoff/pukar.toml`, `signoff/rlg_core.toml`, the loop's and spur's own pipes): in the
+run above the loop's ff_cold run (80.1 minutes) was just over half its 160 and rlg_core's run bench
+(2.8) over half its 5, every other run under half its time-out; after it, each is at least twice
+the longest run on this machine: ring 40, fit 120, loop 170 (its pipe 165), spur 240 (its pipe
+230), startup 8, wingen 12, rlg_core's run 6 minutes.
+
+What was cut (before-and-after runs at one point in the notes; the rule: every figure the bench
+prints equal to all its printed digits there, the sequence, checks and the kit's steps unchanged):
+- fit: the three loops with the controller from 21.5 to 4.4 CPU-minutes at tt (the Verilog-A
+  oscillator's steps), ring points to their last timed crossing, 20 ISF kicks; then ring points
+  that start from the same vr on one parse, the ring .noise's capacitance read once, the retime's
+  short edge run: 27.61 -> 25.52 CPU-minutes at tt, all 187 figure lines equal
+  (`docs/notes/fit-bench-cost.md`).
+- ring: run B ends at its last measured edge, about 1 % (`docs/notes/ci-time-ring.md`).
+- wingen: no op for the supply's value, the probes and the judged run halt after their last
+  measured edge, 3-8 % (`docs/notes/ci-time-short-decks.md`); startup, dcc and pfdcp: no cut keeps
+  their figures.
+- startup: the planted fault's row at ring_reset_holds' own tt 27 C point, one run fewer.
 - spur: 2.3 us of whole-core transient from the realigned loop's rest, in place of 3 us from a
-  realignment-off acquisition (`docs/notes/spur-bench.md`, attempt 4); in the CI run above it ran 72
-  minutes and its record did not settle (9.86 ps still to move against 2.00 ps): pending.
-- the loop's pieces write and read only the vectors they use (its search and lock checks).
-- solver: KLU in the ring, pfdcp, dcc and vcbuf decks, where every printed figure equalled Sparse's;
-  in the CI run above KLU also ran the loop, spur and fit and moved the loop's judged PFD error by
-  0.7 ps at tt (33.75 against 34.43 ps), so those benches went back to Sparse after it; trtol,
-  abstol, vntol and reltol moved the loop's PFD error by 1-4 ps and its power by 5 % and were not
-  taken (`docs/notes/ci-time-solver-options.md`).
+  realignment-off acquisition (`docs/notes/spur-bench.md`, attempt 4); in the CI run above its
+  record did not settle (10.16 ps still to move against 2.00 ps): pending.
+- loop: the pieces read only the vectors they use; RLG_EN and GEAR move at the controller's clock
+  edge after the 32nd in-bound period, not at the bench's next 100 ns look (a sequence change, so
+  its figures moved: at tt judged PFD error 34.83 / 44.65 ps mean / peak, 34.43 / 43.93 before).
+- `make signoff` runs rlg_core's sign-off beside pukar's.
+- solver: KLU in the ring, pfdcp, dcc and vcbuf decks, where every printed figure equalled Sparse's.
+  Not taken: trtol, abstol, vntol and reltol (the loop's PFD error 1-4 ps, its power 5 %); KLU in
+  the loop (the lock one period earlier, the peak error 4.6 ps, where a null 0 V source moved no
+  figure); the ring's tuning without re-parses (16 % of a ring run; its figures moved in the sixth
+  and seventh digit) (`docs/notes/ci-time-solver-options.md`, `docs/notes/ci-time-ring.md`).

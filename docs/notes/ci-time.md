@@ -75,7 +75,14 @@ Tried and not taken (the notes have the runs):
   fit's divider decks (longer at ss_hot).
 
 ## What is left
-The cuts above are about 4 % of the run-minutes; F15 asked a third. What is left is simulation that
+The clean-clone `.ci/run` of 14fff4e on this machine (2026-12-21, 19:50-22:00, nothing else
+running), with the cuts above: 130.3 minutes and 906.8 CPU-minutes (137.7 and 952.6 for 87cce7e),
+1000.2 run-minutes (1038.8): loop 369.6 (five runs, 80.1 the longest), fit 170.6, ring 168.3, spur
+77.9, startup 76.3 (25 runs), dcc 68.5, pfdcp 26.7, wingen 12.7, vcbuf 10.7, rlg_core's run 7.8,
+faults 5.4. Every loop corner locked; the spec group OPEN, every miss pending. The cuts came to
+about 4 % of the run-minutes (the loop's rose from 351 to 370: the run of 87cce7e had KLU in the
+loop's deck, since returned to Sparse, while its transients are now 0.04-0.08 us shorter); F15
+asked a third. What is left is simulation that
 the rows, the sequence and the kit's steps need, at the cost of the devices simulated:
 - the whole core's device count: the loop and spur simulate 1054 PSP transistors in every Newton
   iteration, of which fcnt's 147 stand idle in both (the loop bench searches the band by timing A1;
