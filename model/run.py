@@ -372,7 +372,7 @@ def loop(corner, n=N_DEFAULT):
             wave = pipe.run_to(min(t_next, t_last), read=["v(xcore.up)", "v(xcore.dn)", "v(xcore.refd)"])
             times, errors = pfd_errors(wave, vdd)
             runs = lock_runs(times, errors, t_rel)
-            t_lock = next((tk for tk, run in runs if run >= LOCK_PERIODS), None)
+            t_lock = lock_edge(runs)
             if t_lock is not None:
                 refd = crossings(wave["time"], wave["v(xcore.refd)"], vdd / 2)
                 clock = refd[refd <= t_lock][-1] + tref + T_CLK_Q
@@ -458,10 +458,15 @@ def lock_runs(times, errors, t_from, bound=LOCK_BOUND):
     return out
 
 
+def lock_edge(runs, periods=LOCK_PERIODS):
+    """The edge (of lock_runs' list) that completes the first run of `periods` periods, or None."""
+    return next((tk for tk, run in runs if run >= periods), None)
+
+
 def first_lock(times, errors, t_from, periods=LOCK_PERIODS, bound=LOCK_BOUND):
     """The time of the edge that completes the first run of `periods` consecutive reference periods
     (after t_from) whose PFD error is within +-bound, or None."""
-    return next((tk for tk, run in lock_runs(times, errors, t_from, bound) if run >= periods), None)
+    return lock_edge(lock_runs(times, errors, t_from, bound), periods)
 
 
 def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED, off_first=True):
