@@ -73,6 +73,10 @@
 .param dtl = 1n
 * the supply's value for the thresholds (the corner's .param vdd)
 .csparam vddv = {vdd}
+* wn = 0: N = 7, 8 and 9; wn = 7, 8 or 9: that N alone (a row's `at`: the planted fault's target
+* reruns one N, not three)
+.param wn = 0
+.csparam wnv = {wn}
 
 VDD vdd 0 {vdd}
 * the logic's own supply: ramps up after the start (divider and wingen wake in any state)
@@ -157,12 +161,25 @@ let lead_min_ps = 1e4
 let close_max_ps = -1e4
 let reopen = 0
 let ntag = 0
+* the figures of an N that is not run take no part in the worst over N
+set lead7 = 1e4
+set lead8 = 1e4
+set lead9 = 1e4
+set close7 = -1e4
+set close8 = -1e4
+set close9 = -1e4
+set reop7 = 0
+set reop8 = 0
+set reop9 = 0
+let nruns = 0
 * bands nearest 350, 400, 450 MHz at VC_MID, tt (the probes move them at other corners)
 let bands = vector(3)
 let bands[0] = 21
 let bands[1] = 15
 let bands[2] = 11
 foreach nn 7 8 9
+ let nrun = (wnv eq 0) + (wnv eq $nn)
+ if nrun > 0
   let ft = $nn*50e6
   let tt = 1/ft
   let band = bands[kk]
@@ -400,6 +417,8 @@ foreach nn 7 8 9
   let tmpv = reop$nn
   set reop$nn = "$&tmpv"
   destroy all
+  let nruns = nruns + 1
+ end
   let kk = kk + 1
 end
 let lead_min_ps = $lead7
@@ -417,6 +436,12 @@ if $close9 > close_max_ps
   let close_max_ps = $close9
 end
 let reopen = $reop7 + $reop8 + $reop9
+* no N run (a wn other than 0, 7, 8, 9): every figure fails
+if nruns < 1
+  let lead_min_ps = 0
+  let close_max_ps = 1e4
+  let reopen = 99
+end
 print lead_min_ps close_max_ps reopen
 .endc
 .end

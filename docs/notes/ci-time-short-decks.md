@@ -113,3 +113,23 @@ read "not measured" in place of the missed close (the log: the halt met, the run
 halt is set in a run's last 0.2 ns (five 40 ps steps), so the point that meets it is never the
 last. The clean runs in the first table were made by the first version; the fixed deck's runs
 are the two paragraphs above this section.
+
+## Third round (2026-12-22): the wingen fault's run, one N
+The planted fault wingen_close_without_refi reruns its target row wingen_close_ff after the spec
+group, one run at ff_cold, and that run was CI's tail (4.4 wall minutes in the clean-clone CI run
+of 14fff4e, the last run of the sign-off). The deck now takes a parameter wn (0: N = 7, 8 and 9, as
+before; 7, 8 or 9: that N alone; any other value runs no N and prints failing figures), and the row
+wingen_close_ff carries `at = {wn = [7]}`. The rows wingen_lead, wingen_close and wingen_reopen
+keep the three-N run at tt, ss_hot and ff_cold (wn = 0).
+- N = 7 is the deck's first N: its probes start from the deck's own start (the next N's start
+  from the previous N's settled vr), so its figures are those of the three-N run. Run (`signoff sim
+  signoff/pukar.toml wingen --corner ff_cold`, 2026-12-22, other runs beside it): all 142 printed
+  lines of the three-N point equal to the CI run's ff_cold log, and every N = 7 line of the wn = 7
+  point equal to the three-N run's (close7_ps 251.77, lead7_ps 373.80). Wall minutes: 3.7 for the
+  three N, 1.5 for wn = 7.
+- The fault (the patch applied to a copy, `signoff sim ... wingen --corner ff_cold --at wn=7`):
+  close_max_ps 339.88 ps, missed against 300 as before (N = 7 was the worst N with the fault:
+  close7/8/9 339.88/322.40/305.04 ps in the CI run's fault run), in 1.5 wall minutes.
+- Cost: the fault's run about 1.5 minutes in place of 4.4 at CI's tail; the clean point at
+  ff_cold wn = 7 adds one run of about 1.5 minutes to the spec group (a fifth of a minute of CI's
+  wall on 8 cores).
