@@ -126,7 +126,8 @@ keep the three-N run at tt, ss_hot and ff_cold (wn = 0).
   signoff/pukar.toml wingen --corner ff_cold`, 2026-12-22, other runs beside it): all 142 printed
   lines of the three-N point equal to the CI run's ff_cold log, and every N = 7 line of the wn = 7
   point equal to the three-N run's (close7_ps 251.77, lead7_ps 373.80). Wall minutes: 3.7 for the
-  three N, 1.5 for wn = 7.
+  three N, 1.5 for wn = 7. At tt and ss_hot (`--corner tt`, `--corner ss_hot`, the same day) all
+  117 and 129 printed lines of the three-N point equal to the CI run's logs of those points.
 - The fault (the patch applied to a copy, `signoff sim ... wingen --corner ff_cold --at wn=7`):
   close_max_ps 339.88 ps, missed against 300 as before (N = 7 was the worst N with the fault:
   close7/8/9 339.88/322.40/305.04 ps in the CI run's fault run), in 1.5 wall minutes.
