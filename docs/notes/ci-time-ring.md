@@ -104,3 +104,86 @@ The ring bench's time is its simulation: 84 tuning transients, each after a re-p
 `.ic` of its start state needs (vr0 follows the previous band), run L's settling and measured
 windows, and run A's 50 periods. Apart from run B's tail, no cut was found that keeps every printed
 figure; the rest of F15's cut has to come from the other benches.
+
+## Third round (2026-12-22): the re-parses and the first operating point
+This round lets a change that removes repeated work without changing the circuit, the stimulus or
+what is measured move figures by the rounding of the operating point's own convergence, within:
+relative 1e-5 for frequencies, powers, currents, voltages and ratios, 0.01 ps for a time in ps,
+0.001 for a figure in % or percentage points, integers and verdicts equal. Compared each time: the
+44 printed values and the 160 figures of tuning.txt, by a short script outside the project that
+applies those bounds (a figure in mV or uA counted as a voltage or current, relative).
+
+### What a re-parse does for `.ic` (read in ngspice's source, the imr/ngspice repository: CKTic, CKTload, CKTsetup, NIiter, CKTop)
+- Every `tran` sets the circuit up again (CKTunsetup, then CKTsetup and NIreinit): the solution
+  vectors start from zero, so a transient without `reset` starts its operating point as one after
+  a re-parse. Seen: with `.ic` at fixed values, six tuning runs with and without `reset` gave the
+  same ta and tb to every printed digit.
+- `.ic` does two things in the transient's operating point: it writes the held value into the
+  first guess (CKTic), and it replaces the node's row by v = value (CKTload). Its values are fixed
+  when the deck is parsed: hence a re-parse for every tuning run, whose vr0 is the previous run's vr.
+- Dynamic gmin stepping zeroes the guess before it starts (CKTop): its result does not depend on
+  the first guess.
+
+### Tried
+Copies of the CI run folders of 14fff4e (`ngspice -b`, the kit's OSDI models), and for the quick
+tries a short form of the deck with the first six centre-window runs at tt 27 C.
+
+1. **The tuning sweep without re-parses** (as the second round's item 2, with a softer hold): the
+   ten start nodes held in the operating point by B-sources of 1e4 S to a source vhold
+   (`time > 0 ? 0 : ...`, 0 A after the first step), the band bits, VCTRL and vhold by `alter`.
+   Without `.ic`'s first guess every tuning operating point fails plain Newton (under KLU a
+   "singular matrix" at its first iteration, all nodes at zero) and takes dynamic gmin stepping:
+   92 in the run against 26 in the CI run's. The same with holds of 1 S and 100 S, with a
+   `.nodeset` at the parse-time vr0 for a guess, with `reset` kept, with a Newton limit of 1000
+   (itl1), and under Sparse (no singular matrix, still gmin stepping); `.ic` itself at a fixed
+   0.9 V, with or without `reset`, took gmin stepping in all six runs too: plain Newton converged
+   from `.ic`'s guess at the run's own vr0 only, and that guess cannot be set without a re-parse.
+   Newton iterations a run (operating point and transient) in the short form: the CI deck 866,
+   484, 496, 906, 921 (plain Newton about 490, gmin stepping about 900); the holds 678, 778, 693,
+   716, 824. The short form took 29.2 s with a `reset` before each run and 20.9 s without (`.ic`
+   at 0.9 V, all six by gmin stepping, equal figures): about 1.4 s a re-parse.
+   Figures at tt 27 C (whole deck) against the CI run: 43 of the 44 values equal to every printed
+   digit, kvco_mhz_v 133.7062973 -> 133.7068005 (3.8e-6); tuning.txt: 38 of 160 figures moved,
+   pc_mw of band 7 1.4336856 -> 1.4336904 (3.3e-6) the largest, frequencies at most 5.9e-7 (fc of
+   band 3 584.9899762 -> 584.99031841), vrc at most 2.3e-7: inside the bounds. CPU: 557 s against
+   589 s for the CI deck run beside it (-5 %).
+   Then `signoff sim ... ring --corner tt` (with item 2 and 3): at tt -40 C the operating point
+   failed from band 10's centre-window run on (dynamic gmin, true gmin and source stepping all
+   failed, NaN in the last iterate, "Transient op failed, timestep too small", 162 errors), seven
+   rows not measured. **Not taken**: the hold is not robust where `.ic` is, and CI runs 15 points.
+2. **Runs A, B, L and the drift from one parse.** They all start from vr_v, so one parse with
+   `.ic` at vr_v can serve them: the drift's band bits by `alter` on vb4-vb0, REF and WIN by
+   `alter` on their pwl and pulse vectors (built in full precision from the six-digit values that
+   `alterparam` passes to the .param lines, so every edge lies where the .param expressions put
+   it), the temperature by `option temp` before each run. Over item 1's holds at tt 27 C: all 44
+   values and tuning.txt equal to item 1's own run to every printed digit, with the vectors as
+   six-digit strings and in full precision. With `.ic` and the tuning sweep as before,
+   `signoff sim ... --corner ss_hot`: 43 values and tuning.txt equal to the CI run's at the three
+   points, but at 27 C vrr_settle_mv 0.0707 -> 0.0688 (rl_vrre, vrr's mean over a period early in
+   run L, 0.9055213 -> 0.9055232 V): 2.1e-6 of the voltage, 2.7 % of the printed difference,
+   outside the bound. Run L without its own re-parse starts from another path to its operating
+   point. **Not taken** (six re-parses, about 8 s of a run).
+3. **The first operating point**, which read vdd's value for the deck after a gmin stepping and
+   fed nothing else (each run after it starts from a re-parse): vdd's value read from its source
+   (`@vdd[dc]`), the same number (the difference to the operating point's v(vdd) was 0).
+   **Taken.**
+
+### After (item 3)
+`signoff sim signoff/pukar.toml ring --corner tt` of this branch (the three temperatures side by
+side, 2026-12-22, 01:23-01:35): at -40, 27 and 125 C all 44 values, every other printed measure
+line and tuning.txt equal to the CI run of 14fff4e to every printed digit, the netlist of cells the
+same file; one dynamic gmin stepping fewer in each run (89, 25 and 5 against 90, 26 and 6), the
+first operating point's. At ss_hot, item 2's run above (which held item 3 too) started one gmin
+stepping fewer as well (80, 3 and 13 against 81, 4 and 14). `time` of the tt run: 1982 CPU-s for
+the three points (other members' runs beside it); the copy of the CI deck at tt 27 C took 589 CPU-s
+earlier the same night. Under a shared load neither figure resolves the cut, which is one gmin
+stepping of a run's 26-90, about 1 % of a run; the re-parses (about 1.4 s each, 91 a run, about
+20 % at tt 27 C's light load) stay, each needed by its `.ic`.
+
+## What is left (third round)
+The tuning sweep's re-parses are the price of `.ic`'s first guess, which no hold without a
+re-parse gives: a hold by B-sources reaches the operating point by gmin stepping from zero, moves
+the tuning figures by up to 3.8e-6 and failed outright at tt -40 C. Runs A, B, L and the drift
+could share one parse only if run L kept its own (vrr_settle_mv, a difference of two means of a
+few tens of uV, moved by 2 uV without it); with run L re-parsed that leaves four re-parses, about
+5 s of a run, not run here.
