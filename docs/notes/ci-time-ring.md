@@ -173,12 +173,14 @@ tries a short form of the deck with the first six centre-window runs at tt 27 C.
 side, 2026-12-22, 01:23-01:35): at -40, 27 and 125 C all 44 values, every other printed measure
 line and tuning.txt equal to the CI run of 14fff4e to every printed digit, the netlist of cells the
 same file; one dynamic gmin stepping fewer in each run (89, 25 and 5 against 90, 26 and 6), the
-first operating point's. At ss_hot, item 2's run above (which held item 3 too) started one gmin
-stepping fewer as well (80, 3 and 13 against 81, 4 and 14). `time` of the tt run: 1982 CPU-s for
-the three points (other members' runs beside it); the copy of the CI deck at tt 27 C took 589 CPU-s
-earlier the same night. Under a shared load neither figure resolves the cut, which is one gmin
-stepping of a run's 26-90, about 1 % of a run; the re-parses (about 1.4 s each, 91 a run, about
-20 % at tt 27 C's light load) stay, each needed by its `.ic`.
+first operating point's. Then `--corner ss_hot` (01:37-01:46): the same at -40, 27 and 125 C,
+all 44 values, every measure line and tuning.txt equal to the CI run's (replica_offset outside its
+row at 27 and 125 C as in the CI run: pending), one gmin stepping fewer (80, 3 and 13 against 81, 4
+and 14). `time` of the runs: 1982 CPU-s for the three tt points, 1548 for the three ss_hot points
+(other members' runs beside them); the copy of the CI deck at tt 27 C took 589 CPU-s earlier the
+same night. Under a shared load these do not resolve the cut, one gmin-stepped operating point of
+a run (its cost alone was not measured here); the re-parses (about 1.4 s each, 91 a run, about
+130 of the 589 CPU-s) stay, each needed by its `.ic`.
 
 ## What is left (third round)
 The tuning sweep's re-parses are the price of `.ic`'s first guess, which no hold without a
