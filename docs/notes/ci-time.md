@@ -74,7 +74,7 @@ Tried and not taken (the notes have the runs):
 - `.option noopiter` in the fit's ring decks (moved edges by 19-29 fs), a short first run for the
   fit's divider decks (longer at ss_hot).
 
-## What is left
+## What was left after the second round
 The clean-clone `.ci/run` of 14fff4e on this machine (2026-12-21, 19:50-22:00, nothing else
 running), with the cuts above: 130.3 minutes and 906.8 CPU-minutes (137.7 and 952.6 for 87cce7e),
 1000.2 run-minutes (1038.8): loop 369.6 (five runs, 80.1 the longest), fit 170.6, ring 168.3, spur
@@ -93,3 +93,64 @@ the rows, the sequence and the kit's steps need, at the cost of the devices simu
   solver's rounding (it is not here: the null source shows the figures repeatable);
 - the ring bench's operating points from a held start in place of a re-parse (16 % of the bench),
   on the same terms.
+
+## Third round (2026-12-22)
+Measured first, then cut, under the earlier rule, with one widening for changes that remove
+repeated work without changing the circuit, the stimulus or what is measured: figures might move by
+the rounding of the operating point's convergence (at most 1e-5 relative, 0.01 ps, 0.001 %; integers
+equal; no verdict changed). Nothing taken needed it.
+
+Taken:
+- The planted fault wingen_close_without_refi reran wingen at ff_cold for N = 7, 8 and 9 after the
+  spec group: 4.4 of the 5.8 minutes between the spec group's end and the sign-off's in the run of
+  14fff4e. The deck takes a parameter wn (one N, or all three), and the fault's target row
+  wingen_close_ff runs N = 7 alone (`at = {wn = [7]}`), the deck's first N, whose figures are those
+  of the three-N run; the rows wingen_lead, wingen_close and wingen_reopen keep the three N. All
+  printed lines of the three-N point equal to the CI run's at tt, ss_hot and ff_cold (117, 129,
+  142); the fault still caught, 339.88 ps against 300 (`docs/notes/ci-time-short-decks.md`).
+- The ring bench reads the supply's value from its source in place of a first operating point (a
+  gmin stepping that fed nothing else): about 1 % of a run, every figure equal at the six points of
+  tt and ss_hot (`docs/notes/ci-time-ring.md`, third round).
+
+Tried, not taken:
+- The ring's tuning sweep without re-parses, start nodes held by B-sources: within the bound at tt
+  27 C (kvco_mhz_v moved 3.8e-6), but at tt -40 C the operating points failed from band 10 on
+  (gmin and source stepping). Runs A, B, L and the drift on one parse: vrr_settle_mv, a difference
+  of two means, moved 2.7 % at ss_hot 27 C (`docs/notes/ci-time-ring.md`).
+- The fit bench's ring points (81 of its 88 operating points at tt go through dynamic gmin
+  stepping; in the ends deck at tt 27 C, 22 % of its analysis time): a `.nodeset` of all 264 free
+  nodes from the deck's first operating point (a copy of that deck from the CI run of 14fff4e, run
+  by hand): no gmin stepping, 7052 Newton iterations against 8922, but no CPU saved beside a loaded
+  machine (56.4 against 54.5 s) and the ring's supply current moved by up to 2.2e-5, outside the
+  bound. Not taken.
+
+## The budget's arithmetic
+Run-minutes of the CI run of 14fff4e on this machine, by what sets them:
+- the locked rows' benches: loop 369.6, fit 170.6, ring 168.3, spur 77.9, dcc 68.5, pfdcp 26.7:
+  881.6 run-minutes, 110 minutes of CI's wall time on 8 cores before anything else (on the faster
+  machine, by the 1.4 ratio, about 79, over F15's 75);
+- the project's own rows (the design review's findings): startup 76.3, wingen 12.7, vcbuf 10.7,
+  rlg_core's run 7.8, the faults 5.4: about 14 minutes more;
+- the set-up before the sign-off, about 1.3 minutes, and the faults' tail after it.
+The whole core alone, at the architecture's limits (the loop 2.5 us at five corners, the spur
+2.3 us) and 22-31 CPU-minutes a simulated microsecond, is 326-459 CPU-minutes: on the faster
+machine 326 of F15's 500, leaving about 174 for the fit, ring, dcc, pfdcp, startup, wingen and vcbuf
+benches, which take about 365 there today. F15's budget therefore asks the block benches to cost
+half of what they do, or the whole core to cost less a microsecond, not cuts of a few percent.
+Neither is a change of CI settings:
+- the whole core's device count: 1054 PSP transistors evaluated at every Newton iteration (IHP's
+  PSP through OSDI has no bypass: an idle device costs what a switching one does). fcnt's 147 are
+  idle in both whole-core decks (the loop bench searches the band by timing A1); the six kit
+  flip-flops of the PFD, the divider's retime and phalign (sg13g2_dfrbpq_1, 32 transistors, and
+  sg13g2_dfrbp_1, 34) are 196. Flip-flops of the lksense kind (nine-transistor TSPC stages) with a
+  reset and a keeper on the held node come to about 17 each: about 90 transistors fewer, 8-9 % of
+  the core. Each is a design change with its benches rerun (pfdcp with mismatch, the loop at five
+  corners, the fit bench's PFD and retime delays and noise), and dynamic nodes that a stopped ring
+  leaves floating for microseconds need keepers;
+- the ring bench and the fit bench measure the same tuning curves at the same fifteen
+  temperature points (the ring bench every band at three control voltages; the fit bench its bands
+  at five, 42 % of the fit bench at tt): one bench measuring both would save most of the fit
+  bench's ring points, about 70 of the two benches' 339 run-minutes, but the locked rows name the
+  ring bench's figures (`ring.*`), so that is a change of the lock;
+- the sample counts of the locked rows (dcc and pfdcp: 25 samples at five corners, 95
+  run-minutes), also the lock's.
