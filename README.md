@@ -210,42 +210,47 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 ## CI time per bench
 
 The whole of `.ci/run` on a clean clone beside the shared documents, with an empty HOME, at commit
-14fff4e (2026-12-21, 19:50-22:00, this machine, 8 cores and nothing else running) took 130.3
-minutes and 906.8 CPU-minutes of user time, over CI's 120 minutes: the sign-off's spec group ended
-OPEN (40 of 46 items passed, every miss on the pending list) after 7469 s, the planted faults (one
-after another) OPEN after 275 s more (4 of 5 caught; ring_reset_never_holds pending), rlg_core's
-sign-off (beside pukar's) OPEN on its area row. Every loop corner locked. The design review's F15
-holds on this machine: it is the slower kind (the loop bench 61-71 CPU-minutes of ngspice a corner,
-against 46-56 on the machine of the CI run of 1462f54, 103 minutes). Neither CI's time nor the cost
-cut asked by F15 (a third, to 500 CPU-minutes) is met: `docs/notes/ci-time.md` says what was cut,
-what was tried and not taken, and what is left. Wall minutes of that run's runs (eight side by
-side), as `.ci/run` printed them (`.ci/bench_minutes.py`, which judges nothing):
+f75114d (2026-12-22, 01:46:44-03:32:43, this machine, 8 cores and nothing else running) took 106.0
+minutes (its start and end dates) and 816.3 CPU-minutes of user time, within CI's 120 minutes but
+not within F15's 75 minutes and 500 CPU-minutes: the sign-off's spec group ended OPEN (40 of 46
+items passed, every miss on the pending list) after 6221 s, the planted faults (one after another)
+OPEN after 85 s more (4 of 5 caught; ring_reset_never_holds pending), rlg_core's sign-off (beside
+pukar's) OPEN on its area row. Every loop corner locked, with every loop figure equal to the run of
+14fff4e. Wall minutes of that run's runs (eight side by side), as `.ci/run` printed them
+(`.ci/bench_minutes.py`, which judges nothing):
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop (1.99-2.21 us of whole-core transient a corner) | 5 | 369.6 | 80.1 (ff_cold) |
-| fit (the measurements, noise budget and the three loops with the controller) | 5 | 170.6 | 46.8 (ss_hot) |
-| ring (15 points) | 15 | 168.3 | 12.9 (fs, -40 C) |
-| spur (2.3 us from the realigned loop's rest, ss_hot) | 1 | 77.9 | 77.9 |
-| startup | 25 | 76.3 | 3.7 |
-| dcc | 125 | 68.5 | 0.6 |
-| pfdcp | 125 | 26.7 | 0.2 |
-| wingen | 3 | 12.7 | 5.2 |
-| vcbuf | 80 | 10.7 | 0.2 |
-| rlg_core's own run bench (`signoff/rlg_core.toml`) | 3 | 7.8 | 2.8 |
-| planted faults (wingen at ff_cold 4.4 of them) | 5 | 5.4 | 4.5 |
+| loop (1.99-2.21 us of whole-core transient a corner) | 5 | 295.8 | 64.6 (ff_cold) |
+| ring (15 points) | 15 | 159.2 | 12.0 (fs, -40 C) |
+| fit (the measurements, noise budget and the three loops with the controller) | 5 | 136.0 | 33.9 (ss_hot) |
+| dcc | 125 | 65.8 | 0.7 |
+| spur (2.3 us from the realigned loop's rest, ss_hot) | 1 | 61.3 | 61.3 |
+| startup | 25 | 56.1 | 2.9 |
+| pfdcp | 125 | 29.8 | 0.3 |
+| wingen (three corners, and ff_cold for N = 7 alone: the planted fault's row) | 4 | 9.6 | 3.4 |
+| vcbuf | 80 | 7.4 | 0.2 |
+| rlg_core's own run bench (`signoff/rlg_core.toml`) | 3 | 5.6 | 2.0 |
+| planted faults (wingen at ff_cold, N = 7, 1.2 of them) | 5 | 2.1 | 1.3 |
 | logic | 1 | 0.1 | 0.1 |
-| all | 401 | 1000.2 | |
+| all | 402 | 831.1 | |
 
-The CI run of 87cce7e before this round (the same machine, 2026-12-21): 137.7 minutes, 952.6
-CPU-minutes, 1038.8 run-minutes (loop 351.1 under KLU, ring 188.6, fit 185.8, dcc 88.2, startup
-84.0 in 26 runs, spur 71.6, pfdcp 27.3, wingen 14.1, vcbuf 10.4).
+The same machine ran the nearly same work 24 minutes slower the evening before: the CI run of
+14fff4e (2026-12-21, 19:50-22:00) took 130.3 minutes, 906.8 CPU-minutes and 1000.2 run-minutes
+(loop 369.6, its longest run 80.1; fit 170.6, ring 168.3, spur 77.9, startup 76.3, dcc 68.5, pfdcp
+26.7, wingen 12.7, vcbuf 10.7; the faults 5.4, 4.4 of them the wingen fault's three-N run). This
+round's cuts (the wingen fault's one N, the ring bench's first operating point) account for about
+4 minutes of the difference; the rest is the machine: the loop bench took 54.3-63.7 CPU-minutes of
+ngspice a corner against 60.8-71.0 the evening before, and its runs' wall time was 1.01 of their
+CPU time against 1.13. The run of 87cce7e (the same machine, 2026-12-21, afternoon): 137.7 minutes,
+952.6 CPU-minutes. CI's time on this machine is therefore not one figure: the same commit may take
+105 or 130 minutes.
 
-Time-outs (`signoff/pukar.toml`, `signoff/rlg_core.toml`, the loop's and spur's own pipes): in the
-run above the loop's ff_cold run (80.1 minutes) was just over half its 160 and rlg_core's run bench
-(2.8) over half its 5, every other run under half its time-out; after it, each is at least twice
-the longest run on this machine: ring 40, fit 120, loop 170 (its pipe 165), spur 240 (its pipe
-230), startup 8, wingen 12, rlg_core's run 6 minutes.
+Time-outs (`signoff/pukar.toml`, `signoff/rlg_core.toml`, the loop's and spur's own pipes): each
+at least twice the longest run on this machine in the runs of 14fff4e and f75114d: ring 40, fit 120,
+loop 170 (its pipe 165; the longest loop run 80.1 minutes, ff_cold, in the run of 14fff4e), spur 240
+(its pipe 230), startup 8, wingen 12, rlg_core's run 6 minutes. In the run of f75114d every run was
+under half its time-out (the loop's longest 64.6 of 170, rlg_core's run bench 2.0 of 6).
 
 What was cut (before-and-after runs at one point in the notes; the rule: every figure the bench
 prints equal to all its printed digits there, the sequence, checks and the kit's steps unchanged):
@@ -257,7 +262,10 @@ prints equal to all its printed digits there, the sequence, checks and the kit's
 - ring: run B ends at its last measured edge, about 1 % (`docs/notes/ci-time-ring.md`).
 - wingen: no op for the supply's value, the probes and the judged run halt after their last
   measured edge, 3-8 % (`docs/notes/ci-time-short-decks.md`); startup, dcc and pfdcp: no cut keeps
-  their figures.
+  their figures. The planted fault's target row runs N = 7 alone (the deck's parameter wn), whose
+  figures are the three-N run's: the fault's run at the sign-off's end 1.2 minutes in place of 4.4.
+- ring: the supply's value read from its source in place of a first operating point (about 1 %,
+  every figure equal at the six points of tt and ss_hot).
 - startup: the planted fault's row at ring_reset_holds' own tt 27 C point, one run fewer.
 - spur: 2.3 us of whole-core transient from the realigned loop's rest, in place of 3 us from a
   realignment-off acquisition (`docs/notes/spur-bench.md`, attempt 4); in the CI run above its
@@ -270,4 +278,14 @@ prints equal to all its printed digits there, the sequence, checks and the kit's
   Not taken: trtol, abstol, vntol and reltol (the loop's PFD error 1-4 ps, its power 5 %); KLU in
   the loop (the lock one period earlier, the peak error 4.6 ps, where a null 0 V source moved no
   figure); the ring's tuning without re-parses (16 % of a ring run; its figures moved in the sixth
-  and seventh digit) (`docs/notes/ci-time-solver-options.md`, `docs/notes/ci-time-ring.md`).
+  and seventh digit, and at tt -40 C its operating points failed), runs A, B, L and the drift of the
+  ring bench on one parse (vrr_settle_mv moved 2.7 %), a `.nodeset` for the fit bench's ring
+  points (no CPU saved, the ring's current moved 2.2e-5) (`docs/notes/ci-time-solver-options.md`,
+  `docs/notes/ci-time-ring.md`, `docs/notes/ci-time.md`).
+
+What the budget asks beyond such cuts (`docs/notes/ci-time.md`, The budget's arithmetic): the
+locked rows' benches alone (loop, fit, ring, spur, dcc, pfdcp) took 881.6 run-minutes in the run of
+14fff4e, 110 minutes of CI here before the project's own rows, and the whole core alone at the
+architecture's limits costs 326-459 CPU-minutes. F15's 75 minutes and 500 CPU-minutes need the
+block benches at about half their cost, or a cheaper whole core (its 1054 transistors: fcnt's 147
+idle in both whole-core decks, 196 in six kit flip-flops), or fewer runs in the lock.

@@ -28,7 +28,7 @@ F9 to F14 are the static-error and acquisition issues' work and are not built he
 
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
-| F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 170, spur 240, startup 8, wingen 12 minutes; the loop's and spur's pipes 165 and 230); `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; cuts that keep every printed figure: the fit bench's loops with the controller and ring points on one parse, the spur deck at 2.3 us from the realigned loop's rest, run B of the ring bench and wingen's tails, one start-up run fewer, KLU in four short decks, rlg_core's sign-off beside pukar's; the loop's RLG_EN at the controller's clock edge (`docs/notes/ci-time.md` and the bench notes it names) | clean-clone `.ci/run` of 14fff4e on this session's machine (2026-12-21, 19:50-22:00): 130.3 minutes and 906.8 CPU-minutes (137.7 and 952.6 for 87cce7e), 1000 run-minutes (loop 370, fit 171, ring 168, spur 78, startup 76, dcc 69); every loop corner locked; spec OPEN, every miss pending (README, CI time per bench) | open: CI's 120 minutes and F15's 75 minutes and 500 CPU-minutes are not met on this machine; the cuts that keep every printed figure came to about 4 % of the run-minutes; the largest lever left is the whole core's device count (`docs/notes/ci-time.md`, What is left) |
+| F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 170, spur 240, startup 8, wingen 12 minutes; the loop's and spur's pipes 165 and 230); `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; cuts that keep every printed figure: the fit bench's loops with the controller and ring points on one parse, the spur deck at 2.3 us from the realigned loop's rest, run B and the first operating point of the ring bench, wingen's tails, the wingen fault's row at one N, one start-up run fewer, KLU in four short decks, rlg_core's sign-off beside pukar's; the loop's RLG_EN at the controller's clock edge (`docs/notes/ci-time.md` and the bench notes it names) | clean-clone `.ci/run` of f75114d on this session's machine (2026-12-22, 01:47-03:33): 106.0 minutes and 816.3 CPU-minutes, 831 run-minutes (loop 296, ring 159, fit 136, dcc 66, spur 61, startup 56), every run under half its time-out; the same machine ran 14fff4e (nearly the same work) in 130.3 minutes and 906.8 CPU-minutes the evening before; every loop corner locked; spec OPEN, every miss pending (README, CI time per bench) | open: within CI's 120 minutes in that run, not within F15's 75 minutes and 500 CPU-minutes; the locked rows' benches alone took 110 minutes of CI in the run of 14fff4e: the budget needs block benches at about half their cost, a cheaper whole core or fewer runs in the lock (`docs/notes/ci-time.md`, The budget's arithmetic) |
 
 ## Second review
 

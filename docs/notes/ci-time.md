@@ -124,6 +124,21 @@ Tried, not taken:
   machine (56.4 against 54.5 s) and the ring's supply current moved by up to 2.2e-5, outside the
   bound. Not taken.
 
+## The third round's CI run
+The clean-clone `.ci/run` of f75114d on this machine (2026-12-22, 01:46:44-03:32:43, nothing else
+running): 106.0 minutes and 816.3 CPU-minutes, 831.1 run-minutes (loop 295.8, its longest run 64.6;
+ring 159.2, fit 136.0, dcc 65.8, spur 61.3, startup 56.1, pfdcp 29.8, wingen 9.6 in four runs,
+vcbuf 7.4, rlg_core's run 5.6, the faults 2.1); EXIT 0, the spec group OPEN after 6221 s with every
+miss pending, the faults after 85 s more (275 s in the run of 14fff4e). Every loop figure equal to
+the run of 14fff4e (band, lock and RLG_EN times, PFD error, power at all five corners).
+The work differs from the run of 14fff4e by about 4 minutes (the wingen fault's two N, about 1 %
+of the ring bench), yet the run took 24 minutes less: the loop bench's ngspice took 54.3-63.7
+CPU-minutes a corner against 60.8-71.0, and a loop run's wall time was 1.01 of its CPU time against
+1.13. The same machine (the same processor, 8 cores, nothing else of this project running) thus
+gives CI times about 20 % apart from one evening to the next: its speed, not the project, sets
+whether a run ends at 106 or 130 minutes. The run is within CI's 120 minutes and under half of every
+time-out, not within F15's 75 minutes and 500 CPU-minutes.
+
 ## The budget's arithmetic
 Run-minutes of the CI run of 14fff4e on this machine, by what sets them:
 - the locked rows' benches: loop 369.6, fit 170.6, ring 168.3, spur 77.9, dcc 68.5, pfdcp 26.7:
