@@ -155,7 +155,12 @@ half of what they do, or the whole core to cost less a microsecond, not cuts of 
 Neither is a change of CI settings:
 - the whole core's device count: 1054 PSP transistors evaluated at every Newton iteration (IHP's
   PSP through OSDI has no bypass: an idle device costs what a switching one does). fcnt's 147 are
-  idle in both whole-core decks (the loop bench searches the band by timing A1); the six kit
+  idle in both whole-core decks (the loop bench searches the band by timing A1), and they cost
+  their share: a 40 ns piece of the loop deck at tt (the CI run of 14fff4e's deck, RST released at
+  5 ns, `tran 10p 40n 0 50p`, run by hand on 2026-12-22 with the machine otherwise idle, each
+  variant twice side by side) took 51.0 s of transient analysis (43.7 s device load, 4825 Newton
+  iterations) with the core as it is and 43.8-44.4 s (37.5-38.0 s, 4837 iterations) with fcnt's
+  instance left out of a copy of pukar_core: 13.6 % less for 13.9 % of the transistors. The six kit
   flip-flops of the PFD, the divider's retime and phalign (sg13g2_dfrbpq_1, 32 transistors, and
   sg13g2_dfrbp_1, 34) are 196. Flip-flops of the lksense kind (nine-transistor TSPC stages) with a
   reset and a keeper on the held node come to about 17 each: about 90 transistors fewer, 8-9 % of
