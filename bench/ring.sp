@@ -83,9 +83,9 @@ crefi refi 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.na1) v(xdut.na1b) v(xdut.vr) v(xdut.vrr) v(xdut.ji) v(xdut.jib) v(a3b) v(refd) v(refi) i(vdd) i(vib)
 * the supply's value read from its source: an operating point here read the same 1.2 V after a
-* gmin stepping, and fed nothing else (each run below starts from a re-parse)
+* gmin stepping, and fed nothing else (each run below starts from a re-parse, which drops any
+* save list, so none is given here)
 setplot const
 let vddv = @vdd[dc]
 let vrg = 0.74*vddv
