@@ -569,6 +569,22 @@ foreach s {-1 1} {
     hook 8 $s B $hs 0
     hook 9 $s B $hs 0
 }
+# r1 and r1b's own load (XCR1, XCR1B): a MIM over row 6's tap on each side, its plate clear of the
+# vrr decap over the column (|x| < 14.73) and of the bank's node stack, its top plate on TopMetal1
+# to the bank's node pad, its bottom plate by a Metal5 tab to the VDD strap (Metal3) beside it,
+# below r1's Metal4 hook line, mirror-equal
+set CRW 2.2; set CRL 4.4
+set cr1 [gen "c$CRW/$CRL" cap_cmim "w $CRW l $CRL"]
+foreach s {-1 1} {
+    set y [ry 6]
+    set xc [expr {$s * ($BE - 1.43)}]
+    place $cr1 $xc [expr {$y + 5.7}]
+    R m6 $xc [expr {$y + 4.8}] [expr {$s * ($BE + 1.0)}] [expr {$y + 6.6}]
+    set xv [expr {$s * ($TE + $TW / 2.0)}]
+    set yv [expr {$y + 3.9}]
+    R m5 $xv [expr {$yv - 0.2}] [expr {$xc - $s * 1.0}] [expr {$yv + 0.2}]
+    V via4 $xv $yv; V via3 $xv $yv
+}
 # a4 runs on up into the switch row (reset XMRD)
 line -1 B [expr {[ry 2] + 3.0}] [expr {$y4 + $h4 - 0.5}]
 # crossings: the left B line to the right A line at yc, the right B line to the left A line
