@@ -65,7 +65,7 @@ not built stand in `signoff/pending`, with their reasons.
 | band_step <= 5 % | 4.55 % worst (ss_hot, -40 C) | ring bench, 15 points (extracted, signoff sim) | met |
 | band_overlap >= 3 % | 4.67 % worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
 | realign_beta 0.6-0.9 (D3, D7, F4) | 0.654-0.846, REF running | ring bench, 15 points (extracted, signoff sim) | met |
-| replica_offset within +-40 ps (second review, case 1) | -58.3 ps (ss_hot, 125 C) to +3.3 ps (sf, -40 C); -40.6 at ss_hot 27 C and -40.9 at fs 125 C also outside (the schematic with its wiring allowance: -30.4 to +23.7) | ring bench, 15 points (extracted, signoff sim) | missed at 3 of 15 points: a1's drawn wiring is heavier than the replica's (`docs/notes/rlg_core-extracted-offset.md`); pending |
+| replica_offset within +-40 ps (second review, case 1) | -32.4 ps (ss_hot, 125 C) to +25.2 ps (sf, -40 C), the replica's r1/r1b loaded as a1 (fbbb94f) | ring bench, 15 points (extracted, signoff sim of fbbb94f, 2026-12-22) | met (`docs/notes/rlg_core-extracted-offset.md`, attempt 2) |
 | ring_drift 6-12 % (D5, F2; project row) | 7.65-9.39 % | ring bench, 15 points (extracted, signoff sim) | met |
 | bw_off 0.8-3 MHz (model) | 1.64-2.68 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners (extracted, CI run of 2026-12-21: the extracted Kvco needs no new R1, C1, C2, Icp) | met |
 | pm_off >= 55 deg (model) | 58.5 deg worst | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |

@@ -30,3 +30,39 @@ Fixes not yet tried (the next attempts): the same fixed load on the replica's r1
 cap_cmim of about 12-20 fF each, drawn in row R1), so that the replica's second stage carries what
 stage 4 carries; or a shorter a1/a1b line (the switch row moved next to stage 4). Either needs the
 layout and the schematic changed together, and the 15 points run again.
+
+## Attempt 2: r1 and r1b carry the load that the a1 line adds (the design review, F10)
+
+Change (commit fbbb94f): a fixed MIM on each of the replica's second-stage nodes r1 and r1b (XCR1,
+XCR1B: 2.2 x 4.4 um of cap_cmim to VDD, about 15 fF with its TopMetal1 strap), drawn over row 6's tap
+on each side, mirror-equal, its top plate joined to the bank's node pad on TopMetal1 and its bottom
+plate tabbed on Metal5 to the VDD strap beside it. r1 is the replica's copy of a4b
+(r0 -> r1 -> ji copies a3b -> a4b -> a1); a4b and r1 carried the same drawn wiring (25.1 and 25.2
+fF), while na1 carried 20 fF more than a ring node and ji (driven by the 2.5 x injector stage)
+about 23 fF more, worth about 9 fF on a ring-stage node. The extracted r1 and r1b now carry 26.3
+and 26.6 fF of wiring besides the MIM. The first two draws shorted: a MIM placed over the column's
+middle merged with XCRR's sixteenth cap there (|x| < 14.73 um, rows 6-9), which LVS showed as the
+top plates of r1, r1b and a well on one net and as MOSFETs missing (parallel devices counted once);
+the caps now sit clear of it. DRC and LVS clean, area unchanged (`signoff run
+signoff/rlg_core.toml`). The caps are open at DC, so every operating point is the earlier design's.
+
+Runs (`signoff sim signoff/pukar.toml ring`, extracted rlg_core, 2026-12-22):
+- ss_hot, three points: offset -58.3 -> -32.4 ps at 125 C, -40.6 -> -14.7 at 27 C, -25.3 -> +0.9 at
+  -40 C; beta 0.648-0.683; fmin, fmax, overlap, step and drift equal to the earlier run to every
+  printed digit (the replica does not load the ring);
+- all 15 points (run m_ring):
+
+  | point | -40 C | 27 C | 125 C |
+  |---|---|---|---|
+  | tt | +24.5 | +11.9 | -9.4 |
+  | ss_hot | +0.9 | -14.7 | -32.4 |
+  | ff_cold | -23.0 | +4.1 | -5.8 |
+  | sf | +25.2 | +20.2 | +0.5 |
+  | fs | +21.9 | +5.0 | -19.2 |
+
+  replica_offset met at all 15 points (-32.4 to +25.2 ps); beta 0.648-0.846; ring_fmin 320.2, ring_fmax
+  576.6 MHz, overlap 4.67 %, step 4.55 %, drift 7.65-9.39 %, all met as before.
+
+The loop bench was not run on this commit alone: it ran at the five corners with attempt 1 of
+`docs/notes/rlg_core-clkr.md` on top of it (locked at all five; that note), and the whole of
+`.ci/run` on this commit was not completed in the session that made it.

@@ -1,0 +1,73 @@
+# rlg_core: clk_ref from its own buffer, and equal loads on REFD and A3B (the design review, F11)
+
+## Failure
+The plan routed the controller's clock clk_ref from REFD. REFD is also the PFD's reference, and the
+PFD locks when REFD and the divider's edge (from A3B) coincide, so whatever REFD drives moves the
+lock point against the realignment point, as the replica offset r does (about 1.5-2 ps a fF by
+the review's estimate). In the product REFD then drove the controller's clock tree, which no bench
+loaded, while the ring bench measured r with 10 fF on REFD and on A3B.
+
+## Attempt 1 (branch `clkr`, commit 25b238c; not merged: one ring point's operating point fails)
+- rlg_core has a pin CLKR: its own inverter (XMR4N/XMR4P, 1 and 2 um) on rn, the first node of the
+  refbuf's full-swing REF copy, ahead of the replica stages; CLKR rises with REF. pukar_core passes
+  it out as the port CLKR, and docs/controller.md takes clk_ref from it. REFD drives only the pfd's
+  reference input and lksense. In the layout the inverter is two more devices in the refbuf row
+  (its height grows by one channel track: 32,395 um2 against 32,146).
+- REFD and A3B carry equal loads. The charge that a rising edge draws, over VDD, at tt, 27 C
+  (a deck of the blocks alone, ideal 40 ps edges: A3B at 400 MHz into the divider at N = 8 and
+  wingen; REFD at 50 MHz into the pfd and lksense, 2026-12-22):
+
+  | pin | loads | charge / VDD |
+  |---|---|---|
+  | A3B | divider, wingen | 17.66 fF (15.6-21.3 over the divider's eight edges) |
+  | REFD | pfd, lksense | 11.94 fF |
+  | REFD | pfd, lksense, a kit inverter sg13g2_inv_1 as dummy | 15.68 fF |
+  | REFD | the same with sg13g2_inv_2 | 18.66 fF |
+  | REFD | pfd, lksense, dummy inverter 1.26 / 1.91 um (two fingers each) | 17.66 fF |
+
+  The dummy (XMDN, XMDP in `ip/pfd.spice`, on the pfd's REF input; its output drives nothing) is
+  the last row's.
+- The ring bench loads A3B and REFD with 17.7 fF each (the core's own loads, as charge) and CLKR with
+  20 fF, the controller's clock input until its flow is built; the loop and spur decks load CLKR
+  with the same 20 fF and clock the controller (the bench's sources for ALIGN, PRESET, CPEN, GEAR,
+  RLG_EN) from CLKR's rising edges. The other rlg_core fixtures (fit, noise, wingen, startup, the
+  run bench) load CLKR with 20 fF.
+
+## Runs of attempt 1 (2026-12-22, on top of the replica's r1 load, `docs/notes/rlg_core-extracted-offset.md`, attempt 2)
+- `signoff run signoff/rlg_core.toml`: DRC, LVS and extraction pass; area 32,395 um2.
+- `signoff sim ... wingen --corner tt --at wn=7`, `startup --corner tt --at temp=27`: every row met
+  (wingen_close 263.7 ps; ring_startup 99.20 %).
+- The loop bench at the five corners (`signoff sim ... loop`, one run each side by side): locked at
+  all five.
+
+  | corner | band | lock with realignment off complete | judged PFD error mean / peak | a1's pre-window error | pull at a1 | power | ngspice CPU-minutes |
+  |---|---|---|---|---|---|---|---|
+  | tt | 14 | 1.0292 us | 40.4 / 53.2 ps | 9.33 ps | -10.8 ps | 2.695 mW | 60.3 |
+  | ss_hot | 8 | 1.1095 us | 25.6 / 31.7 ps | 43.7 ps | +9.5 ps | 2.279 mW | 57.9 |
+  | ff_cold | 24 | 0.8890 us | 4.3 / 16.9 ps | 39.1 ps | +10.9 ps | 3.350 mW | 64.4 |
+  | sf | 16 | 0.9092 us | 54.6 / 70.0 ps | 5.97 ps | -17.4 ps | 2.815 mW | 58.2 |
+  | fs | 13 | 0.8893 us | 38.7 / 46.5 ps | 7.54 ps | -12.0 ps | 2.650 mW | 54.9 |
+
+- The design review's F11 run: the loop at tt with 40 fF more on CLKR (`PUKAR_CLKR_EXTRA_FF=40`):
+  locked; a1's pre-window error 8.35 ps against 9.33 (0.98 ps, within the 2 ps asked); the lock with
+  realignment off complete two reference periods later (1.0692 us), the controller's edges moving
+  with CLKR's.
+- The ring bench at its 15 points: offset_ps -33.1 (ss_hot 125 C) to +23.7 ps (tt -40 C) at 14 of
+  them, beta 0.646-0.846; at ss_hot -40 C one tuning run's operating point failed dynamic gmin,
+  true gmin and source stepping (the run after band 18's centre-window run) and ngspice's
+  transient operating point did not end within the bench's 40 minutes. The two MOSFETs that the
+  CLKR inverter adds are the only change to the ring bench's DC circuit (the caps are open at DC):
+  its tuning operating points are marginal (docs/notes/ci-time-ring.md: a quarter of them need
+  gmin stepping), and this one tipped over. Not merged: the ring bench must find that operating
+  point first (a start state for the refbuf's nodes in the deck's `.ic`, or the inverter's state
+  held), then the 15 points again.
+
+  offset_ps (beta) of attempt 1 at the ring bench's points:
+
+  | point | -40 C | 27 C | 125 C |
+  |---|---|---|---|
+  | tt | +23.7 (0.765) | +11.4 (0.773) | -10.0 (0.803) |
+  | ss_hot | no value (time-out) | -15.2 (0.680) | -33.1 (0.646) |
+  | ff_cold | -23.3 (0.846) | +3.4 (0.831) | -6.5 (0.844) |
+  | sf | +23.6 (0.780) | +19.4 (0.770) | +0.1 (0.793) |
+  | fs | +21.5 (0.748) | +4.5 (0.771) | -19.5 (0.804) |
