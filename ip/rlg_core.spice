@@ -263,9 +263,9 @@ XBR1  r1  B4 B3 B2 B1 B0 VSS rlg_bank
 XBR1B r1b B4 B3 B2 B1 B0 VSS rlg_bank
 XTR1  r1  tr1  VDD VSS rlg_tap
 XTR1B r1b tr1b VDD VSS rlg_tap
-* r1/r1b's own load: the drawn a1/a1b lines carry about 20 fF more than a4b and the replica's
-* nodes (docs/notes/rlg_core-extracted-offset.md); 2.2 x 4.4 um of MIM (about 15 fF with its strap) on
-* r1 and r1b delays the replica's second stage by that much of a stage, so ji lands with a1
+* r1/r1b's own load: the drawn a1/a1b lines carry about 20 fF more than the other ring nodes
+* (docs/notes/rlg_core-extracted-offset.md); 2.2 x 4.4 um of MIM (about 15 fF with its strap) on
+* r1 and r1b delays the replica's second stage by that share of a stage, so ji lands with a1
 XCR1  r1  VDD cap_cmim w=2.2u l=4.4u
 XCR1B r1b VDD cap_cmim w=2.2u l=4.4u
 
