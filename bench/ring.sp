@@ -28,10 +28,21 @@
 *   edge not found failing beta and offset_ps), L (REF running, the measured windows).
 * The corner supplies models, temperature and .param vdd. IB is the bias cell's IB1 (the
 * constant-gm cell, ip/bias.spice, on its own supply so that i(vdd) is rlg_core's alone); its
-* other outputs sink into 0.6 V, as into their consumers' diodes. Pins carry 10 fF (2-4 kit-cell inputs).
+* other outputs sink into 0.6 V, as into their consumers' diodes. Pins carry 10 fF (2-4 kit-cell inputs),
+* but A3B and REFD carry the core's own loads, which set the lock point against the realignment point
+* (review F11): 17.7 fF each, the charge over VDD that an edge draws from the divider and wingen (A3B)
+* and from the PFD with its dummy and lksense (REFD) at tt, 27 C (docs/notes/rlg_core-clkr.md); CLKR
+* carries 20 fF, the controller's clock input until its flow is built.
 * KLU, ngspice's other sparse solver, with 21 values at tt's three temperatures equal to Sparse's to every printed digit
 * (docs/notes/ci-time-solver-options.md)
 .option klu
+* Operating points: at ss, -40 C a node between a bank capacitor and its open switch is held by
+* leakage alone, and the tuning runs' points (ring nodes held by .ic) failed plain Newton, dynamic
+* and true gmin stepping and source stepping, after which ngspice's transient operating point ran on
+* past the bench's time-out (docs/notes/rlg_core-clkr.md, attempt 2). 10 GOhm from every node to
+* ground (0.1 nA a volt, far below every device's current here) and spice3 gmin stepping in 100
+* steps find every point of the 15.
+.option rshunt=1e10 gminsteps=100
 .include ../ip/rlg_core.spice
 .include ../ip/bias.spice
 
@@ -67,19 +78,22 @@ vi2 ib2 0 0.6
 vi3 ib3 0 0.6
 vi4 ib4 0 0.6
 vi5 ib5 0 0.6
-xdut ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
+xdut ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi clkr vdd 0 rlg_core
 ca1 a1 0 10f
 ca1b a1b 0 10f
 ca2 a2 0 10f
 ca2b a2b 0 10f
-ca3b a3b 0 10f
+ca3b a3b 0 17.7f
 ca4 a4 0 10f
-crefd refd 0 10f
+crefd refd 0 17.7f
 crefi refi 0 10f
+cclkr clkr 0 20f
 
 * start each transient from a running state: ring nodes set as at an a1 rising edge,
-* the shared node vr and the follower vrr at the value the previous run settled to
+* the shared node vr and the follower vrr at the value the previous run settled to; the reference
+* buffer's logic nodes as REF low holds them at every start (REF's first edge comes later)
 .ic v(xdut.na1)=0 v(xdut.na1b)={vr0} v(xdut.na2)={vr0} v(xdut.na2b)=0 v(xdut.na3)=0 v(xdut.na3b)={vr0} v(xdut.na4)={vr0/2} v(xdut.na4b)={vr0/2} v(xdut.vr)={vr0} v(xdut.vrr)={vr0}
++ v(xdut.rn)={vdd} v(xdut.rp)=0 v(xdut.rn2)={vdd} v(clkr)=0
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ vi2 ib2 0 0.6
 vi3 ib3 0 0.6
 vi4 ib4 0 0.6
 vi5 ib5 0 0.6
-xdut 0 vctrl 0 b4 b3 b2 b1 b0 ib rst 0 a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
+xdut 0 vctrl 0 b4 b3 b2 b1 b0 ib rst 0 a1 a1b a2 a2b a3b a4 refd refi clkr vdd 0 rlg_core
 * pins carry 10 fF (2-4 kit-cell inputs)
 ca1 a1 0 10f
 ca1b a1b 0 10f
@@ -33,6 +33,7 @@ ca3b a3b 0 10f
 ca4 a4 0 10f
 crefd refd 0 10f
 crefi refi 0 10f
+cclkr clkr 0 20f
 
 .control
 set num_threads=1

@@ -65,7 +65,7 @@ xl5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=2u
 vib ib1 ib 0
 vmr vdd vddr 0
 bvc vctrl 0 v = v(vcmid) + {dcpd}*(0.65*v(vdd) - v(vcmid))
-xdut ref vctrl win b4 b3 b2 b1 b0 ib rst pd a1 a1b a2 a2b a3b a4 refd refi vddr 0 rlg_core
+xdut ref vctrl win b4 b3 b2 b1 b0 ib rst pd a1 a1b a2 a2b a3b a4 refd refi clkr vddr 0 rlg_core
 ca1 a1 0 10f
 ca1b a1b 0 10f
 ca2 a2 0 10f
@@ -74,6 +74,7 @@ ca3b a3b 0 10f
 ca4 a4 0 10f
 crefd refd 0 10f
 crefi refi 0 10f
+cclkr clkr 0 20f
 
 .control
 set num_threads=1

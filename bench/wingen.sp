@@ -107,7 +107,7 @@ RHD hold 0 1g
 BHD 0 hold I = 10m*(1 - v(hold))*0.5*(1 + tanh((2*v(lout) - {vdd}/2)/0.04)) - 50u*0.5*(1 + tanh((v(hold) - 0.05)/0.01))
 BREF ref 0 V = {pm} > 0.5 ? v(refstep) : {vdd}*(1 - (1 - 2*v(lout)/{vdd})*0.5*(1 - tanh((v(hold) - 0.5)/0.01)))
 
-XDUT ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi vdd 0 rlg_core
+XDUT ref vctrl win b4 b3 b2 b1 b0 ib 0 0 a1 a1b a2 a2b a3b a4 refd refi clkr vdd 0 rlg_core
 XDIV a3b nsel1 nsel0 eoc divrt vddl 0 divider
 XWIN a3b eoc refi rlg_en win vddl 0 wingen
 CA1 a1 0 10f
@@ -118,6 +118,7 @@ CA3B a3b 0 5f
 CA4 a4 0 10f
 CREFD refd 0 10f
 CREFI refi 0 5f
+CCLKR clkr 0 20f
 CEOC eoc 0 5f
 CDIV divrt 0 5f
 * the time as a node, for the halts (isolated: no load, no breakpoint)

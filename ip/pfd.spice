@@ -32,4 +32,12 @@ XFD dnq dnn FB VDD rst VDD VSS sg13g2_dfrbp_1 $ down flop, D high
 XID1 DNB dnq VDD VSS sg13g2_inv_1 $ DNB: off-path switch, first
 XID2 DN DNB VDD VSS sg13g2_inv_1 $ DN: output switch, one stage later
 XNR rst upq dnq VDD VSS sg13g2_nand2_1 $ reset when both are high
+* REF's dummy load (review F11): REF (REFD) and A3B must draw equal charge, so that a load does
+* not move the lock point against the realignment point. A3B's loads (the divider at N = 8 and
+* wingen) draw 17.66 fF x VDD an edge at tt, 27 C; REF's (this cell and lksense) 11.94 fF. An
+* inverter of 1.26 / 1.91 um, two fingers each, makes up the 5.72 fF (REF's loads with it:
+* 17.66 fF; a deck of the blocks with ideal 40 ps edges, docs/notes/rlg_core-clkr.md). Its
+* output drives nothing.
+XMDN refdm REF VSS VSS sg13_lv_nmos w=1.26u l=0.13u ng=2
+XMDP refdm REF VDD VDD sg13_lv_pmos w=1.91u l=0.13u ng=2
 .ends

@@ -15,14 +15,17 @@
 *        GATE       frequency-count gate
 *        OEN        output clock enable (corrector and buffer)
 *        CLK_ADC    the ADC's sampling clock (0.5 pF outside)
+*        CLKR       clk_ref, the controller's clock: the reference buffer's own copy of REF, rising
+*                   with it, ahead of the replica (review F11; never REFD)
 *        LK SLIP_UP SLIP_DN VC_HI VC_LO C7..C0  status to the controller
 .subckt pukar_core REF NSEL1 NSEL0 B4 B3 B2 B1 B0 RLG_EN PRESET CPEN GEAR PD RST ALIGN GATE OEN
-+ CLK_ADC LK SLIP_UP SLIP_DN VC_HI VC_LO C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS
++ CLK_ADC CLKR LK SLIP_UP SLIP_DN VC_HI VC_LO C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS
 * bias: IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators, IB5 vcbuf; window references
 xbias PD ib1 ib2 ib3 ib4 ib5 vclo vcmid vchi VDD VSS bias
 * the realigned ring with its band bank, vti, replica, injector, switches and reference buffer
-xrlg REF vctrl win B4 B3 B2 B1 B0 ib1 rstr PD a1 a1b a2 a2b a3b a4 refd refi VDD VSS rlg_core
-* PFD: reference (refd, through its matched ref flop) against the retimed divider output
+xrlg REF vctrl win B4 B3 B2 B1 B0 ib1 rstr PD a1 a1b a2 a2b a3b a4 refd refi CLKR VDD VSS rlg_core
+* PFD: reference (refd, through its matched ref flop) against the retimed divider output; refd
+* drives only the PFD (with its dummy) and lksense, the load that a3b carries (review F11)
 xpfd refd divrt up upb dn dnb VDD VSS pfd
 xcp up upb dn dnb CPEN GEAR vctrl ib2 VDD VSS cp
 xlpf vctrl PRESET GEAR vcset VDD VSS lpf

@@ -117,7 +117,7 @@ XMP2 OUT m VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * ---------------------------------------------------------------------------
 * RST high holds the ring (a1 low, a1b high); PD high turns the whole vti off (review F1).
-.subckt rlg_core REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI VDD VSS
+.subckt rlg_core REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI CLKR VDD VSS
 
 * --- vti: VCTRL and IB to the ring current --------------------------------
 * IB (10 uA) sinks in a diode NMOS; long L for matching and low flicker
@@ -234,13 +234,20 @@ XCRR vrr VSS cap_cmim w=28.25u l=28.25u m=16
 * --- refbuf -------------------------------------------------------------------
 * REF (50 MHz, full swing) to complementary logic, then three ring-like stages on
 * vrr: r000 and r00 only shape the edge as a ring node's; r0 stands for a3b. REFD
-* is r0's tap, the same buffer as A3B's on a3b, so at lock a3b and r0 coincide.
+* is r0's tap, the same buffer as A3B's on a3b, so at lock a3b and r0 coincide; REFD drives
+* only the PFD's reference and lksense (with the PFD's dummy, the load that A3B carries).
 XMR1N rn  REF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMR1P rn  REF VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMR2N rp  rn  VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMR2P rp  rn  VDD VDD sg13_lv_pmos w=4u l=0.13u
 XMR3N rn2 rp  VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMR3P rn2 rp  VDD VDD sg13_lv_pmos w=4u l=0.13u
+* CLKR: the controller's clock (clk_ref) from its own inverter on rn, ahead of the replica
+* stages (review F11): its load never reaches REFD or the replica. Rises with REF. The kit's
+* inv_1 size: drives the controller's clock input (20 fF) in about 60 ps, and adds rn no more
+* load than XMR2's gate does
+XMR4N CLKR rn VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMR4P CLKR rn VDD VDD sg13_lv_pmos w=2u l=0.13u
 * r000 = inv(rn2) rises with REF; fixed 150 fF (a mid-band ring node) each side
 XR000 rn2 rp r000 r000b vrr VSS rlg_stg
 XC000 r000 VSS cap_cmim w=10u l=10u

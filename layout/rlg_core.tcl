@@ -607,11 +607,12 @@ proc cross {rfrom rto yc} {
 cross 2 3 [expr {[ry 2] + 8.0}]
 cross 8 7 [expr {[ry 7] + 8.0}]
 cross 9 8 [expr {[ry 8] + 8.0}]
-# the refbuf inverters on top: REF -> rn -> rp -> rn2; rn2 into R000's I (left A), rp into IB
+# the refbuf inverters on top: REF -> rn -> rp -> rn2; rn2 into R000's I (left A), rp into IB;
+# CLKR's own inverter on rn (the controller's clock, review F11)
 set y10 [expr {[ry 9] + $H}]
 set rb [drow [expr {-$E}] $y10 \
-    [list {1 0.13 1 rn REF VSS} {2 0.13 1 rp rn VSS} {2 0.13 1 rn2 rp VSS}] \
-    [list {2 0.13 1 rn REF VDD} {2 0.13 2 rp rn VDD} {2 0.13 2 rn2 rp VDD}] VDD \
+    [list {1 0.13 1 rn REF VSS} {2 0.13 1 rp rn VSS} {2 0.13 1 rn2 rp VSS} {1 0.13 1 CLKR rn VSS}] \
+    [list {2 0.13 1 rn REF VDD} {2 0.13 2 rp rn VDD} {2 0.13 2 rn2 rp VDD} {2 0.13 1 CLKR rn VDD}] VDD \
     [dict create rn2 [tx -1 A] rp [tx 1 A]]]
 set h10 [lindex $rb 0]
 foreach s {-1 1} {
@@ -656,6 +657,7 @@ foreach {r s name wt} [list 3 -1 A1 $Wt 3 1 A1B $Wt 0 -1 A2 $Wt 0 1 A2B $Wt 1 1 
 set pin(WIN) [list m3 [expr {[dict get [lindex $sw 2] WIN] - 0.15}] [expr {$y4 + 1.0}] [expr {[dict get [lindex $sw 2] WIN] + 0.15}] [expr {$y4 + 1.4}]]
 set pin(RST) [list m3 [expr {[dict get [lindex $sw 2] RST] - 0.15}] [expr {$y4 + 1.0}] [expr {[dict get [lindex $sw 2] RST] + 0.15}] [expr {$y4 + 1.4}]]
 set pin(REF) [list m3 [expr {[dict get [lindex $rb 2] REF] - 0.15}] [expr {$y10 + 1.0}] [expr {[dict get [lindex $rb 2] REF] + 0.15}] [expr {$y10 + 1.4}]]
+set pin(CLKR) [list m3 [expr {[dict get [lindex $rb 2] CLKR] - 0.15}] [expr {$y10 + 1.0}] [expr {[dict get [lindex $rb 2] CLKR] + 0.15}] [expr {$y10 + 1.4}]]
 
 # =============================================================================================
 # vti, the vrr follower, power-down: three device rows right of the column (under XCRR).
@@ -861,7 +863,7 @@ foreach n {VCTRL IB PD} { set x [dict get $bsp $n]; set pin($n) [list m3 [expr {
 set pin(VDD) [list m3 $xp0 [expr {$ytp + 0.3}] [expr {$xp0 + 4.0}] [expr {$ytp + 2.3}]]
 set pin(VSS) [list m1 [expr {$XR - 0.8}] 0 [expr {$XR + 0.5}] 4.0]
 set portn 0
-foreach n {REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI VDD VSS} { P $n {*}$pin($n) }
+foreach n {REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI CLKR VDD VSS} { P $n {*}$pin($n) }
 select top cell
 puts "rlg_core bbox (um): [box values]"
 puts "ROWS $rowy ycs $ycs yrr $yrr"

@@ -346,7 +346,7 @@ xd2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u
 xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
 xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
 xd5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=1u
-xdut lo vctrl lo b4 b3 b2 b1 b0 ib lo lo a1 a1b a2 a2b a3b a4 refd refi vddr 0 rlg_core
+xdut lo vctrl lo b4 b3 b2 b1 b0 ib lo lo a1 a1b a2 a2b a3b a4 refd refi clkr vddr 0 rlg_core
 ca1 a1 0 10f
 ca1b a1b 0 10f
 ca2 a2 0 10f
@@ -355,6 +355,7 @@ ca3b a3b 0 15f
 ca4 a4 0 10f
 crefd refd 0 10f
 crefi refi 0 10f
+cclkr clkr 0 20f
 .ic v(xdut.na1)=0 v(xdut.na1b)={{vr0}} v(xdut.na2)={{vr0}} v(xdut.na2b)=0 v(xdut.na3)=0 v(xdut.na3b)={{vr0}}
 + v(xdut.na4)={{vr0/2}} v(xdut.na4b)={{vr0/2}} v(xdut.vr)={{vr0}}
 """

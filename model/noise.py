@@ -703,7 +703,7 @@ xd2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u
 xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
 xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
 xd5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=1u
-xdut ref vctrl lo b4 b3 b2 b1 b0 ib hi lo a1 a1b a2 a2b a3b a4 refd refi vddr 0 rlg_core
+xdut ref vctrl lo b4 b3 b2 b1 b0 ib hi lo a1 a1b a2 a2b a3b a4 refd refi clkr vddr 0 rlg_core
 ca1 a1 0 10f
 ca1b a1b 0 10f
 ca2 a2 0 10f
@@ -712,6 +712,7 @@ ca3b a3b 0 15f
 ca4 a4 0 10f
 crefd refd 0 10f
 crefi refi 0 10f
+cclkr clkr 0 20f
 """
         # REF as the loop bench's reference: 100 ps edges
         drive = f"vref ref 0 pwl(0 0 1n 0 1.1n {vdd})\n"

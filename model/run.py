@@ -11,7 +11,7 @@ VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the last two)
 reference periods (phalign stops the ring at its end of count and restarts it from the reference);
 VCTRL released from VC_MID with the pump on in its acquisition gear (GEAR: 9 x Icp, R1/3) and the
 reference at a phase the bench does not choose; realignment off until the PFD error has stayed
-within +-100 ps for 32 periods, then on with GEAR low at the controller's next clock edge (REFD), as
+within +-100 ps for 32 periods, then on with GEAR low at the controller's next clock edge (CLKR), as
 the controller moves them; the last 50 periods judged. It prints, as
 `name = number`: the search's steps, locked, locked_off, the PFD error, the ring's pre-realignment
 error at a1 (review D1), the window's lead on a1 in the core (F6), power.
@@ -227,7 +227,10 @@ vgate gate 0 0
 voen oen 0 {vdd}
 * the ADC's sampling input
 cadc clk_adc 0 0.5p
-xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset cpen gear pd rst align gate oen clk_adc lk slip_up slip_dn vc_hi vc_lo
+* clk_ref (CLKR) into the controller: its clock input, 20 fF until the controller's flow is built; the
+* bench's controller sources move on its rising edges
+cclkr clkr 0 20f
+xcore ref nsel1 nsel0 b4 b3 b2 b1 b0 rlg_en preset cpen gear pd rst align gate oen clk_adc clkr lk slip_up slip_dn vc_hi vc_lo
 + c7 c6 c5 c4 c3 c2 c1 c0 vdd 0 pukar_core
 * 10 GOhm from every node to ground: the lean flip-flops' dynamic nodes float at DC, and without it the
 * operating point of the whole core fails gmin and source stepping (docs/notes/loop-operating-point.md);
@@ -272,7 +275,7 @@ def divider_rest(corner, vdd, nsel1, nsel0):
     return ".ic " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)) + "\n"
 
 LOOP_SAVES = ["v(xcore.vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.win)", "v(xcore.a1)", "v(xcore.refi)",
-              "v(xcore.refd)", "i(vdd)", "v(lk)", "v(rlg_en)", "v(gear)", "v(xcore.xrlg.na1)", "v(xcore.xrlg.vr)"]
+              "v(xcore.refd)", "v(clkr)", "i(vdd)", "v(lk)", "v(rlg_en)", "v(gear)", "v(xcore.xrlg.na1)", "v(xcore.xrlg.vr)"]
 
 # The bench's schedule, in one transient of at most T_BUDGET (the design review, F8: the whole core
 # costs about 25 CPU-minutes a simulated microsecond).
@@ -286,7 +289,7 @@ JUDGED = 50             # periods judged with realignment on, after SETTLE_ON pe
 SETTLE_ON = 3
 CHECK = 100e-9          # lock looked for every CHECK of simulated time, or sooner (acquisition, below)
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
-T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (REFD rising)
+T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (CLKR rising)
 ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
 PIPE_MINUTES = 165      # the loop's own time-out: over twice its longest run (80.1 wall minutes, ff_cold,
                         # CI run of 14fff4e) on the slower machine of this kind (the design review, F15);
@@ -333,6 +336,12 @@ def loop(corner, n=N_DEFAULT):
     body = LOOP_DECK.format(root=ROOT, vdd=vdd, t_ref0=f"{T_REF0 - 50e-12:.4e}", t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}",
                             nsel1=nsel1, nsel0=nsel0, **band_levels(16, vdd, prefix="b"))
     body += divider_rest(corner, vdd, nsel1, nsel0)
+    # the design review's F11 run: more load on clk_ref ($PUKAR_CLKR_EXTRA_FF, in fF) must not move a1's
+    # pre-window error (CLKR's own inverter hangs on the reference buffer's first node, off REFD's path)
+    extra = float(os.environ.get("PUKAR_CLKR_EXTRA_FF") or 0)
+    if extra:
+        body += f"cclkrx clkr 0 {extra:g}f\n"
+        print(f"clkr_extra_ff = {extra:g}")
     pipe = Pipe(corner, "loop", body, LOOP_SAVES, T_BUDGET, "10p", "50p", minutes=PIPE_MINUTES)
     try:
         # 1. start-up: RST released once the bias has settled
@@ -348,34 +357,35 @@ def loop(corner, n=N_DEFAULT):
         # 3. acquisition: the controller raises ALIGN for two reference periods (phalign stops the ring
         #    at its first end of count and restarts it from the next reference edge), then releases
         #    PRESET at VC_MID and turns the pump on with GEAR high; realignment stays off until lock,
-        #    when RLG_EN rises and GEAR falls. Its clock is REFD (clk_ref) and its outputs move T_CLK_Q
+        #    when RLG_EN rises and GEAR falls. Its clock is CLKR (clk_ref) and its outputs move T_CLK_Q
         #    after that clock's rising edge.
-        wave = pipe.run_to(t + PROBE_SETTLE, read=["v(xcore.refd)"])
-        refd = crossings(wave["time"], wave["v(xcore.refd)"], vdd / 2)
-        if refd.size < 2:
-            raise BenchError(f"acquisition: {refd.size} REFD edges by {pipe.now * 1e9:.0f} ns; the reference buffer does not run")
-        k = refd[-1] + tref
+        wave = pipe.run_to(t + PROBE_SETTLE, read=["v(clkr)"])
+        clkr = crossings(wave["time"], wave["v(clkr)"], vdd / 2)
+        if clkr.size < 2:
+            raise BenchError(f"acquisition: {clkr.size} CLKR edges by {pipe.now * 1e9:.0f} ns; the reference buffer does not run")
+        k = clkr[-1] + tref
         pipe.run_to(k + T_CLK_Q, read=["v(rlg_en)"])
         t_align = pipe.now
         pipe.alter(valign=vdd)
         pipe.run_to(k + ALIGN_PERIODS * tref + T_CLK_Q, read=["v(rlg_en)"])
         t_rel = pipe.now
         pipe.alter(valign=0, vpre=0, vcpen=vdd, vgear=vdd)
-        #    The controller counts the 32nd period within the bound at its next clock edge (REFD rising,
-        #    one reference period after the REFD edge of that period) and moves RLG_EN and GEAR T_CLK_Q
-        #    after it. The bench looks every CHECK, or, while a run of periods within the bound goes
-        #    on, just after the edge that would complete it (half a period on: before that clock edge).
+        #    The controller counts the 32nd period within the bound at its next clock edge (CLKR rising,
+        #    one reference period after the CLKR edge that leads that period's REFD edge) and moves
+        #    RLG_EN and GEAR T_CLK_Q after it. The bench looks every CHECK, or, while a run of periods
+        #    within the bound goes on, just after the edge that would complete it (half a period on:
+        #    before that clock edge).
         t_on, t_lock = None, None
         t_last = T_BUDGET - (JUDGED + SETTLE_ON + 1) * tref
         t_next = pipe.now + CHECK
         while t_on is None and pipe.now < t_last:
-            wave = pipe.run_to(min(t_next, t_last), read=["v(xcore.up)", "v(xcore.dn)", "v(xcore.refd)"])
+            wave = pipe.run_to(min(t_next, t_last), read=["v(xcore.up)", "v(xcore.dn)", "v(clkr)"])
             times, errors = pfd_errors(wave, vdd)
             runs = lock_runs(times, errors, t_rel)
             t_lock = lock_edge(runs)
             if t_lock is not None:
-                refd = crossings(wave["time"], wave["v(xcore.refd)"], vdd / 2)
-                clock = refd[refd <= t_lock][-1] + tref + T_CLK_Q
+                clkr = crossings(wave["time"], wave["v(clkr)"], vdd / 2)
+                clock = clkr[clkr <= t_lock][-1] + tref + T_CLK_Q
                 if clock > pipe.now:
                     pipe.run_to(clock, read=["v(rlg_en)"])
                 t_on = pipe.now

@@ -334,12 +334,12 @@ def spur(corner, n, run, periods=RECORD):
         # 1. RST released once the bias has settled
         pipe.run_to(run.T_RST)
         pipe.alter(vrst=0)
-        # 2. ALIGN for two periods from the controller's next clock edge (REFD rising)
+        # 2. ALIGN for two periods from the controller's next clock edge (CLKR rising)
         wave = pipe.run_to(run.T_RST + tref)
-        refd = crossings(wave["time"], wave["v(xcore.refd)"], vdd / 2)
-        if refd.size < 1:
-            raise BenchError(f"start: no REFD edge by {pipe.now * 1e9:.0f} ns; the reference buffer does not run")
-        clock = refd[-1] + tref            # the controller's clock edges: clock + j tref
+        clkr = crossings(wave["time"], wave["v(clkr)"], vdd / 2)
+        if clkr.size < 1:
+            raise BenchError(f"start: no CLKR edge by {pipe.now * 1e9:.0f} ns; the reference buffer does not run")
+        clock = clkr[-1] + tref            # the controller's clock edges: clock + j tref
         pipe.run_to(clock + run.T_CLK_Q)
         t_align = pipe.now
         pipe.alter(valign=vdd)

@@ -14,9 +14,10 @@ PUKAR architecture, and the faults found in it are the design review's D1 to D12
 ## Block diagram
 
 ```
-REF ─► refbuf ─ REFD ─┬──────────────────────────────────────────► pfd (ref flop) ─┐
-                      ├─► replica (2 ring stages on vrr) ─► injector ─► rlgsw ═► a1/a1b  (while WIN)
-                      └─► REFI (the injected edge, logic copy) ─► wingen (reset)     │
+REF ─► refbuf ─┬─ CLKR ─► controller's clock clk_ref (own inverter; review F11)
+               └─ REFD ─┬────────────────────────────────────────► pfd (ref flop) ─┐
+                        ├─► replica (2 ring stages on vrr) ─► injector ─► rlgsw ═► a1/a1b (while WIN)
+                        └─► REFI (the injected edge, logic copy) ─► wingen (reset)   │
    vrr = follower of the ring's shared node vr (review D7, F4; second review, case 1)  │
 ring: a1 → a2 → a3 → a4 → (crossed) → a1, all stages on vr fed by vti(VCTRL, IB)       │
       RST holds a1 low and a1b high, PD turns vti off (review F1)                       │
@@ -38,9 +39,9 @@ Cells and ports: `docs/blocks.md`. One block a file under `ip/`; `ip/pukar_core.
 
 Every figure below is printed by a bench of `signoff/pukar.toml` (or `signoff/rlg_core.toml`).
 rlg_core is drawn (`layout/rlg_core.tcl`, `make layout`: Magic with the kit's generators; DRC and LVS
-clean in `signoff run signoff/rlg_core.toml`, 32,146 um2; `docs/plots/layout_rlg_core.png`,
+clean in `signoff run signoff/rlg_core.toml`, 32,395 um2; `docs/plots/layout_rlg_core.png`,
 `docs/notes/rlg_core-layout.md`), and every bench simulates its extracted netlist: Magic's
-capacitance-only extraction through `signoff extract`, its 567 MOSFET fingers merged into 249
+capacitance-only extraction through `signoff extract`, its 569 MOSFET fingers merged into 251
 devices with the multiplier m (`layout/merge_fingers.py`; the same ring-bench figures to every
 printed digit at tt, 27 C, in half the time). The other blocks are schematics.
 
@@ -90,7 +91,7 @@ not built stand in `signoff/pending`, with their reasons.
 | realign_gain >= 4 dB (stretch) | 8.99 dB worst (ss_hot 27 C); 11.44 at tt | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
 | jitter_stretch <= 7 ps (stretch) | 7.01 ps at ss_hot 27 C: 6.28 ps of it the periodic term of the pump's untrimmed offset (-39.1 dBc predicted) | fit bench (extracted, CI run of 2026-12-21) | missed (a stretch row gates nothing); ofscal is not built |
 | spur <= -35 dBc (ss_hot) | not judged: the record (locked, mean PFD error 11.2 ps) had 10.16 ps still to move against 2.00 ps; the unjudged record read -40.7 dBc | spur bench (extracted, signoff sim, 2.3 us from the realigned loop's rest, 75.6 CPU-minutes) | pending (`docs/notes/spur-bench.md`) |
-| rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,146 um2 (207.9 x 154.6 um) | signoff run signoff/rlg_core.toml | missed; pending |
+| rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
 | step_agreement, flow rows | not built | | pending |
 

@@ -1,7 +1,7 @@
 # PUKAR controller
 
 SystemVerilog under `rtl/`, one module a file, synthesisable; clock `clk_ref` (the buffered 50 MHz
-reference, one step a reference period), asynchronous active-low reset `rst_n`. Plan: the PUKAR
+reference from pukar_core's CLKR, one step a reference period), asynchronous active-low reset `rst_n`. Plan: the PUKAR
 architecture, "Blocks and ports" (Controller) and "Loop"; the specification, use case 2; the design
 review, D4 and D9. Bench: `tb/` (`make logic`, or signoff's command bench `logic`).
 
@@ -20,7 +20,7 @@ review, D4 and D9. Bench: `tb/` (`make logic`, or signoff's command bench `logic
 
 | port | dir | core pin | meaning |
 |---|---|---|---|
-| clk_ref, rst_n | in | REFD | 50 MHz clock; reset, active low, asynchronous |
+| clk_ref, rst_n | in | CLKR | 50 MHz clock (rlg_core's own inverter on the reference buffer's first node, rising with REF; never REFD: the design review, F11); reset, active low, asynchronous |
 | PSEL PENABLE PWRITE PADDR[3:0] PWDATA[7:0] | in | | register port (APB-style, no wait states, no PSLVERR) |
 | PRDATA[7:0] | out | | read data (0 when PSEL is low or the address is unused) |
 | LK, SLIP_UP, SLIP_DN | in | lksense | one flop each (lksense moves them away from clk_ref's rising edge) |

@@ -7,12 +7,12 @@ lock point against the realignment point, as the replica offset r does (about 1.
 the review's estimate). In the product REFD then drove the controller's clock tree, which no bench
 loaded, while the ring bench measured r with 10 fF on REFD and on A3B.
 
-## Attempt 1 (branch `clkr`, commit 25b238c; not merged: one ring point's operating point fails)
+## Attempt 1 (branch `clkr`, commit 25b238c; not merged: one ring point's operating point fails; the branch did not survive the session, and attempt 2 rebuilt it from this record)
 - rlg_core has a pin CLKR: its own inverter (XMR4N/XMR4P, 1 and 2 um) on rn, the first node of the
   refbuf's full-swing REF copy, ahead of the replica stages; CLKR rises with REF. pukar_core passes
   it out as the port CLKR, and docs/controller.md takes clk_ref from it. REFD drives only the pfd's
   reference input and lksense. In the layout the inverter is two more devices in the refbuf row
-  (its height grows by one channel track: 32,395 um2 against 32,146).
+  (its height grows by two channel tracks, one each side: 32,395 um2 against 32,146).
 - REFD and A3B carry equal loads. The charge that a rising edge draws, over VDD, at tt, 27 C
   (a deck of the blocks alone, ideal 40 ps edges: A3B at 400 MHz into the divider at N = 8 and
   wingen; REFD at 50 MHz into the pfd and lksense, 2026-12-22):
@@ -71,3 +71,33 @@ loaded, while the ring bench measured r with 10 fF on REFD and on A3B.
   | ff_cold | -23.3 (0.846) | +3.4 (0.831) | -6.5 (0.844) |
   | sf | +23.6 (0.780) | +19.4 (0.770) | +0.1 (0.793) |
   | fs | +21.5 (0.748) | +4.5 (0.771) | -19.5 (0.804) |
+
+## Attempt 2 (the same design, rebuilt; the ring bench's operating points made robust)
+The design is attempt 1's: CLKR's inverter (XMR4N/XMR4P) in rlg_core and in the layout's refbuf row
+(area 32,395 um2; `signoff run signoff/rlg_core.toml`: DRC, LVS and extraction pass), pukar_core's
+port CLKR after CLK_ADC, the pfd's dummy on REF, the ring bench's 17.7 fF on A3B and REFD and 20 fF on
+CLKR, 20 fF on CLKR in every other rlg_core fixture, and the loop and spur decks' controller clocked
+from CLKR's rising edges.
+
+What failed first, and why (copies of the ring bench's run folder at ss_hot -40 C, `ngspice -b`,
+2026-12-22):
+- With the refbuf's logic nodes added to the deck's `.ic` (rn, rp, rn2 and CLKR at their REF-low
+  values), the run stopped at band 6's centre-window operating point instead: dynamic gmin, true gmin
+  and source stepping failed, and ngspice's transient operating point (by default 10 us of
+  pseudo-transient) ran on. With spice3 gmin stepping in 100 steps (`gminsteps=100`) 59 of the
+  first 61 points took it, and band 8's high-end point failed it and source stepping too.
+- The same deck with CLKR's two transistors taken out of the extracted netlist (CLKR held by the
+  `.ic`) failed at the same point, after the same 61 runs: the inverter is not the cause. Nor is the
+  bias cell (its nodes held at their solved values changed nothing), and a single operating point
+  cut out of the deck converges by gmin stepping: the failure depends on the run's history.
+- With `set ngdebug`, spice3 gmin stepping's last step (gmin 1e-12) met a singular KLU matrix
+  (numerical rank short by one node): at ss, -40 C a node between a bank capacitor and its open
+  switch is held by sub-fA leakage alone, so the point is near-singular wherever the stepping ends.
+  The tuning points were marginal before CLKR as well (a quarter took gmin stepping at tt,
+  `docs/notes/ci-time-ring.md`); attempt 1 and this attempt only moved where one tips over.
+
+Fix: `.option rshunt=1e10 gminsteps=100` in the ring bench (10 GOhm from every node to ground, 0.1 nA
+a volt, as the loop deck has; spice3 gmin stepping in 100 steps). The whole deck at ss_hot -40 C
+then ran through: 76 tuning runs, 6 of them by source stepping after gmin stepping, none by the
+transient operating point; fmin 221.9, fmax 646.3 MHz, overlap 6.64 %, step 4.55 %, drift 9.39 %,
+beta 0.683, offset_ps +0.52 ps.

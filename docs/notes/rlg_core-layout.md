@@ -39,7 +39,7 @@ Picture: `docs/plots/layout_rlg_core.png` (`layout/plot_layout.py`).
   (1); XCVR (vr, 3 caps of 20.78 um) and XCS over the column's middle. The ring stages sit under
   MIM bottom plates that are VSS.
 
-Area 32,146 um2 (207.9 x 154.6 um), against the issue's 0.03 mm2: see "Unmet" below.
+Area 32,395 um2 (207.9 x 155.8 um; 32,146 before CLKR's inverter, `docs/notes/rlg_core-clkr.md`), against the issue's 0.03 mm2: see "Unmet" below.
 
 ## Ring-node wiring (extraction of the committed layout)
 
@@ -123,7 +123,7 @@ starts from RST and runs at the mid band); row `area` fails (below).
 
 ## Unmet
 
-- **Area** 32,146 um2 against 30,000 (row `area` of `signoff/rlg_core.toml`). The MIMs need
+- **Area** 32,395 um2 against 30,000 (row `area` of `signoff/rlg_core.toml`). The MIMs need
   about 18,000 um2 of cap area (XCRR alone 12,769 um2, cut into 16 by MIM.g); the 16 banks use
   their rows poorly (5 small caps, each with 0.6 um of Metal5 round it and 1.15 um gaps for the
   bottom-plate tabs). First drawn at 41,358 um2 (rlg_bankj in one row set the column's width, XCRR
