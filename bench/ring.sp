@@ -39,10 +39,11 @@
 * Operating points: at ss, -40 C a node between a bank capacitor and its open switch is held by
 * leakage alone, and the tuning runs' points (ring nodes held by .ic) failed plain Newton, dynamic
 * and true gmin stepping and source stepping, after which ngspice's transient operating point ran on
-* past the bench's time-out (docs/notes/rlg_core-clkr.md, attempt 2). 10 GOhm from every node to
-* ground (0.1 nA a volt, far below every device's current here) and spice3 gmin stepping in 100
-* steps find every point of the 15.
-.option rshunt=1e10 gminsteps=100
+* past the bench's time-out (docs/notes/rlg_core-clkr.md, attempt 2). 1 TOhm from every node to
+* ground (1 pA a volt, far below every device's current here) and spice3 gmin stepping in 100
+* steps find every point of the 15 (10 GOhm let one realignment transient stop on a time step too
+* small at fs -40 C).
+.option rshunt=1e12 gminsteps=100
 .include ../ip/rlg_core.spice
 .include ../ip/bias.spice
 

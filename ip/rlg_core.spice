@@ -73,11 +73,11 @@ XMP4 OB O  S   S   sg13_lv_pmos w=10u l=0.26u ng=2
 
 * The injector nodes' bank: rlg_bank with caps and switches 2 x: with the stage's
 * own parasitics, ji's edge then lands where one window leaves a1's phase
-* unchanged when the ring is locked (ring bench offset_ps, REF running, with the
-* vrr follower and the 2.5 x stage: +0.1 ps at tt 27 C, -30.4 ps at ff_cold 27 C to
-* +23.7 ps at ss_hot 27 C over the 15 points; realignment part of the ring bench).
-* The offset follows vrr against vr (vrr follower, below): at ff_cold 125 C it moved
-* 93 ps for 50 mV of vrr's mean (tries 7 and 8 in the follower's note).
+* unchanged when the ring is locked, at every band (the ring bench's offset_ps,
+* row replica_offset; its figures on the drawn block are in
+* docs/notes/rlg_core-extracted-offset.md). The offset follows vrr against vr
+* (vrr follower, below): 93 ps for 50 mV of vrr's mean at ff_cold 125 C
+* (docs/notes/rlg_core-vrr-follower.md, tries 7 and 8).
 .subckt rlg_bankj N B4 B3 B2 B1 B0 VSS
 * no wiring allowance (40 fF, review D10): the drawn wires replace it
 XC0 N n0 cap_cmim w=4.44u l=2.220u
@@ -281,8 +281,8 @@ XCR1B r1b VDD cap_cmim w=2.2u l=4.4u
 * inverter; its nodes carry a scaled bank (rlg_bankj) so that r1 plus ji take two
 * ring-stage delays and ji's edge lands on a1's own edge at lock, at every band.
 * No inverter sits between the replica and a1. Through rlgsw it outdrives the
-* ring's stage 4 (beta 0.71-0.87 over the 15 corner and temperature points, 0.82 at
-* tt 27 C, REF running; realignment part of the ring bench).
+* ring's stage 4, so that one window removes 0.6-0.9 of a1's error (row realign_beta,
+* REF running; figures on the drawn block in docs/notes/rlg_core-extracted-offset.md).
 XJ r1 r1b ji jib vrr VSS rlg_stg4
 XBJ  ji  B4 B3 B2 B1 B0 VSS rlg_bankj
 XBJB jib B4 B3 B2 B1 B0 VSS rlg_bankj

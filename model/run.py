@@ -7,7 +7,7 @@ loop: at the corner that signoff sets ($SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOF
 $SIGNOFF_DIR), runs the whole transistor core (ip/pukar_core.spice) as the controller starts it
 (the design review, F5), in one continuous transient of at most 2.5 us (F8): the ring held by RST
 at the operating point, then released; the band searched on the core itself with VCTRL held at
-VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the last two); ALIGN for two
+VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the pair that brackets the target); ALIGN for two
 reference periods (phalign stops the ring at its end of count and restarts it from the reference);
 VCTRL released from VC_MID with the pump on in its acquisition gear (GEAR: 9 x Icp, R1/3) and the
 reference at a phase the bench does not choose; realignment off until the PFD error has stayed

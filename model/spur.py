@@ -121,22 +121,24 @@ PIPE_MINUTES = 230      # the transient's time-out: at least twice its longest r
 
 # beta, the share of an a1 error that one window removes: the ring bench's figure (row realign_beta,
 # REF running at 50 MHz, the bias cell's IB) at each corner's own temperature, on the extracted
-# rlg_core (signoff sim of the ring bench at its 15 points, 2026-12-21, commit 29bec31's rlg_core):
-# used for the settled point, slow_tau and the prediction, never for spur_dbc.
-BETA_RING = {"tt": 0.774, "ss_hot": 0.654, "ff_cold": 0.845, "sf": 0.775, "fs": 0.773}
+# rlg_core (signoff sim of the ring bench at its 15 points, 2026-12-22, commit b5ac7d4's rlg_core: the
+# replica's r1 load and CLKR, A3B and REFD at 17.7 fF): used for the settled point, slow_tau and the
+# prediction, never for spur_dbc.
+BETA_RING = {"tt": 0.772, "ss_hot": 0.644, "ff_cold": 0.846, "sf": 0.771, "fs": 0.771}
 
 # r, the replica offset: the ring bench's offset_ps (row replica_offset) from the same runs, at each
 # corner's own temperature (docs/notes/rlg_core-extracted-offset.md, its table): the injected edge's
 # neutral point against a1's own edge when A3B and REFD coincide; negative: a1 later than the replica
 # and the injector expect. Used for the settled point only, never for spur_dbc.
-R_RING = {"tt": -9.6e-12, "ss_hot": -58.3e-12, "ff_cold": -38.6e-12, "sf": -1.1e-12, "fs": -16.9e-12}
+R_RING = {"tt": 11.19e-12, "ss_hot": -33.29e-12, "ff_cold": -23.37e-12, "sf": 19.36e-12, "fs": 4.55e-12}
 
 # k and r as the core showed them (the module's docstring, settled point): the spur bench's run at
 # ss_hot of 2026-12-21 with the preset from the blocks alone (docs/notes/spur-bench.md, attempt 3:
 # record 0.3-0.7 us, mean VCTRL 0.61510 V, where the ring alone runs at 399.316 MHz; pull at a1
 # -62.51 ps a period, so the ring in the core ran at 398.754 MHz; mean PFD error 119.35 ps against the
 # pump's zero-charge point 19.79 ps, so A3B after REFD by 122.84 ps; beta 0.654). Used for the preset
-# only, never for spur_dbc.
+# only, never for spur_dbc. That run's rlg_core had neither the replica's r1 load nor CLKR (R_RING's
+# ss_hot figure was -58.3 ps then): not measured again since.
 IN_CORE = {"ss_hot": {"k": 0.998593, "r": 27.26e-12}}
 
 

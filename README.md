@@ -145,6 +145,16 @@ window lead on a1 322 / 319 / 328 / 344 / 286 ps and close after it 207 / 216 / 
 of 87cce7e, KLU then in the loop deck and RLG_EN at the bench's 100 ns look: 33.7 / 50.7 / 32.3 /
 -0.8 / 26.8 ps mean, 2.70 / 2.81 / 2.65 / 3.33 / 2.28 mW.)
 
+With clk_ref from CLKR, REFD loaded as A3B and the replica's r1 load (review F10, F11; `signoff sim`
+of the loop at the five corners on the extracted rlg_core, commit b5ac7d4, 2026-12-22): locked at all
+five; band 14 / 16 / 13 / 24 / 8 at tt / sf / fs / ff_cold / ss_hot, lock with realignment off
+complete at 1.03 / 0.91 / 0.89 / 0.89 / 1.11 us, judged PFD error 40.4 / 54.6 / 38.7 / 4.3 / 25.6 ps
+mean and 53.2 / 70.0 / 46.5 / 16.9 / 31.7 ps peak, a1's pre-window error 9.33 / 5.97 / 7.54 / 39.07 /
+43.69 ps, 2.69 / 2.82 / 2.65 / 3.35 / 2.28 mW. The design review's F11 run, the same at tt with 40 fF
+more on CLKR (`PUKAR_CLKR_EXTRA_FF=40`): locked, a1's pre-window error 8.35 ps (0.98 ps from the run
+without; at most 2 ps asked), lock with realignment off complete two reference periods later (the
+controller's edges move with CLKR's). `docs/notes/rlg_core-clkr.md`.
+
 N = 7 and 9 at tt (`make loop N=7`, `make loop N=9`, working trees of 2026-12-20 with the build
 before rlg_core's last vrr and REFI-tap edits): locked, band 19 and 10, lock with realignment off
 complete at 0.91 and 0.99 us, judged PFD error 14.0 / 23.3 ps and 13.1 / 23.6 ps (mean / peak),

@@ -24,10 +24,13 @@ quoted come from the CI run recorded in the README's results table unless a row 
 
 ## Review of the drawn loop (F9 to F15)
 
-F9 to F14 are the static-error and acquisition issues' work and are not built here.
+F9, F12, F13 and F14 are the static-error and acquisition issues' later work and are not built
+here; F10 and F11 are built in part (their rows below; the rest in `signoff/pending`).
 
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
+| F10 the offset calibration cannot reach the residual that the spur and jitter need | r removed by construction: the replica's r1/r1b carry a fixed MIM each (2.2 x 4.4 um to VDD, drawn over row 6's taps), the load that the drawn a1 line adds (`ip/rlg_core.spice`, `layout/rlg_core.tcl`); ofscal (trim, detector, background tracking) is not built | ring bench at its 15 points on the extracted rlg_core, `signoff sim` (2026-12-22, with F11's loads): replica_offset RINGOFS | r: met at all 15 points; ofscal and the settled spur: open (`signoff/pending`, review_F10) |
+| F11 REFD is both the PFD's reference and the controller's clock | rlg_core's pin CLKR, its own inverter on the reference buffer's first node, ahead of the replica; pukar_core's port CLKR is the controller's clock clk_ref (`docs/controller.md`); REFD drives only the pfd and lksense, with a dummy inverter in the pfd so that REFD carries A3B's load (17.66 fF of charge an edge at tt); the ring bench loads A3B and REFD with 17.7 fF and CLKR with 20 fF; the loop and spur decks clock the controller from CLKR (`docs/notes/rlg_core-clkr.md`) | the loop bench at tt with 40 fF more on CLKR (`PUKAR_CLKR_EXTRA_FF=40 signoff sim ... loop --corner tt`, 2026-12-22): a1's pre-window error 8.35 ps against 9.33 ps without (0.98 ps, under the 2 ps asked); the loop locked at all five corners (`signoff sim`, the same day) | met (the run is not a CI row: it is one more whole loop) |
 | F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 170, spur 240, startup 8, wingen 12 minutes; the loop's and spur's pipes 165 and 230); `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; cuts that keep every printed figure: the fit bench's loops with the controller and ring points on one parse, the spur deck at 2.3 us from the realigned loop's rest, run B and the first operating point of the ring bench, wingen's tails, the wingen fault's row at one N, one start-up run fewer, KLU in four short decks, rlg_core's sign-off beside pukar's; the loop's RLG_EN at the controller's clock edge (`docs/notes/ci-time.md` and the bench notes it names) | clean-clone `.ci/run` of f75114d on this session's machine (2026-12-22, 01:47-03:33): 106.0 minutes and 816.3 CPU-minutes, 831 run-minutes (loop 296, ring 159, fit 136, dcc 66, spur 61, startup 56), every run under half its time-out; the same machine ran 14fff4e (nearly the same work) in 130.3 minutes and 906.8 CPU-minutes the evening before; every loop corner locked; spec OPEN, every miss pending (README, CI time per bench) | open: within CI's 120 minutes in that run, not within F15's 75 minutes and 500 CPU-minutes; the locked rows' benches alone took 110 minutes of CI in the run of 14fff4e: the budget needs block benches at about half their cost, a cheaper whole core or fewer runs in the lock (`docs/notes/ci-time.md`, The budget's arithmetic) |
 
 ## Second review
@@ -44,7 +47,7 @@ F9 to F14 are the static-error and acquisition issues' work and are not built he
 | F2 the ring rows and the band pick used an ideal 10 uA | the ring bench feeds rlg_core from the bias cell (IB1); vti mixes IB with a Vgs/R current so that the drift at fixed VCTRL and band is 6-12 % with the bias cell's real current (`docs/notes/rlg_core-drift-bias-cell.md`); the loop bench finds its band on the core itself | `ring` bench at 15 points, row `ring_drift` and the locked ring rows; `loop` bench's band search | built; misses in `signoff/pending` |
 | F3 nothing drives VCSET | `vcbuf` (`ip/vcbuf.spice`): current-mirror OTA follower of VC_MID, fed by the bias cell's new IB5, on only while PRESET is high; vcwin keeps the string's own VCLO and VCHI | `vcbuf` bench (bias cell, vcbuf, real lpf, from VC_LO and from VC_HI): rows `vcbuf_settle`, `vcbuf_offset`, `vcbuf_offset_mismatch`, `vcbuf_off_current`; planted fault `vcbuf_tenth_current`; the loop bench presets through it | built |
 | F4 the vrr regulator rang and was the largest device | vrr is a PMOS flipped-voltage follower of vr, its pass device's gate one fixed step (XMUP, XRS, XCS) above the loop node, 19.2 pF plus 0.5 pF (`docs/notes/rlg_core-vrr-follower.md`); the ring bench measures beta and `offset_ps` with REF running at 50 MHz after vrr has settled (`docs/notes/rlg_core-realign-with-ref.md`) | `ring` bench, rows `realign_beta` and `replica_offset` at 15 points | built; on the extracted netlist (signoff sim, 2026-12-21) beta 0.654-0.846 at the 15 points and the replica offset -58.3 to +3.3 ps, three points outside +-40 ps (pending, `docs/notes/rlg_core-extracted-offset.md`) |
-| F5 `locked` could not fail on the cases it is meant to catch | the loop bench starts as the controller does: RST released, band searched on the core at VC_MID through vcbuf (five probes, the nearer of the last two), ALIGN for two periods, PRESET released at VC_MID with the pump on, the reference at a phase the bench does not choose, realignment on only after 32 periods within +-100 ps; `locked` needs that lock first, exactly one window in every judged period and the PFD error within +-100 ps over the last 50. An acquisition from an arbitrary phase, and then from the search's residual frequency error, does not fit the 2.5 us with the locked loop's pump (`docs/notes/loop-acquisition-time.md`): the product gains a phase-aligned start (`phalign`, the controller's ALIGN; `docs/notes/phalign-armed-window.md`) and an acquisition gear (the controller's GEAR: 9 x Icp and R1/3 until lock; `docs/notes/loop-acquisition-gear.md`) | `loop` bench at five corners (rows `lock`, `lock_tt`); pytest `tests/test_judge.py` (pump-off waveform held by injection, two windows in a period, realignment never on: each reads 0); logic bench checks ALIGN and GEAR at the pins; `make loop N=7` and `N=9` at tt (README) | built; locked at five corners and at N = 7 and 9 (README) |
+| F5 `locked` could not fail on the cases it is meant to catch | the loop bench starts as the controller does: RST released, band searched on the core at VC_MID through vcbuf (five probes, the nearer of the pair that brackets the target), ALIGN for two periods, PRESET released at VC_MID with the pump on, the reference at a phase the bench does not choose, realignment on only after 32 periods within +-100 ps; `locked` needs that lock first, exactly one window in every judged period and the PFD error within +-100 ps over the last 50. An acquisition from an arbitrary phase, and then from the search's residual frequency error, does not fit the 2.5 us with the locked loop's pump (`docs/notes/loop-acquisition-time.md`): the product gains a phase-aligned start (`phalign`, the controller's ALIGN; `docs/notes/phalign-armed-window.md`) and an acquisition gear (the controller's GEAR: 9 x Icp and R1/3 until lock; `docs/notes/loop-acquisition-gear.md`) | `loop` bench at five corners (rows `lock`, `lock_tt`); pytest `tests/test_judge.py` (pump-off waveform held by injection, two windows in a period, realignment never on: each reads 0); logic bench checks ALIGN and GEAR at the pins; `make loop N=7` and `N=9` at tt (README) | built; locked at five corners and at N = 7 and 9 (README) |
 | F6 the window opened at a1, not before it | wingen clocked from A3B (two stages ahead of a1) and closed by REFI in one stage; the tap buffers kept, REFI from its own faster tap `rlg_tapr` (`docs/notes/rlg_core-tap-speed.md`, `docs/notes/wingen-clocked-from-a3b.md`, `docs/notes/rlg_core-refi-tap.md`) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9, rows `wingen_lead`, `wingen_close`, `wingen_reopen` at tt, ss_hot, ff_cold; planted fault `wingen_close_without_refi`; the loop bench prints `win_lead_core_ps` and `win_close_core_ps` | built; figures in the README |
 | F7 the corrector did not hold while disabled | while EN is low, SENSE's filter is cut from RF and held at the VDD/2 reference, and the amplifier is parked (its output cut from vc, o1 and the output tied to the mirror node), so XCC keeps the integrator's charge (`ip/dcc.spice`, `docs/notes/dcc-hold-while-disabled.md`; pulling o1 to VDD, as the review proposed, left the duty at 47.3-47.8 % for 80 ns) | `dcc` bench: EN low 150 ns from the settled loop, duty printed 100, 200 and 300 ns after re-enable; row `duty_reenable` (300 ns, 25 samples x 5 corners); planted fault `dcc_amp_not_parked`, checked by hand on a patched copy and out of the sign-off for its cost (`signoff/pending`, dcc_fault_out) | built; the bench costs 2.1-2.7 times its former CPU time (`docs/notes/dcc-bench-reenable-cost.md`) |
 | F8 the loop's simulation cost had no room | one continuous loop deck a corner (ngspice in pipe mode, stopped and resumed where the controller acts), at most 2.5 us of whole-core transient, ending 54 periods after realignment comes on (2.1-2.5 us); no piece simulated twice; faults aimed at short benches; the operating point at ss_hot found with the divider's own DC state (`docs/notes/loop-op-ss-hot.md`) | CPU-minutes per bench in the README, from the final CI run | built |
