@@ -1,31 +1,68 @@
 `timescale 1ns / 1ps
-// PUKAR controller: offset calibration (the design review, D3; ofscal in the PUKAR architecture).
+// PUKAR controller: offset calibration and background offset tracking (the design review, D3 and
+// F10; ofscal in the PUKAR architecture).
 //
 // ofscal's flop samples the ring's own edge (A3B through a replica of the two stages) with the
-// injected reference edge: EARLY = 1 when the ring's edge comes first. TRIM[4:0] sets a delay in
-// the PFD's reference path, +-40 ps over the code (2.5 ps a step, code 16 at the centre); more
-// delay moves the locked ring's edge later, so EARLY = 1 asks for a higher code.
+// injected reference edge: EARLY = 1 when the ring's edge comes first. TRIM[6:0] sets a delay in
+// the PFD's reference path, about +-100 ps over the code (a step of at most 3 ps, code 64 at the
+// centre); more delay moves the locked ring's edge later, so EARLY = 1 asks for a higher code.
 //
-// Search: a 5-step successive approximation on the bang-bang output, run with realignment off
+// Search: a 7-step successive approximation on the bang-bang output, run with realignment off
 // and the loop locked. Each trial code waits WAIT periods for the loop to move the ring's phase
 // (crossover near 1 MHz), then takes VOTES samples of EARLY; a strict majority of EARLY keeps the
 // bit, so jitter that makes EARLY toss near zero error gives a fair vote. It ends at the highest
-// code still voting early: the zero crossing lies within one step (2.5 ps) above it. Five trials
-// instead of a bang-bang walk of up to 16 steps; the trim then holds until the next search.
-// A code of 0 or 31 means the offset lies beyond the trim range.
+// code c still voting early: without noise the crossing lies within one step above it. Seven
+// trials instead of a bang-bang walk of up to 64 steps. With EARLY's jitter near a step (1 ps rms
+// against 1.6 ps), a trial a fraction of a step below the crossing can vote late and leave c up
+// to 1.6 steps below it; so two final trials, c and c + 1, each of 2 VOTES samples, and the code
+// whose vote is nearer an even toss is kept (a tie keeps c): it lands within a step of the
+// crossing, on either side (docs/notes/controller-trim-tracking.md). 7 x (WAIT + VOTES) +
+// 2 x (WAIT + 2 VOTES) = 464 periods at the defaults. A code of 0 or 127 means the offset lies
+// beyond the trim range (at 127 the final trials are not run).
+//
+// Tracking (track high: locked, realignment on, CALCFG.OTEN): the offset drifts with temperature
+// (the replica's, 33-41 ps from -40 to 125 C), so the trim follows it with realignment on. Once
+// every K periods of tracking (K = 16 << ksel) one window is withheld: skip is high for one
+// period, ctrl_seq drops RLG_EN for that period only, and the ring runs that period free, so its
+// edge meets the injected edge with the loop's own static error, as in the search. With a window
+// the ring is pulled onto the injected edge and EARLY is a toss; only the withheld period's EARLY
+// is a vote. After V votes (V = 8 << vsel) the code moves one step toward the majority; a tie
+// moves nothing. A register write loads the code and restarts the tally. Tracking pauses (K count
+// and votes in flight dropped, the tally kept) whenever track is low: band steps, loss of lock,
+// RLGEN off; it resumes K periods after track rises again.
+//
+// Which EARLY belongs to the withheld period (clk_ref edges E0, E1, ...):
+//   E0  skip rises (this block's flop); ctrl_seq's rlg_en is low through the period after E0.
+//   E1  pukar_ctrl's RLG_EN flop falls. wingen samples RLG_EN at A3B, just before the injected edge
+//       that follows a reference edge, and RLG_EN changes only after that window has opened (the
+//       window of E1's own reference edge is already in progress, wingen's note), so the window of
+//       the reference edge at E1 still opens and the one at E2 is the withheld one.
+//   E2  the withheld injected edge: ofscal's flop takes the valid EARLY shortly after E2 (REFI
+//       lags CLKR through the reference buffers and the injector) and holds it one period.
+//   E3  ctrl_sync's first flop takes it (at E2 that flop still took the toss of E1's window; at E4
+//       it takes the toss of E3's window: RLG_EN is high again from E2).
+//   E4  ctrl_sync's second flop: early carries the withheld period's EARLY from E4 to E5.
+//   E5  the vote is counted (tag[3] high from E4 to E5); no other period's EARLY is ever counted.
+// This rests on EARLY changing after E2 has reached ctrl_sync's first flop (ofscal launched from
+// the injected edge, which lags CLKR); were it launched before that edge, E2 would take the
+// withheld value and E3 a toss.
 module ctrl_ofscal #(
     parameter int WAIT  = 32,  // periods of loop settling after each trial code
-    parameter int VOTES = 16   // EARLY samples a trial, <= 255
+    parameter int VOTES = 16   // EARLY samples a trial (twice that in the final two), <= 127
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       abort,  // synchronous: stop the search, keep the code
-    input  logic       start,  // pulse
-    input  logic       early,  // synchronised EARLY
+    input  logic       start,  // pulse: the search
+    input  logic       early,  // synchronised EARLY (ctrl_sync's second flop)
+    input  logic       track,  // tracking may run: locked, realignment on, CALCFG.OTEN
+    input  logic [2:0] ksel,   // K = 16 << ksel periods from one withheld window to the next
+    input  logic [1:0] vsel,   // V = 8 << vsel votes a tracking step
     input  logic       wr,     // register write of the code (ignored while searching)
-    input  logic [4:0] wdata,
-    output logic [4:0] trim,
-    output logic       done    // pulse
+    input  logic [6:0] wdata,
+    output logic [6:0] trim,
+    output logic       skip,   // withhold the next window (RLG_EN low for one period)
+    output logic       done    // pulse: the search has ended
 );
   typedef enum logic [1:0] {
     IDLE,
@@ -33,61 +70,143 @@ module ctrl_ofscal #(
     VOTE
   } st_t;
   st_t st;
+  typedef enum logic [1:0] {
+    PH_SAR,  // the successive approximation
+    PH_LO,   // the final trial at c
+    PH_HI    // the final trial at c + 1
+  } ph_t;
+  ph_t ph;
 
-  logic [4:0] code, bitm;
+  // ---- the search ----
+  logic [6:0] code, bitm;
   logic [7:0] tmr;
   logic [7:0] votes;
   logic [7:0] votes_n;
-  logic [4:0] code_n;
+  logic [7:0] n_lo;  // the final trial at c: EARLY samples of 2 VOTES
+  logic [7:0] d_lo, d_hi;  // distances of the final votes from an even toss (VOTES of 2 VOTES)
+  logic [6:0] code_n;
   logic       keep;
 
   assign votes_n = votes + {7'd0, early};
   assign keep    = (votes_n > 8'(VOTES / 2));
   assign code_n  = keep ? trim : code;
+  assign d_lo    = (n_lo > 8'(VOTES)) ? n_lo - 8'(VOTES) : 8'(VOTES) - n_lo;
+  assign d_hi    = (votes_n > 8'(VOTES)) ? votes_n - 8'(VOTES) : 8'(VOTES) - votes_n;
+
+  // ---- tracking ----
+  logic [11:0] kper, kcnt;  // K, and periods since the last withheld window
+  logic [6:0] vper, vcnt;  // V, and votes taken
+  logic [6:0] ups, ups_n;  // votes for a higher code
+  logic [3:0] tag;  // the withheld window's vote on its way through ctrl_sync (E1..E4 above)
+  logic vote, last, t_up, t_dn;
+  logic [6:0] trim_t;  // the code after this period's tracking step
+
+  assign kper   = 12'd16 << ksel;
+  assign vper   = 7'd8 << vsel;
+  assign vote   = tag[3] && track;
+  assign ups_n  = ups + {6'd0, early};
+  assign last   = vote && (vcnt >= vper - 7'd1);
+  assign t_up   = last && ({ups_n, 1'b0} > {1'b0, vper}) && (trim != 7'd127);
+  assign t_dn   = last && ({ups_n, 1'b0} < {1'b0, vper}) && (trim != 7'd0);
+  assign trim_t = t_up ? trim + 7'd1 : t_dn ? trim - 7'd1 : trim;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      kcnt <= '0;
+      skip <= 1'b0;
+      tag  <= '0;
+      vcnt <= '0;
+      ups  <= '0;
+    end else begin
+      if (!track) begin  // paused: no window withheld, votes in flight dropped
+        kcnt <= '0;
+        skip <= 1'b0;
+        tag  <= '0;
+      end else begin
+        skip <= (kcnt >= kper - 12'd1);
+        kcnt <= (kcnt >= kper - 12'd1) ? 12'd0 : kcnt + 12'd1;
+        tag  <= {tag[2:0], skip};
+      end
+      if (start || wr) begin  // a new code: the tally restarts
+        vcnt <= '0;
+        ups  <= '0;
+        tag  <= '0;
+      end else if (vote) begin
+        vcnt <= last ? 7'd0 : vcnt + 7'd1;
+        ups  <= last ? 7'd0 : ups_n;
+      end
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       st    <= IDLE;
+      ph    <= PH_SAR;
       code  <= '0;
       bitm  <= '0;
       tmr   <= '0;
       votes <= '0;
-      trim  <= 5'd16;
+      n_lo  <= '0;
+      trim  <= 7'd64;
       done  <= 1'b0;
     end else if (abort) begin
       st   <= IDLE;
+      ph   <= PH_SAR;
       done <= 1'b0;
-      if (wr) trim <= wdata;
+      trim <= wr ? wdata : trim_t;
     end else begin
       done <= 1'b0;
       case (st)
         IDLE:
         if (start) begin
           st   <= SETTLE;
+          ph   <= PH_SAR;
           code <= '0;
-          bitm <= 5'b10000;
-          trim <= 5'b10000;
+          bitm <= 7'b1000000;
+          trim <= 7'b1000000;
           tmr  <= 8'(WAIT - 1);
-        end else if (wr) trim <= wdata;
+        end else trim <= wr ? wdata : trim_t;
         SETTLE:
         if (tmr == '0) begin
           st    <= VOTE;
-          tmr   <= 8'(VOTES - 1);
+          tmr   <= (ph == PH_SAR) ? 8'(VOTES - 1) : 8'(2 * VOTES - 1);
           votes <= '0;
         end else tmr <= tmr - 8'd1;
         VOTE:
         if (tmr == '0) begin
-          code <= code_n;
-          if (bitm[0]) begin
-            trim <= code_n;
-            done <= 1'b1;
-            st   <= IDLE;
-          end else begin
-            bitm <= bitm >> 1;
-            trim <= code_n | (bitm >> 1);
-            tmr  <= 8'(WAIT - 1);
-            st   <= SETTLE;
-          end
+          case (ph)
+            PH_SAR: begin
+              code <= code_n;
+              if (bitm[0] && code_n == 7'd127) begin  // the top: no code above to weigh
+                trim <= code_n;
+                done <= 1'b1;
+                st   <= IDLE;
+              end else if (bitm[0]) begin  // the final trials: c first
+                ph   <= PH_LO;
+                trim <= code_n;
+                tmr  <= 8'(WAIT - 1);
+                st   <= SETTLE;
+              end else begin
+                bitm <= bitm >> 1;
+                trim <= code_n | (bitm >> 1);
+                tmr  <= 8'(WAIT - 1);
+                st   <= SETTLE;
+              end
+            end
+            PH_LO: begin  // then c + 1
+              n_lo <= votes_n;
+              ph   <= PH_HI;
+              trim <= code + 7'd1;
+              tmr  <= 8'(WAIT - 1);
+              st   <= SETTLE;
+            end
+            default: begin  // PH_HI: the code whose vote is nearer an even toss
+              trim <= (d_hi < d_lo) ? code + 7'd1 : code;
+              done <= 1'b1;
+              ph   <= PH_SAR;
+              st   <= IDLE;
+            end
+          endcase
         end else begin
           votes <= votes_n;
           tmr   <= tmr - 8'd1;

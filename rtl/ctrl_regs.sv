@@ -10,8 +10,13 @@
 //   3 LOCKCFG RW  [1:0] LKN (lock after 8 << LKN periods) [3:2] LOSN (loss after 4 << LOSN)
 //                 [7:4] BLANK (LK blanking after a band step, BLANK x 16 periods)  reset 0xFA
 //   4 STEPS   RO  drift band steps since the sequence started (saturates at 255)
-//   5 TRIM    RW  [4:0] offset trim (read: in use; write: load it) [5] CALEN    reset 0x30
-// A write to STATUS, STEPS or an unused address, or of NSEL = 3, changes nothing and sets ERR.
+//   5 TRIM    RW  [6:0] offset trim (read: in use; write: load it); a write with [7] set (a code
+//                 beyond 127) is refused                                         reset 0x40
+//   6 CALCFG  RW  [0] CALEN [1] OTEN (offset tracking) [4:2] KSEL (a window withheld every
+//                 16 << KSEL periods) [6:5] VSEL (8 << VSEL votes a step)
+//                 [7] TEND read-only, live: the trim at code 0 or 127            reset 0x33
+// A write to STATUS, STEPS or an unused address, of NSEL = 3, or of a TRIM code above 127,
+// changes nothing and sets ERR.
 module ctrl_regs (
     input  logic       clk,
     input  logic       rst_n,
@@ -32,7 +37,7 @@ module ctrl_regs (
     input  logic       acqto_set,
     input  logic       restart,       // the sequence starts from power-up: sticky flags clear
     input  logic [4:0] band_now,
-    input  logic [4:0] trim_now,
+    input  logic [6:0] trim_now,
     input  logic [7:0] steps,
     // controls
     output logic       en,
@@ -46,21 +51,26 @@ module ctrl_regs (
     output logic [1:0] losn,
     output logic [3:0] blank,
     output logic       calen,
+    output logic       oten,
+    output logic [2:0] ksel,
+    output logic [1:0] vsel,
     output logic       trim_wr,       // pulse: load trim_wdata
-    output logic [4:0] trim_wdata,
+    output logic [6:0] trim_wdata,
     output logic       relock         // pulse: N, MAN or the manual band changed (commanded relock)
 );
   localparam logic [3:0] A_CTRL = 4'd0, A_BAND = 4'd1, A_STATUS = 4'd2, A_LOCKCFG = 4'd3,
-                         A_STEPS = 4'd4, A_TRIM = 4'd5;
+                         A_STEPS = 4'd4, A_TRIM = 4'd5, A_CALCFG = 4'd6;
 
   logic wr;
   logic lol, driftend, acqto, err;
   logic clr;
+  logic tend;
 
   assign wr = psel & penable & pwrite;
   assign clr = wr & (paddr == A_CTRL) & pwdata[5] & (pwdata[7:6] != 2'd3);
-  assign trim_wr = wr & (paddr == A_TRIM);
-  assign trim_wdata = pwdata[4:0];
+  assign trim_wr = wr & (paddr == A_TRIM) & ~pwdata[7];
+  assign trim_wdata = pwdata[6:0];
+  assign tend = (trim_now == 7'd0) || (trim_now == 7'd127);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -75,6 +85,9 @@ module ctrl_regs (
       losn   <= 2'd2;
       blank  <= 4'd15;
       calen  <= 1'b1;
+      oten   <= 1'b1;
+      ksel   <= 3'd4;
+      vsel   <= 2'd1;
       err    <= 1'b0;
       relock <= 1'b0;
     end else begin
@@ -101,7 +114,13 @@ module ctrl_regs (
             losn  <= pwdata[3:2];
             blank <= pwdata[7:4];
           end
-          A_TRIM: calen <= pwdata[5];
+          A_TRIM: if (pwdata[7]) err <= 1'b1;  // a code beyond the trim (else trim_wr)
+          A_CALCFG: begin
+            calen <= pwdata[0];
+            oten  <= pwdata[1];
+            ksel  <= pwdata[4:2];
+            vsel  <= pwdata[6:5];
+          end
           default: err <= 1'b1;  // STATUS, STEPS, unused
         endcase
       end
@@ -131,7 +150,8 @@ module ctrl_regs (
         A_STATUS:  prdata = {err, rlg_on, acqto, driftend, dead, bandfail, lol, locked};
         A_LOCKCFG: prdata = {blank, losn, lkn};
         A_STEPS:   prdata = steps;
-        A_TRIM:    prdata = {2'b00, calen, trim_now};
+        A_TRIM:    prdata = {1'b0, trim_now};
+        A_CALCFG:  prdata = {tend, vsel, ksel, oten, calen};
         default:   prdata = 8'h00;
       endcase
     end

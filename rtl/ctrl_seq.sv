@@ -20,8 +20,11 @@
 //          lock), and a drift band step never stops the ring (phase continuity).
 //   ACQ    PRESET low, pump on in its acquisition gear (GEAR); LK high for the lock count (32) -> CAL or LOCK; no lock within
 //          ACQ_MAX periods: STATUS.ACQTO and a new band search.
-//   CAL    realignment off, pump on: ctrl_ofscal (once after each band search, if CALEN).
+//   CAL    realignment off, pump on: ctrl_ofscal's search (once after each band search, if CALEN).
 //   LOCK   RLG_EN on (if RLGEN). Loss of lock (a slip, or LK low for the loss count, 16) -> ACQ.
+//          Offset tracking (if OTEN, with RLGEN): ctrl_ofscal withholds one window every K
+//          periods (RLG_EN low for that one period, nothing else changes) and steps the trim on
+//          the withheld periods' EARLY; it pauses in every other state and resumes in LOCK.
 //          Drift (if TRKEN): VC_HI or VC_LO for DRIFT_N periods -> a band step:
 //   STEP_OFF  RLG_EN low for one period (a window in progress finishes); LK blanking starts.
 //   STEP_PRE  band +-1 (VC_HI: one band faster, code - 1), PRESET high and pump off for
@@ -62,9 +65,12 @@ module ctrl_seq #(
     input  logic [1:0] losn,
     input  logic [3:0] blank,
     input  logic       calen,
+    input  logic       oten,
+    input  logic [2:0] ksel,
+    input  logic [1:0] vsel,
     input  logic       relock,
     input  logic       trim_wr,
-    input  logic [4:0] trim_wdata,
+    input  logic [6:0] trim_wdata,
     // from the core, sampled on clk_ref
     input  logic       lk,
     input  logic       slip,
@@ -80,10 +86,11 @@ module ctrl_seq #(
     output logic       align,
     output logic       gear,
     output logic       rlg_en,
+    output logic       rlg,      // realignment on (RLG_EN but for the tracking's withheld windows)
     output logic       gate,
     output logic       oen,
     output logic [4:0] band,
-    output logic [4:0] trim,
+    output logic [6:0] trim,
     // status
     output logic       locked,
     output logic       bandfail,
@@ -132,7 +139,7 @@ module ctrl_seq #(
   logic ld_clr, ld_good, ld_lost;
   logic [6:0] lock_n;
   logic [5:0] loss_n;
-  logic cal_start, cal_done_p, cal_abort;
+  logic cal_start, cal_done_p, cal_abort, cal_skip, track;
   logic drift_hi, drift_lo, lol_now, in_lock;
 
   assign target   = 8'd112 + {2'b00, nsel, 4'b0000};  // 16 N, N = 7 + NSEL
@@ -142,6 +149,7 @@ module ctrl_seq #(
   assign fc_abort = (st != S_ALIVE) && (st != S_SEARCH);
   assign bs_abort = (st != S_SEARCH);
   assign cal_abort = (st != S_CAL);
+  assign track    = oten && rlgen && (st == S_LOCK);  // tracking runs with realignment on
   assign drift_hi = trken && (hi_run == 4'(DRIFT_N));
   assign drift_lo = trken && (lo_run == 4'(DRIFT_N));
   assign in_lock  = (st == S_CAL) || (st == S_LOCK) || (st == S_STEP_OFF) ||
@@ -197,9 +205,13 @@ module ctrl_seq #(
       .abort(cal_abort),
       .start(cal_start),
       .early(early),
+      .track(track),
+      .ksel (ksel),
+      .vsel (vsel),
       .wr   (trim_wr),
       .wdata(trim_wdata),
       .trim (trim),
+      .skip (cal_skip),
       .done (cal_done_p)
   );
 
@@ -382,7 +394,8 @@ module ctrl_seq #(
   // acquires with realignment off, from a release (ACQ) or a band step (STEP_WAIT); it falls on
   // the edge on which RLG_EN rises (LOCK) or calibration starts (CAL: offsets at the lock current)
   assign gear     = (st == S_ACQ) || (st == S_STEP_WAIT);
-  assign rlg_en   = (st == S_LOCK) && rlgen;
+  assign rlg      = (st == S_LOCK) && rlgen;
+  assign rlg_en   = rlg && !cal_skip;  // a withheld window: low for that one period only
   assign oen      = oe && oen_q;
   assign band     = (st == S_SEARCH) ? bs_trial : band_q;
   assign locked   = in_lock;

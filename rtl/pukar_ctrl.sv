@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 // PUKAR controller: the top. Clock clk_ref (50 MHz, the buffered reference), asynchronous
 // active-low reset rst_n. Ports are plain bits and vectors, named after ip/pukar_core.spice's
-// pins (BAND = B4..B0, CNT = C7..C0); TRIM and EARLY go to and from ofscal (not built yet).
+// pins (BAND = B4..B0, CNT = C7..C0); TRIM[6:0] and EARLY go to and from ofscal (not built yet).
 //
 // Inputs from the core: LK and the slip flags come from lksense, which moves them on REFD's
 // edges so that they are steady at clk_ref's rising edge: one flop each. VC_HI, VC_LO (vcwin's
@@ -13,6 +13,9 @@
 // that ALIGN and PRESET fall and CPEN rises on one clk_ref edge. GEAR (to cp and lpf: the
 // acquisition current and R1) is flopped the same way: it rises with CPEN at a release and falls
 // on the edge on which RLG_EN rises.
+// RLG_EN drops for one period every K periods while the offset is tracked (ctrl_ofscal, which
+// says which synchronised EARLY belongs to that period); STATUS.RLG is flopped from the state
+// alone and stays high through those withheld windows.
 // The sequence, the search and the register map: ctrl_seq, ctrl_bsearch, ctrl_regs,
 // docs/controller.md.
 module pukar_ctrl #(
@@ -51,19 +54,21 @@ module pukar_ctrl #(
     output logic       GATE,
     output logic       OEN,
     output logic [1:0] NSEL,
-    output logic [4:0] TRIM,
+    output logic [6:0] TRIM,
     // to the ADC side: the clock is locked (STATUS.LOCKED)
     output logic       LOCKED
 );
   logic lk_q, slip_q;
   logic vc_hi_s, vc_lo_s, early_s;
 
-  logic en, rlgen, trken, oe, man, calen, relock, trim_wr;
-  logic [1:0] nsel, lkn, losn;
-  logic [4:0] mband, trim_wdata, trim, band;
+  logic en, rlgen, trken, oe, man, calen, oten, relock, trim_wr;
+  logic [1:0] nsel, lkn, losn, vsel;
+  logic [2:0] ksel;
+  logic [4:0] mband, band;
+  logic [6:0] trim_wdata, trim;
   logic [3:0] blank;
   logic [7:0] steps;
-  logic pd, rst, preset, cpen, align, gear, rlg_en, oen, locked;
+  logic pd, rst, preset, cpen, align, gear, rlg_en, rlg, rlg_q, oen, locked;
   logic bandfail, dead, lol_set, driftend_set, acqto_set, restart;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -95,7 +100,7 @@ module pukar_ctrl #(
       .pwdata      (PWDATA),
       .prdata      (PRDATA),
       .locked      (locked),
-      .rlg_on      (RLG_EN),
+      .rlg_on      (rlg_q),
       .bandfail    (bandfail),
       .dead        (dead),
       .lol_set     (lol_set),
@@ -116,6 +121,9 @@ module pukar_ctrl #(
       .losn        (losn),
       .blank       (blank),
       .calen       (calen),
+      .oten        (oten),
+      .ksel        (ksel),
+      .vsel        (vsel),
       .trim_wr     (trim_wr),
       .trim_wdata  (trim_wdata),
       .relock      (relock)
@@ -141,6 +149,9 @@ module pukar_ctrl #(
       .losn        (losn),
       .blank       (blank),
       .calen       (calen),
+      .oten        (oten),
+      .ksel        (ksel),
+      .vsel        (vsel),
       .relock      (relock),
       .trim_wr     (trim_wr),
       .trim_wdata  (trim_wdata),
@@ -157,6 +168,7 @@ module pukar_ctrl #(
       .align       (align),
       .gear        (gear),
       .rlg_en      (rlg_en),
+      .rlg         (rlg),
       .gate        (GATE),
       .oen         (oen),
       .band        (band),
@@ -182,9 +194,10 @@ module pukar_ctrl #(
       ALIGN  <= 1'b0;
       GEAR   <= 1'b0;
       RLG_EN <= 1'b0;
+      rlg_q  <= 1'b0;
       OEN    <= 1'b0;
       NSEL   <= 2'd1;
-      TRIM   <= 5'd16;
+      TRIM   <= 7'd64;
       LOCKED <= 1'b0;
     end else begin
       PD     <= pd;
@@ -195,6 +208,7 @@ module pukar_ctrl #(
       ALIGN  <= align;
       GEAR   <= gear;
       RLG_EN <= rlg_en;
+      rlg_q  <= rlg;
       OEN    <= oen;
       NSEL   <= nsel;
       TRIM   <= trim;

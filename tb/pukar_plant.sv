@@ -11,14 +11,22 @@
 //   pfd   e, feedback lateness: e += N / f - T a period; past +-T it wraps, a slip flag for one
 //         period (SLIP_UP ring slow, SLIP_DN ring fast); realignment (RLG_EN) leaves (1 - BETA) e
 //   lksense LK = |e| < 150 ps; vcwin VC_HI above 0.65 VDD, VC_LO below 0.35 VDD, 10 mV hysteresis
-//   ofscal  EARLY = ring edge first: off_ps - (TRIM - 16) 2.5 ps + seeded noise > 0
+//   ofscal  EARLY, ofscal's flop at the injected edge of the period just ended. With that
+//         period's window withheld (RLG_EN low through it: realignment off, or the tracking's one
+//         withheld window) the ring's own edge against the trimmed reference:
+//         off(T) - (TRIM - 64) trim_step_ps + seeded noise > 0; with a window the ring was pulled
+//         onto the injected edge and EARLY is a seeded toss. The offset drifts as the replica's
+//         does, off(T) = off_ps + off_tc1 (T - 27) + off_tc2 (T - 27)^2 (off_ps at 27 C); the
+//         ring bench's extracted replica_offset over -40 / 27 / 125 C gives tc1 -0.200 ps/K,
+//         tc2 -1.78e-4 ps/K^2 at tt (+24.5, +11.9, -9.4 ps: 33.9 ps) and -0.250, +3.2e-5 at fs
+//         (+21.9, +5.0, -19.2 ps: 41.1 ps). EARLY stuck: early_force 1 high, 2 low.
 //   phalign a period of ALIGN stops the ring at its end of count and restarts it on the next
 //         reference edge: the period after it starts at e = 0, with no slip (align_on = 0: a cell
 //         that misses its end of count, and the ring runs on from whatever phase it has)
 // Forcing knobs for the bench: lk_force (0 none, 1 LK low, 2 LK high), slip_req (one slip),
 // vc_force (VC_HI or VC_LO held high),
 // pump_dead (the pump never moves V), dead_tries (start-up attempts that find the ring dead),
-// align_on (phalign acts on ALIGN).
+// align_on (phalign acts on ALIGN), early_force (EARLY stuck high or low).
 module pukar_plant (
     input  logic       clk,
     input  logic       por_n,   // power-on: plant state cleared
@@ -31,7 +39,7 @@ module pukar_plant (
     input  logic       RLG_EN,
     input  logic       GATE,
     input  logic [1:0] NSEL,
-    input  logic [4:0] TRIM,
+    input  logic [6:0] TRIM,
     output logic       LK,
     output logic       SLIP_UP,
     output logic       SLIP_DN,
@@ -54,7 +62,11 @@ module pukar_plant (
   real proc = 1.0;
   real temp = 27.0;
   real off_ps = 0.0;
+  real off_tc1 = 0.0;
+  real off_tc2 = 0.0;
+  real trim_step_ps = 1.6;  // 64 steps: +-102 ps
   real cal_noise_ps = 1.0;
+  int early_force = 0;  // 1: EARLY stuck high, 2: stuck low
   int cnt_err = 0;
   int lk_force = 0;
   int slip_req = 0;  // 1: one SLIP_UP, 2: one SLIP_DN
@@ -63,6 +75,7 @@ module pukar_plant (
   int vc_force = 0;  // 1: VC_HI high, 2: VC_LO high
   bit align_on = 1;
   int seed = 1;
+  int toss_seed = 7;  // EARLY's toss in a period with a window
 
   // state (blocking: read by the bench a moment after each edge)
   real v, vint, e, acc, f;
@@ -74,11 +87,22 @@ module pukar_plant (
   int last_window;  // length of the last count window, periods
   int win_len;
   int slips;  // slips produced
+  bit early_valid;  // the EARLY just set comes from a period without a window (not a toss)
   int aligns;  // ALIGN periods with the ring running
   real e_align;  // phase error the last ALIGN period ended with, before the restart
 
   function automatic real fring(input int b, input real vc);
     return FB * proc * (1.0 + KV * (vc - VMID)) * (1.0 + TC * (temp - 27.0)) / (1.0 + CU * b);
+  endfunction
+
+  // the static offset of the injected edge at the plant's temperature, ps
+  function automatic real offset_now();
+    return off_ps + off_tc1 * (temp - 27.0) + off_tc2 * (temp - 27.0) * (temp - 27.0);
+  endfunction
+
+  // the trim code that nulls it (not rounded)
+  function automatic real zero_code();
+    return 64.0 + offset_now() / trim_step_ps;
   endfunction
 
   // ideal count of band b at VMID over a 32-period window, before the floor
@@ -88,7 +112,7 @@ module pukar_plant (
 
   int n, c;
   real de;
-  bit lk_now, slip_u, slip_d;
+  bit lk_now, slip_u, slip_d, early_now;
   always @(posedge clk or negedge por_n) begin
     if (!por_n) begin
       v = 0.0;
@@ -106,6 +130,7 @@ module pukar_plant (
       last_window = 0;
       win_len = 0;
       slips = 0;
+      early_valid = 1'b0;
       aligns = 0;
       e_align = 0.0;
       LK <= 1'b0;
@@ -187,9 +212,14 @@ module pukar_plant (
         last_window = win_len;
       end
       gate_q = GATE;
-      // offset sense
-      EARLY <= (off_ps - (real'(TRIM) - 16.0) * 2.5 +
-                cal_noise_ps * real'($dist_normal(seed, 0, 1000)) / 1000.0) > 0.0;
+      // offset sense: ofscal's flop at the injected edge of the period just ended (the noise is
+      // drawn every period, so the count errors' draws from the same seed are as they were)
+      early_now = (offset_now() - (real'(TRIM) - 64.0) * trim_step_ps +
+                   cal_noise_ps * real'($dist_normal(seed, 0, 1000)) / 1000.0) > 0.0;
+      early_valid = !RLG_EN;
+      if (early_force != 0) EARLY <= (early_force == 1);
+      else if (RLG_EN) EARLY <= (($random(toss_seed) & 1) == 1);  // pulled onto the edge: a toss
+      else EARLY <= early_now;
     end
   end
 endmodule

@@ -17,7 +17,8 @@ module tb_pukar_ctrl;
   logic LK, SLIP_UP, SLIP_DN, VC_HI, VC_LO, EARLY;
   logic [7:0] CNT;
   logic PD, RST, PRESET, CPEN, ALIGN, GEAR, RLG_EN, GATE, OEN, LOCKED;
-  logic [4:0] BAND, TRIM;
+  logic [4:0] BAND;
+  logic [6:0] TRIM;
   logic [1:0] NSEL;
 
   always #10 clk = ~clk;  // clk_ref, 50 MHz
@@ -123,6 +124,27 @@ module tb_pukar_ctrl;
   bit al_q = 0, preset_q = 0, cpen_q = 0;
   int al_run = 0;  // periods of ALIGN high before this one (the controller holds it for two)
   bit rel;
+  // Withheld windows (offset tracking): RLG_EN low for exactly one period between two highs. Each
+  // comes K periods after the one before (K - 1 periods of RLG_EN high between them), the first K
+  // periods after RLG_EN rose from a longer low; through the withheld period every other output
+  // keeps its value, the loop locked and the pump on. None with tracking off (trk_exp).
+  int k_exp = 256;  // the bench's K (CALCFG.KSEL)
+  bit trk_exp = 1;  // the bench has tracking on (CALCFG.OTEN)
+  int dips = 0, dip_bad = 0, gap_bad = 0, dip_unexp = 0;
+  int dips_all = 0, dip_bad_all = 0, gap_bad_all = 0, dip_unexp_all = 0;
+  int rlg_hi = 0, rlg_lo = 0, hi_before = 0;
+  bit gap_ref = 0, prev_dip = 0, dip_ok = 0, oen_q = 0;
+  // The trim moves only in a search, by a register write, or by tracking (a period of track high
+  // before the move); a move anywhere else is counted (tracking must pause)
+  logic [6:0] trim_int_q = 7'd64;
+  bit track_q = 0, cal_q = 0, twr_q = 0;
+  int trk_moves = 0, paused_moves = 0, paused_moves_all = 0;
+  int trk_periods = 0;  // periods with track high
+  // Every vote the tracking counts must be the EARLY that the plant set for a period without a
+  // window, two edges before the vote's period (ctrl_sync's two flops): h0..h2, the plant's
+  // EARLY and whether it was a toss, this edge and the two before
+  bit [1:0] h0 = 0, h1 = 0, h2 = 0;  // {valid, EARLY}
+  int votes_seen = 0, vote_bad = 0, votes_all = 0, vote_bad_all = 0;
 
   always @(posedge clk) begin
     #2;
@@ -192,6 +214,57 @@ module tb_pukar_ctrl;
         else if (plant.last_window == 32) n32++;
         else nother++;
       end
+      if (rlg_q && !RLG_EN) begin
+        hi_before = rlg_hi;
+        dip_ok = CPEN && !PRESET && !GEAR && !ALIGN && LOCKED && !PD && !RST && !GATE &&
+                 BAND == band_q && OEN == oen_q && dut.rlg_q;
+      end
+      if (RLG_EN && !rlg_q) begin
+        if (rlg_lo == 1) begin
+          dips++;
+          dips_all++;
+          if (!trk_exp) begin
+            dip_unexp++;
+            dip_unexp_all++;
+          end
+          if (!dip_ok) begin
+            dip_bad++;
+            dip_bad_all++;
+          end
+          if (gap_ref && hi_before != (prev_dip ? k_exp - 1 : k_exp)) begin
+            gap_bad++;
+            gap_bad_all++;
+          end
+          prev_dip = 1;
+        end else prev_dip = 0;
+        gap_ref = 1;
+      end
+      rlg_hi = RLG_EN ? rlg_hi + 1 : 0;
+      rlg_lo = RLG_EN ? 0 : rlg_lo + 1;
+      oen_q = OEN;
+      if (dut.u_seq.u_ofscal.trim != trim_int_q) begin
+        if (track_q) trk_moves++;
+        else if (!cal_q && !twr_q) begin
+          paused_moves++;
+          paused_moves_all++;
+        end
+      end
+      h2 = h1;
+      h1 = h0;
+      h0 = {plant.early_valid, EARLY};
+      if (dut.u_seq.u_ofscal.vote) begin
+        votes_seen++;
+        votes_all++;
+        if (!h2[1] || h2[0] != dut.u_seq.u_ofscal.early) begin
+          vote_bad++;
+          vote_bad_all++;
+        end
+      end
+      trim_int_q = dut.u_seq.u_ofscal.trim;
+      track_q = dut.u_seq.track;
+      if (track_q) trk_periods++;
+      cal_q = (dut.u_seq.st == dut.u_seq.S_CAL);
+      twr_q = dut.u_regs.trim_wr;
       rlg_q = RLG_EN;
       locked_q = LOCKED;
       pd_q = PD;
@@ -250,6 +323,10 @@ module tb_pukar_ctrl;
     plant.proc = 1.0;
     plant.temp = 27.0;
     plant.off_ps = 0.0;
+    plant.off_tc1 = 0.0;
+    plant.off_tc2 = 0.0;
+    plant.trim_step_ps = 1.6;
+    plant.early_force = 0;
     plant.cnt_err = 0;
     plant.lk_force = 0;
     plant.slip_req = 0;
@@ -297,6 +374,45 @@ module tb_pukar_ctrl;
     al_run = 0;
     preset_q = 0;
     cpen_q = 0;
+    k_exp = 256;
+    trk_exp = 1;
+    dips = 0;
+    dip_bad = 0;
+    gap_bad = 0;
+    dip_unexp = 0;
+    rlg_hi = 0;
+    rlg_lo = 0;
+    hi_before = 0;
+    gap_ref = 0;
+    prev_dip = 0;
+    dip_ok = 0;
+    oen_q = 0;
+    trim_int_q = 7'd64;
+    track_q = 0;
+    cal_q = 0;
+    twr_q = 0;
+    trk_moves = 0;
+    paused_moves = 0;
+    trk_periods = 0;
+    h0 = 0;
+    h1 = 0;
+    h2 = 0;
+    votes_seen = 0;
+    vote_bad = 0;
+  endtask
+
+  // CALCFG: [0] CALEN [1] OTEN [4:2] KSEL (K = 16 << KSEL) [6:5] VSEL (V = 8 << VSEL)
+  localparam logic [7:0] CFG_OFF = 8'h30;  // calibration and tracking off (K 256, V 16)
+  task automatic calcfg(input logic [7:0] v);
+    apb_write(4'd6, v);
+    trk_exp = v[1];
+    k_exp = 16 << v[4:2];
+    gap_ref = 0;  // the next withheld window's distance is not judged
+  endtask
+
+  // calibration and tracking off: the old TRIM = 0x10 write (CALEN off, the centre code)
+  task automatic cal_off();
+    calcfg(CFG_OFF);
   endtask
 
   task automatic release_reset();
@@ -352,22 +468,23 @@ module tb_pukar_ctrl;
   endtask
 
   function automatic real residual_ps();
-    return plant.off_ps - (real'(TRIM) - 16.0) * 2.5;
+    return plant.offset_now() - (real'(TRIM) - 64.0) * plant.trim_step_ps;
   endfunction
 
   logic [7:0] r, r2;
-  logic [7:0] snap[0:5];
+  logic [7:0] snap[0:6];
   task automatic snapshot();
     int a;
-    for (a = 0; a < 6; a++) apb_read(4'(a), snap[a]);
+    for (a = 0; a < 7; a++) apb_read(4'(a), snap[a]);
   endtask
 
   // ---- the cases ----
   int i, k, b, e, t0, bexp, nn, w0;
-  real ft, px;
+  real ft, px, dev, dmax, dend;
   int errs[4] = '{-1, 0, 1, 2};
   real procs[5] = '{0.82, 0.91, 1.0, 1.09, 1.18};
-  real offs[6] = '{17.0, -23.0, 0.6, -36.0, 45.0, -45.0};
+  real offs[12] = '{17.0, -23.0, 0.6, -36.0, 45.0, -45.0, 88.0, -97.0, 120.0, -120.0, -61.0, 200.0};
+  real steps[12] = '{1.6, 1.6, 1.6, 1.6, 1.6, 1.6, 1.6, 1.6, 1.6, 1.6, 3.0, 3.0};
 
   initial begin
     // ---- 1. reset values ----
@@ -388,7 +505,12 @@ module tb_pukar_ctrl;
     apb_read(4'd4, r);
     check(r == 8'h00, $sformatf("STEPS reset 0x00, read 0x%02h", r));
     apb_read(4'd5, r);
-    check(r == 8'h30, $sformatf("TRIM reset 0x30, read 0x%02h", r));
+    check(r == 8'h40, $sformatf("TRIM reset 0x40 (code 64), read 0x%02h", r));
+    apb_read(4'd6, r);
+    check(r == 8'h33, $sformatf("CALCFG reset 0x33 (CALEN, OTEN, K 256, V 16), read 0x%02h", r));
+    apb_read(4'd7, r);
+    check(r == 8'h00, $sformatf("address 7 unused, reads 0x00: 0x%02h", r));
+    check(TRIM == 7'd64, $sformatf("TRIM pins at the centre code 64 (%0d)", TRIM));
     check(NSEL == 2'd1, "NSEL resets to 1 (N = 8)");
 
     // ---- 2. start-up, search, acquisition, calibration, lock at N = 8 ----
@@ -547,7 +669,7 @@ module tb_pukar_ctrl;
     // ---- 7. loss of lock by LK; the lock thresholds ----
     power_on("loss of lock by LK");
     release_reset();
-    apb_write(4'd5, 8'h10);  // calibration off
+    cal_off();  // calibration and tracking off
     wait_rlg(3000);
     cycles(100);
     plant.lk_force = 1;
@@ -591,7 +713,7 @@ module tb_pukar_ctrl;
     for (k = 1; k <= 2; k++) begin
       power_on($sformatf("slip %s", k == 1 ? "up" : "down"));
       release_reset();
-      apb_write(4'd5, 8'h10);
+      cal_off();
       wait_rlg(3000);
       cycles(50);
       plant.slip_req = k;
@@ -608,7 +730,7 @@ module tb_pukar_ctrl;
     power_on("ramp -40 to 125 C in 200 us");
     plant.temp = -40.0;
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     wait_rlg(3000);
     t0 = plant.slips;
     w0 = band_steps;
@@ -645,7 +767,7 @@ module tb_pukar_ctrl;
     for (k = 0; k < 2; k++) begin
       power_on($sformatf("blanking ends, BLANK = %0d", k ? 4 : 15));
       release_reset();
-      apb_write(4'd5, 8'h10);
+      cal_off();
       if (k) apb_write(4'd3, 8'h4A);
       wait_rlg(3000);
       cycles(20);
@@ -666,7 +788,7 @@ module tb_pukar_ctrl;
     end
     power_on("LK chattering after a step");
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     wait_rlg(3000);
     cycles(20);
     plant.vc_force = 1;
@@ -686,7 +808,7 @@ module tb_pukar_ctrl;
 
     power_on("slip during blanking");
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     wait_rlg(3000);
     cycles(20);
     plant.vc_force = 1;
@@ -705,7 +827,7 @@ module tb_pukar_ctrl;
     power_on("drift at band 0");
     plant.proc = 400e6 / plant.fring(0, VMID);
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     wait_rlg(3000);
     plant.vc_force = 1;
     cycles(30);
@@ -716,7 +838,7 @@ module tb_pukar_ctrl;
     power_on("drift at band 31");
     plant.proc = 350e6 / plant.fring(31, VMID);
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     apb_write(4'd0, 8'h0F);
     wait_rlg(3000);
     plant.vc_force = 2;
@@ -727,7 +849,7 @@ module tb_pukar_ctrl;
     plant.vc_force = 0;
     power_on("drift tracking off");
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     apb_write(4'd0, 8'h4B);  // TRKEN = 0
     wait_rlg(3000);
     plant.vc_force = 1;
@@ -738,7 +860,7 @@ module tb_pukar_ctrl;
     // ---- 12. register block: good and bad writes ----
     power_on("registers");
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     wait_rlg(3000);
     apb_write(4'd3, 8'h5A);
     apb_read(4'd3, r);
@@ -746,8 +868,10 @@ module tb_pukar_ctrl;
     apb_write(4'd3, 8'hFA);
     snapshot();
     check(snap[2] == 8'h41, $sformatf("STATUS before the bad writes 0x%02h", snap[2]));
+    // every read-only and unused address, and TRIM, where 0xA5 is a code above 127 (refused);
+    // LOCKCFG and CALCFG take every value
     for (k = 2; k < 16; k++) begin
-      if (k == 3 || k == 5) continue;
+      if (k == 3 || k == 6) continue;
       apb_write(4'(k), 8'hA5);
       apb_read(4'd2, r);
       check(r[7], $sformatf("write to address %0d sets ERR (0x%02h)", k, r));
@@ -761,9 +885,11 @@ module tb_pukar_ctrl;
       check(r2 == snap[4], "... leaves STEPS");
       apb_read(4'd5, r2);
       check(r2 == snap[5], "... leaves TRIM");
+      apb_read(4'd6, r2);
+      check(r2 == snap[6], "... leaves CALCFG");
       check((r & 8'h7F) == snap[2], "... leaves the other STATUS bits");
       apb_read(4'(k), r2);
-      if (k >= 6) check(r2 == 8'h00, "an unused address reads 0");
+      if (k >= 7) check(r2 == 8'h00, "an unused address reads 0");
       apb_write(4'd0, 8'h6F);  // CLR
       apb_read(4'd2, r);
       check(!r[7], "CLR clears ERR");
@@ -779,7 +905,44 @@ module tb_pukar_ctrl;
     apb_write(4'd5, 8'h0B);  // load a trim, calibration off
     apb_read(4'd5, r);
     cycles(2);
-    check(r == 8'h0B && TRIM == 5'd11, $sformatf("TRIM write loads the trim (0x%02h, pin %0d)", r, TRIM));
+    check(r == 8'h0B && TRIM == 7'd11, $sformatf("TRIM write loads the trim (0x%02h, pin %0d)", r, TRIM));
+    apb_write(4'd5, 8'h7F);  // the top code
+    apb_read(4'd5, r);
+    apb_read(4'd6, r2);
+    check(r == 8'h7F && TRIM == 7'd127 && r2[7], $sformatf("TRIM 127 loads, CALCFG.TEND set (0x%02h, 0x%02h)", r, r2));
+    apb_write(4'd5, 8'h00);  // the bottom code
+    apb_read(4'd5, r);
+    apb_read(4'd6, r2);
+    check(r == 8'h00 && TRIM == 7'd0 && r2[7], $sformatf("TRIM 0 loads, CALCFG.TEND set (0x%02h, 0x%02h)", r, r2));
+    apb_write(4'd5, 8'h40);
+    apb_read(4'd6, r2);
+    check(!r2[7] && r2[6:0] == 7'h30, $sformatf("TRIM 64: CALCFG.TEND clear, CALCFG 0x%02h", r2));
+    // TRIM codes above 127 are refused
+    snapshot();
+    for (k = 0; k < 2; k++) begin
+      apb_write(4'd5, k ? 8'hFF : 8'h80);
+      cycles(2);
+      apb_read(4'd2, r);
+      check(r[7] && (r & 8'h7F) == (snap[2] & 8'h7F), $sformatf("TRIM write 0x%02h refused: ERR (STATUS 0x%02h)", k ? 8'hFF : 8'h80, r));
+      for (i = 0; i < 7; i++) begin
+        if (i == 2) continue;
+        apb_read(4'(i), r2);
+        check(r2 == snap[i], $sformatf("... leaves register %0d (0x%02h, was 0x%02h)", i, r2, snap[i]));
+      end
+      check(TRIM == 7'd64, $sformatf("... leaves the TRIM pins (%0d)", TRIM));
+      apb_write(4'd0, 8'h6F);  // CLR
+    end
+    // CALCFG reads back every field; TEND (bit 7) is read-only, a write of it is ignored
+    calcfg(8'hFC);  // calibration and tracking off, K 2048, V 64, bit 7 written
+    apb_read(4'd6, r);
+    apb_read(4'd2, r2);
+    check(r == 8'h7C && !r2[7], $sformatf("CALCFG reads back 0x7C, TEND not written, no ERR (0x%02h, STATUS 0x%02h)", r, r2));
+    calcfg(8'h2A);
+    apb_read(4'd6, r);
+    check(r == 8'h2A && RLG_EN, $sformatf("CALCFG reads back 0x2A (0x%02h)", r));
+    cal_off();
+    apb_read(4'd6, r);
+    check(r == 8'h30, $sformatf("CALCFG reads back 0x30 (0x%02h)", r));
     PSEL = 0;
     PADDR = 4'd0;
     #1;
@@ -789,7 +952,7 @@ module tb_pukar_ctrl;
     // ---- 13. manual band and a commanded relock ----
     power_on("manual band");
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     apb_write(4'd1, 8'd13);
     apb_write(4'd0, 8'h5F);  // MAN = 1
     wait_rlg(3000);
@@ -808,7 +971,7 @@ module tb_pukar_ctrl;
     // ---- 14. N changed while locked: a commanded relock with a new search ----
     power_on("N changed while locked");
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     wait_rlg(3000);
     apb_write(4'd0, 8'h8F);  // N = 9
     cycles(3);
@@ -820,20 +983,28 @@ module tb_pukar_ctrl;
     check_align(2, "again after the new search");
     check(al_band == BAND, $sformatf("the second ALIGN in the new search's band (%0d)", al_band));
 
-    // ---- 15. offset calibration ----
-    for (k = 0; k < 6; k++) begin
-      power_on($sformatf("calibration, offset %0.1f ps", offs[k]));
+    // ---- 15. offset calibration (7-bit search), tracking off: the code holds ----
+    for (k = 0; k < 12; k++) begin
+      power_on($sformatf("calibration, offset %0.1f ps, step %0.1f ps", offs[k], steps[k]));
       plant.off_ps = offs[k];
+      plant.trim_step_ps = steps[k];
       release_reset();
+      calcfg(8'h31);  // CALEN, tracking off
       wait_rlg(3000);
-      r = {3'b000, TRIM};
-      if (offs[k] > 37.5) check(TRIM == 5'd31, $sformatf("offset beyond +range: code 31 (%0d)", TRIM));
-      else if (offs[k] < -40.0) check(TRIM == 5'd0, $sformatf("offset beyond -range: code 0 (%0d)", TRIM));
-      else check(residual_ps() <= 5.0 && residual_ps() >= -5.0,
-                 $sformatf("code %0d leaves %0.1f ps (at most 5)", TRIM, residual_ps()));
+      r = {1'b0, TRIM};
+      px = plant.zero_code();
+      if (px >= 127.0) check(TRIM == 7'd127, $sformatf("offset beyond +range (zero at %0.1f): code 127 (%0d)", px, TRIM));
+      else if (px < 0.0) check(TRIM == 7'd0, $sformatf("offset beyond -range (zero at %0.1f): code 0 (%0d)", px, TRIM));
+      else check(real'(TRIM) - px <= 1.0 && real'(TRIM) - px >= -1.0,
+                 $sformatf("code %0d within one step of the plant's zero %0.2f (%0.1f ps left)", TRIM, px, residual_ps()));
+      $display("info [%s] code %0d, the plant's zero %0.2f", cname, TRIM, px);
+      apb_read(4'd6, r2);
+      check(r2[7] == (TRIM == 7'd0 || TRIM == 7'd127),
+            $sformatf("CALCFG.TEND %0b with code %0d", r2[7], TRIM));
       cycles(100);
-      check(TRIM == r[4:0] && RLG_EN, "the trim holds once realignment is on");
+      check(TRIM == r[6:0] && RLG_EN, "the trim holds once realignment is on");
       check_align(1, "before the calibration's acquisition");
+      check(dips == 0, $sformatf("no window withheld with tracking off (%0d)", dips));
     end
 
     // ---- 16. acquisition that never locks ----
@@ -852,7 +1023,7 @@ module tb_pukar_ctrl;
     // ---- 17. enables: EN, OE, RLGEN ----
     power_on("EN off and on");
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     wait_rlg(3000);
     apb_write(4'd9, 8'h00);  // ERR, to see the restart clear it
     apb_write(4'd0, 8'h4E);  // EN = 0
@@ -865,7 +1036,7 @@ module tb_pukar_ctrl;
     check_align(2, "once a start");
     power_on("OE and RLGEN off");
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     apb_write(4'd0, 8'h45);  // RLGEN = 0, OE = 0
     for (i = 0; i < 3000 && !LOCKED; i++) cycles(1);
     cycles(50);
@@ -879,11 +1050,174 @@ module tb_pukar_ctrl;
     power_on("ALIGN without effect");
     plant.align_on = 0;
     release_reset();
-    apb_write(4'd5, 8'h10);
+    cal_off();
     wait_rlg(3000);
     $display("info [%s] phase error at the release %0.0f ps", cname, plant.e_align * 1e12);
     check(RLG_EN && locked_falls == 0 && rlg_short == 0, "locks from an unaligned start");
     check_align(1, "raised even so");
+
+    // ---- 19. offset tracking: one window withheld every K periods (K = 16, 256, 2048) ----
+    for (k = 0; k < 3; k++) begin
+      b = (k == 0) ? 0 : (k == 1) ? 4 : 7;  // KSEL
+      power_on($sformatf("tracking, K = %0d", 16 << b));
+      plant.off_ps = 9.0;
+      release_reset();
+      calcfg({3'b001, 3'(b), 2'b11});  // CALEN, OTEN, KSEL, V 16
+      wait_rlg(3000);
+      t0 = plant.slips;
+      nn = (16 << b) * 8 + 40;
+      cycles(nn);
+      $display("info [%s] %0d windows withheld in %0d periods, %0d trim steps", cname, dips, nn, trk_moves);
+      check(gap_bad == 0 && dips >= nn / (16 << b) - 1 && dips <= nn / (16 << b),
+            $sformatf("%0d windows withheld in %0d periods, each %0d periods after the last (%0d off)", dips, nn, 16 << b, gap_bad));
+      check(dip_bad == 0, $sformatf("RLG_EN alone drops in a withheld window: locked, pump on, no PRESET, GEAR or band move; STATUS.RLG high (%0d not)", dip_bad));
+      check(locked_falls == 0 && plant.slips == t0 && LOCKED && inv_bad == 0, "locked through the withheld windows, no slip");
+      apb_read(4'd2, r);
+      check(r == 8'h41, $sformatf("STATUS locked and realigned, no flag (0x%02h)", r));
+      check(real'(TRIM) - plant.zero_code() <= 2.0 && real'(TRIM) - plant.zero_code() >= -2.0,
+            $sformatf("code %0d within two steps of the zero %0.2f", TRIM, plant.zero_code()));
+    end
+
+    power_on("tracking off (OTEN = 0), realignment off, loss of lock");
+    plant.off_ps = -14.0;
+    release_reset();
+    calcfg(8'h01);  // CALEN, OTEN off, K 16, V 8
+    wait_rlg(3000);
+    r = {1'b0, TRIM};
+    cycles(2000);
+    check(dips == 0 && trk_periods == 0 && TRIM == r[6:0],
+          $sformatf("OTEN = 0: no window withheld (%0d), the code holds (%0d, was %0d)", dips, TRIM, r));
+    apb_write(4'd0, 8'h4D);  // RLGEN off
+    calcfg(8'h03);  // OTEN on, K 16, V 8
+    cycles(2000);
+    check(dips == 0 && trk_periods == 0 && TRIM == r[6:0] && !RLG_EN && LOCKED,
+          $sformatf("RLGEN = 0: tracking paused, no window withheld (%0d), the code holds (%0d)", dips, TRIM));
+    plant.off_ps = -4.0;  // the offset moves while paused: 6 steps up
+    apb_write(4'd0, 8'h4F);  // RLGEN on
+    cycles(2000);
+    check(RLG_EN && dips >= 120 && gap_bad == 0 && dip_bad == 0,
+          $sformatf("RLGEN = 1: windows withheld every 16 periods from RLG_EN's rise (%0d, %0d off)", dips, gap_bad));
+    check(real'(TRIM) - plant.zero_code() <= 2.0 && real'(TRIM) - plant.zero_code() >= -2.0,
+          $sformatf("the code follows the moved offset: %0d, zero %0.2f", TRIM, plant.zero_code()));
+    i = dips;
+    plant.lk_force = 1;  // loss of lock: tracking pauses
+    cycles(40);
+    check(locked_falls == 1 && !RLG_EN, "LK low: loss of lock");
+    plant.lk_force = 0;
+    wait_rlg(2000);
+    cycles(500);
+    check(RLG_EN && dips >= i + 28 && gap_bad == 0 && dip_bad == 0,
+          $sformatf("after the relock windows withheld again, the first 16 periods after RLG_EN rose (%0d, %0d off)", dips - i, gap_bad));
+    check(paused_moves == 0 && dip_unexp == 0, $sformatf("no trim step while paused (%0d)", paused_moves));
+
+    // ---- 20, 21. tracking follows the replica's drift through a temperature ramp ----
+    // tt: +24.5 ps at -40 C to -9.4 ps at 125 C (33.9 ps), K 256, V 16 (the reset values), ramp up
+    // in 400000 periods (8 ms); fs: +21.9 to -19.2 ps (41.1 ps), K 64, V 8, ramp down in 100000
+    for (k = 0; k < 2; k++) begin
+      power_on(k ? "tracking, fs offset law, 125 -> -40 C in 2 ms, K 64, V 8" :
+                   "tracking, tt offset law, -40 -> 125 C in 8 ms, K 256, V 16");
+      plant.temp = k ? 125.0 : -40.0;
+      plant.off_ps = k ? 5.0 : 11.9;
+      plant.off_tc1 = k ? -0.250 : -0.200;
+      plant.off_tc2 = k ? 3.2e-5 : -1.78e-4;
+      release_reset();
+      if (k) calcfg(8'h0B);  // CALEN, OTEN, K 64, V 8
+      wait_rlg(3000);
+      px = plant.zero_code();
+      check(real'(TRIM) - px <= 1.0 && real'(TRIM) - px >= -1.0,
+            $sformatf("the search at %0.0f C: code %0d within one step of the zero %0.2f", plant.temp, TRIM, px));
+      t0 = plant.slips;
+      w0 = TRIM;
+      nn = k ? 100000 : 400000;
+      dmax = 0.0;
+      for (i = 0; i < nn; i++) begin
+        plant.temp = k ? 125.0 - 165.0 * i / nn : -40.0 + 165.0 * i / nn;
+        cycles(1);
+        dev = real'(TRIM) - plant.zero_code();
+        if (dev < 0.0) dev = -dev;
+        if (dev > dmax) dmax = dev;
+      end
+      dend = 0.0;
+      for (i = 0; i < 20000; i++) begin  // the hold at the end temperature
+        cycles(1);
+        dev = real'(TRIM) - plant.zero_code();
+        if (dev < 0.0) dev = -dev;
+        if (dev > dend) dend = dev;
+      end
+      $display("info [%s] code %0d -> %0d (zero %0.2f -> %0.2f), %0d steps, largest distance %0.2f steps in the ramp, %0.2f in the hold; %0d windows withheld; %0d band steps",
+               cname, w0, TRIM, px, plant.zero_code(), trk_moves, dmax, dend, dips, band_steps);
+      check(dmax <= 2.0, $sformatf("the code within two steps of the plant's zero through the ramp (%0.2f)", dmax));
+      check(dend <= 1.5, $sformatf("and within one step and a half in the hold (%0.2f)", dend));
+      check(locked_falls == 0 && plant.slips == t0 && LOCKED, "no loss of lock, no slip");
+      check(band_steps >= 1 && paused_moves == 0,
+            $sformatf("tracking paused through %0d band steps: no trim step (%0d)", band_steps, paused_moves));
+      check(gap_bad == 0 && dip_bad == 0 && dips >= trk_periods / k_exp - band_steps - 1 && dips <= trk_periods / k_exp,
+            $sformatf("a window withheld every %0d periods of tracking: %0d in %0d periods (%0d off)", k_exp, dips, trk_periods, gap_bad));
+      check(inv_bad == 0 && rlg_short == 0, "invariants and LK streaks through the ramp");
+      check(vote_bad == 0 && votes_seen >= dips - 1 && votes_seen <= dips,
+            $sformatf("one vote a withheld window, each the withheld period's EARLY: %0d votes, %0d windows, %0d not", votes_seen, dips, vote_bad));
+    end
+
+    // ---- 22. offsets beyond either end: the trim at the end, CALCFG.TEND; live ----
+    for (k = 0; k < 2; k++) begin
+      power_on($sformatf("offset beyond the %s end", k ? "low" : "high"));
+      plant.off_ps = k ? -130.0 : 130.0;
+      release_reset();
+      calcfg(8'h03);  // CALEN, OTEN, K 16, V 8
+      wait_rlg(3000);
+      apb_read(4'd6, r);
+      check(TRIM == (k ? 7'd0 : 7'd127) && r[7], $sformatf("the search ends at code %0d, TEND set (CALCFG 0x%02h)", TRIM, r));
+      cycles(2000);
+      apb_read(4'd6, r);
+      check(TRIM == (k ? 7'd0 : 7'd127) && r[7] && dips >= 120,
+            $sformatf("tracking holds the end: code %0d, TEND (CALCFG 0x%02h)", TRIM, r));
+      plant.off_ps = 0.0;  // back in range: 64 steps at 128 periods a step at best
+      cycles(12000);
+      apb_read(4'd6, r);
+      check(!r[7] && real'(TRIM) - plant.zero_code() <= 2.0 && real'(TRIM) - plant.zero_code() >= -2.0,
+            $sformatf("the offset back at 0: code %0d, TEND clear (CALCFG 0x%02h)", TRIM, r));
+      apb_write(4'd5, k ? 8'd100 : 8'd20);  // a code loaded while tracking
+      cycles(3);
+      check(TRIM == (k ? 7'd100 : 7'd20), $sformatf("a TRIM write while tracking loads the code (%0d)", TRIM));
+      cycles(8000);
+      check(real'(TRIM) - plant.zero_code() <= 2.0 && real'(TRIM) - plant.zero_code() >= -2.0,
+            $sformatf("tracking walks back from it: code %0d", TRIM));
+      check(locked_falls == 0 && gap_bad == 0 && dip_bad == 0 && paused_moves == 0, "locked throughout");
+    end
+
+    // ---- 23. EARLY stuck: from power-up, then the other way while tracking ----
+    for (k = 1; k <= 2; k++) begin
+      power_on($sformatf("EARLY stuck %s, then %s", k == 1 ? "high" : "low", k == 1 ? "low" : "high"));
+      plant.early_force = k;
+      release_reset();
+      calcfg(8'h03);  // CALEN, OTEN, K 16, V 8
+      wait_rlg(3000);
+      t0 = plant.slips;
+      apb_read(4'd6, r);
+      check(TRIM == (k == 1 ? 7'd127 : 7'd0) && r[7],
+            $sformatf("the search ends at code %0d, TEND set (CALCFG 0x%02h)", TRIM, r));
+      cycles(2000);
+      check(TRIM == (k == 1 ? 7'd127 : 7'd0) && RLG_EN && dips >= 120, $sformatf("tracking holds it (%0d)", TRIM));
+      plant.early_force = 3 - k;
+      cycles(128 * 127 + 1000);
+      apb_read(4'd6, r);
+      apb_read(4'd2, r2);
+      check(TRIM == (k == 1 ? 7'd0 : 7'd127) && r[7],
+            $sformatf("stuck the other way: tracking drives the code to %0d, TEND set (CALCFG 0x%02h)", TRIM, r));
+      check(locked_falls == 0 && plant.slips == t0 && RLG_EN && r2 == 8'h41 && inv_bad == 0,
+            $sformatf("the lock undisturbed: no loss of lock, no slip, STATUS 0x%02h", r2));
+      check(gap_bad == 0 && dip_bad == 0 && paused_moves == 0, "windows withheld every 16 periods throughout");
+      plant.early_force = 0;
+    end
+
+    // ---- withheld windows and the trim through every case ----
+    check(dip_unexp_all == 0 && dip_bad_all == 0 && gap_bad_all == 0 && dips_all > 0,
+          $sformatf("through every case: %0d windows withheld, %0d with tracking off, %0d out of step, %0d with another output moving",
+                    dips_all, dip_unexp_all, gap_bad_all, dip_bad_all));
+    check(paused_moves_all == 0, $sformatf("through every case: no trim step outside a search, a write or tracking (%0d)", paused_moves_all));
+    check(vote_bad_all == 0 && votes_all > 0,
+          $sformatf("through every case: every vote counted is a withheld period's EARLY, never a windowed period's toss (%0d votes, %0d not)",
+                    votes_all, vote_bad_all));
 
     // ---- ALIGN through every case ----
     check(al_bad_all == 0 && rel_noalign_all == 0,
@@ -892,6 +1226,7 @@ module tb_pukar_ctrl;
     check(gear_bad == 0, $sformatf("through every case: GEAR only from a release to lock, with the pump on (%0d breaches)",
                                    gear_bad));
 
+    $display("info simulated %0.3f ms (%0d reference periods)", $realtime / 1e6, int'($realtime / 20.0));
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $finish;

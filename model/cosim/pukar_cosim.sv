@@ -4,10 +4,11 @@
 // Not product logic: a thin wrapper that stands for the chip's register master.
 //
 // Start sequence (fixed): the controller's reset follows the deck's power-on POR_N; two periods
-// later one register write, TRIM = 0x10 (CALEN off, code 16): the offset calibration needs ofscal's
-// EARLY, and ofscal is not built, so EARLY is tied low and the calibration is not run. Every other
-// register keeps its reset value: CTRL 0x4F (EN, RLGEN, TRKEN, OE; N = 8), LOCKCFG 0xFA (lock after
-// 32 periods of LK, loss after 16, LK blanked 240 periods after a band step).
+// later one register write, CALCFG = 0x30 (CALEN and OTEN off): the offset calibration and its
+// background tracking need ofscal's EARLY, and ofscal is not built, so EARLY is tied low, neither
+// runs, and no window is ever withheld. TRIM keeps its reset value, the centre code 64. Every
+// other register keeps its reset value: CTRL 0x4F (EN, RLGEN, TRKEN, OE; N = 8), LOCKCFG 0xFA
+// (lock after 32 periods of LK, loss after 16, LK blanked 240 periods after a band step).
 // After the write the port reads STATUS and STEPS on alternate periods (PSEL high, PENABLE low: a
 // read has no side effect) and holds each in an output register: the deck's judge reads the flags
 // through the register port, as the chip's host would.
@@ -31,7 +32,7 @@ module pukar_cosim (
   logic       psel, penable, pwrite;
   logic [3:0] paddr;
   logic [7:0] pwdata, prdata;
-  logic [4:0] trim;
+  logic [6:0] trim;
   logic [1:0] seq;  // 0: wait, 1: write set-up, 2: write access, 3: reads
 
   pukar_ctrl u_ctrl (
@@ -77,12 +78,12 @@ module pukar_cosim (
       STEPS   <= 8'h00;
     end else begin
       case (seq)
-        2'd0: begin  // TRIM write, set-up phase
+        2'd0: begin  // CALCFG write, set-up phase
           seq    <= 2'd1;
           psel   <= 1'b1;
           pwrite <= 1'b1;
-          paddr  <= 4'd5;
-          pwdata <= 8'h10;
+          paddr  <= 4'd6;
+          pwdata <= 8'h30;
         end
         2'd1: begin  // access phase: the write takes effect on the next edge
           seq     <= 2'd2;
