@@ -121,16 +121,16 @@ PIPE_MINUTES = 230      # the transient's time-out: at least twice its longest r
 
 # beta, the share of an a1 error that one window removes: the ring bench's figure (row realign_beta,
 # REF running at 50 MHz, the bias cell's IB) at each corner's own temperature, on the extracted
-# rlg_core (signoff sim of the ring bench at its 15 points, 2026-12-22, commit b5ac7d4's rlg_core: the
-# replica's r1 load and CLKR, A3B and REFD at 17.7 fF): used for the settled point, slow_tau and the
+# rlg_core (signoff sim of the ring bench at its 15 points, 2026-12-22, commit 5afa619: the replica's
+# r1 load and CLKR, A3B and REFD at 17.7 fF): used for the settled point, slow_tau and the
 # prediction, never for spur_dbc.
-BETA_RING = {"tt": 0.772, "ss_hot": 0.644, "ff_cold": 0.846, "sf": 0.771, "fs": 0.771}
+BETA_RING = {"tt": 0.773, "ss_hot": 0.646, "ff_cold": 0.846, "sf": 0.771, "fs": 0.769}
 
 # r, the replica offset: the ring bench's offset_ps (row replica_offset) from the same runs, at each
 # corner's own temperature (docs/notes/rlg_core-extracted-offset.md, its table): the injected edge's
 # neutral point against a1's own edge when A3B and REFD coincide; negative: a1 later than the replica
 # and the injector expect. Used for the settled point only, never for spur_dbc.
-R_RING = {"tt": 11.19e-12, "ss_hot": -33.29e-12, "ff_cold": -23.37e-12, "sf": 19.36e-12, "fs": 4.55e-12}
+R_RING = {"tt": 11.26e-12, "ss_hot": -33.08e-12, "ff_cold": -23.33e-12, "sf": 19.44e-12, "fs": 4.35e-12}
 
 # k and r as the core showed them (the module's docstring, settled point): the spur bench's run at
 # ss_hot of 2026-12-21 with the preset from the blocks alone (docs/notes/spur-bench.md, attempt 3:

@@ -65,9 +65,9 @@ not built stand in `signoff/pending`, with their reasons.
 | ring_fmax >= 460 MHz | 576.6 MHz worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
 | band_step <= 5 % | 4.55 % worst (ss_hot, -40 C) | ring bench, 15 points (extracted, signoff sim) | met |
 | band_overlap >= 3 % | 4.67 % worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
-| realign_beta 0.6-0.9 (D3, D7, F4) | 0.654-0.846, REF running | ring bench, 15 points (extracted, signoff sim) | met |
-| replica_offset within +-40 ps (second review, case 1) | -32.4 ps (ss_hot, 125 C) to +25.2 ps (sf, -40 C), the replica's r1/r1b loaded as a1 (fbbb94f) | ring bench, 15 points (extracted, signoff sim of fbbb94f, 2026-12-22) | met (`docs/notes/rlg_core-extracted-offset.md`, attempt 2) |
-| ring_drift 6-12 % (D5, F2; project row) | 7.65-9.39 % | ring bench, 15 points (extracted, signoff sim) | met |
+| realign_beta 0.6-0.9 (D3, D7, F4) | 0.646-0.846, REF running | ring bench, 15 points (extracted, signoff sim of 5afa619) | met |
+| replica_offset within +-40 ps (second review, case 1) | -33.1 ps (ss_hot, 125 C) to +23.7 ps (tt, -40 C), the replica's r1/r1b loaded as a1, clk_ref from CLKR, A3B and REFD at 17.7 fF | ring bench, 15 points (extracted, signoff sim of 5afa619, 2026-12-22) | met (`docs/notes/rlg_core-extracted-offset.md`, attempt 2) |
+| ring_drift 6-12 % (D5, F2; project row) | 7.64-9.39 % | ring bench, 15 points (extracted, signoff sim) | met |
 | bw_off 0.8-3 MHz (model) | 1.64-2.68 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners (extracted, CI run of 2026-12-21: the extracted Kvco needs no new R1, C1, C2, Icp) | met |
 | pm_off >= 55 deg (model) | 58.5 deg worst | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
 | ramp_lol = 0, ramp_slips = 0 (model with the controller) | 0 and 0 at every corner | fit bench: 200 us, -40 to 125 C, controller through d_cosim | met |
@@ -86,7 +86,7 @@ not built stand in `signoff/pending`, with their reasons.
 | ring_reset_holds = 0, ring_reset_state >= 60 % | 0; 92.2 % worst | startup bench, 15 points (extracted, signoff sim) | met |
 | ring_pd_current <= 5 uA | 3.96 uA worst (ff_cold, 125 C) | startup bench, 15 points (extracted, signoff sim) | met |
 | vcbuf rows (F3) | no value in the CI run (the deck's lpf port); met at five corners after the fix, above | vcbuf bench | met after the CI run |
-| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 345; 0; 0 | logic bench | met |
+| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 486; 0; 0 (with the 7-bit trim's search and background tracking) | logic bench (`bash tb/run_logic.sh`, 2026-12-22) | met |
 | jitter <= 9 ps (model and noise budget) | 7.01 ps worst (ss_hot 27 C; 5.80 at 125 C); 4.79 tt, 4.51 sf, 5.00 fs, 4.20 / 3.76 ff_cold 27 / -40 C (the worst over beta 0.6-0.9) | fit bench, 5 corners (extracted, the CI run of 2026-12-21 below) | met |
 | realign_gain >= 4 dB (stretch) | 8.99 dB worst (ss_hot 27 C); 11.44 at tt | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
 | jitter_stretch <= 7 ps (stretch) | 7.01 ps at ss_hot 27 C: 6.28 ps of it the periodic term of the pump's untrimmed offset (-39.1 dBc predicted) | fit bench (extracted, CI run of 2026-12-21) | missed (a stretch row gates nothing); ofscal is not built |

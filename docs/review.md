@@ -11,7 +11,7 @@ quoted come from the CI run recorded in the README's results table unless a row 
 |---|---|---|---|
 | D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench prints `pfd_err_mean_ps` and `a1_pre_err_ps` over the judged periods (where it locks) | built; the forced-pump-offset spur check is pending with the spur bench |
 | D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide, from the falling CLK edge; wingen samples it (and RLG_EN) with A3B, two stages ahead of a1, is reset by REFI, and REFI pulls WIN low directly (review F6) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`) | built; figures in the README, misses in `signoff/pending` |
-| D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by the row `realign_beta`, measured with REF running (review F4); the controller's offset calibration (EARLY to TRIM) is written; the fit bench's noise budget (`model/noise.py`) adds the periodic term from the pump's measured, untrimmed offset at the worst beta of 0.6-0.9 (`jitter_periodic_ps`, `spur_pred_dbc`); the ofscal cell is not built | `ring` bench (row `realign_beta`, 15 points); logic bench (calibration); `fit` bench (jitter rows; CI run of 2026-12-21 on the extracted ring: periodic term 1.62 ps at tt, 6.28 ps at ss_hot 27 C, -39.05 dBc predicted from the pump's untrimmed offset; jitter 7.01 ps worst) | partly built; pending: ofscal, its trim code, the spur with calibration, beta fitted in the fit bench |
+| D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by the row `realign_beta`, measured with REF running (review F4); the controller's offset calibration (EARLY to a 7-bit TRIM: a search, then background tracking with realignment on, one window withheld every K periods; `docs/notes/controller-trim-tracking.md`) is written; the fit bench's noise budget (`model/noise.py`) adds the periodic term from the pump's measured, untrimmed offset at the worst beta of 0.6-0.9 (`jitter_periodic_ps`, `spur_pred_dbc`); the ofscal cell is not built | `ring` bench (row `realign_beta`, 15 points); logic bench (calibration); `fit` bench (jitter rows; CI run of 2026-12-21 on the extracted ring: periodic term 1.62 ps at tt, 6.28 ps at ss_hot 27 C, -39.05 dBc predicted from the pump's untrimmed offset; jitter 7.01 ps worst) | partly built; pending: ofscal, its trim code, the spur with calibration, beta fitted in the fit bench |
 | D4 every drift band step raised loss of lock | LK-based loss of lock blanked after a drift band step for LOCKCFG.BLANK x 16 periods (4.8 us at reset, never over 5 us), slips armed, VCTRL pre-stepped through PRESET (`rtl/ctrl_seq.sv`) | logic bench: a ramp with band steps both ways and LK low 76 periods in a step (no loss of lock, no slip), LK never back (loss of lock), a slip in the blanking (loss of lock); planted fault `blanking_never_ends` | built; the model ramp (fit bench: the behavioural loop with the controller through d_cosim, -40 to 125 C in 200 us) gives no loss of lock and no slip at five corners (rows `ramp_lol`, `ramp_slips`, `ramp_band_steps`, `ramp_settle`, CI run); the transistor loop has no band step yet |
 | D5 ramp lag and ring drift unbudgeted | vti's fixed current is 1.2 x IB plus a Vgs/R share that falls with temperature, so the drift with the bias cell's real current is 6-12 % (`docs/notes/rlg_core-drift-bias-cell.md`) | `ring` bench `drift_pct` (row `ring_drift`; the deck runs -40, 27, 125 C itself) | drift built; the model ramp meets its rows (CI run); the ramp lag alone is not separated from the pump offset (`signoff/pending`, review_D5) |
 | D6 corners paired slow-hot and fast-cold only | ring rows at -40, 27, 125 C at all five corners (locked `at`); the fit bench measures ring (bias cell), pump, filter and delays at -40, 27, 125 C at every corner | `ring` bench, 15 points; `fit` bench, bandwidth and margin for every N and temperature | built |
@@ -29,7 +29,7 @@ here; F10 and F11 are built in part (their rows below; the rest in `signoff/pend
 
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
-| F10 the offset calibration cannot reach the residual that the spur and jitter need | r removed by construction: the replica's r1/r1b carry a fixed MIM each (2.2 x 4.4 um to VDD, drawn over row 6's taps), the load that the drawn a1 line adds (`ip/rlg_core.spice`, `layout/rlg_core.tcl`); ofscal (trim, detector, background tracking) is not built | ring bench at its 15 points on the extracted rlg_core, `signoff sim` (2026-12-22, with F11's loads): replica_offset RINGOFS | r: met at all 15 points; ofscal and the settled spur: open (`signoff/pending`, review_F10) |
+| F10 the offset calibration cannot reach the residual that the spur and jitter need | r removed by construction: the replica's r1/r1b carry a fixed MIM each (2.2 x 4.4 um to VDD, drawn over row 6's taps), the load that the drawn a1 line adds (`ip/rlg_core.spice`, `layout/rlg_core.tcl`); the controller's 7-bit search and background tracking are built and checked by the logic bench; the ofscal cell (trim, detector) is not built | ring bench at its 15 points on the extracted rlg_core, `signoff sim` (2026-12-22, with F11's loads): replica_offset -33.1 ps (ss_hot, 125 C) to +23.7 ps (tt, -40 C), realign_beta 0.646-0.846, every other ring row met (commit 5afa619) | r: met at all 15 points; ofscal and the settled spur: open (`signoff/pending`, review_F10) |
 | F11 REFD is both the PFD's reference and the controller's clock | rlg_core's pin CLKR, its own inverter on the reference buffer's first node, ahead of the replica; pukar_core's port CLKR is the controller's clock clk_ref (`docs/controller.md`); REFD drives only the pfd and lksense, with a dummy inverter in the pfd so that REFD carries A3B's load (17.66 fF of charge an edge at tt); the ring bench loads A3B and REFD with 17.7 fF and CLKR with 20 fF; the loop and spur decks clock the controller from CLKR (`docs/notes/rlg_core-clkr.md`) | the loop bench at tt with 40 fF more on CLKR (`PUKAR_CLKR_EXTRA_FF=40 signoff sim ... loop --corner tt`, 2026-12-22): a1's pre-window error 8.35 ps against 9.33 ps without (0.98 ps, under the 2 ps asked); the loop locked at all five corners (`signoff sim`, the same day) | met (the run is not a CI row: it is one more whole loop) |
 | F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 170, spur 240, startup 8, wingen 12 minutes; the loop's and spur's pipes 165 and 230); `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; cuts that keep every printed figure: the fit bench's loops with the controller and ring points on one parse, the spur deck at 2.3 us from the realigned loop's rest, run B and the first operating point of the ring bench, wingen's tails, the wingen fault's row at one N, one start-up run fewer, KLU in four short decks, rlg_core's sign-off beside pukar's; the loop's RLG_EN at the controller's clock edge (`docs/notes/ci-time.md` and the bench notes it names) | clean-clone `.ci/run` of f75114d on this session's machine (2026-12-22, 01:47-03:33): 106.0 minutes and 816.3 CPU-minutes, 831 run-minutes (loop 296, ring 159, fit 136, dcc 66, spur 61, startup 56), every run under half its time-out; the same machine ran 14fff4e (nearly the same work) in 130.3 minutes and 906.8 CPU-minutes the evening before; every loop corner locked; spec OPEN, every miss pending (README, CI time per bench) | open: within CI's 120 minutes in that run, not within F15's 75 minutes and 500 CPU-minutes; the locked rows' benches alone took 110 minutes of CI in the run of 14fff4e: the budget needs block benches at about half their cost, a cheaper whole core or fewer runs in the lock (`docs/notes/ci-time.md`, The budget's arithmetic) |
 

@@ -96,8 +96,32 @@ What failed first, and why (copies of the ring bench's run folder at ss_hot -40 
   The tuning points were marginal before CLKR as well (a quarter took gmin stepping at tt,
   `docs/notes/ci-time-ring.md`); attempt 1 and this attempt only moved where one tips over.
 
-Fix: `.option rshunt=1e10 gminsteps=100` in the ring bench (10 GOhm from every node to ground, 0.1 nA
-a volt, as the loop deck has; spice3 gmin stepping in 100 steps). The whole deck at ss_hot -40 C
-then ran through: 76 tuning runs, 6 of them by source stepping after gmin stepping, none by the
-transient operating point; fmin 221.9, fmax 646.3 MHz, overlap 6.64 %, step 4.55 %, drift 9.39 %,
-beta 0.683, offset_ps +0.52 ps.
+Fix: `.option rshunt=1e12 gminsteps=100` in the ring bench (1 TOhm from every node to ground, 1 pA a
+volt; spice3 gmin stepping in 100 steps).
+- First with 10 GOhm (as the loop deck has): the whole deck at ss_hot -40 C ran through (76 tuning
+  runs, 6 of them by source stepping after gmin stepping, none by the transient operating point;
+  beta 0.683, offset_ps +0.52 ps), but in `signoff sim` of the 15 points (2026-12-22) the realignment
+  transient at fs -40 C stopped on a time step too small at 415 ns (trouble at vi5's branch), so
+  every ring row had no value there.
+- Copies of the two points' decks (`ngspice -b`): fs -40 C with 10 GOhm stopped again; with 1 TOhm,
+  and with no shunt, it ran through; ss_hot -40 C with 1 TOhm ran through with no transient
+  operating point.
+- `signoff sim signoff/pukar.toml ring` at the 15 points with 1 TOhm (commit 5afa619, 2026-12-22):
+  every point ran, no transient operating point and no step too small; every ring row met: fmin
+  320.2 MHz worst (ff_cold -40 C), fmax 576.6 (ss_hot 125 C), overlap 4.67 %, step 4.55 %, drift
+  7.64-9.39 %, beta 0.646-0.846, offset_ps -33.1 to +23.7 ps. At tt 27 C the shunt moved offset_ps
+  from +11.29 ps (no shunt, same design) to +11.26 ps.
+
+  offset_ps (beta) at the ring bench's points:
+
+  | point | -40 C | 27 C | 125 C |
+  |---|---|---|---|
+  | tt | +23.7 (0.766) | +11.3 (0.773) | -9.7 (0.803) |
+  | ss_hot | +0.4 (0.682) | -15.5 (0.680) | -33.1 (0.646) |
+  | ff_cold | -23.3 (0.846) | +3.3 (0.830) | -6.6 (0.843) |
+  | sf | +23.6 (0.778) | +19.4 (0.771) | +0.4 (0.794) |
+  | fs | +21.7 (0.750) | +4.4 (0.769) | -19.6 (0.803) |
+
+- The loop bench at the five corners and the F11 run (the same design; `signoff sim`, 2026-12-22):
+  every figure equal to attempt 1's table above to its printed digits (tt 40.45 / 53.20 ps, a1's
+  pre-window error 9.33 ps; with 40 fF more on CLKR 8.35 ps, 0.98 ps from it). Met: merged.

@@ -66,3 +66,7 @@ Runs (`signoff sim signoff/pukar.toml ring`, extracted rlg_core, 2026-12-22):
 The loop bench was not run on this commit alone: it ran at the five corners with attempt 1 of
 `docs/notes/rlg_core-clkr.md` on top of it (locked at all five; that note), and the whole of
 `.ci/run` on this commit was not completed in the session that made it.
+
+After clk_ref's own buffer (CLKR) and the core's own loads on A3B and REFD (17.7 fF each) in the ring
+bench, the 15 points read -33.1 ps (ss_hot 125 C) to +23.7 ps (tt -40 C), beta 0.646-0.846
+(`docs/notes/rlg_core-clkr.md`, attempt 2, signoff sim of 5afa619): still met everywhere.
