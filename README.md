@@ -90,7 +90,7 @@ not built stand in `signoff/pending`, with their reasons.
 | jitter <= 9 ps (model and noise budget) | 7.01 ps worst (ss_hot 27 C; 5.80 at 125 C); 4.79 tt, 4.51 sf, 5.00 fs, 4.20 / 3.76 ff_cold 27 / -40 C (the worst over beta 0.6-0.9) | fit bench, 5 corners (extracted, the CI run of 2026-12-21 below) | met |
 | realign_gain >= 4 dB (stretch) | 8.99 dB worst (ss_hot 27 C); 11.44 at tt | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
 | jitter_stretch <= 7 ps (stretch) | 7.01 ps at ss_hot 27 C: 6.28 ps of it the periodic term of the pump's untrimmed offset (-39.1 dBc predicted) | fit bench (extracted, CI run of 2026-12-21) | missed (a stretch row gates nothing); ofscal is not built |
-| spur <= -35 dBc (ss_hot) | not judged: the record (locked, mean PFD error 11.2 ps) had 10.16 ps still to move against 2.00 ps; the unjudged record read -40.7 dBc | spur bench (extracted, signoff sim, 2.3 us from the realigned loop's rest, 75.6 CPU-minutes) | pending (`docs/notes/spur-bench.md`) |
+| spur <= -35 dBc (ss_hot) | not judged: the record (locked, mean PFD error 12.1 ps) had 4.64 ps still to move against 2.00 ps; the unjudged record read -42.1 dBc at CLK_ADC | spur bench (extracted, CI run of 7de5642, 2.3 us from the realigned loop's rest, 30.9 CPU-minutes) | pending (`docs/notes/spur-bench.md`) |
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
 | step_agreement, flow rows | not built | | pending |
@@ -221,32 +221,44 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 ## CI time per bench
 
 The whole of `.ci/run` on a clean clone beside the shared documents, with an empty HOME, at commit
-f75114d (2026-12-22, 01:46:44-03:32:43, this machine, 8 cores and nothing else running) took 106.0
-minutes (its start and end dates) and 816.3 CPU-minutes of user time, within CI's 120 minutes but
-not within F15's 75 minutes and 500 CPU-minutes: the sign-off's spec group ended OPEN (40 of 46
-items passed, every miss on the pending list) after 6221 s, the planted faults (one after another)
-OPEN after 85 s more (4 of 5 caught; ring_reset_never_holds pending), rlg_core's sign-off (beside
-pukar's) OPEN on its area row. Every loop corner locked, with every loop figure equal to the run of
-14fff4e. Wall minutes of that run's runs (eight side by side), as `.ci/run` printed them
+7de5642 (2026-12-22, 17:50:40-18:50:51, this session's machine, 8 cores; a helper's small
+simulations, at most three at a time, ran beside it for its first 34 minutes) took 60.2 minutes and
+416.5 CPU-minutes of user time (3.2 of system), within F15's 75 minutes and 500 CPU-minutes: the
+sign-off's spec group ended OPEN (41 of 46 items passed; the misses spur, step_agreement and the
+three flow rows, every one on the pending list) after 3525 s, the planted faults OPEN after 54 s more
+(4 of 5 caught; ring_reset_never_holds pending), rlg_core's sign-off (beside pukar's) OPEN on its area
+row. Every loop corner locked, with every loop figure equal to the `signoff sim` runs of the same
+design (README, loop section). Every run stayed under half its time-out (the loop's longest 38.9 of
+170 minutes). Wall minutes of that run's runs (eight side by side), as `.ci/run` printed them
 (`.ci/bench_minutes.py`, which judges nothing):
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop (1.99-2.21 us of whole-core transient a corner) | 5 | 295.8 | 64.6 (ff_cold) |
-| ring (15 points) | 15 | 159.2 | 12.0 (fs, -40 C) |
-| fit (the measurements, noise budget and the three loops with the controller) | 5 | 136.0 | 33.9 (ss_hot) |
-| dcc | 125 | 65.8 | 0.7 |
-| spur (2.3 us from the realigned loop's rest, ss_hot) | 1 | 61.3 | 61.3 |
-| startup | 25 | 56.1 | 2.9 |
-| pfdcp | 125 | 29.8 | 0.3 |
-| wingen (three corners, and ff_cold for N = 7 alone: the planted fault's row) | 4 | 9.6 | 3.4 |
-| vcbuf | 80 | 7.4 | 0.2 |
-| rlg_core's own run bench (`signoff/rlg_core.toml`) | 3 | 5.6 | 2.0 |
-| planted faults (wingen at ff_cold, N = 7, 1.2 of them) | 5 | 2.1 | 1.3 |
-| logic | 1 | 0.1 | 0.1 |
-| all | 402 | 831.1 | |
+| loop (1.99-2.21 us of whole-core transient a corner) | 5 | 181.2 | 38.9 (ff_cold) |
+| fit (the measurements, noise budget and the three loops with the controller) | 5 | 77.9 | 20.6 (ss_hot) |
+| ring (15 points) | 15 | 73.7 | 5.5 (sf, -40 C) |
+| dcc | 125 | 38.8 | 0.4 |
+| spur (2.3 us from the realigned loop's rest, ss_hot) | 1 | 37.7 | 37.7 |
+| startup | 25 | 30.8 | 1.4 |
+| pfdcp | 125 | 12.7 | 0.2 |
+| wingen (three corners, and ff_cold for N = 7 alone: the planted fault's row) | 4 | 6.5 | 2.3 |
+| vcbuf | 80 | 4.7 | 0.1 |
+| rlg_core's own run bench (`signoff/rlg_core.toml`) | 3 | 4.6 | 1.6 |
+| planted faults (the wingen fault's run 0.8 of them) | 5 | 2.0 | 0.8 |
+| logic (7-bit trim and tracking: 486 checks) | 1 | 0.5 | 0.5 |
+| all | 402 | 473.2 | |
 
-The same machine ran the nearly same work 24 minutes slower the evening before: the CI run of
+The budget is met here because this session's machine runs the same simulations in about half the
+CPU time, not because the work was cut by half: the loop bench took 28.3-32.5 CPU-minutes of
+ngspice a corner in this run against 54.3-63.7 in the CI run of f75114d on the previous session's
+machine, whose figures this build reproduces to their printed digits where the design did not
+change. That run, the same work but for CLKR, the replica's r1 load, the ring bench's shunts and
+the controller's tracking: 106.0 minutes and 816.3 CPU-minutes (2026-12-22, 01:46-03:33), 831.1
+run-minutes (loop 295.8, its longest run 64.6; ring 159.2, fit 136.0, dcc 65.8, spur 61.3, startup
+56.1, pfdcp 29.8, wingen 9.6, vcbuf 7.4, rlg_core's run 5.6, the faults 2.1, logic 0.1): on a machine
+of that speed F15's budget is not met (below, and `docs/notes/ci-time.md`).
+
+The previous session's machine ran the nearly same work 24 minutes slower the evening before f75114d: the CI run of
 14fff4e (2026-12-21, 19:50-22:00) took 130.3 minutes, 906.8 CPU-minutes and 1000.2 run-minutes
 (loop 369.6, its longest run 80.1; fit 170.6, ring 168.3, spur 77.9, startup 76.3, dcc 68.5, pfdcp
 26.7, wingen 12.7, vcbuf 10.7; the faults 5.4, 4.4 of them the wingen fault's three-N run). This
@@ -279,8 +291,8 @@ prints equal to all its printed digits there, the sequence, checks and the kit's
   every figure equal at the six points of tt and ss_hot).
 - startup: the planted fault's row at ring_reset_holds' own tt 27 C point, one run fewer.
 - spur: 2.3 us of whole-core transient from the realigned loop's rest, in place of 3 us from a
-  realignment-off acquisition (`docs/notes/spur-bench.md`, attempt 4); in the CI run above its
-  record did not settle (10.16 ps still to move against 2.00 ps): pending.
+  realignment-off acquisition (`docs/notes/spur-bench.md`, attempt 4); in the CI run of 7de5642
+  its record did not settle (4.64 ps still to move against 2.00 ps): pending.
 - loop: the pieces read only the vectors they use; RLG_EN and GEAR move at the controller's clock
   edge after the 32nd in-bound period, not at the bench's next 100 ns look (a sequence change, so
   its figures moved: at tt judged PFD error 34.83 / 44.65 ps mean / peak, 34.43 / 43.93 before).
@@ -294,8 +306,8 @@ prints equal to all its printed digits there, the sequence, checks and the kit's
   points (no CPU saved, the ring's current moved 2.2e-5) (`docs/notes/ci-time-solver-options.md`,
   `docs/notes/ci-time-ring.md`, `docs/notes/ci-time.md`).
 
-What the budget asks beyond such cuts (`docs/notes/ci-time.md`, The budget's arithmetic): the
-locked rows' benches alone (loop, fit, ring, spur, dcc, pfdcp) took 881.6 run-minutes in the run of
+What the budget asks on a machine of the previous session's speed, beyond such cuts
+(`docs/notes/ci-time.md`, The budget's arithmetic): the locked rows' benches alone (loop, fit, ring, spur, dcc, pfdcp) took 881.6 run-minutes in the run of
 14fff4e, 110 minutes of CI here before the project's own rows, and the whole core alone at the
 architecture's limits costs 326-459 CPU-minutes. F15's 75 minutes and 500 CPU-minutes need the
 block benches at about half their cost, or a cheaper whole core (its 1054 transistors: fcnt's 147

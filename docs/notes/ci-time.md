@@ -174,3 +174,14 @@ Neither is a change of CI settings:
   ring bench's figures (`ring.*`), so that is a change of the lock;
 - the sample counts of the locked rows (dcc and pfdcp: 25 samples at five corners, 95
   run-minutes), also the lock's.
+
+## The run of 7de5642 (2026-12-22, this session's machine)
+The clean-clone `.ci/run` of 7de5642 (CLKR, the replica's r1 load, the ring bench's shunts, the
+controller's 7-bit trim and tracking) took 60.2 minutes of wall time and 416.5 CPU-minutes of user
+time (3.2 of system), 473.2 run-minutes, every run under half its time-out, the spec group OPEN with
+every miss pending. That is within F15's budget, but the budget's arithmetic above is unchanged:
+the work is the same as in the run of f75114d (106.0 minutes, 816.3 CPU-minutes on the previous
+session's machine), and the loop bench, whose figures this run reproduced to their printed digits,
+took 28.3-32.5 CPU-minutes of ngspice a corner here against 54.3-63.7 there. This machine runs the
+same simulations in about half the CPU time; on one of the previous one's speed the locked rows'
+benches alone still need more than the 500 CPU-minutes.
