@@ -248,6 +248,14 @@ design (README, loop section). Every run stayed under half its time-out (the loo
 | logic (7-bit trim and tracking: 486 checks) | 1 | 0.5 | 0.5 |
 | all | 402 | 473.2 | |
 
+The final commit of the same session, 8af5f75 (the run above's build with the ofscal cell's files
+on main, not wired, and documents), ran `.ci/run` the same way with nothing beside it (2026-12-22,
+19:12-20:04): 51.8 minutes, 397.3 CPU-minutes of user time (3.1 of system), 404.8 run-minutes (loop
+148.2, its longest 32.9; ring 74.6, fit 65.1, dcc 34.2, spur 30.9, startup 25.1, pfdcp 11.0, wingen
+5.2, vcbuf 3.9, rlg_core's run 2.5, the faults 1.8, logic 0.4), every run under half its time-out;
+the same verdicts (spec OPEN, 41 of 46, every miss pending; faults 4 of 5; rlg_core OPEN on its area)
+and the same spur record (4.64 ps still to move, -42.1 dBc unjudged).
+
 The budget is met here because this session's machine runs the same simulations in about half the
 CPU time, not because the work was cut by half: the loop bench took 28.3-32.5 CPU-minutes of
 ngspice a corner in this run against 54.3-63.7 in the CI run of f75114d on the previous session's

@@ -31,7 +31,7 @@ here; F10 and F11 are built in part (their rows below; the rest in `signoff/pend
 |---|---|---|---|
 | F10 the offset calibration cannot reach the residual that the spur and jitter need | r removed by construction: the replica's r1/r1b carry a fixed MIM each (2.2 x 4.4 um to VDD, drawn over row 6's taps), the load that the drawn a1 line adds (`ip/rlg_core.spice`, `layout/rlg_core.tcl`); the controller's 7-bit search and background tracking are built and checked by the logic bench; the ofscal cell (trim, detector) is not built | ring bench at its 15 points on the extracted rlg_core, `signoff sim` (2026-12-22, with F11's loads): replica_offset -33.1 ps (ss_hot, 125 C) to +23.7 ps (tt, -40 C), realign_beta 0.646-0.846, every other ring row met (commit 5afa619) | r: met at all 15 points; ofscal and the settled spur: open (`signoff/pending`, review_F10) |
 | F11 REFD is both the PFD's reference and the controller's clock | rlg_core's pin CLKR, its own inverter on the reference buffer's first node, ahead of the replica; pukar_core's port CLKR is the controller's clock clk_ref (`docs/controller.md`); REFD drives only the pfd and lksense, with a dummy inverter in the pfd so that REFD carries A3B's load (17.66 fF of charge an edge at tt); the ring bench loads A3B and REFD with 17.7 fF and CLKR with 20 fF; the loop and spur decks clock the controller from CLKR (`docs/notes/rlg_core-clkr.md`) | the loop bench at tt with 40 fF more on CLKR (`PUKAR_CLKR_EXTRA_FF=40 signoff sim ... loop --corner tt`, 2026-12-22): a1's pre-window error 8.35 ps against 9.33 ps without (0.98 ps, under the 2 ps asked); the loop locked at all five corners (`signoff sim`, the same day) | met (the run is not a CI row: it is one more whole loop) |
-| F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 170, spur 240, startup 8, wingen 12 minutes; the loop's and spur's pipes 165 and 230); `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; cuts that keep every printed figure: the fit bench's loops with the controller and ring points on one parse, the spur deck at 2.3 us from the realigned loop's rest, run B and the first operating point of the ring bench, wingen's tails, the wingen fault's row at one N, one start-up run fewer, KLU in four short decks, rlg_core's sign-off beside pukar's; the loop's RLG_EN at the controller's clock edge (`docs/notes/ci-time.md` and the bench notes it names) | clean-clone `.ci/run` of 7de5642 on this session's machine (2026-12-22, 17:50-18:50): 60.2 minutes and 416.5 CPU-minutes of user time, 473.2 run-minutes (loop 181.2, fit 77.9, ring 73.7, dcc 38.8, spur 37.7, startup 30.8), every run under half its time-out (the loop's longest 38.9 of 170 minutes); every loop corner locked; spec OPEN, every miss pending (README, CI time per bench). Before: the run of f75114d on the previous session's machine, 106.0 minutes and 816.3 CPU-minutes for nearly the same work | met on this session's machine: within F15's 75 minutes and 500 CPU-minutes; the margin is the machine's (the loop 28.3-32.5 CPU-minutes of ngspice a corner against 54.3-63.7 on the previous one), not a cut of the work, so on a machine of the previous session's speed the arithmetic of `docs/notes/ci-time.md` (The budget's arithmetic) still holds |
+| F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 170, spur 240, startup 8, wingen 12 minutes; the loop's and spur's pipes 165 and 230); `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; cuts that keep every printed figure: the fit bench's loops with the controller and ring points on one parse, the spur deck at 2.3 us from the realigned loop's rest, run B and the first operating point of the ring bench, wingen's tails, the wingen fault's row at one N, one start-up run fewer, KLU in four short decks, rlg_core's sign-off beside pukar's; the loop's RLG_EN at the controller's clock edge (`docs/notes/ci-time.md` and the bench notes it names) | clean-clone `.ci/run` of 7de5642 on this session's machine (2026-12-22, 17:50-18:50): 60.2 minutes and 416.5 CPU-minutes of user time, 473.2 run-minutes (loop 181.2, fit 77.9, ring 73.7, dcc 38.8, spur 37.7, startup 30.8), every run under half its time-out (the loop's longest 38.9 of 170 minutes); every loop corner locked; spec OPEN, every miss pending (README, CI time per bench). the final commit 8af5f75 the same way with nothing beside it: 51.8 minutes, 397.3 CPU-minutes. Before: the run of f75114d on the previous session's machine, 106.0 minutes and 816.3 CPU-minutes for nearly the same work | met on this session's machine: within F15's 75 minutes and 500 CPU-minutes; the margin is the machine's (the loop 28.3-32.5 CPU-minutes of ngspice a corner against 54.3-63.7 on the previous one), not a cut of the work, so on a machine of the previous session's speed the arithmetic of `docs/notes/ci-time.md` (The budget's arithmetic) still holds |
 
 ## Second review
 

@@ -185,3 +185,6 @@ session's machine), and the loop bench, whose figures this run reproduced to the
 took 28.3-32.5 CPU-minutes of ngspice a corner here against 54.3-63.7 there. This machine runs the
 same simulations in about half the CPU time; on one of the previous one's speed the locked rows'
 benches alone still need more than the 500 CPU-minutes.
+The final commit of that session, 8af5f75 (the same build and documents), with nothing running
+beside it: 51.8 minutes, 397.3 CPU-minutes, 404.8 run-minutes, every run under half its time-out,
+the same verdicts.
