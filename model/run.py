@@ -291,9 +291,9 @@ CHECK = 100e-9          # lock looked for every CHECK of simulated time, or soon
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
 T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (CLKR rising)
 ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
-PIPE_MINUTES = 165      # the loop's own time-out: over twice its longest run (80.1 wall minutes, ff_cold,
-                        # CI run of 14fff4e) on the slower machine of this kind (the design review, F15);
-                        # the bench's is 170
+PIPE_MINUTES = 105      # the loop's own time-out, inside the bench's 110 and CI's own 120 minutes (the design
+                        # review, F19): over twice its longest run here (38.9 wall minutes, ff_cold, CI run
+                        # of 7de5642); a hung run then ends with the bench's own verdict, not CI's
 
 
 def search_band(pipe, f_target, vdd, t0):

@@ -116,8 +116,9 @@ SETTLE_REL = 0.12       # or within this share of |mean| if larger (20 log10(1.1
 HARMONICS = 4
 EDGE_SLACK = 0.2        # an interval of CLK_ADC beyond 20 % of the mean period: a missing or extra edge
 PIECE = 0.25e-6         # the transient after RLG_EN runs in pieces of this length
-PIPE_MINUTES = 230      # the transient's time-out: at least twice its longest run on a machine 1.4x slower
-                        # (83 wall minutes here for the whole bench at load 6-11: about 116 there)
+PIPE_MINUTES = 105      # the transient's time-out, inside the bench's 110 and CI's own 120 minutes (the
+                        # design review, F19): over twice the bench's longest run here (37.7 wall minutes,
+                        # CI run of 7de5642)
 
 # beta, the share of an a1 error that one window removes: the ring bench's figure (row realign_beta,
 # REF running at 50 MHz, the bias cell's IB) at each corner's own temperature, on the extracted
