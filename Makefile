@@ -11,7 +11,7 @@ LOOP   := build/signoff/pukar.sim.loop/spec/loop/tt
 N      ?= 8
 LOCKPNG := docs/plots/lock_tt$(if $(filter-out 8,$(N)),_n$(N)).png
 
-.PHONY: all venv loop test pytest signoff plots clean lint synth logic layout layout-plot
+.PHONY: all venv loop test pytest signoff plots clean lint synth logic layout layout-plot flow
 
 all: test
 
@@ -98,3 +98,8 @@ synth:
 # lint, synthesis with its latch count, and the self-checking bench, as signoff runs bench logic
 logic:
 	bash tb/run_logic.sh
+
+# the controller's OpenROAD flow on ihp-sg13g2 and its checks (timing, the kit's DRC deck, the
+# routed netlist against the RTL), as signoff runs bench flow; results under build/flow
+flow:
+	bash flow/run.sh

@@ -1,0 +1,100 @@
+# flow: the controller through OpenROAD on ihp-sg13g2
+
+**What it is.** `flow/` takes the controller (`rtl/`, top `pukar_ctrl`) from RTL to GDS with OpenROAD
+flow scripts ($FLOW_HOME, platform ihp-sg13g2), then checks the result. `flow/run.sh` is the
+signoff command bench `flow` and `make flow`:
+
+| step | tool | figures |
+|---|---|---|
+| flow | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`, SDC `flow/constraint.sdc` | |
+| timing, area | OpenROAD on `6_final.odb`, `6_final.sdc`, `6_final.spef` (OpenRCX), slow and fast Liberty in one session (`flow/report.tcl`) | `setup_slack_ns` (slow), `hold_slack_ns` (fast), `setup_slack_fast_ns`, `hold_slack_slow_ns`, `core_area_um2`, `cell_count` (fill cells aside) |
+| DRC | the kit's `run_drc.py` on `6_final.gds`, `--mp` and `--density_thr` from `nproc` | `drc_errors` (default rule set without density), `density_errors` (density rules alone) |
+| equivalence | Yosys (`flow/equiv.tcl`) builds a miter of the RTL and `6_final.v`; `yosys-abc` `dprove` decides it | `equiv_fail` |
+| LVS | the kit's `run_lvs.py --run_mode=deep` on `6_final.gds` against the routed netlist as CDL (`write_cdl`, then `flow/cdl_nocase.py`) | `lvs_mismatch` |
+
+It prints its figures only once every step has run. A missing tool or file, a crash, an unparsed
+report, a `check_setup` finding, a DRC part that failed, an undecided proof or an LVS run with no
+verdict all exit non-zero. The work folder is `$SIGNOFF_DIR` under signoff: signoff empties it
+before each run, so no figure can come from an older run, and the flow's logs sit beside signoff's.
+Outside signoff it is `build/flow`, which `run.sh` empties first for the same reason.
+
+**Choices (reasons beside each number in the files).**
+- Clock: 50 MHz, timed at 18 ns with both phases 9 ns. The 2 ns are kept for the reference's jitter
+  and for the gap between the flow's parasitics and the silicon. A half-period path (RLG_EN's flop
+  on the falling edge, fed from rising-edge logic) then still holds with a reference duty of 45 to 55 %.
+- Inputs and outputs: the register port keeps 40 % of the period on each side. LK, SLIP_UP and
+  SLIP_DN are given against the falling edge (lksense launches them on REFD's falling edge).
+  CNT is given 6 ns from the rising edge (fcnt has stopped counting when it is read). VC_HI, VC_LO
+  and EARLY are asynchronous, so the SDC bounds the wire into the synchroniser's first flop
+  (set_max_delay 3 ns, no hold check). Outputs must arrive 4 ns before the next rising edge, which
+  is one ring period for wingen's A3B sample and the wire. rst_n's release is timed as if it came
+  from a synchroniser on clk_ref. The controller has no reset synchroniser of its own, so the chip's
+  reset must be made that way.
+- CORNERS = slow fast (1.08 V 125 C, 1.32 V -40 C, the kit's stock Liberty: outside the
+  specification's 1.2 V +-5 %), HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN 0.1 ns, CTS_CLUSTER_SIZE 8,
+  CTS_BUF_DISTANCE 100 um, tracks at 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, a global
+  routing layer adjustment of 0.3, FILL_CELLS sg13g2_fill_1 and _2 (no decaps), OR_SEED 7,
+  NUM_CORES from `nproc`, CORE_UTILIZATION 40 %.
+- SYNTH_ARGS = -nofsm: synthesis keeps the RTL's state encoding (see the equivalence below).
+- DRC rule set: the kit's default deck, that is its main tables and its extra rules
+  (`sg13g2_maximal`), with the antenna deck off as by default. The density rules run apart. They are
+  global minimum densities (Activ, Metal1 to Metal5, TopMetal1 and 2, each at least 35 %). The
+  chip meets them after its own fill; a block with no fill can never meet them. `drc_errors`
+  (locked row flow_drc) counts the default deck without density. `density_errors` is printed, and
+  no row judges it (proposed to the lead as an open item; see below).
+
+**What failed on the way, and the fixes.**
+1. The equivalence with `dsec` alone proved nothing. Given one network, it checks that network
+   against its own file: it showed 2294 latches for a miter of 1147, and said "equivalent". Fix: the
+   miter's single output is proved constant by `dprove`. A swapped gate (one nor2_1 made nand2_1
+   in a copy of `6_final.v`, by hand) then gave "Output 0 ... asserted in frame 5. Networks are not
+   equivalent."
+2. With every register zero at the start, the miter failed in frame 0. The gate netlist's
+   reset-to-1 registers are reset-to-0 flops with inverters, and the RTL's are not. Fix: both
+   netlists are legalised the same way (`dfflegalize` to reset-to-0 flops on either edge), so that
+   all-zero is the reset state of both.
+3. Then `dprove` was UNDECIDED after 131 s. Only 1134 of 2294 latches matched in correspondence,
+   because synthesis had re-encoded the state machines (FSM_RECODE). Fix: SYNTH_ARGS = -nofsm.
+   After that, correspondence leaves 520 latches and the proof closes in about 2 s.
+4. Under `yosys -c` with `-import`, Tcl's own `proc` and `rename` shadow Yosys's: the first full
+   run.sh stopped at "wrong # args: should be proc name args body". Fix: every Yosys command in
+   `equiv.tcl` is called as `yosys CMD`.
+5. In this OpenSTA, `sta::worst_slack_corner` no longer exists. `sta::worst_slack -max|-min -corner C`
+   returns ns.
+6. `run_drc.py` gives its density part as many threads as the machine has cores, unless
+   `--density_thr` says otherwise: run.sh passes `nproc`. In its parallel mode, a part that throws
+   is logged and left out of the merged report. So run.sh fails on such a log line, and does not
+   trust the exit status, which is 1 for violations as well.
+7. The first LVS run did not match: 42 subcircuits and 44 nets. The deck reads SPICE names case-blind,
+   and it drops the backslash of an escaped bracket. So the internal net `align` (the D of the
+   output flop `ALIGN$_DFF_PN0_`) merged with the port `ALIGN` (that flop's Q, through its output
+   buffer). The same happened to `band\[0\]` and BAND[0], and to 16 more such pairs. Fix:
+   `flow/cdl_nocase.py` renames the non-port twin of each such pair, which is 18 nets. The run then
+   gave "Comparison mode: PASS (netlists match)" in 31 s.
+8. The kit's filler (`tech/scripts/filler.py` with its `sg13g2_filler_*.lym` macros) did not fill
+   in batch mode. With `-zz`, it wrote a GDS of the input's size. With `-z`, the Metal macro stopped
+   in a dialog's `exec`. No fill is made here (choice above).
+
+**Runs.** All were on cores 6-7 of an 8-core machine shared with two other jobs, so `nproc` = 2.
+- Current RTL (RLG_EN on the rising edge), `taskset -c 6,7 bash flow/run.sh`, 2026-12-22 23:33.
+  The flow, timing, DRC and density ran; the equivalence stopped at failure 4 above (8.1 min wall,
+  14.1 CPU-min). Its report: setup 1.174 ns (slow), hold 0.110 ns (fast), setup at fast 2.506 ns,
+  hold at slow 0.145 ns, core 85641.5 um2, 2503 cells; `drc_errors` 0 (217 s), `density_errors` 8.
+  The equivalence on that run's `6_final.v` was run by hand after the fix: equivalent, in 1.7 s.
+- RLG_EN on the falling edge, in a scratch copy outside the repository: the one-flop change in
+  `pukar_ctrl.sv` (its own `always_ff @(negedge clk_ref or negedge rst_n)`), and
+  `taskset -c 6,7 bash flow/run.sh`, 23:46. Wall 8.3 min, CPU 14.3 min (user 13.96, sys 0.32).
+  The flow took 218 s, of which detailed routing was 172 s; DRC 207 s; density 8 s; LVS 34 s.
+  setup 1.420 ns, hold 0.114 ns, setup at fast 1.583 ns, hold at slow 0.168 ns, drc_errors 0,
+  density_errors 8, equiv_fail 0, lvs_mismatch 0, core 85501.8 um2, 2414 cells.
+  - The half-period path into RLG_EN's flop (from `u_seq.st[3]`, rising edge, to the falling edge):
+    slack 6.682 ns at slow. Its hold at fast: 9.163 ns.
+  - RLG_EN's output: launched at 9 ns, arriving at 10.050 ns; slack 3.700 ns against the 4 ns budget.
+  - Recovery of rst_n at the falling-edge flop: 1.583 ns at fast, the worst check at that corner.
+    rst_n's 7.2 ns budget then has half a period.
+- signoff sim of the committed tree: see the next section.
+
+**With 8 cores (estimate, not run).** Detailed routing (172 s on 2 threads) and the DRC parts
+(207 s for about 40 parts on 2 workers) take most of the time, and both spread over threads. With 8
+on an idle machine, the run should take about 4 minutes. Under CI's load, where the other benches
+hold the cores, it stays nearer the 2-core figure.
