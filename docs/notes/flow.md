@@ -92,9 +92,24 @@ Outside signoff it is `build/flow`, which `run.sh` empties first for the same re
   - RLG_EN's output: launched at 9 ns, arriving at 10.050 ns; slack 3.700 ns against the 4 ns budget.
   - Recovery of rst_n at the falling-edge flop: 1.583 ns at fast, the worst check at that corner.
     rst_n's 7.2 ns budget then has half a period.
-- signoff sim of the committed tree: see the next section.
+- `taskset -c 6,7 signoff sim signoff/pukar.toml flow -j 1` on the committed tree (current RTL),
+  2026-12-22 23:55. signoff read every figure: setup_slack_ns 1.174, hold_slack_ns 0.11,
+  setup_slack_fast_ns 2.506, hold_slack_slow_ns 0.145, drc_errors 0, density_errors 8, equiv_fail 0,
+  lvs_mismatch 0, core_area_um2 85642, cell_count 2503. Rows flow_setup, flow_hold, flow_drc and
+  flow_equiv were met (flow_lvs was written after this run started). Under signoff, `nproc` gave 1,
+  so OpenROAD used one thread ("Using 1 thread(s)") and run_drc.py ran in its single-process mode.
+  The routed database was the same as in the 2-thread run (the same sha1 at every step), so the
+  figures were equal too. Wall 13.9 min, CPU 14.0 min (user 13.79, sys 0.19). The flow took 402 s
+  (detailed routing 334 s), the DRC deck 339 s (main tables 89 s, the extra rules `sg13g2_maximal`
+  245 s), density 9 s and LVS 45 s. The bench's time-out is twice this run, 28 minutes.
+
+**CPU time and the issue's 10 minutes.** Each run costs about 14 CPU-minutes, on 1 thread or
+2. On one thread that is 13.9 wall minutes, past the issue's 10 minutes of CI time if those are one
+worker's minutes. The two largest parts are detailed routing (3 to 6 min) and the kit's extra DRC
+rules (4 min of 5.6). The README says those rules are "not verified or tested and may be slower", and
+`--disable_extra_rules` turns them off. They stay in because they are part of the kit's default deck.
 
 **With 8 cores (estimate, not run).** Detailed routing (172 s on 2 threads) and the DRC parts
-(207 s for about 40 parts on 2 workers) take most of the time, and both spread over threads. With 8
-on an idle machine, the run should take about 4 minutes. Under CI's load, where the other benches
-hold the cores, it stays nearer the 2-core figure.
+(207 s for about 40 parts on 2 workers) take most of the time, and both spread over threads. With
+`nproc` = 8 on an idle machine, the run should take about 4 minutes. Under signoff, `nproc` is what
+signoff leaves the command: 1, with `-j 1` and with `-j 2` alike.
