@@ -11,7 +11,7 @@ LOOP   := build/signoff/pukar.sim.loop/spec/loop/tt
 N      ?= 8
 LOCKPNG := docs/plots/lock_tt$(if $(filter-out 8,$(N)),_n$(N)).png
 
-.PHONY: all venv loop test pytest signoff plots clean lint synth logic layout layout-plot flow
+.PHONY: all venv loop test pytest signoff plots clean lint synth logic layout layout-plot flow flow-plot
 
 all: test
 
@@ -103,3 +103,8 @@ logic:
 # routed netlist against the RTL), as signoff runs bench flow; results under build/flow
 flow:
 	bash flow/run.sh
+
+# docs/plots/flow_pukar_ctrl.png from the flow's final GDS (make flow first)
+flow-plot:
+	GDS=build/flow/results/ihp-sg13g2/pukar_ctrl/base/6_final.gds PNG=docs/plots/flow_pukar_ctrl.png \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py

@@ -113,3 +113,7 @@ rules (4 min of 5.6). The README says those rules are "not verified or tested an
 (207 s for about 40 parts on 2 workers) take most of the time, and both spread over threads. With
 `nproc` = 8 on an idle machine, the run should take about 4 minutes. Under signoff, `nproc` is what
 signoff leaves the command: 1, with `-j 1` and with `-j 2` alike.
+
+**Plot.** `docs/plots/flow_pukar_ctrl.png` (`make flow-plot`, layout/plot_layout.py) shows the final
+GDS of the run of 23:33 on the current RTL (`build/flow`). Its routed database equals the signoff
+sim run's, step by step.
