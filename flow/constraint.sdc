@@ -14,7 +14,8 @@ create_clock -name clk_ref -period $clk_period -waveform [list 0 $clk_half] [get
 # fast corner (the flow repairs hold to HOLD_SLACK_MARGIN beyond it)
 set_clock_uncertainty -setup 0.25 [get_clocks clk_ref]
 set_clock_uncertainty -hold  0.05 [get_clocks clk_ref]
-# before the tree is built: the slew that a leaf buffer of the tree gives (Liberty's slow corner)
+# before the tree is built (ideal clock): 150 ps at the clock pins, the most that signoff's timing
+# check allows at typical (signoff help timing); the routed design's own slews replace it
 set_clock_transition 0.15 [get_clocks clk_ref]
 
 # ---- electrical --------------------------------------------------------------------------------
@@ -46,17 +47,19 @@ set_input_delay -clock clk_ref -min 0.2 [get_ports rst_n]
 
 # ---- inputs from the core ----------------------------------------------------------------------
 # LK, SLIP_UP, SLIP_DN: lksense's flops change them on REFD's falling edge, half a period from
-# clk_ref's rising edge at which one flop each takes them. REFD comes from the same reference
-# buffer as CLKR and lags it; at most 2 ns for that lag, lksense's flop and output inverter and the
-# wire; at the earliest with the falling edge itself.
+# clk_ref's rising edge at which one flop each takes them. REFD and CLKR come from the same reference
+# buffer (the PUKAR architecture, review F11): at most 2 ns for their skew, lksense's flop and
+# output inverter and the wire; at the earliest with the falling edge itself, half a period from
+# either rising edge.
 set lks [get_ports {LK SLIP_UP SLIP_DN}]
 set_input_delay -clock clk_ref -clock_fall -max 2.0 $lks
 set_input_delay -clock clk_ref -clock_fall -min 0.0 $lks
 
 # CNT[7:0] (fcnt's C7..C0): read one period after GATE falls, when fcnt holds its count. GATE
-# leaves its flop on a rising edge; fcnt's ripple has stopped within about 2 ns of GATE's fall
-# (eight stages and its GATE delay: the design note on the fcnt read). Latest 6 ns from that edge,
-# with the GATE flop's clock-to-output and both wires. While counting, C7..C0 change at any time,
+# leaves its flop on a rising edge; fcnt stops one GATE delay after GATE falls, and its ripple
+# settles within about 1 ns of its last count edge (eight stages: design note "fcnt: a count read
+# while counting may be wrong in any bit"). Latest 6 ns from that edge, with the GATE flop's
+# clock-to-output and both wires. While counting, C7..C0 change at any time,
 # but ctrl_fcount takes them only in its READ state, while they are held; they next move with
 # GATE's rise (a clear), at least a GATE output delay after an edge: earliest 1 ns.
 set_input_delay -clock clk_ref -max 6.0 [get_ports {CNT[*]}]
@@ -76,10 +79,11 @@ set_false_path -hold -from $async_in
 # ---- outputs to the core -----------------------------------------------------------------------
 # PD RST BAND PRESET CPEN ALIGN GEAR RLG_EN GATE OEN NSEL TRIM LOCKED drive the analog core (and
 # LOCKED the ADC side), which acts on them within the same reference period. The latest user is
-# wingen: it samples RLG_EN at A3B ahead of the reference edge that it realigns, up to one ring
-# period before it (2.9 ns at N = 7, 350 MHz). 4 ns before the next rising edge: that ring period,
-# wingen's set-up and the wire. RLG_EN, launched on the falling edge, so has 5 ns of its half
-# period. Earliest: none may change before the clk_ref edge that launches it reaches the core.
+# wingen: it samples RLG_EN at A3B just before the injected edge of the next reference edge (the
+# controller's document, Offset tracking). 4 ns before the next rising edge covers a whole ring
+# period of A3B's lead (2.9 ns at N = 7, 350 MHz), wingen's set-up and the wire. RLG_EN, launched on
+# the falling edge, so has 5 ns of its half period. Earliest: none may change before the clk_ref
+# edge that launches it reaches the core.
 set core_out [get_ports {PD RST BAND[*] PRESET CPEN ALIGN GEAR RLG_EN GATE OEN NSEL[*] TRIM[*] LOCKED}]
 set_output_delay -clock clk_ref -max 4.0 $core_out
 set_output_delay -clock clk_ref -min 0.0 $core_out
