@@ -101,10 +101,15 @@ Outside signoff it is `build/flow`, which `run.sh` empties first for the same re
   The routed database was the same as in the 2-thread run (the same sha1 at every step), so the
   figures were equal too. Wall 13.9 min, CPU 14.0 min (user 13.79, sys 0.19). The flow took 402 s
   (detailed routing 334 s), the DRC deck 339 s (main tables 89 s, the extra rules `sg13g2_maximal`
-  245 s), density 9 s and LVS 45 s. The bench's time-out is twice this run, 28 minutes.
+  245 s), density 9 s and LVS 45 s.
+- `taskset -c 6,7 signoff sim signoff/pukar.toml flow -j 2`, with row flow_lvs, 2026-12-23 00:10.
+  OpenROAD again used one thread. The figures were the same as above, and all five rows
+  (flow_setup, flow_hold, flow_drc, flow_equiv, flow_lvs) were met. Wall 14.7 min, CPU 14.8 min
+  (user 14.56, sys 0.23). The flow took 430 s (detailed routing 357 s), DRC 354 s and LVS 46 s. This
+  is the longest run; the bench's time-out is twice it, 30 minutes.
 
-**CPU time and the issue's 10 minutes.** Each run costs about 14 CPU-minutes, on 1 thread or
-2. On one thread that is 13.9 wall minutes, past the issue's 10 minutes of CI time if those are one
+**CPU time and the issue's 10 minutes.** Each run costs about 14 to 15 CPU-minutes, on 1 thread
+or 2. On one thread that is 13.9 to 14.7 wall minutes, past the issue's 10 minutes of CI time if those are one
 worker's minutes. The two largest parts are detailed routing (3 to 6 min) and the kit's extra DRC
 rules (4 min of 5.6). The README says those rules are "not verified or tested and may be slower", and
 `--disable_extra_rules` turns them off. They stay in because they are part of the kit's default deck.
