@@ -53,9 +53,10 @@ Outside signoff it is `build/flow`, which `run.sh` empties first for the same re
    reset-to-1 registers are reset-to-0 flops with inverters, and the RTL's are not. Fix: both
    netlists are legalised the same way (`dfflegalize` to reset-to-0 flops on either edge), so that
    all-zero is the reset state of both.
-3. Then `dprove` was UNDECIDED after 131 s. Only 1134 of 2294 latches matched in correspondence,
-   because synthesis had re-encoded the state machines (FSM_RECODE). Fix: SYNTH_ARGS = -nofsm.
-   After that, correspondence leaves 520 latches and the proof closes in about 2 s.
+3. Then `dprove` was UNDECIDED after 131 s. Register correspondence took the miter's 1134 latches
+   only to 1048, because synthesis had re-encoded the state machines (FSM_RECODE). Fix:
+   SYNTH_ARGS = -nofsm. Correspondence then takes 1101 latches to 520, and the proof closes in
+   about 2 s.
 4. Under `yosys -c` with `-import`, Tcl's own `proc` and `rename` shadow Yosys's: the first full
    run.sh stopped at "wrong # args: should be proc name args body". Fix: every Yosys command in
    `equiv.tcl` is called as `yosys CMD`.
