@@ -18,6 +18,10 @@ verdict all exit non-zero. The work folder is `$SIGNOFF_DIR` under signoff: sign
 before each run, so no figure can come from an older run, and the flow's logs sit beside signoff's.
 Outside signoff it is `build/flow`, which `run.sh` empties first for the same reason.
 
+The flow's own `make lvs` was not run. The issue reports that it fails as installed, and the
+platform's config.mk leaves KLAYOUT_LVS_FILE commented out (read, not run). The kit's deck serves in
+its place.
+
 **Choices (reasons beside each number in the files).**
 - Clock: 50 MHz, timed at 18 ns with both phases 9 ns. The 2 ns are kept for the reference's jitter
   and for the gap between the flow's parasitics and the silicon. A half-period path (RLG_EN's flop
@@ -73,13 +77,15 @@ Outside signoff it is `build/flow`, which `run.sh` empties first for the same re
    `flow/cdl_nocase.py` renames the non-port twin of each such pair, which is 18 nets. The run then
    gave "Comparison mode: PASS (netlists match)" in 31 s.
 8. The kit's filler (`tech/scripts/filler.py` with its `sg13g2_filler_*.lym` macros) did not fill
-   in batch mode. With `-zz`, it wrote a GDS of the input's size. With `-z`, the Metal macro stopped
-   in a dialog's `exec`. No fill is made here (choice above).
+   in batch mode. With `-zz`, it wrote a GDS of the input's size. With `-z`, the Metal macro raised
+   an error in its dialog (`exec`) and did not finish; it was stopped. No fill is made here (choice
+   above).
 
-**Runs.** All were on cores 6-7 of an 8-core machine shared with two other jobs, so `nproc` = 2.
+**Runs.** All were on cores 6-7 of an 8-core machine shared with two other jobs. `nproc` was 2
+outside signoff.
 - Current RTL (RLG_EN on the rising edge), `taskset -c 6,7 bash flow/run.sh`, 2026-12-22 23:33.
   The flow, timing, DRC and density ran; the equivalence stopped at failure 4 above (8.1 min wall,
-  14.1 CPU-min). Its report: setup 1.174 ns (slow), hold 0.110 ns (fast), setup at fast 2.506 ns,
+  14.1 CPU-min). LVS was not in run.sh yet. Its report: setup 1.174 ns (slow), hold 0.110 ns (fast), setup at fast 2.506 ns,
   hold at slow 0.145 ns, core 85641.5 um2, 2503 cells; `drc_errors` 0 (217 s), `density_errors` 8.
   The equivalence on that run's `6_final.v` was run by hand after the fix: equivalent, in 1.7 s.
 - RLG_EN on the falling edge, in a scratch copy outside the repository: the one-flop change in
@@ -92,15 +98,16 @@ Outside signoff it is `build/flow`, which `run.sh` empties first for the same re
     slack 6.682 ns at slow. Its hold at fast: 9.163 ns.
   - RLG_EN's output: launched at 9 ns, arriving at 10.050 ns; slack 3.700 ns against the 4 ns budget.
   - Recovery of rst_n at the falling-edge flop: 1.583 ns at fast, the worst check at that corner.
-    rst_n's 7.2 ns budget then has half a period.
+    rst_n's release, at most 7.2 ns after a rising edge, must reach that flop within the half
+    period.
 - `taskset -c 6,7 signoff sim signoff/pukar.toml flow -j 1` on the committed tree (current RTL),
   2026-12-22 23:55. signoff read every figure: setup_slack_ns 1.174, hold_slack_ns 0.11,
   setup_slack_fast_ns 2.506, hold_slack_slow_ns 0.145, drc_errors 0, density_errors 8, equiv_fail 0,
   lvs_mismatch 0, core_area_um2 85642, cell_count 2503. Rows flow_setup, flow_hold, flow_drc and
   flow_equiv were met (flow_lvs was written after this run started). Under signoff, `nproc` gave 1,
   so OpenROAD used one thread ("Using 1 thread(s)") and run_drc.py ran in its single-process mode.
-  The routed database was the same as in the 2-thread run (the same sha1 at every step), so the
-  figures were equal too. Wall 13.9 min, CPU 14.0 min (user 13.79, sys 0.19). The flow took 402 s
+  The routed database was the same as in the 2-thread run of 23:33: the flow's log gives the same
+  sha1 for placement, the tree, and global and detailed routing. So the figures were equal too. Wall 13.9 min, CPU 14.0 min (user 13.79, sys 0.19). The flow took 402 s
   (detailed routing 334 s), the DRC deck 339 s (main tables 89 s, the extra rules `sg13g2_maximal`
   245 s), density 9 s and LVS 45 s.
 - `taskset -c 6,7 signoff sim signoff/pukar.toml flow -j 2`, with row flow_lvs, 2026-12-23 00:10.
@@ -112,8 +119,8 @@ Outside signoff it is `build/flow`, which `run.sh` empties first for the same re
 **CPU time and the issue's 10 minutes.** Each run costs about 14 to 15 CPU-minutes, on 1 thread
 or 2. On one thread that is 13.9 to 14.7 wall minutes, past the issue's 10 minutes of CI time if those are one
 worker's minutes. The two largest parts are detailed routing (3 to 6 min) and the kit's extra DRC
-rules (4 min of 5.6). The README says those rules are "not verified or tested and may be slower", and
-`--disable_extra_rules` turns them off. They stay in because they are part of the kit's default deck.
+rules (4 min of 5.6). The kit's DRC README (Usage) says those rules "have not been verified or tested
+and may be slower", and `--disable_extra_rules` turns them off. They stay in because they are part of the kit's default deck.
 
 **With 8 cores (estimate, not run).** Detailed routing (172 s on 2 threads) and the DRC parts
 (207 s for about 40 parts on 2 workers) take most of the time, and both spread over threads. With
