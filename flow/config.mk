@@ -1,7 +1,7 @@
 # PUKAR controller (rtl/, top pukar_ctrl) through OpenROAD flow scripts on ihp-sg13g2.
 # Run by flow/run.sh (make flow, signoff command bench `flow`):
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=... NUM_CORES=$(nproc)
-# PUKAR_ROOT is the project's root (run.sh exports it; the default is this file's parent folder).
+# PUKAR_ROOT is the project's root (run.sh passes it; the default is this file's parent folder).
 PUKAR_ROOT ?= $(abspath $(dir $(DESIGN_CONFIG))/..)
 
 export DESIGN_NAME     = pukar_ctrl

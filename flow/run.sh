@@ -5,8 +5,8 @@
 #      setup_slack_ns (slow Liberty corner), hold_slack_ns (fast), core_area_um2, cell_count
 #   2. the kit's KLayout DRC deck (run_drc.py) on the final GDS: drc_errors, the kit's default rule
 #      set (main tables and the extra rules) without its density rules; density_errors, the density
-#      rules alone (global minimum densities that the chip meets after its fill, printed, see
-#      docs/notes/flow.md)
+#      rules alone (global minimum densities, which the chip's fill is to meet; printed, judged by
+#      no row: docs/notes/flow.md)
 #   3. the routed netlist (6_final.v) against the RTL as read_slang reads it (flow/equiv.tcl, then
 #      yosys-abc's dprove): equiv_fail = 0 when proved equal, 1 when a difference is found
 #   4. the kit's KLayout LVS deck (run_lvs.py, deep mode) on the final GDS against the routed netlist

@@ -42,8 +42,8 @@ its place.
 - SYNTH_ARGS = -nofsm: synthesis keeps the RTL's state encoding (see the equivalence below).
 - DRC rule set: the kit's default deck, that is its main tables and its extra rules
   (`sg13g2_maximal`), with the antenna deck off as by default. The density rules run apart. They are
-  global minimum densities (Activ, Metal1 to Metal5, TopMetal1 and 2, each at least 35 %). The
-  chip meets them after its own fill; a block with no fill can never meet them. `drc_errors`
+  global minimum densities (Activ, Metal1 to Metal5, TopMetal1 and 2, each at least 35 %), which
+  the chip's own fill is to meet; a block with no fill can never meet them. `drc_errors`
   (locked row flow_drc) counts the default deck without density. `density_errors` is printed, and
   no row judges it (proposed to the lead as an open item; see below).
 
