@@ -122,6 +122,10 @@ worker's minutes. The two largest parts are detailed routing (3 to 6 min) and th
 rules (4 min of 5.6). The kit's DRC README (Usage) says those rules "have not been verified or tested
 and may be slower", and `--disable_extra_rules` turns them off. They stay in because they are part of the kit's default deck.
 
+A denser floorplan does not help. CORE_UTILIZATION 55 % and PLACE_DENSITY 0.70, on a scratch copy
+(flow only, 2 threads, 00:26), gave a core of 62510 um2 (85642 at 40 %) but a longer detailed routing: 242 s
+against 185 s, and 298 s for the flow against 235 s. The flow keeps 40 %.
+
 **With 8 cores (estimate, not run).** Detailed routing (172 s on 2 threads) and the DRC parts
 (207 s for about 40 parts on 2 workers) take most of the time, and both spread over threads. With
 `nproc` = 8 on an idle machine, the run should take about 4 minutes. Under signoff, `nproc` is what
