@@ -31,21 +31,24 @@
 // and votes in flight dropped, the tally kept) whenever track is low: band steps, loss of lock,
 // RLGEN off; it resumes K periods after track rises again.
 //
-// Which EARLY belongs to the withheld period (clk_ref edges E0, E1, ...):
-//   E0  skip rises (this block's flop); ctrl_seq's rlg_en is low through the period after E0.
-//   E1  pukar_ctrl's RLG_EN flop falls. wingen samples RLG_EN at A3B, just before the injected edge
-//       that follows a reference edge, and RLG_EN changes only after that window has opened (the
-//       window of E1's own reference edge is already in progress, wingen's note), so the window of
-//       the reference edge at E1 still opens and the one at E2 is the withheld one.
-//   E2  the withheld injected edge: ofscal's flop takes the valid EARLY shortly after E2 (REFI
-//       lags CLKR through the reference buffers and the injector) and holds it one period.
-//   E3  ctrl_sync's first flop takes it (at E2 that flop still took the toss of E1's window; at E4
-//       it takes the toss of E3's window: RLG_EN is high again from E2).
-//   E4  ctrl_sync's second flop: early carries the withheld period's EARLY from E4 to E5.
-//   E5  the vote is counted (tag[3] high from E4 to E5); no other period's EARLY is ever counted.
-// This rests on EARLY changing after E2 has reached ctrl_sync's first flop (ofscal launched from
-// the injected edge, which lags CLKR); were it launched before that edge, E2 would take the
-// withheld value and E3 a toss.
+// Which EARLY belongs to the withheld period (clk_ref edges E0, E1, ...; E0.5 the falling edge
+// after E0; clk_ref is CLKR, rising with REF a buffer's delay after it; the window of a reference
+// edge opens at A3B's rise, 1.16-1.47 ns after REF, the ring bench's refd_delay_ps):
+//   E0    skip rises (this block's flop); ctrl_seq's rlg_en is low from E0 to E1.
+//   E0.5  pukar_ctrl's RLG_EN flop (clk_ref's falling edge) falls, about 9 ns after the window
+//         of E0's reference edge opened (with RLG_EN high) and 11 ns before E1's opens.
+//   E1    wingen samples RLG_EN low at A3B's rise: the window of the reference edge at E1 is the
+//         withheld one. ofscal's flop takes the valid EARLY at the injected edge after E1 (REFI
+//         lags CLKR through the reference buffers and the injector) and holds it one period.
+//         ctrl_sync's first flop, at E1, still takes the toss of E0's window.
+//   E1.5  RLG_EN rises again: the window of E2 opens.
+//   E2    ctrl_sync's first flop takes the withheld period's EARLY (at E3 it takes E2's toss).
+//   E3    ctrl_sync's second flop: early carries the withheld period's EARLY from E3 to E4.
+//   E4    the vote is counted (tag[2] high from E3 to E4); no other period's EARLY is counted.
+// The withheld window is known at every corner because RLG_EN changes 10 ns from every window.
+// This rests on EARLY changing after E1 has reached ctrl_sync's first flop (ofscal launched from
+// the injected edge, which lags CLKR); were it launched before that edge, E1 would take the
+// withheld value and E2 a toss.
 module ctrl_ofscal #(
     parameter int WAIT  = 32,  // periods of loop settling after each trial code
     parameter int VOTES = 16   // EARLY samples a trial (twice that in the final two), <= 127
@@ -97,13 +100,13 @@ module ctrl_ofscal #(
   logic [11:0] kper, kcnt;  // K, and periods since the last withheld window
   logic [6:0] vper, vcnt;  // V, and votes taken
   logic [6:0] ups, ups_n;  // votes for a higher code
-  logic [3:0] tag;  // the withheld window's vote on its way through ctrl_sync (E1..E4 above)
+  logic [2:0] tag;  // the withheld window's vote on its way through ctrl_sync (E1..E3 above)
   logic vote, last, t_up, t_dn;
   logic [6:0] trim_t;  // the code after this period's tracking step
 
   assign kper   = 12'd16 << ksel;
   assign vper   = 7'd8 << vsel;
-  assign vote   = tag[3] && track;
+  assign vote   = tag[2] && track;
   assign ups_n  = ups + {6'd0, early};
   assign last   = vote && (vcnt >= vper - 7'd1);
   assign t_up   = last && ({ups_n, 1'b0} > {1'b0, vper}) && (trim != 7'd127);
@@ -125,7 +128,7 @@ module ctrl_ofscal #(
       end else begin
         skip <= (kcnt >= kper - 12'd1);
         kcnt <= (kcnt >= kper - 12'd1) ? 12'd0 : kcnt + 12'd1;
-        tag  <= {tag[2:0], skip};
+        tag  <= {tag[1:0], skip};
       end
       if (start || wr) begin  // a new code: the tally restarts
         vcnt <= '0;

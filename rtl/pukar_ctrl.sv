@@ -13,6 +13,11 @@
 // that ALIGN and PRESET fall and CPEN rises on one clk_ref edge. GEAR (to cp and lpf: the
 // acquisition current and R1) is flopped the same way: it rises with CPEN at a release and falls
 // on the edge on which RLG_EN rises.
+// RLG_EN is the one output launched on clk_ref's falling edge (the design review, F16): wingen
+// samples it at A3B's rise, 1.16-1.47 ns after REF, while clk_ref (CLKR) rises with REF, so a
+// rising-edge flop would change it a clock-to-Q and a clock tree after REF, racing the window of
+// that same edge. From the falling edge it changes 10 ns from every window at every corner, and
+// RLG_EN taken low at the falling edge after E0 withholds the window of the reference edge at E1.
 // RLG_EN drops for one period every K periods while the offset is tracked (ctrl_ofscal, which
 // says which synchronised EARLY belongs to that period); STATUS.RLG is flopped from the state
 // alone and stays high through those withheld windows.
@@ -193,7 +198,6 @@ module pukar_ctrl #(
       CPEN   <= 1'b0;
       ALIGN  <= 1'b0;
       GEAR   <= 1'b0;
-      RLG_EN <= 1'b0;
       rlg_q  <= 1'b0;
       OEN    <= 1'b0;
       NSEL   <= 2'd1;
@@ -207,12 +211,18 @@ module pukar_ctrl #(
       CPEN   <= cpen;
       ALIGN  <= align;
       GEAR   <= gear;
-      RLG_EN <= rlg_en;
       rlg_q  <= rlg;
       OEN    <= oen;
       NSEL   <= nsel;
       TRIM   <= trim;
       LOCKED <= locked;
     end
+  end
+
+  // RLG_EN on clk_ref's falling edge, half a period after the rising edge that decides it and
+  // 10 ns from every window at every corner (F16); the same asynchronous reset (realignment off)
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n) RLG_EN <= 1'b0;
+    else RLG_EN <= rlg_en;
   end
 endmodule
