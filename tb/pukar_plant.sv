@@ -1,6 +1,25 @@
 `timescale 1ns / 1ps
 // PUKAR logic bench: behavioural plant of the core, one step a reference period (20 ns).
-// Not product logic. It stands for ip/pukar_core.spice as the controller sees it:
+// Not product logic. It stands for ip/pukar_core.spice as the controller sees it. Its clock clk is
+// clk_ref, the core's CLKR, which rises t_clkr after REF. Each step takes the controls that the
+// controller held through the period just ended at clk's rising edge, then waits for the window of
+// the reference edge that clk follows, t_a3b - t_clkr later (A3B's rise, where wingen samples
+// RLG_EN), and samples there the RLG_EN that the core sees: the pin delayed by t_cq, the output
+// flop's clock-to-Q after its clk_ref edge (the design review, F16). So the window that the plant
+// withholds is the one the core would withhold, whichever edge launched RLG_EN. The delays, with
+// their sources (docs/notes/controller-rlg-en-falling-edge.md):
+//   t_a3b   REF to A3B's rise: at lock A3B rises with REFD, so the ring bench's refd_delay_ps,
+//           1.16-1.47 ns over its 15 points (the design review, F16); 1266.6 ps at tt 27 C in the
+//           run profiled by the note "ring: the bench's cost" (commit 87cce7e, before CLKR).
+//           Default 1.27 ns; +t_a3b_ps=N on the simulator's command line sets it (the bench has
+//           been run at both ends, 1160 and 1470).
+//   t_clkr  REF to CLKR's rise, bench/clkr_delay.sp on the extracted rlg_core with CLKR at 20 fF:
+//           0.143 ns at tt 27 C (0.109-0.196 ns over the ring bench's 15 points); +t_clkr_ps=N.
+//   t_cq    RLG_EN's flop, clk_ref's edge to the pin: 0.3 ns, the loop bench's T_CLK_Q (the
+//           flop and a clock tree; the kit's sg13g2_dfrbp_1 alone, CLK to Q into 23 fF, is
+//           0.15-0.39 ns from its fast to its slow Liberty); +t_cq_ps=N. The routed clock tree's
+//           latency is the flow's; from the falling edge any t_cq under about 10 ns gives the same
+//           windows (the bench was run at 8 ns).
 //   ring  f = FB proc (1 + KV (V - VMID)) (1 + TC (T - 27)) / (1 + CU band), running while PD
 //         and RST are low (a dead ring never runs); band 0 the fastest, f(0)/f(31) = 2.4, steps
 //         4.5 % (band 0) to 1.9 % (band 31), Kvco about 96 MHz/V at 400 MHz (the ring bench's)
@@ -9,11 +28,13 @@
 //   lpf   V: PRESET pulls it to VMID (tau 50 ns, vcbuf); the pump (CPEN) adds Icp e / C1 a period
 //         and Icp R1 e / T on top (R1 18 kOhm, C1 31 pF, Icp 30 uA)
 //   pfd   e, feedback lateness: e += N / f - T a period; past +-T it wraps, a slip flag for one
-//         period (SLIP_UP ring slow, SLIP_DN ring fast); realignment (RLG_EN) leaves (1 - BETA) e
+//         period (SLIP_UP ring slow, SLIP_DN ring fast); a window (RLG_EN high at the core at A3B's
+//         rise) leaves (1 - BETA) e
 //   lksense LK = |e| < 150 ps; vcwin VC_HI above 0.65 VDD, VC_LO below 0.35 VDD, 10 mV hysteresis
-//   ofscal  EARLY, ofscal's flop at the injected edge of the period just ended. With that
-//         period's window withheld (RLG_EN low through it: realignment off, or the tracking's one
-//         withheld window) the ring's own edge against the trimmed reference:
+//   ofscal  EARLY, ofscal's flop at the injected edge of this step's reference edge (set at A3B's
+//         rise, so clk_ref's next edge is the first to see it). With that window withheld (RLG_EN
+//         low at the core at A3B's rise: realignment off, or the tracking's one withheld window)
+//         the ring's own edge against the trimmed reference:
 //         off(T) - (TRIM - 64) trim_step_ps + seeded noise > 0; with a window the ring was pulled
 //         onto the injected edge and EARLY is a seeded toss. The offset drifts as the replica's
 //         does, off(T) = off_ps + off_tc1 (T - 27) + off_tc2 (T - 27)^2 (off_ps at 27 C); the
@@ -58,6 +79,26 @@ module pukar_plant (
   localparam real BETA = 0.6;
   localparam real A_PRE = 0.33;  // 1 - exp(-20 ns / 50 ns)
 
+  // the core's delays, ns (header)
+  real t_a3b = 1.27;
+  real t_clkr = 0.143;
+  real t_cq = 0.3;
+  int dly_ps;
+  initial begin
+    if ($value$plusargs("t_a3b_ps=%d", dly_ps)) t_a3b = dly_ps / 1000.0;
+    if ($value$plusargs("t_clkr_ps=%d", dly_ps)) t_clkr = dly_ps / 1000.0;
+    if ($value$plusargs("t_cq_ps=%d", dly_ps)) t_cq = dly_ps / 1000.0;
+    // the bench reads the plant's state 2 ns after clk's edge: the step must be done by then
+    if (t_a3b - t_clkr <= 0.0 || t_a3b - t_clkr >= 1.9)
+      $fatal(1, "pukar_plant: A3B's rise %0.3f ns after clk_ref, outside (0, 1.9) ns", t_a3b - t_clkr);
+    $display("info plant: REF to A3B %0.3f ns, REF to CLKR %0.3f ns, RLG_EN clock-to-Q %0.3f ns",
+             t_a3b, t_clkr, t_cq);
+  end
+
+  // RLG_EN as the core sees it: the pin a clock-to-Q after the edge that launched it
+  logic rlg_core = 1'b0;
+  always @(RLG_EN) rlg_core <= #(t_cq) RLG_EN;
+
   // knobs
   real proc = 1.0;
   real temp = 27.0;
@@ -88,6 +129,13 @@ module pukar_plant (
   int win_len;
   int slips;  // slips produced
   bit early_valid;  // the EARLY just set comes from a period without a window (not a toss)
+  bit win;  // the window of this step's reference edge opened (RLG_EN high at A3B's rise)
+  int periods;  // steps since power-on: the reference edge whose window this step judged
+  // the controls the controller held through the period just ended, taken at clk's edge
+  logic pd_i, rst_i, preset_i, cpen_i, align_i, gate_i;
+  logic [4:0] band_i;
+  logic [1:0] nsel_i;
+  logic [6:0] trim_i;
   int aligns;  // ALIGN periods with the ring running
   real e_align;  // phase error the last ALIGN period ended with, before the restart
 
@@ -131,6 +179,8 @@ module pukar_plant (
       win_len = 0;
       slips = 0;
       early_valid = 1'b0;
+      win = 1'b0;
+      periods = 0;
       aligns = 0;
       e_align = 0.0;
       LK <= 1'b0;
@@ -142,22 +192,35 @@ module pukar_plant (
       EARLY <= 1'b0;
     end else begin
       // the period just ended, with the controls the controller held through it
-      n = 7 + NSEL;
-      if (pd_q && !PD) attempts = attempts + 1;
-      pd_q = PD;
-      running = !PD && !RST && (attempts > dead_tries);
+      pd_i = PD;
+      rst_i = RST;
+      band_i = BAND;
+      preset_i = PRESET;
+      cpen_i = CPEN;
+      align_i = ALIGN;
+      gate_i = GATE;
+      nsel_i = NSEL;
+      trim_i = TRIM;
+      // A3B's rise after this clk_ref edge's reference edge: wingen samples RLG_EN for its window
+      #(t_a3b - t_clkr);
+      win = rlg_core;
+      periods = periods + 1;
+      n = 7 + nsel_i;
+      if (pd_q && !pd_i) attempts = attempts + 1;
+      pd_q = pd_i;
+      running = !pd_i && !rst_i && (attempts > dead_tries);
       // loop filter
-      if (PD) vint = 0.0;
-      else if (PRESET) vint = vint + (VMID - vint) * A_PRE;
+      if (pd_i) vint = 0.0;
+      else if (preset_i) vint = vint + (VMID - vint) * A_PRE;
       v = vint;
-      if (!PD && !PRESET && CPEN && !pump_dead && running) begin
+      if (!pd_i && !preset_i && cpen_i && !pump_dead && running) begin
         vint = vint + ICP * e / C1;
         v = vint + ICP * R1 * e / TREF;
       end
       if (v > VDD) v = VDD;
       if (v < 0.0) v = 0.0;
       // ring and phase error
-      f = running ? fring(BAND, v) : 0.0;
+      f = running ? fring(band_i, v) : 0.0;
       slip_u = 1'b0;
       slip_d = 1'b0;
       if (running) begin
@@ -168,9 +231,9 @@ module pukar_plant (
         end else if (e < -TREF) begin
           e = e + TREF;
           slip_d = 1'b1;
-        end else if (RLG_EN) e = (1.0 - BETA) * e;
+        end else if (win) e = (1.0 - BETA) * e;
       end else e = 0.0;
-      if (ALIGN && running) begin  // phalign
+      if (align_i && running) begin  // phalign
         aligns = aligns + 1;
         e_align = e;
         if (align_on) begin
@@ -194,7 +257,7 @@ module pukar_plant (
       VC_HI <= (vc_force == 1) || (VC_HI ? (v > VHI - HYS) : (v > VHI));
       VC_LO <= (vc_force == 2) || (VC_LO ? (v < VLO + HYS) : (v < VLO));
       // frequency count: complete for the periods counted so far, in motion while GATE is high
-      if (GATE) begin
+      if (gate_i) begin
         if (!gate_q) begin
           acc = 0.0;
           win_len = 0;
@@ -207,18 +270,18 @@ module pukar_plant (
         if (c > 255) c = 255;
         CNT <= 8'(c);
       end
-      if (gate_q && !GATE) begin
+      if (gate_q && !gate_i) begin
         windows = windows + 1;
         last_window = win_len;
       end
-      gate_q = GATE;
+      gate_q = gate_i;
       // offset sense: ofscal's flop at the injected edge of the period just ended (the noise is
       // drawn every period, so the count errors' draws from the same seed are as they were)
-      early_now = (offset_now() - (real'(TRIM) - 64.0) * trim_step_ps +
+      early_now = (offset_now() - (real'(trim_i) - 64.0) * trim_step_ps +
                    cal_noise_ps * real'($dist_normal(seed, 0, 1000)) / 1000.0) > 0.0;
-      early_valid = !RLG_EN;
+      early_valid = !win;
       if (early_force != 0) EARLY <= (early_force == 1);
-      else if (RLG_EN) EARLY <= (($random(toss_seed) & 1) == 1);  // pulled onto the edge: a toss
+      else if (win) EARLY <= (($random(toss_seed) & 1) == 1);  // pulled onto the edge: a toss
       else EARLY <= early_now;
     end
   end

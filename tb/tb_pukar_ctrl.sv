@@ -145,6 +145,17 @@ module tb_pukar_ctrl;
   // EARLY and whether it was a toss, this edge and the two before
   bit [1:0] h0 = 0, h1 = 0, h2 = 0;  // {valid, EARLY}
   int votes_seen = 0, vote_bad = 0, votes_all = 0, vote_bad_all = 0;
+  // The period voted is the period withheld (the design review, F16): the plant withholds the
+  // window that the core would, from RLG_EN at A3B's rise (tb/pukar_plant.sv), and each vote must
+  // carry the EARLY of the step whose window the plant withheld (two steps before the vote's, by
+  // the plant's own count). And each one-period dip of the RLG_EN pin (read 2 ns after clk_ref's
+  // edge) withholds the window of the reference edge inside it, its own step's, and no other: a
+  // pulse launched on the falling edge holds that edge 10 ns from either end; one launched on the
+  // rising edge leaves it to a race. rh: RLG_EN at the pin, wh: the plant's window opened, ph: the
+  // plant's step; [0] this edge, [1] the edge before, and so on.
+  bit [2:0] rh = 0, wh = 0;
+  int ph0 = 0, ph1 = 0, ph2 = 0;
+  int vote_win_bad = 0, vote_win_bad_all = 0, dip_win_bad_all = 0;
 
   always @(posedge clk) begin
     #2;
@@ -252,12 +263,23 @@ module tb_pukar_ctrl;
       h2 = h1;
       h1 = h0;
       h0 = {plant.early_valid, EARLY};
+      rh = {rh[1:0], RLG_EN};
+      wh = {wh[1:0], plant.win};
+      ph2 = ph1;
+      ph1 = ph0;
+      ph0 = plant.periods;
+      if (rh[2:0] == 3'b101 && (wh[1] || !wh[2] || !wh[0])) dip_win_bad_all++;
       if (dut.u_seq.u_ofscal.vote) begin
         votes_seen++;
         votes_all++;
         if (!h2[1] || h2[0] != dut.u_seq.u_ofscal.early) begin
           vote_bad++;
           vote_bad_all++;
+        end
+        // the voted step (two before this one, by the plant's own count) withheld its window
+        if (ph2 != plant.periods - 2 || wh[2]) begin
+          vote_win_bad++;
+          vote_win_bad_all++;
         end
       end
       trim_int_q = dut.u_seq.u_ofscal.trim;
@@ -399,6 +421,12 @@ module tb_pukar_ctrl;
     h2 = 0;
     votes_seen = 0;
     vote_bad = 0;
+    rh = 0;
+    wh = 0;
+    ph0 = 0;
+    ph1 = 0;
+    ph2 = 0;
+    vote_win_bad = 0;
   endtask
 
   // CALCFG: [0] CALEN [1] OTEN [4:2] KSEL (K = 16 << KSEL) [6:5] VSEL (V = 8 << VSEL)
@@ -1156,6 +1184,9 @@ module tb_pukar_ctrl;
       check(inv_bad == 0 && rlg_short == 0, "invariants and LK streaks through the ramp");
       check(vote_bad == 0 && votes_seen >= dips - 1 && votes_seen <= dips,
             $sformatf("one vote a withheld window, each the withheld period's EARLY: %0d votes, %0d windows, %0d not", votes_seen, dips, vote_bad));
+      check(vote_win_bad == 0 && votes_seen > 0,
+            $sformatf("each vote is for the period whose window the plant withheld at A3B's rise: %0d votes, %0d for another period",
+                      votes_seen, vote_win_bad));
     end
 
     // ---- 22. offsets beyond either end: the trim at the end, CALCFG.TEND; live ----
@@ -1218,6 +1249,12 @@ module tb_pukar_ctrl;
     check(vote_bad_all == 0 && votes_all > 0,
           $sformatf("through every case: every vote counted is a withheld period's EARLY, never a windowed period's toss (%0d votes, %0d not)",
                     votes_all, vote_bad_all));
+    check(vote_win_bad_all == 0 && votes_all > 0,
+          $sformatf("through every case: the period voted is the period whose window the plant withheld (%0d votes, %0d for another period)",
+                    votes_all, vote_win_bad_all));
+    check(dip_win_bad_all == 0 && dips_all > 0,
+          $sformatf("through every case: each one-period dip of RLG_EN withheld its own period's window in the plant and no other (%0d dips, %0d not)",
+                    dips_all, dip_win_bad_all));
 
     // ---- ALIGN through every case ----
     check(al_bad_all == 0 && rel_noalign_all == 0,
