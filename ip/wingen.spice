@@ -22,9 +22,13 @@
 *                                           close through M and QN took 193 ps at ss); the reset of M
 *                                           and QN keeps it closed once REFI falls again
 *
-* RLG_EN is sampled with EOC rather than AND-ed after the flop: the controller changes RLG_EN on its
-* clock (the reference), which falls inside the window, and an AND after the flop would cut or start
-* a window part-way (a runt pulse on the switches). Sampled, RLG_EN starts or stops whole windows.
+* RLG_EN: the controller launches it on clk_ref's falling edge, half a reference period from every
+* reference edge, so it changes about 9 ns after one window opens and 11 ns before the next (the
+* design review, F16; clk_ref is CLKR, rising with REF, while A3B rises at REFD, 1.16-1.47 ns after
+* REF). The window it starts or stops is that of the reference edge that follows its change: a
+* change on the falling edge after E0 acts on E1's window (rtl/ctrl_ofscal.sv counts that period's
+* EARLY). It is sampled with EOC rather than AND-ed after the flop, so a late edge would still start
+* or stop whole windows, never cut one part-way (a runt pulse on the switches).
 *
 * Race at A3B falling: the slave closes at once (its clock nmos); the master opens only after CKB
 * (one inverter) and CKD (two) have switched, so a new M can't reach the still-open slave.

@@ -392,7 +392,8 @@ module ctrl_seq #(
   assign align    = (st == S_ALIGN);
   // GEAR: the pump's acquisition current and the filter's lower R1 (cp, lpf) while the loop
   // acquires with realignment off, from a release (ACQ) or a band step (STEP_WAIT); it falls on
-  // the edge on which RLG_EN rises (LOCK) or calibration starts (CAL: offsets at the lock current)
+  // the rising edge half a period after RLG_EN rises (LOCK: RLG_EN's flop is on the falling edge)
+  // or on the edge on which calibration starts (CAL: offsets at the lock current)
   assign gear     = (st == S_ACQ) || (st == S_STEP_WAIT);
   assign rlg      = (st == S_LOCK) && rlgen;
   assign rlg_en   = rlg && !cal_skip;  // a withheld window: low for that one period only

@@ -12,7 +12,8 @@
 // ALIGN (to phalign) is ctrl_seq's state ALIGN decoded and flopped like PRESET and CPEN, so
 // that ALIGN and PRESET fall and CPEN rises on one clk_ref edge. GEAR (to cp and lpf: the
 // acquisition current and R1) is flopped the same way: it rises with CPEN at a release and falls
-// on the edge on which RLG_EN rises.
+// on the rising edge half a period after RLG_EN rises (both from the state LOCK), before the
+// window of that edge, the first realigned, opens.
 // RLG_EN is the one output launched on clk_ref's falling edge (the design review, F16): wingen
 // samples it at A3B's rise, 1.16-1.47 ns after REF, while clk_ref (CLKR) rises with REF, so a
 // rising-edge flop would change it a clock-to-Q and a clock tree after REF, racing the window of

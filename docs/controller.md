@@ -33,7 +33,7 @@ review, D3, D4, D9 and F10. Bench: `tb/` (`make logic`, or signoff's command ben
 | CPEN | out | cp EN | pump on |
 | ALIGN | out | phalign ALIGN | high for two reference periods just before the pump is released after a band search or the manual band (sequence, step 3); phalign then stops the ring at its first end of count and restarts it at the next reference edge |
 | GEAR | out | cp, lpf GEAR | the acquisition gear: the pump's second source (9 x Icp in all) and R1/3, from each release of the pump (acquisition, a drift step's wait) until lock |
-| RLG_EN | out | wingen | realignment on; while the offset is tracked, low for one period every K periods (one window withheld) |
+| RLG_EN | out | wingen | realignment on, launched on clk_ref's falling edge (10 ns from every window: the design review, F16); while the offset is tracked, low for one period every K periods (one window withheld) |
 | GATE | out | fcnt | count gate |
 | OEN | out | dcc | output clock enable |
 | NSEL[1:0] | out | divider | N = 7 + NSEL |
@@ -41,9 +41,13 @@ review, D3, D4, D9 and F10. Bench: `tb/` (`make logic`, or signoff's command ben
 | LOCKED | out | | STATUS.LOCKED, for the ADC side |
 
 Every output but GATE comes from a flop (no decode glitch on an analog pin); GATE comes from
-`ctrl_fcount`'s own flop. ALIGN is `ctrl_seq`'s state ALIGN decoded and flopped like PRESET and
-CPEN, so ALIGN and PRESET fall and CPEN and GEAR rise on one clk_ref edge; GEAR falls on the edge
-on which RLG_EN rises (or calibration starts). STATUS.RLG is flopped from the state alone, so it
+`ctrl_fcount`'s own flop. Every output flop but RLG_EN's takes clk_ref's rising edge; RLG_EN's
+takes its falling edge, so RLG_EN moves half a period before the outputs decoded from the same
+state and about 10 ns from every window at every corner (Offset tracking). ALIGN is `ctrl_seq`'s state ALIGN decoded and flopped like PRESET and
+CPEN, so ALIGN and PRESET fall and CPEN and GEAR rise on one clk_ref edge; GEAR falls on the rising
+edge half a period after RLG_EN rises, before that edge's window (the first realigned) opens, or on
+the edge on which calibration starts. Where realignment stops (loss of lock, a drift step, a
+commanded relock) RLG_EN falls half a period before PRESET, the pump or GEAR moves. STATUS.RLG is flopped from the state alone, so it
 stays high through a withheld window while the RLG_EN pin drops. Top parameters (defaults):
 `BIAS_WAIT` 50 periods, `PRESET_LEN` 12, `ALIGN_LEN` 2 (in ctrl_seq), `ACQ_MAX` 1000, `CAL_WAIT` 32, `CAL_VOTES` 16; a
 transistor-level bench may shorten them.
@@ -113,18 +117,26 @@ the controller follows the drift in the background:
 
 - Once every K periods (K = 16 << CALCFG.KSEL, 256 at reset) one window is withheld: RLG_EN is low
   for exactly one period, every other output unchanged (no PRESET, GEAR, band or pump move;
-  STATUS.LOCKED and STATUS.RLG stay high). wingen samples RLG_EN at A3B just before the injected
-  edge, and RLG_EN changes only after that window has opened, so RLG_EN falling on clk_ref edge E1
-  withholds the window of the reference edge at E2. That period the ring runs free and ofscal's
-  flop sees the loop's own static error, as in the search; with a window the ring is pulled onto
-  the injected edge and EARLY is a toss.
-- The withheld period's EARLY is launched by ofscal at the injected edge after E2, taken by
-  `ctrl_sync`'s first flop at E3 and its second at E4, and counted at E5; the same two flops take
-  the tosses of the windows at E1 and E3 at E2 and E4, and those are never counted. This holds if
+  STATUS.LOCKED and STATUS.RLG stay high). That period the ring runs free and ofscal's flop sees the
+  loop's own static error, as in the search; with a window the ring is pulled onto the injected
+  edge and EARLY is a toss.
+- Which window is withheld (the design review, F16). clk_ref is CLKR, which rises 0.11-0.20 ns
+  after REF (`bench/clkr_delay.sp`, 15 points); a reference edge's window opens at A3B's rise, with
+  REFD at lock, 1.16-1.47 ns after REF (the ring bench's `refd_delay_ps`, 15 points), where wingen
+  samples RLG_EN. A flop on clk_ref's rising edge would move RLG_EN a clock-to-Q and a clock tree
+  after REF, about 1 ns before the window of that same edge opens: a race, lost or won by the
+  routed tree's latency. RLG_EN's flop takes clk_ref's falling edge instead. With clk_ref edges
+  E0, E1, ...: ofscal's skip rises at E0 and `ctrl_seq`'s rlg_en is low from E0 to E1; RLG_EN falls
+  at the falling edge after E0, about 9 ns after E0's window opened and 11 ns before E1's, and rises
+  again half a period after E1; so the window of the reference edge at E1, and only that one, is
+  withheld.
+- The withheld period's EARLY is launched by ofscal at the injected edge after E1, taken by
+  `ctrl_sync`'s first flop at E2 and its second at E3, and counted at E4; the same two flops take
+  the tosses of the windows at E0 and E2 at E1 and E3, and those are never counted. This holds if
   EARLY changes after clk_ref's edge has reached the synchroniser (ofscal is clocked by the
   injected edge, which lags CLKR through the reference buffers and the injector); ofscal's cell
   must keep it so (or retime EARLY on REFD's falling edge, as lksense does with LK, which leaves
-  the same edge E3 half a period of margin either side).
+  the same edge E2 half a period of margin either side).
 - After V votes (V = 8 << CALCFG.VSEL, 16 at reset) the code moves one step toward the majority
   (more than V/2 early: up; fewer: down; V/2: no move), saturating at 0 and 127. A TRIM write
   loads the code and restarts the tally.
@@ -246,7 +258,16 @@ type-II loop (Icp 30 uA, R1 18 kOhm, C1 31 pF) with PRESET, realignment (beta 0.
 offset against the trim, 1.6 ps a step or as set, with 1 ps rms seeded noise; a period with a
 window: a seeded toss; or stuck high or low) from an offset that drifts with temperature as the
 replica's does (the ring bench's extracted replica_offset, tt and fs fitted by a quadratic), and
-phalign (a period of ALIGN restarts the ring at zero phase error). Cases: reset
+phalign (a period of ALIGN restarts the ring at zero phase error). Its clock is clk_ref (CLKR),
+and it keeps the core's timing where it decides which window opens (the design review, F16): each
+step takes the controls held through the period just ended at clk_ref's rising edge, then, at
+A3B's rise, t_a3b - t_clkr later, samples the RLG_EN that the core sees (the pin a clock-to-Q
+t_cq after its clk_ref edge), and that sample, not the controller's intent, decides the window of
+that reference edge: the realignment and whether EARLY is a toss. Defaults: t_a3b 1.27 ns (REF to
+A3B's rise, the ring bench's `refd_delay_ps` at tt 27 C; 1.16-1.47 ns over its 15 points),
+t_clkr 0.14 ns (REF to CLKR, `bench/clkr_delay.sp` at tt 27 C; 0.11-0.20 ns over the 15 points),
+t_cq 0.3 ns (the loop bench's T_CLK_Q); each is set with a plusarg (`+t_a3b_ps=N`, `+t_clkr_ps=N`,
+`+t_cq_ps=N`). Cases: reset
 values; start-up to lock with calibration; the search at N = 7, 8, 9 over a +-18 % process spread; counts +-1 off with the target on a band and between bands (D9); each bank
 end, on the end band and out of reach; a ring that never starts and one that starts at the second
 attempt; loss of lock by LK (15 periods low: none; 16: lock lost) and by slips; the lock thresholds;
@@ -272,7 +293,11 @@ Withheld windows are judged at the pins in every case: RLG_EN low for exactly on
 periods after the one before (the first K periods after RLG_EN rose), with LOCKED, STATUS.RLG and
 the pump on and no other output moving, and none with tracking off. Every vote the tracking counts
 is checked against the plant's EARLY two edges earlier: it must come from a period without a
-window. The trim must move only in a search, by a write or by tracking.
+window; and the period voted must be the period whose window the plant withheld (the plant's own
+step count, two steps before the vote), in each of the two drift ramps and through every case.
+Each one-period dip of the RLG_EN pin (read 2 ns after the rising edge) must withhold the window of
+the reference edge inside it in the plant, and no other (through every case). The trim must move
+only in a search, by a write or by tracking.
 ALIGN is judged at the pins in every case: two periods, right before each release of the pump
 (PRESET falling, CPEN rising) out of a search or the manual band, in the final band, with PRESET
 high for at least 13 periods before it and the pump off, LOCKED and RLG_EN low; none in a failed
@@ -280,7 +305,9 @@ search, a dead ring, a drift step (each step's release counted) or a re-acquisit
 of lock (LK, slip, in and after a step); again after a commanded relock (N, manual band), an
 acquisition time-out and EN off and on. GEAR is judged at the pins in every case: high at each
 release of the pump, only with the pump on and never with PRESET, RLG_EN, PD or RST, and low in
-LOCK (also with realignment disabled).
+LOCK (also with realignment disabled); the pins are read 2 ns after each rising edge, so RLG_EN's
+rise half a period before GEAR falls is not seen there, as intended: the first window it lets open
+is that of the edge at which GEAR falls.
 Run (`SIGNOFF_DIR=/tmp/ctrl-logic bash tb/run_logic.sh`, 2026-12-22, the 7-bit trim with
 tracking): failures 0, checks 486, lint_warnings 0, latches 0, 1983 generic cells; 14.3 ms
 simulated (714748 periods), 28 s on one core. Search: codes within 0.50 step of the plant's zero at
