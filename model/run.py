@@ -11,8 +11,9 @@ VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the pair that
 reference periods (phalign stops the ring at its end of count and restarts it from the reference);
 VCTRL released from VC_MID with the pump on in its acquisition gear (GEAR: 9 x Icp, R1/3) and the
 reference at a phase the bench does not choose; realignment off until the PFD error has stayed
-within +-100 ps for 32 periods, then on with GEAR low at the controller's next clock edge (CLKR), as
-the controller moves them; the last 50 periods judged. It prints, as
+within +-100 ps for 32 periods, then on at CLKR's falling edge and GEAR low at the rising edge half a
+period later, as the controller moves them (RLG_EN is its one falling-edge output: the design review,
+F16); the last 50 periods judged. It prints, as
 `name = number`: the search's steps, locked, locked_off, the PFD error, the ring's pre-realignment
 error at a1 (review D1), the window's lead on a1 in the core (F6), power.
 Exits non-zero when a simulation fails.
@@ -289,7 +290,7 @@ JUDGED = 50             # periods judged with realignment on, after SETTLE_ON pe
 SETTLE_ON = 3
 CHECK = 100e-9          # lock looked for every CHECK of simulated time, or sooner (acquisition, below)
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
-T_CLK_Q = 0.3e-9        # the controller's outputs move this long after its clock edge (CLKR rising)
+T_CLK_Q = 0.3e-9        # the controller's outputs move this long after their clock edge (CLKR rising; RLG_EN: falling)
 ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
 PIPE_MINUTES = 165      # the loop's own time-out: over twice its longest run (80.1 wall minutes, ff_cold,
                         # CI run of 14fff4e) on the slower machine of this kind (the design review, F15);
@@ -358,7 +359,8 @@ def loop(corner, n=N_DEFAULT):
         #    at its first end of count and restarts it from the next reference edge), then releases
         #    PRESET at VC_MID and turns the pump on with GEAR high; realignment stays off until lock,
         #    when RLG_EN rises and GEAR falls. Its clock is CLKR (clk_ref) and its outputs move T_CLK_Q
-        #    after that clock's rising edge.
+        #    after that clock's rising edge, but RLG_EN, which moves T_CLK_Q after the falling edge
+        #    (rtl/pukar_ctrl.sv: 10 ns from every window, review F16).
         wave = pipe.run_to(t + PROBE_SETTLE, read=["v(clkr)"])
         clkr = crossings(wave["time"], wave["v(clkr)"], vdd / 2)
         if clkr.size < 2:
@@ -371,11 +373,13 @@ def loop(corner, n=N_DEFAULT):
         t_rel = pipe.now
         pipe.alter(valign=0, vpre=0, vcpen=vdd, vgear=vdd)
         #    The controller counts the 32nd period within the bound at its next clock edge (CLKR rising,
-        #    one reference period after the CLKR edge that leads that period's REFD edge) and moves
-        #    RLG_EN and GEAR T_CLK_Q after it. The bench looks every CHECK, or, while a run of periods
-        #    within the bound goes on, just after the edge that would complete it (half a period on:
-        #    before that clock edge).
-        t_on, t_lock = None, None
+        #    one reference period after the CLKR edge that leads that period's REFD edge) and moves GEAR
+        #    T_CLK_Q after it; RLG_EN, decided on the same state, moves T_CLK_Q after the CLKR falling
+        #    edge half a period before (the first window it lets open is that rising edge's, after
+        #    GEAR has fallen). The bench looks every CHECK, or, while a run of periods within the bound
+        #    goes on, just after the edge that would complete it (a quarter of a period on: before the
+        #    falling edge that follows it). CLKR's last falling edge is kept from piece to piece.
+        t_on, t_lock, t_fall = None, None, None
         t_last = T_BUDGET - (JUDGED + SETTLE_ON + 1) * tref
         t_next = pipe.now + CHECK
         while t_on is None and pipe.now < t_last:
@@ -383,18 +387,30 @@ def loop(corner, n=N_DEFAULT):
             times, errors = pfd_errors(wave, vdd)
             runs = lock_runs(times, errors, t_rel)
             t_lock = lock_edge(runs)
+            falls = crossings(wave["time"], wave["v(clkr)"], vdd / 2, rising=False)
             if t_lock is not None:
                 clkr = crossings(wave["time"], wave["v(clkr)"], vdd / 2)
                 clock = clkr[clkr <= t_lock][-1] + tref + T_CLK_Q
+                falls = falls[falls <= t_lock]
+                if falls.size:
+                    t_fall = falls[-1]
+                if t_fall is None or t_lock - t_fall > tref:
+                    raise BenchError(f"acquisition: no CLKR falling edge in the period before {t_lock * 1e9:.1f} ns")
+                fall = t_fall + tref + T_CLK_Q   # CLKR's falling edge after the 32nd period's
+                if fall > pipe.now:
+                    pipe.run_to(fall, read=["v(rlg_en)"])
+                t_on = pipe.now
+                pipe.alter(vrlg=vdd)
                 if clock > pipe.now:
                     pipe.run_to(clock, read=["v(rlg_en)"])
-                t_on = pipe.now
-                pipe.alter(vrlg=vdd, vgear=0)
+                pipe.alter(vgear=0)
             else:
+                if falls.size:
+                    t_fall = falls[-1]
                 t_next = pipe.now + CHECK
                 if runs and runs[-1][1]:
                     t_edge, run = runs[-1]
-                    t_next = min(t_next, t_edge + (LOCK_PERIODS - run + 0.5) * tref)
+                    t_next = min(t_next, t_edge + (LOCK_PERIODS - run + 0.25) * tref)
         # 4. realignment on, then the judged periods; the last piece reads every saved vector
         wave = pipe.run_to(t_on + (JUDGED + SETTLE_ON + 1) * tref if t_on is not None else pipe.now + tref)
     finally:

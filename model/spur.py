@@ -46,7 +46,8 @@ acquisition before it and does not restart the realignment-on slow mode (the des
                  transient starts), the divider at its rest state (the loop bench's divider_rest); RST
                  released; ALIGN for two reference periods on the controller's clock (phalign stops the
                  ring at its end of count and restarts it from the reference), then, from the aligned
-                 restart, realignment on: RLG_EN high, the pump on, GEAR low. No realignment-off
+                 restart, the pump on and GEAR low, and realignment on: RLG_EN high at CLKR's next
+                 falling edge, as the controller launches it (review F16). No realignment-off
                  acquisition: the row is the locked loop's spur, which is the realigned loop at rest;
                  a lock with realignment off (the loop bench's `locked_off`, shown at every corner by
                  the loop bench) ends at N fref with the PFD error at the geared pump's balance, a
@@ -346,9 +347,19 @@ def spur(corner, n, run, periods=RECORD):
         t_align = pipe.now
         pipe.alter(valign=vdd)
         pipe.run_to(clock + run.ALIGN_PERIODS * tref + run.T_CLK_Q)
-        # 3. from the aligned restart, realignment on: RLG_EN high, the pump on, GEAR low
-        t_rel = t_on = pipe.now
-        pipe.alter(valign=0, vcpen=vdd, vgear=0, vrlg=vdd)
+        # 3. from the aligned restart, realignment on: the pump on and GEAR low at the release (a
+        #    rising edge), RLG_EN high T_CLK_Q after CLKR's next falling edge, as the controller
+        #    launches it (rtl/pukar_ctrl.sv; the design review, F16): the release's own window opens
+        #    without realignment, the next one with it
+        t_rel = pipe.now
+        pipe.alter(valign=0, vcpen=vdd, vgear=0)
+        falls = crossings(wave["time"], wave["v(clkr)"], vdd / 2, rising=False)
+        if falls.size < 1:
+            raise BenchError(f"start: no falling CLKR edge by {run.T_RST * 1e9 + tref * 1e9:.0f} ns")
+        t_fall = falls[-1] + np.ceil((t_rel - run.T_CLK_Q - falls[-1]) / tref) * tref
+        pipe.run_to(t_fall + run.T_CLK_Q)
+        t_on = pipe.now
+        pipe.alter(vrlg=vdd)
         if t_end - periods * tref < t_on + MIN_ON * tref:
             raise BenchError(f"the record ({periods} periods to {t_end * 1e6:.3f} us) would begin less than "
                              f"{MIN_ON} periods after RLG_EN rose at {t_on * 1e6:.3f} us")
