@@ -9,10 +9,11 @@
 // withholds is the one the core would withhold, whichever edge launched RLG_EN. The delays, with
 // their sources (docs/notes/controller-rlg-en-falling-edge.md):
 //   t_a3b   REF to A3B's rise: at lock A3B rises with REFD, so the ring bench's refd_delay_ps,
-//           1.16-1.47 ns over its 15 points (the design review, F16); 1266.6 ps at tt 27 C in the
-//           run profiled by the note "ring: the bench's cost" (commit 87cce7e, before CLKR).
-//           Default 1.27 ns; +t_a3b_ps=N on the simulator's command line sets it (the bench has
-//           been run at both ends, 1160 and 1470).
+//           1.16-1.47 ns over its 15 points (the design review, F16). Default 1.31 ns: REF to
+//           REFD over the judged periods of the loop bench at tt (2026-12-22, the run in
+//           docs/notes/controller-rlg-en-falling-edge.md; WIN rose 1.44 ns after REF there).
+//           +t_a3b_ps=N on the simulator's command line sets it (the bench has been run at both
+//           ends, 1160 and 1470).
 //   t_clkr  REF to CLKR's rise, bench/clkr_delay.sp on the extracted rlg_core with CLKR at 20 fF:
 //           0.143 ns at tt 27 C (0.109-0.196 ns over the ring bench's 15 points); +t_clkr_ps=N.
 //   t_cq    RLG_EN's flop, clk_ref's edge to the pin: 0.3 ns, the loop bench's T_CLK_Q (the
@@ -80,7 +81,7 @@ module pukar_plant (
   localparam real A_PRE = 0.33;  // 1 - exp(-20 ns / 50 ns)
 
   // the core's delays, ns (header)
-  real t_a3b = 1.27;
+  real t_a3b = 1.31;
   real t_clkr = 0.143;
   real t_cq = 0.3;
   int dly_ps;

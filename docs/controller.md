@@ -263,9 +263,10 @@ and it keeps the core's timing where it decides which window opens (the design r
 step takes the controls held through the period just ended at clk_ref's rising edge, then, at
 A3B's rise, t_a3b - t_clkr later, samples the RLG_EN that the core sees (the pin a clock-to-Q
 t_cq after its clk_ref edge), and that sample, not the controller's intent, decides the window of
-that reference edge: the realignment and whether EARLY is a toss. Defaults: t_a3b 1.27 ns (REF to
-A3B's rise, the ring bench's `refd_delay_ps` at tt 27 C; 1.16-1.47 ns over its 15 points),
-t_clkr 0.14 ns (REF to CLKR, `bench/clkr_delay.sp` at tt 27 C; 0.11-0.20 ns over the 15 points),
+that reference edge: the realignment and whether EARLY is a toss. Defaults: t_a3b 1.31 ns (REF to
+A3B's rise, with REFD at lock: REF to REFD in the loop bench at tt; the ring bench's
+`refd_delay_ps` spans 1.16-1.47 ns over its 15 points), t_clkr 0.143 ns (REF to CLKR,
+`bench/clkr_delay.sp` at tt 27 C; 0.109-0.196 ns over the 15 points),
 t_cq 0.3 ns (the loop bench's T_CLK_Q); each is set with a plusarg (`+t_a3b_ps=N`, `+t_clkr_ps=N`,
 `+t_cq_ps=N`). Cases: reset
 values; start-up to lock with calibration; the search at N = 7, 8, 9 over a +-18 % process spread; counts +-1 off with the target on a band and between bands (D9); each bank
