@@ -309,8 +309,18 @@ release of the pump, only with the pump on and never with PRESET, RLG_EN, PD or 
 LOCK (also with realignment disabled); the pins are read 2 ns after each rising edge, so RLG_EN's
 rise half a period before GEAR falls is not seen there, as intended: the first window it lets open
 is that of the edge at which GEAR falls.
-Run (`SIGNOFF_DIR=/tmp/ctrl-logic bash tb/run_logic.sh`, 2026-12-22, the 7-bit trim with
-tracking): failures 0, checks 486, lint_warnings 0, latches 0, 1983 generic cells; 14.3 ms
+Run (`signoff sim signoff/pukar.toml logic` and `SIGNOFF_DIR=/tmp/rlgen-logic bash tb/run_logic.sh`,
+2026-12-22, RLG_EN on the falling edge and the plant's window from the core's delays, F16):
+failures 0, checks 490, lint_warnings 0, latches 0, 1976 generic cells; 14.3 ms simulated (714747
+periods), 25 s on one core. Search: codes within 0.50 step of the plant's zero at the nine in-range
+offsets. Tracking: the code at most 1.44 steps from the zero in the tt ramp (101 steps, 1638
+windows withheld, 2 band steps) and 1.39 in the fs ramp (206 steps, 1871 windows), 1.12 and 1.32
+in the holds. The same at the ends of the plant's delays (t_a3b 1.16 and 1.47 ns with t_clkr 0.109
+and 0.196 ns; t_cq 8 ns): failures 0 of 490 in each. On the RTL before F16's fix, the same bench:
+15 failures (every tracking vote for another period than the one withheld;
+`docs/notes/controller-rlg-en-falling-edge.md`).
+Earlier run (`SIGNOFF_DIR=/tmp/ctrl-logic bash tb/run_logic.sh`, 2026-12-22, the 7-bit trim with
+tracking, RLG_EN on the rising edge and the plant sampling it there): failures 0, checks 486, lint_warnings 0, latches 0, 1983 generic cells; 14.3 ms
 simulated (714748 periods), 28 s on one core. Search: codes within 0.50 step of the plant's zero at
 the nine in-range offsets. Tracking: the code at most 1.35 steps from the zero in the tt ramp (97
 steps, 1638 windows withheld, 2 band steps) and 1.53 in the fs ramp (207 steps, 1871 windows), 0.88
