@@ -131,3 +131,9 @@ the window's figure is the ring bench's at lock, not this.
   pm_off 59.2 deg, jitter 4.80 ps, realign_gain 11.39 dB; ngspice 11.5 CPU-minutes (6.58
   measurements, 3.60 noise, 1.31 the three loops), 21.8 wall-minutes. The wrapper's clock is still
   REFD (`model/behav/ctrl_loop.sp`; the controller's clock is CLKR since F11): not changed here.
+- Spur bench's start with the new RLG_EN edge, `PUKAR_SPUR_PERIODS=10 taskset -c 4 signoff sim
+  signoff/pukar.toml spur --corner tt` (a 0.5 us transient, a short record, to run the changed
+  start only): the pump released at 67.8 ns (CLKR's rising edge + 0.3 ns), RLG_EN high at 77.8 ns
+  (CLKR's falling edge at 77.50 ns + 0.3 ns), the first window at 89.0 ns, the next reference
+  edge's; locked 1 over the 10 periods; the row not judged (the record is not settled after
+  0.5 us, as expected of so short a run); ngspice 9.2 CPU-minutes.
