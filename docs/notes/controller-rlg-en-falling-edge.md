@@ -137,3 +137,13 @@ the window's figure is the ring bench's at lock, not this.
   (CLKR's falling edge at 77.50 ns + 0.3 ns), the first window at 89.0 ns, the next reference
   edge's; locked 1 over the 10 periods; the row not judged (the record is not settled after
   0.5 us, as expected of so short a run); ngspice 9.2 CPU-minutes.
+- Spur bench at its row's corner, `taskset -c 4 signoff sim signoff/pukar.toml spur --corner ss_hot`
+  (2.3 us, the full record of 100 periods): RLG_EN high at 77.9 ns, 10 ns after the release;
+  locked 1, one window a period, mean PFD error 12.16 ps (peak 18.26), a1's pre-window error
+  29.3 ps, 2.279 mW; not settled: blocks within 2.75 ps of the record's mean, slope +1.23 ps/us,
+  6.75 ps still to move at tau 5.50 us against 2.00 ps, so spur_dbc is nan and the bench exits 1 as
+  before; the unjudged record reads -42.2 dBc at CLK_ADC (-50.1 dBc predicted from the residual);
+  ngspice 31.7 CPU-minutes, 31.8 wall-minutes. Against the CI run of 7de5642 (RLG_EN with the
+  release, at the rising edge): 12.1 ps mean, 4.64 ps still to move (slope +0.84 ps/us), -42.1 dBc.
+  The realigned loop now starts one window later, from the same aligned restart; the record moves
+  more, and the row stays unmet as it was (pending).
