@@ -74,7 +74,7 @@ t_a3b - t_clkr to A3B's rise, and samples RLG_EN as the core sees it, the pin de
 
 `bench/clkr_delay.sp` (driver `bench/clkr_delay.sh`; 2026-12-22, on the extracted rlg_core of
 `make layout` in this tree, the ring held by RST at VCTRL = 0.5 vdd in band 16, A3B and REFD at
-17.7 fF and CLKR at 20 fF as in the ring bench; mean of three edges; about 1.5 CPU-minutes a point).
+17.7 fF and CLKR at 20 fF as in the ring bench; mean of three edges; the 15 points in about 13 wall-minutes on a core shared with the fit bench, 23:25-23:38 UTC).
 With the ring running the ss_hot -40 C point's operating point failed gmin and source stepping and
 the transient operating point did not end in 4 minutes, so the ring is held (CLKR's inverter is off
 the replica's path and does not depend on the ring).
