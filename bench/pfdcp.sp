@@ -1,6 +1,6 @@
 * pfdcp: static phase error of PFD and pump, with mismatch
 * REF (REFD) and A3B are 50 MHz squares with 100 ps edges. A3B clocks a replica of the
-* divider's retime flop (buf_2, dfrbpq_1), whose output is the PFD's FB, as DIVRT is in the loop;
+* divider's retime flop (buf_2, divider_dfrbpq_x4), whose output is the PFD's FB, as DIVRT is in the loop;
 * so the offset printed is between the edges the loop aligns, REFD and A3B. The pump drives
 * VCTRL held at vcf x VDD by a source (vcf = 0.5; a row's `at` sets 0.3 or 0.7); its charge is
 * integrated over each 20 ns period.
@@ -42,6 +42,7 @@
 .lib cornerCAP.lib cap_typ_mismatch
 .include sg13g2_stdcell.spice
 .include ../ip/pfd.spice
+.include ../ip/divider.spice
 .include ../ip/cp.spice
 .param vdd=1.2
 * VCTRL as a fraction of VDD (the plan's control range is 0.3-0.7 VDD)
@@ -89,7 +90,7 @@ vrtb rtb 0 pwl(
 + )
 * the divider's retime flop: D high, reset 10 ns after each edge (DIVRT falls one ring period on)
 xbt a3bb a3b vdd 0 sg13g2_buf_2
-xft fb a3bb vdd rtb vdd 0 sg13g2_dfrbpq_1
+xft fb a3bb vdd rtb vdd 0 divider_dfrbpq_x4
 xpfd refd fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb en gear vc ib vdd 0 cp
 * charge meter: FQ copies the source current of VC into CQ, so v(qint) is the charge (C) that the

@@ -16,14 +16,15 @@
 *         before the aligned A3B edge to half a period after it, so that it is settled half a period
 *         either side of the aligned A3B rising edge and low at the A3B rising edges before and after
 *         (wingen samples it there with CLK itself; design review D2 and F6).
-*   DIVRT EOC retimed by the ring: CLK -> sg13g2_buf_2 -> sg13g2_dfrbpq_1, the same two cells as the
-*         pfd's reference flop, so that the PFD compares two matched clock-to-Q paths. DIVRT rises
+*   DIVRT EOC retimed by the ring: CLK -> sg13g2_buf_2 -> the kit's dfrbpq_1 netlist at m = 4
+*         (divider_dfrbpq_x4), the same two cells as the pfd's reference flop, so that the PFD
+*         compares two matched clock-to-Q paths. DIVRT rises
 *         just after the aligned CLK edge, once each N periods, and is high for one period.
 *
 * The flops are dynamic (no reset): every state is left within one cycle (q toggles on its own and
 * m is recomputed each edge), so the divider needs no reset; its nodes hold for at most half a period
 * of its slowest clock (cell 3: CLK/8, under 15 ns at 300 MHz).
-* Devices: 102 transistors plus the kit's buf_2 and dfrbpq_1 (36 more): 138.
+* Devices: 102 transistors plus the kit's buf_2 and the x4 dfrbpq_1 (36 more): 138.
 * Loads: CLK 12.8 fF (charge on a rising edge at tt, with the divider running); NSEL1, NSEL0 gates
 * only (static). EOC drives up to 10 fF, DIVRT the pfd's input.
 
@@ -97,10 +98,51 @@ XNF2 EB CB1 nf1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNF1 nf1 EA VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPG1 EN EB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XNG1 EN EB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* EOC output: drives wingen's gate and the retime flop's D plus wiring (about 10 fF)
+* EOC output: drives wingen's gate and the retime flop's D plus wiring (about 10 fF; the x4 retime
+* flop's D is four kit D pins, 3.4 um of gate)
 XPG2 EOC EN VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XNG2 EOC EN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-* retime: the same two kit cells as the pfd's reference flop
+* retime: the same two cells as the pfd's reference flop
 XBR CKR CLK VDD VSS sg13g2_buf_2
-XFR DIVRT CKR EOC VDD VDD VSS sg13g2_dfrbpq_1
+XFR DIVRT CKR EOC VDD VDD VSS divider_dfrbpq_x4 $ x4: its mismatch was 6.5 ps rms of the PFD's static error (ss, 27 C)
 .ends divider
+
+* The retime flop: the kit's sg13g2_dfrbpq_1 netlist with every transistor at m = 4 (its W, L and
+* fingers, the kit's area and perimeter formulas): each device's threshold mismatch halves, and every
+* node's capacitance and drive scale together, so its inner delays stay the kit cell's; its clock pin
+* loads buf_2 four times as much (clock-to-q from A3B about 30 ps later at ss, 27 C; the pfd's ref
+* flop the same; design review F20, docs/notes/pfdcp-three-sigma.md). The pfd's ref flop (pfd_dfrbpq_x4) is the same netlist.
+.subckt divider_dfrbpq_x4 Q CLK D RESET_B VDD VSS
+XN11 net12 net2 VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN10 net5 clkneg net12 VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN12 net2 net5 net11 VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN13 net11 RESET_B VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN0 Db D net10 VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN1 net10 RESET_B VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN4 Db clkneg net6 VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN5 net6 clkpos net9 VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN6 net9 net4 net8 VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN7 net8 RESET_B VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=4
+XN8 net4 net6 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=4
+XN2 clkneg CLK VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=4
+XN9 net4 clkpos net5 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=4
+XN3 clkpos clkneg VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=4
+XN15 Q net1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=4
+XN14 net1 net5 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=4
+XP11 net5 clkpos net3 VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP12 net2 net5 VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP13 net2 RESET_B VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP4 Db clkpos net6 VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP0 Db RESET_B VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP1 Db D VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP5 net7 net4 VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP6 net6 clkneg net7 VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP7 net6 RESET_B VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP2 clkneg CLK VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=4
+XP3 clkpos clkneg VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=4
+XP8 net4 net6 VDD VDD sg13_lv_pmos w=1.000u l=130.00n ng=1 m=4
+XP9 net4 clkneg net5 VDD sg13_lv_pmos w=1.000u l=130.00n ng=1 m=4
+XP15 Q net1 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=4
+XP10 net3 net2 VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1 m=4
+XP14 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=4
+.ends divider_dfrbpq_x4
