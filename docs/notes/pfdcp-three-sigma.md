@@ -1,0 +1,119 @@
+# pfd and pump: the static phase error's spread, split by its sources and cut at the PFD (review F20)
+
+**Failed.** The locked row `static_phase_error_3sigma` (signed `pfdcp.spe_ps`, 25 samples, mean
++- 3 sigma within +-50 ps at five corners and -40, 27, 125 C) missed at ss, 1.14 V at all three
+temperatures, and tt, sf and fs met it by 1-6 ps. Run: `signoff sim signoff/pukar.toml pfdcp -j 3`
+on 91a4e4f (the warm-up bench, docs/notes/pfdcp-bench-warm-up.md, with the design of 049b8d6),
+500 runs, 60.0 CPU-minutes. Columns: mean, sigma, mean + 3 sigma / mean - 3 sigma of the signed
+figure in ps (the interpolated figure also where the zero lay beyond +-50 ps, which the bench
+prints as 9999).
+
+| point | before: mean | sigma | +3s / -3s | after: mean | sigma | +3s / -3s |
+|---|---|---|---|---|---|---|
+| tt -40 C | 9.3 | 13.1 | 48.7 / -30.1 | 3.0 | 8.1 | 27.2 / -21.2 |
+| tt 27 C | 8.3 | 13.3 | 48.1 / -31.5 | 3.2 | 7.9 | 26.8 / -20.4 |
+| tt 125 C | 7.6 | 12.3 | 44.4 / -29.2 | 3.1 | 8.1 | 27.3 / -21.1 |
+| ss, 1.14 V -40 C | 12.0 | 20.5 | 73.6 / -49.5 (1 unbracketed) | 4.5 | 12.0 | 40.5 / -31.5 |
+| ss, 1.14 V 27 C | 12.8 | 20.3 | 73.7 / -48.1 (1 unbracketed) | 5.2 | 11.7 | 40.1 / -29.8 |
+| ss, 1.14 V 125 C | 8.8 | 18.4 | 64.1 / -46.5 | 4.2 | 11.0 | 37.3 / -28.9 |
+| ff, 1.26 V -40 C | 6.5 | 9.4 | 34.8 / -21.7 | 1.9 | 6.0 | 19.8 / -16.0 |
+| ff, 1.26 V 27 C | 6.0 | 9.5 | 34.4 / -22.4 | 1.9 | 6.1 | 20.1 / -16.3 |
+| ff, 1.26 V 125 C | 5.5 | 9.4 | 33.7 / -22.7 | 1.3 | 6.5 | 20.7 / -18.2 |
+| sf -40 C | 8.0 | 13.7 | 49.1 / -33.1 | 3.7 | 8.4 | 28.8 / -21.5 |
+| sf 27 C | 7.6 | 13.5 | 48.1 / -32.8 | 3.9 | 8.2 | 28.4 / -20.6 |
+| sf 125 C | 6.7 | 12.2 | 43.3 / -30.0 | 3.2 | 8.2 | 27.8 / -21.4 |
+| fs -40 C | 9.4 | 13.0 | 48.4 / -29.6 | 2.0 | 8.1 | 26.3 / -22.4 |
+| fs 27 C | 8.4 | 13.1 | 47.9 / -31.0 | 2.1 | 7.8 | 25.7 / -21.4 |
+| fs 125 C | 7.6 | 12.7 | 45.6 / -30.4 | 2.4 | 7.9 | 26.2 / -21.3 |
+
+"After" is 413da29, the same command (both locked rows and the two F13 rows, 520 runs, 81.2
+CPU-minutes with the machine shared): every point meets the row, the worst +40.5 ps at ss, 1.14 V,
+-40 C; no run at these 15 points printed a failing figure. The worst single sample of the five
+corners' `static_phase_error` row: 21.8 ps (48.2 before).
+
+**The split (method).** `bench/pfdcp_split.py` reruns signoff's own runs of a point (its decks,
+seeds, corner) with the kit's mismatch on one group of devices alone. The kit draws each device's
+numbers with agauss/gauss(..., (mm_ok != 1 ? 0 : 1)), and a device with mm_ok = 0 draws nothing,
+which would shift every later device's draw; so the script copies the kit's model folder and
+rewrites each draw to be made always, its deviation multiplied by (mm_ok == 1). A device then keeps
+the numbers it had in signoff's run. Checks: with every device on, the script's runs equal
+signoff's to every printed digit (ff, 1.26 V, 125 C, samples 1-3; ss, 1.14 V, 27 C, samples 1-2 of
+the new design); with every device off, it gives the corner without mismatch (5.72 ps at ff,
+1.26 V, 125 C, which the design review's F13 gives as 5.7 ps).
+
+**The split at ss, 1.14 V, 27 C** (the worst point; 25 samples a group, sigma of the signed figure
+in ps; before: 049b8d6's design on the warm-up bench; all devices: 12.80 +- 20.29, none: 15.75):
+
+| group | devices | sigma before |
+|---|---|---|
+| pfdff | the PFD's up and down flops and the reset NAND | 14.34 |
+| fbpath | A3B's path: the retime flop's buffer and flop, FB's dummy load | 6.46 |
+| refpath | REF's path: buffer, ref flop, its self-reset, REF's dummy load | 5.82 |
+| src | the pump's sources MPS, MNS and their dummies MPD, MND | 5.10 |
+| sw | the pump's four switches and the dummy's two | 4.02 |
+| drv | the PFD's five switch drivers | 2.82 |
+| a2 | buffer A2 (VB) | 0.80 |
+| other | the pump's enable and gear devices, the bench's R1 copy | 0.33 |
+| a1 | op-amp A1 (the up sources' trim) | 0.11 |
+| a0 | Icp's reference: bias mirrors, A0, MPV, MPV2, MNR | 0.03 |
+| passive | the pump's resistors and capacitors | 0.00 |
+
+The groups' variances add to 18.2 ps rms against 20.3 ps for all devices together. So the spread
+is the PFD's logic, not the pump: the flops and the reset path alone are half the variance, and
+the two clock paths another fifth. The kit cells' devices are 0.42-1.12 um wide at 0.13 um: 6-17 mV
+of threshold mismatch each (3.9 and 2.2 mV um, the kit's figures), where the pump's sources have
+0.45 mV. The op-amps' offsets hardly show: A1's moves only the dummy's drain, to which the long
+sources' currents are insensitive, and A2's only the off path's node VB.
+
+**Attempt 1 (not kept).** The PFD's flops, reset NAND and five drivers as the kit's transistor
+netlists at m = 4 (each device's mismatch halved, every node's capacitance and drive scaled
+together). ss, 1.14 V, 27 C, 25 samples: 3.41 +- 15.28 ps, +3 sigma 49.24 ps: met by 0.8 ps. The
+ref flop, still the kit's, then drove a clock pin four times its old load: REF to UP 760 ps in place
+of 717 (ref flop clock-to-q 345 ps in place of 315), and the FB path, in the loop the divider's
+retime flop, the same; the two paths were no longer alike.
+
+**Attempt 2 (kept, 413da29).** Also the ref flop and the divider's retime flop (the pfdcp bench's
+replica follows) as the kit's dfrbpq_1 netlist at m = 4; the input buffers stay buf_2, so REF's and
+A3B's loads are unchanged (review F11). ss, 1.14 V, 27 C: 5.16 +- 11.66 ps, +3 sigma 40.13 ps; the
+whole set in the table above. The mean fell too (15.75 to 7.95 ps without mismatch at that point):
+the PFD's two clock paths are now alike at the flops' pins as well.
+
+The split of the new design at ss, 1.14 V, 27 C (the same 25 samples; all devices 5.16 +- 11.66,
+none 7.95): pfdff 7.71, src 5.44, refpath 5.25, fbpath 4.46, sw 4.20, drv 1.46, a2 0.96, a1 0.12,
+other 0.06, a0 0.02, passive 0.00 ps rms (variances adding to 12.5 ps). The flops still lead, then
+the pump's sources and the two clock paths, whose input buffers (buf_2) and the ref flop's
+self-reset are the kit's; any further cut is there.
+
+**The pump's other figures** (min/max of 25 samples, before / after, signoff sim of the set above):
+icp 26.1-27.4 / 26.3-27.4 uA at ss_hot, 37.6-39.5 / 37.6-39.5 uA at ff_cold; icp_r1_v 0.520-0.549 /
+0.524-0.549 V (ss_hot), 0.594-0.629 / 0.597-0.629 V (ff_cold); mismatch -2.2 to 4.7 % / -2.0 to
+3.3 % over all runs of the set; treset (UP's width at zero offset, no dead zone) 250-524 / 258-518 ps;
+REF to UP 698-728 / 709-731 ps and FB to DN 392-414 / 360-376 ps at ss_hot; the ref flop's pulse
+863-883 / 928-947 ps at ss_hot (it ends 19 ns before the next REF edge).
+
+**Cost.** About 280 um of added gate width (5 flops' worth, a NAND and 5 inverters at m = 4 in place
+of m = 1, 94 um before), in the kit cells' footprint about 0.0006 mm2 more; the flops switch at
+50 MHz, a few uW. The loop bench's power at tt: see the run record at the end.
+
+**Not met: the static phase error at VCTRL 0.7 VDD (row static_phase_error_vctrl, review F13).**
+At tt with VCTRL held at 0.3 and 0.7 VDD (10 samples each, signoff sim of 413da29): -22.6 +- 6.1 ps
+(worst -29.9) and 42.4 +- 6.3 ps (worst 52.1; sample 2's zero lay beyond +50 ps, so it printed
+9999). The design of 049b8d6 on the same runs (its pfd, divider and bench, signoff's headers and
+seeds): -15.8 +- 12.2 (worst -41.6) and 49.1 +- 13.4 ps, with 6 of 10 samples beyond +50 ps (52.6-65.5 ps, each printed 9999). So
+the miss was there before; this change halved its spread. It is a systematic term that moves by
+about +39 ps from 0.5 to 0.7 VDD and -26 ps from 0.5 to 0.3 VDD (the means) while the up and down
+currents agree within -1.7 to 1.7 % there (mismatch_pct). A run with the pump's four switches at half width (not
+committed; the same four samples at tt): 0.7 VDD 24.4 ps mean against 46.6, 0.3 VDD -4.3 against
+-18.8: the term scales with the switches, so it is their edge charge (channel charge and overlap,
+which move with VCTRL in opposite ways for the PMOS and NMOS switch), not the sources. Narrower
+switches need their drop at 0.7 VDD (ss, 1.14 V: 0.34 V for source and switch) checked at every
+corner, and a loop run; they were not taken here. Seen too: the design of 049b8d6 at ff, 1.26 V,
+125 C and VCTRL 0.7 VDD read 48.0-56.9 ps (3 samples), a point that no row names.
+
+Run record (signoff sim unless said; CPU-minutes as /usr/bin/time's user time):
+- before set, 91a4e4f: 500 runs, 60.0 CPU-minutes; after set, 413da29: 520 runs, 81.2 CPU-minutes
+  (the machine shared by three helpers: 9.4 CPU-seconds a run against 7.2).
+- split before, ss, 1.14 V, 27 C: all, none and 11 groups, 301 runs, about 45 CPU-minutes (not
+  timed: 9 CPU-seconds a run); split after: none and 11 groups, 276 runs, about 40 CPU-minutes.
+- attempts 1 and 2 at ss, 1.14 V, 27 C: 25 runs each, 3.3 and 3.6 CPU-minutes (signoff's run folders
+  of the before set, rerun with the attempt's cells).
