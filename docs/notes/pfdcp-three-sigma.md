@@ -93,7 +93,13 @@ REF to UP 698-728 / 709-731 ps and FB to DN 392-414 / 360-376 ps at ss_hot; the 
 
 **Cost.** About 280 um of added gate width (5 flops' worth, a NAND and 5 inverters at m = 4 in place
 of m = 1, 94 um before), in the kit cells' footprint about 0.0006 mm2 more; the flops switch at
-50 MHz, a few uW. The loop bench's power at tt: see the run record at the end.
+50 MHz, a few uW. The loop at tt (`signoff sim signoff/pukar.toml loop --corner tt` on 8d099bc's
+design, extracted rlg_core, 31.7 CPU-minutes): locked, band 14, lock with realignment off complete at
+1.089 us, judged PFD error 25.1 / 37.1 ps mean / peak (34.8 / 44.7 in the README's CI run of
+14fff4e, which this change moves by the PFD's own offset, about 8 ps less at ss, 27 C without
+mismatch, 5 ps less in the mean at tt), one window a period, power 2.81 mW (2.75 mW there). Its
+rows lock, lock_tt and power met; step_agreement is not built (signoff/pending). The wingen bench at
+tt (the divider's EOC now also drives the x4 flop's D): lead 225.4 ps, close 260 ps, no reopening.
 
 **Not met: the static phase error at VCTRL 0.7 VDD (row static_phase_error_vctrl, review F13).**
 At tt with VCTRL held at 0.3 and 0.7 VDD (10 samples each, signoff sim of 413da29): -22.6 +- 6.1 ps
