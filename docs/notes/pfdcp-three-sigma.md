@@ -93,7 +93,7 @@ REF to UP 698-728 / 709-731 ps and FB to DN 392-414 / 360-376 ps at ss_hot; the 
 
 **Cost.** About 280 um of added gate width (5 flops' worth, a NAND and 5 inverters at m = 4 in place
 of m = 1, 94 um before), in the kit cells' footprint about 0.0006 mm2 more; the flops switch at
-50 MHz, a few uW. The loop at tt (`signoff sim signoff/pukar.toml loop --corner tt` on 8d099bc's
+50 MHz, a few uW. The loop at tt (`signoff sim signoff/pukar.toml loop --corner tt` on 413da29's
 design, extracted rlg_core, 31.7 CPU-minutes): locked, band 14, lock with realignment off complete at
 1.089 us, judged PFD error 25.1 / 37.1 ps mean / peak (34.8 / 44.7 in the README's CI run of
 14fff4e, which this change moves by the PFD's own offset, about 8 ps less at ss, 27 C without
