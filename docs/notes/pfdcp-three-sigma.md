@@ -123,3 +123,13 @@ Run record (signoff sim unless said; CPU-minutes as /usr/bin/time's user time):
   timed: 9 CPU-seconds a run); split after: none and 11 groups, 276 runs, about 40 CPU-minutes.
 - attempts 1 and 2 at ss, 1.14 V, 27 C: 25 runs each, 3.3 and 3.6 CPU-minutes (signoff's run folders
   of the before set, rerun with the attempt's cells).
+
+**Why the m = 4 cells are written out and not the kit's cells with m = 4 on the instance.** The kit's
+cells carry the multiplier to every device when ngspice reads them once (a deck of 30 sg13g2_inv_1
+at m = 1 and 30 at m = 4 with 4 x the load, mos_tt_mismatch: the same delay, 43.9 ps, and the
+spread 1.02 ps rms against 0.54 ps). But the file of cells that signoff writes for the pfdcp bench
+holds sg13g2_buf_2 and sg13g2_dfrbpq_1 twice (once as the bench's own cells, once as the pfd's), and
+with a second definition of the cell ngspice stops on the instance's m: "Mismatch: 0 formal but 1
+actual params" at both dfrbpq_1 instances (signoff sim of the pfdcp bench at ss_hot, 27 C, with
+`sg13g2_dfrbpq_1 m=4` in place of pfd_dfrbpq_x4, 2026-12-23; not committed). So the pfd and the
+divider keep their own subcircuits of the kit cells' devices at m = 4, which the same bench runs.
