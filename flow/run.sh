@@ -2,7 +2,9 @@
 # PUKAR controller flow (signoff command bench `flow`; make flow): rtl/ (top pukar_ctrl) through
 # OpenROAD flow scripts on ihp-sg13g2 (flow/config.mk, flow/constraint.sdc), then on its results:
 #   1. timing of the routed design, with the parasitics that the flow extracted (flow/report.tcl):
-#      setup_slack_ns (slow Liberty corner), hold_slack_ns (fast), core_area_um2, cell_count
+#      setup_slack_ns (slow Liberty corner), hold_slack_ns (fast), core_area_um2, cell_count, and
+#      rlg_en_setup_ns / rlg_en_hold_ns, RLG_EN's flop on clk_ref's falling edge (review F16): its
+#      half-period path (report.tcl fails unless exactly one negative-edge flop drives RLG_EN)
 #   2. the kit's KLayout DRC deck (run_drc.py) on the final GDS: drc_errors, the kit's default rule
 #      set (main tables and the extra rules) without its density rules; density_errors, the density
 #      rules alone (global minimum densities, which the chip's fill is to meet; printed, judged by
@@ -85,6 +87,8 @@ setup_fast=$(fig setup_slack_fast_ns "$WORK/report.log")
 hold_slow=$(fig hold_slack_slow_ns "$WORK/report.log")
 area=$(fig core_area_um2 "$WORK/report.log")
 cells=$(fig cell_count "$WORK/report.log")
+rlg_setup=$(fig rlg_en_setup_ns "$WORK/report.log")
+rlg_hold=$(fig rlg_en_hold_ns "$WORK/report.log")
 
 # ---- 2. the kit's DRC deck on the final GDS ----------------------------------------------------
 # count the items of a KLayout report database; it must exist and parse
@@ -161,3 +165,5 @@ echo "equiv_fail = $equiv_fail"
 echo "lvs_mismatch = $lvs_mismatch"
 echo "core_area_um2 = $area"
 echo "cell_count = $cells"
+echo "rlg_en_setup_ns = $rlg_setup"
+echo "rlg_en_hold_ns = $rlg_hold"
