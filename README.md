@@ -189,18 +189,21 @@ Two commands do all on a fresh machine (Debian, with the tools below):
 `make loop` passes only when the run printed `locked = 1` (signoff sim's own exit status is
 non-zero while a loop row, step_agreement, is still pending). `make loop N=7` and `make loop N=9`
 run the loop at 350 and 450 MHz (plots `lock_tt_n7.png`, `lock_tt_n9.png`); `make logic` runs the
-controller's lint, synthesis and self-checking bench.
+controller's lint, synthesis and self-checking bench; `make flow` runs the controller's OpenROAD flow
+and its checks (`flow/run.sh`, as the sign-off's bench `flow` runs it; results under `build/flow`) and
+`make flow-plot` draws `docs/plots/flow_pukar_ctrl.png` from its GDS.
 
 Tools the project needs: `ngspice` (45), `openvaf`, Magic and KLayout (rlg_core's layout, `make layout`), Python 3.11 (the Makefile makes a venv with
 numpy, scipy, control, matplotlib and pytest), the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5,
 Icarus Verilog and a Yosys with `read_slang` built in (the logic bench), g++ (the fit bench builds
-the controller for ngspice's d_cosim with `ngspice vlnggen`), and
+the controller for ngspice's d_cosim with `ngspice vlnggen`), OpenROAD flow scripts (`$FLOW_HOME`,
+with OpenROAD), yosys-abc and KLayout with the kit's DRC and LVS decks (the flow bench), and
 **`signoff`**, the project's sign-off command (`signoff run signoff/pukar.toml`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, `signoff/pending`, which CI prints.
 
 Other entry points: `signoff sim signoff/pukar.toml BENCH --corner tt` runs one bench
-(ring, pfdcp, dcc, wingen, startup, vcbuf, fit, loop, spur, logic) at one corner; `make layout` draws rlg_core
+(ring, pfdcp, dcc, wingen, startup, vcbuf, fit, loop, spur, logic, flow) at one corner; `make layout` draws rlg_core
 (`build/rlg_core.gds`) and writes the netlist that the benches simulate (`build/extracted/rlg_core_sim.spice`); `python3 model/behav.py` runs the behavioural loop
 and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linear model's figures.
 
@@ -212,6 +215,7 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 | `bench/` | ngspice decks: ring, pfdcp, dcc, wingen, startup, vcbuf, rlg_core_run (the drawn block's own row) |
 | `layout/` | `rlg_core.tcl` (Magic, the kit's device generators), `extblock.py` (EXTBlock over the rppd bodies), `merge_fingers.py` (the simulated netlist's fingers merged), `plot_layout.py` |
 | `model/` | `rpll.py` (linear RPLL model, band pick), `va/` and `behav/` (behavioural loop; `behav/ctrl_loop.sp` with the controller), `cosim/` (the controller's wrapper for ngspice's d_cosim), `run.py` (the loop, fit and spur benches), `fit.py` (the fit bench), `noise.py` (its noise budget; `noise_check.py` the method's check), `spur.py` (the spur bench), `acquire.py` (acquisition time, with and without the gear) |
+| `flow/` | the controller's OpenROAD flow (`config.mk`, `constraint.sdc`) and its checks (`run.sh`: routed timing at the slow and fast Liberty corners, the kit's KLayout DRC and LVS decks, equivalence of the routed netlist with the RTL; `docs/notes/flow.md`) |
 | `rtl/`, `tb/` | the controller in SystemVerilog (register map: `docs/controller.md`), its behavioural plant, self-checking bench and `run_logic.sh` (the logic bench) |
 | `tests/faults/` | planted faults: patches that signoff applies to a copy (each says so in its first lines) |
 | `signoff/` | `pukar.toml`, the locked `pukar.limits.toml`, `rlg_core.toml` (the drawn block alone), `pending` |
