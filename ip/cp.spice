@@ -37,17 +37,23 @@ XM03  A01 A01 VSS VSS sg13_lv_nmos w=2u l=1u $ mirror load
 XM04  PG  A01 VSS VSS sg13_lv_nmos w=2u l=1u
 XCPG  PG  VDD cap_cmim w=30u l=30u $ 1.4 pF: dominant pole of the reference loop, holds PG through switching
 * --- pump: sources always on; switches steer to VCTRL (UP, DN high) or to VB
+* Switch widths (design review F13): with the output and off-path switches equal, the charge of a
+* period at zero offset moved with VCTRL (static error +39 ps at 0.7 VDD, -25 ps at 0.3 VDD, tt, no
+* mismatch) in proportion to the PMOS switches' width at 0.7 VDD and the NMOS switches' at 0.3 VDD:
+* the switches' edge charge, which passes through P (N) into whichever path is on. The output switch
+* at half the off-path one's width balances it: -1 to +3 ps over 0.3-0.7 VDD (the note on the static
+* phase error's spread, its VCTRL 0.7 attempt 2).
 XMPS  P   PT  VDD VDD sg13_lv_pmos w=8u l=1u m=3 $ up source, 30 uA, |Vdsat| about 0.15 V; gate trimmed by A1
 XMNS  N   NG  VSS VSS sg13_lv_nmos w=5u l=5u m=3 $ down source, 3 x MNR = 30 uA; 75 um2 against mismatch, W/L = 1 keeps it saturated at VCTRL = 0.3 VDD
-XMPU  VCTRL UPB P VDD sg13_lv_pmos w=4u l=0.13u $ up to the output; wide for a small drop at VCTRL = 0.7 VDD
-XMPUB VB    UP  P VDD sg13_lv_pmos w=4u l=0.13u $ up to the off path
-XMNU  VCTRL DN  N VSS sg13_lv_nmos w=2u l=0.13u $ down from the output
-XMNUB VB    DNB N VSS sg13_lv_nmos w=2u l=0.13u $ down from the off path
+XMPU  VCTRL UPB P VDD sg13_lv_pmos w=2u l=0.13u $ up to the output; half MPUB: the two switches' edge charges through P cancel at any VCTRL (below)
+XMPUB VB    UP  P VDD sg13_lv_pmos w=4u l=0.13u $ up to the off path; twice MPU (below)
+XMNU  VCTRL DN  N VSS sg13_lv_nmos w=1u l=0.13u $ down from the output; half MNUB, as MPU
+XMNUB VB    DNB N VSS sg13_lv_nmos w=2u l=0.13u $ down from the off path; twice MNU
 * --- dummy branch: equal sources, switches held on, node Y
 XMPD  PD  PT  VDD VDD sg13_lv_pmos w=8u l=1u m=3 $ replica of MPS; its gm (>> A1's) keeps the Miller loop stable
 XMND  ND  NG  VSS VSS sg13_lv_nmos w=5u l=5u m=3 $ replica of MNS
-XMPDS Y   VSS PD  VDD sg13_lv_pmos w=4u l=0.13u $ replica of the on switch
-XMNDS Y   VDD ND  VSS sg13_lv_nmos w=2u l=0.13u $ replica of the on switch
+XMPDS Y   VSS PD  VDD sg13_lv_pmos w=2u l=0.13u $ replica of the on switch MPU
+XMNDS Y   VDD ND  VSS sg13_lv_nmos w=1u l=0.13u $ replica of the on switch MNU
 * A1: holds Y at VCTRL through PT, the up sources' gate (0.6-0.8 V, inside the output range of
 * whichever input pair is on); 2.5 uA tails keep its gm well under MPD's
 XMT1  T1  IB  VSS VSS sg13_lv_nmos w=0.5u l=1u $ 2.5 uA
