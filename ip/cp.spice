@@ -45,8 +45,8 @@ XCPG  PG  VDD cap_cmim w=30u l=30u $ 1.4 pF: dominant pole of the reference loop
 * phase error's spread, its VCTRL 0.7 attempt 2).
 XMPS  P   PT  VDD VDD sg13_lv_pmos w=8u l=1u m=3 $ up source, 30 uA, |Vdsat| about 0.15 V; gate trimmed by A1
 XMNS  N   NG  VSS VSS sg13_lv_nmos w=5u l=5u m=3 $ down source, 3 x MNR = 30 uA; 75 um2 against mismatch, W/L = 1 keeps it saturated at VCTRL = 0.3 VDD
-XMPU  VCTRL UPB P VDD sg13_lv_pmos w=2u l=0.13u $ up to the output; half MPUB: the two switches' edge charges through P cancel at any VCTRL (below)
-XMPUB VB    UP  P VDD sg13_lv_pmos w=4u l=0.13u $ up to the off path; twice MPU (below)
+XMPU  VCTRL UPB P VDD sg13_lv_pmos w=2u l=0.13u $ up to the output; half MPUB: the two switches' edge charges through P cancel at any VCTRL (above)
+XMPUB VB    UP  P VDD sg13_lv_pmos w=4u l=0.13u $ up to the off path; twice MPU (above)
 XMNU  VCTRL DN  N VSS sg13_lv_nmos w=1u l=0.13u $ down from the output; half MNUB, as MPU
 XMNUB VB    DNB N VSS sg13_lv_nmos w=2u l=0.13u $ down from the off path; twice MNU
 * --- dummy branch: equal sources, switches held on, node Y
