@@ -123,3 +123,99 @@ Run record (signoff sim unless said; CPU-minutes as /usr/bin/time's user time):
   timed: 9 CPU-seconds a run); split after: none and 11 groups, 276 runs, about 40 CPU-minutes.
 - attempts 1 and 2 at ss, 1.14 V, 27 C: 25 runs each, 3.3 and 3.6 CPU-minutes (signoff's run folders
   of the before set, rerun with the attempt's cells).
+
+## VCTRL 0.7 attempt 2: the pump's switches moved charge from VCTRL to VB (review F13)
+
+**Met** at tt (row static_phase_error_vctrl): 0.3 VDD 5.3 +- 7.2 ps (worst 17.0), 0.7 VDD 1.2 +- 6.7 ps
+(worst 11.2), no 9999, in place of -22.6 +- 6.1 and 42.4 +- 6.3 ps (one 9999) above.
+
+**Cause** (`bench/pfdcp_switch_charge.py`: signoff's tt deck of the pfdcp bench without mismatch,
+0 V sources in series with the four switches, the charge each passes in the measured zero-offset
+period; "off" ties the sources' gates off, so only the switches' own edge charge moves). The design
+of 413da29, net charge into VCTRL in the period, fC (Icp x 1 ps = 0.032 fC):
+
+| VCTRL | sources on: net | spe_lin_ps | sources off: MPU | MNU | MPUB | MNUB |
+|---|---|---|---|---|---|---|
+| 0.3 VDD | +0.78 | -25.2 | -0.01 | +1.03 | +0.01 | -1.08 |
+| 0.5 VDD | -0.12 | 6.1 | -0.31 | +0.26 | +0.27 | -0.33 |
+| 0.7 VDD | -1.38 | 38.6 | -1.25 | 0.00 | +1.40 | -0.07 |
+
+With no current in the sources, the PMOS pair still takes 1.25 fC a period out of VCTRL at 0.7 VDD
+and puts it into VB; at 0.3 VDD the NMOS pair moves 1.03 fC the other way. That is most of the net
+charge with the sources on. Both switches of a pair share P (N), and the PFD opens the off-path
+switch first and closes it last (docs/notes/pfd-switch-order.md), so P floats between the two
+switches' edges: what a switch leaves on P at its edge goes on through the other one, the off-path
+switch's into VCTRL at the pulse's start and the output switch's into VB at its end. The amount
+grows with the switch's gate drive: the PMOS pair's at high VCTRL, the NMOS pair's at low VCTRL,
+where the other pair's is near its threshold. Also run (the same deck, one change each; spe_lin_ps
+at 0.3 / 0.5 / 0.7 VDD): the PMOS pair at half width -25.6 / 1.2 / 21.8, the NMOS pair at half width
+-10.1 / 7.5 / 35.9, VB held at VCTRL by an ideal source in place of A2 -19.7 / 5.4 / 30.8 (A2 leaves
+VB 11 mV below VCTRL at 0.7 VDD and 8 mV above at 0.3: a smaller share). The up and down currents
+agree at either end (mismatch_pct 0.07 and 0.69 %), so the sources are not the cause.
+
+**Change** (ip/cp.spice, the pump alone): each output switch at half its off-path switch's width:
+MPU 2 um, MPUB 4 um, MNU 1 um, MNUB 2 um; the dummy branch's replicas of the output switches follow
+(MPDS 2 um, MNDS 1 um). The same deck (spe_lin_ps at 0.3 / 0.5 / 0.7 VDD): first MPU 2 um alone
+(MPUB 4 um) -14.3 / 8.1 / 13.4; then MNU 1 um too: 2.1 / -0.6 / -5.3; with the replicas: 2.6 / 2.3 /
+-0.8. Tried and not taken: both PMOS switches 1 or 1.5 um (0.5 / 0.7 VDD: 3.3 / 20.7 and 1.5 / 18.8),
+MPU 4 um with MPUB 2 um (-3.2 / 41.4) and MPU 4 um with MPUB 8 um (-27.1 / 8.2). With the sources
+off the new pair still moves +0.41 fC at 0.7 VDD (table below), but the net with the sources on is
+within 0.11 fC at all three points: the balance holds for the working pump, not for bare switches.
+
+| VCTRL (new) | sources on: net | spe_lin_ps | sources off: MPU | MNU | MPUB | MNUB |
+|---|---|---|---|---|---|---|
+| 0.3 VDD | -0.05 | 2.6 | +0.02 | -0.11 | -0.02 | +0.04 |
+| 0.5 VDD | -0.11 | 2.3 | +0.85 | -0.56 | -0.89 | +0.50 |
+| 0.7 VDD | +0.08 | -0.8 | +0.41 | -0.01 | -0.39 | -0.06 |
+
+Without mismatch at ss, 1.14 V (same deck, -40 / 125 C; spe_lin_ps at 0.3 / 0.5 / 0.7 VDD): before
+-26.3 / 8.2 / 48.9 and -25.5 / 7.4 / 52.9 (consistent 0 at 125 C: beyond 50 ps); after 5.1 / 3.4 /
+7.7 and -5.1 / 5.0 / 7.2. ff, 1.26 V, 125 C at 0.3 / 0.7 VDD: before -29.0 / 37.8, after -11.7 / -4.6.
+
+**Headroom.** The narrower PMOS switch drops more at 0.7 VDD, which leaves the up source less: P
+reaches 0.978 V at tt in the pulse (0.972 before, VDD - P = 0.22 V against |Vdsat| about 0.15 V).
+At ss, 1.14 V (`signoff sim signoff/pukar.toml pfdcp --corner ss_hot --at vcf=0.5,0.7 --samples 3`,
+-40, 27 and 125 C, 18 runs, 4.5 CPU-minutes): the up current (icp x (1 + mismatch/200)) at 0.7 VDD
+is 0.4 to 1.0 % above its value at 0.5 VDD in each of the 9 paired samples, the down current -0.1
+to +0.4 %: no source leaves saturation.
+
+**The rows** (`signoff sim signoff/pukar.toml pfdcp -j 4` on 002000a: all four pfdcp rows, 520 runs,
+88.3 CPU-minutes with the machine shared; all met, no inconsistent run). static_phase_error_3sigma,
+mean, sigma, +3 sigma / -3 sigma of the signed figure in ps, "before" from the table above (413da29):
+
+| point | before: mean | sigma | +3s / -3s | after: mean | sigma | +3s / -3s |
+|---|---|---|---|---|---|---|
+| tt -40 C | 3.0 | 8.1 | 27.2 / -21.2 | -1.9 | 8.4 | 23.4 / -27.2 |
+| tt 27 C | 3.2 | 7.9 | 26.8 / -20.4 | -0.1 | 8.0 | 23.8 / -24.0 |
+| tt 125 C | 3.1 | 8.1 | 27.3 / -21.1 | -2.1 | 8.2 | 22.6 / -26.8 |
+| ss, 1.14 V -40 C | 4.5 | 12.0 | 40.5 / -31.5 | -0.2 | 12.7 | 37.8 / -38.2 |
+| ss, 1.14 V 27 C | 5.2 | 11.7 | 40.1 / -29.8 | 3.2 | 12.3 | 40.2 / -33.8 |
+| ss, 1.14 V 125 C | 4.2 | 11.0 | 37.3 / -28.9 | 1.8 | 11.0 | 34.9 / -31.2 |
+| ff, 1.26 V -40 C | 1.9 | 6.0 | 19.8 / -16.0 | -3.8 | 6.1 | 14.4 / -22.0 |
+| ff, 1.26 V 27 C | 1.9 | 6.1 | 20.1 / -16.3 | -3.5 | 6.1 | 14.8 / -21.8 |
+| ff, 1.26 V 125 C | 1.3 | 6.5 | 20.7 / -18.2 | -6.6 | 6.4 | 12.4 / -25.7 |
+| sf -40 C | 3.7 | 8.4 | 28.8 / -21.5 | -8.5 | 9.0 | 18.4 / -35.3 |
+| sf 27 C | 3.9 | 8.2 | 28.4 / -20.6 | -8.1 | 8.4 | 17.2 / -33.5 |
+| sf 125 C | 3.2 | 8.2 | 27.8 / -21.4 | -11.7 | 8.7 | 14.3 / -37.6 |
+| fs -40 C | 2.0 | 8.1 | 26.3 / -22.4 | 4.2 | 8.1 | 28.6 / -20.3 |
+| fs 27 C | 2.1 | 7.8 | 25.7 / -21.4 | 7.0 | 7.6 | 29.8 / -15.9 |
+| fs 125 C | 2.4 | 7.9 | 26.2 / -21.3 | 6.8 | 7.9 | 30.6 / -17.0 |
+
+Worst point +40.2 ps at ss, 1.14 V, 27 C (40.5 before): the row keeps its 10 ps margin, no more. The
+mean moved by -5 to -15 ps at sf and ff and +2 to +5 ps at fs, so the corners now spread the mean
+from -11.7 to +7.0 ps (1.3 to 5.2 before): sf and fs, whose NMOS and PMOS are unequal, moved most and in
+opposite directions, as a balance between the PMOS and the NMOS pair's edge charge would (not run
+apart). static_phase_error (five corners, 25 samples): worst 22.9 ps (sf;
+21.8 before); static_phase_error_hot (ff, 1.26 V and fs at 125 C, 10 samples): worst 21.2 ps.
+Other figures over all 520 runs: icp 25.8-27.3 uA at ss, 1.14 V, 36.4-38.9 uA at ff, 1.26 V (at tt
+without mismatch 31.27 uA against 31.81 before, 31.36 with the output switches changed and the old
+replicas: the narrower output switches, by the pump's slope measure); icp_r1_v 0.500-0.539 V at ss, 1.14 V
+(0.45 VDD = 0.513 V), 0.540-0.581 V at tt, sf and fs, 0.588-0.621 V at ff, 1.26 V, all within 15 % of
+0.45 VDD; mismatch -2.7 to 3.0 %; treset 257-518 ps (258-518 before).
+
+At the control range's ends at 125 C (`signoff sim signoff/pukar.toml pfdcp --corner
+ff_cold,ss_hot,sf,fs --at temp=125 --at vcf=0.3,0.7 --samples 3`, 24 runs, 3.9 CPU-minutes, no row
+asks it): every sample within 26.0 ps (sf, 0.3 VDD), none inconsistent; ff, 1.26 V, 0.7 VDD -11.2
+to 5.0 ps where the design of 049b8d6 read 48.0-56.9 ps. That run, and the ss_hot run above, print
+static_phase_error_3sigma "missed" (up to 54 ps): mean +- 3 sigma of 3 samples, not the row's 25;
+not a figure of the row.
