@@ -143,7 +143,7 @@ of 413da29, net charge into VCTRL in the period, fC (Icp x 1 ps = 0.032 fC):
 With no current in the sources, the PMOS pair still takes 1.25 fC a period out of VCTRL at 0.7 VDD
 and puts it into VB; at 0.3 VDD the NMOS pair moves 1.03 fC the other way. That is most of the net
 charge with the sources on. Both switches of a pair share P (N), and the PFD opens the off-path
-switch first and closes it last (docs/notes/pfd-switch-order.md), so P floats between the two
+switch first and closes it last (the note on the PFD's switch drive order, its fix), so P floats between the two
 switches' edges: what a switch leaves on P at its edge goes on through the other one, the off-path
 switch's into VCTRL at the pulse's start and the output switch's into VB at its end. The amount
 grows with the switch's gate drive: the PMOS pair's at high VCTRL, the NMOS pair's at low VCTRL,
@@ -219,3 +219,13 @@ asks it): every sample within 26.0 ps (sf, 0.3 VDD), none inconsistent; ff, 1.26
 to 5.0 ps where the design of 049b8d6 read 48.0-56.9 ps. That run, and the ss_hot run above, print
 static_phase_error_3sigma "missed" (up to 54 ps): mean +- 3 sigma of 3 samples, not the row's 25;
 not a figure of the row.
+
+**The loop at tt** (`signoff sim signoff/pukar.toml loop --corner tt` on 002000a's design, extracted
+rlg_core, 36.1 CPU-minutes on one core): locked = 1, locked_off = 1, band 14, lock with realignment
+off complete at 1.069 us (1.089 before), judged PFD error 21.9 / 32.5 ps mean / peak (25.1 / 37.1 on
+413da29), one window a period, window lead 321.7 ps and close 206.6 ps on the core's own nodes, mean
+frequency 400.01 MHz, power 2.82 mW (2.81). Rows lock, lock_tt and power met; step_agreement printed
+no value (not built: signoff/pending), so the command exits 1, as before.
+
+**Not run here:** the other loop corners, the spur, startup and noise benches, and any layout of the
+pump (it has none; rlg_core's layout does not hold it).
