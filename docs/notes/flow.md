@@ -134,3 +134,15 @@ signoff leaves the command: 1, with `-j 1` and with `-j 2` alike.
 **Plot.** `docs/plots/flow_pukar_ctrl.png` (`make flow-plot`, layout/plot_layout.py) shows the final
 GDS of the run of 23:33 on the current RTL (`build/flow`). Its routed database equals the signoff
 sim run's, step by step.
+
+**RLG_EN on the falling edge, on main (2026-12-23).** With the controller's RLG_EN flop on clk_ref's
+falling edge (review F16) merged, `signoff sim signoff/pukar.toml flow` (one thread, 12.8 wall
+minutes): setup slack 1.293 ns (slow), hold slack 0.100 ns (fast), 1.571 and 0.147 ns at the other
+corners, drc_errors 0, density_errors 8, equiv_fail 0, lvs_mismatch 0, core 84,943 um2, 2,425 cells
+and 13,678 fill cells. `flow/report.tcl` now finds RLG_EN's flop by its name (`RLG_EN$_DFF_NN0_`:
+negative-edge clock and reset), fails unless there is exactly one, and prints its half-period path's
+slacks: rlg_en_setup_ns 7.162 (clk_ref's rise at 0 to its fall at 9 ns of the SDC's 18 ns period;
+data at 1.902 ns, the flop's clock at 9.318 ns) and rlg_en_hold_ns 9.106 (the second signoff sim run,
+build/flow2). A first version read both paths with two calls of find_timing_paths before reading
+either slack, and OpenROAD stopped with signal 11 in getProperty: a later search frees the earlier
+path ends, so each slack is read before the next search.
