@@ -580,6 +580,10 @@ xcp up upb dn dnb en gear vc ib vdd 0 cp
 fq 0 qint vc 1
 cq qint 0 1
 rq qint 0 1m
+* the PFD's flops start reset and the meter at zero: the operating point can leave a flop set (the
+* pfd's m = 4 flops did at tt: DN on, 32 uA through VC into RQ's 1 mOhm, a meter 3e-8 high whose
+* leak then read -0.64 pC a period and whose tolerance hid the fC; docs/notes/pfdcp-three-sigma.md)
+.ic v(qint)=0 v(xpfd.upq)=0 v(xpfd.dnq)=0 v(xpfd.refq)=0
 .control
 set num_threads=1
 tran 1n {refs[-1] + tref / 2:.5e}

@@ -58,9 +58,9 @@ not built stand in `signoff/pending`, with their reasons.
 
 | row (limit) | figure | where (source) | state |
 |---|---|---|---|
-| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core (clean-clone `.ci/run` of 14fff4e; the loop section below); at tt lock with realignment off complete 1.03 us, judged PFD error 34.8 / 44.7 ps mean / peak | loop bench, 5 corners (CI run of 14fff4e) | met |
+| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core, RLG_EN on CLKR's falling edge, the pfd's m = 4 flops and the balanced pump switches; judged PFD error 21.9 / 31.6 / 21.1 / -10.7 / 11.7 ps mean and 32.5 / 47.1 / 31.3 / 22.8 / 23.3 ps peak; lock with realignment off complete 1.07 / 0.89 / 0.89 / 0.89 / 0.97 us | loop bench, 5 corners (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
 | lock_tt (project row) | 1 | loop bench, tt | met |
-| power <= 12 mW (tt) | 2.75 mW over the judged periods (2.25-3.34 mW at the five corners) | loop bench | met |
+| power <= 12 mW (tt) | 2.82 mW over the judged periods (2.36-3.49 mW at the five corners) | loop bench (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
 | ring_fmin <= 340 MHz | 320.2 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell (extracted, signoff sim) | met |
 | ring_fmax >= 460 MHz | 576.6 MHz worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
 | band_step <= 5 % | 4.55 % worst (ss_hot, -40 C) | ring bench, 15 points (extracted, signoff sim) | met |
@@ -74,8 +74,12 @@ not built stand in `signoff/pending`, with their reasons.
 | ramp_band_steps >= 1 | 2 at every corner | fit bench | met |
 | ramp_settle <= 5 us | 0.52-0.70 us | fit bench | met |
 | model_powerup, model_bandfail (project rows) | 1 and 1 at every corner | fit bench: the same loop from power-up, and with a target beyond a bank end | met |
-| static_phase_error <= 50 ps | 40.6 ps worst (ss_hot) | pfdcp bench, 25 mismatch samples x 5 corners | met |
-| duty 48.5-51.5 % | 49.69-50.30 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input | met |
+| static_phase_error <= 50 ps | 22.9 ps worst (sf) | pfdcp bench, 25 mismatch samples x 5 corners, two warm-up periods and the consistency check (F13) (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
+| static_phase_error_3sigma within +-50 ps (F20) | +40.2 ps worst (ss, 1.14 V, 27 C; mean + 3 sigma), -38.2 ps the lowest | pfdcp bench, 25 samples x 5 corners x -40/27/125 C (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
+| static_phase_error_hot <= 50 ps (F13; project row) | 21.2 ps worst (fs, 125 C) | pfdcp bench, ff 1.26 V and fs at 125 C, 10 samples each (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
+| static_phase_error_vctrl <= 50 ps (F13; project row) | 17.0 ps worst (tt, VCTRL 0.3 VDD) | pfdcp bench, VCTRL 0.3 and 0.7 VDD, 10 samples each (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
+| duty 48.5-51.5 % | 49.69-50.30 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
+| duty_3sigma 48.5-51.5 % (F20) | 49.51 % lowest (ss_hot, mean - 3 sigma), 50.39 % highest | dcc bench, 25 samples x 5 corners (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
 | duty_reenable 48.5-51.5 %, 300 ns after re-enable (F7; project row) | 49.78-50.31 % | dcc bench, 25 samples x 5 corners | met |
 | wingen_lead >= 150 ps (D2, F6) | 178.7 ps worst (ss_hot) | wingen bench on rlg_core, N = 7, 8, 9, tt/ss_hot/ff_cold (extracted, signoff sim) | met |
 | wingen_close <= 300 ps (D2, F6) | 261.3 ps worst (tt); 251.8 at ff_cold | wingen bench (extracted, signoff sim) | met |
@@ -86,14 +90,15 @@ not built stand in `signoff/pending`, with their reasons.
 | ring_reset_holds = 0, ring_reset_state >= 60 % | 0; 92.2 % worst | startup bench, 15 points (extracted, signoff sim) | met |
 | ring_pd_current <= 5 uA | 3.96 uA worst (ff_cold, 125 C) | startup bench, 15 points (extracted, signoff sim) | met |
 | vcbuf rows (F3) | no value in the CI run (the deck's lpf port); met at five corners after the fix, above | vcbuf bench | met after the CI run |
-| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 486; 0; 0 (with the 7-bit trim's search and background tracking) | logic bench (`bash tb/run_logic.sh`, 2026-12-22) | met |
+| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 490; 0; 0 (RLG_EN on clk_ref's falling edge; the plant's window from the core's delays and the voted-period check, F16) | logic bench (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
 | jitter <= 9 ps (model and noise budget) | 7.01 ps worst (ss_hot 27 C; 5.80 at 125 C); 4.79 tt, 4.51 sf, 5.00 fs, 4.20 / 3.76 ff_cold 27 / -40 C (the worst over beta 0.6-0.9) | fit bench, 5 corners (extracted, the CI run of 2026-12-21 below) | met |
 | realign_gain >= 4 dB (stretch) | 8.99 dB worst (ss_hot 27 C); 11.44 at tt | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
 | jitter_stretch <= 7 ps (stretch) | 7.01 ps at ss_hot 27 C: 6.28 ps of it the periodic term of the pump's untrimmed offset (-39.1 dBc predicted) | fit bench (extracted, CI run of 2026-12-21) | missed (a stretch row gates nothing); ofscal is not built |
-| spur <= -35 dBc (ss_hot) | not judged: the record (locked, mean PFD error 12.1 ps) had 4.64 ps still to move against 2.00 ps; the unjudged record read -42.1 dBc at CLK_ADC | spur bench (extracted, CI run of 7de5642, 2.3 us from the realigned loop's rest, 30.9 CPU-minutes) | pending (`docs/notes/spur-bench.md`) |
+| spur <= -35 dBc (ss_hot) | -44.5 dBc at CLK_ADC on a settled record (mean PFD error -22.3 ps, 1.80 ps still to move at tau 5.58 us against 2.00 ps; -44.8 dBc predicted from the residual) | spur bench, extracted rlg_core, 2.3 us from the realigned loop's rest (the clean-clone CI run of ce80bc1 (2026-12-23)) | met (`docs/notes/spur-bench.md`, attempt 5) |
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
-| step_agreement, flow rows | not built | | pending |
+| flow_setup >= 0; flow_hold >= 0; flow_drc = 0; flow_equiv = 0 and flow_lvs = 0 (project rows) | 1.293 ns (slow Liberty corner); 0.100 ns (fast); 0; 0; 0; core 84,943 um2, 2,425 cells; RLG_EN's half-period path 7.162 ns; density_errors 8 (not judged, `signoff/pending`) | flow bench, `flow/run.sh` (the clean-clone CI run of ce80bc1 (2026-12-23): 11.0 minutes) | met |
+| step_agreement | not built | | pending |
 
 In the CI run of 2026-12-21 (extracted rlg_core) band_search_one_off, blanking_never_ends,
 vcbuf_tenth_current and wingen_close_without_refi were caught; ring_reset_never_holds gave no value:
@@ -223,6 +228,38 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 | `tests/` | pytest |
 
 ## CI time per bench
+
+The clean-clone `.ci/run` of ce80bc1 (2026-12-23, 01:48:36-02:48:22, this session's machine, 8 cores,
+nothing beside it, an empty HOME) took 59.8 minutes and 419.3 CPU-minutes of user time (1.4 of
+system) and FAILED: the fit bench stopped at its pump deck at four corners (tt, sf, fs, ss_hot; the
+deck did not start the pfd's new m = 4 flops reset, so the operating point left DN on and the charge
+meter's leak hid the fC; fixed after the run in `model/fit.py`, see `docs/notes/pfdcp-three-sigma.md`),
+so its five runs took 25.2 run-minutes where the whole bench took 65.1 in the run of 8af5f75. Every
+other row passed or is on the pending list: the spec group 42 of 52 items passed in 3435 s (the
+misses: the fit bench's rows and step_agreement), the faults 5 of 6 (ring_reset_never_holds
+pending), rlg_core OPEN on its area. With the fit bench whole, the same run would take about 40
+run-minutes and as many CPU-minutes more: about 460 CPU-minutes, past the 450 of the budget, and near
+its 60 minutes of wall time (an estimate from the two runs, not a run: `signoff/pending`, ci_budget).
+Wall minutes of its runs, as `.ci/run` printed them (`.ci/bench_minutes.py`):
+
+| bench | runs | minutes in all | longest run |
+|---|---|---|---|
+| loop (1.98-2.16 us of whole-core transient a corner) | 5 | 148.2 | 33.0 (ff_cold) |
+| pfdcp (the two static-error rows, 15 points of the three-sigma row, F13's rows) | 520 | 71.4 | 0.2 |
+| ring (15 points) | 15 | 69.6 | 5.3 |
+| spur | 1 | 30.4 | 30.4 |
+| dcc | 125 | 27.8 | 0.2 |
+| fit (stopped at its pump deck at four corners) | 5 | 25.2 | 11.2 (sf) |
+| startup | 25 | 24.7 | 1.2 |
+| flow | 1 | 11.0 | 11.0 |
+| wingen | 4 | 5.0 | 1.9 |
+| planted faults (the groups under pukar/faults as printed; pfdcp_no_warm_up's 20 runs 4.0 of them) | 34 | 9.6 | 2.1 |
+| vcbuf | 80 | 3.5 | 0.1 |
+| rlg_core's own run bench | 3 | 2.3 | 0.8 |
+| logic | 1 | 0.4 | 0.4 |
+| all | 819 | 429.1 | |
+
+The runs before this session's work follow.
 
 The whole of `.ci/run` on a clean clone beside the shared documents, with an empty HOME, at commit
 7de5642 (2026-12-22, 17:50:40-18:50:51, this session's machine, 8 cores; a helper's small

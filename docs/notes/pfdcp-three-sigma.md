@@ -239,3 +239,15 @@ with a second definition of the cell ngspice stops on the instance's m: "Mismatc
 actual params" at both dfrbpq_1 instances (signoff sim of the pfdcp bench at ss_hot, 27 C, with
 `sg13g2_dfrbpq_1 m=4` in place of pfd_dfrbpq_x4, 2026-12-23; not committed). So the pfd and the
 divider keep their own subcircuits of the kit cells' devices at m = 4, which the same bench runs.
+
+**The fit bench's pump deck with the m = 4 flops (clean-clone CI run of ce80bc1, 2026-12-23).** The fit
+bench stopped at its pump deck at tt, sf, fs and ss_hot ("the pump's charge does not grow with the
+offset near the centre"): every small-offset period read -0.64 pC. That deck drives the pfd from ideal
+sources and, unlike the pfdcp bench, did not start the PFD's flops reset: the operating point left the
+m = 4 down flop set, 32 uA flowed through VC into the charge meter's 1 mOhm, and the meter started
+3e-8 high, so its leak (tau 1 ms) read -0.64 pC a period and the simulator's tolerance on that node
+hid the fC. Fix (`model/fit.py`): `.ic` holds the meter at zero and the three flops reset, as the
+pfdcp bench does. The same deck at tt then read -6.1, -7.7, -9.3 fC at +50, 0, -50 ps (32 uA a
+slope); `signoff sim` of the fit bench at the five corners after the fix: every pump deck ran, its
+centred second run inside (the zero near -240 ps, the ref flop's clock-to-q, which FB's ideal edge
+lacks).

@@ -136,3 +136,15 @@ dips of 5-10 ps every few hundred ns); a least-squares slope over 100 such perio
 analysis, about 0.7 ps/us of noise, 3.7 ps of 'still to move' at tau 5.6 us, above the 2.0 ps tolerance that a
 rest near 11-20 ps gives. A settled record can thus read unsettled on that noise alone; the check is
 kept as it stands (no gate is eased) and this is left to the issue that judges the row.
+
+## Attempt 5: settled in the clean-clone CI run of ce80bc1 (2026-12-23)
+
+No change to the spur bench's method. The design under it changed: RLG_EN on CLKR's falling edge
+(review F16), the pfd's flops, reset, drivers and the two retime flops at m = 4 (review F20), and the
+pump's output switches at half their off-path twins' width (review F13). At ss_hot on the extracted
+rlg_core: locked, mean PFD error -22.3 ps (settle blocks -23.1, -21.7, -21.7, -21.6, -23.1 ps),
+slope -0.32 ps/us, 1.80 ps still to move at tau 5.58 us against the 2.00 ps tolerance: settled = 1,
+spur_dbc -44.5 dBc (blocks -44.1 to -42.9; -44.8 predicted from the residual; a1's own -46.8),
+harmonics 2-4 at -42.8, -49.4 and -48.8 dBc; 30.4 wall minutes. The row is met on this run. The
+estimator's own noise (the issue on the step and the spur asks it at most half the tolerance) is not
+shown yet, so a settled verdict from one run is not yet proof that the record cannot read otherwise.
