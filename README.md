@@ -237,9 +237,11 @@ meter's leak hid the fC; fixed after the run in `model/fit.py`, see `docs/notes/
 so its five runs took 25.2 run-minutes where the whole bench took 65.1 in the run of 8af5f75. Every
 other row passed or is on the pending list: the spec group 42 of 52 items passed in 3435 s (the
 misses: the fit bench's rows and step_agreement), the faults 5 of 6 (ring_reset_never_holds
-pending), rlg_core OPEN on its area. With the fit bench whole, the same run would take about 40
-run-minutes and as many CPU-minutes more: about 460 CPU-minutes, past the 450 of the budget, and near
-its 60 minutes of wall time (an estimate from the two runs, not a run: `signoff/pending`, ci_budget).
+pending), rlg_core OPEN on its area. After the fix, `signoff sim` of the fit bench at the five corners
+(2026-12-23, five runs side by side, nothing else on the machine) met every fit row and took 56.3
+run-minutes (9.8-13.7 a corner), so the same CI run with the fit whole would take about 31 run-minutes
+and as many CPU-minutes more: about 450 CPU-minutes, at the budget's 450, and near its 60 minutes of
+wall time (an estimate from these runs, not a CI run: `signoff/pending`, ci_budget).
 Wall minutes of its runs, as `.ci/run` printed them (`.ci/bench_minutes.py`):
 
 | bench | runs | minutes in all | longest run |

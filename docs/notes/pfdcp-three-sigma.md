@@ -251,3 +251,7 @@ pfdcp bench does. The same deck at tt then read -6.1, -7.7, -9.3 fC at +50, 0, -
 slope); `signoff sim` of the fit bench at the five corners after the fix: every pump deck ran, its
 centred second run inside (the zero near -240 ps, the ref flop's clock-to-q, which FB's ideal edge
 lacks).
+Every fit row met at the five corners (signoff sim of 41653ae's fit, 2026-12-23, 9.8-13.7 wall
+minutes a corner): bw_off 1.61-2.63 MHz, pm_off 58.7 deg worst, jitter 6.14 ps worst (ss_hot),
+realign_gain 11.0 dB worst, ramp_lol 0, ramp_slips 0, ramp_settle 0.70 us worst, model_powerup and
+model_bandfail 1.
