@@ -68,8 +68,8 @@ not built stand in `signoff/pending`, with their reasons.
 | realign_beta 0.6-0.9 (D3, D7, F4) | 0.646-0.846, REF running | ring bench, 15 points (extracted, signoff sim of 5afa619) | met |
 | replica_offset within +-40 ps (second review, case 1) | -33.1 ps (ss_hot, 125 C) to +23.7 ps (tt, -40 C), the replica's r1/r1b loaded as a1, clk_ref from CLKR, A3B and REFD at 17.7 fF | ring bench, 15 points (extracted, signoff sim of 5afa619, 2026-12-22) | met (`docs/notes/rlg_core-extracted-offset.md`, attempt 2) |
 | ring_drift 6-12 % (D5, F2; project row) | 7.64-9.39 % | ring bench, 15 points (extracted, signoff sim) | met |
-| bw_off 0.8-3 MHz (model) | 1.64-2.68 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners (extracted, CI run of 2026-12-21: the extracted Kvco needs no new R1, C1, C2, Icp) | met |
-| pm_off >= 55 deg (model) | 58.5 deg worst | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
+| bw_off 0.8-3 MHz (model) | 1.61-2.63 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
+| pm_off >= 55 deg (model) | 58.7 deg worst (fs) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | ramp_lol = 0, ramp_slips = 0 (model with the controller) | 0 and 0 at every corner | fit bench: 200 us, -40 to 125 C, controller through d_cosim | met |
 | ramp_band_steps >= 1 | 2 at every corner | fit bench | met |
 | ramp_settle <= 5 us | 0.52-0.70 us | fit bench | met |
@@ -91,9 +91,9 @@ not built stand in `signoff/pending`, with their reasons.
 | ring_pd_current <= 5 uA | 3.96 uA worst (ff_cold, 125 C) | startup bench, 15 points (extracted, signoff sim) | met |
 | vcbuf rows (F3) | no value in the CI run (the deck's lpf port); met at five corners after the fix, above | vcbuf bench | met after the CI run |
 | logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 490; 0; 0 (RLG_EN on clk_ref's falling edge; the plant's window from the core's delays and the voted-period check, F16) | logic bench (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
-| jitter <= 9 ps (model and noise budget) | 7.01 ps worst (ss_hot 27 C; 5.80 at 125 C); 4.79 tt, 4.51 sf, 5.00 fs, 4.20 / 3.76 ff_cold 27 / -40 C (the worst over beta 0.6-0.9) | fit bench, 5 corners (extracted, the CI run of 2026-12-21 below) | met |
-| realign_gain >= 4 dB (stretch) | 8.99 dB worst (ss_hot 27 C); 11.44 at tt | fit bench, 5 corners (extracted, CI run of 2026-12-21) | met |
-| jitter_stretch <= 7 ps (stretch) | 7.01 ps at ss_hot 27 C: 6.28 ps of it the periodic term of the pump's untrimmed offset (-39.1 dBc predicted) | fit bench (extracted, CI run of 2026-12-21) | missed (a stretch row gates nothing); ofscal is not built |
+| jitter <= 9 ps (model and noise budget) | 6.14 ps worst (ss_hot); 5.16 tt, 4.37 sf, 4.88 fs, 4.21 ff_cold (the worst over beta 0.6-0.9) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
+| realign_gain >= 4 dB (stretch) | 11.0 dB worst (ff_cold); 11.8 at tt | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
+| jitter_stretch <= 7 ps (stretch) | 6.14 ps worst (ss_hot): the pump's smaller untrimmed offset (the pfd's m = 4 flops, the balanced switches) shrinks the periodic term | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | spur <= -35 dBc (ss_hot) | -44.5 dBc at CLK_ADC on a settled record (mean PFD error -22.3 ps, 1.80 ps still to move at tau 5.58 us against 2.00 ps; -44.8 dBc predicted from the residual) | spur bench, extracted rlg_core, 2.3 us from the realigned loop's rest (the clean-clone CI run of ce80bc1 (2026-12-23)) | met (`docs/notes/spur-bench.md`, attempt 5) |
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
