@@ -93,7 +93,7 @@ not built stand in `signoff/pending`, with their reasons.
 | logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 490; 0; 0 (RLG_EN on clk_ref's falling edge; the plant's window from the core's delays and the voted-period check, F16) | logic bench (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
 | jitter <= 9 ps (model and noise budget) | 6.14 ps worst (ss_hot); 5.16 tt, 4.37 sf, 4.88 fs, 4.21 ff_cold (the worst over beta 0.6-0.9) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | realign_gain >= 4 dB (stretch) | 11.0 dB worst (ff_cold); 11.8 at tt | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
-| jitter_stretch <= 7 ps (stretch) | 6.14 ps worst (ss_hot): the pump's smaller untrimmed offset (the pfd's m = 4 flops, the balanced switches) shrinks the periodic term | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
+| jitter_stretch <= 7 ps (stretch) | 6.14 ps worst (ss_hot 27 C): its periodic term, from the pump's untrimmed offset, 2.13 ps (6.28 in the CI run of 2026-12-21, before the pfd's m = 4 flops and the balanced switches) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | spur <= -35 dBc (ss_hot) | -44.5 dBc at CLK_ADC on a settled record (mean PFD error -22.3 ps, 1.80 ps still to move at tau 5.58 us against 2.00 ps; -44.8 dBc predicted from the residual) | spur bench, extracted rlg_core, 2.3 us from the realigned loop's rest (the clean-clone CI run of ce80bc1 (2026-12-23)) | met (`docs/notes/spur-bench.md`, attempt 5) |
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
