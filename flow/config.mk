@@ -31,7 +31,12 @@ export SETUP_SLACK_MARGIN = 0.1
 # Floorplan: a small block; 40 % leaves room for the hold buffers and the clock tree
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.60
+# one free site kept on each side of every cell in placement: fewer cells abut, so pin access
+# (twice, in global and in detailed routing) and the detailed router's repair of Metal2 spacing and
+# shorts take less time (docs/notes/flow.md); 0.65 leaves the placer room for the padded cells
+export PLACE_DENSITY = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Liberty's fanout limit of 8 binds the tree too: at most 8 sinks a leaf buffer, and root
 # buffers every 100 um (50 to 200 served on this kit)

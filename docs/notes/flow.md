@@ -146,3 +146,44 @@ data at 1.902 ns, the flop's clock at 9.318 ns) and rlg_en_hold_ns 9.106 (the se
 build/flow2). A first version read both paths with two calls of find_timing_paths before reading
 either slack, and OpenROAD stopped with signal 11 in getProperty: a later search frees the earlier
 path ends, so each slack is read before the next search.
+
+**Run time on one thread (2026-12-23, branch flowfast).** In the clean-clone CI run of 49fd3f9
+(build/signoff/pukar/spec/flow/tt of that run) the bench took 18.2 wall minutes on one thread:
+global routing 63 s, of which its pin access was 51 s; detailed routing 478 s (pin access again
+61 s, then iterations of 148, 124, 112 and 25 s with 892, 332, 223 and 0 violations, nearly all
+Metal2 spacing and shorts); the DRC deck 393 s (main tables 85 s, extra rules 304 s); density 10 s;
+LVS 70 s. Tries, each `OMP_NUM_THREADS=1 /usr/bin/time -v bash flow/run.sh` on a copy of the tree
+under /tmp (the machine loaded by other jobs, so times vary by some tens of per cent), one
+setting added at a time; violations after each detailed-routing iteration, then the time of
+detailed routing's pin access and iterations:
+- A, PLACE_DENSITY 0.45: 713, 279, 204, 0; 59 + 124, 82, 92, 27 s; routing 390 s. Stopped after
+  routing.
+- B, PLACE_DENSITY 0.65 with CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and _DETAIL_PLACEMENT 1: pin access
+  17 s in global routing; 804, 169, 147, 4, 0; 23 + 136, 82, 68, 35, 1 s; routing 348 s. Setup
+  0.924 ns, hold 0.102 ns, 2444 cells. Stopped in the DRC deck.
+- C, the CI setting with TopMetal1 and TopMetal2 tracks on the Metal1-5 grid (make_tracks.tcl):
+  894, 344, 222, 6, 0; 38 + 127, 102, 89, 24 s; routing 385 s. Stopped after routing.
+- D, B and C together: pin access 13 s in global routing; 830, 165, 114, 2, 0; 11 + 84, 54, 53,
+  14 s; routing 221 s. The placement is B's (the same global wirelength), and each iteration took
+  a fifth to two fifths less time than B's; C's took 14 to 18 % less than the CI run's (the loads
+  differed). Setup 0.924 ns, hold 0.102 ns. Stopped in the DRC deck.
+- E, D with Metal2's global-routing adjustment at 0.5 (the others 0.3, fastroute.tcl): global
+  routing 19 s (pin access 12 s); 634, 125, 94, 0; 10 + 64, 54, 45, 8 s; routing 185 s. The whole
+  bench ran: wall 13.5 min, CPU 13.1 min (user 776.7 s, sys 9.9 s); flow 4.6 min, DRC 439 s (main
+  tables 121 s, extra rules 311 s: the deck's time did not fall, the GDS has as many polygons),
+  density 10 s, equivalence 2.4 s, LVS 64 s. setup_slack_ns 0.930, hold_slack_ns 0.102,
+  setup_slack_fast_ns 1.576, hold_slack_slow_ns 0.110, drc_errors 0, density_errors 8,
+  equiv_fail 0, lvs_mismatch 0, core_area_um2 84943.0, cell_count 2444, rlg_en_setup_ns 7.284,
+  rlg_en_hold_ns 9.087.
+E is the flow's setting. The padding costs 0.36 ns of setup slack (1.293 to 0.930 ns at slow) and
+19 cells; the core is the same. No setting tried started the router near zero: its first pass still
+left 600 to 900 violations, Metal2 spacing and shorts, so it still took three or four iterations. The DRC deck,
+now the largest part, is the kit's and runs unchanged.
+Validation: `OMP_NUM_THREADS=1 /usr/bin/time -v signoff sim signoff/pukar.toml flow --corner tt
+--out build/signoff/flowfast` with setting E, 2026-12-23 06:21, beside try E's own run: the same
+routing (634, 125, 94, 0 violations), global routing 36 s, detailed routing 268 s, the flow 6.7 min,
+DRC 415 s (main tables 103 s, extra rules 308 s), density 14 s, LVS 48 s; wall 14.9 min, CPU
+14.8 min (user 873.6 s, sys 13.8 s). Figures: setup_slack_ns 0.93, hold_slack_ns 0.102,
+setup_slack_fast_ns 1.576, hold_slack_slow_ns 0.11, drc_errors 0, density_errors 8, equiv_fail 0,
+lvs_mismatch 0, core_area_um2 84943, cell_count 2444, rlg_en_setup_ns 7.284, rlg_en_hold_ns
+9.087; rows flow_setup, flow_hold, flow_drc, flow_equiv and flow_lvs met.
