@@ -94,7 +94,7 @@ not built stand in `signoff/pending`, with their reasons.
 | jitter <= 9 ps (model and noise budget) | 6.14 ps worst (ss_hot); 5.16 tt, 4.37 sf, 4.88 fs, 4.21 ff_cold (the worst over beta 0.6-0.9) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | realign_gain >= 4 dB (stretch) | 11.0 dB worst (ff_cold); 11.8 at tt | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | jitter_stretch <= 7 ps (stretch) | 6.14 ps worst (ss_hot 27 C): its periodic term, from the pump's untrimmed offset, 2.13 ps (6.28 in the CI run of 2026-12-21, before the pfd's m = 4 flops and the balanced switches) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
-| spur <= -35 dBc (ss_hot) | -44.5 dBc at CLK_ADC on a settled record (mean PFD error -22.3 ps, 1.80 ps still to move at tau 5.58 us against 2.00 ps; -44.8 dBc predicted from the residual) | spur bench, extracted rlg_core, 2.3 us from the realigned loop's rest (the clean-clone CI run of ce80bc1 (2026-12-23)) | met (`docs/notes/spur-bench.md`, attempt 5) |
+| spur <= -35 dBc (ss_hot) | not judged: unsettled in the clean-clone CI run of 49fd3f9 (mean PFD error -22.3 ps, 11.55 ps still to move at tau 5.58 us against 2.67 ps; the unjudged record -44.8 dBc at CLK_ADC); the run of ce80bc1, before the fit bench's pump deck (which sets the spur's preset) started its flops reset, read settled at -44.5 dBc (1.80 ps against 2.00 ps) | spur bench, extracted rlg_core, 2.3 us from the realigned loop's rest (clean-clone CI runs of ce80bc1 and 49fd3f9, 2026-12-23) | pending: the settling estimator's own noise exceeds its tolerance, so one design reads either way (`docs/notes/spur-bench.md`, attempt 5) |
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
 | flow_setup >= 0; flow_hold >= 0; flow_drc = 0; flow_equiv = 0 and flow_lvs = 0 (project rows) | 1.293 ns (slow Liberty corner); 0.100 ns (fast); 0; 0; 0; core 84,943 um2, 2,425 cells; RLG_EN's half-period path 7.162 ns; density_errors 8 (not judged, `signoff/pending`) | flow bench, `flow/run.sh` (the clean-clone CI run of ce80bc1 (2026-12-23): 11.0 minutes) | met |
@@ -320,11 +320,11 @@ CPU time against 1.13. The run of 87cce7e (the same machine, 2026-12-21, afterno
 952.6 CPU-minutes. CI's time on this machine is therefore not one figure: the same commit may take
 105 or 130 minutes.
 
-Time-outs (`signoff/pukar.toml`, `signoff/rlg_core.toml`, the loop's and spur's own pipes): each
-at least twice the longest run on this machine in the runs of 14fff4e and f75114d: ring 40, fit 120,
-loop 170 (its pipe 165; the longest loop run 80.1 minutes, ff_cold, in the run of 14fff4e), spur 240
-(its pipe 230), startup 8, wingen 12, rlg_core's run 6 minutes. In the run of f75114d every run was
-under half its time-out (the loop's longest 64.6 of 170, rlg_core's run bench 2.0 of 6).
+Time-outs (`signoff/pukar.toml`, `signoff/rlg_core.toml`, the loop's and spur's own pipes), each
+within CI's 120 minutes and at least twice the longest run of the clean-clone CI run of 49fd3f9
+(2026-12-23), the slowest of this session's: loop and spur 110 (their pipes 105; the longest loop
+run 35.7 minutes, ff_cold, the spur 33.0), fit 120 (16.1), ring 40 (6.0), flow 40 (18.2), wingen 12
+(3.7), startup 8 (2.1), pfdcp, dcc, vcbuf and logic 5 (0.3, 0.4, 0.1, 0.9), rlg_core's run 6 (0.9).
 
 What was cut (before-and-after runs at one point in the notes; the rule: every figure the bench
 prints equal to all its printed digits there, the sequence, checks and the kit's steps unchanged):

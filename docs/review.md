@@ -20,7 +20,7 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | D9 band search could not resolve one band | fcnt counts A1 / 2 while GATE is high; the controller's search takes the nearer of its two bracketing bands with a one-count correction and flags a failure where the end band cannot reach the target inside vcwin's window (`rtl/ctrl_bsearch.sv`) | logic bench: targets on bands 0, 5, 15, 25, 31 with counts -1, 0, +1 and random +-1; beyond either bank end; planted fault `band_search_one_off`; the loop bench runs the same search on the transistor core (from timed A1 edges) | built; one count is 0.78 % at N = 8, not 0.4 % (`docs/notes/controller-count-resolution.md`); the model search at ss and ff is pending |
 | D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring and replica node; rlg_core is now drawn (`layout/rlg_core.tcl`) and the allowance is out of the schematic: every bench simulates the extracted netlist (ring nodes 20.5-40.6 fF of drawn wiring, `docs/notes/rlg_core-layout.md`) | `ring` bench on the extracted netlist, 15 points (signoff sim, 2026-12-21): fmin 320.2 MHz worst (at most 340), fmax 576.6 MHz worst (at least 460), overlap 4.67 %, step 4.55 % | built; the extracted ring's replica offset misses at three points (`docs/notes/rlg_core-extracted-offset.md`, pending) |
 | D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench acquires within its budget at every corner with the acquisition gear (`docs/notes/loop-acquisition-gear.md`) |
-| D12 phase step too large, spur window too early | the spur bench (`model/spur.py`, command `spur`, ss_hot) records 100 periods and judges its own settling (spread of 20-period blocks and the trend against the realignment-on slow mode's tau); it starts from the realigned loop's rest (VCTRL and C1's node preset from the ring alone, the pump's zero-charge point, the divider's retime and the pull at a1, with the core's own ring ratio and replica offset at ss_hot), realignment on from the aligned restart, 2.3 us in all; tau from the measured Kvco, Icp, R1 and C1 (F14) (`docs/notes/spur-bench.md`); the loop's +-40 ps steps are not built | `spur` bench at ss_hot (signoff sim on the extracted ring, 2026-12-21, run full1: locked, mean PFD error 11.2 ps, 10.16 ps still to move against 2.00 ps, spur_dbc nan; the unjudged record -40.7 dBc; 75.6 CPU-minutes) | pending: a record that settles within the deck, loop steps with the model comparison |
+| D12 phase step too large, spur window too early | the spur bench (`model/spur.py`, command `spur`, ss_hot) records 100 periods and judges its own settling (spread of 20-period blocks and the trend against the realignment-on slow mode's tau); it starts from the realigned loop's rest (VCTRL and C1's node preset from the ring alone, the pump's zero-charge point, the divider's retime and the pull at a1, with the core's own ring ratio and replica offset at ss_hot), realignment on from the aligned restart, 2.3 us in all; tau from the measured Kvco, Icp, R1 and C1 (F14) (`docs/notes/spur-bench.md`); the loop's +-40 ps steps are not built | `spur` bench at ss_hot (signoff sim on the extracted ring, 2026-12-21, run full1: locked, mean PFD error 11.2 ps, 10.16 ps still to move against 2.00 ps, spur_dbc nan; the unjudged record -40.7 dBc; 75.6 CPU-minutes); clean-clone CI runs of ce80bc1 (settled, 1.80 against 2.00 ps, -44.5 dBc) and 49fd3f9 (unsettled, 11.55 against 2.67 ps, -44.8 dBc unjudged), 2026-12-23 | pending: a record that settles within the deck, loop steps with the model comparison |
 
 ## Review of the drawn loop (F9 to F15)
 
@@ -32,7 +32,7 @@ is built (its row below); F10 and F11 are built in part (their rows below; the r
 |---|---|---|---|
 | F10 the offset calibration cannot reach the residual that the spur and jitter need | r removed by construction: the replica's r1/r1b carry a fixed MIM each (2.2 x 4.4 um to VDD, drawn over row 6's taps), the load that the drawn a1 line adds (`ip/rlg_core.spice`, `layout/rlg_core.tcl`); the controller's 7-bit search and background tracking are built and checked by the logic bench; the ofscal cell (trim, detector) is not built | ring bench at its 15 points on the extracted rlg_core, `signoff sim` (2026-12-22, with F11's loads): replica_offset -33.1 ps (ss_hot, 125 C) to +23.7 ps (tt, -40 C), realign_beta 0.646-0.846, every other ring row met (commit 5afa619) | r: met at all 15 points; ofscal and the settled spur: open (`signoff/pending`, review_F10) |
 | F11 REFD is both the PFD's reference and the controller's clock | rlg_core's pin CLKR, its own inverter on the reference buffer's first node, ahead of the replica; pukar_core's port CLKR is the controller's clock clk_ref (`docs/controller.md`); REFD drives only the pfd and lksense, with a dummy inverter in the pfd so that REFD carries A3B's load (17.66 fF of charge an edge at tt); the ring bench loads A3B and REFD with 17.7 fF and CLKR with 20 fF; the loop and spur decks clock the controller from CLKR (`docs/notes/rlg_core-clkr.md`) | the loop bench at tt with 40 fF more on CLKR (`PUKAR_CLKR_EXTRA_FF=40 signoff sim ... loop --corner tt`, 2026-12-22): a1's pre-window error 8.35 ps against 9.33 ps without (0.98 ps, under the 2 ps asked); the loop locked at all five corners (`signoff sim`, the same day) | met (the run is not a CI row: it is one more whole loop) |
-| F13 the pump bench can print a wrong figure that passes | `bench/pfdcp.sp`: two warm-up periods before the measured ones (the start-up charge, 119 fC in the ref flop's first period at ff, 1.26 V, 125 C, no longer reaches them) and a consistency check: the zero-charge point bracketed by +-50 ps, each small-offset slope within 0.5-1.5 of its large-offset current, mismatch within +-20 %, the second warm-up period within 40 ps of the measured zero-offset period; a run that fails it prints 9999 for spe_ps and spe_abs_ps, which fails every row (`docs/notes/pfdcp-bench-warm-up.md`). Project rows `static_phase_error_hot` (ff 1.26 V and fs at 125 C) and `static_phase_error_vctrl` (tt, VCTRL 0.3 and 0.7 VDD), 10 samples each; the planted fault `pfdcp_no_warm_up` (the deck without its warm-up) against the first. The 0.7 VDD row missed on the first pass (42.4 +- 6.3 ps, worst 52.1): the pump's switch pairs pass their edge charge through the sources' drain nodes P and N (`bench/pfdcp_switch_charge.py`: 1.25 fC a period at 0.7 VDD with the sources off); each output switch is now half its off-path twin's width (`ip/cp.spice`, `docs/notes/pfdcp-three-sigma.md`, VCTRL 0.7 attempt 2) | the failing case on the bench: ff, 1.26 V, 125 C, 3 samples: 9999 in 2 of 3 without warm-up, 10.4-18.8 ps with it (Icp 37.0-37.7 uA, 6.7 before); `signoff sim` of 002000a: static_phase_error_vctrl 5.3 +- 7.2 ps at 0.3 VDD (worst 17.0), 1.2 +- 6.7 at 0.7 VDD (worst 11.2), static_phase_error_hot worst 21.2 ps; CI: see the README's results table | met |
+| F13 the pump bench can print a wrong figure that passes | `bench/pfdcp.sp`: two warm-up periods before the measured ones (the start-up charge, 119 fC in the ref flop's first period at ff, 1.26 V, 125 C, no longer reaches them) and a consistency check: the zero-charge point bracketed by +-50 ps, each small-offset slope within 0.5-1.5 of its large-offset current, mismatch within +-20 %, the second warm-up period within 40 ps of the measured zero-offset period; a run that fails it prints 9999 for spe_ps and spe_abs_ps, which fails every row (`docs/notes/pfdcp-bench-warm-up.md`). Project rows `static_phase_error_hot` (ff 1.26 V and fs at 125 C) and `static_phase_error_vctrl` (tt, VCTRL 0.3 and 0.7 VDD), 10 samples each; the planted fault `pfdcp_no_warm_up` (the deck without its warm-up) against `static_phase_error_hot_ff` (ff, 1.26 V, 125 C, samples 1-3: the three-sigma row's own runs, so the fault reruns three, not the first row's 20). The 0.7 VDD row missed on the first pass (42.4 +- 6.3 ps, worst 52.1): the pump's switch pairs pass their edge charge through the sources' drain nodes P and N (`bench/pfdcp_switch_charge.py`: 1.25 fC a period at 0.7 VDD with the sources off); each output switch is now half its off-path twin's width (`ip/cp.spice`, `docs/notes/pfdcp-three-sigma.md`, VCTRL 0.7 attempt 2) | the failing case on the bench: ff, 1.26 V, 125 C, 3 samples: 9999 in 2 of 3 without warm-up, 10.4-18.8 ps with it (Icp 37.0-37.7 uA, 6.7 before); `signoff sim` of 002000a: static_phase_error_vctrl 5.3 +- 7.2 ps at 0.3 VDD (worst 17.0), 1.2 +- 6.7 at 0.7 VDD (worst 11.2), static_phase_error_hot worst 21.2 ps; CI: see the README's results table | met |
 | F15 the sign-off does not pass CI on a slower machine of this kind | the lock's rows in the order of their runs (copied unchanged); time-outs at least twice the slower machine's longest run (ring 40, fit 120, loop 170, spur 240, startup 8, wingen 12 minutes; the loop's and spur's pipes 165 and 230); since F19 the loop and the spur have 110 minutes, their pipes 105, within CI's own 120; `.ci/run` prints each bench's minutes (`.ci/bench_minutes.py`) and its CPU time; cuts that keep every printed figure: the fit bench's loops with the controller and ring points on one parse, the spur deck at 2.3 us from the realigned loop's rest, run B and the first operating point of the ring bench, wingen's tails, the wingen fault's row at one N, one start-up run fewer, KLU in four short decks, rlg_core's sign-off beside pukar's; the loop's RLG_EN at the controller's clock edge (`docs/notes/ci-time.md` and the bench notes it names) | clean-clone `.ci/run` of 7de5642 on this session's machine (2026-12-22, 17:50-18:50): 60.2 minutes and 416.5 CPU-minutes of user time, 473.2 run-minutes (loop 181.2, fit 77.9, ring 73.7, dcc 38.8, spur 37.7, startup 30.8), every run under half its time-out (the loop's longest 38.9 of 170 minutes); every loop corner locked; spec OPEN, every miss pending (README, CI time per bench). the final commit 8af5f75 the same way with nothing beside it: 51.8 minutes, 397.3 CPU-minutes. Before: the run of f75114d on the previous session's machine, 106.0 minutes and 816.3 CPU-minutes for nearly the same work | met on this session's machine: within F15's 75 minutes and 500 CPU-minutes; the margin is the machine's (the loop 28.3-32.5 CPU-minutes of ngspice a corner against 54.3-63.7 on the previous one), not a cut of the work, so on a machine of the previous session's speed the arithmetic of `docs/notes/ci-time.md` (The budget's arithmetic) still holds |
 
 ## Review of the calibration and the clock domain (F16 to F20)
@@ -43,7 +43,7 @@ work and stand in `signoff/pending` (ofscal, review_F10).
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
 | F16 RLG_EN withholds the window of the edge that changes it, not the next one | RLG_EN's flop on clk_ref's falling edge (`rtl/pukar_ctrl.sv`): it changes 10 ns from every window at every corner, so the window it withholds is that of the next reference edge, E1; ctrl_ofscal counts E1's vote (tag[2]; its header walks the edges); `docs/controller.md` and wingen's header say so. The logic bench's plant is clocked by CLKR and decides each window at A3B's rise from the core's delays: REF to A3B's rise 1.31 ns (1.16-1.47 ns, the ring bench's `refd_delay_ps`), REF to CLKR 0.143 ns (0.109-0.196 ns at 15 points, `bench/clkr_delay.sp` on the extracted rlg_core), RLG_EN's clock-to-Q 0.3 ns; a check that the period of every counted vote is the period whose window the plant withheld. The loop and spur benches move their behavioural RLG_EN 0.3 ns after CLKR's falling edge. The flow times the half-period path (`flow.rlg_en_setup_ns`) and fails unless one negative-edge flop drives RLG_EN (`docs/notes/controller-rlg-en-falling-edge.md`) | logic bench: 0 failures of 490 checks, also at both ends of each delay's range and with an 8 ns clock-to-Q; the RTL before the change fails 15 (every tracking vote on the wrong period); flow (`signoff sim`, 2026-12-23): RLG_EN's half-period path 7.162 ns of setup slack at the slow corner, 9.106 ns of hold at the fast one; loop at tt locked (`signoff sim` on the branch, 2026-12-22: judged PFD error 39.3 / 46.3 ps before the pump's changes) | built; the transistor-level check that the period with no WIN pulse is the period voted waits for ofscal (`signoff/pending`, review_F16) |
-| F19 F15 was met by the machine, not by the work | every time-out within CI's 120 minutes: loop and spur 110 minutes, their own pipes 105 (`signoff/pukar.toml`, `model/run.py`, `model/spur.py`), each over twice its longest run in the clean-clone CI runs of 7de5642 and 8af5f75; the flow's 30 minutes; `.ci/run` prints each bench's minutes | the README's CI table (the clean-clone CI run of this build) | met here: see the README for the budget on this machine |
+| F19 F15 was met by the machine, not by the work | every time-out within CI's 120 minutes: loop and spur 110 minutes, their own pipes 105 (`signoff/pukar.toml`, `model/run.py`, `model/spur.py`), each over twice its longest run in the clean-clone CI runs of 7de5642 and 8af5f75; the flow's 40 minutes (over twice its 18.2 in the clean-clone CI run of 49fd3f9); `.ci/run` prints each bench's minutes | the README's CI table (the clean-clone CI run of this build) | met here: see the README for the budget on this machine |
 | F20 the static phase error passes on its worst sample while its three-sigma spread does not | the locked rows `static_phase_error_3sigma` (15 points) and `duty_3sigma` copied unchanged. The spread split by device group with signoff's own runs (`bench/pfdcp_split.py`: each group's mismatch alone, every other device keeping its draw): at ss, 1.14 V, 27 C the PFD's flops and reset NAND made 14.3 ps of 20.3 ps rms, the A3B and REF clock paths 6.5 and 5.8, the pump's sources 5.1, its switches 4.0, the op-amps 0.1-0.8. The PFD's two flops, reset NAND and five drivers, the ref flop and the divider's retime flop are now the kit cells' devices at m = 4 (each device's mismatch halved; the input buffers unchanged, so REF's and A3B's loads stay equal, F11) (`ip/pfd.spice`, `ip/divider.spice`, `docs/notes/pfdcp-three-sigma.md`) | `signoff sim` of the pfdcp bench, 520 runs (002000a): static_phase_error_3sigma worst +40.2 ps (ss, 1.14 V, 27 C; +73.7 before), static_phase_error worst 22.9 ps; the split at that point after the change: flops and NAND 7.7 ps; CI: see the README's results table | met |
 
 ## Second review

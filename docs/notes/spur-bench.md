@@ -148,3 +148,14 @@ spur_dbc -44.5 dBc (blocks -44.1 to -42.9; -44.8 predicted from the residual; a1
 harmonics 2-4 at -42.8, -49.4 and -48.8 dBc; 30.4 wall minutes. The row is met on this run. The
 estimator's own noise (the issue on the step and the spur asks it at most half the tolerance) is not
 shown yet, so a settled verdict from one run is not yet proof that the record cannot read otherwise.
+
+The next clean-clone CI run, of 49fd3f9 (2026-12-23, 04:23-05:46), read the record unsettled:
+locked, mean PFD error -22.3 ps, blocks -22.8, -25.2, -22.1, -21.6, -19.6 ps (within 2.90 ps of the
+mean), slope +2.07 ps/us, 11.55 ps still to move at tau 5.58 us against a tolerance of 2.67 ps:
+settled = 0, spur_dbc nan, the bench exits 1 (the unjudged record -44.8 dBc at CLK_ADC, a1's own
+-47.4). Between the two runs only the fit bench's pump deck changed (41653ae: its flops start reset),
+and the spur bench's preset takes the pump's zero-charge point from that deck (pump_offset_ps 12.45
+in this run); ce80bc1's run folder is gone, so the two presets were not compared figure by figure.
+The block means span 5.6 ps here; the record's slope read -0.32 ps/us in
+the one run and +2.07 ps/us in the other, so "still to move" read 1.80 ps and 11.55 ps. The check stays as it is (no gate is eased); the row is pending again until the estimator's
+own noise is shown below half the tolerance (the issue on the step agreement and the spur, part 2).
