@@ -58,9 +58,9 @@ not built stand in `signoff/pending`, with their reasons.
 
 | row (limit) | figure | where (source) | state |
 |---|---|---|---|
-| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core, RLG_EN on CLKR's falling edge, the pfd's m = 4 flops and the balanced pump switches; judged PFD error 21.9 / 31.6 / 21.1 / -10.7 / 11.7 ps mean and 32.5 / 47.1 / 31.3 / 22.8 / 23.3 ps peak; lock with realignment off complete 1.07 / 0.89 / 0.89 / 0.89 / 0.97 us | loop bench, 5 corners (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
+| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core, RLG_EN on CLKR's falling edge, the pfd's m = 4 flops and the balanced pump switches; judged PFD error 21.9 / 31.6 / 21.1 / -10.7 / 11.7 ps mean and 32.5 / 47.1 / 31.3 / 22.8 / 23.3 ps peak; lock with realignment off complete 1.07 / 0.89 / 0.89 / 0.89 / 0.97 us | loop bench, 5 corners (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
 | lock_tt (project row) | 1 | loop bench, tt | met |
-| power <= 12 mW (tt) | 2.82 mW over the judged periods (2.36-3.49 mW at the five corners) | loop bench (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
+| power <= 12 mW (tt) | 2.82 mW over the judged periods (2.36-3.49 mW at the five corners) | loop bench (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
 | ring_fmin <= 340 MHz | 320.2 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell (extracted, signoff sim) | met |
 | ring_fmax >= 460 MHz | 576.6 MHz worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
 | band_step <= 5 % | 4.55 % worst (ss_hot, -40 C) | ring bench, 15 points (extracted, signoff sim) | met |
@@ -74,12 +74,13 @@ not built stand in `signoff/pending`, with their reasons.
 | ramp_band_steps >= 1 | 2 at every corner | fit bench | met |
 | ramp_settle <= 5 us | 0.52-0.70 us | fit bench | met |
 | model_powerup, model_bandfail (project rows) | 1 and 1 at every corner | fit bench: the same loop from power-up, and with a target beyond a bank end | met |
-| static_phase_error <= 50 ps | 22.9 ps worst (sf) | pfdcp bench, 25 mismatch samples x 5 corners, two warm-up periods and the consistency check (F13) (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
-| static_phase_error_3sigma within +-50 ps (F20) | +40.2 ps worst (ss, 1.14 V, 27 C; mean + 3 sigma), -38.2 ps the lowest | pfdcp bench, 25 samples x 5 corners x -40/27/125 C (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
-| static_phase_error_hot <= 50 ps (F13; project row) | 21.2 ps worst (fs, 125 C) | pfdcp bench, ff 1.26 V and fs at 125 C, 10 samples each (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
-| static_phase_error_vctrl <= 50 ps (F13; project row) | 17.0 ps worst (tt, VCTRL 0.3 VDD) | pfdcp bench, VCTRL 0.3 and 0.7 VDD, 10 samples each (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
-| duty 48.5-51.5 % | 49.69-50.30 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
-| duty_3sigma 48.5-51.5 % (F20) | 49.51 % lowest (ss_hot, mean - 3 sigma), 50.39 % highest | dcc bench, 25 samples x 5 corners (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
+| static_phase_error <= 50 ps | 22.9 ps worst (sf) | pfdcp bench, 25 mismatch samples x 5 corners, two warm-up periods and the consistency check (F13) (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
+| static_phase_error_3sigma within +-50 ps (F20) | +40.2 ps worst (ss, 1.14 V, 27 C; mean + 3 sigma), -38.2 ps the lowest | pfdcp bench, 25 samples x 5 corners x -40/27/125 C (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
+| static_phase_error_hot <= 50 ps (F13; project row) | 21.2 ps worst (fs, 125 C) | pfdcp bench, ff 1.26 V and fs at 125 C, 10 samples each (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
+| static_phase_error_vctrl <= 50 ps (F13; project row) | 17.0 ps worst (tt, VCTRL 0.3 VDD) | pfdcp bench, VCTRL 0.3 and 0.7 VDD, 10 samples each (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
+| static_phase_error_hot_ff <= 50 ps (F13; project row, the planted fault pfdcp_no_warm_up's target) | 12.4 ps worst (sample 3) | pfdcp bench, ff 1.26 V at 125 C, samples 1-3 (the three-sigma row's own runs); with the fault's patch 9999 in all three (the clean-clone CI run of 583e4f4 (2026-12-23)) | met; the fault caught |
+| duty 48.5-51.5 % | 49.69-50.30 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
+| duty_3sigma 48.5-51.5 % (F20) | 49.51 % lowest (ss_hot, mean - 3 sigma), 50.39 % highest | dcc bench, 25 samples x 5 corners (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
 | duty_reenable 48.5-51.5 %, 300 ns after re-enable (F7; project row) | 49.78-50.31 % | dcc bench, 25 samples x 5 corners | met |
 | wingen_lead >= 150 ps (D2, F6) | 178.7 ps worst (ss_hot) | wingen bench on rlg_core, N = 7, 8, 9, tt/ss_hot/ff_cold (extracted, signoff sim) | met |
 | wingen_close <= 300 ps (D2, F6) | 261.3 ps worst (tt); 251.8 at ff_cold | wingen bench (extracted, signoff sim) | met |
@@ -90,14 +91,14 @@ not built stand in `signoff/pending`, with their reasons.
 | ring_reset_holds = 0, ring_reset_state >= 60 % | 0; 92.2 % worst | startup bench, 15 points (extracted, signoff sim) | met |
 | ring_pd_current <= 5 uA | 3.96 uA worst (ff_cold, 125 C) | startup bench, 15 points (extracted, signoff sim) | met |
 | vcbuf rows (F3) | no value in the CI run (the deck's lpf port); met at five corners after the fix, above | vcbuf bench | met after the CI run |
-| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 490; 0; 0 (RLG_EN on clk_ref's falling edge; the plant's window from the core's delays and the voted-period check, F16) | logic bench (the clean-clone CI run of ce80bc1 (2026-12-23)) | met |
+| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 490; 0; 0 (RLG_EN on clk_ref's falling edge; the plant's window from the core's delays and the voted-period check, F16) | logic bench (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
 | jitter <= 9 ps (model and noise budget) | 6.14 ps worst (ss_hot); 5.16 tt, 4.37 sf, 4.88 fs, 4.21 ff_cold (the worst over beta 0.6-0.9) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | realign_gain >= 4 dB (stretch) | 11.0 dB worst (ff_cold); 11.8 at tt | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | jitter_stretch <= 7 ps (stretch) | 6.14 ps worst (ss_hot 27 C): its periodic term, from the pump's untrimmed offset, 2.13 ps (6.28 in the CI run of 2026-12-21, before the pfd's m = 4 flops and the balanced switches) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | spur <= -35 dBc (ss_hot) | not judged: unsettled in the clean-clone CI run of 49fd3f9 (mean PFD error -22.3 ps, 11.55 ps still to move at tau 5.58 us against 2.67 ps; the unjudged record -44.8 dBc at CLK_ADC); the run of ce80bc1, before the fit bench's pump deck (which sets the spur's preset) started its flops reset, read settled at -44.5 dBc (1.80 ps against 2.00 ps) | spur bench, extracted rlg_core, 2.3 us from the realigned loop's rest (clean-clone CI runs of ce80bc1 and 49fd3f9, 2026-12-23) | pending: the settling estimator's own noise exceeds its tolerance, so one design reads either way (`docs/notes/spur-bench.md`, attempt 5) |
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
-| flow_setup >= 0; flow_hold >= 0; flow_drc = 0; flow_equiv = 0 and flow_lvs = 0 (project rows) | 1.293 ns (slow Liberty corner); 0.100 ns (fast); 0; 0; 0; core 84,943 um2, 2,425 cells; RLG_EN's half-period path 7.162 ns; density_errors 8 (not judged, `signoff/pending`) | flow bench, `flow/run.sh` (the clean-clone CI run of ce80bc1 (2026-12-23): 11.0 minutes) | met |
+| flow_setup >= 0; flow_hold >= 0; flow_drc = 0; flow_equiv = 0 and flow_lvs = 0 (project rows) | 0.930 ns (slow Liberty corner); 0.102 ns (fast); 0; 0; 0; core 84,943 um2, 2,444 cells; RLG_EN's half-period path 7.284 ns of setup, 9.087 ns of hold; density_errors 8 (not judged, `signoff/pending`) | flow bench, `flow/run.sh` (the clean-clone CI run of 583e4f4 (2026-12-23): 9.0 minutes; 1.293 ns, 2,425 cells and 18.2 minutes in that of 49fd3f9, before the routing settings of 92acdd8, `docs/notes/flow.md`) | met |
 | step_agreement | not built | | pending |
 
 In the CI run of 2026-12-21 (extracted rlg_core) band_search_one_off, blanking_never_ends,
@@ -229,37 +230,44 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 ## CI time per bench
 
-The clean-clone `.ci/run` of ce80bc1 (2026-12-23, 01:48:36-02:48:22, this session's machine, 8 cores,
-nothing beside it, an empty HOME) took 59.8 minutes and 419.3 CPU-minutes of user time (1.4 of
-system) and FAILED: the fit bench stopped at its pump deck at four corners (tt, sf, fs, ss_hot; the
-deck did not start the pfd's new m = 4 flops reset, so the operating point left DN on and the charge
-meter's leak hid the fC; fixed after the run in `model/fit.py`, see `docs/notes/pfdcp-three-sigma.md`),
-so its five runs took 25.2 run-minutes where the whole bench took 65.1 in the run of 8af5f75. Every
-other row passed or is on the pending list: the spec group 42 of 52 items passed in 3435 s (the
-misses: the fit bench's rows and step_agreement), the faults 5 of 6 (ring_reset_never_holds
-pending), rlg_core OPEN on its area. After the fix, `signoff sim` of the fit bench at the five corners
-(2026-12-23, five runs side by side, nothing else on the machine) met every fit row and took 56.3
-run-minutes (9.8-13.7 a corner), so the same CI run with the fit whole would take about 31 run-minutes
-and as many CPU-minutes more: about 450 CPU-minutes, at the budget's 450, and near its 60 minutes of
-wall time (an estimate from these runs, not a CI run: `signoff/pending`, ci_budget).
-Wall minutes of its runs, as `.ci/run` printed them (`.ci/bench_minutes.py`):
+The clean-clone `.ci/run` of 583e4f4 (2026-12-23, 06:43:24-07:57:36, this session's machine, 8
+cores, nothing beside it, an empty HOME) passed: EXIT 0, pukar's sign-off OPEN (the spec group 51 of
+53 items in 4380 s, the misses spur and step_agreement, both pending; the faults 5 of 6 in 45 s,
+ring_reset_never_holds pending), rlg_core's OPEN on its area. It took 74.2 minutes of wall time and
+555.5 CPU-minutes of user time (2.6 of system), 564.9 run-minutes: over the issue's 60 minutes and
+450 CPU-minutes (`signoff/pending`, ci_budget). Every run stayed under half its time-out (the loop's
+longest 43.5 of 110 minutes). The machine ran the same simulations slower than in the morning's run
+of 49fd3f9: the loop bench's ngspice took 34.3-42.8 CPU-minutes a corner against 27.8-35.0 there,
+for the same figures to every printed digit. Wall minutes of its runs, as `.ci/run` printed them
+(`.ci/bench_minutes.py`):
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop (1.98-2.16 us of whole-core transient a corner) | 5 | 148.2 | 33.0 (ff_cold) |
-| pfdcp (the two static-error rows, 15 points of the three-sigma row, F13's rows) | 520 | 71.4 | 0.2 |
-| ring (15 points) | 15 | 69.6 | 5.3 |
-| spur | 1 | 30.4 | 30.4 |
-| dcc | 125 | 27.8 | 0.2 |
-| fit (stopped at its pump deck at four corners) | 5 | 25.2 | 11.2 (sf) |
-| startup | 25 | 24.7 | 1.2 |
-| flow | 1 | 11.0 | 11.0 |
-| wingen | 4 | 5.0 | 1.9 |
-| planted faults (the groups under pukar/faults as printed; pfdcp_no_warm_up's 20 runs 4.0 of them) | 34 | 9.6 | 2.1 |
-| vcbuf | 80 | 3.5 | 0.1 |
-| rlg_core's own run bench | 3 | 2.3 | 0.8 |
+| loop (1.98-2.16 us of whole-core transient a corner) | 5 | 198.4 | 43.5 (ff_cold) |
+| ring (15 points) | 15 | 84.4 | 7.3 (tt, -40 C) |
+| fit | 5 | 84.0 | 22.1 (ss_hot) |
+| pfdcp (the two static-error rows, 15 points of the three-sigma row, F13's rows) | 520 | 77.0 | 0.2 |
+| spur | 1 | 41.4 | 41.4 |
+| dcc | 125 | 29.5 | 0.3 |
+| startup | 25 | 25.1 | 1.1 |
+| flow | 1 | 9.0 | 9.0 |
+| wingen | 4 | 5.3 | 2.0 |
+| vcbuf | 80 | 3.6 | 0.1 |
+| rlg_core's own run bench | 3 | 2.4 | 0.9 |
+| planted faults (the groups under pukar/faults as printed; pfdcp_no_warm_up's 3 runs 0.5 of them) | 17 | 4.4 | 0.7 |
 | logic | 1 | 0.4 | 0.4 |
-| all | 819 | 429.1 | |
+| all | 802 | 564.9 | |
+
+The same day's other clean-clone runs (`docs/notes/ci-time.md`, fourth round): ce80bc1, 59.8
+minutes and 419.3 CPU-minutes with the fit bench stopped at its pump deck at four corners (fixed in
+41653ae); 49fd3f9, 70.3 minutes and 496.5 CPU-minutes in CI at the previous stop (exit 2; the part of
+its output that was kept ends after the sign-off, without the failing item) and 82.9 minutes and
+548.6 CPU-minutes here in the morning (SIGNOFF FAIL on the spur bench's unsettled record: the row was
+not pending then; it is again). The same benches cost up to 60 % more from one of these runs
+to another (startup 24.7 to 40.3 run-minutes, the loop 144.7 to 198.4), so this machine's figures
+say little about a machine of 8af5f75's speed. signoff hands out the runs in the order in which the
+benches' figures first appear among the rows (the locked file's first), so the flow starts after
+all pump and dcc runs; its routing now takes about a third of the time (92acdd8).
 
 The runs before this session's work follow.
 

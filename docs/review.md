@@ -42,8 +42,8 @@ work and stand in `signoff/pending` (ofscal, review_F10).
 
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
-| F16 RLG_EN withholds the window of the edge that changes it, not the next one | RLG_EN's flop on clk_ref's falling edge (`rtl/pukar_ctrl.sv`): it changes 10 ns from every window at every corner, so the window it withholds is that of the next reference edge, E1; ctrl_ofscal counts E1's vote (tag[2]; its header walks the edges); `docs/controller.md` and wingen's header say so. The logic bench's plant is clocked by CLKR and decides each window at A3B's rise from the core's delays: REF to A3B's rise 1.31 ns (1.16-1.47 ns, the ring bench's `refd_delay_ps`), REF to CLKR 0.143 ns (0.109-0.196 ns at 15 points, `bench/clkr_delay.sp` on the extracted rlg_core), RLG_EN's clock-to-Q 0.3 ns; a check that the period of every counted vote is the period whose window the plant withheld. The loop and spur benches move their behavioural RLG_EN 0.3 ns after CLKR's falling edge. The flow times the half-period path (`flow.rlg_en_setup_ns`) and fails unless one negative-edge flop drives RLG_EN (`docs/notes/controller-rlg-en-falling-edge.md`) | logic bench: 0 failures of 490 checks, also at both ends of each delay's range and with an 8 ns clock-to-Q; the RTL before the change fails 15 (every tracking vote on the wrong period); flow (`signoff sim`, 2026-12-23): RLG_EN's half-period path 7.162 ns of setup slack at the slow corner, 9.106 ns of hold at the fast one; loop at tt locked (`signoff sim` on the branch, 2026-12-22: judged PFD error 39.3 / 46.3 ps before the pump's changes) | built; the transistor-level check that the period with no WIN pulse is the period voted waits for ofscal (`signoff/pending`, review_F16) |
-| F19 F15 was met by the machine, not by the work | every time-out within CI's 120 minutes: loop and spur 110 minutes, their own pipes 105 (`signoff/pukar.toml`, `model/run.py`, `model/spur.py`), each over twice its longest run in the clean-clone CI runs of 7de5642 and 8af5f75; the flow's 40 minutes (over twice its 18.2 in the clean-clone CI run of 49fd3f9); `.ci/run` prints each bench's minutes | the README's CI table (the clean-clone CI run of this build) | met here: see the README for the budget on this machine |
+| F16 RLG_EN withholds the window of the edge that changes it, not the next one | RLG_EN's flop on clk_ref's falling edge (`rtl/pukar_ctrl.sv`): it changes 10 ns from every window at every corner, so the window it withholds is that of the next reference edge, E1; ctrl_ofscal counts E1's vote (tag[2]; its header walks the edges); `docs/controller.md` and wingen's header say so. The logic bench's plant is clocked by CLKR and decides each window at A3B's rise from the core's delays: REF to A3B's rise 1.31 ns (1.16-1.47 ns, the ring bench's `refd_delay_ps`), REF to CLKR 0.143 ns (0.109-0.196 ns at 15 points, `bench/clkr_delay.sp` on the extracted rlg_core), RLG_EN's clock-to-Q 0.3 ns; a check that the period of every counted vote is the period whose window the plant withheld. The loop and spur benches move their behavioural RLG_EN 0.3 ns after CLKR's falling edge. The flow times the half-period path (`flow.rlg_en_setup_ns`) and fails unless one negative-edge flop drives RLG_EN (`docs/notes/controller-rlg-en-falling-edge.md`) | logic bench: 0 failures of 490 checks, also at both ends of each delay's range and with an 8 ns clock-to-Q; the RTL before the change fails 15 (every tracking vote on the wrong period); flow (`signoff sim`, 2026-12-23): RLG_EN's half-period path 7.162 ns of setup slack at the slow corner, 9.106 ns of hold at the fast one (7.284 and 9.087 ns with the routing settings of 92acdd8, clean-clone CI run of 583e4f4); loop at tt locked (`signoff sim` on the branch, 2026-12-22: judged PFD error 39.3 / 46.3 ps before the pump's changes) | built; the transistor-level check that the period with no WIN pulse is the period voted waits for ofscal (`signoff/pending`, review_F16) |
+| F19 F15 was met by the machine, not by the work | every time-out within CI's 120 minutes: loop and spur 110 minutes, their own pipes 105 (`signoff/pukar.toml`, `model/run.py`, `model/spur.py`), each over twice its longest run in the clean-clone CI runs of 7de5642 and 8af5f75; the flow's 40 minutes (over twice its 18.2 in the clean-clone CI run of 49fd3f9); `.ci/run` prints each bench's minutes | the README's CI table (the clean-clone CI run of 583e4f4, 2026-12-23: 74.2 minutes, 555.5 CPU-minutes, every run under half its time-out) | time-outs met; the budget of 60 minutes and 450 CPU-minutes not met (`signoff/pending`, ci_budget; `docs/notes/ci-time.md`, fourth round) |
 | F20 the static phase error passes on its worst sample while its three-sigma spread does not | the locked rows `static_phase_error_3sigma` (15 points) and `duty_3sigma` copied unchanged. The spread split by device group with signoff's own runs (`bench/pfdcp_split.py`: each group's mismatch alone, every other device keeping its draw): at ss, 1.14 V, 27 C the PFD's flops and reset NAND made 14.3 ps of 20.3 ps rms, the A3B and REF clock paths 6.5 and 5.8, the pump's sources 5.1, its switches 4.0, the op-amps 0.1-0.8. The PFD's two flops, reset NAND and five drivers, the ref flop and the divider's retime flop are now the kit cells' devices at m = 4 (each device's mismatch halved; the input buffers unchanged, so REF's and A3B's loads stay equal, F11) (`ip/pfd.spice`, `ip/divider.spice`, `docs/notes/pfdcp-three-sigma.md`) | `signoff sim` of the pfdcp bench, 520 runs (002000a): static_phase_error_3sigma worst +40.2 ps (ss, 1.14 V, 27 C; +73.7 before), static_phase_error worst 22.9 ps; the split at that point after the change: flops and NAND 7.7 ps; CI: see the README's results table | met |
 
 ## Second review

@@ -188,3 +188,63 @@ benches alone still need more than the 500 CPU-minutes.
 The final commit of that session, 8af5f75 (the same build and documents), with nothing running
 beside it: 51.8 minutes, 397.3 CPU-minutes, 404.8 run-minutes, every run under half its time-out,
 the same verdicts.
+
+## Fourth round (2026-12-23: the budget of the flow, pump and RLG_EN issue)
+The issue asks `.ci/run` within 60 minutes and 450 CPU-minutes on a machine as fast as the one
+that ran 049b8d6 in 51.8 minutes (397.3 CPU-minutes for 8af5f75, the same work). The issue added
+the pump's three-sigma row (375 runs), its warm-up periods, two project rows and the flow.
+
+**What the runs showed.** Clean-clone runs on this machine, each with nothing beside it:
+
+| run | wall minutes | CPU-minutes (user) | run-minutes | loop | pfdcp | ring | startup | dcc | flow |
+|---|---|---|---|---|---|---|---|---|---|
+| ce80bc1 (fit stopped early at four corners) | 59.8 | 419.3 | 429.1 | 148.2 | 71.4 | 69.6 | 24.7 | 27.8 | 11.0 |
+| 49fd3f9, CI at the previous stop | 70.3 | 496.5 | 507.8 | 144.7 | 85.9 | 87.4 | 31.5 | 32.9 | 13.1 |
+| 49fd3f9, this session, 04:23-05:46 | 82.9 | 548.6 | 566.5 | 161.3 | 98.3 | 79.2 | 40.3 | 37.0 | 18.2 |
+| 583e4f4 (this round's cuts), 06:43-07:57 | 74.2 | 555.5 | 564.9 | 198.4 | 77.0 | 84.4 | 25.1 | 29.5 | 9.0 |
+
+The second and third are the same commit, and pfdcp, ring, startup and dcc did not change from the
+first: the same runs cost up to 60 % more from one run to the next (startup 24.7 to 40.3), and in the
+last run the loop's ngspice took 34.3-42.8 CPU-minutes a corner against 27.8-35.0 in the morning, for
+the same figures to every printed digit. The machine's speed is not one figure, as the third round
+found. The last run (583e4f4) passed (EXIT 0, SIGNOFF OPEN) and is over the budget on both counts.
+
+**Where the wall time goes.** signoff hands out the runs in the order in which the benches' figures
+first appear among the rows, the locked file's first: spur, loop, fit, ring, pfdcp, dcc, logic,
+flow, wingen, vcbuf, startup (read off the run folders' creation times in the run of 49fd3f9: spur,
+loop and two fits at 04:24, the ring 04:51-05:03, pfdcp 05:04-05:23, dcc 05:18-05:22, logic and
+flow 05:22:47, wingen and vcbuf 05:23, startup 05:25-05:30). The flow, one run of 13-18 minutes,
+therefore starts only after all 645 pump and dcc runs, and ended the spec group alone (05:31-05:41);
+the faults follow it (208 s).
+
+**What was done.**
+- The flow's routing (92acdd8, docs/notes/flow.md): global routing 63 to 19-36 s, detailed routing
+  478 to 185-268 s; the kit's DRC deck, now its largest part (about 7 minutes), runs unchanged.
+- The pump fault's target is a row of three runs (static_phase_error_hot_ff: ff, 1.26 V, 125 C,
+  samples 1-3, the three-sigma row's own runs) in place of static_phase_error_hot's 20 (6.6
+  run-minutes after the spec group in the run of 49fd3f9). In the fault's own run (`signoff run --only
+  faults`, 2026-12-23; the command was stopped by its time-out before the group's verdict) all
+  three printed 9999; the clean-clone CI run of 583e4f4 caught it (the faults group 5 of 6 in 45 s,
+  ring_reset_never_holds pending).
+
+**Tried, not taken.**
+- KLU in the whole-core deck (the loop and spur benches). The same 100 ns of the loop deck at tt
+  (the run of 49fd3f9's deck, RST released at 5 ns, `tran 10p 100n 0 50p`), Sparse and KLU side by
+  side on an otherwise idle machine: 124.3 s and 121.5 s of analysis (-2.3 %; factor time 8.6 and
+  4.4 s, 13,421 and 13,560 Newton iterations, a1's 20th edge 55.8777 and 55.8808 ns). The five
+  loop corners with KLU (signoff sim, 2026-12-23, on a machine loaded by other runs) all locked, their
+  figures moved by up to 7 ps (peak PFD error at tt 32.5 to 39.4 ps) and the lock at tt came three
+  periods later. 2 % is within the machine's own spread and not worth the moved figures.
+- The pump deck's step control (tt, 1.2 V, 27 C, sample 1; 8.0 CPU-s, of which 7.4 s device load
+  over 7,446 Newton iterations and 1,462 time points; about 200 points a period, 100 at the rising
+  edges, 73 at the falling ones): trtol = 14, 6.5 CPU-s but spe_ps 12.65 to 14.23 ps and the up-slope
+  ratio 1.04 to 1.31; xmu = 0.4, no saving and spe_ps 14.27 ps; method = gear, 12.3 CPU-s. None taken.
+
+**What is left, for the review.** The static_phase_error row (25 samples at each corner's own
+temperature) and the three-sigma row (25 samples at -40, 27 and 125 C) run the same decks at tt,
+sf and fs at 27 C, ss_hot at 125 C and ff_cold at -40 C: equal seeds, and every printed figure equal
+(compared: tt sample 1, ss_hot sample 3, ff_cold sample 7). signoff names them apart (tt_sample_1,
+tt_temp_27_sample_1) and runs both: 125 of pfdcp's 520 runs, about 20 run-minutes, that only the
+lock can save (the worst-sample row judged on the three-sigma row's own runs). The other levers
+are those of "The budget's arithmetic" above: a whole core with fewer transistors, one bench for
+the ring's two tuning sweeps, the locked sample counts.

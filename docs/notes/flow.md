@@ -187,3 +187,7 @@ DRC 415 s (main tables 103 s, extra rules 308 s), density 14 s, LVS 48 s; wall 1
 setup_slack_fast_ns 1.576, hold_slack_slow_ns 0.11, drc_errors 0, density_errors 8, equiv_fail 0,
 lvs_mismatch 0, core_area_um2 84943, cell_count 2444, rlg_en_setup_ns 7.284, rlg_en_hold_ns
 9.087; rows flow_setup, flow_hold, flow_drc, flow_equiv and flow_lvs met.
+In the clean-clone CI run of 583e4f4 (2026-12-23, setting E) the bench took 9.0 wall minutes
+(18.2 in that of 49fd3f9 before it), within the issue's 10 minutes of CI time; the pending row
+flow_time is removed. The same bench took 13.5-14.9 minutes on the loaded machine above, so the
+figure follows the machine's load.
