@@ -329,10 +329,11 @@ CPU time against 1.13. The run of 87cce7e (the same machine, 2026-12-21, afterno
 105 or 130 minutes.
 
 Time-outs (`signoff/pukar.toml`, `signoff/rlg_core.toml`, the loop's and spur's own pipes), each
-within CI's 120 minutes and at least twice the longest run of the clean-clone CI run of 49fd3f9
-(2026-12-23), the slowest of this session's: loop and spur 110 (their pipes 105; the longest loop
-run 35.7 minutes, ff_cold, the spur 33.0), fit 120 (16.1), ring 40 (6.0), flow 40 (18.2), wingen 12
-(3.7), startup 8 (2.1), pfdcp, dcc, vcbuf and logic 5 (0.3, 0.4, 0.1, 0.9), rlg_core's run 6 (0.9).
+within CI's 120 minutes and at least twice the longest run of this session's two clean-clone CI runs
+(49fd3f9 and 583e4f4, 2026-12-23; the longer of the two in brackets): loop and spur 110 (their pipes
+105; loop 43.5 minutes, ff_cold, and spur 41.4, both 583e4f4), fit 120 (22.1), ring 40 (7.3), flow 40
+(18.2, 49fd3f9), wingen 12 (3.7), startup 8 (2.1), pfdcp, dcc, vcbuf and logic 5 (0.3, 0.4, 0.1,
+0.9), rlg_core's run 6 (0.9).
 
 What was cut (before-and-after runs at one point in the notes; the rule: every figure the bench
 prints equal to all its printed digits there, the sequence, checks and the kit's steps unchanged):

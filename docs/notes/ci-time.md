@@ -194,7 +194,8 @@ The issue asks `.ci/run` within 60 minutes and 450 CPU-minutes on a machine as f
 that ran 049b8d6 in 51.8 minutes (397.3 CPU-minutes for 8af5f75, the same work). The issue added
 the pump's three-sigma row (375 runs), its warm-up periods, two project rows and the flow.
 
-**What the runs showed.** Clean-clone runs on this machine, each with nothing beside it:
+**What the runs showed.** Clean-clone runs on this machine, each with nothing beside it but, in the
+morning run of 49fd3f9, a few single pump and loop decks run by hand (about 2 CPU-minutes):
 
 | run | wall minutes | CPU-minutes (user) | run-minutes | loop | pfdcp | ring | startup | dcc | flow |
 |---|---|---|---|---|---|---|---|---|---|

@@ -156,6 +156,7 @@ settled = 0, spur_dbc nan, the bench exits 1 (the unjudged record -44.8 dBc at C
 -47.4). Between the two runs only the fit bench's pump deck changed (41653ae: its flops start reset),
 and the spur bench's preset takes the pump's zero-charge point from that deck (pump_offset_ps 12.45
 in this run); ce80bc1's run folder is gone, so the two presets were not compared figure by figure.
-The block means span 5.6 ps here; the record's slope read -0.32 ps/us in
-the one run and +2.07 ps/us in the other, so "still to move" read 1.80 ps and 11.55 ps. The check stays as it is (no gate is eased); the row is pending again until the estimator's
-own noise is shown below half the tolerance (the issue on the step agreement and the spur, part 2).
+The block means span 5.6 ps here; the record's slope read -0.32 ps/us in the one run and +2.07
+ps/us in the other, so "still to move" read 1.80 ps and 11.55 ps. The check stays as it is (no gate
+is eased); the row is pending again until the estimator's own noise is shown below half the
+tolerance (the issue on the step agreement and the spur, part 2).
