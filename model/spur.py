@@ -2,9 +2,10 @@
 (`python3 model/run.py spur`; figure spur.spur_dbc, row `spur` of the locked limits).
 
 At the corner that signoff sets, in one continuous transient of the whole core (ip/pukar_core.spice,
-the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (2.3 us, the PUKAR architecture's
-Simulation budget), started at the point where the realigned loop rests, so that the record needs no
-acquisition before it and does not restart the realignment-on slow mode (the design review, D12):
+the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (2.8 us, the Budget of the issue on
+the step agreement and the spur), started at the point where the realigned loop rests, so that the
+record needs no acquisition before it and does not restart the realignment-on slow mode (the design
+review, D12), and corrected once, inside the same transient, by the drift that its first pass shows:
 
   blocks         measured in this command at the corner's process, supply and temperature, with the
                  fit bench's decks (model/fit.py, Bench): the ring alone (Bench.ring_at: rlg_core from
@@ -39,8 +40,9 @@ acquisition before it and does not restart the realignment-on slow mode (the des
                  (its record's mean VCTRL, PFD error and pull at a1: k = f_core / f_alone with
                  f_core = N fref / (1 - s fref), and r = s / beta + delta_m, delta_m the A3B after
                  REFD of the record's mean PFD error); the point from the blocks alone is printed
-                 beside it (vctrl_blocks_v). Neither enters the judgement: a point off the rest gives
-                 a record that does not settle, and the row fails.
+                 beside it (vctrl_blocks_v). IN_CORE's dv then moves the preset by what a named run's
+                 record showed still to move (the calibration from a record). None of it enters the
+                 judgement: a point off the rest gives a record that does not settle, and the row fails.
   start          the operating point with the ring held by RST, PRESET low, VCTRL and the filter's C1
                  node at VCTRL_s by .ic (the operating point only: no source holds them once the
                  transient starts), the divider at its rest state (the loop bench's divider_rest); RST
@@ -53,23 +55,40 @@ acquisition before it and does not restart the realignment-on slow mode (the des
                  the loop bench) ends at N fref with the PFD error at the geared pump's balance, a
                  point the realigned loop leaves again along its slow mode (tau about 5 us), which is
                  what kept the record of the earlier deck from settling (docs/notes/spur-bench.md).
+  second cal.    a first pass with realignment on, to CAL_SETTLE periods before the record: the
+                 per-period means of C1's node over it, less the CAL_SKIP periods after RLG_EN (the
+                 realignment's fast mode), give its drift b and b's standard error (`drift`, below); the
+                 slow mode's tail x_rest + A exp(-t/tau) rests at x_rest = x_end + b tau (x_end the
+                 fitted line at the pass's end). Where |b| exceeds CAL_RESOLVE of its standard errors,
+                 the bench's own switch (1 Ohm, open at 1 TOhm) ties C1's node to x_rest for CAL_HOLD,
+                 as the lpf's preset gates tie it to VCSET in the product; a drift that the pass does
+                 not resolve moves nothing.
   record         the transient runs on to T_BUDGET; the last RECORD reference periods are recorded,
                  at least MIN_ON periods after RLG_EN rose. The loop bench's judgement (judge_loop,
                  without its realignment-off condition) over them gives locked (exactly one window a
                  period, |PFD error| <= 100 ps, the ring at N fref within 0.1 %), the PFD error and the
                  ring's pre-realignment error at a1.
   settling       the mean PFD error over successive 20-period blocks: those of the record, and the
-                 whole ones between RLG_EN and the record (for information). The record is settled
-                 when (1) each of its blocks lies within tol of the record's mean PFD error, and (2)
-                 the error's least-squares trend over the record, read as the tail of the
-                 realignment-on loop's slow mode, has at most tol still to move: |slope| tau <= tol,
-                 tau from the linear model (slow_tau) at the measured Kvco (at VCTRL_s), Icp, R1 and
-                 C1 and BETA_RING's beta; tol = max(SETTLE_ABS, SETTLE_REL |mean|), about 1 dB of a
-                 spur set by the mean error (the architecture's dt). The slow mode is the design
-                 review's D12: with realignment on the loop settles with tau of about 5 us, so an error
-                 left at the start moves the mean PFD error through the record; (1) alone passes a
-                 tail that (2) catches. For information, the record's mean less the pump's
-                 zero-charge point (settle_gap_ps) is what the slow mode would still have to move.
+                 whole ones between RLG_EN and the record (for information); and the slow mode where
+                 it lives, in C1's node, its state. The record is settled when (1) each of its blocks
+                 lies within tol of the record's mean PFD error, (2) what the slow mode still has to
+                 move, |b| tau T Kvco / (f0 beta) (b the least-squares slope of C1's per-period means
+                 over the record; a volt of C1's node moves the realigned loop's rest by T Kvco /
+                 (f0 beta) of PFD error, pfd_gain), is at most tol (settle_rest_ps), and (3) the
+                 estimator's own noise, b's standard error times the same tau T Kvco / (f0 beta)
+                 (settle_noise_ps), is at most tol / 2: a record on which the estimator cannot resolve
+                 its tolerance is not settled. b's standard error takes C1's per-period means as a
+                 random walk about their trend (C1 integrates the pump's charge a period, which the
+                 PFD error's own scatter sets; `drift`). tau from the linear model (slow_tau) at the
+                 measured Kvco, Icp, R1 and C1 and BETA_RING's beta; tol = max(SETTLE_ABS, SETTLE_REL
+                 |mean|), about 1 dB of a spur set by the mean error (the architecture's dt). The slow
+                 mode is the design review's D12: with realignment on the loop settles with tau of
+                 about 5 us, so an error left at the start moves the mean PFD error through the
+                 record; (1) alone passes a tail that (2) catches. The PFD error's own slope over the
+                 record (settle_pfd_slope_ps_us) is printed for information only: its scatter of
+                 several ps a period gives it a noise above the tolerance (docs/notes/spur-bench.md).
+                 For information, the record's mean less the pump's zero-charge point
+                 (settle_gap_ps).
   spur           the rising edges of CLK_ADC (the output pin, after the corrector and the output
                  buffer) in the record: exactly RECORD x N of them, each interval within 20 % of the
                  mean period, else the edge train is broken. Their times less a fitted straight line
@@ -82,6 +101,10 @@ acquisition before it and does not restart the realignment-on slow mode (the des
                  A sawtooth phase error of peak-to-peak beta dt (a realigned ring whose edge is pulled
                  by beta dt every period) gives |c_1| = beta dt / pi, so this is the architecture's
                  20 log10(beta f0 dt).
+  per-edge       each of the N CLK_ADC rising edges of a reference period, its mean deviation from the
+                 record's uniform grid (edge_dev_ps_0 .. edge_dev_ps_{N-1}), and the spur that pattern
+                 predicts, its fundamental 20 log10(pi f0 |p_1|) (edge_spur_dbc), printed beside
+                 spur_dbc: the same line read from the folded pattern.
   prediction     spur_pred_dbc = 20 log10(beta f0 |dt|), dt the mean PFD error over the record (the
                  PFD's lock offset, the architecture's dt of "spur and offsets"); spur_pred_a1_dbc
                  the same from the ring's pre-realignment error at a1 as the loop bench prints it
@@ -90,11 +113,13 @@ acquisition before it and does not restart the realignment-on slow mode (the des
                  a1 edge's mean move at a window (a1_shift_ps: beta dt as it happens, no beta taken);
                  spur_pull_pred_dbc = 20 log10(f0 |s|) from the settled point's s.
 
-It prints, as `name = number`: the blocks and the settled point, the start's times, the settling
-blocks and the test, the loop bench's figures over the record, the spur and its harmonics at CLK_ADC
-(and at the ring's tap A1, for information), the prediction, and the CPU minutes (ngspice's, and the
-bench's own Python). spur_dbc is nan, and the bench exits non-zero, when the record is not locked,
-the mean PFD error has not settled, or an edge of CLK_ADC is missing: the row fails.
+It prints, as `name = number`: the blocks and the settled point, the start's times, the second
+calibration, the settling blocks and the test (with the estimator's own noise beside its tolerance),
+the loop bench's figures over the record, the spur and its harmonics at CLK_ADC with the per-edge
+pattern (and at the ring's tap A1, for information), the prediction, and the CPU minutes (ngspice's,
+and the bench's own Python). spur_dbc is nan, and the bench exits non-zero, when the record is not
+locked, is not shown settled (including a record whose estimator's noise is above half its tolerance,
+or one without C1's waveform), or an edge of CLK_ADC is missing: the row fails.
 
 While designing, PUKAR_SPUR_PERIODS=20 (say) records fewer periods and ends the transient as much
 earlier; the sign-off runs 100.
@@ -108,18 +133,27 @@ import numpy as np
 
 FREF = 50e6
 
-T_BUDGET = 2.3e-6       # whole-core transient of the spur deck (the PUKAR architecture, Simulation)
+T_BUDGET = 2.8e-6       # whole-core transient of the spur deck (the issue on the step and the spur, Budget)
 RECORD = 100            # reference periods recorded (the PUKAR architecture, Loop; D12)
 MIN_ON = 5              # periods at least between RLG_EN rising and the record
 BLOCK = 20              # periods a settling block
 SETTLE_ABS = 2e-12      # settling test: every block of the record within this of the record's mean,
 SETTLE_REL = 0.12       # or within this share of |mean| if larger (20 log10(1.12) = 1 dB of spur)
+DRIFT_LAGS = 5          # lags of the C1 node's per-period steps in their long-run variance (their
+                        # autocorrelation is gone by about 4 periods: CI run of 583e4f4, ss_hot)
+CAL_SKIP = 8            # the second calibration: periods after RLG_EN left out of its drift (the
+                        # realignment's fast mode)
+CAL_SETTLE = 5          # periods between the second calibration and the record
+CAL_HOLD = 10e-9        # the bench's switch holds C1's node at the corrected point this long
+CAL_RESOLVE = 2.0       # the second calibration moves C1's node only when its drift exceeds this many
+                        # of its own standard errors (a drift it cannot resolve would only add its noise)
 HARMONICS = 4
 EDGE_SLACK = 0.2        # an interval of CLK_ADC beyond 20 % of the mean period: a missing or extra edge
 PIECE = 0.25e-6         # the transient after RLG_EN runs in pieces of this length
 PIPE_MINUTES = 105      # the transient's time-out, inside the bench's 110 and CI's own 120 minutes (the
-                        # design review, F19): over twice the bench's longest run here (37.7 wall minutes,
-                        # CI run of 7de5642)
+                        # design review, F19): over twice the bench's longest run here (40.9 wall minutes
+                        # for 2.3 us, CI run of 583e4f4; 2.8 us scale it to about 50)
+C1_NODE = "v(xcore.xlpf.vc1)"   # the filter's C1 node: the slow mode's state
 
 # beta, the share of an a1 error that one window removes: the ring bench's figure (row realign_beta,
 # REF running at 50 MHz, the bias cell's IB) at each corner's own temperature, on the extracted
@@ -141,7 +175,13 @@ R_RING = {"tt": 11.26e-12, "ss_hot": -33.08e-12, "ff_cold": -23.33e-12, "sf": 19
 # pump's zero-charge point 19.79 ps, so A3B after REFD by 122.84 ps; beta 0.654). Used for the preset
 # only, never for spur_dbc. That run's rlg_core had neither the replica's r1 load nor CLKR (R_RING's
 # ss_hot figure was -58.3 ps then): not measured again since.
-IN_CORE = {"ss_hot": {"k": 0.998593, "r": 27.26e-12}}
+#
+# dv, the second calibration from a record (docs/notes/spur-bench.md, attempt 5): the rest of C1's
+# node that the clean-clone CI run of 583e4f4 showed at ss_hot, less that run's preset (0.62941 V from
+# this k and r): its record's C1 node (from its VCTRL through R1 and C1) fitted at the record's end,
+# 0.62828 V, plus its drift -0.555 mV/us times tau 5.58 us: 0.62518 V, so dv = -4.23 mV. Used for the
+# preset only, never for spur_dbc.
+IN_CORE = {"ss_hot": {"k": 0.998593, "r": 27.26e-12, "dv": -4.23e-3}}
 
 
 # ---------------------------------------------------------------- arithmetic (tests/test_spur.py)
@@ -202,14 +242,85 @@ def slow_tau(kvco, beta, n, icp=30e-6, r1=18e3, c1=31e-12, fref=FREF):
     return c1 * (1.0 + k * r1) / k
 
 
-def settling(times, errors, start, periods, t_on, tau, block=BLOCK):
-    """The settling check of the mean PFD error. Blocks of `block` periods: those of the record [start,
-    start + periods T) and the whole ones between t_on and start (for information). The record is
-    settled when (1) every record block lies within tol of the record's mean, and (2) the error's
-    least-squares trend over the record, were it the tail of the realignment-on loop's slow mode of
-    time constant tau, has at most tol left to move (|slope| tau <= tol); tol = max(SETTLE_ABS,
-    SETTLE_REL |mean|), about 1 dB of a spur set by the mean error. Returns a dict: blocks, before,
-    mean, dev (largest block deviation), slope (s/s), rest (|slope| tau), tol, ok."""
+def period_means(t, v, edges):
+    """The mean of v(t) (a waveform at ngspice's own time points) over each interval between
+    successive times in `edges` (trapezoidal: exact for v linear between points)."""
+    t, v, edges = (np.asarray(x, dtype=float) for x in (t, v, edges))
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    at = np.interp(edges, t, area)
+    return np.diff(at) / np.diff(edges)
+
+
+def drift(means, tref=1.0 / FREF, lags=DRIFT_LAGS):
+    """The drift of a node from its per-period means x_k (one a reference period tref): (b, se), b the
+    least-squares slope (V/s) and se its standard error. The C1 node integrates the pump's charge, so
+    about its trend the means wander as a random walk, x_k = a + b k tref + sum_{j<k} u_j: the slope
+    then errs by sum_j u_j C_j with C_j = sum_{k>j} c_k (c_k the least-squares weights of the x_k), so
+    se^2 = lrv sum_j C_j^2, lrv the long-run variance of the steps u_j less their mean (Bartlett,
+    `lags` lags, scaled by the steps' count over what the mean and the lags leave of it: without
+    that scale it reads about 5 % low on white steps). The steps' scatter here is the pump's charge a period, which the PFD error's own
+    scatter sets; a settled loop pulls C1 back only with tau (several us), so over a record of a few us
+    the random walk is the larger of the two (this se is not smaller than the truth on that account).
+    Needs at least 2 lags + 4 means; nan otherwise."""
+    x = np.asarray(means, dtype=float)
+    n = x.size
+    if n < 2 * lags + 4 or not np.all(np.isfinite(x)):
+        return float("nan"), float("nan")
+    tk = np.arange(n) * tref
+    dt = tk - tk.mean()
+    c = dt / np.sum(dt * dt)
+    b = float(np.sum(c * x))
+    big = np.cumsum(c[::-1])[::-1][1:]           # C_j, j = 0 .. n-2
+    u = np.diff(x)
+    u = u - u.mean()
+    gamma = [np.sum(u[:u.size - lag] * u[lag:]) / u.size for lag in range(lags + 1)]
+    lrv = gamma[0] + 2 * sum((1 - lag / (lags + 1)) * gamma[lag] for lag in range(1, lags + 1))
+    lrv *= u.size / (u.size - 2 * lags - 1)     # the degrees of freedom that the mean and the lags take
+    return b, float(np.sqrt(max(lrv, 0.0) * np.sum(big * big)))
+
+
+def pfd_gain(kvco, beta, n, fref=FREF):
+    """Seconds of PFD error a volt of C1's node moves the realigned loop's rest: a VCTRL dv off makes
+    the ring drift T Kvco dv / f0 over a reference period (f0 = N fref), which the window leaves at
+    1/beta of it: T Kvco / (f0 beta) (the issue on the step and the spur, part 2)."""
+    return kvco / (fref * n * fref * beta)
+
+
+def calibrated(means, tau, tref=1.0 / FREF, lags=DRIFT_LAGS):
+    """The second calibration: from the per-period means of C1's node over a first pass (the last
+    one ends at the pass's end), where the slow mode rests, x_end + b tau (x_end the fitted line at the
+    pass's end, b its slope: the tail of x_rest + A exp(-t/tau) has x_rest = x + tau dx/dt). Returns
+    (x_rest, x_end, b, se)."""
+    b, se = drift(means, tref, lags)
+    x = np.asarray(means, dtype=float)
+    x_end = float(np.mean(x) + b * tref * (x.size - 1) / 2 + b * tref / 2) if np.isfinite(b) else float("nan")
+    return x_end + b * tau, x_end, b, se
+
+
+def edge_pattern(edges, n):
+    """The per-edge pattern of an edge train spanning whole reference periods: each of the n edges of
+    a period, its mean deviation from the train's uniform grid (the fitted line) over the periods
+    (s); and the spur that pattern predicts, 20 log10(pi f0 |p_1|) with p_1 = (2/n) sum_j dev_j
+    exp(-j 2 pi j / n) its fundamental (dBc). The same line as spur_lines' c_1, read from the folded
+    pattern."""
+    err, period = timing_error(np.asarray(edges, dtype=float))
+    dev = err[:(err.size // n) * n].reshape(-1, n).mean(axis=0)
+    p1 = 2.0 / n * np.sum(dev * np.exp(-2j * np.pi * np.arange(n) / n))
+    return dev, 20.0 * np.log10(max(np.pi / period * abs(p1), 1e-30))
+
+
+def settling(times, errors, start, periods, t_on, tau, c1, gain, block=BLOCK):
+    """The settling check. Blocks of the mean PFD error, `block` periods each: those of the record
+    [start, start + periods T) and the whole ones between t_on and start (for information). c1 = (t,
+    v) is the waveform of C1's node (the slow mode's state) and gain the seconds of PFD error a volt of
+    it moves the rest (pfd_gain). The record is settled when (1) every record block lies within tol of
+    the record's mean, (2) what the slow mode still has to move, |b| tau gain (b the drift of C1's
+    per-period means over the record, `drift`), is at most tol, and (3) the estimator's own noise, se
+    tau gain, is at most tol / 2: a record on which the estimator cannot resolve tol is not settled.
+    tol = max(SETTLE_ABS, SETTLE_REL |mean|), about 1 dB of a spur set by the mean error. The PFD
+    error's own slope over the record is returned for information. Returns a dict: blocks, before,
+    mean, dev (largest block deviation), slope (the PFD error's, s/s), drift (V/s), drift_se, rest and
+    noise (s of PFD error), tol, ok."""
     tref = 1.0 / FREF
     times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
 
@@ -231,10 +342,17 @@ def settling(times, errors, start, periods, t_on, tau, block=BLOCK):
     slope = float(np.polyfit(times[sel], errors[sel], 1)[0]) if np.count_nonzero(sel) >= periods // 2 else nan
     dev = max((abs(x - mean) for x in rec), default=nan)
     tol = max(SETTLE_ABS, SETTLE_REL * abs(mean)) if np.isfinite(mean) else nan
-    rest = abs(slope) * tau
-    ok = bool(rec) and bool(np.all(np.isfinite(rec))) and dev <= tol and rest <= tol
-    return {"blocks": rec, "before": before, "mean": mean, "dev": dev, "slope": slope, "rest": rest,
-            "tol": tol, "ok": ok}
+    t1, v1 = (np.asarray(x, dtype=float) for x in c1)
+    grid = start + np.arange(periods + 1) * tref
+    if t1.size > 1 and t1[0] <= grid[0] and t1[-1] >= grid[-1] - tref * 1e-3:
+        v_drift, v_se = drift(period_means(t1, v1, np.minimum(grid, t1[-1])), tref)
+    else:
+        v_drift, v_se = nan, nan
+    rest, noise = abs(v_drift) * tau * gain, v_se * tau * gain
+    ok = (bool(rec) and bool(np.all(np.isfinite(rec))) and bool(np.isfinite(rest) and np.isfinite(noise))
+          and dev <= tol and rest <= tol and noise <= tol / 2)
+    return {"blocks": rec, "before": before, "mean": mean, "dev": dev, "slope": slope, "drift": v_drift,
+            "drift_se": v_se, "rest": rest, "noise": noise, "tol": tol, "ok": ok}
 
 
 # ---------------------------------------------------------------- the bench
@@ -271,19 +389,20 @@ def settled_point(corner, n, temp, failure):
     curve = {share * corner.vdd: bench.ring[temp][(band, share)]["f"] for share in CURVE}
     # from the blocks alone, and with the core's own k and r where IN_CORE holds the corner
     f_b, s_b = settled_frequency(n, beta, R_RING[corner.name], delta)
-    cal = IN_CORE.get(corner.name, {"k": 1.0, "r": R_RING[corner.name]})
-    k, r = cal["k"], cal["r"]
+    cal = IN_CORE.get(corner.name, {"k": 1.0, "r": R_RING[corner.name], "dv": 0.0})
+    k, r, dv = cal["k"], cal["r"], cal["dv"]
     f_s, s = settled_frequency(n, beta, r, delta)
     try:
         v_blocks, _ = curve_gain(curve, f_b)
-        v_set, kvco = curve_gain(curve, f_s / k)
+        v_kr, kvco = curve_gain(curve, f_s / k)      # Kvco at k and r's point: dv moves it by < 0.1 %
+        v_set = v_kr + dv
     except ValueError as error:
         raise failure(f"settled point: band {band}: {error}") from None
     return {"band": band, "v_ring": v_ring, "kvco_ring": kvco_ring, "ring_cpu": ring_cpu,
             "icp": pump["icp"], "t_zero": pump["offset"], "t_up": pump["t_up"], "t_dn": pump["t_dn"],
             "t_retime": t_retime, "delta": delta, "pfd_zero": pump["offset"] + pump["t_dn"] - pump["t_up"],
             "r1": lpf["r1"], "c1": lpf["c1"], "beta": beta, "r": r, "s": s, "f_s": f_s,
-            "v_set": v_set, "kvco": kvco, "k": k, "r_ring": R_RING[corner.name], "s_blocks": s_b,
+            "v_set": v_set, "v_kr": v_kr, "dv": dv, "kvco": kvco, "k": k, "r_ring": R_RING[corner.name], "s_blocks": s_b,
             "v_blocks": v_blocks, "in_core": int(corner.name in IN_CORE)}
 
 
@@ -298,6 +417,7 @@ def spur(corner, n, run, periods=RECORD):
     pt = settled_point(corner, n, temp, BenchError)
     v_set = pt["v_set"]
     tau = slow_tau(pt["kvco"], pt["beta"], n, icp=pt["icp"], r1=pt["r1"], c1=pt["c1"])
+    gain = pfd_gain(pt["kvco"], pt["beta"], n)
     print(f"n = {n}")
     print(f"band = {pt['band']}")
     print(f"vctrl_ring_v = {pt['v_ring']:.5f}")
@@ -319,8 +439,11 @@ def spur(corner, n, run, periods=RECORD):
     print(f"replica_offset_ps = {pt['r'] * 1e12:.2f}")
     print(f"pull_pred_ps = {pt['s'] * 1e12:.3f}")
     print(f"f_settled_mhz = {pt['f_s'] / 1e6:.4f}")
+    print(f"vctrl_kr_v = {pt['v_kr']:.5f}")
+    print(f"preset_dv_mv = {pt['dv'] * 1e3:.3f}")
     print(f"vctrl_preset_v = {v_set:.5f}")
     print(f"kvco_mhz_v = {pt['kvco'] / 1e6:.3f}")
+    print(f"c1_gain_ps_mv = {gain * 1e12 * 1e-3:.4f}")
     print(f"blocks_cpu_min = {cpu_minutes()[0]:.2f}")
 
     nsel = n - 7
@@ -332,7 +455,12 @@ def spur(corner, n, run, periods=RECORD):
     # VCTRL and the filter's C1 node at the settled point for the operating point (PRESET low, pump off:
     # nothing else drives them once the transient starts)
     body += f".ic v(xcore.vctrl)={v_set:.5f} v(xcore.xlpf.vc1)={v_set:.5f}\n"
-    pipe = run.Pipe(corner, "spur", body, run.LOOP_SAVES + ["v(clk_adc)"], t_end, "10p", "50p", minutes=PIPE_MINUTES)
+    # the second calibration's switch: the bench's own, open (1 TOhm) but for CAL_HOLD, when it ties the
+    # C1 node to vcal through 1 Ohm (the node's 34 pF then follows within 0.1 ns)
+    body += (f"vcal vcal 0 {v_set:.5f}\nvcalon calon 0 0\nscal xcore.xlpf.vc1 vcal calon 0 swcal\n"
+             ".model swcal sw(vt=0.5 vh=0.1 ron=1 roff=1e12)\n")
+    pipe = run.Pipe(corner, "spur", body, run.LOOP_SAVES + ["v(clk_adc)", C1_NODE], t_end, "10p", "50p",
+                    minutes=PIPE_MINUTES)
     try:
         pipe.alter(vpre=0)
         # 1. RST released once the bias has settled
@@ -364,7 +492,29 @@ def spur(corner, n, run, periods=RECORD):
         if t_end - periods * tref < t_on + MIN_ON * tref:
             raise BenchError(f"the record ({periods} periods to {t_end * 1e6:.3f} us) would begin less than "
                              f"{MIN_ON} periods after RLG_EN rose at {t_on * 1e6:.3f} us")
-        # 4. on to the end of the budget in pieces of PIECE (each piece's file shows the run's progress):
+        # 4. the second calibration: a first pass with realignment on to t_cal; from the drift of C1's
+        #    per-period means after the fast mode, where the slow mode rests (calibrated); the bench's
+        #    switch ties C1's node there for CAL_HOLD; CAL_SETTLE periods later the record begins
+        t_cal = t_end - periods * tref - CAL_SETTLE * tref
+        n_cal = int(np.floor((t_cal - t_on) / tref)) - CAL_SKIP
+        if n_cal < 2 * DRIFT_LAGS + 4:
+            raise BenchError(f"the second calibration would have {n_cal} periods of drift, not {2 * DRIFT_LAGS + 4}")
+        while pipe.now < t_cal - PIECE - 1e-12:
+            pipe.run_to(pipe.now + PIECE, read=["v(rlg_en)"])
+        first = pipe.run_to(t_cal, read=[C1_NODE])
+        t_cal = pipe.now
+        grid = t_cal - np.arange(n_cal, -1, -1) * tref
+        x_rest, x_end, b_cal, se_cal = calibrated(period_means(first["time"], first[C1_NODE], grid), tau)
+        if not np.isfinite(x_rest):
+            raise BenchError("the second calibration: no drift of C1's node")
+        moved = abs(b_cal) > CAL_RESOLVE * se_cal
+        t_cal_off = t_cal
+        if moved:
+            pipe.alter(vcal=x_rest, vcalon=vdd)
+            pipe.run_to(t_cal + CAL_HOLD, read=["v(rlg_en)"])
+            pipe.alter(vcalon=0)
+            t_cal_off = pipe.now
+        # 5. on to the end of the budget in pieces of PIECE (each piece's file shows the run's progress):
         #    the record is its last `periods` periods
         while pipe.now < t_end - 1e-12:
             t_next = min(pipe.now + PIECE, t_end)
@@ -374,7 +524,17 @@ def spur(corner, n, run, periods=RECORD):
         pipe.close()
     print(f"ngspice_cpu_min = {cpu_minutes()[0]:.2f}")
     print(f"t_align_us = {t_align * 1e6:.4f}")
-    why = judge_spur(run, wave, vdd, n, periods, pt["beta"], tau, t_rel, t_on, pt["pfd_zero"], pt["s"],
+    print(f"cal_t_us = {t_cal * 1e6:.4f}")
+    print(f"cal_off_t_us = {t_cal_off * 1e6:.4f}")
+    print(f"cal_periods = {n_cal}")
+    print(f"cal_c1_end_v = {x_end:.6f}")
+    print(f"cal_drift_mv_us = {b_cal * 1e-3:.5f}")
+    print(f"cal_drift_se_mv_us = {se_cal * 1e-3:.5f}")
+    print(f"cal_c1_rest_v = {x_rest:.6f}")
+    print(f"cal_move_mv = {(x_rest - x_end) * 1e3:.4f}")
+    print(f"cal_moved = {int(moved)}")
+    print(f"cal_noise_mv = {se_cal * tau * 1e3:.4f}")
+    why = judge_spur(run, wave, vdd, n, periods, pt["beta"], tau, gain, t_rel, t_on, pt["pfd_zero"], pt["s"],
                      corner.dir / "spur.png", f"PUKAR spur bench, {corner.name}, N = {n}, band {pt['band']}")
     kids, own = cpu_minutes()
     print(f"bench_cpu_min = {kids + own:.2f}")
@@ -382,11 +542,11 @@ def spur(corner, n, run, periods=RECORD):
         raise BenchError("spur not judged: " + "; ".join(why))
 
 
-def judge_spur(run, wave, vdd, n, periods, beta, tau, t_rel, t_on, pfd_zero=None, pull_pred=None, plot=None,
-               title=""):
+def judge_spur(run, wave, vdd, n, periods, beta, tau, gain, t_rel, t_on, pfd_zero=None, pull_pred=None,
+               plot=None, title=""):
     """Print the spur bench's figures from its waveform (the last `periods` reference periods are the
     record; RLG_EN rose at t_on, from the aligned restart at t_rel; tau is the slow mode's time
-    constant, pfd_zero the pump's zero-charge point as a PFD error and pull_pred the settled point's s,
+    constant and gain the PFD error a volt of C1's node moves the rest (pfd_gain), pfd_zero the pump's zero-charge point as a PFD error and pull_pred the settled point's s,
     both for information); return the reasons why spur_dbc is not judged (empty when it is)."""
     crossings, pfd_errors = run.crossings, run.pfd_errors
     tref, f0 = 1.0 / FREF, n * FREF
@@ -413,24 +573,31 @@ def judge_spur(run, wave, vdd, n, periods, beta, tau, t_rel, t_on, pfd_zero=None
     elif not figures["locked"]:
         why.append("the record is not locked (judge_loop)")
     # settling
-    check = settling(times, errors, start, periods, (t_on or t_stop) + MIN_ON * tref, tau)
+    c1 = (wave["time"], wave[C1_NODE]) if C1_NODE in wave else ([], [])
+    check = settling(times, errors, start, periods, (t_on or t_stop) + MIN_ON * tref, tau, c1, gain)
     for k, value in enumerate(check["before"], 1):
         print(f"settle_before{k}_ps = {value * 1e12:.3f}")
     for k, value in enumerate(check["blocks"], 1):
         print(f"settle_block{k}_ps = {value * 1e12:.3f}")
     print(f"settle_mean_ps = {check['mean'] * 1e12:.3f}")
     print(f"settle_dev_ps = {check['dev'] * 1e12:.3f}")
-    print(f"settle_slope_ps_us = {check['slope'] * 1e6:.3f}")
+    print(f"settle_pfd_slope_ps_us = {check['slope'] * 1e6:.3f}")
+    print(f"settle_c1_drift_mv_us = {check['drift'] * 1e-3:.5f}")
+    print(f"settle_c1_drift_se_mv_us = {check['drift_se'] * 1e-3:.5f}")
     print(f"settle_tau_us = {tau * 1e6:.3f}")
     print(f"settle_rest_ps = {check['rest'] * 1e12:.3f}")
+    print(f"settle_noise_ps = {check['noise'] * 1e12:.3f}")
     print(f"settle_tol_ps = {check['tol'] * 1e12:.3f}")
     if pfd_zero is not None:
         print(f"settle_gap_ps = {(check['mean'] - pfd_zero) * 1e12:.3f}")
     print(f"settled = {int(check['ok'])}")
-    if not check["ok"]:
-        why.append(f"the mean PFD error has not settled: blocks within {check['dev'] * 1e12:.2f} ps of the "
-                   f"record's mean, {check['rest'] * 1e12:.2f} ps still to move at tau {tau * 1e6:.2f} us, "
-                   f"against {check['tol'] * 1e12:.2f} ps")
+    if C1_NODE not in wave:
+        why.append(f"no waveform of C1's node ({C1_NODE}): the settling check cannot run")
+    elif not check["ok"]:
+        why.append(f"the record is not shown settled: blocks within {check['dev'] * 1e12:.2f} ps of the "
+                   f"record's mean, {check['rest'] * 1e12:.2f} ps still to move (C1's drift at tau "
+                   f"{tau * 1e6:.2f} us) with the estimator's own noise {check['noise'] * 1e12:.2f} ps, against "
+                   f"{check['tol'] * 1e12:.2f} ps (noise at most {check['tol'] * 1e12 / 2:.2f} ps)")
     # the spur at the pin, and at the ring's tap A1 for information
     t = wave["time"]
     level = None
@@ -445,6 +612,12 @@ def judge_spur(run, wave, vdd, n, periods, beta, tau, t_rel, t_on, pfd_zero=None
             if h > 1:
                 print(f"spur_h{h}_dbc = {dbc:.3f}")
         level = lines[1][1]
+        # the per-edge pattern: each CLK_ADC edge of a reference period, its mean deviation from the
+        # record's uniform grid, and the spur that pattern predicts
+        dev, pattern_dbc = edge_pattern(pin, n)
+        for j, value in enumerate(dev):
+            print(f"edge_dev_ps_{j} = {value * 1e12:.3f}")
+        print(f"edge_spur_dbc = {pattern_dbc:.3f}")
         # the spur of each settling block, for information: a loop still settling shows it moving
         for k in range(periods // BLOCK):
             part = pin[k * BLOCK * n:(k + 1) * BLOCK * n]
@@ -480,8 +653,11 @@ def plot_spur(wave, pfd, t_rel, t_on, start, pin, n, path, title, pfd_zero=None)
     import matplotlib.pyplot as plt
     fig, axes = plt.subplots(3, 1, figsize=(7, 6.5))
     t = wave["time"] * 1e6
-    axes[0].plot(t, wave["v(xcore.vctrl)"], lw=0.8)
-    axes[0].set_ylabel("VCTRL (V)")
+    axes[0].plot(t, wave["v(xcore.vctrl)"], lw=0.8, label="VCTRL")
+    if C1_NODE in wave:
+        axes[0].plot(t, wave[C1_NODE], lw=0.8, label="C1 node")
+        axes[0].legend(fontsize=6, loc="upper right")
+    axes[0].set_ylabel("VCTRL, C1 node (V)")
     axes[1].plot(pfd[0] * 1e6, pfd[1] * 1e12, ".", ms=2)
     axes[1].set_ylabel("PFD error (ps)")
     axes[1].set_ylim(-150, 150)

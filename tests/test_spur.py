@@ -1,5 +1,6 @@
 """The spur bench's extraction (model/spur.py) on synthetic edge trains with a known periodic error,
-and its edge-count and settling judgements."""
+its edge-count and settling judgements, the C1 node's drift and its noise, the second calibration and
+the per-edge pattern."""
 
 import sys
 from pathlib import Path
@@ -10,7 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.rpll import spur_dbc as spur_budget  # noqa: E402
 from model.rpll import Rpll  # noqa: E402
-from model.spur import EdgeError, record_edges, settled_frequency, settling, slow_tau, spur_lines  # noqa: E402
+from model.spur import (C1_NODE, EdgeError, calibrated, drift, edge_pattern, period_means, pfd_gain,  # noqa: E402
+                        record_edges, settled_frequency, settling, slow_tau, spur_lines)
 
 FREF, N = 50e6, 8
 F0 = N * FREF
@@ -114,26 +116,126 @@ def test_slow_tau_follows_the_measured_icp_and_c1():
 
 
 TAU = 6e-6
+GAIN = pfd_gain(100e6, 0.8, N)      # 6.25 ps of PFD error a mV of C1's node
+V1 = 0.6                            # C1's node
 
 
-def test_settling_passes_a_flat_error_and_fails_a_drifting_one():
+def c1_wave(t0, t1, level):
+    """C1's node at ngspice-like uneven time points from t0 to t1: level(t) in volts."""
+    t = np.cumsum(np.r_[t0, np.random.default_rng(3).uniform(5e-12, 60e-12, int((t1 - t0) / 30e-12) + 10)])
+    t = t[t <= t1]
+    return t, level(t)
+
+
+def test_period_means_integrate_the_waveform():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 2.0, 0.0])
+    assert np.allclose(period_means(t, v, [0.0, 2.0, 4.0]), [1.5, 1.5])
+    t, v = c1_wave(0.0, 1e-6, lambda t: V1 + 1e3 * t)        # 1 mV/us: each mean is the line at the middle
+    edges = 0.1e-6 + np.arange(11) / FREF
+    assert np.allclose(period_means(t, v, edges), V1 + 1e3 * (edges[:-1] + 0.5 / FREF), atol=1e-12)
+
+
+def test_pfd_gain_is_the_realigned_rings_rest():
+    # a VCTRL dv off makes the ring drift T Kvco dv / f0 a reference period; the window removes beta
+    # of the error before it: the error rests at that drift over beta
+    kvco, beta, dv = 100.386e6, 0.646, 1e-3
+    assert pfd_gain(kvco, beta, N) * dv == pytest.approx(7.7698e-12, rel=1e-4)
+    e = 0.0
+    for _ in range(100):
+        e = (1 - beta) * e + (1 / FREF) * kvco * dv / F0
+    assert e == pytest.approx(pfd_gain(kvco, beta, N) * dv, rel=1e-9)
+
+
+def test_drift_reads_a_line_and_its_noise_is_the_random_walks():
+    tref = 1 / FREF
+    k = np.arange(100)
+    b, se = drift(V1 + 0.3e3 * k * tref)
+    assert b == pytest.approx(0.3e3, rel=1e-9) and se == pytest.approx(0.0, abs=1e-9)
+    # C1's means as a random walk about a line: white steps, then steps correlated over a few
+    # periods (a moving average, as the pump's charge a period is): the printed se is the scatter of
+    # the slope over many records, within 15 %
+    rng = np.random.default_rng(7)
+    for taps in ([1.0], [1.0, 0.8, 0.5, 0.2]):
+        slopes, ses = [], []
+        for _ in range(400):
+            steps = np.convolve(rng.normal(0, 4e-6, 100 + len(taps)), taps, mode="valid")[:99]
+            x = V1 - 0.2e3 * k * tref + np.r_[0, np.cumsum(steps)]
+            b, se = drift(x)
+            slopes.append(b)
+            ses.append(se)
+        assert np.mean(slopes) == pytest.approx(-0.2e3, abs=3 * np.std(slopes) / np.sqrt(400))
+        assert np.mean(ses) == pytest.approx(np.std(slopes), rel=0.15)
+    # too few means for its lags: no figure
+    assert np.isnan(drift(np.ones(10))[1])
+
+
+def test_second_calibration_finds_the_slow_modes_rest():
+    # x = x_rest + A exp(-t/tau) over a first pass of 23 periods half a us after the start: x_end + b tau
+    # lands within the curvature that a line through the pass leaves (about a twentieth of what is
+    # left at the pass's end)
+    tref, tau, rest, a = 1 / FREF, 5.58e-6, 0.625, 4e-3
+    edges = 0.24e-6 + np.arange(24) * tref
+    t, v = c1_wave(0.2e-6, edges[-1] + 1e-9, lambda t: rest + a * np.exp(-t / tau))
+    x_rest, x_end, b, _ = calibrated(period_means(t, v, edges), tau)
+    left = a * np.exp(-edges[-1] / tau)
+    assert x_end == pytest.approx(rest + left, abs=0.01 * left)
+    assert abs(x_rest - rest) < 0.05 * left
+    assert b < 0
+
+
+def test_edge_pattern_reads_each_edges_deviation_and_its_spur():
+    beta, dt = 0.7, 30e-12
+    saw = beta * dt * (np.arange(N) / N - 0.5)
+    edges = train(lambda k: saw[k % N])
+    dev, dbc = edge_pattern(edges, N)
+    assert np.allclose(dev, saw - saw.mean(), atol=0.02e-12)
+    assert dbc == pytest.approx(spur_lines(edges)[1][1][1], abs=0.05)
+    # a step of one edge once a period: its fundamental is 2/N of the step
+    step = np.where(np.arange(N) == 0, 10e-12, 0.0)
+    dev, dbc = edge_pattern(train(lambda k: step[k % N]), N)
+    assert dev[0] - dev[1] == pytest.approx(10e-12, rel=1e-3)
+    assert dbc == pytest.approx(20 * np.log10(np.pi * F0 * 2 / N * 10e-12), abs=0.05)
+
+
+def judged_settling(errors, c1_level):
     tref = 1 / FREF
     times = 1e-6 + np.arange(150) * tref
     start, t_on = times[50] - 0.3e-9, times[0]
-    flat = 30e-12 + 0.5e-12 * np.sin(np.arange(150))
-    check = settling(times, flat, start, PERIODS, t_on, TAU)
+    return settling(times, errors(times), start, PERIODS, t_on, TAU, c1_wave(times[0], times[-1] + tref, c1_level), GAIN)
+
+
+def test_settling_passes_a_flat_record_and_fails_a_drifting_one():
+    check = judged_settling(lambda t: 30e-12 + 0.5e-12 * np.sin(t * FREF), lambda t: V1 + 0 * t)
     assert check["ok"] and len(check["blocks"]) == 5 and len(check["before"]) == 2
     assert check["mean"] == pytest.approx(30e-12, abs=0.1e-12)
-    # the slow mode's tail: from 60 ps toward 30 ps with the loop's tau; the record's blocks stay
-    # within 1 dB of their mean, but the trend has about 13 ps still to go
-    drift = 30e-12 + 30e-12 * np.exp(-(times - times[0]) / TAU)
-    check = settling(times, drift, start, PERIODS, t_on, TAU)
+    assert check["rest"] == pytest.approx(0.0, abs=1e-15) and check["noise"] == pytest.approx(0.0, abs=1e-15)
+    # the slow mode's tail: C1's node 1.6 mV from rest with tau; the PFD error's blocks stay within
+    # 1 dB of their mean, but C1's drift times tau has about 8 ps still to move
+    check = judged_settling(lambda t: 30e-12 + 0 * t, lambda t: V1 + 1.6e-3 * np.exp(-(t - 1e-6) / TAU))
     assert check["dev"] <= check["tol"] and check["rest"] > check["tol"] and not check["ok"]
-    # a step within the record
-    step = np.where(times < times[100], 30e-12, 40e-12)
-    assert not settling(times, step, start, PERIODS, t_on, TAU)["ok"]
+    assert check["drift"] * TAU == pytest.approx(-1.6e-3 * np.exp(-2e-6 / TAU), rel=0.05)
+    # a step of the PFD error within the record
+    assert not judged_settling(lambda t: np.where(t < 3e-6, 30e-12, 40e-12), lambda t: V1 + 0 * t)["ok"]
     # errors missing from most of the record: no verdict of settled
-    assert not settling(times[:60], flat[:60], start, PERIODS, t_on, TAU)["ok"]
+    tref = 1 / FREF
+    times = 1e-6 + np.arange(60) * tref
+    assert not settling(times, np.full(60, 30e-12), times[50], PERIODS, times[0], TAU,
+                        c1_wave(times[0], 5e-6, lambda t: V1 + 0 * t), GAIN)["ok"]
+
+
+def test_settling_fails_where_its_own_noise_is_above_half_the_tolerance():
+    # C1's node wandering as a random walk of 20 uV steps and no drift: what the estimator reads has a
+    # noise of some ps at tau 6 us, above half the 3.6 ps tolerance, so no verdict of settled
+    tref = 1 / FREF
+    walk = np.r_[0, np.cumsum(np.random.default_rng(11).normal(0, 20e-6, 200))]
+    check = judged_settling(lambda t: 30e-12 + 0 * t,
+                            lambda t: V1 + np.interp(t, 1e-6 + np.arange(201) * tref, walk))
+    assert check["noise"] > check["tol"] / 2 and not check["ok"]
+    # no waveform of C1's node over the record: the check cannot run, and fails
+    times = 1e-6 + np.arange(150) * tref
+    check = settling(times, np.full(150, 30e-12), times[50], PERIODS, times[0], TAU, ([], []), GAIN)
+    assert not check["ok"] and np.isnan(check["rest"])
 
 
 # ---- the whole judgement on synthetic waveforms of the loop (tests/test_judge.py's), with CLK_ADC
@@ -146,8 +248,10 @@ from test_judge import T_ON, T_REL, VDD, square, waves  # noqa: E402
 AMP = 4e-12   # a sine timing error at fref on CLK_ADC: 20 log10(pi f0 AMP) = -45.98 dBc
 
 
-def with_pin(wave, amp=AMP, drop=None):
+def with_pin(wave, amp=AMP, drop=None, c1=lambda t: V1 + 0 * t):
     t = wave["time"]
+    if c1 is not None:
+        wave[C1_NODE] = c1(t)
     shift = amp * np.sin(2 * np.pi * FREF * t)
     wave["v(clk_adc)"] = square(t - shift, 1 / F0, 2.4e-9, 0.5 / F0)
     if drop is not None:   # the output pulse that rises near `drop` missing (its whole high phase)
@@ -158,7 +262,7 @@ def with_pin(wave, amp=AMP, drop=None):
 
 
 def judged(wave, capsys, t_on=T_ON, periods=20):
-    why = judge_spur(run, wave, VDD, N, periods, 0.8, slow_tau(100e6, 0.8, N), T_REL, t_on)
+    why = judge_spur(run, wave, VDD, N, periods, 0.8, slow_tau(100e6, 0.8, N), pfd_gain(100e6, 0.8, N), T_REL, t_on)
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     return why, {k: float(v) for k, v in out.items()}
 
@@ -184,10 +288,25 @@ def test_unlocked_loop_gives_no_spur(capsys):
 
 
 def test_settling_loop_gives_no_spur(capsys):
-    # the mean PFD error still on the slow mode's tail: 60 ps toward 30 ps with a 5 us time constant
-    why, out = judged(with_pin(waves(lambda t: 30e-12 + 30e-12 * np.exp(-np.clip(t - T_ON, 0, None) / 5e-6))),
+    # the slow mode's tail: the PFD error 60 ps toward 30 ps with a 5 us time constant, C1's node with it
+    tail = lambda t: np.exp(-np.clip(t - T_ON, 0, None) / 5e-6)   # noqa: E731
+    why, out = judged(with_pin(waves(lambda t: 30e-12 + 30e-12 * tail(t)), c1=lambda t: V1 + 30e-12 / GAIN * tail(t)),
                       capsys, periods=40)
     assert out["settled"] == 0 and np.isnan(out["spur_dbc"]) and np.isfinite(out["spur_measured_dbc"])
+    assert out["settle_rest_ps"] > out["settle_tol_ps"]
+
+
+def test_no_c1_waveform_gives_no_spur(capsys):
+    why, out = judged(with_pin(waves(lambda t: 30e-12), c1=None), capsys)
+    assert any("C1's node" in w for w in why) and out["settled"] == 0 and np.isnan(out["spur_dbc"])
+
+
+def test_edge_pattern_is_printed_beside_the_spur(capsys):
+    why, out = judged(with_pin(waves(lambda t: 30e-12)), capsys)
+    dev = [out[f"edge_dev_ps_{j}"] for j in range(N)]
+    # the sine at fref sampled at the N edges of a period
+    assert np.ptp(dev) == pytest.approx(2 * AMP * 1e12, rel=0.1)
+    assert out["edge_spur_dbc"] == pytest.approx(out["spur_dbc"], abs=0.1)
 
 
 def test_missing_pin_edge_gives_no_spur(capsys):
