@@ -176,12 +176,14 @@ R_RING = {"tt": 11.26e-12, "ss_hot": -33.08e-12, "ff_cold": -23.33e-12, "sf": 19
 # only, never for spur_dbc. That run's rlg_core had neither the replica's r1 load nor CLKR (R_RING's
 # ss_hot figure was -58.3 ps then): not measured again since.
 #
-# dv, the second calibration from a record (docs/notes/spur-bench.md, attempt 5): the rest of C1's
-# node that the clean-clone CI run of 583e4f4 showed at ss_hot, less that run's preset (0.62941 V from
-# this k and r): its record's C1 node (from its VCTRL through R1 and C1) fitted at the record's end,
-# 0.62828 V, plus its drift -0.555 mV/us times tau 5.58 us: 0.62518 V, so dv = -4.23 mV. Used for the
-# preset only, never for spur_dbc.
-IN_CORE = {"ss_hot": {"k": 0.998593, "r": 27.26e-12, "dv": -4.23e-3}}
+# dv, the calibration from records (docs/notes/spur-bench.md, attempt 5): where C1's node rests in the
+# core at ss_hot, less the point from k and r (0.62941 V). Four records on this deck's design, each a
+# pair of C1's mean and drift over it (the clean-clone CI run of 583e4f4, 0.3-2.3 us: 0.62887 V, -0.555
+# mV/us; attempt 5's run A, its first pass: 0.62535 V, +0.456 mV/us, and its record: 0.62772 V, -0.227
+# mV/us; its run B's record: 0.62749 V, -0.126 mV/us), lie on one line, drift = (x_rest - x) / tau,
+# with x_rest = 0.62696 V and tau = 3.49 us (each within 0.025 mV/us of it), so dv = -2.45 mV. Used
+# for the preset only, never for spur_dbc.
+IN_CORE = {"ss_hot": {"k": 0.998593, "r": 27.26e-12, "dv": -2.45e-3}}
 
 
 # ---------------------------------------------------------------- arithmetic (tests/test_spur.py)
