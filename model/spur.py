@@ -151,8 +151,8 @@ HARMONICS = 4
 EDGE_SLACK = 0.2        # an interval of CLK_ADC beyond 20 % of the mean period: a missing or extra edge
 PIECE = 0.25e-6         # the transient after RLG_EN runs in pieces of this length
 PIPE_MINUTES = 105      # the transient's time-out, inside the bench's 110 and CI's own 120 minutes (the
-                        # design review, F19): over twice the bench's longest run here (40.9 wall minutes
-                        # for 2.3 us, CI run of 583e4f4; 2.8 us scale it to about 50)
+                        # design review, F19): over twice the bench's longest run (41.4 wall minutes for
+                        # 2.3 us, CI run of 583e4f4, which 2.8 us scale to about 50)
 C1_NODE = "v(xcore.xlpf.vc1)"   # the filter's C1 node: the slow mode's state
 
 # beta, the share of an a1 error that one window removes: the ring bench's figure (row realign_beta,

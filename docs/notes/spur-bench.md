@@ -137,7 +137,7 @@ analysis, about 0.7 ps/us of noise, 3.7 ps of 'still to move' at tau 5.6 us, abo
 rest near 11-20 ps gives. A settled record can thus read unsettled on that noise alone; the check is
 kept as it stands (no gate is eased) and this is left to the issue that judges the row.
 
-## Attempt 5: settled in the clean-clone CI run of ce80bc1 (2026-12-23)
+## Between attempts 4 and 5: the clean-clone CI runs of ce80bc1 and 49fd3f9 (2026-12-23), the same deck
 
 No change to the spur bench's method. The design under it changed: RLG_EN on CLKR's falling edge
 (review F16), the pfd's flops, reset, drivers and the two retime flops at m = 4 (review F20), and the
@@ -160,3 +160,112 @@ The block means span 5.6 ps here; the record's slope read -0.32 ps/us in the one
 ps/us in the other, so "still to move" read 1.80 ps and 11.55 ps. The check stays as it is (no gate
 is eased); the row is pending again until the estimator's own noise is shown below half the
 tolerance (the issue on the step agreement and the spur, part 2).
+
+The clean-clone CI run of 583e4f4 (2026-12-23, spur run 06:43-07:25, 41.4 wall minutes, 40.8
+CPU-minutes of ngspice) printed the same figures as 49fd3f9's to the last digit: the deck is
+deterministic, and nothing under it changed between the two commits.
+
+## The settling estimator: the slow mode in C1's node, with its own noise (2026-12-23)
+
+What failed: the slope of the PFD error over the record is not a measure of the slow mode. The PFD
+error scatters by 5-10 ps rms a period at ss_hot (in the record of 583e4f4 it jumps between about -13
+and -35 ps from one period to the next), so its slope over 100 periods carries several ps of noise in
+"still to move", above the tolerance; and the slow mode's state is not the PFD error but the filter's
+C1 node.
+
+Fix (model/spur.py: period_means, drift, pfd_gain, settling): the deck saves C1's node
+(v(xcore.xlpf.vc1)); its per-period means over the record (trapezoidal, on the record's reference
+grid) give the drift b, their least-squares slope. A volt of C1's node moves the realigned loop's
+rest by T Kvco / (f0 beta) of PFD error (7.77 ps/mV at ss_hot: Kvco 100.4 MHz/V, beta 0.646), so
+what the record still has to move is |b| tau T Kvco / (f0 beta) (settle_rest_ps, tau from slow_tau as
+before). The estimator's own noise (settle_noise_ps) is b's standard error times the same factor:
+C1 integrates the pump's charge a period, which the PFD error's scatter sets, so about its trend the
+per-period means wander as a random walk; b's error is then sum_j u_j C_j (u_j the steps, C_j the
+summed least-squares weights after step j), and its variance the steps' long-run variance (Bartlett,
+5 lags, scaled for the degrees of freedom that the mean and lags take) times sum C_j^2. Checked in
+tests/test_spur.py on 400 synthetic records with white and with correlated steps: the printed
+standard error is within 15 % of the slopes' own scatter. The record is settled only when (1) the
+blocks' spread, (2) the rest and (3) twice the noise are each within the tolerance (SETTLE_ABS,
+SETTLE_REL unchanged); without C1's waveform the check fails. The PFD error's slope is printed for
+information (settle_pfd_slope_ps_us).
+
+583e4f4's record re-judged offline with the committed model/spur.py (C1's node rebuilt from its saved
+VCTRL through the measured R1 and C1, the node not being saved then): C1 fell -0.555 mV/us over the
+record, so 24.07 ps still to move (the PFD error's slope had read 11.55), noise 1.71 ps, tolerance
+2.67 ps (noise at most 1.34): not settled, and the estimator could not have shown it settled on that
+record's scatter either.
+
+## Attempt 5: a second calibration inside the deck (2.8 us), two runs
+
+What was tried (model/spur.py, the deck to 2.8 us): (a) the preset moved by a calibration from a
+record, IN_CORE's dv: 583e4f4's record put C1's rest at its record's end (0.62828 V) plus b tau
+(-0.555 mV/us x 5.58 us), 0.62518 V, so dv = -4.23 mV from the point that k and r give (0.62941 V);
+(b) a second calibration in the same transient: a first pass with realignment on to 0.70 us, C1's
+per-period means over its last 23 periods (8 periods after RLG_EN left out: the fast mode), and where
+their drift is resolved (over twice its standard error) the bench's own switch (1 Ohm, otherwise 1
+TOhm) ties C1's node to x_end + b tau for 10 ns; the record is 0.80-2.80 us.
+
+Runs: `signoff sim signoff/pukar.toml spur --corner ss_hot --out build/signoff/spur_a5`, 2026-12-23,
+extracted rlg_core, commit fdc7cb3 less its last change to `drift` (the degrees-of-freedom scale,
+made while the run went); run A, that commit's deck, 09:24-10:03 (38.9 wall minutes, 38.6
+CPU-minutes of ngspice, 38.7 for the bench, on core 5). Run B beside it on core 6 (09:24-10:05, 40.6
+wall minutes, 40.2 CPU-minutes), a copy of the same tree with dv = 0 (the preset at 0.62941 V, as in
+583e4f4) and the second calibration made whatever its resolution. Both runs' records are re-judged
+below with the committed code from their saved waveforms; the runs' own prints differ only in the
+standard errors (the records' noise 1.38 and 1.35 ps printed, the first passes' se 0.111 and 0.147
+mV/us: the committed scale reads 6 % and, on the 23-period pass, about 40 % higher).
+
+The blocks as in 583e4f4 (band 8, Icp 26.50 uA, R1 19.96 kOhm, C1 34.15 pF, Kvco 100.4 MHz/V, tau
+5.58 us, the pump's zero-charge point -4.15 ps of PFD error).
+
+| | run A | run B |
+|---|---|---|
+| preset of VCTRL and C1 (V) | 0.62518 | 0.62941 |
+| first pass: C1 at 0.70 us (V), drift (mV/us) | 0.625452, +0.456 (se 0.155) | 0.629263, -0.299 (se 0.201) |
+| C1 tied to (V) | 0.627999 | 0.627595 |
+| record 0.8-2.8 us: locked, PFD error mean / max (ps) | 1, -14.32 / 27.6 | 1, -14.06 / 27.8 |
+| blocks (ps) | -14.58, -14.62, -13.95, -13.86, -14.57 | -14.35, -12.71, -14.81, -12.42, -15.99 |
+| PFD error's slope (ps/us, information) | +0.08 | -1.00 |
+| C1's drift over the record (mV/us), its se | -0.227, 0.033 | -0.126, 0.033 |
+| still to move / noise / tolerance (ps) | 9.85 / 1.45 / 2.00 | 5.46 / 1.43 / 2.00 |
+| settled, spur_dbc | 0, nan | 0, nan |
+| unjudged record at CLK_ADC (dBc) | -42.39 (blocks -43.7 to -41.6) | -42.06 (blocks -42.9 to -40.9) |
+| per-edge pattern, edges 0-7 (ps) | 14.6, 4.6, -0.9, -0.4, -0.4, -5.3, -5.9, -6.2 | 14.6, 5.0, -0.9, -0.2, -0.2, -5.5, -6.6, -6.2 |
+| the pattern's spur (dBc) | -42.41 | -42.09 |
+| a1's own, from the mean error, from the pull (dBc) | -45.3, -48.6, -47.4 | -44.8, -48.8, -48.1 |
+
+Both runs exit 1 (spur not judged); with the committed CAL_RESOLVE run B's first pass (0.299 against
+twice 0.201 mV/us) would not have moved C1.
+
+What it shows: (1) the record is quieter than before: blocks within 0.46 ps in run A, the record's
+spur within 2 dB block to block, the PFD error's mean some 10 ps below the pump deck's zero-charge
+point. (2) C1's rest is not where 583e4f4's record alone put it: run A, preset where that record put it
+(0.62518 V), drifted up (+0.456 mV/us) and run B down; the second calibration, with tau 5.58 us,
+overshot in A and fell short in B. Four records of this design, each C1's mean and drift over it
+(583e4f4's: 0.62887 V, -0.555 mV/us; A's first pass 0.62535 V, +0.456; A's record 0.62772 V,
+-0.227; B's record 0.62749 V, -0.126), lie on one line drift = (x_rest - x) / tau within 0.025 mV/us
+(about the drift's own se), with x_rest = 0.62696 V and tau = 3.49 us: the slow mode in the core is
+about 0.6 of slow_tau's 5.58 us. The settling check keeps slow_tau's tau, which makes both its rest
+and its noise about 1.6 times what the core's tau gives (the stricter reading; no gate is eased). (3)
+The estimator's noise on these records is 1.43-1.45 ps against the 1.00 ps that a 2.00 ps tolerance
+allows: even a record at rest cannot be shown settled at ss_hot with 100 periods and this scatter.
+Halving the noise needs about four times the record (the random walk's se falls as its square root),
+or a quieter PFD error; with the core's tau of 3.49 us the same records would read 0.89-0.91 ps.
+
+Fix tried next (second try): the preset at the rest that the four records give, dv = 0.62696 -
+0.62941 = -2.45 mV (IN_CORE, commit 1f42d3e).
+
+## The per-edge pattern (edge_dev_ps_0 .. 7, edge_spur_dbc)
+
+Each of CLK_ADC's eight rising edges in a reference period, its mean deviation from the record's
+uniform grid, and the spur that pattern predicts, printed beside spur_dbc (model/spur.py,
+edge_pattern). In runs A and B the pattern is one step of about +21 ps between edge 7 and edge 0,
+decaying over edges 0-2 (14.6, 4.6-5.0, -0.9 ps), and a step of about -5 ps between edges 4 and 5;
+its fundamental, -42.1 to -42.4 dBc, is the record's spur (the pattern's line and spur_lines' agree
+within 0.05 dB). In the record's frame (run A, 0.8 us + k 20 ns): CLK_ADC rises at 1.62, 4.11, ...,
+19.10 ns; CLKR rises at 7.55 and falls at 17.55 ns, REFD rises at 8.78 and falls at 18.70, the window
+is high 8.91-9.41, REFI rises at 9.37 and falls at 19.49. So the large step falls between edge 7
+(19.10 ns) and edge 0 (1.62 ns of the next period), after REFD's and REFI's falling edges, with the
+window closed; the window's own correction (between edges 2 and 3) is within 1 ps. 583e4f4's record
+shows the same shape (13.9, 3.5, -2.6, -2.9, 0.8, -2.1, -5.3, -5.2 ps; -45.2 dBc from the pattern).
+Where REF's path enters the ring was not traced here.
