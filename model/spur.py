@@ -40,8 +40,8 @@ review, D12), and corrected once, inside the same transient, by the drift that i
                  (its record's mean VCTRL, PFD error and pull at a1: k = f_core / f_alone with
                  f_core = N fref / (1 - s fref), and r = s / beta + delta_m, delta_m the A3B after
                  REFD of the record's mean PFD error); the point from the blocks alone is printed
-                 beside it (vctrl_blocks_v). IN_CORE's dv then moves the preset by what a named run's
-                 record showed still to move (the calibration from a record). None of it enters the
+                 beside it (vctrl_blocks_v). IN_CORE's dv then moves the preset to the rest of C1's
+                 node that named runs' records show (the calibration from records). None of it enters the
                  judgement: a point off the rest gives a record that does not settle, and the row fails.
   start          the operating point with the ring held by RST, PRESET low, VCTRL and the filter's C1
                  node at VCTRL_s by .ic (the operating point only: no source holds them once the
