@@ -5,7 +5,7 @@ At the corner that signoff sets, in one continuous transient of the whole core (
 the loop bench's deck LOOP_DECK and its Pipe) of at most T_BUDGET (2.8 us, the Budget of the issue on
 the step agreement and the spur), started at the point where the realigned loop rests, so that the
 record needs no acquisition before it and does not restart the realignment-on slow mode (the design
-review, D12), and corrected once, inside the same transient, by the drift that its first pass shows:
+review, D12), with the drift of its first pass printed for information:
 
   blocks         measured in this command at the corner's process, supply and temperature, with the
                  fit bench's decks (model/fit.py, Bench): the ring alone (Bench.ring_at: rlg_core from
@@ -55,14 +55,14 @@ review, D12), and corrected once, inside the same transient, by the drift that i
                  the loop bench) ends at N fref with the PFD error at the geared pump's balance, a
                  point the realigned loop leaves again along its slow mode (tau about 5 us), which is
                  what kept the record of the earlier deck from settling (docs/notes/spur-bench.md).
-  second cal.    a first pass with realignment on, to CAL_SETTLE periods before the record: the
+  first pass     a first pass with realignment on, to CAL_SETTLE periods before the record: the
                  per-period means of C1's node over it, less the CAL_SKIP periods after RLG_EN (the
                  realignment's fast mode), give its drift b and b's standard error (`drift`, below); the
                  slow mode's tail x_rest + A exp(-t/tau) rests at x_rest = x_end + b tau (x_end the
-                 fitted line at the pass's end). Where |b| exceeds CAL_RESOLVE of its standard errors,
-                 the bench's own switch (1 Ohm, open at 1 TOhm) ties C1's node to x_rest for CAL_HOLD,
-                 as the lpf's preset gates tie it to VCSET in the product; a drift that the pass does
-                 not resolve moves nothing.
+                 fitted line at the pass's end). Printed for information only: it moves nothing.
+                 Attempt 5 (docs/notes/spur-bench.md) tied C1's node there with a switch of the bench's
+                 own, and the records moved away from rest: the first 0.7 us rest about 0.7 mV higher
+                 than the record does at ss_hot.
   record         the transient runs on to T_BUDGET; the last RECORD reference periods are recorded,
                  at least MIN_ON periods after RLG_EN rose. The loop bench's judgement (judge_loop,
                  without its realignment-off condition) over them gives locked (exactly one window a
@@ -144,9 +144,6 @@ DRIFT_LAGS = 5          # lags of the C1 node's per-period steps in their long-r
 CAL_SKIP = 8            # the second calibration: periods after RLG_EN left out of its drift (the
                         # realignment's fast mode)
 CAL_SETTLE = 5          # periods between the second calibration and the record
-CAL_HOLD = 10e-9        # the bench's switch holds C1's node at the corrected point this long
-CAL_RESOLVE = 2.0       # the second calibration moves C1's node only when its drift exceeds this many
-                        # of its own standard errors (a drift it cannot resolve would only add its noise)
 HARMONICS = 4
 EDGE_SLACK = 0.2        # an interval of CLK_ADC beyond 20 % of the mean period: a missing or extra edge
 PIECE = 0.25e-6         # the transient after RLG_EN runs in pieces of this length
@@ -183,6 +180,7 @@ R_RING = {"tt": 11.26e-12, "ss_hot": -33.08e-12, "ff_cold": -23.33e-12, "sf": 19
 # mV/us; its run B's record: 0.62749 V, -0.126 mV/us), lie on one line, drift = (x_rest - x) / tau,
 # with x_rest = 0.62696 V and tau = 3.49 us (each within 0.025 mV/us of it), so dv = -2.45 mV. Used
 # for the preset only, never for spur_dbc.
+# Attempt 5's run D, preset so, recorded 0.80-2.80 us with C1 drifting +0.057 mV/us (se 0.041).
 IN_CORE = {"ss_hot": {"k": 0.998593, "r": 27.26e-12, "dv": -2.45e-3}}
 
 
@@ -457,10 +455,6 @@ def spur(corner, n, run, periods=RECORD):
     # VCTRL and the filter's C1 node at the settled point for the operating point (PRESET low, pump off:
     # nothing else drives them once the transient starts)
     body += f".ic v(xcore.vctrl)={v_set:.5f} v(xcore.xlpf.vc1)={v_set:.5f}\n"
-    # the second calibration's switch: the bench's own, open (1 TOhm) but for CAL_HOLD, when it ties the
-    # C1 node to vcal through 1 Ohm (the node's 34 pF then follows within 0.1 ns)
-    body += (f"vcal vcal 0 {v_set:.5f}\nvcalon calon 0 0\nscal xcore.xlpf.vc1 vcal calon 0 swcal\n"
-             ".model swcal sw(vt=0.5 vh=0.1 ron=1 roff=1e12)\n")
     pipe = run.Pipe(corner, "spur", body, run.LOOP_SAVES + ["v(clk_adc)", C1_NODE], t_end, "10p", "50p",
                     minutes=PIPE_MINUTES)
     try:
@@ -494,9 +488,8 @@ def spur(corner, n, run, periods=RECORD):
         if t_end - periods * tref < t_on + MIN_ON * tref:
             raise BenchError(f"the record ({periods} periods to {t_end * 1e6:.3f} us) would begin less than "
                              f"{MIN_ON} periods after RLG_EN rose at {t_on * 1e6:.3f} us")
-        # 4. the second calibration: a first pass with realignment on to t_cal; from the drift of C1's
-        #    per-period means after the fast mode, where the slow mode rests (calibrated); the bench's
-        #    switch ties C1's node there for CAL_HOLD; CAL_SETTLE periods later the record begins
+        # 4. the first pass, for information: from the drift of C1's per-period means after the fast
+        #    mode to CAL_SETTLE periods before the record, where the slow mode would rest (calibrated)
         t_cal = t_end - periods * tref - CAL_SETTLE * tref
         n_cal = int(np.floor((t_cal - t_on) / tref)) - CAL_SKIP
         if n_cal < 2 * DRIFT_LAGS + 4:
@@ -509,13 +502,6 @@ def spur(corner, n, run, periods=RECORD):
         x_rest, x_end, b_cal, se_cal = calibrated(period_means(first["time"], first[C1_NODE], grid), tau)
         if not np.isfinite(x_rest):
             raise BenchError("the second calibration: no drift of C1's node")
-        moved = abs(b_cal) > CAL_RESOLVE * se_cal
-        t_cal_off = t_cal
-        if moved:
-            pipe.alter(vcal=x_rest, vcalon=vdd)
-            pipe.run_to(t_cal + CAL_HOLD, read=["v(rlg_en)"])
-            pipe.alter(vcalon=0)
-            t_cal_off = pipe.now
         # 5. on to the end of the budget in pieces of PIECE (each piece's file shows the run's progress):
         #    the record is its last `periods` periods
         while pipe.now < t_end - 1e-12:
@@ -527,14 +513,12 @@ def spur(corner, n, run, periods=RECORD):
     print(f"ngspice_cpu_min = {cpu_minutes()[0]:.2f}")
     print(f"t_align_us = {t_align * 1e6:.4f}")
     print(f"cal_t_us = {t_cal * 1e6:.4f}")
-    print(f"cal_off_t_us = {t_cal_off * 1e6:.4f}")
     print(f"cal_periods = {n_cal}")
     print(f"cal_c1_end_v = {x_end:.6f}")
     print(f"cal_drift_mv_us = {b_cal * 1e-3:.5f}")
     print(f"cal_drift_se_mv_us = {se_cal * 1e-3:.5f}")
     print(f"cal_c1_rest_v = {x_rest:.6f}")
     print(f"cal_move_mv = {(x_rest - x_end) * 1e3:.4f}")
-    print(f"cal_moved = {int(moved)}")
     print(f"cal_noise_mv = {se_cal * tau * 1e3:.4f}")
     why = judge_spur(run, wave, vdd, n, periods, pt["beta"], tau, gain, t_rel, t_on, pt["pfd_zero"], pt["s"],
                      corner.dir / "spur.png", f"PUKAR spur bench, {corner.name}, N = {n}, band {pt['band']}")

@@ -269,3 +269,46 @@ is high 8.91-9.41, REFI rises at 9.37 and falls at 19.49. So the large step fall
 window closed; the window's own correction (between edges 2 and 3) is within 1 ps. 583e4f4's record
 shows the same shape (13.9, 3.5, -2.6, -2.9, 0.8, -2.1, -5.3, -5.2 ps; -45.2 dBc from the pattern).
 Where REF's path enters the ring was not traced here.
+
+## Attempt 5, second try: the preset at the four records' rest, with and without the in-deck move
+
+Runs (2026-12-23, extracted rlg_core, ss_hot, each 2.8 us, record 0.80-2.80 us): run C,
+`signoff sim signoff/pukar.toml spur --corner ss_hot --out build/signoff/spur_a5c`, commit 1f42d3e
+(preset 0.62696 V, the in-deck move where resolved), 10:10-10:45, 34.5 wall minutes, 33.4
+CPU-minutes; run D beside it on the other core, a copy of commit 9316e1a with the move switched off
+(CAL_RESOLVE 1e9: the bench's switch stayed open at 1 TOhm to a source at the preset throughout),
+10:25-10:59, 33.8 wall minutes, 33.6 CPU-minutes. A run at tt of 1f42d3e was started beside C and
+stopped at 1.2 us to make room for D: no figures.
+
+| | run C | run D |
+|---|---|---|
+| first pass: C1 at 0.70 us (V), drift (mV/us) | 0.627040, +0.126 (se 0.026) | the same |
+| C1 tied to (V) | 0.627746 | not moved |
+| record: locked, PFD error mean (ps) | 1, -14.03 | 1, -12.80 |
+| blocks (ps) | -15.81, -14.55, -13.08, -14.03, -12.68 (within 1.78) | -13.06, -12.40, -15.18, -11.55, -11.80 (within 2.38) |
+| C1's drift over the record (mV/us), its se | -0.181, 0.043 | +0.057, 0.041 |
+| still to move / noise / tolerance (ps) | 7.83 / 1.84 / 2.00 | 2.47 / 1.79 / 2.00 |
+| settled, spur_dbc | 0, nan | 0, nan |
+| unjudged record at CLK_ADC (dBc) | -41.75 (blocks -42.3 to -40.9) | -42.47 (blocks -43.9 to -41.7) |
+| per-edge pattern, edges 0-7 (ps) | 15.0, 5.0, -0.7, 0.1, -0.6, -5.5, -6.9, -6.4 | 14.6, 4.1, -0.7, 0.0, -0.4, -5.1, -6.4, -6.1 |
+| the pattern's spur (dBc) | -41.78 | -42.49 |
+
+What it shows: (1) the in-deck move is harmful. The first 0.7 us rest higher than the record
+does: the first passes of A, B and C lie on drift = (0.62765 V - x) / 4.8 us, the records on a rest
+near 0.6270-0.6272 V; in every run the PFD error's mean changes from about -5..-10 ps to about -14 ps
+and the supply current rises by about 25 uA over the first 0.6-0.7 us (583e4f4's record: 2.031 to
+2.057 mA), a slower start of some block that was not traced. So C moved C1 0.7 mV away from rest.
+The committed deck (after 9316e1a) prints the first pass's figures for information and moves
+nothing; the switch is gone. (2) From the four records' rest, with no move (run D), the record is
+the closest to settled of the five attempts: C1's drift +0.057 +- 0.041 mV/us, 2.47 ps still to
+move against 2.00, the blocks within 2.38 ps against 2.00; the drift is within 1.4 of its own
+standard errors of zero. (3) It cannot be shown settled: the estimator's noise is 1.79 ps against
+the 1.00 ps allowed. The check is not eased; the row stays pending. The best figure: run D's
+unjudged record, -42.47 dBc at CLK_ADC (limit -35 dBc). Plot: docs/plots/spur_ss_hot.png (run D).
+
+Where the row stands: with 100 periods and the PFD error's scatter at ss_hot (5-10 ps rms a period,
+the pattern of +21 ps once a period above), C1's drift has a standard error of 0.03-0.04 mV/us, 1.4-1.8
+ps at slow_tau's 5.58 us, so no record of this length can meet noise <= tol/2 = 1.00 ps. What would:
+a record about three times as long (past the deck's 2.8 us), a quieter PFD error (the REF path's
+step, not traced here), or tau taken from the core (3.49 us by the four records, which puts runs
+A-D's noise at 0.9-1.1 ps): the last is a change to the gate's constant and is left to the review.
