@@ -5,17 +5,23 @@
 
 loop: at the corner that signoff sets ($SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 $SIGNOFF_DIR), runs the whole transistor core (ip/pukar_core.spice) as the controller starts it
-(the design review, F5), in one continuous transient of at most 2.5 us (F8): the ring held by RST
+(the design review, F5), in one continuous transient of at most 2.7 us (F8, F19): the ring held by RST
 at the operating point, then released; the band searched on the core itself with VCTRL held at
 VC_MID by PRESET through vcbuf (five probes, binary, the nearer of the pair that brackets the target); ALIGN for two
 reference periods (phalign stops the ring at its end of count and restarts it from the reference);
 VCTRL released from VC_MID with the pump on in its acquisition gear (GEAR: 9 x Icp, R1/3) and the
 reference at a phase the bench does not choose; realignment off until the PFD error has stayed
-within +-100 ps for 32 periods, then on at CLKR's falling edge and GEAR low at the rising edge half a
-period later, as the controller moves them (RLG_EN is its one falling-edge output: the design review,
-F16); the last 50 periods judged. It prints, as
-`name = number`: the search's steps, locked, locked_off, the PFD error, the ring's pre-realignment
-error at a1 (review D1), the window's lead on a1 in the core (F6), power.
+within +-100 ps for 32 periods; then a +40 ps reference step (REF's edges 40 ps later from the next
+one on) and 20 periods with realignment off; then RLG_EN on at CLKR's falling edge and GEAR low at
+the rising edge half a period later, as the controller moves them (RLG_EN is its one falling-edge
+output: the design review, F16); 3 periods, then the 50 recorded periods: 10 that no step disturbs,
+a +40 ps step and 20 periods, a -40 ps step and 20 periods (the design review, D12). `locked` judges
+the PFD error on the record's first 10 periods and the windows and the frequency on all 50
+(judge_loop). It prints, as `name = number`: the search's steps, locked, locked_off,
+judged_periods, the PFD error, the ring's pre-realignment error at a1 (review D1), the window's lead
+on a1 in the core (F6), power; then the step agreement (model/step.py): the blocks that the model
+takes, measured here, its fits from the core's own waveform, the three steps' errors and the worst,
+step_error_pct (the specification's use case 3).
 Exits non-zero when a simulation fails.
 
 fit (model/fit.py): ring, pump, filter and delays at -40, 27, 125 C; the oscillator's fit; bw_off, pm_off.
@@ -25,6 +31,7 @@ settled reference periods (review D12; $PUKAR_SPUR_PERIODS records fewer while d
 """
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -277,21 +284,35 @@ def divider_rest(corner, vdd, nsel1, nsel0):
 
 LOOP_SAVES = ["v(xcore.vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.win)", "v(xcore.a1)", "v(xcore.refi)",
               "v(xcore.refd)", "v(clkr)", "i(vdd)", "v(lk)", "v(rlg_en)", "v(gear)", "v(xcore.xrlg.na1)", "v(xcore.xrlg.vr)"]
+# the loop bench's own saves beside them: the filter's C1 node, the state that the behavioural model
+# starts from (model/step.py)
+LOOP_STATE = ["v(xcore.xlpf.vc1)"]
 
-# The bench's schedule, in one transient of at most T_BUDGET (the design review, F8: the whole core
-# costs about 25 CPU-minutes a simulated microsecond).
-T_BUDGET = 2.5e-6       # whole-core transient, in all
+# The bench's schedule, in one transient of at most T_BUDGET (the design review, F8 and F19: the whole
+# core costs about 12-31 CPU-minutes a simulated microsecond; the architecture's Simulation gives the
+# loop deck 2.7 us). After the acquisition the loop needs STEP_PERIODS + 2 periods for the step with
+# realignment off and RLG_EN, then SETTLE_ON + JUDGED + 1: 76 periods, 1.52 us, so lock with
+# realignment off must come by 1.18 us (1.07 us at tt, the latest of the five corners in the CI run
+# of 583e4f4).
+T_BUDGET = 2.7e-6       # whole-core transient, in all
 T_RST = 5e-9            # RST released (the bias has settled at the operating point)
 PROBE_SETTLE = 6e-9     # after a band change, before timing the ring
 PROBE_GATE = 16e-9      # the ring timed over this gate (about 6 periods)
 LOCK_PERIODS = 32       # realignment off until this many periods within LOCK_BOUND (controller: LK for 32)
 LOCK_BOUND = 100e-12
-JUDGED = 50             # periods judged with realignment on, after SETTLE_ON periods
+JUDGED = 50             # periods recorded with realignment on, after SETTLE_ON periods
 SETTLE_ON = 3
 CHECK = 100e-9          # lock looked for every CHECK of simulated time, or sooner (acquisition, below)
 T_REF0 = 7.35e-9        # the reference's first rising edge (50 %): a phase the bench does not derive from the ring
 T_CLK_Q = 0.3e-9        # the controller's outputs move this long after their clock edge (CLKR rising; RLG_EN: falling)
 ALIGN_PERIODS = 2       # the controller's ALIGN (rtl/ctrl_seq.sv, ALIGN_LEN)
+# The reference steps (the design review, D12; the specification's use case 3): STEP later from one
+# period on, once after lock with realignment off, then +STEP and -STEP inside the record, each
+# followed by STEP_PERIODS periods; the record's first BASE_ON periods are the ones no step disturbs.
+STEP = 40e-12
+STEP_PERIODS = 20
+BASE_ON = JUDGED - 2 * STEP_PERIODS     # 10 periods of the record before its first step
+BASE = 5                # periods before a step whose mean PFD error is its baseline
 PIPE_MINUTES = 105      # the loop's own time-out, inside the bench's 110 and CI's own 120 minutes (the design
                         # review, F19): over twice its longest run here (38.9 wall minutes, ff_cold, CI run
                         # of 7de5642); a hung run then ends with the bench's own verdict, not CI's
@@ -330,12 +351,40 @@ def search_band(pipe, f_target, vdd, t0):
     return band, t, steps
 
 
+# The reference of the loop bench's deck: three copies of LOOP_DECK's pulse train, 0, STEP and 2 STEP
+# late, of which a B source passes the one that the selectors vs0..vs2 (0 or 1) choose. The bench
+# moves the selectors only a quarter of a period before a rising edge, where all three copies are low,
+# so REF never glitches: its edges are STEP later from the next one on.
+def stepped_reference(body):
+    """The deck body with LOOP_DECK's reference line replaced by the three copies and the selector."""
+    line = re.search(r"^vref ref 0 pulse\(0 (\S+) (\S+) (.*)\)$", body, re.M)
+    if not line:
+        raise BenchError("the loop deck has no reference line of LOOP_DECK's form")
+    high, delay, rest = line.group(1), float(line.group(2)), line.group(3)
+    lines = [f"vref{k} ref{k} 0 pulse(0 {high} {delay + k * STEP:.6e} {rest})" for k in range(3)]
+    lines += [f"vs{k} s{k} 0 {int(k == 0)}" for k in range(3)]
+    lines += ["bref ref 0 v = v(ref0)*v(s0) + v(ref1)*v(s1) + v(ref2)*v(s2)"]
+    return body[:line.start()] + "\n".join(lines) + body[line.end():]
+
+
+def ref_edge(j, copy=0, tref=1 / FREF):
+    """REF's j-th rising edge (50 %) in the copy that is copy x STEP late."""
+    return T_REF0 + j * tref + copy * STEP
+
+
+def next_edge(t, copy=0, tref=1 / FREF):
+    """The index of REF's first rising edge after t whose selector moment (a quarter period before it)
+    is not before t."""
+    return int(np.ceil((t - T_REF0 - copy * STEP + tref / 4) / tref))
+
+
 def loop(corner, n=N_DEFAULT):
     vdd, tref, f_target = corner.vdd, 1 / FREF, n * FREF
     nsel = n - 7
     nsel1, nsel0 = ((nsel >> 1) & 1) * vdd, (nsel & 1) * vdd
     body = LOOP_DECK.format(root=ROOT, vdd=vdd, t_ref0=f"{T_REF0 - 50e-12:.4e}", t_half=f"{tref / 2 - 100e-12:.4e}", tref=f"{tref:.4e}",
                             nsel1=nsel1, nsel0=nsel0, **band_levels(16, vdd, prefix="b"))
+    body = stepped_reference(body)
     body += divider_rest(corner, vdd, nsel1, nsel0)
     # the design review's F11 run: more load on clk_ref ($PUKAR_CLKR_EXTRA_FF, in fF) must not move a1's
     # pre-window error (CLKR's own inverter hangs on the reference buffer's first node, off REFD's path)
@@ -343,7 +392,8 @@ def loop(corner, n=N_DEFAULT):
     if extra:
         body += f"cclkrx clkr 0 {extra:g}f\n"
         print(f"clkr_extra_ff = {extra:g}")
-    pipe = Pipe(corner, "loop", body, LOOP_SAVES, T_BUDGET, "10p", "50p", minutes=PIPE_MINUTES)
+    pipe = Pipe(corner, "loop", body, LOOP_SAVES + LOOP_STATE, T_BUDGET, "10p", "50p", minutes=PIPE_MINUTES)
+    sched = {"n": n, "vdd": vdd}
     try:
         # 1. start-up: RST released once the bias has settled
         pipe.run_to(T_RST, read=["v(rlg_en)"])
@@ -355,12 +405,12 @@ def loop(corner, n=N_DEFAULT):
             print(f"search{k}_f_mhz = {f / 1e6:.3f}")
             print(f"search{k}_count = {f / 2 * 32 * tref:.1f}")
         print(f"band = {band}")
+        sched["band"] = band
         # 3. acquisition: the controller raises ALIGN for two reference periods (phalign stops the ring
         #    at its first end of count and restarts it from the next reference edge), then releases
-        #    PRESET at VC_MID and turns the pump on with GEAR high; realignment stays off until lock,
-        #    when RLG_EN rises and GEAR falls. Its clock is CLKR (clk_ref) and its outputs move T_CLK_Q
-        #    after that clock's rising edge, but RLG_EN, which moves T_CLK_Q after the falling edge
-        #    (rtl/pukar_ctrl.sv: 10 ns from every window, review F16).
+        #    PRESET at VC_MID and turns the pump on with GEAR high; realignment stays off. Its clock is
+        #    CLKR (clk_ref) and its outputs move T_CLK_Q after that clock's rising edge, but RLG_EN, which
+        #    moves T_CLK_Q after the falling edge (rtl/pukar_ctrl.sv: 10 ns from every window, review F16).
         wave = pipe.run_to(t + PROBE_SETTLE, read=["v(clkr)"])
         clkr = crossings(wave["time"], wave["v(clkr)"], vdd / 2)
         if clkr.size < 2:
@@ -372,50 +422,64 @@ def loop(corner, n=N_DEFAULT):
         pipe.run_to(k + ALIGN_PERIODS * tref + T_CLK_Q, read=["v(rlg_en)"])
         t_rel = pipe.now
         pipe.alter(valign=0, vpre=0, vcpen=vdd, vgear=vdd)
-        #    The controller counts the 32nd period within the bound at its next clock edge (CLKR rising,
-        #    one reference period after the CLKR edge that leads that period's REFD edge) and moves GEAR
-        #    T_CLK_Q after it; RLG_EN, decided on the same state, moves T_CLK_Q after the CLKR falling
-        #    edge half a period before (the first window it lets open is that rising edge's, after
-        #    GEAR has fallen). The bench looks every CHECK, or, while a run of periods within the bound
-        #    goes on, just after the edge that would complete it (a quarter of a period on: before the
-        #    falling edge that follows it). CLKR's last falling edge is kept from piece to piece.
-        t_on, t_lock, t_fall = None, None, None
-        t_last = T_BUDGET - (JUDGED + SETTLE_ON + 1) * tref
+        #    Lock with realignment off: LOCK_PERIODS periods within LOCK_BOUND. The bench looks every
+        #    CHECK, or, while a run of periods within the bound goes on, just after the edge that would
+        #    complete it (a quarter of a period on).
+        t_lock, t_on = None, None
+        t_last = T_BUDGET - (STEP_PERIODS + SETTLE_ON + JUDGED + 3) * tref
         t_next = pipe.now + CHECK
-        while t_on is None and pipe.now < t_last:
-            wave = pipe.run_to(min(t_next, t_last), read=["v(xcore.up)", "v(xcore.dn)", "v(clkr)"])
+        while t_lock is None and pipe.now < t_last:
+            wave = pipe.run_to(min(t_next, t_last), read=["v(xcore.up)", "v(xcore.dn)"])
             times, errors = pfd_errors(wave, vdd)
             runs = lock_runs(times, errors, t_rel)
             t_lock = lock_edge(runs)
+            t_next = pipe.now + CHECK
+            if t_lock is None and runs and runs[-1][1]:
+                t_edge, run = runs[-1]
+                t_next = min(t_next, t_edge + (LOCK_PERIODS - run + 0.25) * tref)
+        if t_lock is not None:
+            # 4. the step with realignment off: REF's edges STEP later from the next edge whose selector
+            #    moment is still ahead, then STEP_PERIODS periods
+            j = next_edge(pipe.now)
+            pipe.run_to(ref_edge(j) - tref / 4, read=["v(rlg_en)"])
+            pipe.alter(vs0=0, vs1=1)
+            sched["t_step_off"] = ref_edge(j, 1)
+            wave = pipe.run_to(ref_edge(j + STEP_PERIODS - 1, 1) + tref / 4, read=["v(clkr)"])
+            # 5. realignment on as the controller moves it: RLG_EN T_CLK_Q after CLKR's next falling
+            #    edge, GEAR low T_CLK_Q after the rising edge that follows (the first window RLG_EN lets
+            #    open is that rising edge's, after GEAR has fallen)
             falls = crossings(wave["time"], wave["v(clkr)"], vdd / 2, rising=False)
-            if t_lock is not None:
-                clkr = crossings(wave["time"], wave["v(clkr)"], vdd / 2)
-                clock = clkr[clkr <= t_lock][-1] + tref + T_CLK_Q
-                falls = falls[falls <= t_lock]
-                if falls.size:
-                    t_fall = falls[-1]
-                if t_fall is None or t_lock - t_fall > tref:
-                    raise BenchError(f"acquisition: no CLKR falling edge in the period before {t_lock * 1e9:.1f} ns")
-                fall = t_fall + tref + T_CLK_Q   # CLKR's falling edge after the 32nd period's
-                if fall > pipe.now:
-                    pipe.run_to(fall, read=["v(rlg_en)"])
-                t_on = pipe.now
-                pipe.alter(vrlg=vdd)
-                if clock > pipe.now:
-                    pipe.run_to(clock, read=["v(rlg_en)"])
-                pipe.alter(vgear=0)
-            else:
-                if falls.size:
-                    t_fall = falls[-1]
-                t_next = pipe.now + CHECK
-                if runs and runs[-1][1]:
-                    t_edge, run = runs[-1]
-                    t_next = min(t_next, t_edge + (LOCK_PERIODS - run + 0.25) * tref)
-        # 4. realignment on, then the judged periods; the last piece reads every saved vector
-        wave = pipe.run_to(t_on + (JUDGED + SETTLE_ON + 1) * tref if t_on is not None else pipe.now + tref)
+            rises = crossings(wave["time"], wave["v(clkr)"], vdd / 2)
+            if not falls.size or not rises.size or pipe.now - falls[-1] > tref or pipe.now - rises[-1] > tref:
+                raise BenchError(f"step: CLKR has no edges in the period before {pipe.now * 1e9:.1f} ns")
+            t_fall = falls[-1] + np.ceil((pipe.now - falls[-1]) / tref) * tref
+            pipe.run_to(t_fall + T_CLK_Q, read=["v(rlg_en)"])
+            t_on = pipe.now
+            pipe.alter(vrlg=vdd)
+            t_gear = rises[-1] + np.ceil((t_on - rises[-1]) / tref) * tref + T_CLK_Q
+            pipe.run_to(t_gear, read=["v(rlg_en)"])
+            pipe.alter(vgear=0)
+            # 6. SETTLE_ON periods, then the record of JUDGED periods: BASE_ON periods that no step
+            #    disturbs, +STEP and STEP_PERIODS periods, -STEP and STEP_PERIODS periods
+            t_stop = t_on + (JUDGED + SETTLE_ON + 1) * tref
+            if t_stop > T_BUDGET:
+                raise BenchError(f"the record would end at {t_stop * 1e6:.3f} us, past the deck's {T_BUDGET * 1e6:.2f} us")
+            j0 = int(np.ceil((t_stop - JUDGED * tref - T_REF0 - STEP) / tref))   # the record's first REF edge
+            sched.update(t_gear=t_gear, t_record=t_stop - JUDGED * tref, j0=j0)
+            for k, (copy, after) in enumerate(((2, BASE_ON), (1, BASE_ON + STEP_PERIODS))):
+                pipe.run_to(ref_edge(j0 + after, 3 - copy) - tref / 4, read=["v(rlg_en)"])
+                sched["t_sw_on_up" if k == 0 else "t_sw_on_dn"] = pipe.now
+                pipe.alter(**{f"vs{3 - copy}": 0, f"vs{copy}": 1})
+                sched["t_step_on_up" if k == 0 else "t_step_on_dn"] = ref_edge(j0 + after, copy)
+            wave = pipe.run_to(t_stop)
+        else:
+            # no lock with realignment off: one more period read whole, so that the figures show it
+            wave = pipe.run_to(pipe.now + tref)
     finally:
         pipe.close()
     t_stop = wave["time"][-1]
+    sched.update(t_align=t_align, t_rel=t_rel, t_lock=t_lock, t_on=t_on, t_stop=t_stop)
+    (corner.dir / "loop_schedule.json").write_text(json.dumps(sched, indent=1) + "\n")
     print(f"n = {n}")
     print(f"ngspice_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
     print(f"t_release_us = {t_rel * 1e6:.4f}")
@@ -427,12 +491,19 @@ def loop(corner, n=N_DEFAULT):
     a1 = a1[(a1 >= t_align) & (a1 <= t_rel + tref)]
     print(f"align_stop_ns = {np.max(np.diff(a1)) * 1e9 if a1.size > 1 else float('nan'):.2f}")
     print(f"t_lock_off_us = {(t_lock if t_lock is not None else float('nan')) * 1e6:.4f}")
-    print(f"t_rlg_on_us = {(t_on if t_on is not None else float('nan')) * 1e6:.4f}")
+    for name, key in (("t_step_off_us", "t_step_off"), ("t_rlg_on_us", "t_on"), ("t_step_on_up_us", "t_step_on_up"),
+                      ("t_step_on_dn_us", "t_step_on_dn")):
+        print(f"{name} = {(sched.get(key) if sched.get(key) is not None else float('nan')) * 1e6:.4f}")
     print(f"sim_us = {t_stop * 1e6:.4f}")
-    figures, pfd = judge_loop(wave, vdd, n, t_rel, t_on, t_stop)
+    disturbed = [(sched["t_sw_on_up"], t_stop)] if "t_sw_on_up" in sched else []
+    figures, pfd = judge_loop(wave, vdd, n, t_rel, t_on, t_stop, disturbed=disturbed)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     plot_lock(wave, pfd, t_rel, t_on, corner.dir / "lock.png", f"PUKAR transistor loop, {corner.name}, N = {n}, band {band}")
+    if t_on is None:
+        raise BenchError("no lock with realignment off: no steps, no step agreement")
+    from model.step import agreement
+    agreement(corner, sys.modules[__name__], wave, sched)
 
 
 def crossings(t, v, level, rising=True):
@@ -495,11 +566,45 @@ def first_lock(times, errors, t_from, periods=LOCK_PERIODS, bound=LOCK_BOUND):
     return lock_edge(lock_runs(times, errors, t_from, bound), periods)
 
 
-def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED, off_first=True):
+def within(times, intervals):
+    """Which of times lie in any of the intervals [a, b)."""
+    times = np.asarray(times, dtype=float)
+    inside = np.zeros(times.shape, dtype=bool)
+    for a, b in intervals:
+        inside |= (times >= a) & (times < b)
+    return inside
+
+
+def a1_pulls(wave, vdd, n, start, stop=np.inf):
+    """At each window from start (REFI's rising edges): the ring's own a1 edge, extrapolated from the
+    four periods before the window, against the injected edge (pre, the design review's D1), and the
+    window's move of that edge (shift: own less the edge that came; positive, the edge came earlier).
+    Returns (REFI edges, pre, shift), in seconds."""
+    t, half = wave["time"], vdd / 2
+    a1 = crossings(t, wave["v(xcore.a1)"], half)
+    refi = crossings(t, wave["v(xcore.refi)"], half)
+    period = 1 / (n * FREF)
+    out = []
+    for r in refi[(refi >= start) & (refi < stop)]:
+        before = a1[(a1 < r - period / 2) & (a1 > r - 6 * period)]
+        after = a1[np.abs(a1 - r) < period / 2]
+        if before.size >= 4 and after.size:
+            slope = np.polyfit(np.arange(before.size), before, 1)
+            own = np.polyval(slope, before.size)
+            out.append((r, own - r, own - after[0]))
+    out = np.array(out).reshape(-1, 3)
+    return out[:, 0], out[:, 1], out[:, 2]
+
+
+def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED, off_first=True, disturbed=()):
     """The lock figures (the design review, F5). `locked` is 1 only when the loop first held lock with
     realignment off (LOCK_PERIODS periods within LOCK_BOUND after the pump was released at t_rel, before
-    RLG_EN rose at t_on), and then, over the last `periods` reference periods, every period has exactly
-    one window and a PFD error within +-100 ps, and the ring runs at n x fref within 0.1 %.
+    RLG_EN rose at t_on), and then, over the last `periods` reference periods (the record), every period
+    has exactly one window, the ring runs at n x fref within 0.1 %, and every period that no reference
+    step disturbs has a PFD error within +-100 ps. `disturbed` lists the intervals [a, b) of the record
+    whose periods a step disturbs (the loop bench: from the first step inside the record to its end, so
+    its first BASE_ON periods are judged; judged_periods says how many were); the windows and the
+    frequency are judged over the whole record, the power and the pull at a1 over the judged periods.
     off_first=False drops the first condition (the spur bench, which starts with realignment on from
     the realigned loop's settled point; model/spur.py says why); locked_off is printed either way."""
     t, half, tref = wave["time"], vdd / 2, 1 / FREF
@@ -508,35 +613,38 @@ def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED, off_first=True
     win = crossings(t, wave["v(xcore.win)"], half)
     win_fall = crossings(t, wave["v(xcore.win)"], half, rising=False)
     a1 = crossings(t, wave["v(xcore.a1)"], half)
-    refi = crossings(t, wave["v(xcore.refi)"], half)
     start = t_stop - periods * tref
     t_lock = first_lock(times, errors, t_rel) if t_on is not None else None
     locked_off = t_lock is not None and t_lock <= t_on
     judged = t_on is not None and start >= t_on
-    last = errors[times >= start] if judged else np.array([])
+    in_record = times >= start
+    quiet = in_record & ~within(times, disturbed)
+    last = errors[quiet] if judged else np.array([])
+    stepped = errors[in_record & ~quiet] if judged else np.array([])
+    gone = sum(max(0.0, min(b, t_stop) - max(a, start)) for a, b in disturbed)
+    expected = periods - int(round(gone / tref))
     frames = [r for r in refd if start <= r < t_stop - tref] if judged else []
     windows = [np.count_nonzero((win >= r) & (win < r + tref)) for r in frames]
     edges = a1[a1 >= start]
     f_mean = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 2 else 0.0
     f_target = n * FREF
-    locked = ((locked_off or not off_first) and judged and last.size >= periods - 1 and np.all(np.abs(last) <= LOCK_BOUND)
+    locked = ((locked_off or not off_first) and judged and last.size >= expected - 1 and np.all(np.abs(last) <= LOCK_BOUND)
               and len(windows) >= periods - 1 and all(w == 1 for w in windows) and abs(f_mean / f_target - 1) <= 1e-3)
-    # the locked loop's power (the specification's power row): not measured where the loop did not lock
-    power = -np.mean(wave["i(vdd)"][t >= start]) * vdd if locked else float("nan")
-    # the ring's own a1 edge, extrapolated from the four periods before each window, against the injected
-    # edge (the design review, D1); the window's lead on the realigned node a1 itself (vr/2 crossing) and
-    # its close after it, as they are in the core (F6)
-    pre, shift, lead, close = [], [], [], []
-    period = 1 / f_target
+    # the locked loop's power (the specification's power row) over the judged periods: not measured
+    # where the loop did not lock
+    quiet_t = (t >= start) & ~within(t, disturbed)
+    power = -np.mean(wave["i(vdd)"][quiet_t]) * vdd if locked else float("nan")
+    # the ring's own a1 edge against the injected edge (the design review, D1) over the judged periods;
+    # the window's lead on the realigned node a1 itself (vr/2 crossing) and its close after it, as they
+    # are in the core (F6), over the record
+    lead, close = [], []
+    if judged:
+        at, pre, shift = a1_pulls(wave, vdd, n, start)
+        keep = ~within(at, disturbed)
+        pre, shift = pre[keep], shift[keep]
+    else:
+        pre, shift = np.array([]), np.array([])
     node = crossings(t, wave["v(xcore.xrlg.na1)"] - wave["v(xcore.xrlg.vr)"] / 2, 0.0)
-    for r in refi[refi >= start] if judged else []:
-        before = a1[(a1 < r - period / 2) & (a1 > r - 6 * period)]
-        after = a1[np.abs(a1 - r) < period / 2]
-        if before.size >= 4 and after.size:
-            slope = np.polyfit(np.arange(before.size), before, 1)
-            own = np.polyval(slope, before.size)
-            pre.append(own - r)
-            shift.append(own - after[0])
     for w in win[win >= start] if judged else []:
         nxt = node[node > w]
         if nxt.size:
@@ -545,20 +653,24 @@ def judge_loop(wave, vdd, n, t_rel, t_on, t_stop, periods=JUDGED, off_first=True
             if fall.size:
                 close.append(fall[0] - nxt[0])
     nan = float("nan")
-    return {
+    figures = {
         "locked": int(bool(locked)),
         "locked_off": int(bool(locked_off)),
+        "judged_periods": int(last.size),
         "f_mean_mhz": f_mean / 1e6,
         "pfd_err_mean_ps": float(np.mean(last)) * 1e12 if last.size else nan,
         "pfd_err_max_ps": float(np.max(np.abs(last))) * 1e12 if last.size else nan,
         "win_per_period_min": min(windows) if windows else 0,
         "win_per_period_max": max(windows) if windows else 0,
-        "a1_pre_err_ps": float(np.mean(pre)) * 1e12 if pre else nan,
-        "a1_shift_ps": float(np.mean(shift)) * 1e12 if shift else nan,
+        "a1_pre_err_ps": float(np.mean(pre)) * 1e12 if pre.size else nan,
+        "a1_shift_ps": float(np.mean(shift)) * 1e12 if shift.size else nan,
         "win_lead_core_ps": float(np.min(lead)) * 1e12 if lead else nan,
         "win_close_core_ps": float(np.max(close)) * 1e12 if close else nan,
         "power_mw": power * 1e3,
-    }, (times, errors)
+    }
+    if disturbed:
+        figures["pfd_err_max_steps_ps"] = float(np.max(np.abs(stepped))) * 1e12 if stepped.size else nan
+    return figures, (times, errors)
 
 
 def plot_lock(wave, pfd, t_rel, t_on, path, title):
