@@ -1,0 +1,63 @@
+# step agreement: the transistor loop against the model on +-40 ps reference steps (review D12)
+
+Row `step_agreement` (figure loop.step_error_pct, at most 20 %, five corners). The loop bench
+(model/run.py loop) now runs, after lock with realignment off: a +40 ps REF step and 20 periods
+(GEAR high), RLG_EN and GEAR low as the controller moves them, 3 periods, and the 50-period record:
+10 periods that no step disturbs, +40 ps and 20 periods, -40 ps and 20 periods. REF is one of three
+copies of the same pulse train (0, 40, 80 ps late) passed by a B source whose selectors move a
+quarter period before an edge, where all copies are low (no glitch). `locked` judges the PFD error
+on the record's first 10 periods (judged_periods) and the windows and frequency on all 50.
+model/step.py then measures the pump and filter in both gears and the divider (fit.Bench decks,
+0.6 CPU-minutes at tt), fits the ring's line f(VCTRL) on the core's own acquisition, fits beta on the
+record's windows, starts model/behav/step.sp from the core's state 36 periods before the first step
+and runs the same sequence (2 CPU-seconds).
+
+Lock time and budget: the sequence after lock is 76 periods (1.52 us), so lock with realignment
+off must come by 1.18 us of the 2.7 us deck. tt locked at 1.109 us in this branch's run (1.069 us in
+the CI run of 583e4f4 with the plain REF source: the three-copy source moves the transient's time
+points); the margin at tt is 3.5 periods.
+
+## Attempt 1: beta from the immediate pull at a1 (judge_loop's a1_shift against a1_pre_err)
+
+Run: `signoff sim signoff/pukar.toml loop --corner tt --out build/signoff/step_tt`, commit
+505cf5e's parent state (working tree of branch `step`), 2026-12-23, 40.0 CPU-minutes of ngspice,
+whole core 2.598 us. locked 1, judged_periods 10, PFD error 30.9 ps mean, 34.0 ps max (56.2 ps over
+the stepped periods), power 2.783 mW. Blocks: Icp 31.21 uA (341.6 uA GEAR high, UP/DN mismatch
+20.3 % there), zero-charge PFD error -1.6 ps (-33.7 ps GEAR high), R1 17.80 kOhm (6.24 kOhm GEAR
+high), C1 31.03 pF, C2 1.637 pF, retime 242.7 ps; ring 402.569 MHz at VC_MID, Kvco 111.1 MHz/V
+(44 blocks, 49 kHz rms). beta from the immediate pull 0.976 (r 23.7 ps, 0.86 ps rms, pre -16.7 to
++39.1 ps). step_off_err_pct 19.37, step_on_up_err_pct 14.55, step_on_dn_err_pct 15.84:
+step_error_pct 19.37 (met, narrowly).
+
+Cause of the on-step misses: the window moves a1 by almost all of its error (0.98), but the ring's
+other nodes take back about half of it within the next cycles; the first period after each on-step
+keeps 43 % (+40 ps) and 29 % (-40 ps) of the step at the PFD, where the model with beta 0.98 keeps
+none.
+
+## Attempt 2: beta from the lasting pull (committed)
+
+model/step.py's span_fit: at each window, the span of 8 a1 periods that ends 2 edges after the
+window's own a1 edge holds that one window and starts and ends at the same place in the reference
+period, so the ring's own pattern within a period (+-3 MHz from cycle to cycle at tt) cancels;
+span = 8 P - beta (pre - r). tt: beta 0.509 (4.1 ps rms, 50 windows; spans ending 1..4 edges after
+the window give 0.51-0.57). Re-run of the agreement on the same tt waveform
+(`python3 model/step.py build/signoff/step_tt/spec/loop/tt --corner tt`): step_off_err_pct 19.37,
+step_on_up_err_pct 9.03, step_on_dn_err_pct 14.97, step_error_pct 19.37. The plot
+docs/plots/step_tt.png is that re-run's step.png (generator model/step.py).
+
+## What is left: the step with realignment off
+
+The off-step's 19.4 % is the transistor loop's own period-to-period scatter with realignment off,
+which the model does not have: over the lock run the PFD error moves 10-13 ps rms from period to
+period (DN against the ideal REF edge: 10.5 ps rms; UP against it: 3.4 ps), and with realignment on
+it falls to a few ps. The ring's period within a reference period follows a pattern of about +-3 MHz
+whose size changes with the ring's phase at the REF edge (the design review's F18: REF's path
+disturbs the ring by tens of ps, depending on where the ring is); with realignment off that phase
+wanders, with it on it is held. The transistor's response also answers the step one period later
+than the model (-39.6, -38.2, +9.2 ps against the model's -40, -21, -7 ps). Removing REF's path into
+the ring (F18, the spur issue's part 2) is the fix on the transistor side; the model is not given a
+disturbance fitted to this run. At corners where F18's disturbance is larger (ss_hot: -37.6 ps per
+REF edge in the ring bench) the off-step is expected to miss.
+
+Five-corner run: `signoff sim signoff/pukar.toml loop -j 5 --out build/signoff/step_all`, started
+11:48 UTC on 505cf5e; its figures were not in by the time this note was written.
