@@ -19,8 +19,8 @@ points); the margin at tt is 3.5 periods.
 
 ## Attempt 1: beta from the immediate pull at a1 (judge_loop's a1_shift against a1_pre_err)
 
-Run: `signoff sim signoff/pukar.toml loop --corner tt --out build/signoff/step_tt`, commit
-505cf5e's parent state (working tree of branch `step`), 2026-12-23, 40.0 CPU-minutes of ngspice,
+Run: `signoff sim signoff/pukar.toml loop --corner tt --out build/signoff/step_tt`, on the branch's
+working tree before 505cf5e (the same loop deck; model/step.py without span_fit), 2026-12-23, 40.0 CPU-minutes of ngspice,
 whole core 2.598 us. locked 1, judged_periods 10, PFD error 30.9 ps mean, 34.0 ps max (56.2 ps over
 the stepped periods), power 2.783 mW. Blocks: Icp 31.21 uA (341.6 uA GEAR high, UP/DN mismatch
 20.3 % there), zero-charge PFD error -1.6 ps (-33.7 ps GEAR high), R1 17.80 kOhm (6.24 kOhm GEAR
