@@ -95,7 +95,7 @@ not built stand in `signoff/pending`, with their reasons.
 | jitter <= 9 ps (model and noise budget) | 6.14 ps worst (ss_hot); 5.16 tt, 4.37 sf, 4.88 fs, 4.21 ff_cold (the worst over beta 0.6-0.9) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | realign_gain >= 4 dB (stretch) | 11.0 dB worst (ff_cold); 11.8 at tt | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | jitter_stretch <= 7 ps (stretch) | 6.14 ps worst (ss_hot 27 C): its periodic term, from the pump's untrimmed offset, 2.13 ps (6.28 in the CI run of 2026-12-21, before the pfd's m = 4 flops and the balanced switches) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
-| spur <= -35 dBc (ss_hot) | not judged: unsettled in the clean-clone CI run of 49fd3f9 (mean PFD error -22.3 ps, 11.55 ps still to move at tau 5.58 us against 2.67 ps; the unjudged record -44.8 dBc at CLK_ADC); the run of ce80bc1, before the fit bench's pump deck (which sets the spur's preset) started its flops reset, read settled at -44.5 dBc (1.80 ps against 2.00 ps) | spur bench, extracted rlg_core, 2.3 us from the realigned loop's rest (clean-clone CI runs of ce80bc1 and 49fd3f9, 2026-12-23) | pending: the settling estimator's own noise exceeds its tolerance, so one design reads either way (`docs/notes/spur-bench.md`, attempt 5) |
+| spur <= -35 dBc (ss_hot) | not judged: no record could be shown settled. The settling check reads the filter's C1 node (its drift times tau, in ps of PFD error) and needs its own noise at most half the 2.00 ps tolerance; the closest of attempt 5's four runs (run D, preset at the rest that four records show): locked, 2.47 ps still to move, the estimator's noise 1.79 ps, the unjudged record -42.47 dBc at CLK_ADC, its per-edge pattern 14.6, 4.1, -0.7, 0.0, -0.4, -5.1, -6.4, -6.1 ps (-42.49 dBc) | spur bench, extracted rlg_core, 2.8 us from the realigned loop's rest (signoff sim at ss_hot, 2026-12-23, `docs/notes/spur-bench.md`, attempt 5) | pending: with 100 periods and this PFD error's scatter the drift's standard error alone is 1.4-1.8 ps |
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
 | flow_setup >= 0; flow_hold >= 0; flow_drc = 0; flow_equiv = 0 and flow_lvs = 0 (project rows) | 0.930 ns (slow Liberty corner); 0.102 ns (fast); 0; 0; 0; core 84,943 um2, 2,444 cells; RLG_EN's half-period path 7.284 ns of setup, 9.087 ns of hold; density_errors 8 (not judged, `signoff/pending`) | flow bench, `flow/run.sh` (the clean-clone CI run of 583e4f4 (2026-12-23): 9.0 minutes; 1.293 ns, 2,425 cells and 18.2 minutes in that of 49fd3f9, before the routing settings of 92acdd8, `docs/notes/flow.md`) | met |
@@ -161,6 +161,15 @@ more on CLKR (`PUKAR_CLKR_EXTRA_FF=40`): locked, a1's pre-window error 8.35 ps (
 without; at most 2 ps asked), lock with realignment off complete two reference periods later (the
 controller's edges move with CLKR's). `docs/notes/rlg_core-clkr.md`.
 
+The design review D1's check, run by hand (not a CI row): `bash bench/d1/run.sh` runs the spur bench at
+ss_hot on a copy of the tree with a deliberate test bug, 9 fF on the PFD's reference path
+(`bench/d1/pfd_forced_offset.patch`), which moved the pump deck's zero-charge point by +30.5 ps
+(2026-12-23, the spur bench of 4912bfd, 33.1 CPU-minutes). a1's pre-window error went from 17.8 ps
+(the clean-clone CI run of 583e4f4) to 37.4 ps, and the spur at CLK_ADC from -44.8 to -40.3 dBc;
+20 log10(beta f0 dt) at that a1 error gives -40.3 dBc (beta 0.646), and -42.1 dBc for the forced
+30.5 ps alone. Neither record settled (19.5 ps still to move with the patch), so both spurs are
+unjudged records (`docs/notes/d1-forced-offset.md`).
+
 N = 7 and 9 at tt (`make loop N=7`, `make loop N=9`, working trees of 2026-12-20 with the build
 before rlg_core's last vrr and REFI-tap edits): locked, band 19 and 10, lock with realignment off
 complete at 0.91 and 0.99 us, judged PFD error 14.0 / 23.3 ps and 13.1 / 23.6 ps (mean / peak),
@@ -173,7 +182,11 @@ CPU-minutes of ngspice), `docs/plots/lock_tt_n7.png`, `lock_tt_n9.png` (above, s
 `docs/plots/phase_noise_tt.png` (phase noise by source with realignment on and off; the fit bench's
 noise budget at tt, schematic rlg_core, signoff sim of 2026-12-21), `docs/plots/spur_ss_hot.png`
 (the spur bench's record at ss_hot from the realigned loop's rest, locked and not settled: VCTRL,
-PFD error and the folded timing error at CLK_ADC; extracted rlg_core, signoff sim of 2026-12-21, run full1 of attempt 4), `docs/plots/ramp_tt.png` (the fit bench's ramp at tt:
+PFD error and the folded timing error at CLK_ADC; extracted rlg_core, signoff sim of 2026-12-23, run D of attempt 5),
+`docs/plots/step_tt.png` (the loop bench's three +-40 ps reference steps at tt, transistors and model;
+`python3 model/step.py` on the loop bench's tt run folder, signoff sim of 2026-12-23),
+`docs/plots/ref_path_ss_hot_27.png` (a1's periods around REF's edges with the window low at ss_hot,
+27 C, as extracted and with each path taken away; `bench/ring_ref_path.py --plot`, 2026-12-23), `docs/plots/ramp_tt.png` (the fit bench's ramp at tt:
 temperature, band, VCTRL, PFD error; `signoff sim` of 2026-12-20), `docs/plots/tuning_tt.png`
 (tuning curves from an earlier CI run's ring bench at tt, 27 C, drawn by `model/plot_tuning.py`),
 `docs/plots/model_lock.png` (the older behavioural loop; `python3 model/behav.py`).

@@ -9,7 +9,7 @@ quoted come from the CI run recorded in the README's results table unless a row 
 
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
-| D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench prints `pfd_err_mean_ps` and `a1_pre_err_ps` over the judged periods (where it locks) | built; the forced-pump-offset spur check is pending with the spur bench |
+| D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench prints `pfd_err_mean_ps` and `a1_pre_err_ps` over the judged periods (where it locks); the forced-offset check by hand, `bench/d1/run.sh` (a deliberate test bug on a copy: 9 fF on the PFD's reference path, the pump deck's zero-charge point moved +30.5 ps; the spur bench at ss_hot, 2026-12-23, on 4912bfd's bench): a1's pre-window error 17.8 to 37.4 ps, the spur at CLK_ADC -44.8 to -40.3 dBc against 20 log10(beta f0 dt) = -40.3 dBc at that a1 error (beta 0.646); both records unjudged, not settled (`docs/notes/d1-forced-offset.md`) | built; the forced offset gives the predicted spur within 0.1 dB, on an unsettled record |
 | D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide, from the falling CLK edge; wingen samples it (and RLG_EN) with A3B, two stages ahead of a1, is reset by REFI, and REFI pulls WIN low directly (review F6) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`) | built; figures in the README, misses in `signoff/pending` |
 | D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by the row `realign_beta`, measured with REF running (review F4); the controller's offset calibration (EARLY to a 7-bit TRIM: a search, then background tracking with realignment on, one window withheld every K periods; `docs/notes/controller-trim-tracking.md`) is written; the fit bench's noise budget (`model/noise.py`) adds the periodic term from the pump's measured, untrimmed offset at the worst beta of 0.6-0.9 (`jitter_periodic_ps`, `spur_pred_dbc`); the ofscal cell is not built | `ring` bench (row `realign_beta`, 15 points); logic bench (calibration); `fit` bench (jitter rows; CI run of 2026-12-21 on the extracted ring: periodic term 1.62 ps at tt, 6.28 ps at ss_hot 27 C, -39.05 dBc predicted from the pump's untrimmed offset; jitter 7.01 ps worst) | partly built; pending: ofscal, its trim code, the spur with calibration, beta fitted in the fit bench |
 | D4 every drift band step raised loss of lock | LK-based loss of lock blanked after a drift band step for LOCKCFG.BLANK x 16 periods (4.8 us at reset, never over 5 us), slips armed, VCTRL pre-stepped through PRESET (`rtl/ctrl_seq.sv`) | logic bench: a ramp with band steps both ways and LK low 76 periods in a step (no loss of lock, no slip), LK never back (loss of lock), a slip in the blanking (loss of lock); planted fault `blanking_never_ends` | built; the model ramp (fit bench: the behavioural loop with the controller through d_cosim, -40 to 125 C in 200 us) gives no loss of lock and no slip at five corners (rows `ramp_lol`, `ramp_slips`, `ramp_band_steps`, `ramp_settle`, CI run); the transistor loop has no band step yet |
@@ -20,7 +20,7 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | D9 band search could not resolve one band | fcnt counts A1 / 2 while GATE is high; the controller's search takes the nearer of its two bracketing bands with a one-count correction and flags a failure where the end band cannot reach the target inside vcwin's window (`rtl/ctrl_bsearch.sv`) | logic bench: targets on bands 0, 5, 15, 25, 31 with counts -1, 0, +1 and random +-1; beyond either bank end; planted fault `band_search_one_off`; the loop bench runs the same search on the transistor core (from timed A1 edges) | built; one count is 0.78 % at N = 8, not 0.4 % (`docs/notes/controller-count-resolution.md`); the model search at ss and ff is pending |
 | D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring and replica node; rlg_core is now drawn (`layout/rlg_core.tcl`) and the allowance is out of the schematic: every bench simulates the extracted netlist (ring nodes 20.5-40.6 fF of drawn wiring, `docs/notes/rlg_core-layout.md`) | `ring` bench on the extracted netlist, 15 points (signoff sim, 2026-12-21): fmin 320.2 MHz worst (at most 340), fmax 576.6 MHz worst (at least 460), overlap 4.67 %, step 4.55 % | built; the extracted ring's replica offset misses at three points (`docs/notes/rlg_core-extracted-offset.md`, pending) |
 | D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench acquires within its budget at every corner with the acquisition gear (`docs/notes/loop-acquisition-gear.md`) |
-| D12 phase step too large, spur window too early | the spur bench (`model/spur.py`, command `spur`, ss_hot) records 100 periods and judges its own settling (spread of 20-period blocks and the trend against the realignment-on slow mode's tau); it starts from the realigned loop's rest (VCTRL and C1's node preset from the ring alone, the pump's zero-charge point, the divider's retime and the pull at a1, with the core's own ring ratio and replica offset at ss_hot), realignment on from the aligned restart, 2.3 us in all; tau from the measured Kvco, Icp, R1 and C1 (F14) (`docs/notes/spur-bench.md`); the loop's +-40 ps steps are not built | `spur` bench at ss_hot (signoff sim on the extracted ring, 2026-12-21, run full1: locked, mean PFD error 11.2 ps, 10.16 ps still to move against 2.00 ps, spur_dbc nan; the unjudged record -40.7 dBc; 75.6 CPU-minutes); clean-clone CI runs of ce80bc1 (settled, 1.80 against 2.00 ps, -44.5 dBc) and 49fd3f9 (unsettled, 11.55 against 2.67 ps, -44.8 dBc unjudged), 2026-12-23 | pending: a record that settles within the deck, loop steps with the model comparison |
+| D12 phase step too large, spur window too early | the loop bench: after lock with realignment off a +40 ps reference step and 20 periods, then realignment on and a 50-period record holding a +40 ps and a -40 ps step, 20 periods each; `locked` judges the PFD error on the record's 10 periods that no step disturbs; the behavioural model (`model/step.py`, `model/behav/step.sp`) runs the same sequence from the blocks that the bench measures (pump and filter in both gears, the divider, the ring's line from the core's acquisition, beta from the lasting pull at the record's windows); 2.7 us at most (`docs/notes/step-agreement.md`). The spur bench (`model/spur.py`, 2.8 us from the realigned loop's rest) judges its settling on the filter's C1 node: its drift times tau in ps of PFD error, with the estimator's own noise at most half the tolerance (`docs/notes/spur-bench.md`, attempt 5) | loop bench at tt (signoff sim, 2026-12-23): step_error_pct 19.37 % (off 19.37, on +40 9.03, on -40 14.97), five corners in the clean-clone CI run of b1cd72d; spur bench at ss_hot, four runs of attempt 5 (2026-12-23): locked, none shown settled (the closest 2.47 ps still to move against 2.00, the estimator's noise 1.79 ps against 1.00), -42.47 dBc unjudged | steps built; step_agreement and spur pending (`signoff/pending`) |
 
 ## Review of the drawn loop (F9 to F15)
 
@@ -43,6 +43,7 @@ work and stand in `signoff/pending` (ofscal, review_F10).
 | finding | fix in this build | run that covers it | state |
 |---|---|---|---|
 | F16 RLG_EN withholds the window of the edge that changes it, not the next one | RLG_EN's flop on clk_ref's falling edge (`rtl/pukar_ctrl.sv`): it changes 10 ns from every window at every corner, so the window it withholds is that of the next reference edge, E1; ctrl_ofscal counts E1's vote (tag[2]; its header walks the edges); `docs/controller.md` and wingen's header say so. The logic bench's plant is clocked by CLKR and decides each window at A3B's rise from the core's delays: REF to A3B's rise 1.31 ns (1.16-1.47 ns, the ring bench's `refd_delay_ps`), REF to CLKR 0.143 ns (0.109-0.196 ns at 15 points, `bench/clkr_delay.sp` on the extracted rlg_core), RLG_EN's clock-to-Q 0.3 ns; a check that the period of every counted vote is the period whose window the plant withheld. The loop and spur benches move their behavioural RLG_EN 0.3 ns after CLKR's falling edge. The flow times the half-period path (`flow.rlg_en_setup_ns`) and fails unless one negative-edge flop drives RLG_EN (`docs/notes/controller-rlg-en-falling-edge.md`) | logic bench: 0 failures of 490 checks, also at both ends of each delay's range and with an 8 ns clock-to-Q; the RTL before the change fails 15 (every tracking vote on the wrong period); flow (`signoff sim`, 2026-12-23): RLG_EN's half-period path 7.162 ns of setup slack at the slow corner, 9.106 ns of hold at the fast one (7.284 and 9.087 ns with the routing settings of 92acdd8, clean-clone CI run of 583e4f4); loop at tt locked (`signoff sim` on the branch, 2026-12-22: judged PFD error 39.3 / 46.3 ps before the pump's changes) | built; the transistor-level check that the period with no WIN pulse is the period voted waits for ofscal (`signoff/pending`, review_F16) |
+| F18 (its spur part) the detector nulls the wrong quantity; the other 50 MHz source | the spur bench prints CLK_ADC's per-edge pattern (each rising edge's mean deviation from a uniform grid) and the spur it predicts (`model/spur.py`, edge_pattern); REF's path into the ring traced with the ring bench's realignment part on copies of the extraction (`bench/ring_ref_path.py`): the injector's outputs ji and jib couple to na1, na1b and na4 across the open switch (22.85 fF drawn: the switch row's wiring and the transmission gates' interleaved strips); REF's rising edge moves a1 by -16.4 ps and its falling edge by +13.9 ps at ss_hot 27 C. Not removed: shielding the wiring leaves 5.6 ps of pattern (-43 dBc); coupling mirrored onto the complements (dummy off gates) leaves 1.0 ps (-58 dBc) but moves offset_ps by about +30 ps and slows the ring 1.3 %, a change of the drawn block left to the calibration issue (`docs/notes/ref-path-disturbance.md`) | spur bench at ss_hot (attempt 5, run D): pattern 14.6, 4.1, -0.7, 0.0, -0.4, -5.1, -6.4, -6.1 ps, -42.49 dBc; ring bench's realignment part at ss_hot 27 and 125 C and tt 27 C, 19 cases (2026-12-23): disturb_off_ps -37.6 ps as extracted, -1.7 ps with the injector's coupling taken away | traced; the removal pending with the calibration (ofscal, review_F10) |
 | F19 F15 was met by the machine, not by the work | every time-out within CI's 120 minutes: loop and spur 110 minutes, their own pipes 105 (`signoff/pukar.toml`, `model/run.py`, `model/spur.py`), each over twice its longest run in the clean-clone CI runs of 7de5642 and 8af5f75; the flow's 40 minutes (over twice its 18.2 in the clean-clone CI run of 49fd3f9); `.ci/run` prints each bench's minutes | the README's CI table (the clean-clone CI run of 583e4f4, 2026-12-23: 74.2 minutes, 555.5 CPU-minutes, every run under half its time-out) | time-outs met; the budget of 60 minutes and 450 CPU-minutes not met (`signoff/pending`, ci_budget; `docs/notes/ci-time.md`, fourth round) |
 | F20 the static phase error passes on its worst sample while its three-sigma spread does not | the locked rows `static_phase_error_3sigma` (15 points) and `duty_3sigma` copied unchanged. The spread split by device group with signoff's own runs (`bench/pfdcp_split.py`: each group's mismatch alone, every other device keeping its draw): at ss, 1.14 V, 27 C the PFD's flops and reset NAND made 14.3 ps of 20.3 ps rms, the A3B and REF clock paths 6.5 and 5.8, the pump's sources 5.1, its switches 4.0, the op-amps 0.1-0.8. The PFD's two flops, reset NAND and five drivers, the ref flop and the divider's retime flop are now the kit cells' devices at m = 4 (each device's mismatch halved; the input buffers unchanged, so REF's and A3B's loads stay equal, F11) (`ip/pfd.spice`, `ip/divider.spice`, `docs/notes/pfdcp-three-sigma.md`) | `signoff sim` of the pfdcp bench, 520 runs (002000a): static_phase_error_3sigma worst +40.2 ps (ss, 1.14 V, 27 C; +73.7 before), static_phase_error worst 22.9 ps; the split at that point after the change: flops and NAND 7.7 ps; CI: see the README's results table | met |
 
