@@ -18,7 +18,7 @@ same corner (benches share no results: the loop bench measures what its model us
               which the steps spread over about +-40 ps of error: the pull at a1 (judge_loop's
               a1_shift) against the ring's own error there (a1_pre_err), shift = beta (pre - r), least
               squares; p0, the mean of pre less the PFD error of the same period, ties a1 to the PFD
-  start       the core's state 1 ns before a REF edge STARTS periods before the first step (inside the
+  start       the core's state 1 ns before a REF edge STARTS periods before the first step, or later (inside the
               lock run with realignment off): VCTRL, the C1 node, and the ring's phase from that
               period's PFD error
   model       model/behav/step.sp (the Verilog-A oscillator model/va/rpll_osc.va with its window,
@@ -56,7 +56,8 @@ sys.path.insert(0, str(ROOT))
 
 FREF = 50e6
 DECK = ROOT / "model" / "behav" / "step.sp"
-STARTS = 36             # the model starts this many periods before the first step (in the lock run)
+STARTS = 36             # the model starts at most this many periods before the first step (in the lock run)
+MIN_STARTS = 20         # and at least this many (the first step's baseline periods and the model's own settling)
 T_LEAD = 1e-9           # the model's time 0 is this long before a REF edge
 PZ_MAX = 0.25e-9        # the deck's REFX pad (t_pad 300 ps) holds a delay within this
 SPAN_J = 2              # the lasting pull's span ends this many a1 edges after the window's own
@@ -307,10 +308,15 @@ def _agreement(corner, run, wave, sched, failure):
         raise StepError(f"beta {beta:.3f} from the core's windows is outside (0, 1)")
     # 4. the start: 1 ns before REF edge j_s, STARTS periods before the first step
     j_step = int(round((sched["t_step_off"] - run.STEP - run.T_REF0) / tref))
-    j_s = j_step - STARTS
+    #    (later where the acquisition began less than STARTS periods before it: at least two periods
+    #    after the release, and at least MIN_STARTS periods before the step)
+    j_first = int(np.ceil((sched["t_rel"] + 2 * tref + T_LEAD - run.T_REF0) / tref))
+    j_s = max(j_step - STARTS, j_first)
     t0 = run.ref_edge(j_s) - T_LEAD
-    if t0 < sched["t_rel"] + 2 * tref:
-        raise StepError(f"the model's start at {t0 * 1e6:.4f} us is before the acquisition")
+    if t0 < sched["t_rel"] + 2 * tref - 1e-15 or j_step - j_s < MIN_STARTS:
+        raise StepError(f"the model's start at {t0 * 1e6:.4f} us is before the acquisition or under "
+                        f"{MIN_STARTS} periods before the first step")
+    print(f"step_model_lead_periods = {j_step - j_s}")
     k0 = int(np.searchsorted(times, t0))
     e0 = errors[k0]
     if abs(times[k0] - t0 - T_LEAD) > tref / 4:
