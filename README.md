@@ -58,9 +58,9 @@ not built stand in `signoff/pending`, with their reasons.
 
 | row (limit) | figure | where (source) | state |
 |---|---|---|---|
-| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core, RLG_EN on CLKR's falling edge, the pfd's m = 4 flops and the balanced pump switches; judged PFD error 21.9 / 31.6 / 21.1 / -10.7 / 11.7 ps mean and 32.5 / 47.1 / 31.3 / 22.8 / 23.3 ps peak; lock with realignment off complete 1.07 / 0.89 / 0.89 / 0.89 / 0.97 us | loop bench, 5 corners (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
+| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core, RLG_EN on CLKR's falling edge; after lock with realignment off a +40 ps reference step and 20 periods, then realignment on and a 50-period record holding a +40 and a -40 ps step: the PFD error judged on the record's 10 periods that no step disturbs, 30.9 / 33.2 / 29.0 / -9.4 / 7.2 ps mean and 34.0 / 45.8 / 33.5 / 18.3 / 12.5 ps peak (over the stepped periods at most 61.7 ps); lock with realignment off complete 1.11 / 0.89 / 0.89 / 0.89 / 0.95 us; 2.38-2.60 us of transient | loop bench, 5 corners (the clean-clone CI run of b1cd72d, 2026-12-23: printed at all five, but at ff_cold, fs and sf the bench then exited non-zero in its model part, so that run's sign-off read no value there; the cause, the model's start time, fixed in 7a42848 and checked on those runs' folders, not by a whole CI run) | met at tt and ss_hot in that run; the figures at the other three |
 | lock_tt (project row) | 1 | loop bench, tt | met |
-| power <= 12 mW (tt) | 2.82 mW over the judged periods (2.36-3.49 mW at the five corners) | loop bench (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
+| power <= 12 mW (tt) | 2.78 mW over the judged periods (2.31-3.48 mW at the five corners) | loop bench, tt (the clean-clone CI run of b1cd72d, 2026-12-23) | met |
 | ring_fmin <= 340 MHz | 320.2 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell (extracted, signoff sim) | met |
 | ring_fmax >= 460 MHz | 576.6 MHz worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
 | band_step <= 5 % | 4.55 % worst (ss_hot, -40 C) | ring bench, 15 points (extracted, signoff sim) | met |
@@ -99,7 +99,7 @@ not built stand in `signoff/pending`, with their reasons.
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
 | flow_setup >= 0; flow_hold >= 0; flow_drc = 0; flow_equiv = 0 and flow_lvs = 0 (project rows) | 0.930 ns (slow Liberty corner); 0.102 ns (fast); 0; 0; 0; core 84,943 um2, 2,444 cells; RLG_EN's half-period path 7.284 ns of setup, 9.087 ns of hold; density_errors 8 (not judged, `signoff/pending`) | flow bench, `flow/run.sh` (the clean-clone CI run of 583e4f4 (2026-12-23): 9.0 minutes; 1.293 ns, 2,425 cells and 18.2 minutes in that of 49fd3f9, before the routing settings of 92acdd8, `docs/notes/flow.md`) | met |
-| step_agreement | not built | | pending |
+| step_agreement <= 20 % (model against transistors on a phase step) | 19.37 % tt, 18.25 ff_cold, 23.57 fs, 60.99 sf, 47.59 ss_hot: the worst of three steps, each the rms difference of the PFD-error responses over the 20 periods after the step as a share of 40 ps; the +40 ps step with realignment off is the worst at every corner (tt: off 19.37, on +40 9.03, on -40 14.97); `docs/plots/step_tt.png` | loop bench, 5 corners (the clean-clone CI run of b1cd72d, 2026-12-23; at ff_cold, fs and sf the model part, which stopped there on its start time, rerun on the same runs' folders with the fixed `model/step.py` of 7a42848) | missed at fs, sf, ss_hot; pending (`docs/notes/step-agreement.md`) |
 
 In the CI run of 2026-12-21 (extracted rlg_core) band_search_one_off, blanking_never_ends,
 vcbuf_tenth_current and wingen_close_without_refi were caught; ring_reset_never_holds gave no value:
