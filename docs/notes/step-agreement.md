@@ -59,5 +59,32 @@ the ring (F18, the spur issue's part 2) is the fix on the transistor side; the m
 disturbance fitted to this run. At corners where F18's disturbance is larger (ss_hot: -37.6 ps per
 REF edge in the ring bench) the off-step is expected to miss.
 
-Five-corner run: `signoff sim signoff/pukar.toml loop -j 5 --out build/signoff/step_all`, started
-11:48 UTC on 505cf5e; its figures were not in by the time this note was written.
+A five-corner run under signoff sim (started 11:48 UTC on 505cf5e) was stopped before its end and
+gave no figures.
+
+## The five corners (the clean-clone CI run of b1cd72d, 2026-12-23)
+
+Failure: at ff_cold, fs and sf the loop locked with realignment off by 0.89 us, and the model's
+start, STARTS = 36 periods before the first step, fell at 0.186 us, before the release (0.188 us):
+the bench raised 'the model's start ... is before the acquisition' after printing the loop's
+figures, exited 1, and the sign-off read no value at those corners (lock and step_agreement).
+Fix (7a42848): the model starts at most STARTS and at least MIN_STARTS = 20 periods before the
+first step, and no sooner than two periods after the release (33 periods at those three corners).
+`python3 model/step.py` on the CI run's own loop folders (copies): ss_hot gave the CI run's figures
+to every digit with the fix (lead 36), and:
+
+| corner | lock off (us) | beta (span) | off | on +40 | on -40 | step_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 1.109 | 0.509 | 19.37 | 9.03 | 14.97 | 19.37 (the CI run's own) |
+| ff_cold | 0.889 | 0.786 | 18.25 | 11.44 | 13.96 | 18.25 (rerun) |
+| fs | 0.889 | 0.663 | 23.57 | 12.71 | 19.10 | 23.57 (rerun) |
+| sf | 0.889 | 0.526 | 60.99 | 15.75 | 7.44 | 60.99 (rerun) |
+| ss_hot | 0.950 | 0.804 | 47.59 | 16.14 | 10.78 | 47.59 (the CI run's own) |
+
+The row is missed at fs, sf and ss_hot, each on the step with realignment off (the steps with it on
+are 7.4-19.1 %). That is the cause above: the transistor loop's period-to-period scatter with
+realignment off, from REF's edge moving the ring through the injector's coupling across the open
+switch (docs/notes/ref-path-disturbance.md), which the model does not carry. Two attempts are
+recorded; the row is pending. The loop's transient grew to 2.38-2.60 us a corner and its ngspice
+to 37.8-49.3 CPU-minutes a corner in that run (34.3-42.8 in the run of 583e4f4).
+
