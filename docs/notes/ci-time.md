@@ -249,3 +249,18 @@ tt_temp_27_sample_1) and runs both: 125 of pfdcp's 520 runs, about 20 run-minute
 lock can save (the worst-sample row judged on the three-sigma row's own runs). The other levers
 are those of "The budget's arithmetic" above: a whole core with fewer transistors, one bench for
 the ring's two tuning sweeps, the locked sample counts.
+
+## Fifth round (2026-12-23: the steps and the spur's 2.8 us)
+
+The clean-clone CI run of b1cd72d (12:15-13:47, empty HOME, beside ../shared, nothing beside it):
+about 92 wall minutes, 676.7 CPU-minutes user and 3.2 system, 693.9 run-minutes: loop 230.0 (its
+longest 51.6, ff_cold; ngspice 37.8-49.3 CPU-minutes a corner for 2.38-2.60 us), ring 118.3,
+pfdcp 99.8, fit 70.6, startup 47.0, dcc 45.2, spur 44.4 (2.8 us), flow 15.1, wingen 9.1, vcbuf 5.0,
+faults 3.0. It ended SIGNOFF FAIL on the lock row alone: the loop bench's model part stopped at
+ff_cold, fs and sf after the loop's figures (fixed in 7a42848, docs/notes/step-agreement.md); the
+whole of CI was not rerun on the fix. Benches that did not change since 583e4f4 took up to 1.9
+times as long (startup 47.0 against 25.1 run-minutes, ring 118.3 against 84.4, dcc 45.2 against
+29.5), so the machine was slower in this run; the loop's added transient (about 20 %) and the
+spur's (22 %) are the work's own share. Every run stayed under half its time-out (loop 51.6 of
+110, spur 44.4 of 110, flow 15.1 of 40). No cut was made in this round to pay for the new
+transient; the budget stays pending (ci_budget).
