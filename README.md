@@ -243,6 +243,14 @@ and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linea
 
 ## CI time per bench
 
+The latest clean-clone CI run, of b1cd72d (2026-12-23, the loop's steps and the spur's 2.8 us), took
+about 92 minutes and 680 CPU-minutes (693.9 run-minutes: loop 230.0, its longest run 51.6 at ff_cold;
+ring 118.3; pfdcp 99.8; fit 70.6; startup 47.0; dcc 45.2; spur 44.4; flow 15.1; wingen 9.1; vcbuf
+5.0; faults 3.0) and ended SIGNOFF FAIL on the lock row: the loop bench's model part stopped at
+ff_cold, fs and sf, fixed in 7a42848 (the whole of CI not rerun on it). Every run stayed under half
+its time-out. The unchanged benches ran up to 1.9 times slower than in the run of 583e4f4 below, on
+the same machine (`docs/notes/ci-time.md`, fifth round). The table below is that earlier run's.
+
 The clean-clone `.ci/run` of 583e4f4 (2026-12-23, 06:43:24-07:57:36, this session's machine, 8
 cores, nothing beside it, an empty HOME) passed: EXIT 0, pukar's sign-off OPEN (the spec group 51 of
 53 items in 4380 s, the misses spur and step_agreement, both pending; the faults 5 of 6 in 45 s,
