@@ -4,11 +4,11 @@ PUKAR behavioural ring: realigning factor of rpll_osc against the error at the i
 * r0's a1 edge (e > 0: ring late), gated as in the loop: WIN opens t_lead before the injected
 * edge and closes tw after it; REFI rises and stays high.
 * The a1 edge 7.5 ns later gives the shift; beta = 1 - (remaining error)/(error before):
-* beta_<e> for e = -200, -100, -40, +40, +100, +200 ps. The loop deck's realignment is this one.
-* Values: beta and tw as in model/behav/loop.sp; ring law [F] placeholders as there.
+* beta_<e> for e = -200, -100, -40, +40, +100, +200 ps. The oscillator and its gate are those of
+* model/behav/step.sp and ctrl_loop.sp; tw as there; the ring law's values are placeholders.
 
 .param beta = 0.6               $ [A] realigning factor set in the oscillator
-.param tw = 91e-12              $ gate width as in loop.sp (t_frst + 1 ps + t_gate)
+.param tw = 91e-12              $ gate width as in step.sp (t_frst + 1 ps + t_gate)
 .param t_edge = 20e-12          $ REFI's analog edge, as the loop's dac_bridge
 .param f0 = 400e6
 .param i0 = 100e-6
@@ -19,7 +19,7 @@ PUKAR behavioural ring: realigning factor of rpll_osc against the error at the i
 .param vcmid = 0.6
 .param vcf0 = {vcmid + (f0*(c0 + band*cu) - i0)/gvc}   $ VCTRL for f0 exactly, by the law
 .param t_inj = 10e-9            $ the injected edge, four ring periods in
-.param t_lead = 200e-12         $ WIN's lead on the injected edge (loop.sp: about 200 ps)
+.param t_lead = 200e-12         $ WIN's lead on the injected edge, about 200 ps
 
 Vc vc 0 {vcf0}
 Vtmp tmp 0 27

@@ -77,7 +77,7 @@ PUKAR behavioural loop with its controller: power-up, band search, acquisition, 
 .param t_ofs = 0                $ static offset: the pump's zero-charge point, FB late
 .param f0 = {8*fref}
 * The PFD's reference path matches FB's (retime flop, bridge, the time point t_edge_step after a3b's
-* crossing: see model/behav/loop.sp, the notes "model: the behavioural loop's own timing" and
+* crossing: see model/behav/step.sp, the notes "model: the behavioural loop's own timing" and
 * "fit: the bench's cost"); t_ofs moves it.
 .param t_refp = {t_rt + 1e-12 + t_edge_step + t_ofs}
 .param t_rep = {2/(8*f0) - 1.5e-12 - t_edge/2}   $ replica of two ring stages, 2 tau

@@ -5,7 +5,7 @@ PUKAR behavioural loop for the step agreement: the transistor loop's state, its 
 * injection's offset from the core's own windows, and the start from the core's state. Time 0 here is
 * t0 of the transistor run, 1 ns before a REF edge; the sequence is the transistor's: lock with
 * realignment off (GEAR high), a +40 ps REF step, RLG_EN at t_on, GEAR low at t_gear, +40 ps and
-* -40 ps steps. The oscillator is model/va/rpll_osc.va, as in model/behav/loop.sp; logic is XSPICE
+* -40 ps steps. The oscillator is model/va/rpll_osc.va, as in model/behav/ctrl_loop.sp; logic is XSPICE
 * with ps delays; 1 V logic levels.
 
 * ---- pump and filter [L]
@@ -52,7 +52,7 @@ PUKAR behavioural loop for the step agreement: the transistor loop's state, its 
 .param t_frst = 60e-12          $ flop reset-to-output
 .param t_edge = 20e-12          $ logic-to-analog edge (dac_bridge rise and fall)
 .param t_pad = 300e-12          $ both PFD inputs' extra delay, so that REFX's delay stays positive (|pz| < t_pad)
-* As in model/behav/loop.sp, the model's timing is balanced so that t_ofs = 0 puts the injected edge
+* The model's timing is balanced so that t_ofs = 0 puts the injected edge
 * on a1 when FB reaches the PFD with REFP (the PFD error measured here is DIVRT less REFP); the pump's
 * zero-charge point is put in by delaying the PFD's own reference input (REFX) by pz or pzg (which
 * model/step.py sets net of this pump's own zero), so that the pump balances at DIVRT - REFP where the

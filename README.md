@@ -188,8 +188,7 @@ PFD error and the folded timing error at CLK_ADC; extracted rlg_core, signoff si
 `docs/plots/ref_path_ss_hot_27.png` (a1's periods around REF's edges with the window low at ss_hot,
 27 C, as extracted and with each path taken away; `bench/ring_ref_path.py --plot`, 2026-12-23), `docs/plots/ramp_tt.png` (the fit bench's ramp at tt:
 temperature, band, VCTRL, PFD error; `signoff sim` of 2026-12-20), `docs/plots/tuning_tt.png`
-(tuning curves from an earlier CI run's ring bench at tt, 27 C, drawn by `model/plot_tuning.py`),
-`docs/plots/model_lock.png` (the older behavioural loop; `python3 model/behav.py`).
+(tuning curves from an earlier CI run's ring bench at tt, 27 C, drawn by `model/plot_tuning.py`).
 
 The noise budget's method, checked once at tt (`python3 model/noise_check.py` on the fit bench's tt
 run folder, schematic rlg_core, 2026-12-21): a transient of the free-running ring with seeded
@@ -223,8 +222,11 @@ on the pending list, `signoff/pending`, which CI prints.
 
 Other entry points: `signoff sim signoff/pukar.toml BENCH --corner tt` runs one bench
 (ring, pfdcp, dcc, wingen, startup, vcbuf, fit, loop, spur, logic, flow) at one corner; `make layout` draws rlg_core
-(`build/rlg_core.gds`) and writes the netlist that the benches simulate (`build/extracted/rlg_core_sim.spice`); `python3 model/behav.py` runs the behavioural loop
-and writes `docs/plots/model_lock.png`; `python3 model/rpll.py` prints the linear model's figures.
+(`build/rlg_core.gds`) and writes the netlist that the benches simulate (`build/extracted/rlg_core_sim.spice`); `python3 model/behav.py beta` prints the behavioural
+oscillator's realigning factor against the injected edge's error; `python3 model/rpll.py` prints the linear model's figures.
+The behavioural loops are the fit bench's (model/behav/ctrl_loop.sp, with the controller) and the loop bench's step
+agreement (model/behav/step.sp); the older stand-alone loop (model/behav/loop.sp), whose window was clocked from a4 and
+which had no phase-aligned start or gear, is removed.
 
 ## Layout of the repository
 
