@@ -11,7 +11,7 @@ LOOP   := build/signoff/pukar.sim.loop/spec/loop/tt
 N      ?= 8
 LOCKPNG := docs/plots/lock_tt$(if $(filter-out 8,$(N)),_n$(N)).png
 
-.PHONY: all venv loop test pytest signoff plots clean lint synth logic layout layout-plot flow flow-plot
+.PHONY: all venv loop test pytest signoff plots clean lint synth logic layout layout-plot flow flow-plot datasheet
 
 all: test
 
@@ -108,3 +108,15 @@ flow:
 flow-plot:
 	GDS=build/flow/results/ihp-sg13g2/pukar_ctrl/base/6_final.gds PNG=docs/plots/flow_pukar_ctrl.png \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
+
+# ---- the datasheet ----
+# docs/datasheet.md's generated blocks (the rows table, power by block, area, margins from tt to
+# ss_hot) and the README's results table, from signoff's reports of a whole run of both
+# configurations (make signoff, or CI's). The reports name no commit: RUN names the run, e.g.
+#   make datasheet RUN="clean-clone CI run of <hash>, <date>"
+REPORT     ?= build/signoff/pukar/report.json
+RLG_REPORT ?= build/signoff/rlg_core/report.json
+RUN        ?=
+datasheet:
+	$(PYTHON) docs/datasheet.py --report $(REPORT) --rlg-report $(RLG_REPORT) $(if $(RUN),--run "$(RUN)") \
+	  --datasheet docs/datasheet.md --readme README.md
