@@ -49,7 +49,7 @@ otherwise. pukar_core has no pins of its own for the controller: the controller'
 | pin | dir | level | load or drive | function |
 |---|---|---|---|---|
 | VDD, VSS | supply | 1.2 V +-5 % | | one supply for the whole core |
-| REF | in | 50 MHz square wave, 0 to VDD | the reference buffer's first inverter in rlg_core. Input capacitance not measured. Every bench drives it from an ideal source with 100 ps edges and a 50 % duty (the loop deck in `model/run.py`) | reference. It feeds the PFD's reference (REFD), the injected edge and CLKR through rlg_core's reference buffer, and restarts the ring in phalign |
+| REF | in | 50 MHz square wave, 0 to VDD | the reference buffer's first inverter in rlg_core. Input capacitance not measured. The whole-core decks (loop and spur, `model/run.py`) drive it from an ideal source with 100 ps edges and a 50 % duty | reference. It feeds the PFD's reference (REFD), the injected edge and CLKR through rlg_core's reference buffer, and restarts the ring in phalign |
 | CLKR | out | logic | the benches load it with 20 fF, standing in for the controller's clock input (the routed clock tree's own load is not measured). 40 fF more moved a1's pre-window error by 0.98 ps at tt (the design review's F11 run: `signoff sim` of the loop bench, 2026-12-22, `docs/notes/rlg_core-clkr.md`) | clk_ref, the controller's clock: rlg_core's own inverter on the reference buffer's first node, rising with REF and ahead of the replica. It rises 109-196 ps after REF over 5 corners x -40/27/125 C (`bench/clkr_delay.sp` on the extracted rlg_core, 2026-12-22, `docs/notes/controller-rlg-en-falling-edge.md`). It is never REFD (review F11) |
 | CLK_ADC | out | logic | 0.5 pF, the ADC's sampling input, in every bench. Edges: table below | the corrected sampling clock (duty: rows duty, duty_3sigma, duty_reenable). Held low while OEN is low |
 | NSEL1, NSEL0 | in | logic | input capacitance not measured (the same for every input below) | N = 7 + NSEL (0, 1, 2) |
@@ -65,7 +65,7 @@ otherwise. pukar_core has no pins of its own for the controller: the controller'
 | OEN | in | logic | | output clock enable (corrector and output buffer). The corrector holds its state while OEN is low |
 | LK | out | logic | no load in the benches; the controller's input flop (not measured) | lksense: the PFD error is inside its lock window. The plan's bound is +-150 ps. The note's thresholds at tt are +140 to +160 ps late and -120 to -140 ps early, and +220 to +240 / -180 to -200 ps at ss_hot (`docs/notes/lksense-threshold.md`, emulated PFD pulses in scratch decks not kept; no sign-off row). Retimed on REFD's falling edge |
 | SLIP_UP, SLIP_DN | out | logic | as LK | cycle-slip flags (lksense) |
-| VC_HI, VC_LO | out | logic, asynchronous | as LK; the controller takes them through two flops | VCTRL above VCHI (0.65 VDD) or below VCLO (0.35 VDD). Hysteresis 23.8-36.6 mV at the five corners (`docs/notes/vcwin-output-stage.md`, 40 us ramps, no mismatch) |
+| VC_HI, VC_LO | out | logic, asynchronous | as LK; the controller takes them through two flops | VCTRL above VCHI (0.65 VDD) or below VCLO (0.35 VDD). Hysteresis 23.8-36.6 mV at the five corners, 19.7 mV at the least (VC_LO at ff, 125 C) (`docs/notes/vcwin-output-stage.md`, 40 us ramps, no mismatch; its decks not kept) |
 | C7..C0 | out | logic | as LK | fcnt's count of A1 / 2 while GATE is high. It holds while GATE is low and is read one reference period after GATE falls |
 
 <!-- BEGIN generated: edges (docs/datasheet.py) -->
