@@ -16,9 +16,10 @@ sentence). The other cells' device area is summed from their netlists under ip/.
 Writes the blocks between the marker lines
     <!-- BEGIN generated: NAME (docs/datasheet.py) -->
     <!-- END generated: NAME -->
-NAME = rows, startup, edges, jitter, power, area, margins. docs/datasheet.md must hold every block written
-(--blocks; all by default); README.md (when given) the rows block. A missing or unreadable report, values file, run folder, configuration or marker, a row
-that cannot be matched with the report, or a report that names no run and no --run, exits non-zero.
+NAME = rows, startup, edges, jitter, power, area, margins. docs/datasheet.md must hold every block
+written (--blocks; all by default); README.md (when given) the rows block. A missing or unreadable
+report, values file, run folder, log line, configuration or marker, a row that cannot be matched
+with the report, or a report that names no run and no --run, exits non-zero.
 
     python3 docs/datasheet.py --run "clean-clone CI run of b1cd72d, 2026-12-23" \
         [--report P] [--rlg-report P] [--datasheet docs/datasheet.md] [--readme README.md]
@@ -77,6 +78,8 @@ def read_values(report_path):
                     v = float(r["value"])
                 except ValueError as e:
                     raise DatasheetError(f"{path}: unparsed value {r['value']!r} of row {r['row']}") from e
+                if not math.isfinite(v):
+                    raise DatasheetError(f"{path}: value {r['value']!r} of row {r['row']} is not a number")
                 out.setdefault(r["row"], []).append((r["where"], v, r.get("unit", ""), r.get("netlist", "")))
     except OSError as e:
         raise DatasheetError(f"{path}: cannot read the values beside the report: {e}") from e
@@ -115,7 +118,7 @@ def first_sentence(text):
 
 
 def parse_figures(path):
-    """'name = number' lines of a bench's log, as signoff reads them: {name: [values]}."""
+    """'name = number' lines of a bench's log (a number may be followed by words): {name: [values]}."""
     out = {}
     try:
         text = Path(path).read_text(errors="replace")
@@ -123,9 +126,10 @@ def parse_figures(path):
         raise DatasheetError(f"{path}: cannot read the run's log: {e}") from e
     for m in re.finditer(r"^[ \t]*([A-Za-z_][A-Za-z0-9_]*)[ \t]*=[ \t]*([-+0-9.eE]+)(?:[ \t].*)?$", text, re.M):
         try:
-            out.setdefault(m.group(1), []).append(float(m.group(2)))
+            v = float(m.group(2))
         except ValueError:
-            pass
+            v = float("nan")  # an unparsed number: one_figure refuses it
+        out.setdefault(m.group(1), []).append(v)
     return out
 
 
@@ -148,17 +152,15 @@ class Config:
         self.path = Path(path)
         top = read_toml(self.path)
         self.name = top.get("name", self.path.stem)
-        self.limits = {}
         self.corners = []
         self.benches = {}
         self.cells = {}
         self.rows = []  # (row dict, origin)
         inc = top.get("include")
+        self.includes = ([inc] if isinstance(inc, str) else list(inc)) if inc else []
         parts = []
-        if inc:
-            incs = [inc] if isinstance(inc, str) else list(inc)
-            for p in incs:
-                parts.append((read_toml(self._path(p)), "specification"))
+        for p in self.includes:
+            parts.append((read_toml(self._path(p)), "specification"))
         parts.append((top, "project"))
         for data, origin in parts:
             self.corners += [c["name"] for c in data.get("corner", [])]
@@ -339,12 +341,16 @@ def build_rows(cfg, report, report_path, values, pending):
             reason = pending_reason(pending, key)
             was_pending = "pending" in item
             if r.status == "pass":
-                r.state = "met"
+                r.state = "met" + (" (still on signoff/pending)" if reason is not None else "")
             elif r.status in ("fail", "error"):
-                nov = " (no value)" if r.status == "error" else ""
-                if was_pending or reason is not None:
-                    why = reason if reason is not None else item["pending"]
-                    r.state = f"pending{nov}: " + first_sentence(why)
+                nov = ""
+                if r.status == "error":
+                    nov = " (some runs gave no value)" if r.values else " (no value)"
+                if reason is not None:
+                    r.state = f"pending{nov}: " + first_sentence(reason)
+                elif was_pending:
+                    r.state = (f"pending in that run{nov}, on signoff/pending no longer: "
+                               + first_sentence(item["pending"]))
                 else:
                     r.state = "failed" + (": " + first_sentence(item.get("text", "")) if r.status == "error" else "")
             else:
@@ -356,9 +362,6 @@ def build_rows(cfg, report, report_path, values, pending):
                                          f"{outside[0][1]} at {outside[0][0]} outside {limit_text(spec)}")
                 if not r.values:
                     raise DatasheetError(f"{report_path}: row {r.name} passed with no value in spec/values.csv")
-        if r.status == "error" and r.values:
-            # some runs gave values, others none: the values are shown, the row has no verdict
-            pass
         rows.append(r)
     # values of rows that this configuration does not hold: the report is of another configuration
     stray = sorted(set(values) - names)
@@ -403,13 +406,25 @@ def esc(s):
     return str(s).replace("|", "\\|")
 
 
-def rows_block(rows, run, report_paths, verdicts):
+def cfg_text(cfg):
+    inc = "".join(f" (with `{shown_cfg(i)}`, which it includes)" for i in cfg.includes)
+    return f"`{shown_cfg(cfg.path)}`{inc}"
+
+
+def shown_cfg(path):
+    """A configuration's path as the project names it (signoff/...), wherever the tree lies."""
+    p = Path(path).as_posix()
+    i = p.rfind("signoff/")
+    return p[i:] if i >= 0 else p
+
+
+def rows_block(rows, run, report_paths, verdicts, cfgs, pending_path):
     head = (f"Generated by `docs/datasheet.py` (`make datasheet`) from {run} (signoff's verdicts: "
             + ", ".join(f"{n} {v}" for n, v in verdicts) + "): "
             + " and ".join(f"`{shown(p)}`" for p in report_paths)
-            + " (each with the `spec/values.csv` beside it), the rows of `signoff/pukar.toml` (with the "
-              "locked `signoff/pukar.limits.toml`) and `signoff/rlg_core.toml`, and the reasons in "
-              "`signoff/pending`. Do not edit it by hand. A figure in brackets is its margin to the "
+            + " (each with the `spec/values.csv` beside it), the rows of "
+            + " and ".join(cfg_text(c) for c in cfgs)
+            + f", and the reasons in `{shown_cfg(pending_path)}`. Do not edit it by hand. A figure in brackets is its margin to the "
               "limit in the limit's unit (negative: outside); at a corner with more than one value (temperatures, "
               "samples, other points) the value nearest the limit is shown; the worst is the value "
               "nearest the limit over all of the row's corners and points; \"no value\" means that "
@@ -454,9 +469,12 @@ def margins_block(rows, run):
     for r, mt, ms, c in rel:
         u = " " + r.spec["unit"] if r.spec.get("unit") else ""
         lines.append(f"| {r.name} | {num(mt, True)}{u} | {num(ms, True)}{u} | {c * 100:+.0f} % |")
-    zero = [r.name for r, mt, ms in both if mt == 0]
+    zero = [r.name for r, mt, ms in both if mt == 0 and ms == 0]
     if zero:
-        lines += ["", "At zero margin at both (counts whose limit is their best value): " + ", ".join(zero) + "."]
+        lines += ["", "At zero margin at both: " + ", ".join(zero) + "."]
+    from_zero = [f"{r.name} ({num(ms, True)} at {SLOW})" for r, mt, ms in both if mt == 0 and ms != 0]
+    if from_zero:
+        lines += ["", f"At zero margin at {TYP} alone: " + ", ".join(from_zero) + "."]
     return "\n".join(lines)
 
 
@@ -780,7 +798,8 @@ def main(argv=None):
         rows += build_rows(rcfg, rrep, args.rlg_report, read_values(args.rlg_report), pending)
         make = {
             "rows": lambda: rows_block(rows, run, [args.report, args.rlg_report],
-                                      [(pcfg.name, rep.get("verdict")), (rcfg.name, rrep.get("verdict"))]),
+                                      [(pcfg.name, rep.get("verdict")), (rcfg.name, rrep.get("verdict"))],
+                                      [pcfg, rcfg], args.pending),
             "startup": lambda: startup_block(args.report, pcfg, run),
             "edges": lambda: edges_block(args.report, pcfg, run),
             "jitter": lambda: jitter_block(args.report, pcfg, run),

@@ -296,3 +296,18 @@ def test_device_area(tmp_path, monkeypatch):
     (tmp_path / "ip" / "celly.spice").write_text(".subckt celly a VSS\nXQ a VSS unknown_model\n.ends\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.device_area("celly", {})
+
+
+def test_pending_list_moved_since_the_run(tree):
+    # the spur row left signoff/pending after the run, the gain row is (wrongly) still on it, and the
+    # lock row's error came with a value from another run
+    (tree / "signoff" / "pending").write_text("tiny:spec:gain   left over. More.\nblk:spec:area  1,200 um2.\n")
+    write_report(tree / "build/signoff/tiny", tiny_report(), TINY_VALUES + [("lock", "tt", 1.0, "")])
+    assert datasheet.main(args(tree)) == 0
+    doc = (tree / "doc.md").read_text()
+    assert row_line(doc, "gain")[6] == "met (still on signoff/pending)"
+    assert row_line(doc, "spur")[6] == ("pending in that run, on signoff/pending no longer: measured, not judged: "
+                                        "the record did not settle (attempt 3).")
+    lock = row_line(doc, "lock")
+    assert lock[2] == "1 (0)"
+    assert lock[6].startswith("failed: 1 of 1 runs gave no value")
