@@ -99,7 +99,7 @@ not built stand in `signoff/pending`, with their reasons.
 | rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
 | rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
 | flow_setup >= 0; flow_hold >= 0; flow_drc = 0; flow_equiv = 0 and flow_lvs = 0 (project rows) | 0.930 ns (slow Liberty corner); 0.102 ns (fast); 0; 0; 0; core 84,943 um2, 2,444 cells; RLG_EN's half-period path 7.284 ns of setup, 9.087 ns of hold; density_errors 8 (not judged, `signoff/pending`) | flow bench, `flow/run.sh` (the clean-clone CI run of 583e4f4 (2026-12-23): 9.0 minutes; 1.293 ns, 2,425 cells and 18.2 minutes in that of 49fd3f9, before the routing settings of 92acdd8, `docs/notes/flow.md`) | met |
-| step_agreement <= 20 % (model against transistors on a phase step) | 19.37 % tt, 18.25 ff_cold, 23.57 fs, 60.99 sf, 47.59 ss_hot: the worst of three steps, each the rms difference of the PFD-error responses over the 20 periods after the step as a share of 40 ps; the +40 ps step with realignment off is the worst at every corner (tt: off 19.37, on +40 9.03, on -40 14.97); `docs/plots/step_tt.png` | loop bench, 5 corners (the clean-clone CI run of b1cd72d, 2026-12-23; at ff_cold, fs and sf the model part, which stopped there on its start time, rerun on the same runs' folders with the fixed `model/step.py` of 7a42848) | missed at fs, sf, ss_hot; pending (`docs/notes/step-agreement.md`) |
+| step_agreement <= 20 % (model against transistors on a phase step) | 19.37 % tt, 18.25 ff_cold, 23.57 fs, 60.99 sf, 47.59 ss_hot: the worst of three steps, each the rms difference of the PFD-error responses over the 20 periods after the step as a share of 40 ps; the +40 ps step with realignment off is the worst at every corner (tt: off 19.37, on +40 9.03, on -40 14.97); `docs/plots/step_tt.png` | loop bench, 5 corners (the clean-clone CI run of b1cd72d, 2026-12-23; at ff_cold, fs and sf the model part, which stopped there on its start time, rerun on the same runs' folders with the fixed `model/step.py` of 7a42848) | missed at fs, sf, ss_hot; pending after three attempts (`docs/notes/step-agreement.md`; attempt 3: the model from its own rest, 18.78-46.52 %, and a what-if with GEAR low before the off-step) |
 
 In the CI run of 2026-12-21 (extracted rlg_core) band_search_one_off, blanking_never_ends,
 vcbuf_tenth_current and wingen_close_without_refi were caught; ring_reset_never_holds gave no value:

@@ -88,3 +88,40 @@ switch (docs/notes/ref-path-disturbance.md), which the model does not carry. Two
 recorded; the row is pending. The loop's transient grew to 2.38-2.60 us a corner and its ngspice
 to 37.8-49.3 CPU-minutes a corner in that run (34.3-42.8 in the run of 583e4f4).
 
+
+## Attempt 3 (2026-12-23): the model from its own rest, and a what-if with GEAR low before the off-step
+
+What the waveforms show. At sf (the clean-clone CI run of b1cd72d) the off-step falls 18 ns after
+the bench's lock test completes (lock 0.889 us, step 0.907 us) and the model starts 33 periods
+before it, inside the acquisition, with 278 ps of phase error: the model's response then drifts by
+-23 ps (sf) and -38 ps (ss_hot) over the 20 periods, its acquisition tail, not its step response. On
+the transistor side, REFI stays on its grid within +-1 ps, but UP (the PFD's REF-side output, the
+pump's input) moves +-6 ps from period to period with GEAR high and the FB side (DN) wanders about
++-12 ps over 6-8 periods: with GEAR high (9 x Icp, R1/3, review F12) each pump pulse moves the
+ring's phase by a share of the error itself, and the transistor loop there does not settle to a
+fixed point within the record.
+
+3a. The model from its own rest (a variant of model/step.py run by hand on the CI run's five loop
+folders, not committed): VCTRL and C1 at the voltage where the fitted ring line gives N fref, the
+phase at the core's mean error over the five periods before the off-step, 20 periods before it.
+step_off_err_pct: tt 18.78, ff_cold 21.27, fs 22.58, sf 28.20, ss_hot 46.52; the on-steps
+9.05-16.53 %. The model's drift is gone (sf's off-step from 61.0 to 28.2 %), but the transistor's
+own tail and scatter remain, and ff_cold moves from 18.25 to 21.27 %.
+
+3b. What-if, GEAR low one CLKR period after lock, three periods before the off-step (a patched copy
+of model/run.py in a scratch worktree, not the controller's sequence, which holds GEAR high in
+STEP_WAIT; `signoff sim ... loop --corner sf` and `--corner ss_hot`, 2026-12-23, about 55 wall
+minutes each beside other runs). Both locked (0.889 and 0.950 us), the on-steps 6.2-19.2 %; the
+off-step 21.87 % at sf and 87.12 % at ss_hot with the committed start, 25.51 and 68.05 % with the
+model from its rest. The transistor's period-to-period scatter at ss_hot falls (smooth from the
+sixth period), but both loops are still settling from the gear's change: the core drifts +16 ps
+over the 20 periods and the model +55 ps.
+
+Conclusion. The off-step is taken in the acquisition's tail of both loops, one or two periods after
+the bench's lock test. A comparison of step responses needs the step from rest: either more
+whole-core transient before the off-step (10-20 periods, 0.2-0.4 us at each of five corners, which
+the budget does not hold) or an acquisition that ends settled (the acquisition gear within the
+bandwidth rows, review F12, in the issue on acquisition within the bandwidth rows). The committed
+bench keeps attempt 2 (the model from the core's state): its worst is 60.99 % (sf) against 3a's
+46.52 % (ss_hot), but it meets the row at two corners against 3a's one. Three attempts are recorded;
+the row stays pending.
