@@ -75,6 +75,8 @@ import re
 import numpy as np
 from scipy.optimize import least_squares
 
+from model.realign import (LK_ROUNDS, LK_SETTLE, LK_START, LK_TRIES, REALIGN_PRINTED, lk_bracket, lk_deck, lk_errors,
+                           lk_next_tries, realign_deck, realign_figures)
 from model.rpll import NoBandError, Rpll, pick_band
 
 FREF = 50e6
@@ -307,8 +309,9 @@ def check_temperature(log, temp):
 
 
 def printed(log, name):
-    """The value of a `print name` line of an ngspice log (the last one)."""
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    """The value of a `print name` line of an ngspice log (the last one; a plot's prefix, const. or
+    tran1., as ngspice prints vectors of several plots, is passed over)."""
+    found = re.findall(rf"(?m)^(?:\w+\.)?{re.escape(name)}\s*=\s*(\S+)", log)
     if not found:
         raise ValueError(f"{name} was not printed")
     return float(found[-1])
@@ -529,6 +532,54 @@ class Bench:
                 used[n] = f"band {band}: {error}"
         return used
 
+    # ---- realignment (model/realign.py): the band nearest 400 MHz at VC_MID, REF running
+    def realign(self, temp):
+        mid = self.mid(temp)
+        band = min(mid, key=lambda b: abs(mid[b] - 400e6))
+        point = self.ring[temp][(band, MID)]
+        name = f"realign_{temp_name(temp)}"
+        log = self.deck(name, realign_deck(temp, self.vdd, band, point["vr"], 1.0 / point["f"]), temp, minutes=20)
+        m = {k: printed(log, k) for k in REALIGN_PRINTED}
+        # run B's injected edge must follow its REF edge (the ring bench failed beta and offset_ps there)
+        if not m["rbtj"] > m["trefb"]:
+            raise self.failure(f"{name}: no injected edge after run B's REF edge")
+        try:
+            out = realign_figures(m)
+        except ValueError as error:
+            raise self.failure(f"{name}: {error}") from None
+        out.update(band=band, f_mid=point["f"], t0s=m["t0s"], tper=m["tper"], tks=m["tks"])
+        return out
+
+    # ---- lksense's bound (model/realign.py): LK's decision against the PFD's input error
+    def lk_bound(self, temp, pump):
+        """Each side's (LK high at, LK low at, bound, DN less UP seen less the error placed: mean and
+        largest) in seconds of error (late: FB late), the error being FB after REFD less the pfd's
+        REFD-to-UP less FB-to-DN from the pump part at temp (pump: its figures), and that skew."""
+        skew = pump["t_up"] - pump["t_dn"]
+        brackets, dev = {"late": LK_START, "early": LK_START}, {}
+        tag = temp_name(temp)
+        for k in range(LK_ROUNDS):
+            tries = {side: lk_next_tries(brackets[side], LK_TRIES, ends=(k == 0)) for side in brackets}
+            errors = lk_errors(tries["late"], tries["early"])
+            log = self.deck(f"lksense_{tag}_{k}", lk_deck(temp, self.vdd, errors, skew), temp)
+            lk = [printed(log, f"lk_{j}") > 0.5 * self.vdd for j in range(len(errors))]
+            seen = [printed(log, f"td_{j}") - printed(log, f"tu_{j}") for j in range(len(errors))]
+            if not lk[LK_SETTLE - 1]:
+                raise self.failure(f"lksense_{tag}_{k}: LK low with no error (the last settling period)")
+            for side, sign in (("late", 1.0), ("early", -1.0)):
+                pick = [j for j, e in enumerate(errors) if e != 0.0 and np.sign(e) == sign]
+                if any(np.sign(seen[j]) != sign for j in pick):
+                    raise self.failure(f"lksense_{tag}_{k}: an error planned {side} was seen on the other side")
+                # DN less UP as the deck saw it, against the error placed (the pfd's delays move a
+                # few ps with the error; the crossings are read to about a ps): for the record
+                dev[side] = [sign * seen[j] - abs(errors[j]) for j in pick]
+                try:
+                    brackets[side] = lk_bracket([abs(errors[j]) for j in pick], [lk[j] for j in pick], brackets[side])
+                except ValueError as error:
+                    raise self.failure(f"lksense_{tag}_{k} ({side}): {error}") from None
+        return {side: (lo, hi, 0.5 * (lo + hi), float(np.mean(dev[side])), float(np.max(np.abs(dev[side]))))
+                for side, (lo, hi) in brackets.items()} | {"skew": skew}
+
     # ---- pump
     def pump(self, temp):
         """The pump's figures; a second run centres the small offsets on the zero-charge point
@@ -685,10 +736,11 @@ def fit(corner, failure=RuntimeError):
     t_start = os.times()
     bench = Bench(corner, failure)
     vdd, vmid = corner.vdd, MID * corner.vdd
-    used, pump, divider, lpf = {}, {}, {}, {}
+    used, pump, divider, lpf, realign, lk = {}, {}, {}, {}, {}, {}
     for temp in TEMPS:
-        for part, store, measure in (("ring", used, bench.ring_at), ("pump", pump, bench.pump),
-                                     ("divider", divider, bench.divider), ("filter", lpf, bench.filter)):
+        for part, store, measure in (("ring", used, bench.ring_at), ("realign", realign, bench.realign),
+                                     ("pump", pump, bench.pump), ("divider", divider, bench.divider),
+                                     ("filter", lpf, bench.filter), ("lksense", lk, lambda t: bench.lk_bound(t, pump[t]))):
             try:
                 store[temp] = measure(temp)
             except ValueError as error:
@@ -700,7 +752,8 @@ def fit(corner, failure=RuntimeError):
         "ring": [[t, b, s, p["f"], p["i"], p["vr"], p["ib"]] for t in TEMPS for (b, s), p in bench.ring[t].items()],
         "used": {str(t): {str(n): u for n, u in used[t].items()} for t in TEMPS},
         "pump": {str(t): pump[t] for t in TEMPS}, "divider": {str(t): divider[t] for t in TEMPS},
-        "filter": {str(t): lpf[t] for t in TEMPS}}, indent=1, default=lambda o: o.item() if hasattr(o, "item") else str(o)))
+        "filter": {str(t): lpf[t] for t in TEMPS}, "realign": {str(t): realign[t] for t in TEMPS},
+        "lksense": {str(t): lk[t] for t in TEMPS}}, indent=1, default=lambda o: o.item() if hasattr(o, "item") else str(o)))
 
     # the oscillator's law over every ring point; its scale from rlg_core's current at 27 C
     pts = [(t, b, s * vdd, p["f"], p["i"]) for t in TEMPS for (b, s), p in bench.ring[t].items()]
@@ -781,20 +834,46 @@ def fit(corner, failure=RuntimeError):
             print(f"fc_off_mhz = {lf['fc'] / 1e6:.4f} {where}")
             print(f"bw_off_mhz = {lf['bw'] / 1e6:.4f} {where}")
             print(f"pm_off_deg = {lf['pm']:.3f} {where}")
+    # the realignment (rows realign_beta and replica_offset judge beta and offset_ps at each temperature)
+    for temp in TEMPS:
+        r = realign[temp]
+        at = f"({temp:g} C, band {r['band']}, VC_MID, REF {1e-6 / r['tper']:.3f} MHz)"
+        for name in ("beta", "offset_ps", "offset_cross_ps", "disturb_off_ps", "disturb_on_ps", "refi_lag_ps",
+                     "refd_delay_ps", "x_ss_ps", "shift_ss_ps", "x_p40_ps", "shift_p40_ps", "x_m40_ps", "shift_m40_ps",
+                     "x_off_ps", "en_ps", "vrr_offset_mv", "vrr_droop_mv", "vrr_settle_mv"):
+            print(f"{name} = {r[name]:.4f} {at}")
+        print(f"meas_start_us = {1e6 * r['tks']:.4f} {at} (the steady window's REF edge)")
+        print(f"f_settled_mhz = {1e-6 / r['t0s']:.3f} {at} (run A's settled period)")
+        print(f"f400_settle_pct = {100 * (r['f_mid'] * r['t0s'] - 1):.3f} {at} (the fit fixture's point against it)")
+    # lksense's bound: LK's decision flips between the bracket's ends (FB after REFD: late)
+    for temp in TEMPS:
+        b = lk[temp]
+        at = f"({temp:g} C)"
+        for side in ("late", "early"):
+            lo, hi, mid_, dmean, dmax = b[side]
+            print(f"lk_bound_{side}_ps = {mid_ * 1e12:.2f} {at} (LK high at {'+' if side == 'late' else '-'}"
+                  f"{lo * 1e12:.2f} ps, low at {'+' if side == 'late' else '-'}{hi * 1e12:.2f} ps; DN less UP seen "
+                  f"{dmean * 1e12:+.2f} ps from the error placed, at most {dmax * 1e12:.2f})")
+        print(f"lk_skew_ps = {b['skew'] * 1e12:.2f} {at} (REFD to UP less FB to DN, the pump part's: FB is placed this "
+              "much after REFD for no error)")
+        print(f"lk_bound_ps = {min(b['late'][2], b['early'][2]) * 1e12:.2f} {at} (the narrower side)")
     t_end = os.times()
     cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
     print(f"cpu_min = {cpu / 60:.2f} (ngspice, the measurements and fits above)")
-    print_cpu(bench, {"ring": "ring points at -40, 27, 125 C", "pump": "pfd and cp, -40, 27, 125 C",
-                      "divider": "the divider's retime, -40, 27, 125 C", "lpf": "the filter's .ac, -40, 27, 125 C"})
+    print_cpu(bench, {"ring": "ring points at -40, 27, 125 C", "realign": "the realignment, -40, 27, 125 C",
+                      "pump": "pfd and cp, -40, 27, 125 C", "divider": "the divider's retime, -40, 27, 125 C",
+                      "lpf": "the filter's .ac, -40, 27, 125 C", "lksense": "lksense's bound, -40, 27, 125 C"})
 
     # the noise budget (model/noise.py): jitter_ps, jitter_gain_db and each source's part
     from model.noise import run as noise_budget
-    noise_budget(bench, failure, used, pump, divider, lpf, RING_FIXTURE, plot=corner.dir / "phase_noise.png")
+    noise_budget(bench, failure, used, pump, divider, lpf, RING_FIXTURE, {t: realign[t]["beta"] for t in TEMPS},
+                 plot=corner.dir / "phase_noise.png")
 
     icps = np.array([pump[t]["icp"] for t in TEMPS])
     ticp = np.polyfit(np.array(TEMPS) - 27.0, icps, 1)[0] / pump[27.0]["icp"]
     ramp_cases(corner, failure, vdd, law, pump[27.0]["icp"], ticp, lpf[27.0], divider[27.0],
-               pump[27.0]["offset"] - divider[27.0])
+               pump[27.0]["offset"] - divider[27.0], {t: realign[t]["beta"] for t in TEMPS},
+               {t: (lk[t]["late"][2], lk[t]["early"][2]) for t in TEMPS})
 
 
 # ---------------------------------------------------------------- the loop with its controller
@@ -825,17 +904,38 @@ RAMP_COARSE_STEP = 100e-12  # maximum step elsewhere (the oscillator turns in a 
 RAMP_EDGE_STEP = 1e-12    # a3b's logic edge (the divider's clock, FB) this long after its crossing; REF's path matches
 SETTLE_BOUND = 100e-12
 LOCK_JUDGED = 50         # periods of PFD error judged at the end of the power-up case
-BETA_MODEL = 0.6         # realigning factor: the row realign_beta's lower end (not measured by this bench)
 RAMP_MINUTES = {"ramp": 15, "powerup": 5, "bandfail": 5}   # time-outs: over twice each case's run on a
-                                                          # machine 1.4x slower (note fit-bench-cost)
+                                                          # machine 1.4x slower (note fit-bench-cost); each
+                                                          # N's ramp has the ramp's
 
 
-def ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs):
-    """The deck's .params from this bench's measurements."""
+def beta_law(betas):
+    """(beta at 27 C, tb1, tb2) of beta(T) = beta27 (1 + tb1 dT + tb2 dT^2), dT = T - 27: the
+    quadratic through beta measured at -40, 27 and 125 C (betas: {T: beta})."""
+    if sorted(betas) != sorted(TEMPS):
+        raise ValueError(f"beta is needed at {', '.join(f'{t:g}' for t in TEMPS)} C")
+    b27 = float(betas[27.0])
+    if not 0 < b27 < 1:
+        raise ValueError(f"beta at 27 C is {b27:.4f}, outside 0-1")
+    (d1, y1), (d2, y2) = [(t - 27.0, betas[t] / b27 - 1.0) for t in TEMPS if t != 27.0]
+    tb1, tb2 = np.linalg.solve([[d1, d1 * d1], [d2, d2 * d2]], [y1, y2])
+    return b27, float(tb1), float(tb2)
+
+
+def lk_thresholds(bounds, temps):
+    """(late, early) thresholds for the model's lksense: each side's narrowest bound over temps
+    (bounds: {T: (late, early)}), the side on which LK falls soonest."""
+    return min(bounds[t][0] for t in temps), min(bounds[t][1] for t in temps)
+
+
+def ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs, beta, t_lk, n=8):
+    """The deck's .params from this bench's measurements: beta (beta at 27 C, tb1, tb2), t_lk
+    (late, early), n the division ratio (CTRL's NSEL = n - 7)."""
     i0, g, c0, cu, tc, tc2, tg = law
     return {"vdd": vdd, "i0": i0, "gvc": g, "c0": c0, "cu": cu, "tc": tc, "tc2": tc2, "tg": tg,
             "icp": icp, "ticp": ticp, "r1": lpf["r1"], "c1": lpf["c1"], "c2": lpf["c2"],
-            "t_rt": t_retime, "t_ofs": t_ofs, "beta": BETA_MODEL, "t_step": RAMP_GATE_STEP,
+            "t_rt": t_retime, "t_ofs": t_ofs, "beta": beta[0], "tb1": beta[1], "tb2": beta[2],
+            "t_lk_late": t_lk[0], "t_lk_early": t_lk[1], "nsel": n - 7, "t_step": RAMP_GATE_STEP,
             "t_coarse": RAMP_COARSE_STEP, "t_edge_step": RAMP_EDGE_STEP}
 
 
@@ -931,28 +1031,36 @@ def plot_ramp(path, analog, ramp, t0, title):
     plt.close(fig)
 
 
-def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs):
-    """Build the controller and the oscillator, run the three cases, print their figures."""
+def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs, betas, bounds):
+    """Build the controller and the oscillator, run the cases (the ramp at N = 7, 8, 9), print their
+    figures. betas {T: beta} and bounds {T: (late, early)}: this bench's realignment and lksense at
+    -40, 27 and 125 C. The ramp runs beta at the ramp's temperature (the quadratic through the three,
+    beta_law) and each side's narrowest lksense bound of the three; the 27 C cases those at 27 C."""
     from model.behav import RunError, build_ctrl, compile_va, run_ctrl_case
     build = str(corner.dir)
     t_start = os.times()
-    base = ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs)
+    try:
+        beta = beta_law(betas)
+    except ValueError as error:
+        raise failure(f"the loop with its controller: {error}") from None
+    lk_ramp, lk_27 = lk_thresholds(bounds, TEMPS), lk_thresholds(bounds, (27.0,))
     period = 1.0 / FREF
     i0, g, c0, cu, tc, tc2, tg = law
     f_band0 = i0 / c0                            # band 0 at VC_MID, 27 C
     fref_fail = BANDFAIL_OVER * f_band0 / 8
-    cases = {
-        "ramp": dict(base, temp0=RAMP_TEMPS[0], temp1=RAMP_TEMPS[1], t_r0=RAMP_T0, t_r1=RAMP_T0 + RAMP_LEN,
-                     t_stop=RAMP_T0 + RAMP_LEN + RAMP_HOLD),
-        "powerup": dict(base, temp0=27.0, temp1=27.0, t_stop=POWERUP_STOP),
-        "bandfail": dict(base, temp0=27.0, temp1=27.0, fref=fref_fail, t_stop=BANDFAIL_STOP),
-    }
+    ramp_at = dict(temp0=RAMP_TEMPS[0], temp1=RAMP_TEMPS[1], t_r0=RAMP_T0, t_r1=RAMP_T0 + RAMP_LEN,
+                   t_stop=RAMP_T0 + RAMP_LEN + RAMP_HOLD)
+    cases = {f"ramp_n{n}": dict(ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs, beta, lk_ramp, n), **ramp_at)
+             for n in NS}
+    base27 = ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs, beta, lk_27)
+    cases["powerup"] = dict(base27, temp0=27.0, temp1=27.0, t_stop=POWERUP_STOP)
+    cases["bandfail"] = dict(base27, temp0=27.0, temp1=27.0, fref=fref_fail, t_stop=BANDFAIL_STOP)
     cpu, runs = 0.0, {}
     try:
         compile_va(build)
         build_ctrl(build)
         for name, prm in cases.items():
-            ev, analog, _log, c = run_ctrl_case(build, name, prm, minutes=RAMP_MINUTES[name])
+            ev, analog, _log, c = run_ctrl_case(build, name, prm, minutes=RAMP_MINUTES[name.split("_")[0]])
             cpu += c
             runs[name] = (ev, analog)
             print(f"ramp_case_cpu_min = {c / 60:.2f} ({name}, {prm['t_stop'] * 1e6:g} us)")
@@ -963,30 +1071,40 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs):
 
     law_at = f"(law: I0 {i0 * 1e6:.2f} uA, g {g * 1e6:.2f} uA/V, C0 {c0 * 1e15:.2f} fF, Cu {cu * 1e15:.3f} fF, " \
              f"tc {tc * 1e6:.1f} ppm/K, tc2 {tc2 * 1e9:.2f} ppb/K2, tg {tg * 1e6:.1f} ppm/K; Icp {icp * 1e6:.2f} uA, " \
-             f"{ticp * 1e6:.0f} ppm/K; beta {BETA_MODEL})"
-    ev, analog = runs["ramp"]
-    t0, t1 = RAMP_T0, cases["ramp"]["t_stop"]
-    r = judge_ramp(ev, t0, t1, period)
-    at = f"(-40 -> 125 C in 200 us from {t0 * 1e6:g} us, then {RAMP_HOLD * 1e6:g} us at 125 C; N 8)"
-    print(f"ramp_locked_at_start = {r['locked_at_start']} (STATUS LOCKED and RLG at the ramp's start, -40 C)")
-    if not r["locked_at_start"]:
-        for name in ("ramp_lol_flags", "ramp_slips", "ramp_band_steps", "ramp_settle_us"):
-            print(f"{name} = nan {at}: the loop was not locked when the ramp began")
-    else:
-        print(f"ramp_lol_flags = {r['lol_flags']} {at}")
-        print(f"ramp_slips = {r['slips']} {at} (cycle slips at the PFD)")
-        print(f"ramp_slip_flags = {r['slip_flags']} {at} (lksense's SLIP_UP and SLIP_DN)")
-        print(f"ramp_band_steps = {r['band_steps']} {at} (STEPS; band {r['band_start']} -> {r['band_end']})")
-        for (t, b), (s, _n) in zip(r["band_changes"], r["settle"]):
-            print(f"ramp_step_settle_us = {s * 1e6:.3f} (band {b} at {t * 1e6:.2f} us)")
-        print(f"ramp_settle_us = {r['settle_max'] * 1e6:.3f} {at} (after each band step, until |PFD error| "
-              f"stays below 100 ps; the most)")
-        print(f"ramp_lk_low_max = {r['lk_low_max']} (periods: the longest run of LK low)")
-        print(f"ramp_err_rlg_max_ps = {r['err_rlg_max'] * 1e12:.1f} (|PFD error|, the most while RLG_EN is on)")
-    print(f"ramp_vctrl_min_v = {np.min(analog[analog[:, 0] > t0, 1]):.4f}")
-    print(f"ramp_vctrl_max_v = {np.max(analog[analog[:, 0] > t0, 1]):.4f}")
-    plot_ramp(corner.dir / "ramp.png", analog, r, t0,
-              f"PUKAR behavioural loop with its controller, {corner.name}: -40 -> 125 C in 200 us")
+             f"{ticp * 1e6:.0f} ppm/K; beta {beta[0]:.4f} at 27 C, tb1 {beta[1] * 1e6:.1f} ppm/K, tb2 {beta[2] * 1e9:.2f} ppb/K2)"
+    print(f"ramp_beta_law {law_at}")
+    for t in TEMPS:
+        dt = t - 27.0
+        print(f"ramp_beta = {beta[0] * (1 + beta[1] * dt + beta[2] * dt * dt):.4f} ({t:g} C: the ramp's beta there; "
+              f"measured {betas[t]:.4f})")
+    print(f"ramp_lk_late_ps = {lk_ramp[0] * 1e12:.2f} (the ramp's lksense, FB late: the narrowest of -40, 27, 125 C)")
+    print(f"ramp_lk_early_ps = {lk_ramp[1] * 1e12:.2f} (the ramp's lksense, FB early: the narrowest of -40, 27, 125 C)")
+    print(f"case_lk_late_ps = {lk_27[0] * 1e12:.2f} (power-up and band-fail cases, 27 C)")
+    print(f"case_lk_early_ps = {lk_27[1] * 1e12:.2f} (power-up and band-fail cases, 27 C)")
+    for n in NS:
+        ev, analog = runs[f"ramp_n{n}"]
+        t0, t1 = RAMP_T0, ramp_at["t_stop"]
+        r = judge_ramp(ev, t0, t1, period)
+        at = f"(-40 -> 125 C in 200 us from {t0 * 1e6:g} us, then {RAMP_HOLD * 1e6:g} us at 125 C; N {n})"
+        print(f"ramp_locked_at_start = {r['locked_at_start']} (STATUS LOCKED and RLG at the ramp's start, -40 C; N {n})")
+        if not r["locked_at_start"]:
+            for name in ("ramp_lol_flags", "ramp_slips", "ramp_band_steps", "ramp_settle_us"):
+                print(f"{name} = nan {at}: the loop was not locked when the ramp began")
+        else:
+            print(f"ramp_lol_flags = {r['lol_flags']} {at}")
+            print(f"ramp_slips = {r['slips']} {at} (cycle slips at the PFD)")
+            print(f"ramp_slip_flags = {r['slip_flags']} {at} (lksense's SLIP_UP and SLIP_DN)")
+            print(f"ramp_band_steps = {r['band_steps']} {at} (STEPS; band {r['band_start']} -> {r['band_end']})")
+            for (t, b), (s_, _n) in zip(r["band_changes"], r["settle"]):
+                print(f"ramp_step_settle_us = {s_ * 1e6:.3f} (band {b} at {t * 1e6:.2f} us; N {n})")
+            print(f"ramp_settle_us = {r['settle_max'] * 1e6:.3f} {at} (after each band step, until |PFD error| "
+                  f"stays below 100 ps; the most)")
+            print(f"ramp_lk_low_max = {r['lk_low_max']} (periods: the longest run of LK low; N {n})")
+            print(f"ramp_err_rlg_max_ps = {r['err_rlg_max'] * 1e12:.1f} (|PFD error|, the most while RLG_EN is on; N {n})")
+        print(f"ramp_vctrl_min_v = {np.min(analog[analog[:, 0] > t0, 1]):.4f} (N {n})")
+        print(f"ramp_vctrl_max_v = {np.max(analog[analog[:, 0] > t0, 1]):.4f} (N {n})")
+        plot_ramp(corner.dir / ("ramp.png" if n == 8 else f"ramp_n{n}.png"), analog, r, t0,
+                  f"PUKAR behavioural loop with its controller, {corner.name}, N = {n}: -40 -> 125 C in 200 us")
 
     ev, _ = runs["powerup"]
     p = judge_powerup(ev, cases["powerup"]["t_stop"], period)
@@ -1000,5 +1118,4 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs):
     print(f"bandfail_status = {b['status']} (STATUS at {BANDFAIL_STOP * 1e6:g} us; 4 = BANDFAIL alone)")
     print(f"bandfail_ok = {b['ok']} (BANDFAIL set, not locked, band {b['band']}, pump off, PRESET high, "
           f"{b['aligns']} ALIGN pulses)")
-    print(f"ramp_law {law_at}")
-    print(f"ramp_cpu_min = {cpu_all / 60:.2f} (the three runs {cpu / 60:.2f}, with the controller's and the oscillator's builds)")
+    print(f"ramp_cpu_min = {cpu_all / 60:.2f} (the {len(cases)} runs {cpu / 60:.2f}, with the controller's and the oscillator's builds)")

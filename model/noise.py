@@ -54,10 +54,10 @@ $SIGNOFF_NETLIST: whatever rlg_core signoff gives, schematic or extracted).
    jitter = sqrt(2 int L df)/(2 pi f0). The periodic term (the design review, D3): a spur of
    S = 20 log10(beta f0 dt) dBc at +-fref, with dt the pump's measured offset (A3B after REFD at
    zero charge, through the divider's retime, the fit bench's pump_offset_ps at this temperature;
-   untrimmed: ofscal is not built), adds sqrt(2) 10^(S/20)/(2 pi f0). beta is not measured by this
-   bench (the ring bench measures it and benches share no results): the budget is taken at every
-   beta of BETAS, the range that the row realign_beta holds (0.6-0.9), and the worst total is
-   printed (a low beta lets more ring noise through, a high one raises the spur).
+   untrimmed: ofscal is not built), adds sqrt(2) 10^(S/20)/(2 pi f0). beta is the fit bench's own,
+   measured by its realignment part (model/realign.py) at the same temperature; the budget is also
+   printed at every beta of BETAS, the range that the row realign_beta holds (0.6-0.9), for
+   comparison (jitter_beta_ps; a low beta lets more ring noise through, a high one raises the spur).
    jitter_gain_db = 20 log10(jitter with realignment off (beta = 0, no periodic term) / jitter_ps).
 
 Printed per temperature (each on its own line; jitter_ps and jitter_gain_db are judged): jitter_ps,
@@ -878,9 +878,10 @@ def first_after(x, t):
 
 # ---------------------------------------------------------------- the budget at one corner
 
-def run(bench, failure, used, pump, divider, lpf, fixture, plot=None):
+def run(bench, failure, used, pump, divider, lpf, fixture, betas, plot=None):
     """The noise budget at the corner's temperatures; prints its figures. used, pump, divider, lpf:
-    the fit bench's measurements by temperature (the band in use for N = 8 as (band, VCTRL, Kvco))."""
+    the fit bench's measurements by temperature (the band in use for N = 8 as (band, VCTRL, Kvco));
+    betas: the realigning factor measured at each temperature."""
     t_start = os.times()
     noise = Noise(bench, failure)
     corner = bench.corner
@@ -930,23 +931,31 @@ def run(bench, failure, used, pump, divider, lpf, fixture, plot=None):
         for beta in BETAS:
             s = float(spur_dbc(beta, F0, dt)) if abs(dt) > 0 else None
             cases.append((beta, s, budget(base.with_(beta=float(beta)), f, L_ring, L_ref, L_in, L_out, s)))
-        beta, s, on = max(cases, key=lambda c: c[2]["total"])
+        beta = float(betas[temp])
+        if not 0 < beta < 1:
+            raise failure(f"noise at {temp:g} C: the measured beta {beta:.4f} lies outside 0-1")
+        s = float(spur_dbc(beta, F0, dt)) if abs(dt) > 0 else None
+        on = budget(base.with_(beta=beta), f, L_ring, L_ref, L_in, L_out, s)
         off = budget(base, f, L_ring, L_ref, L_in, L_out, None)
         ps = lambda x: x * 1e12
         l1m = float(np.interp(6.0, np.log10(f), lin_db(L_ring)))
         lw = isf_L(np.array([1e6]), ring_g_points(ring), [ring["n_white_a1"]] * SNAPS, {})[0] * 8
-        print(f"jitter_ps = {ps(on['total']):.4f} {at} (realignment on, worst over beta {BETAS[0]}-{BETAS[-1]}: beta {beta:g}, "
+        print(f"jitter_ps = {ps(on['total']):.4f} {at} (realignment on, beta {beta:.4f} measured at {temp:g} C, "
               f"10 kHz-100 MHz with the periodic term)")
         print(f"jitter_gain_db = {20 * np.log10(off['total'] / on['total']):.3f} {at} (realignment off over on)")
         print(f"jitter_off_ps = {ps(off['total']):.4f} {at} (beta 0, no periodic term)")
         for name, key in (("ring", "ring"), ("ref", "ref"), ("pump", "pump"), ("div", "div"), ("out", "out"),
                           ("periodic", "periodic")):
-            print(f"jitter_{name}_ps = {ps(on[key]):.4f} {at} (realignment on, beta {beta:g})")
+            print(f"jitter_{name}_ps = {ps(on[key]):.4f} {at} (realignment on, beta {beta:.4f})")
         for name in ("ring", "ref", "pump", "div", "out"):
             print(f"jitter_{name}_off_ps = {ps(off[name]):.4f} {at} (realignment off)")
         for b, s_, c in cases:
-            print(f"jitter_beta_ps = {ps(c['total']):.4f} {at} (beta {b:g}: ring {ps(c['ring']):.3f}, periodic {ps(c['periodic']):.3f})")
-        print(f"noise_beta = {beta:g} {at} (the worst of the row realign_beta's range; not measured by this bench)")
+            print(f"jitter_beta_ps = {ps(c['total']):.4f} {at} (beta {b:g}: ring {ps(c['ring']):.3f}, periodic {ps(c['periodic']):.3f}; "
+                  "for comparison, not judged)")
+        worst = max(cases, key=lambda c: c[2]["total"])
+        print(f"jitter_beta_worst_ps = {ps(worst[2]['total']):.4f} {at} (the worst over the row realign_beta's range "
+              f"{BETAS[0]}-{BETAS[-1]}: beta {worst[0]:g}; not judged)")
+        print(f"noise_beta = {beta:.4f} {at} (measured by this bench's realignment part at {temp:g} C)")
         print(f"spur_pred_dbc = {s if s is not None else float('nan'):.2f} {at} (20 log10(beta f0 dt), dt = the pump's offset "
               f"{dt * 1e12:.2f} ps, untrimmed)")
         print(f"L_ring_1m_dbc = {l1m:.2f} {at} (free-running ring, 1 MHz: {8}-node ISF and vr)")
@@ -973,7 +982,7 @@ def run(bench, failure, used, pump, divider, lpf, fixture, plot=None):
             print(f"edge_{label}_sigma_fs = {np.sqrt(path[0]) * 1e15:.2f} {at} ({len(path[3])} nodes)")
         if plot is not None and temp == 27.0:
             plot_noise(plot, f, base, beta, L_ring, L_ref, L_in, L_out,
-                       f"PUKAR phase noise by source, {corner.name}, 27 C, N = 8 (fit bench); beta {beta:g} on")
+                       f"PUKAR phase noise by source, {corner.name}, 27 C, N = 8 (fit bench); beta {beta:.3f} on (measured)")
     t_end = os.times()
     cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
     print(f"noise_cpu_min = {cpu / 60:.2f} (ngspice, the ISF transients and .noise runs)")

@@ -10,8 +10,8 @@ PUKAR behavioural loop with its controller: power-up, band search, acquisition, 
 *            RST from phalign (or the controller), pulled toward the injected edge during WIN
 *            (its state turns in a frame at f0; its time steps of at most t_coarse land t_edge_step
 *            after each rising crossing of a3b, the divider's clock, and of a1, which fcnt counts)
-*   divider  N = 8 on A3B, DIVRT retimed by A3B, EOC high for the ring period around the aligned
-*            A3B edge (changing on falling A3B edges)
+*   divider  N = 7 + NSEL on A3B (the controller's NSEL), DIVRT retimed by A3B, EOC high for the
+*            ring period around the aligned A3B edge (changing on falling A3B edges)
 *   wingen   a flop clocked by A3B samples EOC and RLG_EN, reset by REFI, which also pulls WIN low
 *   phalign  while ALIGN is high the first rising EOC stops the ring (RST), and the reference edge
 *            (REFI plus t_align) restarts it; once for each ALIGN pulse
@@ -20,11 +20,12 @@ PUKAR behavioural loop with its controller: power-up, band search, acquisition, 
 *   lpf      R1 + C1, and C2; GEAR puts R1/2 in parallel with R1 (R1/3 in all); PRESET ties VCTRL
 *            and the C1 node to VCSET (vcbuf's VC_MID) through r_pre
 *   vcwin    VC_HI above 0.65 VDD, VC_LO below 0.35 VDD, each with v_hys of hysteresis
-*   lksense  LK: the PFD error within +-t_lk (DN rising samples UP delayed by t_lk, and the
-*            reverse), moved on falling REFD; SLIP_UP: UP still high at the next rising REFD;
+*   lksense  LK: the PFD error within t_lk_late (FB late: DN rising samples UP delayed by
+*            t_lk_late) and t_lk_early (the reverse), moved on falling REFD; SLIP_UP: UP still high at the next rising REFD;
 *            SLIP_DN: DN high at falling REFD and still at the next rising REFD
 *   fcnt     ripple count of A1/2 while GATE is high, cleared as GATE rises, held while it is low
-*   controller  rtl/pukar_ctrl.sv through d_cosim, clocked by REFD; its outputs t_cosim after the edge
+*   controller  rtl/pukar_ctrl.sv through d_cosim, clocked by REFD; its outputs t_cosim after the edge;
+*            the wrapper writes CTRL's NSEL from the deck's nsel (N = 7 + nsel) at start-up
 * Every XSPICE gate and bridge has its delay in ps (defaults are 1 ns).
 
 * ---- reference and loop (the fit bench sets these)
@@ -48,7 +49,10 @@ PUKAR behavioural loop with its controller: power-up, band search, acquisition, 
 .param tc = 0
 .param tc2 = 0
 .param tg = 0
-.param beta = 0.6               $ realigning factor (the row realign_beta's lower end)
+.param beta = 0.6               $ realigning factor at 27 C (the row realign_beta's lower end)
+.param tb1 = 0                  $ beta's temperature terms: beta (1 + tb1 dT + tb2 dT^2), dT = T - 27
+.param tb2 = 0
+.param nsel = 1                 $ N = 7 + nsel: CTRL's NSEL, written by the wrapper at start-up
 * ---- temperature: temp0 until t_r0, a ramp to temp1 at t_r1
 .param temp0 = 27
 .param temp1 = 27
@@ -69,13 +73,14 @@ PUKAR behavioural loop with its controller: power-up, band search, acquisition, 
 .param t_frst = 60e-12          $ flop reset-to-output
 .param t_edge = 20e-12          $ logic-to-analog edge (dac_bridge)
 .param t_wclose = 90e-12        $ REFI rising to WIN falling: the oscillator's gate width
-.param t_lk = 150e-12           $ lksense threshold (LK within +-150 ps: the PUKAR architecture)
+.param t_lk_late = 150e-12      $ lksense threshold, FB late (LK within +-150 ps: the PUKAR architecture)
+.param t_lk_early = 150e-12     $ lksense threshold, FB early
 .param t_align = 300e-12        $ phalign: a1's first edge after the restart, late on the injected
 +                               $ edge (the transistor loop bench's first PFD error, +315 ps at tt)
 .param t_cosim = 100e-12        $ the controller's outputs after its clock edge
 .param t_gd = 200e-12           $ fcnt: GATE to GD (its clear pulse's width)
 .param t_ofs = 0                $ static offset: the pump's zero-charge point, FB late
-.param f0 = {8*fref}
+.param f0 = {(7+nsel)*fref}
 * The PFD's reference path matches FB's (retime flop, bridge, the time point t_edge_step after a3b's
 * crossing: see model/behav/loop.sp, the notes "model: the behavioural loop's own timing" and
 * "fit: the bench's cost"); t_ofs moves it.
@@ -88,6 +93,8 @@ Vtemp tempc 0 pwl(0 {temp0} {t_r0} {temp0} {t_r1} {temp1})
 Vpor por 0 pwl(0 0 {t_por} 0 {t_por+1p} 1)
 Vset vcset 0 {vcmid}
 Vone onev 0 1
+Vns1 nset1_a 0 {floor(nsel/2)}
+Vns0 nset0_a 0 {nsel - 2*floor(nsel/2)}
 Vthh thh 0 {vchi + v_hys/2}
 Vthl thl 0 {vchi - v_hys/2}
 Vtlh tlh 0 {vclo + v_hys/2}
@@ -96,12 +103,12 @@ Vtll tll 0 {vclo - v_hys/2}
 * ---- ring (Verilog-A)
 N1 vctrl band win_a refi_a tempc rst_a a1 a1b a2 a2b a3b a4 xs ys osc
 .model osc rpll_osc (i0={i0} g={gvc} c0={c0} cu={cu} tc={tc} tc2={tc2} tg={tg} vcmid={vcmid}
-+ beta={beta} tw={t_wclose} vth=0.5 vlog=1 vmid=0.5 vamp=0.5 dstop=0.05 fr={f0} hstep={t_coarse}
++ beta={beta} tb1={tb1} tb2={tb2} tw={t_wclose} vth=0.5 vlog=1 vmid=0.5 vamp=0.5 dstop=0.05 fr={f0} hstep={t_coarse}
 + hedge={t_edge_step} hgate={t_step})
 Bband band 0 V = 16*v(b4_a) + 8*v(b3_a) + 4*v(b2_a) + 2*v(b1_a) + v(b0_a)
 
 * ---- analog to logic, and back
-aadc [ref por onev a1 a3b] [refd pord one a1d a3bd] adcb
+aadc [ref por onev a1 a3b nset1_a nset0_a] [refd pord one a1d a3bd nset1 nset0] adcb
 .model adcb adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 * vcwin: set and reset comparators (VCTRL against the thresholds plus and minus half the hysteresis)
 avc [%vd(vctrl thh) %vd(thl vctrl) %vd(tll vctrl) %vd(vctrl tlh)] [hi_s hi_r lo_s lo_r] adcv
@@ -115,15 +122,27 @@ abufr refd refp dref
 abufi refd refi drep
 .model drep d_buffer(rise_delay={t_rep} fall_delay={t_rep})
 
-* ---- divider, N = 8: a 3-bit count of A3B; DIVRT rises on the A3B edge where the count wraps
-* to 0 (the aligned edge); EOC rises on the falling A3B edge in state 7 and falls on the next
-aq0 qb0 a3bd NULL NULL q0 qb0 dffd
+* ---- divider, N = 7 + NSEL: a 4-bit count of A3B that wraps to 0 after state N - 1 (s7, the last
+* state: 6 + NSEL); DIVRT rises on the A3B edge where the count wraps (the aligned edge); EOC rises
+* on the falling A3B edge in the last state and falls on the next
+aq0 d0 a3bd NULL NULL q0 qb0 dffd
 aq1 d1 a3bd NULL NULL q1 qb1 dffd
 aq2 d2 a3bd NULL NULL q2 qb2 dffd
-ax1 [q1 q0] d1 dxor
+aq3 d3 a3bd NULL NULL q3 qb3 dffd
+ax1 [q1 q0] i1 dxor
 aa1 [q1 q0] c1 dand
-ax2 [q2 c1] d2 dxor
-aa7 [q2 q1 q0] s7 dand
+ax2 [q2 c1] i2 dxor
+aa2 [q2 c1] c2 dand
+ax3 [q3 c2] i3 dxor
+* the last state: 6 or 7 (q3 low, q2 q1 high, q0 = NSEL's low bit, NSEL's high bit low) or 8 (q3, NSEL 2)
+ax0 [q0 ns0] m0 dxor
+adl [~q3 q2 q1 ~m0 ~ns1] slo dand
+adh9 [q3 ns1] shi dand
+ads [slo shi] s7 dor
+ad0 [qb0 ~s7] d0 dand
+ad1 [i1 ~s7] d1 dand
+ad2 [i2 ~s7] d2 dand
+ad3 [i3 ~s7] d3 dand
 art s7 a3bd NULL NULL divrt divrtb dffrt
 ai3 a3bd a3bn dinv
 aeoc s7 a3bn NULL NULL eoc eocb dffd
@@ -152,8 +171,8 @@ afd one divrt NULL prst dn dnb dffd
 apr [up dn] prst drst
 
 * ---- lksense
-aud up upd dlk
-add dn dnd dlk
+aud up upd dlku
+add dn dnd dlkd
 alt upd dn NULL NULL late lateb dffd
 aer dnd up NULL NULL early earlyb dffd
 alr [late early] lkr dnor
@@ -185,7 +204,7 @@ at7 one c5b NULL clr cc6 c6b dtff
 at8 one c6b NULL clr cc7 c7b dtff
 
 * ---- the controller (rtl/pukar_ctrl.sv through model/cosim/pukar_cosim.sv)
-actl [refd pord lk slip_up slip_dn vc_hi vc_lo cc7 cc6 cc5 cc4 cc3 cc2 cc1 c0]
+actl [refd pord nset1 nset0 lk slip_up slip_dn vc_hi vc_lo cc7 cc6 cc5 cc4 cc3 cc2 cc1 c0]
 + [rst b4 b3 b2 b1 b0 preset cpen align gear rlgen gate ns1 ns0 locked
 +  st7 st6 st5 st4 st3 st2 st1 st0 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0] ctrl
 .model ctrl d_cosim simulation="./pukar_cosim.so" delay={t_cosim}
@@ -202,7 +221,8 @@ actl [refd pord lk slip_up slip_dn vc_hi vc_lo cc7 cc6 cc5 cc4 cc3 cc2 cc1 c0]
 .model dinv1 d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model dwin d_and(rise_delay={t_gate} fall_delay={t_wclose - 1e-12})
 .model drst d_and(rise_delay={t_rst} fall_delay={t_gate})
-.model dlk d_buffer(rise_delay={t_lk} fall_delay={t_lk})
+.model dlku d_buffer(rise_delay={t_lk_late} fall_delay={t_lk_late})
+.model dlkd d_buffer(rise_delay={t_lk_early} fall_delay={t_lk_early})
 .model dalign d_buffer(rise_delay={t_align} fall_delay={t_align})
 .model dpulse d_inverter(rise_delay=50e-12 fall_delay=50e-12)
 .model dgd d_inverter(rise_delay={t_gd} fall_delay={t_gd})

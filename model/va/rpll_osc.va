@@ -20,6 +20,8 @@
 // With kp = -ln(1 - beta)/tw and a gate of area tw, one realignment leaves (1 - beta) of the
 // phase error that the ring had at the injected edge: beta is the realigning factor, linear
 // over the whole +-pi of error. tw must be the gate's width in the deck (REFI rise to WIN fall).
+// beta moves with the temperature node as beta (1 + tb1 dT + tb2 dT^2) (the fit bench's quadratic
+// through beta measured at -40, 27 and 125 C; tb1 = tb2 = 0 holds it at beta), within 0-0.99.
 // th is cleared only while WIN and REFI are both low, so it is 0 when REFI's edge comes, its zero
 // falls in the middle of REFI's edge, and it is not pulled back while WIN's edge falls (a reset
 // on WIN alone biased the pull by 1.3 ps; see the note model-realign-target).
@@ -59,7 +61,9 @@ module rpll_osc(vctrl, band, win, refi, temp, rst, a1, a1b, a2, a2b, a3b, a4, xs
     parameter real tc2 = 0.0;                       // 1/K^2: I0's second-order term
     parameter real tg = 0.0;                        // 1/K: g's temperature coefficient
     parameter real dstop = 0.05 from (0:1);         // rad: RST's stop, before a1 rises
-    parameter real beta = 0.6 from [0:1);           // realigning factor
+    parameter real beta = 0.6 from [0:1);           // realigning factor at 27 C
+    parameter real tb1 = 0.0;                       // 1/K: beta (1 + tb1 dT + tb2 dT^2), dT = T - 27 C
+    parameter real tb2 = 0.0;                       // 1/K^2
     parameter real tw = 150e-12 from (0:inf);       // s: gate width (REFI rise to WIN fall)
     parameter real vth = 0.5;                       // V: logic threshold of WIN and REFI
     parameter real vlog = 1.0;                      // V: logic high of WIN and REFI
@@ -73,7 +77,7 @@ module rpll_osc(vctrl, band, win, refi, temp, rst, a1, a1b, a2, a2b, a3b, a4, xs
     parameter real hedge = 1e-12 from [0:inf);      // s: the time point after a3b's rising crossing
     parameter real hgate = 0.0 from [0:inf);        // s: step while gated or reset (0: no bound)
 
-    real f, w, x, y, r2, gw, gr, gate, t, d, kp, wi, dt, gs, ds, run, wr, cr, sr, xf, yf, ph, da, ta, h;
+    real f, b, w, x, y, r2, gw, gr, gate, t, d, kp, wi, dt, gs, ds, run, wr, cr, sr, xf, yf, ph, da, ta, h;
     integer ns;
 
     analog begin
@@ -100,7 +104,9 @@ module rpll_osc(vctrl, band, win, refi, temp, rst, a1, a1b, a2, a2b, a3b, a4, xs
         r2 = x*x + y*y;
         // wrapped phase of the ring relative to the target phase th
         d = atan2(y*cos(t) - x*sin(t), x*cos(t) + y*sin(t));
-        kp = -ln(1.0 - beta)/tw;
+        b = beta*(1.0 + tb1*dt + tb2*dt*dt);
+        b = (b < 0.0) ? 0.0 : ((b > 0.99) ? 0.99 : b);
+        kp = -ln(1.0 - b)/tw;
         // RST: the ring's rate, 1 until dstop before the stop phase -dstop, falling to 0 there
         gs = V(rst)/vlog;  gs = (gs < 0.0) ? 0.0 : ((gs > 1.0) ? 1.0 : gs);
         ds = atan2(y*cos(dstop) + x*sin(dstop), x*cos(dstop) - y*sin(dstop));   // phi + dstop
