@@ -1,5 +1,10 @@
 """ring_ref_path: where REF's edge enters the ring while WIN is low (design review F18).
 
+Not ported yet: the realignment part that this script edits moved from the ring bench to the fit bench
+(model/realign.py; docs/notes/fit-realignment.md). It reads a ring-bench run folder made with
+bench/ring.sp as it stood before that move (commit d9d2264 and earlier) and stops with its own
+message on a newer one.
+
     signoff sim signoff/pukar.toml ring --corner ss_hot --at temp=27 --out OUT
     python3 bench/ring_ref_path.py OUT/spec/ring/ss_hot_temp_27.0 [--only a,b,...] [-j N] [--plot PNG]
 

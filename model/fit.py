@@ -28,12 +28,19 @@ ngspice ran every analysis at that temperature), it measures:
           and the period of DIVRT (must be N).
   filter  lpf (PRESET low) by .ac from VCTRL: R1, C1 and C2 fitted to its admittance
           Y = s C2 + s C1/(1 + s R1 C1) over 10 kHz - 50 MHz, at the corner's passive corner.
+  realign the realignment with REF running at the band nearest 400 MHz at VC_MID (of the ring
+          points above), the part that the ring bench held, its fixture, runs and figures
+          unchanged (model/realign.py): beta, offset_ps and the figures beside them, each
+          temperature on its own line (judged by the rows realign_beta and replica_offset).
+  lksense pfd, cp and lksense with REFD and FB edges: the PFD error (FB late: +) at which LK's
+          decision flips, on each side, found by a search in three decks (model/realign.py):
+          lk_bound_late_ps, lk_bound_early_ps and lk_bound_ps (the narrower) at each temperature.
 
 It fits the Verilog-A oscillator's law (model/va/rpll_osc.va),
     f = (I0 + g (V - VC_MID)) (1 + tc (T - 27 C)) / (C0 + band Cu),
 to every ring point at the three temperatures. The law fixes only g/I0, Cu/C0, tc and I0/C0; its
 scale is set by I0 = the current that rlg_core draws from VDD at VC_MID in the band nearest
-400 MHz at 27 C. beta is the ring bench's, fitted in a later part.
+400 MHz at 27 C.
 
 With the linear model of the PUKAR architecture ("Model"; model/rpll.py), realignment off
 (beta = 0), A(s) with e^{-s(T/2 + t_d)}, t_d = the divider's retime delay plus FB to DN, and the
@@ -51,9 +58,12 @@ Then the behavioural loop with the controller (model/behav/ctrl_loop.sp: rtl/puk
 d_cosim, built by Verilator; the oscillator with the temperature as an input node and the law
     f = (I0 (1 + tc dT + tc2 dT^2) + g (1 + tg dT)(V - VC_MID)) / (C0 + band Cu),
 fitted to the same ring points, osc_r_*), fed with this bench's Icp (and its slope over
-temperature), R1, C1, C2, retime delay and pump offset at 27 C. Three runs from power-up
-(ramp_cases below): the ramp, -40 -> 125 C over 200 us once locked at -40 C, judged by the rows
-ramp_lol, ramp_slips, ramp_band_steps and ramp_settle
+temperature), R1, C1, C2, retime delay and pump offset at 27 C, and the measured beta and lksense
+bound (the ramp: beta at the ramp's temperature, the quadratic through the three measured, and each
+side's narrowest bound of the three; the 27 C cases those at 27 C). Five runs from power-up
+(ramp_cases below): the ramp at N = 7, 8 and 9, -40 -> 125 C over 200 us once locked at -40 C,
+each figure printed with its N and judged by the rows ramp_lol, ramp_slips, ramp_band_steps and
+ramp_settle
     ramp_lol_flags   the controller's loss-of-lock flags (LOCKED falling, or STATUS.LOL)
     ramp_slips       cycle slips at the PFD (its edges paired in order; beyond +-T is a slip)
     ramp_band_steps  STEPS over the ramp
@@ -64,8 +74,9 @@ bandfail_ok, 1 when the controller's STATUS reads what the case must give), and 
 
 Between the two, the noise budget (model/noise.py) at 27 C and the corner's own temperature: the
 ring's impulse sensitivity and .noise, the pump, R1, reference buffer, pfd, retime and output path,
-through the realigned-PLL transfers with this bench's Icp, R1, C1, C2, Kvco, t_d and pump offset:
-jitter_ps (row jitter), jitter_gain_db (row realign_gain) and each source's part.
+through the realigned-PLL transfers with this bench's Icp, R1, C1, C2, Kvco, t_d, pump offset and
+beta measured at the same temperature: jitter_ps (row jitter), jitter_gain_db (row realign_gain)
+and each source's part.
 """
 
 import json
@@ -725,6 +736,33 @@ wrdata {name}.txt yr yi
         return {"r1": r1, "c1": c1, "c2": c2, "err": err}
 
 
+def print_realign(realign, lk):
+    """Print the realignment's figures and lksense's bound, each temperature on its own line."""
+    # the realignment (rows realign_beta and replica_offset judge beta and offset_ps at each temperature)
+    for temp in TEMPS:
+        r = realign[temp]
+        at = f"({temp:g} C, band {r['band']}, VC_MID, REF {1e-6 / r['tper']:.3f} MHz)"
+        for name in ("beta", "offset_ps", "offset_cross_ps", "disturb_off_ps", "disturb_on_ps", "refi_lag_ps",
+                     "refd_delay_ps", "x_ss_ps", "shift_ss_ps", "x_p40_ps", "shift_p40_ps", "x_m40_ps", "shift_m40_ps",
+                     "x_off_ps", "en_ps", "vrr_offset_mv", "vrr_droop_mv", "vrr_settle_mv"):
+            print(f"{name} = {r[name]:.4f} {at}")
+        print(f"meas_start_us = {1e6 * r['tks']:.4f} {at} (the steady window's REF edge)")
+        print(f"f_settled_mhz = {1e-6 / r['t0s']:.3f} {at} (run A's settled period)")
+        print(f"f400_settle_pct = {100 * (r['f_mid'] * r['t0s'] - 1):.3f} {at} (the fit fixture's point against it)")
+    # lksense's bound: LK's decision flips between the bracket's ends (FB after REFD: late)
+    for temp in TEMPS:
+        b = lk[temp]
+        at = f"({temp:g} C)"
+        for side in ("late", "early"):
+            lo, hi, mid_, dmean, dmax = b[side]
+            print(f"lk_bound_{side}_ps = {mid_ * 1e12:.2f} {at} (LK high at {'+' if side == 'late' else '-'}"
+                  f"{lo * 1e12:.2f} ps, low at {'+' if side == 'late' else '-'}{hi * 1e12:.2f} ps; DN less UP seen "
+                  f"{dmean * 1e12:+.2f} ps from the error placed, at most {dmax * 1e12:.2f})")
+        print(f"lk_skew_ps = {b['skew'] * 1e12:.2f} {at} (REFD to UP less FB to DN, the pump part's: FB is placed this "
+              "much after REFD for no error)")
+        print(f"lk_bound_ps = {min(b['late'][2], b['early'][2]) * 1e12:.2f} {at} (the narrower side)")
+
+
 def print_cpu(bench, parts):
     """Each part's ngspice CPU minutes: parts {deck name's first word: what its decks are}."""
     for part, what in parts.items():
@@ -834,29 +872,7 @@ def fit(corner, failure=RuntimeError):
             print(f"fc_off_mhz = {lf['fc'] / 1e6:.4f} {where}")
             print(f"bw_off_mhz = {lf['bw'] / 1e6:.4f} {where}")
             print(f"pm_off_deg = {lf['pm']:.3f} {where}")
-    # the realignment (rows realign_beta and replica_offset judge beta and offset_ps at each temperature)
-    for temp in TEMPS:
-        r = realign[temp]
-        at = f"({temp:g} C, band {r['band']}, VC_MID, REF {1e-6 / r['tper']:.3f} MHz)"
-        for name in ("beta", "offset_ps", "offset_cross_ps", "disturb_off_ps", "disturb_on_ps", "refi_lag_ps",
-                     "refd_delay_ps", "x_ss_ps", "shift_ss_ps", "x_p40_ps", "shift_p40_ps", "x_m40_ps", "shift_m40_ps",
-                     "x_off_ps", "en_ps", "vrr_offset_mv", "vrr_droop_mv", "vrr_settle_mv"):
-            print(f"{name} = {r[name]:.4f} {at}")
-        print(f"meas_start_us = {1e6 * r['tks']:.4f} {at} (the steady window's REF edge)")
-        print(f"f_settled_mhz = {1e-6 / r['t0s']:.3f} {at} (run A's settled period)")
-        print(f"f400_settle_pct = {100 * (r['f_mid'] * r['t0s'] - 1):.3f} {at} (the fit fixture's point against it)")
-    # lksense's bound: LK's decision flips between the bracket's ends (FB after REFD: late)
-    for temp in TEMPS:
-        b = lk[temp]
-        at = f"({temp:g} C)"
-        for side in ("late", "early"):
-            lo, hi, mid_, dmean, dmax = b[side]
-            print(f"lk_bound_{side}_ps = {mid_ * 1e12:.2f} {at} (LK high at {'+' if side == 'late' else '-'}"
-                  f"{lo * 1e12:.2f} ps, low at {'+' if side == 'late' else '-'}{hi * 1e12:.2f} ps; DN less UP seen "
-                  f"{dmean * 1e12:+.2f} ps from the error placed, at most {dmax * 1e12:.2f})")
-        print(f"lk_skew_ps = {b['skew'] * 1e12:.2f} {at} (REFD to UP less FB to DN, the pump part's: FB is placed this "
-              "much after REFD for no error)")
-        print(f"lk_bound_ps = {min(b['late'][2], b['early'][2]) * 1e12:.2f} {at} (the narrower side)")
+    print_realign(realign, lk)
     t_end = os.times()
     cpu = (t_end.children_user - t_start.children_user) + (t_end.children_system - t_start.children_system)
     print(f"cpu_min = {cpu / 60:.2f} (ngspice, the measurements and fits above)")
@@ -881,8 +897,8 @@ def fit(corner, failure=RuntimeError):
 # this bench's own measurements at the corner: the ring's law with its temperature terms (the
 # temperature is the oscillator's input node), Icp at the three temperatures, R1, C1, C2 and the
 # retime delay at 27 C, the pump's offset at 27 C as the static offset of the injected edge.
-# Three runs, one after another, each from power-up (POR) through the controller's own sequence:
-#   ramp      at -40 C until RAMP_T0 (power-up, search, acquisition, lock), then -40 -> 125 C over
+# Five runs, one after another, each from power-up (POR) through the controller's own sequence:
+#   ramp      N = 7, 8, 9 (the wrapper writes CTRL's NSEL at start-up): at -40 C until RAMP_T0 (power-up, search, acquisition, lock), then -40 -> 125 C over
 #             200 us, then RAMP_HOLD at 125 C. Judged over the ramp and the hold: the controller's
 #             loss-of-lock flags (LOCKED falling; STATUS.LOL), cycle slips (the PFD's edges) and the
 #             slip flags it was given, its band steps (STEPS), and after each band step the time until

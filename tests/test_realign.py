@@ -151,3 +151,17 @@ def test_the_ramp_takes_each_sides_narrowest_bound():
     bounds = {-40.0: (120e-12, 100e-12), 27.0: (150e-12, 130e-12), 125.0: (200e-12, 90e-12)}
     assert fit.lk_thresholds(bounds, fit.TEMPS) == (120e-12, 90e-12)
     assert fit.lk_thresholds(bounds, (27.0,)) == (150e-12, 130e-12)
+
+
+def test_each_temperature_prints_its_own_judged_lines(capsys):
+    r = realign.realign_figures(_measured())
+    r.update(band=14, f_mid=400e6, t0s=2.5e-9, tper=20e-9, tks=0.35e-6)
+    b = {"late": (150e-12, 151e-12, 150.5e-12, 1e-12, 2e-12), "early": (130e-12, 131e-12, 130.5e-12, -1e-12, 2e-12),
+         "skew": 247e-12}
+    fit.print_realign({t: r for t in fit.TEMPS}, {t: b for t in fit.TEMPS})
+    out = capsys.readouterr().out.splitlines()
+    for name in ("beta", "offset_ps", "lk_bound_ps", "lk_bound_late_ps", "lk_bound_early_ps"):
+        lines = [x for x in out if x.startswith(f"{name} = ")]
+        assert len(lines) == 3
+        assert [t for t in fit.TEMPS if any(f"({t:g} C" in x for x in lines)] == list(fit.TEMPS)
+    assert [x for x in out if x.startswith("lk_bound_ps = ")][0].startswith("lk_bound_ps = 130.50 ")
