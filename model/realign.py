@@ -314,7 +314,9 @@ csd slip_dn 0 5f
 .ic v(xpfd.upq)=0 v(xpfd.dnq)=0 v(xpfd.refq)=0
 .control
 set num_threads=1
-tran 50p {stop:.5e}
+* 1 ns steps between the edges (the sources' corners are breakpoints; 50 ps steps throughout gave the
+* same brackets at tt -40, 27 and 125 C but one, a step of 0.78 ps apart, at 1.7 times the CPU)
+tran 1n {stop:.5e}
 {reads}
 .endc
 """
