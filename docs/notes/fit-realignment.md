@@ -89,8 +89,8 @@ realign_beta (0.6-0.9) and replica_offset (+-40 ps) are met at all 15 points (0.
 same points (README, signoff sim of 5afa619) were 0.646-0.846 and -33.1 to +23.7 ps; at tt the ring
 bench before the move read beta 0.7664 / 0.7725 / 0.8034 and offset_ps +23.74 / +11.26 / -9.71
 (the fit bench's start is its own ring point's vr and period, not the ring bench's sweep).
-lksense's bound is 97-238 ps over the 15 points, the early side 8-32 ps narrower than the late one,
-and moves about +45 ps from -40 to 125 C at every corner (the architecture's +-150 ps holds at tt
+lksense's bound is 97-238 ps over the 15 points, the early side 7-32 ps narrower than the late one,
+and moves +38 to +52 ps from -40 to 125 C (each side, each corner) (the architecture's +-150 ps holds at tt
 27 C only: lksense's own note gave +140/-120 to +160/-140 at tt).
 
 | corner | jitter_ps (27 C; own T) | periodic term (ps) | ramp N = 7 / 8 / 9: lol, slips | band steps | settle (us) | LK low, most (periods) | ramp's lksense late / early (ps) |
@@ -101,8 +101,8 @@ and moves about +45 ps from -40 to 125 C at every corner (the architecture's +-1
 | sf | 3.51 | 1.05 | 0, 0 each | 2 / 2 / 2 | 0.70 / 0.68 / 0.66 | 18 / 18 / 17 | 141.48 / 126.64 |
 | fs | 4.09 | 1.90 | 0, 0 each | 1 / 1 / 1 | 0.68 / 0.68 / 0.64 | 33 / 17 / 17 | 135.23 / 113.36 |
 
-jitter_ps with the measured beta is 2.98-5.64 ps (5.16-6.14 ps with the worst beta of 0.6-0.9
-before; that worst case is still printed, jitter_beta_worst_ps, 6.14 ps at ss_hot 27 C, unjudged);
+jitter_ps with the measured beta is 2.98-5.64 ps (4.21-6.14 ps with the worst beta of 0.6-0.9
+before, the README's run of 41653ae's fit; that worst case is still printed, jitter_beta_worst_ps, 6.14 ps at ss_hot 27 C, unjudged);
 realign_gain 12.63-14.20 dB. powerup_ok and bandfail_ok 1 at every corner; bw_off 1.61-2.63 MHz and
 pm_off 58.69 deg worst, as before (the realignment plays no part in them).
 
@@ -115,7 +115,7 @@ pm_off 58.69 deg worst, as before (the realignment plays no part in them).
 | the two | 34.1 | 34.4 |
 
 The realignment costs the fit bench 7.0-7.8 CPU-minutes a corner (three temperatures) against
-10.9 that it saves the ring bench at tt; lksense's search 3.5 and the two more ramps about 2.4. At
+10.9 that it saves the ring bench at tt; lksense's search 3.5 and the two more ramps about 2.5. At
 tt the two benches together cost what they did (+0.3 CPU-minutes). The fit bench's runs at the five
 corners took 24.8-29.6 CPU-minutes and 25.1-30.1 wall minutes with -j 5 on five cores; its time-out
 (120 minutes) is over twice the longest.
