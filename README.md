@@ -65,8 +65,8 @@ not built stand in `signoff/pending`, with their reasons.
 | ring_fmax >= 460 MHz | 576.6 MHz worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
 | band_step <= 5 % | 4.55 % worst (ss_hot, -40 C) | ring bench, 15 points (extracted, signoff sim) | met |
 | band_overlap >= 3 % | 4.67 % worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
-| realign_beta 0.6-0.9 (D3, D7, F4) | 0.646-0.846, REF running | ring bench, 15 points (extracted, signoff sim of 5afa619) | met |
-| replica_offset within +-40 ps (second review, case 1) | -33.1 ps (ss_hot, 125 C) to +23.7 ps (tt, -40 C), the replica's r1/r1b loaded as a1, clk_ref from CLKR, A3B and REFD at 17.7 fF | ring bench, 15 points (extracted, signoff sim of 5afa619, 2026-12-22) | met (`docs/notes/rlg_core-extracted-offset.md`, attempt 2) |
+| realign_beta 0.6-0.9 (D3, D7, F4) | 0.647 (ss_hot, 125 C) - 0.850 (ff_cold, -40 C), REF running | fit bench (the realignment moved there from the ring bench, `docs/notes/fit-realignment.md`), 15 points (signoff sim of the fit bench at five corners, 0dce10b, 2026-12-23) | met |
+| replica_offset within +-40 ps (second review, case 1) | -32.9 ps (ss_hot, 125 C) to +23.9 ps (tt, -40 C), the replica's r1/r1b loaded as a1, clk_ref from CLKR, A3B and REFD at 17.7 fF | fit bench, 15 points (signoff sim of the fit bench at five corners, 0dce10b, 2026-12-23) | met (`docs/notes/rlg_core-extracted-offset.md`, attempt 2) |
 | ring_drift 6-12 % (D5, F2; project row) | 7.64-9.39 % | ring bench, 15 points (extracted, signoff sim) | met |
 | bw_off 0.8-3 MHz (model) | 1.61-2.63 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
 | pm_off >= 55 deg (model) | 58.7 deg worst (fs) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |

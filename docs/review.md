@@ -11,16 +11,16 @@ quoted come from the CI run recorded in the README's results table unless a row 
 |---|---|---|---|
 | D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench prints `pfd_err_mean_ps` and `a1_pre_err_ps` over the judged periods (where it locks); the forced-offset check by hand, `bench/d1/run.sh` (a deliberate test bug on a copy: 9 fF on the PFD's reference path, the pump deck's zero-charge point moved +30.5 ps; the spur bench at ss_hot, 2026-12-23, on 4912bfd's bench): a1's pre-window error 17.8 to 37.4 ps, the spur at CLK_ADC -44.8 to -40.3 dBc against 20 log10(beta f0 dt) = -40.3 dBc at that a1 error (beta 0.646); both records unjudged, not settled (`docs/notes/d1-forced-offset.md`) | built; the forced offset gives the predicted spur within 0.1 dB, on an unsettled record |
 | D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide, from the falling CLK edge; wingen samples it (and RLG_EN) with A3B, two stages ahead of a1, is reset by REFI, and REFI pulls WIN low directly (review F6) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`) | built; figures in the README, misses in `signoff/pending` |
-| D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by the row `realign_beta`, measured with REF running (review F4); the controller's offset calibration (EARLY to a 7-bit TRIM: a search, then background tracking with realignment on, one window withheld every K periods; `docs/notes/controller-trim-tracking.md`) is written; the fit bench's noise budget (`model/noise.py`) adds the periodic term from the pump's measured, untrimmed offset at the worst beta of 0.6-0.9 (`jitter_periodic_ps`, `spur_pred_dbc`); the ofscal cell is not built | `ring` bench (row `realign_beta`, 15 points); logic bench (calibration); `fit` bench (jitter rows; CI run of 2026-12-21 on the extracted ring: periodic term 1.62 ps at tt, 6.28 ps at ss_hot 27 C, -39.05 dBc predicted from the pump's untrimmed offset; jitter 7.01 ps worst) | partly built; pending: ofscal, its trim code, the spur with calibration, beta fitted in the fit bench |
+| D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by the row `realign_beta`, measured with REF running (review F4); the controller's offset calibration (EARLY to a 7-bit TRIM: a search, then background tracking with realignment on, one window withheld every K periods; `docs/notes/controller-trim-tracking.md`) is written; the fit bench's noise budget (`model/noise.py`) adds the periodic term from the pump's measured, untrimmed offset at the beta that the fit bench measures at the budget's temperature (`jitter_periodic_ps`, `spur_pred_dbc`); the ofscal cell is not built | `fit` bench (row `realign_beta`, 15 points: 0.647-0.850, the realignment moved from the ring bench, signoff sim at five corners of 0dce10b, 2026-12-23, jitter 5.64 ps worst; `docs/notes/fit-realignment.md`); logic bench (calibration); `fit` bench (jitter rows; CI run of 2026-12-21 on the extracted ring: periodic term 1.62 ps at tt, 6.28 ps at ss_hot 27 C, -39.05 dBc predicted from the pump's untrimmed offset; jitter 7.01 ps worst) | partly built; pending: ofscal, its trim code, the spur with calibration |
 | D4 every drift band step raised loss of lock | LK-based loss of lock blanked after a drift band step for LOCKCFG.BLANK x 16 periods (4.8 us at reset, never over 5 us), slips armed, VCTRL pre-stepped through PRESET (`rtl/ctrl_seq.sv`) | logic bench: a ramp with band steps both ways and LK low 76 periods in a step (no loss of lock, no slip), LK never back (loss of lock), a slip in the blanking (loss of lock); planted fault `blanking_never_ends` | built; the model ramp (fit bench: the behavioural loop with the controller through d_cosim, -40 to 125 C in 200 us) gives no loss of lock and no slip at five corners (rows `ramp_lol`, `ramp_slips`, `ramp_band_steps`, `ramp_settle`, CI run); the transistor loop has no band step yet |
 | D5 ramp lag and ring drift unbudgeted | vti's fixed current is 1.2 x IB plus a Vgs/R share that falls with temperature, so the drift with the bias cell's real current is 6-12 % (`docs/notes/rlg_core-drift-bias-cell.md`) | `ring` bench `drift_pct` (row `ring_drift`; the deck runs -40, 27, 125 C itself) | drift built; the model ramp meets its rows (CI run); the ramp lag alone is not separated from the pump offset (`signoff/pending`, review_D5) |
 | D6 corners paired slow-hot and fast-cold only | ring rows at -40, 27, 125 C at all five corners (locked `at`); the fit bench measures ring (bias cell), pump, filter and delays at -40, 27, 125 C at every corner | `ring` bench, 15 points; `fit` bench, bandwidth and margin for every N and temperature | built |
-| D7 injector fed from the ring's shared node | replica and injector run on `vrr`, a PMOS flipped-voltage follower of vr with 19.5 pF, biased from a quarter of the ring's reference current (`docs/notes/rlg_core-vrr-follower.md`) | ring bench prints `disturb_off_ps`, `disturb_on_ps` and `beta` at every corner and temperature, REF running | built |
+| D7 injector fed from the ring's shared node | replica and injector run on `vrr`, a PMOS flipped-voltage follower of vr with 19.5 pF, biased from a quarter of the ring's reference current (`docs/notes/rlg_core-vrr-follower.md`) | the fit bench prints `disturb_off_ps`, `disturb_on_ps` and `beta` at every corner and -40/27/125 C, REF running (the ring bench's realignment part moved there, signoff sim at five corners of 0dce10b, 2026-12-23; `docs/notes/fit-realignment.md`) | built |
 | D8 pump current scaled with N, loop-gain spread | Icp is one value for every N, set by 0.45 VDD across an rppd of 3 x R1 at R1's width, so Icp R1 tracks; R1, C1, C2 = 17.8 kOhm, 31 pF, 1.6 pF (`ip/lpf.spice`) | `fit` bench: Icp, Icp R1, bandwidth and margin for every N, temperature and band in use; pfdcp bench `icp_r1_v` | built; misses in `signoff/pending` |
 | D9 band search could not resolve one band | fcnt counts A1 / 2 while GATE is high; the controller's search takes the nearer of its two bracketing bands with a one-count correction and flags a failure where the end band cannot reach the target inside vcwin's window (`rtl/ctrl_bsearch.sv`) | logic bench: targets on bands 0, 5, 15, 25, 31 with counts -1, 0, +1 and random +-1; beyond either bank end; planted fault `band_search_one_off`; the loop bench runs the same search on the transistor core (from timed A1 edges) | built; one count is 0.78 % at N = 8, not 0.4 % (`docs/notes/controller-count-resolution.md`); the model search at ss and ff is pending |
 | D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring and replica node; rlg_core is now drawn (`layout/rlg_core.tcl`) and the allowance is out of the schematic: every bench simulates the extracted netlist (ring nodes 20.5-40.6 fF of drawn wiring, `docs/notes/rlg_core-layout.md`) | `ring` bench on the extracted netlist, 15 points (signoff sim, 2026-12-21): fmin 320.2 MHz worst (at most 340), fmax 576.6 MHz worst (at least 460), overlap 4.67 %, step 4.55 % | built; the extracted ring's replica offset misses at three points (`docs/notes/rlg_core-extracted-offset.md`, pending) |
 | D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench acquires within its budget at every corner with the acquisition gear (`docs/notes/loop-acquisition-gear.md`) |
-| D12 phase step too large, spur window too early | the loop bench: after lock with realignment off a +40 ps reference step and 20 periods, then realignment on and a 50-period record holding a +40 ps and a -40 ps step, 20 periods each; `locked` judges the PFD error on the record's 10 periods that no step disturbs; the behavioural model (`model/step.py`, `model/behav/step.sp`) runs the same sequence from the blocks that the bench measures (pump and filter in both gears, the divider, the ring's line from the core's acquisition, beta from the lasting pull at the record's windows); 2.7 us at most (`docs/notes/step-agreement.md`). The spur bench (`model/spur.py`, 2.8 us from the realigned loop's rest) judges its settling on the filter's C1 node: its drift times tau in ps of PFD error, with the estimator's own noise at most half the tolerance (`docs/notes/spur-bench.md`, attempt 5) | loop bench at tt (signoff sim, 2026-12-23): step_error_pct 19.37 % (off 19.37, on +40 9.03, on -40 14.97), at five corners in the clean-clone CI run of b1cd72d 18.25-60.99 % (ff_cold, fs and sf's model part rerun on that run's folders after the fix of 7a42848), missed at fs, sf and ss_hot on the step with realignment off; spur bench at ss_hot, four runs of attempt 5 (2026-12-23): locked, none shown settled (the closest 2.47 ps still to move against 2.00, the estimator's noise 1.79 ps against 1.00), -42.47 dBc unjudged | steps built; step_agreement and spur pending (`signoff/pending`) |
+| D12 phase step too large, spur window too early | the loop bench: after lock with realignment off a +40 ps reference step and 20 periods, then realignment on and a 50-period record holding a +40 ps and a -40 ps step, 20 periods each; `locked` judges the PFD error on the record's 10 periods that no step disturbs; the behavioural model (`model/step.py`, `model/behav/step.sp`) runs the same sequence from the blocks that the bench measures (pump and filter in both gears, the divider, the ring's line from the core's acquisition, beta from the lasting pull at the record's windows); 2.7 us at most (`docs/notes/step-agreement.md`). The spur bench (`model/spur.py`, 2.8 us from the realigned loop's rest) judges its settling on the filter's C1 node: its drift times tau in ps of PFD error, with the estimator's own noise at most half the tolerance (`docs/notes/spur-bench.md`, attempt 5) | loop bench at tt (signoff sim, 2026-12-23): step_error_pct 19.37 % (off 19.37, on +40 9.03, on -40 14.97), at five corners in the clean-clone CI run of b1cd72d 18.25-60.99 % (ff_cold, fs and sf's model part rerun on that run's folders after the fix of 7a42848), missed at fs, sf and ss_hot on the step with realignment off; attempt 3 (the model from its own rest on that run's folders, 18.78-46.52 %; a what-if with GEAR low before the off-step at sf and ss_hot, signoff sim 2026-12-23, 21.87 and 87.12 %) shows the off-step in both loops' acquisition tail; spur bench at ss_hot, four runs of attempt 5 (2026-12-23): locked, none shown settled (the closest 2.47 ps still to move against 2.00, the estimator's noise 1.79 ps against 1.00), -42.47 dBc unjudged | steps built; step_agreement and spur pending (`signoff/pending`) |
 
 ## Review of the drawn loop (F9 to F15)
 
