@@ -45,61 +45,75 @@ capacitance-only extraction through `signoff extract`, its 569 MOSFET fingers me
 devices with the multiplier m (`layout/merge_fingers.py`; the same ring-bench figures to every
 printed digit at tt, 27 C, in half the time). The other blocks are schematics.
 
-Sources, in the table's third column: "CI run" is the whole of `.ci/run` on a clean clone with an
-empty HOME, 2026-12-20, at commit 839ae7c (schematic rlg_core; 68.2 minutes; its one failure, the
-vcbuf deck's lpf port, was fixed after it and the vcbuf bench met at five corners with `signoff sim`).
-"extracted, signoff sim" is `signoff sim` on the extracted rlg_core, 2026-12-21: the ring bench at
-all 15 points, the wingen and startup benches at all their points, the loop at tt (`make loop`).
-"CI run of 2026-12-21" is the whole of `.ci/run` on a clean clone with an empty HOME at commit
-1462f54, the extracted rlg_core in every bench (see the loop section for its one failure, fixed
-after it). "schematic, signoff sim" marks runs on the schematic rlg_core on 2026-12-21 before the
-layout was merged (the noise budget's method check, the spur bench's first runs). Rows not met or
-not built stand in `signoff/pending`, with their reasons.
+The table below is written by `make datasheet RUN="<run>"` (`docs/datasheet.py`) from signoff's reports
+of the run that its head names; `docs/datasheet.md` holds the same table, with the pins, start-up,
+register map, jitter by source, power, area and the margins from tt to ss_hot. Rows not met or not
+built stand in `signoff/pending`, with their reasons; the notes under `docs/notes/` hold each row's
+runs and attempts.
 
-| row (limit) | figure | where (source) | state |
-|---|---|---|---|
-| lock: locks at every corner | 1 at tt, sf, fs, ff_cold, ss_hot on the extracted rlg_core, RLG_EN on CLKR's falling edge; after lock with realignment off a +40 ps reference step and 20 periods, then realignment on and a 50-period record holding a +40 and a -40 ps step: the PFD error judged on the record's 10 periods that no step disturbs, 30.9 / 33.2 / 29.0 / -9.4 / 7.2 ps mean and 34.0 / 45.8 / 33.5 / 18.3 / 12.5 ps peak (over the stepped periods at most 61.7 ps); lock with realignment off complete 1.11 / 0.89 / 0.89 / 0.89 / 0.95 us; 2.38-2.60 us of transient | loop bench, 5 corners (the clean-clone CI run of b1cd72d, 2026-12-23: printed at all five, but at ff_cold, fs and sf the bench then exited non-zero in its model part, so that run's sign-off read no value there; the cause, the model's start time, fixed in 7a42848 and checked on those runs' folders, not by a whole CI run) | met at tt and ss_hot in that run; the figures at the other three |
-| lock_tt (project row) | 1 | loop bench, tt | met |
-| power <= 12 mW (tt) | 2.78 mW over the judged periods (2.31-3.48 mW at the five corners) | loop bench, tt (the clean-clone CI run of b1cd72d, 2026-12-23) | met |
-| ring_fmin <= 340 MHz | 320.2 MHz worst (ff_cold, -40 C) | ring bench, 5 corners x -40/27/125 C, bias cell (extracted, signoff sim) | met |
-| ring_fmax >= 460 MHz | 576.6 MHz worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
-| band_step <= 5 % | 4.55 % worst (ss_hot, -40 C) | ring bench, 15 points (extracted, signoff sim) | met |
-| band_overlap >= 3 % | 4.67 % worst (ss_hot, 125 C) | ring bench, 15 points (extracted, signoff sim) | met |
-| realign_beta 0.6-0.9 (D3, D7, F4) | 0.647 (ss_hot, 125 C) - 0.850 (ff_cold, -40 C), REF running | fit bench (the realignment moved there from the ring bench, `docs/notes/fit-realignment.md`), 15 points (signoff sim of the fit bench at five corners, 0dce10b, 2026-12-23) | met |
-| replica_offset within +-40 ps (second review, case 1) | -32.9 ps (ss_hot, 125 C) to +23.9 ps (tt, -40 C), the replica's r1/r1b loaded as a1, clk_ref from CLKR, A3B and REFD at 17.7 fF | fit bench, 15 points (signoff sim of the fit bench at five corners, 0dce10b, 2026-12-23) | met (`docs/notes/rlg_core-extracted-offset.md`, attempt 2) |
-| ring_drift 6-12 % (D5, F2; project row) | 7.64-9.39 % | ring bench, 15 points (extracted, signoff sim) | met |
-| bw_off 0.8-3 MHz (model) | 1.61-2.63 MHz, N = 7, 8, 9 x -40/27/125 C, band in use | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
-| pm_off >= 55 deg (model) | 58.7 deg worst (fs) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
-| ramp_lol = 0, ramp_slips = 0 (model with the controller) | 0 and 0 at every corner | fit bench: 200 us, -40 to 125 C, controller through d_cosim | met |
-| ramp_band_steps >= 1 | 2 at every corner | fit bench | met |
-| ramp_settle <= 5 us | 0.52-0.70 us | fit bench | met |
-| model_powerup, model_bandfail (project rows) | 1 and 1 at every corner | fit bench: the same loop from power-up, and with a target beyond a bank end | met |
-| static_phase_error <= 50 ps | 22.9 ps worst (sf) | pfdcp bench, 25 mismatch samples x 5 corners, two warm-up periods and the consistency check (F13) (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
-| static_phase_error_3sigma within +-50 ps (F20) | +40.2 ps worst (ss, 1.14 V, 27 C; mean + 3 sigma), -38.2 ps the lowest | pfdcp bench, 25 samples x 5 corners x -40/27/125 C (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
-| static_phase_error_hot <= 50 ps (F13; project row) | 21.2 ps worst (fs, 125 C) | pfdcp bench, ff 1.26 V and fs at 125 C, 10 samples each (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
-| static_phase_error_vctrl <= 50 ps (F13; project row) | 17.0 ps worst (tt, VCTRL 0.3 VDD) | pfdcp bench, VCTRL 0.3 and 0.7 VDD, 10 samples each (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
-| static_phase_error_hot_ff <= 50 ps (F13; project row, the planted fault pfdcp_no_warm_up's target) | 12.4 ps worst (sample 3) | pfdcp bench, ff 1.26 V at 125 C, samples 1-3 (the three-sigma row's own runs); with the fault's patch 9999 in all three (the clean-clone CI run of 583e4f4 (2026-12-23)) | met; the fault caught |
-| duty 48.5-51.5 % | 49.69-50.30 % | dcc bench, 25 mismatch samples x 5 corners, 45 % input (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
-| duty_3sigma 48.5-51.5 % (F20) | 49.51 % lowest (ss_hot, mean - 3 sigma), 50.39 % highest | dcc bench, 25 samples x 5 corners (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
-| duty_reenable 48.5-51.5 %, 300 ns after re-enable (F7; project row) | 49.78-50.31 % | dcc bench, 25 samples x 5 corners | met |
-| wingen_lead >= 150 ps (D2, F6) | 178.7 ps worst (ss_hot) | wingen bench on rlg_core, N = 7, 8, 9, tt/ss_hot/ff_cold (extracted, signoff sim) | met |
-| wingen_close <= 300 ps (D2, F6) | 261.3 ps worst (tt); 251.8 at ff_cold | wingen bench (extracted, signoff sim) | met |
-| wingen_reopen = 0 | 0 | wingen bench | met |
-| ring_startup >= 90 % (F1; project row) | 98.98-101.41 % | startup bench, 15 points, power-up with the bias cell (extracted, signoff sim) | met |
-| ring_startup_mismatch >= 90 % | 98.79-101.29 % | startup bench, tt, 10 samples (extracted, signoff sim) | met |
-| ring_start_time <= 1 period | 0.34 periods worst | startup bench, 15 points (extracted, signoff sim) | met |
-| ring_reset_holds = 0, ring_reset_state >= 60 % | 0; 92.2 % worst | startup bench, 15 points (extracted, signoff sim) | met |
-| ring_pd_current <= 5 uA | 3.96 uA worst (ff_cold, 125 C) | startup bench, 15 points (extracted, signoff sim) | met |
-| vcbuf rows (F3) | no value in the CI run (the deck's lpf port); met at five corners after the fix, above | vcbuf bench | met after the CI run |
-| logic_bench 0 failures; logic_checks >= 343; lint 0; latches 0 | 0 of 490; 0; 0 (RLG_EN on clk_ref's falling edge; the plant's window from the core's delays and the voted-period check, F16) | logic bench (the clean-clone CI runs of ce80bc1 and 583e4f4 (2026-12-23), the same figures) | met |
-| jitter <= 9 ps (model and noise budget) | 6.14 ps worst (ss_hot); 5.16 tt, 4.37 sf, 4.88 fs, 4.21 ff_cold (the worst over beta 0.6-0.9) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
-| realign_gain >= 4 dB (stretch) | 11.0 dB worst (ff_cold); 11.8 at tt | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
-| jitter_stretch <= 7 ps (stretch) | 6.14 ps worst (ss_hot 27 C): its periodic term, from the pump's untrimmed offset, 2.13 ps (6.28 in the CI run of 2026-12-21, before the pfd's m = 4 flops and the balanced switches) | fit bench, 5 corners (signoff sim of the fit bench at five corners, 41653ae's fit, 2026-12-23) | met |
-| spur <= -35 dBc (ss_hot) | not judged: no record could be shown settled. The settling check reads the filter's C1 node (its drift times tau, in ps of PFD error) and needs its own noise at most half the 2.00 ps tolerance; the closest of attempt 5's four runs (run D, preset at the rest that four records show): locked, 2.47 ps still to move, the estimator's noise 1.79 ps, the unjudged record -42.47 dBc at CLK_ADC, its per-edge pattern 14.6, 4.1, -0.7, 0.0, -0.4, -5.1, -6.4, -6.1 ps (-42.49 dBc) | spur bench, extracted rlg_core, 2.8 us from the realigned loop's rest (signoff sim at ss_hot, 2026-12-23, `docs/notes/spur-bench.md`, attempt 5) | pending: with 100 periods and this PFD error's scatter the drift's standard error alone is 1.4-1.8 ps |
-| rlg_core area <= 30,000 um2 (`signoff/rlg_core.toml`, the layout issue's 0.03 mm2) | 32,395 um2 (207.9 x 155.8 um) | signoff run signoff/rlg_core.toml | missed; pending |
-| rlg_core runs (`signoff/rlg_core.toml`) | 383.3 MHz at tt, 307.2 at ss_hot, 474.9 at ff_cold (mid band, VCTRL 0.5 vdd, from RST) | run bench on the drawn rlg_core | met |
-| flow_setup >= 0; flow_hold >= 0; flow_drc = 0; flow_equiv = 0 and flow_lvs = 0 (project rows) | 0.930 ns (slow Liberty corner); 0.102 ns (fast); 0; 0; 0; core 84,943 um2, 2,444 cells; RLG_EN's half-period path 7.284 ns of setup, 9.087 ns of hold; density_errors 8 (not judged, `signoff/pending`) | flow bench, `flow/run.sh` (the clean-clone CI run of 583e4f4 (2026-12-23): 9.0 minutes; 1.293 ns, 2,425 cells and 18.2 minutes in that of 49fd3f9, before the routing settings of 92acdd8, `docs/notes/flow.md`) | met |
-| step_agreement <= 20 % (model against transistors on a phase step) | 19.37 % tt, 18.25 ff_cold, 23.57 fs, 60.99 sf, 47.59 ss_hot: the worst of three steps, each the rms difference of the PFD-error responses over the 20 periods after the step as a share of 40 ps; the +40 ps step with realignment off is the worst at every corner (tt: off 19.37, on +40 9.03, on -40 14.97); `docs/plots/step_tt.png` | loop bench, 5 corners (the clean-clone CI run of b1cd72d, 2026-12-23; at ff_cold, fs and sf the model part, which stopped there on its start time, rerun on the same runs' folders with the fixed `model/step.py` of 7a42848) | missed at fs, sf, ss_hot; pending after three attempts (`docs/notes/step-agreement.md`; attempt 3: the model from its own rest, 18.78-46.52 %, and a what-if with GEAR low before the off-step) |
+<!-- BEGIN generated: rows (docs/datasheet.py) -->
+Generated by `docs/datasheet.py` (`make datasheet`) from clean-clone CI run of dff4966, 2026-12-23 17:46-19:27 (signoff's verdicts: pukar OPEN, rlg_core OPEN): `build/signoff/pukar/report.json` and `build/signoff/rlg_core/report.json` (each with the `spec/values.csv` beside it), the rows of `signoff/pukar.toml` (with `signoff/pukar.limits.toml`, which it includes) and `signoff/rlg_core.toml`, and the reasons in `signoff/pending`. Do not edit it by hand. A figure in brackets is its margin to the limit in the limit's unit (negative: outside); at a corner with more than one value (temperatures, samples, other points) the value nearest the limit is shown; the worst is the value nearest the limit over all of the row's corners and points; "no value" means that the run gave the row none there, "row not run here" that the row does not name that corner. ss_hot is the extracted slow corner: every bench that holds rlg_core simulates its extracted netlist at every corner.
+
+| row | limit | tt (margin) | ss_hot (margin) | worst over its corners | source | state |
+|---|---|---|---|---|---|---|
+| **spur** (specification): reference spur at 50 MHz offset, transistor loop, slow corner | <= -35 dBc | row not run here | no value | no value | spur bench, ss_hot, extracted rlg_core, other cells schematic | pending (no value): measured, not judged: the spur bench (2.8 us of whole-core transient from the realigned loop's rest, ss_hot, extracted rlg_core) now reads the slow mode in the filter's C1 node (its drift times tau, in ps of PFD error) and needs the estimator's own noise at most half the 2.00 ps tolerance; in its fifth attempt (four signoff sim runs at ss_hot, 2026-12-23, docs/notes/spur-bench.md, attempt 5) no record could be shown settled (the clean-clone CI run of b1cd72d: locked, blocks within 1.32 ps, 3.38 ps still to move, the estimator's noise 1.63 ps against 1.00, -42.00 dBc unjudged); the closest, run D (preset at the rest that four records show), 2.47 ps still to move against 2.00 with the estimator's noise 1.79 ps against 1.00, locked, the unjudged record -42.47 dBc at CLK_ADC (its per-edge pattern -42.49 dBc). |
+| **lock** (specification): whole transistor loop locks at 400 MHz with realignment on (1 = locked) | >= 1 | 1 (0) | 1 (0) | 1 at tt (0); 5 values, 1 to 1 | loop bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **bw_off** (specification): closed-loop bandwidth with realignment off, N = 7, 8, 9, every band in use (model) | 0.8 to 3 MHz | 2.369 (+0.631, worst of 9) | 1.613 (+0.813, worst of 9) | 2.629 at ff_cold (+0.371); 45 values, 1.613 to 2.629 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **pm_off** (specification): phase margin with realignment off, N = 7, 8, 9, every band in use (model) | >= 55 deg | 59.38 (+4.383, worst of 9) | 59.90 (+4.901, worst of 9) | 58.69 at fs (+3.691); 45 values, 58.69 to 60.91 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **jitter** (specification): integrated rms jitter 10 kHz-100 MHz at 400 MHz, realignment on (model and noise budget) | <= 9 ps | 4.063 (+4.937) | 5.645 (+3.355, worst of 2) | 5.645 at ss_hot (+3.355); 7 values, 2.980 to 5.645 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **jitter_stretch** (specification, stretch): stretch: integrated rms jitter at most 7 ps | <= 7 ps | 4.063 (+2.937) | 5.645 (+1.355, worst of 2) | 5.645 at ss_hot (+1.355); 7 values, 2.980 to 5.645 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met (stretch row: gates nothing) |
+| **realign_gain** (specification, stretch): stretch: jitter with realignment off over jitter with it on | >= 4 dB | 13.87 (+9.868) | 12.63 (+8.630, worst of 2) | 12.63 at ss_hot (+8.630); 7 values, 12.63 to 14.20 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met (stretch row: gates nothing) |
+| **ring_fmin** (specification): lowest frequency of the band bank over the control window (ring bench, transistors) | <= 340 MHz | 264.5 (+75.47, worst of 3) | 221.9 (+118.1, worst of 3) | 320.2 at ff_cold temp=-40 (+19.80); 15 values, 206.4 to 320.2 | ring bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **ring_fmax** (specification): highest frequency of the band bank over the control window (ring bench, transistors) | >= 460 MHz | 653.5 (+193.5, worst of 3) | 576.6 (+116.6, worst of 3) | 576.6 at ss_hot temp=125 (+116.6); 15 values, 576.6 to 818.2 | ring bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **band_overlap** (specification): least overlap of adjacent bands that cover 340-460 MHz | >= 3 % | 6.687 (+3.687, worst of 3) | 4.673 (+1.673, worst of 3) | 4.673 at ss_hot temp=125 (+1.673); 15 values, 4.673 to 11.44 | ring bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **band_step** (specification): largest band-to-band frequency step at the window centre | <= 5 % | 4.085 (+0.915, worst of 3) | 4.551 (+0.449, worst of 3) | 4.551 at ss_hot temp=-40 (+0.449); 15 values, 2.634 to 4.551 | ring bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **static_phase_error** (specification): untrimmed static phase error of PFD and pump, with mismatch | <= 50 ps | 13.74 (+36.26, worst of 25) | 20.61 (+29.39, worst of 25) | 22.95 at sf sample 18 (+27.05); 125 values, 0.0186 to 22.95 | pfdcp bench, 5 corners, 25 samples, schematic | met |
+| **static_phase_error_3sigma** (specification): untrimmed static phase error, signed, mean plus and minus three sigma of 25 samples, -40/27/125 C | -50 to 50 ps | -27.19 (+22.81, worst of 6) | 40.18 (+9.822, worst of 6) | 40.18 at ss_hot temp=27, 3sigma of 25 samples (+9.822); 30 values, -38.23 to 40.18 | pfdcp bench, 5 corners, temp -40/27/125, 25 samples (3sigma), schematic | met |
+| **power** (specification): supply power of the locked loop at 400 MHz, ADC load on the output | <= 12 mW | 2.783 (+9.217) | row not run here | 2.783 at tt (+9.217) | loop bench, tt, extracted rlg_core, other cells schematic | met |
+| **ramp_lol** (specification): loss-of-lock flags through -40 to 125 C in 200 us (model with the controller) | <= 0 | 0 (0) | 0 (0) | 0 at tt (0); 5 values, 0 to 0 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **ramp_slips** (specification): cycle slips through the same ramp | <= 0 | 0 (0) | 0 (0) | 0 at tt (0); 5 values, 0 to 0 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **ramp_band_steps** (specification): band steps taken by drift tracking through the ramp | >= 1 | 1 (0, worst of 2) | 1 (0, worst of 2) | 1 at tt (0); 8 values, 1 to 2 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **ramp_settle** (specification): after each band step, time until \|phase error\| stays below 100 ps | <= 5 us | 0.7 (+4.300, worst of 3) | 0.6 (+4.400, worst of 3) | 0.72 at ff_cold (+4.280); 14 values, 0.36 to 0.72 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **step_agreement** (specification): model against transistors on the response to a reference phase step | <= 20 % | 19.37 (+0.634) | 47.59 (-27.59) | 60.99 at sf (-40.99); 5 values, 18.25 to 60.99 | loop bench, 5 corners, extracted rlg_core, other cells schematic | pending: measured at five corners, missed at three: step_error_pct 19.37 % tt, 18.25 ff_cold, 23.57 fs, 60.99 sf, 47.59 ss_hot (limit 20). |
+| **duty** (specification): duty cycle at the ADC pin after correction, with mismatch | 48.5 to 51.5 % | 50.29 (+1.214, worst of 25) | 49.69 (+1.186, worst of 25) | 49.69 at ss_hot sample 2 (+1.186); 125 values, 49.69 to 50.30 | dcc bench, 5 corners, 25 samples, schematic | met |
+| **duty_3sigma** (specification): duty cycle after correction, mean plus and minus three sigma of 25 samples (review F20) | 48.5 to 51.5 % | 50.36 (+1.141, worst of 2) | 49.51 (+1.014, worst of 2) | 49.51 at ss_hot, 3sigma of 25 samples (+1.014); 10 values, 49.51 to 50.39 | dcc bench, 5 corners, 25 samples (3sigma), schematic | met |
+| **logic_bench** (specification): failed checks of the controller's self-checking bench | <= 0 | 0 (0) | row not run here | 0 at tt (0) | logic bench, no corner (the logic bench is a zero-delay simulation of the controller's RTL and a synthesis check) | met |
+| **flow_setup** (specification): worst setup slack of the routed controller, slow Liberty corner | >= 0 ns | 0.93 (+0.93) | row not run here | 0.93 at tt (+0.93) | flow bench, no corner (the flow times its own slow and fast Liberty corners in one run) | met |
+| **flow_hold** (specification): worst hold slack of the routed controller, fast Liberty corner | >= 0 ns | 0.102 (+0.102) | row not run here | 0.102 at tt (+0.102) | flow bench, no corner (the flow times its own slow and fast Liberty corners in one run) | met |
+| **flow_drc** (specification): the kit's DRC deck on the routed controller | <= 0 | 0 (0) | row not run here | 0 at tt (0) | flow bench, no corner (the flow times its own slow and fast Liberty corners in one run) | met |
+| **lock_tt** (project): whole transistor loop locks at 400 MHz with realignment on, typical corner (1 = locked) | >= 1 | 1 (0) | row not run here | 1 at tt (0) | loop bench, tt, extracted rlg_core, other cells schematic | met |
+| **static_phase_error_hot** (project): untrimmed static phase error with mismatch at 125 C: ff, 1.26 V and fs, 1.2 V | <= 50 ps | row not run here | row not run here | 21.20 at fs temp=125 sample 1 (+28.80); 20 values, 0.791 to 21.20 | pfdcp bench, ff_cold, fs, temp 125, 10 samples, schematic | met |
+| **static_phase_error_vctrl** (project): untrimmed static phase error with mismatch, VCTRL held at 0.3 and 0.7 VDD (the control range's ends) | <= 50 ps | 16.98 (+33.02, worst of 20) | row not run here | 16.98 at tt vcf=0.3 sample 1 (+33.02); 20 values, 0.308 to 16.98 | pfdcp bench, tt, vcf 0.3/0.7, 10 samples, schematic | met |
+| **static_phase_error_hot_ff** (project): untrimmed static phase error with mismatch at ff, 1.26 V, 125 C | <= 50 ps | row not run here | row not run here | 12.37 at ff_cold temp=125 sample 3 (+37.63); 3 values, 2.688 to 12.37 | pfdcp bench, ff_cold, temp 125, 3 samples, schematic | met |
+| **wingen_lead** (project): least time from WIN rising to the realigned a1 node edge, N = 7, 8, 9, on rlg_core's own taps | >= 150 ps | 225.4 (+75.39) | 181.4 (+31.45) | 181.4 at ss_hot (+31.45); 3 values, 181.4 to 253.1 | wingen bench, tt, ss_hot, ff_cold, extracted rlg_core, other cells schematic | met |
+| **wingen_close** (project): latest WIN falling after the injected edge (the injector node ji), N = 7, 8, 9, on rlg_core's own taps | <= 300 ps | 260 (+40) | 245.7 (+54.35) | 260 at tt (+40); 3 values, 245.7 to 260 | wingen bench, tt, ss_hot, ff_cold, extracted rlg_core, other cells schematic | met |
+| **wingen_reopen** (project): windows opened at any ring edge other than the aligned one, in one reference period, N = 7, 8, 9 | <= 0 | 0 (0) | 0 (0) | 0 at tt (0); 3 values, 0 to 0 | wingen bench, tt, ss_hot, ff_cold, extracted rlg_core, other cells schematic | met |
+| **replica_offset** (project): error at which one window leaves a1's phase unchanged, against the lock point (A3B on REFD), REF running at 50 MHz, bias cell's IB; -40, 27, 125 C (fit bench) | -40 to 40 ps | 23.86 (+16.14, worst of 3) | -32.92 (+7.078, worst of 3) | -32.92 at ss_hot (+7.078); 15 values, -32.92 to 23.86 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **realign_beta** (project): share of an a1 timing error removed by one window (+-40 ps, REF running at 50 MHz, bias cell's IB); -40, 27, 125 C (fit bench) | 0.6 to 0.9 | 0.804 (+0.0961, worst of 3) | 0.647 (+0.0473, worst of 2) | 0.647 at ss_hot (+0.0473); 14 values, 0.647 to 0.85 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **logic_checks** (project): checks the controller's self-checking bench ran (the number written in tb/tb_pukar_ctrl.sv) | >= 343 | 490 (+147) | row not run here | 490 at tt (+147) | logic bench, no corner (the logic bench is a zero-delay simulation of the controller's RTL and a synthesis check) | met |
+| **logic_lint** (project): Verilator -Wall warnings on the controller's RTL | <= 0 | 0 (0) | row not run here | 0 at tt (0) | logic bench, no corner (the logic bench is a zero-delay simulation of the controller's RTL and a synthesis check) | met |
+| **logic_latches** (project): latch cells in the controller's Yosys netlist | <= 0 | 0 (0) | row not run here | 0 at tt (0) | logic bench, no corner (the logic bench is a zero-delay simulation of the controller's RTL and a synthesis check) | met |
+| **flow_equiv** (project): the routed netlist (6_final.v) against the RTL as read_slang reads it, sequential equivalence by yosys-abc's dprove (1 = a difference; an undecided proof fails the bench) | <= 0 | 0 (0) | row not run here | 0 at tt (0) | flow bench, no corner (the flow times its own slow and fast Liberty corners in one run) | met |
+| **flow_lvs** (project): the kit's KLayout LVS deck (run_lvs.py, deep mode) on the routed controller's GDS against its routed netlist as CDL (1 = the netlists do not match; a run without a verdict fails the bench) | <= 0 | 0 (0) | row not run here | 0 at tt (0) | flow bench, no corner (the flow times its own slow and fast Liberty corners in one run) | met |
+| **vcbuf_settle** (project): PRESET rising to VCTRL and the C1 node staying within 5 mV of VC_MID, from VC_LO and from VC_HI (the worst of the four) | <= 200 ns | 99.00 (+101.0) | 111.8 (+88.24) | 111.8 at ss_hot (+88.24); 5 values, 96.73 to 111.8 | vcbuf bench, 5 corners, schematic | met |
+| **vcbuf_offset** (project): VCTRL minus VC_MID at the end of a 300 ns preset, from either window end (no mismatch) | -3 to 3 mV | -0.196 (+2.804) | 1.597 (+1.403) | 1.597 at ss_hot (+1.403); 5 values, -0.954 to 1.597 | vcbuf bench, 5 corners, schematic | met |
+| **vcbuf_offset_mismatch** (project): VCTRL minus VC_MID at the end of a 300 ns preset with the kit's mismatch: every sample within the preset's 5 mV accuracy | -5 to 5 mV | 2.869 (+2.131, worst of 25) | 4.859 (+0.141, worst of 25) | 4.859 at ss_hot sample 13 (+0.141); 75 values, -3.210 to 4.859 | vcbuf bench, tt, ss_hot, ff_cold, 25 samples, schematic | met |
+| **vcbuf_off_current** (project): current drawn by vcbuf while PRESET is low (VDD and IB, or VSS), before and after a preset | <= 100 nA | 15.20 (+84.80) | 65.19 (+34.81) | 65.19 at ss_hot (+34.81); 5 values, 10.42 to 65.19 | vcbuf bench, 5 corners, schematic | met |
+| **ring_startup** (project): A1 edges in the 100 ns after RST falls against a ring at its settled frequency from the release, from power-up with the bias cell (worse of bands 16 and 31) | >= 90 % | 99.19 (+9.195, worst of 3) | 99.10 (+9.101, worst of 3) | 98.98 at fs temp=-40 (+8.979); 15 values, 98.98 to 101.4 | startup bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **ring_startup_mismatch** (project): the ring_startup figure with mismatch | >= 90 % | 99.12 (+9.117, worst of 10) | row not run here | 99.12 at tt sample 3 (+9.117); 10 values, 99.12 to 100.9 | startup bench, tt, 10 samples, extracted rlg_core, other cells schematic | met |
+| **ring_start_time** (project): RST falling to the first A1 rising edge, in periods of the settled ring (later of bands 16 and 31) | <= 1 periods | 0.317 (+0.683, worst of 3) | 0.321 (+0.679, worst of 3) | 0.321 at ss_hot temp=-40 (+0.679); 15 values, 0.273 to 0.321 | startup bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **ring_reset_holds** (project): A1 crossings of VDD/2 from power-up until RST falls: the reset holds a1 low | <= 0 | 0 (0, worst of 3) | 0 (0, worst of 3) | 0 at tt temp=-40 (0); 15 values, 0 to 0 | startup bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **ring_reset_state** (project): a1b - a1 over vr just before RST falls: the reset holds one complementary state (0 in the even mode) | >= 60 % | 93.02 (+33.02, worst of 3) | 93.11 (+33.11, worst of 3) | 92.21 at sf temp=125 (+32.21); 15 values, 92.21 to 95.37 | startup bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **ring_pd_current** (project): rlg_core's supply current with PD high, VCTRL at 0.65 VDD: all of vti off | <= 5 uA | 1.126 (+3.874, worst of 3) | 0.293 (+4.707, worst of 3) | 3.985 at ff_cold temp=125 (+1.015); 15 values, 0.00151 to 3.985 | startup bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **ring_reset_holds_tt** (project): A1 crossings of VDD/2 from power-up until RST falls, at tt | <= 0 | 0 (0) | row not run here | 0 at tt temp=27 (0) | startup bench, tt, temp 27, extracted rlg_core, other cells schematic | met |
+| **wingen_close_ff** (project): latest WIN falling after the injected edge, N = 7 (the deck's first N, as in its three-N run), at ff_cold | <= 300 ps | row not run here | row not run here | 251.2 at ff_cold wn=7 (+48.77) | wingen bench, ff_cold, wn 7, extracted rlg_core, other cells schematic | met |
+| **ring_drift** (project): ring frequency spread over -40, 27, 125 C at VCTRL = 0.5 vdd, band nearest 400 MHz at 27 C, over f(27 C), bias cell's IB | 6 to 12 % | 8.308 (+2.308, worst of 3) | 9.391 (+2.609, worst of 3) | 7.637 at ff_cold temp=-40 (+1.637); 15 values, 7.637 to 9.391 | ring bench, 5 corners, temp -40/27/125, extracted rlg_core, other cells schematic | met |
+| **duty_reenable** (project): duty at the ADC pin 4 periods from 300 ns after EN returns high (EN low 150 ns from the settled loop), with mismatch | 48.5 to 51.5 % | 50.26 (+1.243, worst of 25) | 49.79 (+1.287, worst of 25) | 50.31 at fs sample 7 (+1.187); 125 values, 49.79 to 50.31 | dcc bench, 5 corners, 25 samples, schematic | met |
+| **model_powerup** (project): behavioural loop with the controller from power-up at 27 C (start-up, band search, acquisition, lock): STATUS reads LOCKED and RLG and no flag, RLG_EN on, \|PFD error\| <= 100 ps over the last 50 periods (1 = so) | >= 1 | 1 (0) | 1 (0) | 1 at tt (0); 5 values, 1 to 1 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **model_bandfail** (project): the same from power-up with the target 10 % above band 0 at VC_MID: STATUS reads BANDFAIL and not LOCKED, band 0, pump off, PRESET high, no ALIGN (1 = so) | >= 1 | 1 (0) | 1 (0) | 1 at tt (0); 5 values, 1 to 1 | fit bench, 5 corners, extracted rlg_core, other cells schematic | met |
+| **area** (rlg_core, project): rlg_core's drawn area (the issue's 0.03 mm2) | <= 30,000 um2 | not a corner's figure | not a corner's figure | 32,395 at the bounding box of rlg_core (-2,395) | signoff's own measure of the drawn rlg_core (the bounding box of rlg_core), `signoff/rlg_core.toml` | pending: measured 32,395 um2 (207.9 x 155.8 um; 32,146 before CLKR's inverter added two channel tracks to the refbuf row) against 30,000 (the layout issue's 0.03 mm2): XCRR's 12,769 um2 is cut into 16 MIMs (the deck's largest MIM, MIM.g) and the 16 banks of five small MIMs use their rows poorly; three draws 41,358, 33,372 and 31,987-32,146 um2 (docs/notes/rlg_core-layout.md, Unmet) |
+| **runs** (rlg_core, project): a1's frequency over 4 periods from 15 ns, RST falling at 2 ns, mid band, VCTRL 0.5 vdd, the bias cell's IB: the drawn ring starts in its odd mode and runs | >= 100 MHz | 383.3 (+283.3) | 307.2 (+207.2) | 307.2 at ss_hot (+207.2); 3 values, 307.2 to 474.9 | run bench, 3 corners, extracted from the drawn rlg_core | met |
+<!-- END generated: rows -->
 
 In the CI run of 2026-12-21 (extracted rlg_core) band_search_one_off, blanking_never_ends,
 vcbuf_tenth_current and wingen_close_without_refi were caught; ring_reset_never_holds gave no value:
@@ -245,7 +259,18 @@ which had no phase-aligned start or gear, is removed.
 
 ## CI time per bench
 
-The latest clean-clone CI run, of b1cd72d (2026-12-23, the loop's steps and the spur's 2.8 us), took
+The latest clean-clone CI run, of dff4966 (2026-12-23, 17:46-19:27, 8 cores, empty HOME, nothing beside
+it; the realignment and lksense's bound measured in the fit bench, the ramp at N = 7, 8, 9), passed:
+pukar's sign-off OPEN (spec 51 of 53 items, the misses spur and step_agreement, both pending; faults 5
+of 6, ring_reset_never_holds pending), rlg_core's OPEN on its area. About 101 minutes of wall time and
+709.1 CPU-minutes of user time (3.4 of system), 739.4 run-minutes: loop 276.1 (its longest 62.3,
+ff_cold), fit 179.8 (its longest 41.2, ss_hot), pfdcp 77.9, ring 53.8, spur 53.7, dcc 34.7, startup
+29.4, flow 11.2, wingen 6.4, vcbuf 4.1, rlg_core's run 6.8, faults 5.1. The fit bench now holds the
+realignment the ring bench held (ring 118.3 to 53.8 run-minutes, fit 70.6 to 179.8 against the run of
+b1cd72d); the loop's figures equal that run's to every printed digit. Over the budget (ci_budget); the
+loop's longest run is over half its 110-minute time-out, which CI's 120 minutes cap.
+
+The clean-clone CI run before it, of b1cd72d (2026-12-23, the loop's steps and the spur's 2.8 us), took
 about 92 minutes and 680 CPU-minutes (693.9 run-minutes: loop 230.0, its longest run 51.6 at ff_cold;
 ring 118.3; pfdcp 99.8; fit 70.6; startup 47.0; dcc 45.2; spur 44.4; flow 15.1; wingen 9.1; vcbuf
 5.0; faults 3.0) and ended SIGNOFF FAIL on the lock row: the loop bench's model part stopped at

@@ -264,3 +264,19 @@ times as long (startup 47.0 against 25.1 run-minutes, ring 118.3 against 84.4, d
 spur's (22 %) are the work's own share. Every run stayed under half its time-out (loop 51.6 of
 110, spur 44.4 of 110, flow 15.1 of 40). No cut was made in this round to pay for the new
 transient; the budget stays pending (ci_budget).
+
+## Sixth round (2026-12-23: the realignment moved into the fit bench)
+
+The clean-clone CI run of dff4966 (17:46-19:27, empty HOME, beside ../shared, nothing beside it):
+about 101 wall minutes, 709.1 CPU-minutes user and 3.4 system, 739.4 run-minutes: loop 276.1 (its
+longest 62.3, ff_cold), fit 179.8 (its longest 41.2, ss_hot), pfdcp 77.9, ring 53.8, spur 53.7, dcc
+34.7, startup 29.4, flow 11.2, wingen 6.4, vcbuf 4.1, rlg_core's run 6.8, faults 5.1. It passed
+(SIGNOFF OPEN). The realignment part moved from the ring bench into the fit bench (ring 118.3 to 53.8
+run-minutes against the run of b1cd72d; fit 70.6 to 179.8, with lksense's bound and the ramp at N = 7
+and 9 added); at tt, measured on one core under signoff sim, the two benches together cost 34.4
+CPU-minutes against 34.1 before (docs/notes/fit-realignment.md), so the move paid for the new parts
+and cut nothing. The loop's runs took 276.1 run-minutes against 230.0 for the same figures to every
+printed digit, and its longest (62.3 minutes) is more than half its 110-minute time-out: the fit
+bench's five runs now start beside the loop's five and the spur in the first eight slots, so the
+machine's memory and cache are shared by more whole-core and ramp runs at once. No cut was made;
+the budget stays pending.
