@@ -270,6 +270,22 @@ realignment the ring bench held (ring 118.3 to 53.8 run-minutes, fit 70.6 to 179
 b1cd72d); the loop's figures equal that run's to every printed digit. Over the budget (ci_budget); the
 loop's longest run is over half its 110-minute time-out, which CI's 120 minutes cap.
 
+| bench (run of dff4966) | runs | minutes in all | longest run |
+|---|---|---|---|
+| loop | 5 | 276.1 | 62.3 (ff_cold) |
+| fit (with the realignment, lksense's bound, the ramp at N = 7, 8, 9) | 5 | 179.8 | 41.2 (ss_hot) |
+| pfdcp | 520 | 77.9 | 0.2 |
+| ring (tuning and drift) | 15 | 53.8 | 5.1 (tt, -40 C) |
+| spur | 1 | 53.7 | 53.7 |
+| dcc | 125 | 34.7 | 0.4 |
+| startup | 25 | 29.4 | 1.6 |
+| flow | 1 | 11.2 | 11.2 |
+| rlg_core's own run bench | 3 | 6.8 | 2.3 |
+| wingen | 4 | 6.4 | 2.3 |
+| vcbuf | 80 | 4.1 | 0.1 |
+| planted faults and logic | 14 | 5.6 | 0.8 |
+| all | 802 | 739.4 | |
+
 The clean-clone CI run before it, of b1cd72d (2026-12-23, the loop's steps and the spur's 2.8 us), took
 about 92 minutes and 680 CPU-minutes (693.9 run-minutes: loop 230.0, its longest run 51.6 at ff_cold;
 ring 118.3; pfdcp 99.8; fit 70.6; startup 47.0; dcc 45.2; spur 44.4; flow 15.1; wingen 9.1; vcbuf
