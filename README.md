@@ -283,7 +283,7 @@ loop's longest run is over half its 110-minute time-out, which CI's 120 minutes 
 | rlg_core's own run bench | 3 | 6.8 | 2.3 |
 | wingen | 4 | 6.4 | 2.3 |
 | vcbuf | 80 | 4.1 | 0.1 |
-| planted faults and logic | 14 | 5.6 | 0.8 |
+| planted faults and logic | 18 | 5.6 | 0.8 |
 | all | 802 | 739.4 | |
 
 The clean-clone CI run before it, of b1cd72d (2026-12-23, the loop's steps and the spur's 2.8 us), took

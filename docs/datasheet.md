@@ -416,27 +416,25 @@ ss_hot is ss at 1.14 V and 125 C with the worst-case passives. Every bench that 
 simulates its extracted netlist there, as at every corner. The generated table compares each row's
 least margin at tt with its least margin at ss_hot, for the rows that have a value at both.
 
-What the table shows for the clean-clone CI run of b1cd72d (2026-12-23):
+What the table shows for the clean-clone CI run of dff4966 (2026-12-23):
 - **The ring and the window lose about half their margin.**
   - The ring is slower at ss_hot. ring_fmax keeps 116.6 MHz of margin against 193.5 MHz at tt,
     while ring_fmin gains margin.
   - band_overlap and band_step lose about half their margin, and both have their worst points at
     ss_hot.
   - The window's lead on a1 (wingen_lead) falls from 75.4 ps to 31.5 ps of margin.
-  - realign_beta (0.646 against its 0.6) and replica_offset (-33.1 ps against -40) have their worst
-    points at ss_hot, 125 C.
+  - realign_beta (0.647 against its 0.6) and replica_offset (-32.9 ps against -40), now the fit
+    bench's, have their worst points at ss_hot, 125 C.
 - **The preset buffer comes closest to its limit.** vcbuf's offset with mismatch keeps 0.14 mV of
   its 5 mV at ss_hot (2.13 mV at tt). Its current while off keeps 34.8 nA of its 100 nA (84.8 at tt).
-- **The model's ramp takes one band step at ss_hot**, against two at tt. One step is the least
-  that ramp_band_steps asks.
-- **The noise and the loop's own figures move less.** The jitter keeps 2.86 ps of margin to 9 ps
-  (3.84 at tt) and 0.86 ps to the 7 ps stretch. bw_off and pm_off have more margin at ss_hot than at
+- **The model's ramp takes one band step at its least** (tt at N = 7, ss_hot at N = 8, and fs at
+  every N), the least that ramp_band_steps asks.
+- **The noise and the loop's own figures move less.** The jitter, now at the beta that the fit bench measures, keeps
+  3.36 ps of margin to 9 ps at ss_hot (4.94 at tt) and 1.36 ps to the 7 ps stretch. bw_off and pm_off have more margin at ss_hot than at
   tt, and their worst points lie at ff_cold and fs.
-- **The whole-loop rows lock, step_agreement and spur have no value at ss_hot in that run.**
-  - The loop bench's runs at ff_cold, fs and sf exited non-zero in their model part (the
-    start-time fault, fixed in 7a42848). signoff's `spec/values.csv` then holds no value of lock
-    and step_agreement at any corner, tt and ss_hot included.
-  - power and lock_tt, from the same loop run at tt, have theirs.
+- **The whole loop locks at every corner; step_agreement loses its margin at ss_hot.** It holds
+  19.37 % at tt (0.63 of margin) and misses at ss_hot (47.59 %), sf and fs, on the step with
+  realignment off (pending with three attempts, `docs/notes/step-agreement.md`).
   - The spur's record at ss_hot was not shown settled.
   - All of these stand in the rows table as the reports give them.
 
@@ -495,11 +493,12 @@ At zero margin at both: lock, ramp_lol, ramp_slips, ramp_band_steps, wingen_reop
 - `lock_tt_n7.png`, `lock_tt_n9.png`: the same at N = 7 and 9 on the schematic rlg_core
   (`make loop N=7`, `N=9`, 2026-12-20).
 - `phase_noise_tt.png`: phase noise at 400 MHz by source (ring, reference buffer, pump and R1, pfd
-  and retime, dcc and outbuf), with realignment on (beta 0.6) and off. From the fit bench's noise
-  budget at tt, 27 C, on the extracted ring, in the clean-clone CI run of b1cd72d (2026-12-23).
+  and retime, dcc and outbuf), with realignment on (the measured beta) and off. From the fit bench's noise
+  budget at tt, 27 C, on the extracted ring, in the clean-clone CI run of dff4966 (2026-12-23),
+  with the beta that the fit bench measures; `ramp_tt_n7.png` and `ramp_tt_n9.png` the same ramp at N = 7 and 9.
 - `ramp_tt.png`: the behavioural loop with the controller through a -40 to 125 C ramp in 200 us at
   tt: temperature, band, VCTRL and the PFD error. Written by the fit bench in the clean-clone CI
-  run of b1cd72d (2026-12-23).
+  run of dff4966 (2026-12-23).
 - `step_tt.png`: the loop bench's three +-40 ps reference steps at tt, transistors against the
   model (row step_agreement). Written by `model/step.py` on the loop bench's tt run; the same image
   as that of the clean-clone CI run of b1cd72d.
