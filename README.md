@@ -194,15 +194,15 @@ error, WIN, RLG_EN and GEAR; `make loop`, 2026-12-21: band 14, locked, 34.4 ps m
 CPU-minutes of ngspice), `docs/plots/lock_tt_n7.png`, `lock_tt_n9.png` (above, schematic rlg_core),
 `docs/plots/layout_rlg_core.png` (the drawn rlg_core, `make layout-plot`),
 `docs/plots/phase_noise_tt.png` (phase noise by source with realignment on and off; the fit bench's
-noise budget at tt, schematic rlg_core, signoff sim of 2026-12-21), `docs/plots/spur_ss_hot.png`
+noise budget at tt with the beta that it measures, extracted rlg_core, the clean-clone CI run of dff4966), `docs/plots/spur_ss_hot.png`
 (the spur bench's record at ss_hot from the realigned loop's rest, locked and not settled: VCTRL,
 PFD error and the folded timing error at CLK_ADC; extracted rlg_core, signoff sim of 2026-12-23, run D of attempt 5),
 `docs/plots/step_tt.png` (the loop bench's three +-40 ps reference steps at tt, transistors and model;
-`python3 model/step.py` on the loop bench's tt run folder, signoff sim of 2026-12-23),
+`python3 model/step.py` on the loop bench's tt run folder, signoff sim of 2026-12-23; the same figures in the clean-clone CI runs of b1cd72d and dff4966),
 `docs/plots/ref_path_ss_hot_27.png` (a1's periods around REF's edges with the window low at ss_hot,
-27 C, as extracted and with each path taken away; `bench/ring_ref_path.py --plot`, 2026-12-23), `docs/plots/ramp_tt.png` (the fit bench's ramp at tt:
-temperature, band, VCTRL, PFD error; `signoff sim` of 2026-12-20), `docs/plots/tuning_tt.png`
-(tuning curves from an earlier CI run's ring bench at tt, 27 C, drawn by `model/plot_tuning.py`).
+27 C, as extracted and with each path taken away; `bench/ring_ref_path.py --plot`, 2026-12-23), `docs/plots/ramp_tt.png`, `ramp_tt_n7.png`, `ramp_tt_n9.png` (the fit bench's ramp at tt, N = 8, 7, 9:
+temperature, band, VCTRL, PFD error; the clean-clone CI run of dff4966), `docs/plots/tuning_tt.png`
+(tuning curves from the clean-clone CI run of b1cd72d's ring bench at tt, 27 C, drawn by `model/plot_tuning.py`).
 
 The noise budget's method, checked once at tt (`python3 model/noise_check.py` on the fit bench's tt
 run folder, schematic rlg_core, 2026-12-21): a transient of the free-running ring with seeded
