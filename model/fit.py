@@ -375,6 +375,30 @@ cclkr clkr 0 20f
 """
 
 
+# The pump's fixture: pfd and cp fed by the bias cell's IB2 (its other outputs into diodes, as their
+# consumers sink them), PUMP enabled, GEAR low, VCTRL held at VC_MID, REFD and FB from the sources given.
+# The pump deck below adds its charge meter; model/realign.py's lksense deck adds lksense.
+PUMP_FIXTURE = """
+.temp {temp}
+.option chgtol=1e-15
+vdd vdd 0 {{vdd}}
+vlo lo 0 0
+xbias lo ib1 ibo ib3 ib4 ib5 vclo vcmid vchi vdd 0 bias
+vib ibo ib 0
+xd1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=1u
+xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
+xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
+xd5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=1u
+ven en 0 {{vdd}}
+vgear gear 0 0
+vc vc 0 {{0.5*vdd}}
+vref refd 0 {refd}
+vfb fb 0 {fb}
+xpfd refd fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb en gear vc ib vdd 0 cp
+"""
+
+
 class Bench:
     """The fit bench at one corner: its decks and what they measured."""
 
@@ -620,25 +644,7 @@ class Bench:
                 pts += [f"{a:.5e} 0", f"{a + edge:.5e} {vdd}", f"{a + edge + high:.5e} {vdd}", f"{a + 2 * edge + high:.5e} 0"]
             return "pwl(" + " ".join(pts) + ")"
 
-        body = f"""
-.temp {temp}
-.option chgtol=1e-15
-vdd vdd 0 {{vdd}}
-vlo lo 0 0
-xbias lo ib1 ibo ib3 ib4 ib5 vclo vcmid vchi vdd 0 bias
-vib ibo ib 0
-xd1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=1u
-xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
-xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
-xd5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=1u
-ven en 0 {{vdd}}
-vgear gear 0 0
-vc vc 0 {{0.5*vdd}}
-vref refd 0 {pwl(refs, high_ref)}
-vfb fb 0 {pwl(fbs, high_fb)}
-xpfd refd fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb en gear vc ib vdd 0 cp
-* charge meter: FQ copies the current of VC into CQ (the simulator's own integral)
+        body = PUMP_FIXTURE.format(temp=temp, refd=pwl(refs, high_ref), fb=pwl(fbs, high_fb)) + f"""* charge meter: FQ copies the current of VC into CQ (the simulator's own integral)
 fq 0 qint vc 1
 cq qint 0 1
 rq qint 0 1m

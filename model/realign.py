@@ -286,26 +286,8 @@ def realign_deck(temp, vdd, band, vr0, t0):
                                printed=" ".join(REALIGN_PRINTED), **bits)
 
 
-LK_DECK = """
-.temp {temp}
-.option chgtol=1e-15
-vdd vdd 0 {{vdd}}
-vlo lo 0 0
-* the bias cell's IB2 into the pump, the other outputs into diodes as their consumers sink them
-xbias lo ib1 ibo ib3 ib4 ib5 vclo vcmid vchi vdd 0 bias
-vib ibo ib 0
-xd1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=1u
-xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
-xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
-xd5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=1u
-ven en 0 {{vdd}}
-vgear gear 0 0
-vc vc 0 {{0.5*vdd}}
-vref refd 0 {refd}
-vfb fb 0 {fb}
-xpfd refd fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb en gear vc ib vdd 0 cp
-xlk up dn refd lk slip_up slip_dn vdd 0 lksense
+# lksense on the pump fixture's UP, DN and REFD (model/fit.py, PUMP_FIXTURE), LK and the slip flags loaded
+LK_DECK = """xlk up dn refd lk slip_up slip_dn vdd 0 lksense
 * LK into the controller's flop, the slip flags likewise (about 2 kit-cell inputs each)
 clk lk 0 5f
 csu slip_up 0 5f
@@ -346,5 +328,6 @@ def lk_deck(temp, vdd, errors, skew, fref=50e6, first=3e-9):
     reads = "\n".join(f"meas tran lk_{k} find v(lk) at={r + tref - 0.2e-9:.6e}\n"
                       f"meas tran tu_{k} when v(up)={vdd / 2:.4f} rise=1 td={r - 1e-9:.6e}\n"
                       f"meas tran td_{k} when v(dn)={vdd / 2:.4f} rise=1 td={r - 1e-9:.6e}" for k, r in enumerate(refs))
-    return LK_DECK.format(temp=temp, refd=refd, fb=fb,
-                          stop=refs[-1] + tref + 0.5e-9, reads=reads)
+    from model.fit import PUMP_FIXTURE
+    return (PUMP_FIXTURE.format(temp=temp, refd=refd, fb=fb)
+            + LK_DECK.format(stop=refs[-1] + tref + 0.5e-9, reads=reads))
