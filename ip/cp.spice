@@ -9,7 +9,10 @@
 * (PT), so that up and down currents agree at the output's voltage.
 * A1 and A2 have NMOS and PMOS input pairs in parallel: VCTRL spans 0.3-0.7 VDD, beyond either
 * pair alone at 1.14 V.
-* EN low: PT to VDD and NG to VSS, no current either way.
+* EN low: PT to VDD and NG to VSS, so the first pump gives no current either way; EN does not gate
+* the gear (below), whose sources mirror PG, which A0 keeps regulated with EN low, and whose switches
+* follow GEAR and UP/DN alone: EN low turns the pump off only with GEAR low, so GEAR must be low
+* whenever EN is low (the controller raises GEAR only in ACQ and STEP_WAIT, with CPEN high).
 * IB: 10 uA from the bias cell into MNB (IB at 0.42 V, tt). Draws 0.14 mA from VDD at tt.
 * GEAR high (the controller, while the loop acquires with realignment off): a second pump of 8 x Icp
 * (240 uA) adds to the first, so that Icp is 9 x; the filter's R1 falls to R1/3 with it (lpf), which
@@ -84,10 +87,10 @@ XMEI  ENB EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ ENB = not EN
 XMEN  ENB EN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMPE  PT  EN  VDD VDD sg13_lv_pmos w=1u l=0.13u $ EN low: up sources off (overrides A1's 2.5 uA)
 XMNE  NG  ENB VSS VSS sg13_lv_nmos w=4u l=0.13u $ EN low: down sources off (sinks MPV2's 10 uA at a few mV)
-* --- acquisition gear: 8 x Icp more while GEAR (and EN) are high
+* --- acquisition gear: 8 x Icp more while GEAR is high (EN does not gate it)
 XMGI  GRB GEAR VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ GRB = not GEAR
 XMGN  GRB GEAR VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMPV3 GS  PG  VDD VDD sg13_lv_pmos w=8u l=1u $ a third copy of MPV: 10 uA (none with EN low: PG follows A0, NG off)
+XMPV3 GS  PG  VDD VDD sg13_lv_pmos w=8u l=1u $ a third copy of MPV: 10 uA while PG is regulated, EN high or low
 XMGS  NGB GRB GS  VDD sg13_lv_pmos w=1u l=0.13u $ passes it only while GEAR is high
 XMNRG NGB NGB VSS VSS sg13_lv_nmos w=1u l=0.25u $ boost diode; L = 0.25u: 24 x its width stays small at the drain
 XMNGO NGB GRB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ GEAR low: boost down sources off

@@ -30,7 +30,7 @@ injected edge and the ring's a1 edge coincide.
 |---|---|---|
 | rlg_core | REF VCTRL WIN B4 B3 B2 B1 B0 IB RST PD A1 A1B A2 A2B A3B A4 REFD REFI CLKR VDD VSS | ring, band bank, vti, replica, injector, rlgsw, refbuf; REFD buffered reference (to the PFD and lksense only), REFI the injected edge (logic copy), CLKR the controller's clock clk_ref from its own inverter (review F11); taps buffered to full swing; RST high holds a1 low and a1b high, PD high turns the whole vti off (review F1) |
 | pfd | REF FB UP UPB DN DNB VDD VSS | two kit flip-flops with a delayed reset; a dummy inverter on REF so that REFD carries A3B's load (review F11) |
-| cp | UP UPB DN DNB EN GEAR VCTRL IB VDD VSS | 30 uA pump, op-amp up/down matching; EN low turns the pump off; GEAR high adds a second pump of 8 x Icp (240 uA, own short-L mirrors, drain-switched by UP/DN gated with GEAR) for acquisition |
+| cp | UP UPB DN DNB EN GEAR VCTRL IB VDD VSS | 30 uA pump, op-amp up/down matching; EN low turns the pump off only with GEAR low (the gear's sources mirror PG, regulated with EN low too, and its switches follow GEAR and UP/DN alone), so GEAR must be low whenever EN is low; GEAR high adds a second pump of 8 x Icp (240 uA, own short-L mirrors, drain-switched by UP/DN gated with GEAR) for acquisition |
 | lpf | VCTRL PRESET GEAR VCSET VDD VSS | R1 in series with C1, and C2, from VCTRL to VSS; PRESET high ties VCTRL to VCSET; GEAR high puts R1/2 in parallel with R1 (R1/3) through a transmission gate |
 | divider | CLK NSEL1 NSEL0 EOC DIVRT VDD VSS | three extended-range 2/3 cells; N = 7 + NSEL (0, 1, 2); EOC high for one ring period; DIVRT retimed by CLK |
 | wingen | A3B EOC REFI RLG_EN WIN VDD VSS | flip-flop clocked by A3B (two stages ahead of a1) samples EOC and RLG_EN together, reset by REFI, which also pulls WIN low directly (review F6); a window in progress finishes when RLG_EN falls |

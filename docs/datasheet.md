@@ -56,7 +56,7 @@ otherwise. pukar_core has no pins of its own for the controller: the controller'
 | B4..B0 | in | logic | | band code; 0 is the highest frequency, 31 the lowest |
 | RLG_EN | in | logic | | realignment enable. wingen samples it at A3B's rise, so the controller launches it on clk_ref's falling edge (review F16) |
 | PRESET | in | logic | | ties VCTRL to VCSET, vcbuf's copy of VC_MID (band search, band steps) |
-| CPEN | in | logic | | charge pump on |
+| CPEN | in | logic | | charge pump on; low turns the pump off only with GEAR low, so GEAR must be low whenever CPEN is low (the controller raises GEAR only with CPEN high) |
 | GEAR | in | logic | | acquisition gear: the pump's second source (9 x Icp in all) and R1/3 |
 | PD | in | logic | | power-down: bias cell off, all of vti off |
 | RST | in | logic | | ring reset: a1 held low, a1b high (through phalign) |
@@ -152,8 +152,13 @@ Modes:
   - Jitter with realignment off is printed by the fit bench and judged by no row of its own.
 - **Acquisition gear.** It is automatic (GEAR): from each release of the pump until lock, so in the
   first acquisition, in a drift step's re-acquisition and after a relock. No register controls it.
-  The gear is a realignment-off loop. No row yet judges its bandwidth and margin
-  (`signoff/pending`, review_F12).
+  The gear is a realignment-off loop, and it misses the specification's rule for one: a bandwidth
+  under a tenth of the reference (5 MHz). It multiplies Icp by 9 and divides R1 by 3, which moves
+  the loop's open-loop response three times higher in frequency (the PFD's sampling delay aside), so
+  its bandwidth is about three times the locked loop's realignment-off bandwidth: bw_off measured
+  1.61-2.63 MHz in the clean-clone CI run of dff4966 (the model's rows), so about 4.8-7.9 MHz for the
+  gear, with less margin than pm_off's once the delay is counted. No bench measures the gear's loop
+  itself; the rule is unmet (`signoff/pending`, review_F12).
 - **Manual band** (CTRL.MAN with BAND): the written band is used in place of the search.
 - **Power-down** (CTRL.EN = 0): PD and RST are high and everything is off. EN back to 1 starts again
   from step 1 and clears the sticky flags.

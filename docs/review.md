@@ -24,8 +24,9 @@ quoted come from the CI run recorded in the README's results table unless a row 
 
 ## Review of the drawn loop (F9 to F15)
 
-F9, F12 and F14 are the acquisition and calibration issues' later work and are not built here; F13
-is built (its row below); F10 and F11 are built in part (their rows below; the rest in
+F9 and F14 are the acquisition and calibration issues' later work and are not built here; F12's
+acquisition gear is built and misses the realignment-off bandwidth rule (`signoff/pending`,
+review_F12); F13 is built (its row below); F10 and F11 are built in part (their rows below; the rest in
 `signoff/pending`).
 
 | finding | fix in this build | run that covers it | state |
