@@ -62,8 +62,14 @@ XMB IB IB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=4
 XMT tail IB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
 * input pair: W*L = 32 um2 for offset (about 0.7 mV sigma each); f on the diode side so that
 * a duty above 50 % lowers vc
-XM1 d1 f tail VSS sg13_lv_nmos w=8u l=4u ng=1 m=1
-XM2 o1 ref tail VSS sg13_lv_nmos w=8u l=4u ng=1 m=1
+XM1 d1 f s1 VSS sg13_lv_nmos w=8u l=4u ng=1 m=1
+XM2 o1 ref s2 VSS sg13_lv_nmos w=8u l=4u ng=1 m=1
+* source degeneration, about 33 kohm a side: gm of the pair (22-33 uS over the corners) falls to
+* about 12-16 uS, so the loop's integral gain crosses over at 0.9-2 MHz, under the averaging pole
+* at every corner (at ss, 1.14 V, -40 C, 158 %/V at the stage, the bare pair put it at 3 MHz);
+* it takes about 27 mV of the tail's headroom at ss, 1.14 V, -40 C (tail node 0.24 V)
+XRS1 s1 tail VSS rppd w=0.5u l=64u
+XRS2 s2 tail VSS rppd w=0.5u l=64u
 XM3 d1 d1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 m=1
 XM4 o1 d1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 m=1
 * second stage: XM7 is twice XM4 at twice its current, so o1 rests at d1; both drains meet at da
@@ -85,10 +91,12 @@ XWP da enb vc VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * 0.1 mV over a 1 us hold (sf, nominal models). XWH carries only XM7's and XM8's mismatch.
 XWH da enb d1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XSH o1 enb d1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-* Miller integrator XCC with XRZ in series: a zero at 1/(RZ CC) (about 13 Mrad/s) that
-* turns the integral loop into a PI loop whose proportional part crosses over near the
-* integrator pole 1/(RF CF), so the loop settles in one or two hundred ns at every corner;
-* XCC (1.5 pF) is also the hold capacitor of vc while EN is low
-XRZ o1 oz VSS rppd w=0.5u l=96u
+* Miller integrator XCC with XRZ in series. XRZ first cancels the right-half-plane zero of the
+* Miller stage (1/gm7, 43-55 kohm over the corners); only what it has beyond 1/gm7 (about 25-45
+* kohm) makes the PI zero, at 2-4 MHz, which lifts the phase at crossover: 78 kohm gives 70 deg
+* of phase margin at ss, 1.14 V, -40 C and keeps the proportional gain under one above the
+* averaging pole (docs/notes/dcc-slow-cold-ringing.md); XCC (1.5 pF) is also the hold capacitor
+* of vc while EN is low
+XRZ o1 oz VSS rppd w=0.5u l=150u
 XCC oz vc cap_cmim w=32u l=32u
 .ends dcc
