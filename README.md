@@ -235,7 +235,7 @@ the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 on the pending list, `signoff/pending`, which CI prints.
 
 Other entry points: `signoff sim signoff/pukar.toml BENCH --corner tt` runs one bench
-(ring, pfdcp, dcc, wingen, startup, vcbuf, fit, loop, spur, logic, flow) at one corner; `make layout` draws rlg_core
+(ring, pfdcp, dcc, dcc_settle, wingen, startup, vcbuf, fit, loop, spur, logic, flow) at one corner; `make layout` draws rlg_core
 (`build/rlg_core.gds`) and writes the netlist that the benches simulate (`build/extracted/rlg_core_sim.spice`); `python3 model/behav.py beta` prints the behavioural
 oscillator's realigning factor against the injected edge's error; `python3 model/rpll.py` prints the linear model's figures.
 The behavioural loops are the fit bench's (model/behav/ctrl_loop.sp, with the controller) and the loop bench's step
@@ -247,7 +247,7 @@ which had no phase-aligned start or gear, is removed.
 | folder | what |
 |---|---|
 | `ip/` | the leaf cells, hand-written SPICE, and `pukar_core.spice` |
-| `bench/` | ngspice decks: ring, pfdcp, dcc, wingen, startup, vcbuf, rlg_core_run (the drawn block's own row) |
+| `bench/` | ngspice decks: ring, pfdcp, dcc, dcc_settle, wingen, startup, vcbuf, rlg_core_run (the drawn block's own row) |
 | `layout/` | `rlg_core.tcl` (Magic, the kit's device generators), `extblock.py` (EXTBlock over the rppd bodies), `merge_fingers.py` (the simulated netlist's fingers merged), `plot_layout.py` |
 | `model/` | `rpll.py` (linear RPLL model, band pick), `va/` and `behav/` (behavioural loop; `behav/ctrl_loop.sp` with the controller), `cosim/` (the controller's wrapper for ngspice's d_cosim), `run.py` (the loop, fit and spur benches), `fit.py` (the fit bench), `noise.py` (its noise budget; `noise_check.py` the method's check), `spur.py` (the spur bench), `acquire.py` (acquisition time, with and without the gear) |
 | `flow/` | the controller's OpenROAD flow (`config.mk`, `constraint.sdc`) and its checks (`run.sh`: routed timing at the slow and fast Liberty corners, the kit's KLayout DRC and LVS decks, equivalence of the routed netlist with the RTL; `docs/notes/flow.md`) |

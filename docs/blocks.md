@@ -37,7 +37,7 @@ injected edge and the ring's a1 edge coincide.
 | lksense | UP DN REFD LK SLIP_UP SLIP_DN VDD VSS | LK high while the PFD error stays within +-150 ps; slip flags |
 | fcnt | CLK GATE C7 C6 C5 C4 C3 C2 C1 C0 VDD VSS | ripple count of CLK/2 while GATE is high; cleared by an internal pulse on GATE's rising edge; while GATE is low the count holds (static, at least 1 us), read one reference period after GATE falls |
 | vcwin | VCTRL VCLO VCHI IB VC_HI VC_LO VDD VSS | VC_HI = VCTRL above VCHI, VC_LO = VCTRL below VCLO, each with at least 10 mV hysteresis |
-| dcc | A2 A2B EN IB SENSE DCO VDD VSS | threshold-moved buffer, RC integrator of SENSE (the pin CLK_ADC), error amplifier; holds its state while EN is low (review F7) |
+| dcc | A2 A2B EN IB SENSE DCO VDD VSS | threshold-moved buffer, RC integrator of SENSE (the pin CLK_ADC), error amplifier (degenerated input pair, Miller integrator with a PI zero) so that the loop settles from slow, cold and low supply to fast, hot and high supply (bench dcc_settle, issue 31); holds its state while EN is low (review F7) |
 | outbuf | DCO CLK_ADC VDD VSS | output buffer into the ADC's 0.5 pF |
 | bias | PD IB1 IB2 IB3 IB4 IB5 VCLO VCMID VCHI VDD VSS | constant-gm with start-up; PD high powers down; IB1 ring, IB2 pump, IB3 corrector, IB4 window comparators, IB5 vcbuf |
 | vcbuf | VCMID PRESET IB VCSET VDD VSS | unity-gain buffer of VC_MID driving VCSET, and through the lpf's PRESET gates C1 and C2, while PRESET is high (review F3); PRESET low: no current from VDD or IB, VCSET high-impedance; stable only with the lpf's gates as its load (both follow PRESET) |

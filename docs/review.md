@@ -65,3 +65,4 @@ work and stand in `signoff/pending` (ofscal, review_F10).
 | F6 the window opened at a1, not before it | wingen clocked from A3B (two stages ahead of a1) and closed by REFI in one stage; the tap buffers kept, REFI from its own faster tap `rlg_tapr` (`docs/notes/rlg_core-tap-speed.md`, `docs/notes/wingen-clocked-from-a3b.md`, `docs/notes/rlg_core-refi-tap.md`) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9, rows `wingen_lead`, `wingen_close`, `wingen_reopen` at tt, ss_hot, ff_cold; planted fault `wingen_close_without_refi`; the loop bench prints `win_lead_core_ps` and `win_close_core_ps` | built; figures in the README |
 | F7 the corrector did not hold while disabled | while EN is low, SENSE's filter is cut from RF and held at the VDD/2 reference, and the amplifier is parked (its output cut from vc, o1 and the output tied to the mirror node), so XCC keeps the integrator's charge (`ip/dcc.spice`, `docs/notes/dcc-hold-while-disabled.md`; pulling o1 to VDD, as the review proposed, left the duty at 47.3-47.8 % for 80 ns) | `dcc` bench: EN low 150 ns from the settled loop, duty printed 100, 200 and 300 ns after re-enable; row `duty_reenable` (300 ns, 25 samples x 5 corners); planted fault `dcc_amp_not_parked`, checked by hand on a patched copy and out of the sign-off for its cost (`signoff/pending`, dcc_fault_out) | built; the bench costs 2.1-2.7 times its former CPU time (`docs/notes/dcc-bench-reenable-cost.md`) |
 | F8 the loop's simulation cost had no room | one continuous loop deck a corner (ngspice in pipe mode, stopped and resumed where the controller acts), at most 2.5 us of whole-core transient, ending 54 periods after realignment comes on (2.1-2.5 us); no piece simulated twice; faults aimed at short benches; the operating point at ss_hot found with the divider's own DC state (`docs/notes/loop-op-ss-hot.md`) | CPU-minutes per bench in the README, from the final CI run | built |
+| Issue 31: the corrector's loop rang at ss, 1.14 V, -40 C | degenerated input pair, larger XRZ (`docs/notes/dcc-slow-cold-ringing.md`) | bench `dcc_settle`, rows `duty_settled`, `duty_settled_low_gain` (signoff sim, 2026-12-24) | met: 50.58 %, 50.08 % |
