@@ -60,10 +60,11 @@ d_cosim, built by Verilator; the oscillator with the temperature as an input nod
 fitted to the same ring points, osc_r_*), fed with this bench's Icp (and its slope over
 temperature), R1, C1, C2, retime delay and pump offset at 27 C, and the measured beta and lksense
 bound (the ramp: beta at the ramp's temperature, the quadratic through the three measured, and each
-side's narrowest bound of the three; the 27 C cases those at 27 C). Five runs from power-up
-(ramp_cases below): the ramp at N = 7, 8 and 9, -40 -> 125 C over 200 us once locked at -40 C,
-each figure printed with its N and judged by the rows ramp_lol, ramp_slips, ramp_band_steps and
-ramp_settle
+side's narrowest bound of the three; the 27 C cases those at 27 C). Eight runs from power-up
+(ramp_cases below): the ramp at N = 7, 8 and 9 in both directions, -40 -> 125 C over 200 us once
+locked at -40 C (heating) and 125 -> -40 C once locked at 125 C (cooling: drift tracking steps the
+band the other way), each figure printed with its N and direction and judged by the rows ramp_lol,
+ramp_slips, ramp_band_steps and ramp_settle
     ramp_lol_flags   the controller's loss-of-lock flags (LOCKED falling, or STATUS.LOL)
     ramp_slips       cycle slips at the PFD (its edges paired in order; beyond +-T is a slip)
     ramp_band_steps  STEPS over the ramp
@@ -903,9 +904,11 @@ def fit(corner, failure=RuntimeError):
 # this bench's own measurements at the corner: the ring's law with its temperature terms (the
 # temperature is the oscillator's input node), Icp at the three temperatures, R1, C1, C2 and the
 # retime delay at 27 C, the pump's offset at 27 C as the static offset of the injected edge.
-# Five runs, one after another, each from power-up (POR) through the controller's own sequence:
-#   ramp      N = 7, 8, 9 (the wrapper writes CTRL's NSEL at start-up): at -40 C until RAMP_T0 (power-up, search, acquisition, lock), then -40 -> 125 C over
-#             200 us, then RAMP_HOLD at 125 C. Judged over the ramp and the hold: the controller's
+# Eight runs, one after another, each from power-up (POR) through the controller's own sequence:
+#   ramp      N = 7, 8, 9 (the wrapper writes CTRL's NSEL at start-up), in each direction of RAMPS:
+#             at the start temperature until RAMP_T0 (power-up, search, acquisition, lock), then to
+#             the other end over 200 us, then RAMP_HOLD there. Heating steps the band faster (VC_HI),
+#             cooling slower (VC_LO). Judged over the ramp and the hold: the controller's
 #             loss-of-lock flags (LOCKED falling; STATUS.LOL), cycle slips (the PFD's edges) and the
 #             slip flags it was given, its band steps (STEPS), and after each band step the time until
 #             the PFD error stays within +-100 ps (the specification, use case 2).
@@ -914,7 +917,7 @@ def fit(corner, failure=RuntimeError):
 #   bandfail  at 27 C with the reference raised until 8 fref lies BANDFAIL_OVER above band 0 at
 #             VC_MID (the fitted law): STATUS must read BANDFAIL, not LOCKED, with the pump off,
 #             PRESET high, no ALIGN and band 0.
-RAMP_TEMPS = (-40.0, 125.0)
+RAMPS = {"heat": (-40.0, 125.0), "cool": (125.0, -40.0)}   # direction: (start, end) C
 RAMP_LEN = 200e-6
 RAMP_T0 = 10e-6          # the model locks from power-up in about 6.1 us (tt, -40 and 27 C)
 RAMP_HOLD = 10e-6
@@ -1070,10 +1073,10 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs, betas
     i0, g, c0, cu, tc, tc2, tg = law
     f_band0 = i0 / c0                            # band 0 at VC_MID, 27 C
     fref_fail = BANDFAIL_OVER * f_band0 / 8
-    ramp_at = dict(temp0=RAMP_TEMPS[0], temp1=RAMP_TEMPS[1], t_r0=RAMP_T0, t_r1=RAMP_T0 + RAMP_LEN,
-                   t_stop=RAMP_T0 + RAMP_LEN + RAMP_HOLD)
-    cases = {f"ramp_n{n}": dict(ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs, beta, lk_ramp, n), **ramp_at)
-             for n in NS}
+    span = dict(t_r0=RAMP_T0, t_r1=RAMP_T0 + RAMP_LEN, t_stop=RAMP_T0 + RAMP_LEN + RAMP_HOLD)
+    cases = {f"ramp_{d}_n{n}": dict(ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs, beta, lk_ramp, n),
+                                    temp0=t_a, temp1=t_b, **span)
+             for d, (t_a, t_b) in RAMPS.items() for n in NS}
     base27 = ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs, beta, lk_27)
     cases["powerup"] = dict(base27, temp0=27.0, temp1=27.0, t_stop=POWERUP_STOP)
     cases["bandfail"] = dict(base27, temp0=27.0, temp1=27.0, fref=fref_fail, t_stop=BANDFAIL_STOP)
@@ -1103,12 +1106,12 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs, betas
     print(f"ramp_lk_early_ps = {lk_ramp[1] * 1e12:.2f} (the ramp's lksense, FB early: the narrowest of -40, 27, 125 C)")
     print(f"case_lk_late_ps = {lk_27[0] * 1e12:.2f} (power-up and band-fail cases, 27 C)")
     print(f"case_lk_early_ps = {lk_27[1] * 1e12:.2f} (power-up and band-fail cases, 27 C)")
-    for n in NS:
-        ev, analog = runs[f"ramp_n{n}"]
-        t0, t1 = RAMP_T0, ramp_at["t_stop"]
+    for (d, (t_a, t_b)), n in ((r_, n_) for r_ in RAMPS.items() for n_ in NS):
+        ev, analog = runs[f"ramp_{d}_n{n}"]
+        t0, t1 = RAMP_T0, span["t_stop"]
         r = judge_ramp(ev, t0, t1, period)
-        at = f"(-40 -> 125 C in 200 us from {t0 * 1e6:g} us, then {RAMP_HOLD * 1e6:g} us at 125 C; N {n})"
-        print(f"ramp_locked_at_start = {r['locked_at_start']} (STATUS LOCKED and RLG at the ramp's start, -40 C; N {n})")
+        at = f"({t_a:g} -> {t_b:g} C in 200 us from {t0 * 1e6:g} us, then {RAMP_HOLD * 1e6:g} us at {t_b:g} C; N {n}, {d}ing)"
+        print(f"ramp_locked_at_start = {r['locked_at_start']} (STATUS LOCKED and RLG at the ramp's start, {t_a:g} C; N {n}, {d}ing)")
         if not r["locked_at_start"]:
             for name in ("ramp_lol_flags", "ramp_slips", "ramp_band_steps", "ramp_settle_us"):
                 print(f"{name} = nan {at}: the loop was not locked when the ramp began")
@@ -1118,15 +1121,15 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs, betas
             print(f"ramp_slip_flags = {r['slip_flags']} {at} (lksense's SLIP_UP and SLIP_DN)")
             print(f"ramp_band_steps = {r['band_steps']} {at} (STEPS; band {r['band_start']} -> {r['band_end']})")
             for (t, b), (s_, _n) in zip(r["band_changes"], r["settle"]):
-                print(f"ramp_step_settle_us = {s_ * 1e6:.3f} (band {b} at {t * 1e6:.2f} us; N {n})")
+                print(f"ramp_step_settle_us = {s_ * 1e6:.3f} (band {b} at {t * 1e6:.2f} us; N {n}, {d}ing)")
             print(f"ramp_settle_us = {r['settle_max'] * 1e6:.3f} {at} (after each band step, until |PFD error| "
                   f"stays below 100 ps; the most)")
-            print(f"ramp_lk_low_max = {r['lk_low_max']} (periods: the longest run of LK low; N {n})")
-            print(f"ramp_err_rlg_max_ps = {r['err_rlg_max'] * 1e12:.1f} (|PFD error|, the most while RLG_EN is on; N {n})")
-        print(f"ramp_vctrl_min_v = {np.min(analog[analog[:, 0] > t0, 1]):.4f} (N {n})")
-        print(f"ramp_vctrl_max_v = {np.max(analog[analog[:, 0] > t0, 1]):.4f} (N {n})")
-        plot_ramp(corner.dir / ("ramp.png" if n == 8 else f"ramp_n{n}.png"), analog, r, t0,
-                  f"PUKAR behavioural loop with its controller, {corner.name}, N = {n}: -40 -> 125 C in 200 us")
+            print(f"ramp_lk_low_max = {r['lk_low_max']} (periods: the longest run of LK low; N {n}, {d}ing)")
+            print(f"ramp_err_rlg_max_ps = {r['err_rlg_max'] * 1e12:.1f} (|PFD error|, the most while RLG_EN is on; N {n}, {d}ing)")
+        print(f"ramp_vctrl_min_v = {np.min(analog[analog[:, 0] > t0, 1]):.4f} (N {n}, {d}ing)")
+        print(f"ramp_vctrl_max_v = {np.max(analog[analog[:, 0] > t0, 1]):.4f} (N {n}, {d}ing)")
+        plot_ramp(corner.dir / f"ramp_{d}_n{n}.png", analog, r, t0,
+                  f"PUKAR behavioural loop with its controller, {corner.name}, N = {n}: {t_a:g} -> {t_b:g} C in 200 us")
 
     ev, _ = runs["powerup"]
     p = judge_powerup(ev, cases["powerup"]["t_stop"], period)
