@@ -63,8 +63,10 @@ bound (the ramp: beta at the ramp's temperature, the quadratic through the three
 side's narrowest bound of the three; the 27 C cases those at 27 C). Eight runs from power-up
 (ramp_cases below): the ramp at N = 7, 8 and 9 in both directions, -40 -> 125 C over 200 us once
 locked at -40 C (heating) and 125 -> -40 C once locked at 125 C (cooling: drift tracking steps the
-band the other way), each figure printed with its N and direction and judged by the rows ramp_lol,
-ramp_slips, ramp_band_steps and ramp_settle
+band the other way), each figure printed with its N and direction, judged by the rows ramp_lol and
+ramp_slips in both directions and by ramp_band_steps and ramp_settle in the heating one (the cooling
+ramp starts from a band searched at 125 C and need not step: ramp_cool_band_steps and
+ramp_cool_settle_us, printed, no row)
     ramp_lol_flags   the controller's loss-of-lock flags (LOCKED falling, or STATUS.LOL)
     ramp_slips       cycle slips at the PFD (its edges paired in order; beyond +-T is a slip)
     ramp_band_steps  STEPS over the ramp
@@ -1112,17 +1114,21 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs, betas
         r = judge_ramp(ev, t0, t1, period)
         at = f"({t_a:g} -> {t_b:g} C in 200 us from {t0 * 1e6:g} us, then {RAMP_HOLD * 1e6:g} us at {t_b:g} C; N {n}, {d}ing)"
         print(f"ramp_locked_at_start = {r['locked_at_start']} (STATUS LOCKED and RLG at the ramp's start, {t_a:g} C; N {n}, {d}ing)")
+        pre = "ramp" if d == "heat" else "ramp_cool"
         if not r["locked_at_start"]:
-            for name in ("ramp_lol_flags", "ramp_slips", "ramp_band_steps", "ramp_settle_us"):
+            for name in ("ramp_lol_flags", "ramp_slips", f"{pre}_band_steps", f"{pre}_settle_us"):
                 print(f"{name} = nan {at}: the loop was not locked when the ramp began")
         else:
             print(f"ramp_lol_flags = {r['lol_flags']} {at}")
             print(f"ramp_slips = {r['slips']} {at} (cycle slips at the PFD)")
             print(f"ramp_slip_flags = {r['slip_flags']} {at} (lksense's SLIP_UP and SLIP_DN)")
-            print(f"ramp_band_steps = {r['band_steps']} {at} (STEPS; band {r['band_start']} -> {r['band_end']})")
+            # ramp_band_steps (at least one) and ramp_settle_us (nan without a step) judge the
+            # heating ramp, from -40 C, where every corner steps; the cooling ramp starts from a band
+            # searched at 125 C and need not step at every N, so its two print under their own names
+            print(f"{pre}_band_steps = {r['band_steps']} {at} (STEPS; band {r['band_start']} -> {r['band_end']})")
             for (t, b), (s_, _n) in zip(r["band_changes"], r["settle"]):
                 print(f"ramp_step_settle_us = {s_ * 1e6:.3f} (band {b} at {t * 1e6:.2f} us; N {n}, {d}ing)")
-            print(f"ramp_settle_us = {r['settle_max'] * 1e6:.3f} {at} (after each band step, until |PFD error| "
+            print(f"{pre}_settle_us = {r['settle_max'] * 1e6:.3f} {at} (after each band step, until |PFD error| "
                   f"stays below 100 ps; the most)")
             print(f"ramp_lk_low_max = {r['lk_low_max']} (periods: the longest run of LK low; N {n}, {d}ing)")
             print(f"ramp_err_rlg_max_ps = {r['err_rlg_max'] * 1e12:.1f} (|PFD error|, the most while RLG_EN is on; N {n}, {d}ing)")
