@@ -27,10 +27,14 @@
 //          the withheld periods' EARLY; it pauses in every other state and resumes in LOCK.
 //          Drift (if TRKEN): VC_HI or VC_LO for DRIFT_N periods -> a band step:
 //   STEP_OFF  RLG_EN low for one period (a window in progress finishes); LK blanking starts.
-//   STEP_PRE  band +-1 (VC_HI: one band faster, code - 1), PRESET high and pump off for
-//          PRESET_LEN periods: VCTRL pre-stepped to VC_MID.
-//   STEP_WAIT pump on, GEAR high; LK high for the lock count -> LOCK (RLG_EN on again); no relock within
-//          ACQ_MAX periods (LK chattering, never low for the loss count) is loss of lock.
+//   STEP_WAIT band +-1 (VC_HI: one band faster, code - 1) with the loop closed: the pump stays on,
+//          in its acquisition gear (GEAR), and VCTRL is not preset, so the ring's frequency moves
+//          by the band step alone (at most 5 %) and the pump takes it from the window's edge. A
+//          preset to VC_MID would leave open-loop, for PRESET_LEN periods, the difference between
+//          the window's half and the band step, which is up to 5 % of the other sign at the fast
+//          corner (docs/notes/loop-drift-step-preset.md). LK high for the lock count -> LOCK (RLG_EN
+//          on again); no relock within ACQ_MAX periods (LK chattering, never low for the loss count)
+//          is loss of lock.
 //   Through STEP_*, a slip is loss of lock at once; LK low is loss of lock only once the blanking
 //   (LOCKCFG.BLANK x 16 periods, at most 240 periods = 4.8 us) has run out (the design review, D4).
 // At a bank end a drift step is not taken: STATUS.DRIFTEND, and the loop stays locked.
@@ -115,7 +119,6 @@ module ctrl_seq #(
     S_CAL,
     S_LOCK,
     S_STEP_OFF,
-    S_STEP_PRE,
     S_STEP_WAIT,
     S_ALIGN
   } st_t;
@@ -152,11 +155,9 @@ module ctrl_seq #(
   assign track    = oten && rlgen && (st == S_LOCK);  // tracking runs with realignment on
   assign drift_hi = trken && (hi_run == 4'(DRIFT_N));
   assign drift_lo = trken && (lo_run == 4'(DRIFT_N));
-  assign in_lock  = (st == S_CAL) || (st == S_LOCK) || (st == S_STEP_OFF) ||
-                    (st == S_STEP_PRE) || (st == S_STEP_WAIT);
+  assign in_lock  = (st == S_CAL) || (st == S_LOCK) || (st == S_STEP_OFF) || (st == S_STEP_WAIT);
   // loss of lock: a slip always; LK low outside a band step's blanking
-  assign lol_now  = slip || (ld_lost && !(((st == S_STEP_OFF) || (st == S_STEP_PRE) ||
-                                           (st == S_STEP_WAIT)) && (bl_tmr != 8'd0)));
+  assign lol_now  = slip || (ld_lost && !(((st == S_STEP_OFF) || (st == S_STEP_WAIT)) && (bl_tmr != 8'd0)));
 
   ctrl_fcount u_fcount (
       .clk  (clk),
@@ -361,19 +362,12 @@ module ctrl_seq #(
             up     <= drift_hi;
             bl_tmr <= {blank, 4'b0000};
           end
-          S_STEP_OFF: begin
-            st     <= S_STEP_PRE;
+          S_STEP_OFF: begin  // the band and GEAR change on one edge, the pump on throughout
+            st     <= S_STEP_WAIT;
             band_q <= up ? band_q - 5'd1 : band_q + 5'd1;
-            tmr    <= 12'(PRESET_LEN - 1);
+            tmr    <= 12'(ACQ_MAX - 1);
             ld_clr <= 1'b1;
             if (steps != 8'hff) steps <= steps + 8'd1;
-          end
-          S_STEP_PRE: begin
-            ld_clr <= 1'b1;  // LK means nothing while VCTRL is preset
-            if (tmr == 12'd0) begin
-              st  <= S_STEP_WAIT;
-              tmr <= 12'(ACQ_MAX - 1);
-            end
           end
           S_STEP_WAIT: if (ld_good) st <= S_LOCK;
           default: st <= S_OFF;
@@ -386,7 +380,7 @@ module ctrl_seq #(
   assign pd       = (st == S_OFF) || (st == S_RETRY) || (st == S_DEAD);
   assign rst      = (st == S_OFF) || (st == S_PWR) || (st == S_RETRY) || (st == S_DEAD);
   assign preset   = (st == S_PWR) || (st == S_ALIVE) || (st == S_PRE) || (st == S_SRCH0) ||
-                    (st == S_SEARCH) || (st == S_BFAIL) || (st == S_ALIGN) || (st == S_STEP_PRE);
+                    (st == S_SEARCH) || (st == S_BFAIL) || (st == S_ALIGN);
   assign cpen     = (st == S_ACQ) || (st == S_CAL) || (st == S_LOCK) || (st == S_STEP_OFF) ||
                     (st == S_STEP_WAIT);
   assign align    = (st == S_ALIGN);

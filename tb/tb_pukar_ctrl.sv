@@ -117,7 +117,8 @@ module tb_pukar_ctrl;
                    // periods; rising after fewer than 13 periods of PRESET; not followed at once
                    // by a release; right before a band step's release
   int rel_acq = 0, rel_noalign = 0;  // releases from a search or the manual band; without ALIGN
-  int rel_step = 0;  // releases within a band step
+  int rel_step = 0;  // releases (PRESET falling, the pump on) after a band step, while LOCKED
+  int step_open = 0;  // periods of a band step (band change to RLG_EN on) with PRESET high or the pump off
   int al_bad_all = 0, rel_noalign_all = 0;  // through every case
   int preset_run = 0;  // periods of PRESET high before this one
   logic [4:0] al_band = '0;  // band during the last ALIGN
@@ -181,6 +182,7 @@ module tb_pukar_ctrl;
         in_step = 1;
       end
       if (in_step && RLG_EN) in_step = 0;
+      if (in_step && (PRESET || !CPEN)) step_open++;
       lk_false_run = LK ? 0 : lk_false_run + 1;
       if (in_step && lk_false_run > lk_false_max_step) lk_false_max_step = lk_false_run;
       if (PD && !pd_q) pd_rises++;
@@ -390,6 +392,7 @@ module tb_pukar_ctrl;
     rel_acq = 0;
     rel_noalign = 0;
     rel_step = 0;
+    step_open = 0;
     preset_run = 0;
     al_band = '0;
     al_q = 0;
@@ -788,8 +791,9 @@ module tb_pukar_ctrl;
     check(steps_dn >= 1 && steps_dn == band_steps - w0, $sformatf("ramp down: %0d band steps to a slower band", steps_dn));
     check(inv_bad == 0 && rlg_short == 0, "invariants and LK streaks through the ramps");
     check_align(1, "none in a drift step");
-    check(rel_step == band_steps && rel_step >= 2,
-          $sformatf("every band step released its pump without ALIGN (%0d releases, %0d steps)", rel_step, band_steps));
+    check(step_open == 0 && rel_step == 0 && band_steps >= 2,
+          $sformatf("every band step with the loop closed: no PRESET, pump on, no release (%0d open periods, %0d releases, %0d steps)",
+                    step_open, rel_step, band_steps));
 
     // ---- 10. blanking lasts at most 5 us; slips stay armed (review D4) ----
     for (k = 0; k < 2; k++) begin
