@@ -9,8 +9,8 @@
 *   VCSET rests wherever the off buffer's leakage leaves it).
 * Sequence: PRESET low until T0 = 20 ns (vcbuf off), high for 300 ns, low again at T1 = 320 ns.
 * Accuracy: VCTRL within 5 mV of VC_MID. The band search reads fcnt's count (0.4 % of f0 a count,
-* 13-18 mV of VCTRL at Kvco 90-120 MHz/V) with VCTRL at VC_MID, and the drift pre-step aims VCTRL at
-* VC_MID: 5 mV is at most 0.6 MHz (0.15 %), under 0.4 of one count. VC_MID is the bias cell's own
+* 13-18 mV of VCTRL at Kvco 90-120 MHz/V) with VCTRL at VC_MID: 5 mV is at most 0.6 MHz (0.15 %),
+* under 0.4 of one count. VC_MID is the bias cell's own
 * tap, read before PRESET rises (vm_lo, vm_hi: the reference that the buffer is meant to copy).
 * Figures:
 *   settle_{vctrl,vc1}_{lo,hi}_ns  from PRESET rising (T0) to the last time that VCTRL (or the C1

@@ -1,5 +1,6 @@
 * vcbuf: unity-gain buffer of VC_MID that drives VCSET, and through the lpf's PRESET gates the loop
-* filter (C1 31 pF + C2 1.6 pF), for the band search and the drift pre-step (the design review, F3).
+* filter (C1 31 pF + C2 1.6 pF), for start-up, the band search and a commanded relock (the design
+* review, F3); a drift band step does not preset VCTRL.
 * Ports: VCMID PRESET IB VCSET VDD VSS
 *   VCMID   the bias cell's 0.50 VDD tap (a 300 kOhm string, about 75 kOhm at the tap): gates only
 *   PRESET  high: on, VCSET follows VCMID; low: off, no current from VDD or IB, VCSET high-impedance

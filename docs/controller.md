@@ -96,9 +96,11 @@ transistor-level bench may shorten them.
    (sticky), RLG_EN off, back to acquisition in the same band, with no ALIGN (the ring is near
    lock, the pump stays on).
 7. **Drift tracking** (CTRL.TRKEN; review D4). VC_HI or VC_LO for 8 periods: RLG_EN off for one
-   period, then band -1 (VC_HI: one band faster) or +1 with PRESET high and the pump off for 12
-   periods (VCTRL pre-stepped to VC_MID through vcbuf), then the pump on in its gear with no ALIGN (the ring's
-   phase carries on through a step); LK high for the lock count
+   period, then band -1 (VC_HI: one band faster) or +1 with the loop closed: the pump stays on and
+   takes its gear on the edge that steps the band, PRESET stays low (VCTRL is not preset: a preset to
+   VC_MID would leave open-loop, for 12 periods, the window's half less the band step, up to 5 % the
+   other way at the fast corner), and there is no ALIGN (the ring's phase carries on through a
+   step); LK high for the lock count
    puts RLG_EN on again (no such streak within 1000 periods: loss of lock). From the step's start
    LK-based loss of lock is blanked for LOCKCFG.BLANK x 16 periods (4.8 us at reset, at most 240
    periods, so never over 5 us); a slip is loss of lock at any time. At band 0 (VC_HI) or 31 (VC_LO) no step is taken: STATUS.DRIFTEND, the loop stays locked.

@@ -114,11 +114,13 @@ synchronously to clk_ref.
 6. **Loss of lock.** A slip, or LK low for LOCKCFG.LOSN's count (16 at reset), sets STATUS.LOL
    (sticky). RLG_EN goes off, and the loop re-acquires in the same band.
 7. **Drift tracking** (CTRL.TRKEN). If VC_HI or VC_LO holds for 8 periods: RLG_EN goes off, the band
-   steps by one with VCTRL pre-stepped to VC_MID through PRESET (12 periods), and the loop
-   re-acquires in its gear. LK-based loss of lock is blanked for LOCKCFG.BLANK x 16 periods (4.8 us
+   steps by one with the loop closed: the pump stays on, in its gear, and VCTRL is not preset, so
+   the ring's frequency moves by the band step alone (at most 5 %) and the loop takes it back from
+   the window's edge. LK-based loss of lock is blanked for LOCKCFG.BLANK x 16 periods (4.8 us
    at reset); slips stay armed. Realignment comes back on after lock. At band 0 or 31,
    STATUS.DRIFTEND is set instead. The rows ramp_lol, ramp_slips, ramp_band_steps and ramp_settle
-   judge a -40 to 125 C ramp in 200 us (the fit bench's model with this controller).
+   judge a -40 to 125 C ramp and a 125 to -40 C ramp, each in 200 us (the fit bench's model with
+   this controller).
 
 The time from power-on to realignment in the model (the table below; calibration off) is about 6
 us. With calibration, the search adds 464 periods (9.3 us: `docs/controller.md`, Sequence, step 4),
