@@ -12,7 +12,7 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | D1 PFD and lock sense clocked from the realigned node | divider, retime flop and lksense take A3B, two stages ahead of a1; the reference reaches a1 through a two-stage replica (`ip/rlg_core.spice`, `ip/pukar_core.spice`) | `loop` bench prints `pfd_err_mean_ps` and `a1_pre_err_ps` over the judged periods (where it locks); the forced-offset check by hand, `bench/d1/run.sh` (a deliberate test bug on a copy: 9 fF on the PFD's reference path, the pump deck's zero-charge point moved +30.5 ps; the spur bench at ss_hot, 2026-12-23, on 4912bfd's bench): a1's pre-window error 17.8 to 37.4 ps, the spur at CLK_ADC -44.8 to -40.3 dBc against 20 log10(beta f0 dt) = -40.3 dBc at that a1 error (beta 0.646); both records unjudged, not settled (`docs/notes/d1-forced-offset.md`) | built; the forced offset gives the predicted spur within 0.1 dB, on an unsettled record |
 | D2 window generator had no valid cycle marker | divider gives EOC, one ring period wide, from the falling CLK edge; wingen samples it (and RLG_EN) with A3B, two stages ahead of a1, is reset by REFI, and REFI pulls WIN low directly (review F6) | `wingen` bench on rlg_core itself (real taps, switches, injector), N = 7, 8, 9 at tt, ss_hot, ff_cold (rows `wingen_lead`, `wingen_close`, `wingen_reopen`) | built; figures in the README, misses in `signoff/pending` |
 | D3 spur budget hid periodic jitter, beta unbounded | beta bounded to 0.6-0.9 by the row `realign_beta`, measured with REF running (review F4); the controller's offset calibration (EARLY to a 7-bit TRIM: a search, then background tracking with realignment on, one window withheld every K periods; `docs/notes/controller-trim-tracking.md`) is written; the fit bench's noise budget (`model/noise.py`) adds the periodic term from the pump's measured, untrimmed offset at the beta that the fit bench measures at the budget's temperature (`jitter_periodic_ps`, `spur_pred_dbc`); the ofscal cell is not built | `fit` bench (row `realign_beta`, 15 points: 0.647-0.850, the realignment moved from the ring bench, signoff sim at five corners of 0dce10b, 2026-12-23, jitter 5.64 ps worst; `docs/notes/fit-realignment.md`); logic bench (calibration); `fit` bench (jitter rows; CI run of 2026-12-21 on the extracted ring: periodic term 1.62 ps at tt, 6.28 ps at ss_hot 27 C, -39.05 dBc predicted from the pump's untrimmed offset; jitter 7.01 ps worst) | partly built; pending: ofscal, its trim code, the spur with calibration |
-| D4 every drift band step raised loss of lock | LK-based loss of lock blanked after a drift band step for LOCKCFG.BLANK x 16 periods (4.8 us at reset, never over 5 us), slips armed, VCTRL pre-stepped through PRESET (`rtl/ctrl_seq.sv`) | logic bench: a ramp with band steps both ways and LK low 76 periods in a step (no loss of lock, no slip), LK never back (loss of lock), a slip in the blanking (loss of lock); planted fault `blanking_never_ends` | built; the model ramp (fit bench: the behavioural loop with the controller through d_cosim, -40 to 125 C in 200 us) gives no loss of lock and no slip at five corners (rows `ramp_lol`, `ramp_slips`, `ramp_band_steps`, `ramp_settle`, CI run); the transistor loop has no band step yet |
+| D4 every drift band step raised loss of lock | LK-based loss of lock blanked after a drift band step for LOCKCFG.BLANK x 16 periods (4.8 us at reset, never over 5 us), slips armed; the band stepped with the loop closed, pump on in its gear, VCTRL not preset (a preset to VC_MID left up to 5 % open-loop: loss of lock cooling at ff, `docs/notes/loop-drift-step-preset.md`) (`rtl/ctrl_seq.sv`) | logic bench: a ramp with band steps both ways and LK low 75 periods in a step, no PRESET and the pump on through every step (no loss of lock, no slip), LK never back (loss of lock), a slip in the blanking (loss of lock); planted fault `blanking_never_ends` | built; the model ramp (fit bench: the behavioural loop with the controller through d_cosim, -40 to 125 C and 125 to -40 C, each in 200 us) gives no loss of lock and no slip at five corners (rows `ramp_lol`, `ramp_slips`, `ramp_band_steps`, `ramp_settle`, CI run); the transistor loop has no band step yet |
 | D5 ramp lag and ring drift unbudgeted | vti's fixed current is 1.2 x IB plus a Vgs/R share that falls with temperature, so the drift with the bias cell's real current is 6-12 % (`docs/notes/rlg_core-drift-bias-cell.md`) | `ring` bench `drift_pct` (row `ring_drift`; the deck runs -40, 27, 125 C itself) | drift built; the model ramp meets its rows (CI run); the ramp lag alone is not separated from the pump offset (`signoff/pending`, review_D5) |
 | D6 corners paired slow-hot and fast-cold only | ring rows at -40, 27, 125 C at all five corners (locked `at`); the fit bench measures ring (bias cell), pump, filter and delays at -40, 27, 125 C at every corner | `ring` bench, 15 points; `fit` bench, bandwidth and margin for every N and temperature | built |
 | D7 injector fed from the ring's shared node | replica and injector run on `vrr`, a PMOS flipped-voltage follower of vr with 19.5 pF, biased from a quarter of the ring's reference current (`docs/notes/rlg_core-vrr-follower.md`) | the fit bench prints `disturb_off_ps`, `disturb_on_ps` and `beta` at every corner and -40/27/125 C, REF running (the ring bench's realignment part moved there, signoff sim at five corners of 0dce10b, 2026-12-23; `docs/notes/fit-realignment.md`) | built |
