@@ -64,4 +64,4 @@ heating names (the same decks and figures):
 
 The power-up and band-fail cases hold (powerup_ok and bandfail_ok 1 at all five corners). The
 bench's ramp part now costs 9.6-11.2 CPU-minutes a corner (ramp_cpu_min, eight runs and the
-builds), about 4.5 more than with the heating ramp alone.
+builds); the three cooling runs are 4.5 CPU-minutes of it at tt (1.34-1.58 each).
