@@ -1,7 +1,8 @@
 * PUKAR ring bench: rlg_core fed by the bias cell; band bank over the control window and the ring's
 * drift over temperature
 * Tuning (VCTRL at 0.35, 0.50, 0.65 of vdd, bands 0-31): fmin_mhz fmax_mhz overlap_min_pct
-*   step_max_pct; at the band nearest 400 MHz (window centre): f400_band f400_mhz kvco_mhz_v
+*   (pairs that cover 340-460 MHz) step_max_pct (every adjacent pair of the 32 bands at the window
+*   centre; step_max_pair is k of the pair k, k+1); at the band nearest 400 MHz (window centre): f400_band f400_mhz kvco_mhz_v
 *   power_mw (rlg_core's VDD only) vr_v ib_ua (the bias cell's IB1); bad_points (must be 0);
 *   tuning.txt in the run folder.
 * Drift (review D5, F2): the band nearest 400 MHz at 27 C and VCTRL = 0.5 vdd, run at -40, 27 and
@@ -268,12 +269,26 @@ while k < 31
     if ov < overlap_min_pct
       let overlap_min_pct = ov
     end
-    let st = 100*(fc[k] - fc[k+1])/fc[k+1]
+  end
+  end
+  end
+  end
+  let k = k + 1
+end
+* band step (row band_step, "each band step"): every adjacent pair of the 32 bands at the window
+* centre, whether or not it reaches 340-460 MHz (the largest steps are at the fast end, where the
+* node's capacitance is least); its size either way, so a bank that runs backwards fails too.
+* A band without a centre frequency counted in nbad above and fails the figure below
+let step_max_pair = -1
+let k = 0
+while k < 31
+  if fc[k] > 0
+  if fc[k+1] > 0
+    let st = 100*abs(fc[k] - fc[k+1])/fc[k+1]
     if st > step_max_pct
       let step_max_pct = st
+      let step_max_pair = k
     end
-  end
-  end
   end
   end
   let k = k + 1
@@ -303,7 +318,7 @@ let vr_v = vrc[kb]
 let ib_ua = 1e6*ibc[kb]
 let bad_points = nbad
 let pairs = npair
-print fmin_mhz fmax_mhz overlap_min_pct step_max_pct
+print fmin_mhz fmax_mhz overlap_min_pct step_max_pct step_max_pair
 let skipped_points = nskip
 print kvco_mhz_v f400_band f400_mhz power_mw vr_v ib_ua bad_points pairs skipped_points
 let fl_mhz = 1e-6*fl
