@@ -158,9 +158,10 @@ while iv < 3
         * window ends: the band's centre frequency, less 15 % for the low end's margin
         let fg = 0.85*fc[code]
       end
-      * the first run of a sweep starts from another control voltage's vr: settle 4
-      * periods there, 1 elsewhere
-      let rs = 2 + 3*first
+      * the first run of a sweep starts from another control voltage's vr: settle 9
+      * periods there, 1 elsewhere (after 4, band 0 read 0.9 % slow at ss, 1.14 V, -40 C:
+      * vr still rising, settled from the 9th; docs/notes/rlg_core-band-step.md)
+      let rs = 2 + 8*first
       let re = rs + 1
       let tst = 0.4e-9 + (re - 0.7)/fg
       tran 40p $&tst 0 40p

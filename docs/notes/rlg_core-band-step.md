@@ -14,3 +14,10 @@ drawn) when its switch is off, so a bit adds its MIM less a near-fixed share whe
 B0's 7.4 fF loses the largest part of it. B1 adds about 2.4 times B0's period, so every step
 where B0 turns off and a higher bit turns on is larger than B0's own step, and the largest steps
 fall at the fast end, where the node's total capacitance is least.
+
+The bench's first point: each sweep's first run starts from another control voltage's vr and
+settled 4 periods; at ss_hot -40 C vr was still rising there and band 0 read 611.7 MHz against
+617.4 MHz settled (a scratch deck of the same netlist timing each period from the 2nd to the 21st:
+settled from the 9th). That hid part of the 0-to-1 step (3.84 % read, 4.62 % settled). The first
+run now settles 9 periods; the same run then gives step_max_pct 5.338 at bands 1 to 2 (ring bench,
+ss_hot -40 C, 2026-12-24), with fmax 649.15 MHz against 646.28.
