@@ -101,6 +101,7 @@ let rs = 2
 let re = 3
 let kb = 0
 let vr_v = 0
+let rep = 0
 * sweep order: the window centre for every band, then both window ends for the bands
 * that can reach 340-460 MHz (centre within 280-560 MHz: a band's window span is about
 * 10 %, so one whose centre is farther out cannot reach it), and always band 31 at the
@@ -144,67 +145,74 @@ while iv < 3
       end
     end
     if run > 0
-      alterparam b4 = $b4
-      alterparam b3 = $b3
-      alterparam b2 = $b2
-      alterparam b1 = $b1
-      alterparam b0 = $b0
-      alterparam vr0 = $&vrg
-      reset
-      * the run starts at an a1 rising edge; rising edges 1 and 2 settle, 2 -> 3 is timed
-      * (a1 rising, differential zero crossing); in the centre sweep fg is the previous
-      * band's frequency (bands step by less than 10 %)
-      if iv > 0
-        * window ends: the band's centre frequency, less 15 % for the low end's margin
-        let fg = 0.85*fc[code]
-      end
-      * the first run of a sweep starts from another control voltage's vr: settle 9
-      * periods there, 1 elsewhere (after 4, band 0 read 0.9 % slow at ss, 1.14 V, -40 C:
-      * vr still rising, settled from the 9th; docs/notes/rlg_core-band-step.md)
-      let rs = 2 + 8*first
-      let re = rs + 1
-      let tst = 0.4e-9 + (re - 0.7)/fg
-      tran 40p $&tst 0 40p
-      let d = v(xdut.na1) - v(xdut.na1b)
-      let ta_$b4$b3$b2$b1$b0$vtag = -1
-      let tb_$b4$b3$b2$b1$b0$vtag = -1
-      meas tran ta_$b4$b3$b2$b1$b0$vtag when d=0 rise=$&rs
-      meas tran tb_$b4$b3$b2$b1$b0$vtag when d=0 rise=$&re
-      let first = 0
-      let t1 = ta_$b4$b3$b2$b1$b0$vtag
-      let t2 = tb_$b4$b3$b2$b1$b0$vtag
-      if t1 > 0
-        if t2 > t1
-          let fg = 1/(t2 - t1)
-          let ii = -i(vdd)
-          meas tran pa_$b4$b3$b2$b1$b0$vtag avg ii from=$&t1 to=$&t2
-          meas tran va_$b4$b3$b2$b1$b0$vtag avg v(xdut.vr) from=$&t1 to=$&t2
-          meas tran ia_$b4$b3$b2$b1$b0$vtag avg i(vib) from=$&t1 to=$&t2
-          let vrg = va_$b4$b3$b2$b1$b0$vtag
-          if iv eq 0
-            let fc[code] = fg
-            let pc[code] = pa_$b4$b3$b2$b1$b0$vtag*vddv
-            let vrc[code] = vrg
-            let ibc[code] = ia_$b4$b3$b2$b1$b0$vtag
-            if fg > 280e6
-              if fg < 560e6
-                let need[code] = 1
+      let rep = 1 + first
+      while rep > 0
+        alterparam b4 = $b4
+        alterparam b3 = $b3
+        alterparam b2 = $b2
+        alterparam b1 = $b1
+        alterparam b0 = $b0
+        alterparam vr0 = $&vrg
+        reset
+        * the run starts at an a1 rising edge; rising edges 1 and 2 settle, 2 -> 3 is timed
+        * (a1 rising, differential zero crossing); in the centre sweep fg is the previous
+        * band's frequency (bands step by less than 10 %)
+        if iv > 0
+          * window ends: the band's centre frequency, less 15 % for the low end's margin
+          let fg = 0.85*fc[code]
+        end
+        * the first run of a sweep starts from another control voltage's vr: it settles 9
+        * periods (after 4, band 0 read 0.9 % slow at ss, 1.14 V, -40 C: vr still rising,
+        * settled from the 9th) and is then run again from the vr it found, timed as every
+        * other band is (the timed period 2 -> 3 reads the fast bands 0.2-0.4 % above their
+        * settled frequency; timing band 0 alone settled read its step to band 1 0.4 point
+        * short; docs/notes/rlg_core-band-step.md)
+        let rs = 2 + 8*first
+        let re = rs + 1
+        let tst = 0.4e-9 + (re - 0.7)/fg
+        tran 40p $&tst 0 40p
+        let d = v(xdut.na1) - v(xdut.na1b)
+        let ta_$b4$b3$b2$b1$b0$vtag = -1
+        let tb_$b4$b3$b2$b1$b0$vtag = -1
+        meas tran ta_$b4$b3$b2$b1$b0$vtag when d=0 rise=$&rs
+        meas tran tb_$b4$b3$b2$b1$b0$vtag when d=0 rise=$&re
+        let first = 0
+        let t1 = ta_$b4$b3$b2$b1$b0$vtag
+        let t2 = tb_$b4$b3$b2$b1$b0$vtag
+        if t1 > 0
+          if t2 > t1
+            let fg = 1/(t2 - t1)
+            let ii = -i(vdd)
+            meas tran pa_$b4$b3$b2$b1$b0$vtag avg ii from=$&t1 to=$&t2
+            meas tran va_$b4$b3$b2$b1$b0$vtag avg v(xdut.vr) from=$&t1 to=$&t2
+            meas tran ia_$b4$b3$b2$b1$b0$vtag avg i(vib) from=$&t1 to=$&t2
+            let vrg = va_$b4$b3$b2$b1$b0$vtag
+            if iv eq 0
+              let fc[code] = fg
+              let pc[code] = pa_$b4$b3$b2$b1$b0$vtag*vddv
+              let vrc[code] = vrg
+              let ibc[code] = ia_$b4$b3$b2$b1$b0$vtag
+              if fg > 280e6
+                if fg < 560e6
+                  let need[code] = 1
+                end
               end
             end
-          end
-          if iv eq 1
-            let fl[code] = fg
-          end
-          if iv eq 2
-            let fh[code] = fg
+            if iv eq 1
+              let fl[code] = fg
+            end
+            if iv eq 2
+              let fh[code] = fg
+            end
+          else
+            let nbad = nbad + 1
           end
         else
           let nbad = nbad + 1
         end
-      else
-        let nbad = nbad + 1
+        destroy all
+        let rep = rep - 1
       end
-      destroy all
     else
       let nskip = nskip + 1
     end
