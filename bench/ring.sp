@@ -1,7 +1,8 @@
 * PUKAR ring bench: rlg_core fed by the bias cell; band bank over the control window and the ring's
 * drift over temperature
 * Tuning (VCTRL at 0.35, 0.50, 0.65 of vdd, bands 0-31): fmin_mhz fmax_mhz overlap_min_pct
-*   step_max_pct; at the band nearest 400 MHz (window centre): f400_band f400_mhz kvco_mhz_v
+*   (pairs that cover 340-460 MHz) step_max_pct (every adjacent pair of the 32 bands at the window
+*   centre; step_max_pair is k of the pair k, k+1); at the band nearest 400 MHz (window centre): f400_band f400_mhz kvco_mhz_v
 *   power_mw (rlg_core's VDD only) vr_v ib_ua (the bias cell's IB1); bad_points (must be 0);
 *   tuning.txt in the run folder.
 * Drift (review D5, F2): the band nearest 400 MHz at 27 C and VCTRL = 0.5 vdd, run at -40, 27 and
@@ -100,6 +101,7 @@ let rs = 2
 let re = 3
 let kb = 0
 let vr_v = 0
+let rep = 0
 * sweep order: the window centre for every band, then both window ends for the bands
 * that can reach 340-460 MHz (centre within 280-560 MHz: a band's window span is about
 * 10 %, so one whose centre is farther out cannot reach it), and always band 31 at the
@@ -143,66 +145,74 @@ while iv < 3
       end
     end
     if run > 0
-      alterparam b4 = $b4
-      alterparam b3 = $b3
-      alterparam b2 = $b2
-      alterparam b1 = $b1
-      alterparam b0 = $b0
-      alterparam vr0 = $&vrg
-      reset
-      * the run starts at an a1 rising edge; rising edges 1 and 2 settle, 2 -> 3 is timed
-      * (a1 rising, differential zero crossing); in the centre sweep fg is the previous
-      * band's frequency (bands step by less than 10 %)
-      if iv > 0
-        * window ends: the band's centre frequency, less 15 % for the low end's margin
-        let fg = 0.85*fc[code]
-      end
-      * the first run of a sweep starts from another control voltage's vr: settle 4
-      * periods there, 1 elsewhere
-      let rs = 2 + 3*first
-      let re = rs + 1
-      let tst = 0.4e-9 + (re - 0.7)/fg
-      tran 40p $&tst 0 40p
-      let d = v(xdut.na1) - v(xdut.na1b)
-      let ta_$b4$b3$b2$b1$b0$vtag = -1
-      let tb_$b4$b3$b2$b1$b0$vtag = -1
-      meas tran ta_$b4$b3$b2$b1$b0$vtag when d=0 rise=$&rs
-      meas tran tb_$b4$b3$b2$b1$b0$vtag when d=0 rise=$&re
-      let first = 0
-      let t1 = ta_$b4$b3$b2$b1$b0$vtag
-      let t2 = tb_$b4$b3$b2$b1$b0$vtag
-      if t1 > 0
-        if t2 > t1
-          let fg = 1/(t2 - t1)
-          let ii = -i(vdd)
-          meas tran pa_$b4$b3$b2$b1$b0$vtag avg ii from=$&t1 to=$&t2
-          meas tran va_$b4$b3$b2$b1$b0$vtag avg v(xdut.vr) from=$&t1 to=$&t2
-          meas tran ia_$b4$b3$b2$b1$b0$vtag avg i(vib) from=$&t1 to=$&t2
-          let vrg = va_$b4$b3$b2$b1$b0$vtag
-          if iv eq 0
-            let fc[code] = fg
-            let pc[code] = pa_$b4$b3$b2$b1$b0$vtag*vddv
-            let vrc[code] = vrg
-            let ibc[code] = ia_$b4$b3$b2$b1$b0$vtag
-            if fg > 280e6
-              if fg < 560e6
-                let need[code] = 1
+      let rep = 1 + first
+      while rep > 0
+        alterparam b4 = $b4
+        alterparam b3 = $b3
+        alterparam b2 = $b2
+        alterparam b1 = $b1
+        alterparam b0 = $b0
+        alterparam vr0 = $&vrg
+        reset
+        * the run starts at an a1 rising edge; rising edges 1 and 2 settle, 2 -> 3 is timed
+        * (a1 rising, differential zero crossing); in the centre sweep fg is the previous
+        * band's frequency (bands step by less than 10 %)
+        if iv > 0
+          * window ends: the band's centre frequency, less 15 % for the low end's margin
+          let fg = 0.85*fc[code]
+        end
+        * the first run of a sweep starts from another control voltage's vr: it settles 9
+        * periods (after 4, band 0 read 0.9 % slow at ss, 1.14 V, -40 C: vr still rising,
+        * settled from the 9th) and is then run again from the vr it found, timed as every
+        * other band is (the timed period 2 -> 3 reads the fast bands 0.2-0.4 % above their
+        * settled frequency; timing band 0 alone settled read its step to band 1 0.4 point
+        * short; docs/notes/rlg_core-band-step.md)
+        let rs = 2 + 8*first
+        let re = rs + 1
+        let tst = 0.4e-9 + (re - 0.7)/fg
+        tran 40p $&tst 0 40p
+        let d = v(xdut.na1) - v(xdut.na1b)
+        let ta_$b4$b3$b2$b1$b0$vtag = -1
+        let tb_$b4$b3$b2$b1$b0$vtag = -1
+        meas tran ta_$b4$b3$b2$b1$b0$vtag when d=0 rise=$&rs
+        meas tran tb_$b4$b3$b2$b1$b0$vtag when d=0 rise=$&re
+        let first = 0
+        let t1 = ta_$b4$b3$b2$b1$b0$vtag
+        let t2 = tb_$b4$b3$b2$b1$b0$vtag
+        if t1 > 0
+          if t2 > t1
+            let fg = 1/(t2 - t1)
+            let ii = -i(vdd)
+            meas tran pa_$b4$b3$b2$b1$b0$vtag avg ii from=$&t1 to=$&t2
+            meas tran va_$b4$b3$b2$b1$b0$vtag avg v(xdut.vr) from=$&t1 to=$&t2
+            meas tran ia_$b4$b3$b2$b1$b0$vtag avg i(vib) from=$&t1 to=$&t2
+            let vrg = va_$b4$b3$b2$b1$b0$vtag
+            if iv eq 0
+              let fc[code] = fg
+              let pc[code] = pa_$b4$b3$b2$b1$b0$vtag*vddv
+              let vrc[code] = vrg
+              let ibc[code] = ia_$b4$b3$b2$b1$b0$vtag
+              if fg > 280e6
+                if fg < 560e6
+                  let need[code] = 1
+                end
               end
             end
-          end
-          if iv eq 1
-            let fl[code] = fg
-          end
-          if iv eq 2
-            let fh[code] = fg
+            if iv eq 1
+              let fl[code] = fg
+            end
+            if iv eq 2
+              let fh[code] = fg
+            end
+          else
+            let nbad = nbad + 1
           end
         else
           let nbad = nbad + 1
         end
-      else
-        let nbad = nbad + 1
+        destroy all
+        let rep = rep - 1
       end
-      destroy all
     else
       let nskip = nskip + 1
     end
@@ -268,12 +278,26 @@ while k < 31
     if ov < overlap_min_pct
       let overlap_min_pct = ov
     end
-    let st = 100*(fc[k] - fc[k+1])/fc[k+1]
+  end
+  end
+  end
+  end
+  let k = k + 1
+end
+* band step (row band_step, "each band step"): every adjacent pair of the 32 bands at the window
+* centre, whether or not it reaches 340-460 MHz (the largest steps are at the fast end, where the
+* node's capacitance is least); its size either way, so a bank that runs backwards fails too.
+* A band without a centre frequency counted in nbad above and fails the figure below
+let step_max_pair = -1
+let k = 0
+while k < 31
+  if fc[k] > 0
+  if fc[k+1] > 0
+    let st = 100*abs(fc[k] - fc[k+1])/fc[k+1]
     if st > step_max_pct
       let step_max_pct = st
+      let step_max_pair = k
     end
-  end
-  end
   end
   end
   let k = k + 1
@@ -303,7 +327,7 @@ let vr_v = vrc[kb]
 let ib_ua = 1e6*ibc[kb]
 let bad_points = nbad
 let pairs = npair
-print fmin_mhz fmax_mhz overlap_min_pct step_max_pct
+print fmin_mhz fmax_mhz overlap_min_pct step_max_pct step_max_pair
 let skipped_points = nskip
 print kvco_mhz_v f400_band f400_mhz power_mw vr_v ib_ua bad_points pairs skipped_points
 let fl_mhz = 1e-6*fl
