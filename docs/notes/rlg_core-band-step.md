@@ -68,7 +68,7 @@ whole raises fmin at ff_cold -40 C (320.2 MHz, 340 the limit) past 340.
    ff -40 C band 31 at VCTRL 0.35 VDD 328.8 MHz, and at ss_hot 125 C beta 0.6446 and offset_ps
    -32.04 at band 7 (396.5 MHz). Taken; drawn and run below.
 
-## Fix
+## Attempt 3 drawn, and left out
 
 rlg_bank's C1-C4 at 0.93 of binary in area and the nodes' fixed part (XCF1..XCF4B, XCF00,
 XCF00B, XCF0, XCF0B, XCFJ, XCFJB, and XCR1 2.2 x 7.4 um) in ip/rlg_core.spice and
@@ -77,7 +77,7 @@ bank's node pad, its bottom plate down to the row's VSS rail; rlg_core's boundin
 On the drawn bank the bits add 1.94, 3.86, 7.82 and 15.5 times B0's period (ring bench, ss_hot
 -40 C, means), and the largest step is B0's own at the fast end.
 
-Runs on the fix (`make layout`; `signoff run signoff/rlg_core.toml`: DRC and LVS pass, area
+Runs on attempt 3 (commit 8de8eff; `make layout`; `signoff run signoff/rlg_core.toml`: DRC and LVS pass, area
 32,395 um2 as before, pending; the rows' runs by `signoff sim`, 2026-12-24):
 
 Ring bench at the 15 points (bench/ring.sp as committed, with the first band run twice); in
@@ -115,3 +115,24 @@ Wingen bench (`signoff sim ... wingen --corner C`): lead_min_ps 226.83 / 179.86 
 Not run: the fit bench as a whole (its ring points, lksense's bound, the ramp), the startup, loop
 and spur benches (about an hour a corner each for the last two), so step_agreement and the spur
 are not measured on the fix; the realignment part only at the points named above.
+
+The clean-clone CI run of 393d021 (main with attempt 3, 2026-12-24 from 07:50, stopped at 08:47
+once the loop bench had given four corners) measured step_agreement's figure on it, the loop bench's
+step_error_pct: tt 19.950 (19.37 in the CI run of dff4966, main's bank), ss_hot 69.701 (47.59),
+ff_cold 15.476 (18.25), fs 19.550 (23.57); sf had not ended. The loop bench's controller is a
+scripted source and its supply ideal, so of that run's changes only rlg_core's bears on it. The
+row's worst figure went from 60.99 (sf) to at least 69.70 (ss_hot), and ss_hot's own by 46 %: over
+the tenth that the issue allows a change to worsen a listed miss. Attempt 3 is left out (reverted
+on main); the fit bench of that run met realign_beta and replica_offset at all 15 points on it
+(beta 0.6424-0.8508, offset_ps -33.65 to +22.24).
+
+## State
+
+The bench change stands (every adjacent pair, the first band of each sweep settled and timed as
+the others); the bank is main's, as before this issue, and the row band_step is missed at ss_hot
+(5.338 % at -40 C, bands 1 to 2) and stays pending with three attempts: 1 (weights alone) cannot
+reach B0's own 5.05 % step, 2 (a 20 fF fixed MIM a node) left realign_beta no margin (0.6003 at
+ss_hot 125 C), 3 (both, smaller) worsened step_agreement by over a tenth. A mend that leaves the
+loop's band near 400 MHz and its realignment where they are would need B0's share of the fast
+end's node made smaller without adding to the node near 400 MHz, which the bank's structure
+(one fixed node load for every band) does not give.
