@@ -116,23 +116,28 @@ Not run: the fit bench as a whole (its ring points, lksense's bound, the ramp), 
 and spur benches (about an hour a corner each for the last two), so step_agreement and the spur
 are not measured on the fix; the realignment part only at the points named above.
 
-The clean-clone CI run of 393d021 (main with attempt 3, 2026-12-24 from 07:50, stopped at 08:47
-once the loop bench had given four corners) measured step_agreement's figure on it, the loop bench's
-step_error_pct: tt 19.950 (19.37 in the CI run of dff4966, main's bank), ss_hot 69.701 (47.59),
-ff_cold 15.476 (18.25), fs 19.550 (23.57); sf had not ended. The loop bench's controller is a
-scripted source and its supply ideal, so of that run's changes only rlg_core's bears on it. The
-row's worst figure went from 60.99 (sf) to at least 69.70 (ss_hot), and ss_hot's own by 46 %: over
-the tenth that the issue allows a change to worsen a listed miss. Attempt 3 is left out (reverted
-on main); the fit bench of that run met realign_beta and replica_offset at all 15 points on it
-(beta 0.6424-0.8508, offset_ps -33.65 to +22.24).
+The clean-clone CI run of 393d021 (main with attempt 3 and with the duty corrector's mend of
+issue 31, 2026-12-24 from 07:50, stopped at 08:47 once the loop bench had given four corners) gave
+the loop bench's step_error_pct (step_agreement's figure): tt 19.950, ss_hot 69.701, ff_cold 15.476,
+fs 19.550; sf had not ended. Against the CI run of dff4966 (main's bank, the corrector before issue
+31: 19.37, 47.59, 18.25, 23.57) ss_hot's looked 46 % worse, and attempt 3 was reverted on main
+(ed99341) as a change that worsened a listed miss by over a tenth. That comparison was wrong: the
+corrector's mend also lies on the loop bench's path (dcc loads the ring's taps), and the clean-clone
+CI run of ed99341 (main's bank with the corrector's mend, the right baseline) gave tt 18.586, ss_hot
+71.352, ff_cold 15.354, fs 13.669, sf 42.539. Against it attempt 3 moved tt +7 %, ss_hot -2 %,
+ff_cold +1 % and fs +43 % (13.67 to 19.55, both within the limit of 20); sf was not measured on it.
+The row's worst (71.35, ss_hot) is not worsened by what was measured, but fs's figure is by over a
+tenth and sf's is unknown, so attempt 3 is not shown to keep the listed miss; it was not restored in
+this stop, which had no time for the whole CI run that it needs. The fit bench of the 393d021 run met
+realign_beta and replica_offset at all 15 points on it (beta 0.6424-0.8508, offset_ps -33.65 to
++22.24 ps); the startup bench met its rows at its 15 points without mismatch (signoff sim, 2026-12-24).
 
 ## State
 
 The bench change stands (every adjacent pair, the first band of each sweep settled and timed as
-the others); the bank is main's, as before this issue, and the row band_step is missed at ss_hot
-(5.338 % at -40 C, bands 1 to 2) and stays pending with three attempts: 1 (weights alone) cannot
-reach B0's own 5.05 % step, 2 (a 20 fF fixed MIM a node) left realign_beta no margin (0.6003 at
-ss_hot 125 C), 3 (both, smaller) worsened step_agreement by over a tenth. A mend that leaves the
-loop's band near 400 MHz and its realignment where they are would need B0's share of the fast
-end's node made smaller without adding to the node near 400 MHz, which the bank's structure
-(one fixed node load for every band) does not give.
+the others); the bank on main is as before this issue, and the row band_step is missed at ss_hot
+(the clean-clone CI run of ed99341: 5.403 % at -40 C, 5.344 % at 27 C, 5.201 % at 125 C, bands 1
+to 2; the other points 4.14-4.94 %) and stays pending. Attempts: 1 (weights alone) cannot reach B0's own 5.05 % step; 2 (a 20 fF fixed
+MIM a node) left realign_beta no margin (0.6003 at ss_hot 125 C); 3 (both, smaller; commit 8de8eff)
+meets every ring row at 15 points and the realignment rows, and waits for a whole CI run (the loop
+at sf, the spur, the planted faults) against the baseline above before it can be taken.

@@ -125,3 +125,15 @@ bandwidth rows, review F12, in the issue on acquisition within the bandwidth row
 bench keeps attempt 2 (the model from the core's state): its worst is 60.99 % (sf) against 3a's
 46.52 % (ss_hot), but it meets the row at two corners against 3a's one. Three attempts are recorded;
 the row stays pending.
+
+## The duty corrector's mend moved the figures (2026-12-24)
+
+The clean-clone CI run of ed99341 (the loop bench unchanged; rlg_core as in dff4966; the corrector's
+error amplifier degenerated and XRZ at about 78 kOhm for issue 31, docs/notes/dcc-slow-cold-ringing.md)
+gave step_error_pct tt 18.586, ff_cold 15.354, fs 13.669, sf 42.539, ss_hot 71.352, against tt 19.37,
+ff_cold 18.25, fs 23.57, sf 60.99, ss_hot 47.59 in the CI runs of b1cd72d and dff4966 (equal to every
+digit in both). The loop bench's controller is a scripted source and its supply ideal; of the
+changes since dff4966 only ip/dcc.spice lies on its path (dcc loads the ring's taps A2 and A2B, and
+its threshold stage moves with vc), so the corrector's mend is taken as the cause; its mechanism was
+not traced. The figure is met now at tt, ff_cold and fs and missed at sf and ss_hot; its worst rose
+from 60.99 to 71.35 %. The row stays pending.
