@@ -82,6 +82,7 @@ beta measured at the same temperature: jitter_ps (row jitter), jitter_gain_db (r
 and each source's part.
 """
 
+import itertools
 import json
 import os
 import re
@@ -1078,7 +1079,7 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs, betas
     span = dict(t_r0=RAMP_T0, t_r1=RAMP_T0 + RAMP_LEN, t_stop=RAMP_T0 + RAMP_LEN + RAMP_HOLD)
     cases = {f"ramp_{d}_n{n}": dict(ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs, beta, lk_ramp, n),
                                     temp0=t_a, temp1=t_b, **span)
-             for d, (t_a, t_b) in RAMPS.items() for n in NS}
+             for (d, (t_a, t_b)), n in itertools.product(RAMPS.items(), NS)}
     base27 = ramp_deck_params(vdd, law, icp, ticp, lpf, t_retime, t_ofs, beta, lk_27)
     cases["powerup"] = dict(base27, temp0=27.0, temp1=27.0, t_stop=POWERUP_STOP)
     cases["bandfail"] = dict(base27, temp0=27.0, temp1=27.0, fref=fref_fail, t_stop=BANDFAIL_STOP)
@@ -1108,7 +1109,7 @@ def ramp_cases(corner, failure, vdd, law, icp, ticp, lpf, t_retime, t_ofs, betas
     print(f"ramp_lk_early_ps = {lk_ramp[1] * 1e12:.2f} (the ramp's lksense, FB early: the narrowest of -40, 27, 125 C)")
     print(f"case_lk_late_ps = {lk_27[0] * 1e12:.2f} (power-up and band-fail cases, 27 C)")
     print(f"case_lk_early_ps = {lk_27[1] * 1e12:.2f} (power-up and band-fail cases, 27 C)")
-    for (d, (t_a, t_b)), n in ((r_, n_) for r_ in RAMPS.items() for n_ in NS):
+    for (d, (t_a, t_b)), n in itertools.product(RAMPS.items(), NS):
         ev, analog = runs[f"ramp_{d}_n{n}"]
         t0, t1 = RAMP_T0, span["t_stop"]
         r = judge_ramp(ev, t0, t1, period)
