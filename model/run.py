@@ -282,6 +282,52 @@ def divider_rest(corner, vdd, nsel1, nsel0):
     pairs = [f"v(xcore.{name})={value}" for name, value in nodes]
     return ".ic " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)) + "\n"
 
+# The whole core's transient operating point, with the divider's nodes held (.ic above), is found by
+# gmin or source stepping from ngspice's own first guess. At sf on the bank of issue 32 that failed
+# (gmin and source stepping, then "timestep too small"; docs/notes/loop-op-sf.md), while the same
+# core's plain operating point (.ic has no hold there) converged at once. So the deck's operating point
+# is tried first as the bench runs it; only if it fails, the plain operating point's node voltages are
+# given as .nodeset (a first guess, released within the operating point's own iterations) beside the
+# held divider, and the bench's transient starts from there. Where the first try converges the deck is
+# not changed. op_nodeset_nodes prints how many nodes the guess gave (0: none needed).
+OP_TRY = """
+.control
+set num_threads=1
+tran 10p 10p 0 10p
+.endc
+"""
+OP_FREE = """
+.control
+set num_threads=1
+set numdgt=12
+op
+print all
+.endc
+"""
+
+
+def op_start(corner, name, body, minutes=10):
+    """BODY as the bench will run it, with a .nodeset from the core's plain operating point added only
+    where the transient's operating point fails without it (see above)."""
+    try:
+        corner.deck(f"{name}_op", body + OP_TRY, minutes=minutes)
+        print(f"{name}_op_nodeset_nodes = 0")
+        return body
+    except BenchError:
+        print(f"{name}: the transient's operating point failed as the deck stands ({corner.dir / (name + '_op.log')});"
+              " the plain operating point's node voltages are tried as its first guess")
+    log = corner.deck(f"{name}_op_free", body + OP_FREE, minutes=minutes)
+    held = set(re.findall(r"v\(([\w.]+)\)=", body))
+    pairs = [f"v({node})={value}" for node, value in re.findall(r"^([\w.]+) = (\S+)$", log, re.M)
+             if node not in held]
+    if len(pairs) < 100:
+        raise BenchError(f"{name}_op_free: {len(pairs)} node voltages read; see {corner.dir / (name + '_op_free.log')}")
+    guess = ".nodeset " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)) + "\n"
+    corner.deck(f"{name}_op_guess", body + guess + OP_TRY, minutes=minutes)
+    print(f"{name}_op_nodeset_nodes = {len(pairs)}")
+    return body + guess
+
+
 LOOP_SAVES = ["v(xcore.vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.win)", "v(xcore.a1)", "v(xcore.refi)",
               "v(xcore.refd)", "v(clkr)", "i(vdd)", "v(lk)", "v(rlg_en)", "v(gear)", "v(xcore.xrlg.na1)", "v(xcore.xrlg.vr)"]
 # the loop bench's own saves beside them: the filter's C1 node, the state that the behavioural model
@@ -392,6 +438,7 @@ def loop(corner, n=N_DEFAULT):
     if extra:
         body += f"cclkrx clkr 0 {extra:g}f\n"
         print(f"clkr_extra_ff = {extra:g}")
+    body = op_start(corner, "loop", body)
     pipe = Pipe(corner, "loop", body, LOOP_SAVES + LOOP_STATE, T_BUDGET, "10p", "50p", minutes=PIPE_MINUTES)
     sched = {"n": n, "vdd": vdd}
     try:
