@@ -30,29 +30,25 @@ XMP4 OB O  S   S   sg13_lv_pmos w=5u   l=0.26u
 .ends rlg_stg
 
 * ---------------------------------------------------------------------------
-* Band bank on one ring node N: 5 switched caps, near-binary in the period they add.
+* Band bank on one ring node N: 5 binary switched caps.
 * Bit high = switch on = cap in = lower frequency. cap_cmim ~1.5 fF/um2.
-* C0 7.4 fF. An open bit still leaves its MIM in series with its bottom plate's own
-* capacitance (the switch's drain, the tab and drop, about 2 fF drawn), so a bit adds its MIM
-* less a near-fixed share: drawn binary (C1-C4 l 4.44 and 8.88 um), B1 added 2.1 times B0's
-* period and B4 16.8 times (ring bench, ss_hot -40 C). C1-C4 are 0.93 of binary in area (l 4.13
-* and 8.26 um, w as before): B1 to B4 add their binary share of B0's period within a few per cent,
-* so no step where B0 turns off and a higher bit on is larger than B0's own. The steps still fall
-* from the fast end to the slow end; with the node's fixed part (XCF, in rlg_core) the largest is
-* the fast end's (docs/notes/rlg_core-band-step.md).
+* Unit cap 7.4 fF; with the node's own load (stage, latch, tap, wiring, off
+* switches) f(0)/f(31) = 2.41 and steps of 2.0-4.3 % at tt (ring bench, schematic with
+* the 20 fF wiring allowance that the drawn wires now replace, review D10).
+* Binary weights: the step falls from the fast end to the slow end.
 .subckt rlg_bank N B4 B3 B2 B1 B0 VSS
 * no wiring allowance here: the extracted layout (layout/rlg_core.tcl) carries the drawn
 * wires' load (review D10)
 * switches: Ron x C ~ 20 ps for every bit (W doubles with C); L minimum
 XC0 N n0 cap_cmim w=2.22u l=2.22u
 XS0 n0 B0 VSS VSS sg13_lv_nmos w=0.55u l=0.13u
-XC1 N n1 cap_cmim w=2.22u l=4.13u
+XC1 N n1 cap_cmim w=2.22u l=4.44u
 XS1 n1 B1 VSS VSS sg13_lv_nmos w=1.1u l=0.13u
-XC2 N n2 cap_cmim w=4.44u l=4.13u
+XC2 N n2 cap_cmim w=4.44u l=4.44u
 XS2 n2 B2 VSS VSS sg13_lv_nmos w=2.2u l=0.13u
-XC3 N n3 cap_cmim w=4.44u l=8.26u
+XC3 N n3 cap_cmim w=4.44u l=8.88u
 XS3 n3 B3 VSS VSS sg13_lv_nmos w=4.4u l=0.13u
-XC4 N n4 cap_cmim w=8.88u l=8.26u
+XC4 N n4 cap_cmim w=8.88u l=8.88u
 XS4 n4 B4 VSS VSS sg13_lv_nmos w=8.8u l=0.13u
 .ends rlg_bank
 
@@ -86,13 +82,13 @@ XMP4 OB O  S   S   sg13_lv_pmos w=10u l=0.26u ng=2
 * no wiring allowance (40 fF, review D10): the drawn wires replace it
 XC0 N n0 cap_cmim w=4.44u l=2.220u
 XS0 n0 B0 VSS VSS sg13_lv_nmos w=1.10u l=0.13u
-XC1 N n1 cap_cmim w=4.44u l=4.130u
+XC1 N n1 cap_cmim w=4.44u l=4.440u
 XS1 n1 B1 VSS VSS sg13_lv_nmos w=2.20u l=0.13u ng=2
-XC2 N n2 cap_cmim w=8.88u l=4.130u
+XC2 N n2 cap_cmim w=8.88u l=4.440u
 XS2 n2 B2 VSS VSS sg13_lv_nmos w=4.40u l=0.13u ng=2
-XC3 N n3 cap_cmim w=8.88u l=8.260u
+XC3 N n3 cap_cmim w=8.88u l=8.880u
 XS3 n3 B3 VSS VSS sg13_lv_nmos w=8.80u l=0.13u ng=4
-XC4 N n4 cap_cmim w=17.76u l=8.260u
+XC4 N n4 cap_cmim w=17.76u l=8.880u
 XS4 n4 B4 VSS VSS sg13_lv_nmos w=17.60u l=0.13u ng=8
 .ends rlg_bankj
 
@@ -170,19 +166,6 @@ XB3  na3  B4 B3 B2 B1 B0 VSS rlg_bank
 XB3B na3b B4 B3 B2 B1 B0 VSS rlg_bank
 XB4  na4  B4 B3 B2 B1 B0 VSS rlg_bank
 XB4B na4b B4 B3 B2 B1 B0 VSS rlg_bank
-* the nodes' fixed part: 2.2 x 3 um of MIM (about 10 fF) on every ring node, as on the replica's
-* (XCF00..XCF0B, XCR1) and twice on the injector's (XCFJ). B0's step is its share of the fast
-* end's whole node capacitance: 5.05 % at ss, 1.14 V, -40 C without it (settled; 5 % asked). 2.2 x
-* 6 um met the step with the bank as drawn before, but beta fell from 0.646 to 0.600 at ss, 1.14 V,
-* 125 C (docs/notes/rlg_core-band-step.md, attempt 2)
-XCF1  na1  VSS cap_cmim w=2.2u l=3u
-XCF1B na1b VSS cap_cmim w=2.2u l=3u
-XCF2  na2  VSS cap_cmim w=2.2u l=3u
-XCF2B na2b VSS cap_cmim w=2.2u l=3u
-XCF3  na3  VSS cap_cmim w=2.2u l=3u
-XCF3B na3b VSS cap_cmim w=2.2u l=3u
-XCF4  na4  VSS cap_cmim w=2.2u l=3u
-XCF4B na4b VSS cap_cmim w=2.2u l=3u
 * taps: pins on na1 na1b na2 na2b na3b na4, dummies on na3 na4b
 XT1  na1  A1  VDD VSS rlg_tap
 XT1B na1b A1B VDD VSS rlg_tap
@@ -273,14 +256,10 @@ XC000B r000b VSS cap_cmim w=10u l=10u
 XR00 r000b r000 r00 r00b vrr VSS rlg_stg
 XBR00  r00  B4 B3 B2 B1 B0 VSS rlg_bank
 XBR00B r00b B4 B3 B2 B1 B0 VSS rlg_bank
-XCF00  r00  VSS cap_cmim w=2.2u l=3u
-XCF00B r00b VSS cap_cmim w=2.2u l=3u
 * r0 = inv(r00b) rises with REF (as a3b); r0b (as a3)
 XR0 r00b r00 r0 r0b vrr VSS rlg_stg
 XBR0  r0  B4 B3 B2 B1 B0 VSS rlg_bank
 XBR0B r0b B4 B3 B2 B1 B0 VSS rlg_bank
-XCF0  r0  VSS cap_cmim w=2.2u l=3u
-XCF0B r0b VSS cap_cmim w=2.2u l=3u
 XTR0  r0  REFD VDD VSS rlg_tap
 XTR0B r0b tr0b VDD VSS rlg_tap
 
@@ -293,10 +272,9 @@ XTR1  r1  tr1  VDD VSS rlg_tap
 XTR1B r1b tr1b VDD VSS rlg_tap
 * r1/r1b's own load: the drawn a1/a1b lines carry about 20 fF more than the other ring nodes
 * (docs/notes/rlg_core-extracted-offset.md); 2.2 x 4.4 um of MIM (about 15 fF with its strap) on
-* r1 and r1b delays the replica's second stage by that share of a stage, so ji lands with a1.
-* The same MIM holds r1's fixed part, 2.2 x 3 um as on every ring node: 2.2 x 7.4 um in all
-XCR1  r1  VDD cap_cmim w=2.2u l=7.4u
-XCR1B r1b VDD cap_cmim w=2.2u l=7.4u
+* r1 and r1b delays the replica's second stage by that share of a stage, so ji lands with a1
+XCR1  r1  VDD cap_cmim w=2.2u l=4.4u
+XCR1B r1b VDD cap_cmim w=2.2u l=4.4u
 
 * --- injector: the replica's last stage, a strong ring stage ----------------
 * ji = inv(r1) rises as a1 does; jib = inv(r1b). rlg_stg4 drives 2.5 x a ring
@@ -308,9 +286,6 @@ XCR1B r1b VDD cap_cmim w=2.2u l=7.4u
 XJ r1 r1b ji jib vrr VSS rlg_stg4
 XBJ  ji  B4 B3 B2 B1 B0 VSS rlg_bankj
 XBJB jib B4 B3 B2 B1 B0 VSS rlg_bankj
-* the fixed part, twice the ring node's as rlg_bankj is twice rlg_bank
-XCFJ  ji  VSS cap_cmim w=2.2u l=6u
-XCFJB jib VSS cap_cmim w=2.2u l=6u
 
 * --- rlgsw: transmission gates ji -> na1, jib -> na1b while WIN is high -------
 XMWN winb WIN VSS VSS sg13_lv_nmos w=1u l=0.13u

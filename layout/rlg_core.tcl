@@ -466,9 +466,9 @@ set Ws  [stage rlg_stg {{2 4 1 2}}];               save rlg_stg
 set W4  [stage rlg_stg4 {{3 5 1 2} {2 5 1 2}}];   save rlg_stg4
 set Wt  [tap rlg_tap 1 0.5 1 2];    save rlg_tap
 set Wtr [tap rlg_tapr 2 0.5 1 4];   save rlg_tapr
-# caps {w l} and switch widths bit 0 first; C1-C4 0.93 of binary in area, their w as binary (ip/rlg_core.spice, rlg_bank)
-set Wb  [bank rlg_bank {2.22 2.22 2.22 4.13 4.44 4.13 4.44 8.26 8.88 8.26} {0.55 1.1 2.2 4.4 8.8} {{4 3 2 1 0}}]; save rlg_bank
-set Wbj [bank rlg_bankj {4.44 2.22 4.44 4.13 8.88 4.13 8.88 8.26 17.76 8.26} {1.1 2.2 4.4 8.8 17.6} {{4 3} {2 1 0}}]; save rlg_bankj
+# caps {w l} and switch widths bit 0 first
+set Wb  [bank rlg_bank {2.22 2.22 2.22 4.44 4.44 4.44 4.44 8.88 8.88 8.88} {0.55 1.1 2.2 4.4 8.8} {{4 3 2 1 0}}]; save rlg_bank
+set Wbj [bank rlg_bankj {4.44 2.22 4.44 4.44 8.88 4.44 8.88 8.88 17.76 8.88} {1.1 2.2 4.4 8.8 17.6} {{4 3} {2 1 0}}]; save rlg_bankj
 set Wc  [fixcap rlg_c000 10];       save rlg_c000
 
 # =============================================================================================
@@ -569,42 +569,11 @@ foreach s {-1 1} {
     hook 8 $s B $hs 0
     hook 9 $s B $hs 0
 }
-# The nodes' fixed part (XCF*, ip/rlg_core.spice): a MIM of CFW x CFL on every ring and replica
-# node, twice its length on the injector's, over the row's tap (or where a tap would be) on each
-# side, mirror-equal: its plate clear of the decaps over the column (|x| < 14.73) and 0.73 um
-# from the bank's node strip (MIM.e), its top plate on TopMetal1 across to the bank's node pad, its
-# bottom plate by a Metal5 strip down to a stack on the row's VSS rail (clear of the VDD strap and
-# of the decaps' VSS tabs). Row 8's is centred 1.4 um higher and joins the pad 0.8 um higher: its
-# TopMetal1 keeps TM1.b's 1.64 um from XCRR's vrr island (right side). J's joins rlg_bankj's
-# node strip (4.8 to 18.4 um up) over its whole length, which leaves no TopMetal1 notch.
-set CFW 2.2; set CFL 3.0
-proc fixnode {r s l dy ds {full 0}} {
-    global BE CFW
-    set y [ry $r]
-    set c [gen "c$CFW/$l" cap_cmim "w $CFW l $l"]
-    set xc [expr {$s * ($BE - 1.63)}]
-    set yc [expr {$y + 5.7 + $dy}]
-    place $c $xc $yc
-    if {$full} {
-        R m6 $xc [expr {$yc - $l / 2.0}] [expr {$s * ($BE + 1.95)}] [expr {$yc + $l / 2.0}]
-    } else {
-        R m6 $xc [expr {$y + 4.8 + $ds}] [expr {$s * ($BE + 1.95)}] [expr {$y + 6.6 + $ds}]
-    }
-    set xq [expr {$s * ($BE - 1.08)}]
-    R m5 [expr {$xq - 0.2}] [expr {$y + 0.05}] [expr {$xq + 0.2}] [expr {$yc - $l / 2.0 - 0.4}]
-    VS 1 5 $xq [expr {$y + 0.25}]
-}
-foreach s {-1 1} {
-    foreach r {0 1 2 3 7} { fixnode $r $s $CFL 0 0 }
-    fixnode 8 $s $CFL 1.4 0.8
-    # J (two rows high): 2 x CFL at its middle
-    fixnode 5 $s [expr {2 * $CFL}] [expr {$H / 2.0}] 0 1
-}
 # r1 and r1b's own load (XCR1, XCR1B): a MIM over row 6's tap on each side, its plate clear of the
 # vrr decap over the column (|x| < 14.73) and of the bank's node stack, its top plate on TopMetal1
 # to the bank's node pad, its bottom plate by a Metal5 tab to the VDD strap (Metal3) beside it,
-# below r1's Metal4 hook line, mirror-equal. It holds r1's fixed part (CFL) too: 4.4 um + CFL long
-set CRW 2.2; set CRL [expr {4.4 + $CFL}]
+# below r1's Metal4 hook line, mirror-equal
+set CRW 2.2; set CRL 4.4
 set cr1 [gen "c$CRW/$CRL" cap_cmim "w $CRW l $CRL"]
 foreach s {-1 1} {
     set y [ry 6]

@@ -204,7 +204,7 @@ written by `model/step.py` in the loop bench's tt run of the clean-clone CI run 
 `docs/plots/ref_path_ss_hot_27.png` (a1's periods around REF's edges with the window low at ss_hot,
 27 C, as extracted and with each path taken away; `bench/ring_ref_path.py --plot`, 2026-12-23), `docs/plots/ramp_tt.png`, `ramp_tt_n7.png`, `ramp_tt_n9.png` (the fit bench's heating ramp at tt, N = 8, 7, 9:
 temperature, band, VCTRL, PFD error), `docs/plots/ramp_cool_tt.png` (its cooling ramp at tt, N = 8; all four from the clean-clone CI run of ed99341), `docs/plots/tuning_tt.png`
-(tuning curves from the ring bench at tt, 27 C, `signoff sim` on the bank's fix of issue 32, 2026-12-24, drawn by `model/plot_tuning.py`).
+(tuning curves from the clean-clone CI run of b1cd72d's ring bench at tt, 27 C, drawn by `model/plot_tuning.py`).
 
 The noise budget's method, checked once at tt (`python3 model/noise_check.py` on the fit bench's tt
 run folder, schematic rlg_core, 2026-12-21): a transient of the free-running ring with seeded

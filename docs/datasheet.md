@@ -497,8 +497,7 @@ At zero margin at both: lock, ramp_lol, ramp_slips, ramp_band_steps, wingen_reop
 
 - `tuning_tt.png`: rlg_core's tuning curves at tt, 27 C, for bands 0-31 at VCTRL 0.35, 0.50 and
   0.65 VDD, on the extracted ring. Drawn by `model/plot_tuning.py` from the ring bench's
-  `tt_temp_27` run of `signoff sim` on the bank's fix (issue 32, 2026-12-24;
-  `docs/notes/rlg_core-band-step.md`).
+  `tt_temp_27` run of the clean-clone CI run of b1cd72d (2026-12-23).
 - `lock_tt.png`: the transistor loop's lock transient at tt, N = 8, on the extracted rlg_core:
   VCTRL, the PFD error, and WIN, RLG_EN and GEAR. It runs from the aligned start through acquisition
   in the gear to realignment on, with the three +-40 ps steps. Written by the loop bench

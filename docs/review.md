@@ -19,7 +19,7 @@ quoted come from the CI run recorded in the README's results table unless a row 
 | D8 pump current scaled with N, loop-gain spread | Icp is one value for every N, set by 0.45 VDD across an rppd of 3 x R1 at R1's width, so Icp R1 tracks; R1, C1, C2 = 17.8 kOhm, 31 pF, 1.6 pF (`ip/lpf.spice`) | `fit` bench: Icp, Icp R1, bandwidth and margin for every N, temperature and band in use; pfdcp bench `icp_r1_v` | built; misses in `signoff/pending` |
 | D9 band search could not resolve one band | fcnt counts A1 / 2 while GATE is high; the controller's search takes the nearer of its two bracketing bands with a one-count correction and flags a failure where the end band cannot reach the target inside vcwin's window (`rtl/ctrl_bsearch.sv`) | logic bench: targets on bands 0, 5, 15, 25, 31 with counts -1, 0, +1 and random +-1; beyond either bank end; planted fault `band_search_one_off`; the loop bench runs the same search on the transistor core (from timed A1 edges) | built; one count is 0.78 % at N = 8, not 0.4 % (`docs/notes/controller-count-resolution.md`); the model search at ss and ff is pending |
 | D10 band bank range did not survive corners and extraction | bank sized for f(0)/f(31) >= 2.4 with a 20 fF wiring allowance on every ring and replica node; rlg_core is now drawn (`layout/rlg_core.tcl`) and the allowance is out of the schematic: every bench simulates the extracted netlist (ring nodes 20.5-40.6 fF of drawn wiring, `docs/notes/rlg_core-layout.md`) | `ring` bench on the extracted netlist, 15 points (signoff sim, 2026-12-21): fmin 320.2 MHz worst (at most 340), fmax 576.6 MHz worst (at least 460), overlap 4.67 %, step 4.55 % | built; the extracted ring's replica offset misses at three points (`docs/notes/rlg_core-extracted-offset.md`, pending) |
-| issue 32: band steps over 5 % at the fast end | all 31 pairs judged; C1-C4 0.93 of binary area, a 10 fF MIM on each ring, replica and injector node (`docs/notes/rlg_core-band-step.md`) | `ring` bench, 15 points, 2026-12-24: 3.60-4.66 % | built |
+| issue 32: band steps over 5 % at the bank's fast end | every adjacent pair judged; three bank mends left out, the third for the loop's lock at sf (`docs/notes/rlg_core-band-step.md`) | `ring` bench, 15 points | unmet at ss_hot, 5.40 %; pending |
 | D11 no simulation-time budget | one thread a run, `minutes` on every bench; the loop bench is one continuous transient of at most 2.5 us a corner (review F8) | CPU time per bench in the README, from the final CI run | built; the loop bench acquires within its budget at every corner with the acquisition gear (`docs/notes/loop-acquisition-gear.md`) |
 | D12 phase step too large, spur window too early | the loop bench: after lock with realignment off a +40 ps reference step and 20 periods, then realignment on and a 50-period record holding a +40 ps and a -40 ps step, 20 periods each; `locked` judges the PFD error on the record's 10 periods that no step disturbs; the behavioural model (`model/step.py`, `model/behav/step.sp`) runs the same sequence from the blocks that the bench measures (pump and filter in both gears, the divider, the ring's line from the core's acquisition, beta from the lasting pull at the record's windows); 2.7 us at most (`docs/notes/step-agreement.md`). The spur bench (`model/spur.py`, 2.8 us from the realigned loop's rest) judges its settling on the filter's C1 node: its drift times tau in ps of PFD error, with the estimator's own noise at most half the tolerance (`docs/notes/spur-bench.md`, attempt 5) | loop bench at tt (signoff sim, 2026-12-23): step_error_pct 19.37 % (off 19.37, on +40 9.03, on -40 14.97), at five corners in the clean-clone CI run of b1cd72d 18.25-60.99 % (ff_cold, fs and sf's model part rerun on that run's folders after the fix of 7a42848), missed at fs, sf and ss_hot on the step with realignment off; attempt 3 (the model from its own rest on that run's folders, 18.78-46.52 %; a what-if with GEAR low before the off-step at sf and ss_hot, signoff sim 2026-12-23, 21.87 and 87.12 %) shows the off-step in both loops' acquisition tail; spur bench at ss_hot, four runs of attempt 5 (2026-12-23): locked, none shown settled (the closest 2.47 ps still to move against 2.00, the estimator's noise 1.79 ps against 1.00), -42.47 dBc unjudged | steps built; step_agreement and spur pending (`signoff/pending`) |
 
