@@ -30,5 +30,10 @@ tried once more (loop_op_guess.sp) before the bench's transient. Where the first
 deck is unchanged, so the other corners' runs are the same as before. The bench prints
 loop_op_nodeset_nodes (0 where no guess was needed). signoff sim of the loop bench at sf on
 9c28b4d with the fix: the first try failed, the guess converged and the transient ran through the
-band search into the aligned start (stopped there by hand; the whole run is the next CI run's).
+band search into the aligned start (stopped there by hand). In the clean-clone CI run of 77e1bd7
+(stopped by hand once the loop bench had ended) sf started from the guess (loop_op_nodeset_nodes
+670) and ran its whole schedule; the other four corners' first try converged (0) and gave the same
+figures as the run of 9c28b4d. That run at sf did not lock in time, a fault of the bank it ran
+(docs/notes/rlg_core-band-step.md); main's bank is back, and on it the first try converged at all
+five corners (loop_op_nodeset_nodes 0, the clean-clone CI run of 91a7584).
 The spur bench keeps its start: it alters PRESET before its transient, and it converged at ss_hot.

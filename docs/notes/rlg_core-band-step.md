@@ -68,7 +68,7 @@ whole raises fmin at ff_cold -40 C (320.2 MHz, 340 the limit) past 340.
    ff -40 C band 31 at VCTRL 0.35 VDD 328.8 MHz, and at ss_hot 125 C beta 0.6446 and offset_ps
    -32.04 at band 7 (396.5 MHz). Taken; drawn and run below.
 
-## Attempt 3 drawn, and left out
+## Attempt 3 drawn
 
 rlg_bank's C1-C4 at 0.93 of binary in area and the nodes' fixed part (XCF1..XCF4B, XCF00,
 XCF00B, XCF0, XCF0B, XCFJ, XCFJB, and XCR1 2.2 x 7.4 um) in ip/rlg_core.spice and
@@ -132,12 +132,40 @@ this stop, which had no time for the whole CI run that it needs. The fit bench o
 realign_beta and replica_offset at all 15 points on it (beta 0.6424-0.8508, offset_ps -33.65 to
 +22.24 ps); the startup bench met its rows at its 15 points without mismatch (signoff sim, 2026-12-24).
 
+## Attempt 3 restored, and left out for the loop's lock at sf
+
+Restored on main as 9c28b4d (8de8eff's ip/rlg_core.spice, layout/rlg_core.tcl and plots) for the
+whole CI run it needed.
+- The clean-clone CI run of 9c28b4d (2026-12-24, 11:40-13:28) ended SIGNOFF FAIL: the loop bench at
+  sf stopped on its operating point within a minute (gmin and source stepping failed, then
+  "timestep too small"), so lock and step_agreement had no value there. The caps are open at DC; the
+  failure is the stepping's path, not the circuit's DC state (docs/notes/loop-op-sf.md). Every other
+  row gave the figures of the stopped run of 393d021: step_error_pct tt 19.950, ss_hot 69.701,
+  ff_cold 15.476, fs 19.550; band_step met at all 15 points; the fit, startup and ring rows met. The
+  spur record (not judged): blocks within 1.02 ps, 1.30 ps still to move, the estimator's noise
+  1.22 ps (ed99341: 2.17, 8.01 and 1.35 ps).
+- 77e1bd7 gave the loop bench a second start where the deck's own operating point fails (the plain
+  operating point as .nodeset). The clean-clone CI run of 77e1bd7 (from 13:50, stopped by hand at
+  14:44 once the loop bench had ended) ran sf from it: the search took band 15 (401.65 MHz; on main's bank it takes 16
+  and locks with realignment off at 0.889 us, the clean-clone CI run of 91a7584), the pump was released at 0.188 us, and in the gear the PFD error came from -170 ps
+  (0.29-0.33 us) towards -75 ps (-114 at 0.45 us, -88 at 0.85 us, -74 at 1.19 us). It stayed within
+  the 100 ps bound from 0.709 us, but 32 periods in a row would end about 1.33 us, after the 1.18 us
+  by which the bench's schedule needs lock with realignment off; locked 0, no steps. The other four
+  corners gave the same figures as above (their first operating point converged, so their decks were
+  unchanged).
+
+lock is met on main's bank at all five corners (the clean-clone CI run of ed99341). With attempt 3
+it fails at sf, so attempt 3 is left out as a change that makes a met row fail; main's bank is back
+(91a7584). Why the gear's tail at sf is slower on this bank (band 15 against 16, the ring's Kvco
+there, the injector's coupling with 10 fF more on each node) was not traced.
+
 ## State
 
 The bench change stands (every adjacent pair, the first band of each sweep settled and timed as
 the others); the bank on main is as before this issue, and the row band_step is missed at ss_hot
 (the clean-clone CI run of ed99341: 5.403 % at -40 C, 5.344 % at 27 C, 5.201 % at 125 C, bands 1
-to 2; the other points 4.14-4.94 %) and stays pending. Attempts: 1 (weights alone) cannot reach B0's own 5.05 % step; 2 (a 20 fF fixed
-MIM a node) left realign_beta no margin (0.6003 at ss_hot 125 C); 3 (both, smaller; commit 8de8eff)
-meets every ring row at 15 points and the realignment rows, and waits for a whole CI run (the loop
-at sf, the spur, the planted faults) against the baseline above before it can be taken.
+to 2; the other points 4.14-4.94 %) and stays pending with three attempts: 1 (weights alone) cannot
+reach B0's own 5.05 % step; 2 (a 20 fF fixed MIM a node) left realign_beta no margin (0.6003 at
+ss_hot 125 C); 3 (both, smaller; commit 8de8eff) meets band_step and every ring, realignment and
+startup row, but the loop at sf does not lock with realignment off within the bench's schedule.
+A fourth try would start from attempt 3 with the gear's acquisition tail at sf traced first.
