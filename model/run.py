@@ -279,8 +279,12 @@ def divider_rest(corner, vdd, nsel1, nsel0):
              if not name.startswith(("xdiv.xbr.", "xdiv.xfr.", "xdiv.ckr"))]
     if len(nodes) < 20:
         raise BenchError(f"divider_rest: {len(nodes)} divider nodes read; see {corner.dir / 'divider_rest.log'}")
-    pairs = [f"v(xcore.{name})={value}" for name, value in nodes]
-    return ".ic " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)) + "\n"
+    return card(".ic", [f"v(xcore.{name})={value}" for name, value in nodes])
+
+
+def card(keyword, pairs):
+    """A SPICE card (.ic, .nodeset) of node=value pairs, six to a line."""
+    return f"{keyword} " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)) + "\n"
 
 # The whole core's transient operating point, with the divider's nodes held (.ic above), is found by
 # gmin or source stepping from ngspice's own first guess. At sf on the bank of issue 32 that failed
@@ -289,7 +293,7 @@ def divider_rest(corner, vdd, nsel1, nsel0):
 # is tried first as the bench runs it; only if it fails, the plain operating point's node voltages are
 # given as .nodeset (a first guess, released within the operating point's own iterations) beside the
 # held divider, and the bench's transient starts from there. Where the first try converges the deck is
-# not changed. op_nodeset_nodes prints how many nodes the guess gave (0: none needed).
+# not changed. NAME_op_nodeset_nodes (loop_op_nodeset_nodes) prints how many nodes the guess gave (0: none needed).
 OP_TRY = """
 .control
 set num_threads=1
@@ -322,7 +326,7 @@ def op_start(corner, name, body, minutes=10):
              if node not in held]
     if len(pairs) < 100:
         raise BenchError(f"{name}_op_free: {len(pairs)} node voltages read; see {corner.dir / (name + '_op_free.log')}")
-    guess = ".nodeset " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)) + "\n"
+    guess = card(".nodeset", pairs)
     corner.deck(f"{name}_op_guess", body + guess + OP_TRY, minutes=minutes)
     print(f"{name}_op_nodeset_nodes = {len(pairs)}")
     return body + guess
